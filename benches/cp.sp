@@ -1,0 +1,111 @@
+cp bench: pump currents, matching, leakage and charge per pulse
+
+.param enable=1 scale_high=0 scale_low=1
+
+vavdd avdd 0 {vdd}
+vbias_rail bias_rail 0 {vdd}
+vcore vcore 0 {vcore}
+vlogic logic 0 {vcore}
+vhigh high 0 {vcore}
+ven en 0 {enable*vcore}
+vscale1 scale1 0 {scale_high*vcore}
+vscale0 scale0 0 {scale_low*vcore}
+
+* bias block outputs, on their own rail so cp_ua counts the pump alone
+iib_up bias_rail ib_up 50u
+iib_dn bias_rail ib_dn 50u
+iib_pulse bias_rail ib_pulse 50u
+
+* vctrl held by sources, swept for matching
+vsweep sweep 0 1.85
+vup_meter sweep vctrl_up 0
+vdn_meter sweep vctrl_dn 0
+vpulse_meter sweep vctrl_pulse 0
+
+* up held on, dn held on
+xup_case avdd vcore 0 high 0 scale1 scale0 en 0 0 ib_up vctrl_up cp
+xdn_case avdd vcore 0 0 high scale1 scale0 en 0 0 ib_dn vctrl_dn cp
+
+* pulsed pump: 1 ns up at 2 ns, 1 ns dn at 12 ns, then both for 470 ps as at lock
+vup_source up_source 0 pwl(0 0 2n 0 2.08n {vcore} 3n {vcore} 3.08n 0 30n 0 30.08n {vcore} 30.47n {vcore} 30.55n 0)
+vdn_source dn_source 0 pwl(0 0 12n 0 12.08n {vcore} 13n {vcore} 13.08n 0 30n 0 30.08n {vcore} 30.47n {vcore} 30.55n 0)
+rup_source up_source up_pad 100
+rdn_source dn_source dn_pad 100
+xup_driver up up_pad logic 0 sg13g2_buf_2
+xdn_driver dn dn_pad logic 0 sg13g2_buf_2
+vpulse_avdd pulse_avdd 0 {vdd}
+xpulse_case pulse_avdd vcore 0 up dn scale1 scale0 en 0 0 ib_pulse vctrl_pulse cp
+
+.control
+set noaskquit
+
+* currents at the window centre
+op
+let iup_ua = -1e6 * i(vup_meter)
+let idn_ua = 1e6 * i(vdn_meter)
+let top = v(avdd) - 0.25
+echo "iup_ua = $&iup_ua"
+echo "idn_ua = $&idn_ua"
+
+* matching over the output range
+dc vsweep 1.3 $&top 0.01
+let up_sweep = -i(vup_meter)
+let dn_sweep = i(vdn_meter)
+let mismatch = 200 * abs(up_sweep - dn_sweep) / (up_sweep + dn_sweep)
+let mismatch_pct = vecmax(mismatch)
+let up_low = 1e6 * up_sweep[0]
+let up_high = 1e6 * up_sweep[length(up_sweep) - 1]
+let dn_low = 1e6 * dn_sweep[0]
+let dn_high = 1e6 * dn_sweep[length(dn_sweep) - 1]
+echo "mismatch_pct = $&mismatch_pct"
+echo "iup_ends_ua = $&up_low $&up_high"
+echo "idn_ends_ua = $&dn_low $&dn_high"
+
+* up current at the other scales
+alterparam scale_low = 0
+reset
+op
+let iup_scale0_ua = -1e6 * i(vup_meter)
+alterparam scale_high = 1
+reset
+op
+let iup_scale2_ua = -1e6 * i(vup_meter)
+alterparam scale_low = 1
+reset
+op
+let iup_scale3_ua = -1e6 * i(vup_meter)
+echo "iup_scale0_ua = $&iup_scale0_ua"
+echo "iup_scale2_ua = $&iup_scale2_ua"
+echo "iup_scale3_ua = $&iup_scale3_ua"
+
+* standby leakage, both switches asked on
+alterparam scale_high = 0
+alterparam enable = 0
+reset
+op
+let leak_up = abs(i(vup_meter))
+let leak_dn = abs(i(vdn_meter))
+let leak_na = 1e9 * (leak_up + leak_dn + abs(leak_up - leak_dn)) / 2
+echo "leak_na = $&leak_na"
+
+* charge per pulse
+alterparam enable = 1
+reset
+tran 5p 46n
+meas tran baseline avg i(vpulse_meter) from=20n to=29n
+meas tran charge_up integ i(vpulse_meter) from=1.5n to=11.5n
+meas tran charge_dn integ i(vpulse_meter) from=11.5n to=21.5n
+meas tran charge_lock integ i(vpulse_meter) from=29.5n to=39.5n
+meas tran supply avg i(vpulse_avdd) from=30n to=45.625n
+let q_up = -1e15 * (charge_up - 10n * baseline)
+let q_dn = 1e15 * (charge_dn - 10n * baseline)
+let q_lock = -1e15 * (charge_lock - 10n * baseline)
+let charge_mismatch_fc = q_up - q_dn
+let cp_ua = -1e6 * supply
+echo "charge_up_fc = $&q_up"
+echo "charge_dn_fc = $&q_dn"
+echo "charge_mismatch_fc = $&charge_mismatch_fc"
+echo "lock_charge_fc = $&q_lock"
+echo "cp_ua = $&cp_ua"
+.endc
+.end

@@ -1,0 +1,74 @@
+pfd bench: reset width, sampler offset and trim delay
+
+.param skew=0
+
+vcore vcore 0 {vcore}
+vlogic logic 0 {vcore}
+
+* stimulus
+vref_source ref_source 0 pulse(0 {vcore} 2n 80p 80p 7.5n 15.625n)
+vdiv_source div_source 0 pulse(0 {vcore} {2n+skew} 80p 80p 7.5n 15.625n)
+rref_source ref_source ref_pad 100
+rdiv_source div_source div_pad 100
+xref_driver ref ref_pad logic 0 sg13g2_buf_1
+xdiv_driver div div_pad logic 0 sg13g2_buf_1
+
+* trim code, 128 for two edges, then 0, then 255
+vtrim7 trim7 0 pwl(0 {vcore} 25n {vcore} 25.1n 0 40n 0 40.1n {vcore})
+vtrim6 trim6 0 pwl(0 0 40n 0 40.1n {vcore})
+vtrim5 trim5 0 pwl(0 0 40n 0 40.1n {vcore})
+vtrim4 trim4 0 pwl(0 0 40n 0 40.1n {vcore})
+vtrim3 trim3 0 pwl(0 0 40n 0 40.1n {vcore})
+vtrim2 trim2 0 pwl(0 0 40n 0 40.1n {vcore})
+vtrim1 trim1 0 pwl(0 0 40n 0 40.1n {vcore})
+vtrim0 trim0 0 pwl(0 0 40n 0 40.1n {vcore})
+
+xdut vcore 0 ref div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 up dn early pfd
+
+* pump level shifter inputs, until the cp is instantiated
+cup up 0 10f
+cdn dn 0 10f
+
+.control
+set noaskquit
+
+* pulses, current and trim delay
+tran 5p 52n
+let half = v(logic)[0] / 2
+meas tran up_width trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
+meas tran dn_width trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
+meas tran pfd_current avg i(vcore) from=9n to=24.625n
+meas tran delay_mid trig v(div) val=$&half rise=2 targ v(xdut.div_late) val=$&half rise=2
+meas tran delay_min trig v(div) val=$&half rise=3 targ v(xdut.div_late) val=$&half rise=3
+meas tran delay_max trig v(div) val=$&half rise=4 targ v(xdut.div_late) val=$&half rise=4
+let min_pulse_ps = 1e12 * (up_width + dn_width - abs(up_width - dn_width)) / 2
+let trim_span_ps = 1e12 * (delay_max - delay_min)
+let trim_step_ps = trim_span_ps / 255
+let pfd_ua = -1e6 * pfd_current
+let mid_ps = 1e12 * delay_mid
+echo "min_pulse_ps = $&min_pulse_ps"
+echo "trim_step_ps = $&trim_step_ps"
+echo "trim_span_ps = $&trim_span_ps"
+echo "pfd_ua = $&pfd_ua"
+echo "trim_delay_mid_ps = $&mid_ps"
+
+* sampler decision point at code 128, by bisection on the skew
+set low = -500e-12
+set high = 500e-12
+repeat 10
+  let trial = ($low + $high) / 2
+  set trial = "$&trial"
+  alterparam skew = $trial
+  reset
+  tran 5p 6n
+  let decision = v(early)[length(v(early)) - 1]
+  if decision > 0.6
+    set high = "$trial"
+  else
+    set low = "$trial"
+  end
+end
+let offset_ps = 1e12 * ($low + $high) / 2
+echo "offset_ps = $&offset_ps"
+.endc
+.end

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the
+plan, and who worked concrete cases through it by hand. No simulation was run in the review. The
+table keeps each finding with its failing case, its severity, the fix now in the design, and the
+test or run that covers it. Where the covering part is not built yet, the part is named and the
+case stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An sg13_hv NMOS follower for vring, body at vss, needs 2.39 V of gate at the slow and
+       cold crossing. vring falls near 0.95 V and the tail cascodes leave saturation.
+     - blocker
+     - vring is held by an sg13_hv PMOS pass device pulled down by the replica amplifier, with
+       cap_cmim on vring for the dominant pole.
+     - vco bench at every corner (vring_v and tail_headroom_v beside the band frequencies). The
+       crossing run is not made yet.
+   * - 2
+     - PMOS symmetric loads at a 0.4 V swing sit below threshold, so the ring tops out near
+       0.35 GHz. A larger swing saturates a DC-coupled pair.
+     - blocker
+     - 0.8 V swing with every base AC-coupled through cap_cmim onto an rppd bias near V_be.
+     - vco bench rows osc_low, osc_high and osc_overlap.
+   * - 3
+     - The DTC code had no consistent clock. Clocked by the divider it switches loads on the
+       slope, and clocked by the DTC behind a divider-clocked path it fails hold at fast.
+     - blocker
+     - Accumulator, dtc_code, LMS and the offset loop all run on clk_dtc. The code for edge
+       k + 1 is computed in cycle k and loaded by edge k.
+     - dtc bench (code_step_ok, a code change after every edge), the alignment test of the
+       logic, and the transistor loop's phase error. Flow hold slack comes with the flow.
+   * - 4
+     - The sampler decides at its own setup offset, so sign-sign LMS is blind to a gain error
+       below twice that offset and the spur sits near -14 dBc.
+     - blocker
+     - An 8-bit trim delay in the sampler's clock, driven by an offset loop until "early"
+       averages one half, before LMS correlates.
+     - pfd bench (offset_ps, trim_step_ps). The logic bench case with a sampler offset and the
+       model's spur row come with the model.
+   * - 5
+     - A filter sized for a 2 MHz crossover gives a 3.2 MHz closed-loop bandwidth, so bw_high
+       and peaking fail at the ends of the loop-gain range.
+     - blocker
+     - 100 uA, 8.5 kOhm, 75 pF and 4 pF, with the pump scale chosen per band from the
+       measured K_vco/N.
+     - model rows bw_low, bw_high and peaking, which come with the model.
+   * - 6
+     - The spur budget ignored closed-loop peaking and the top channels, so three coherent
+       shares reach about -29 dBc at 927.6 MHz.
+     - blocker
+     - Periodic error at the PFD held to 2.3 ps, with 1.4 ps for the fundamental of the DTC
+       nonlinearity over the code range in use.
+     - dtc bench (nl_fund_ps). The model's spur rows come with the model.
+   * - 7
+     - Noise of the shared tail reference moves all three cells together, about 19 ps rms
+       against 12 ps.
+     - major
+     - Tail and vring references are low-pass filtered after their last mirror, corner at most
+       100 kHz.
+     - noise bench at slow, which comes with the noise budget.
+   * - 8
+     - At N = 29.0 the residue is zero and LMS integrates the static offset's sign to a rail.
+       Calibration failure had no end state.
+     - major
+     - LMS updates only with a nonzero fraction and a residue outside a dead band. The time-out
+       and its flag come with the sequencer.
+     - alignment test of the logic (dead band and zero fraction). The logic bench cases at
+       928.0 MHz and with a DTC that cannot span a period come with the logic bench.
+   * - 9
+     - On reset from lock, vring falls while vctrl holds up to 2.4 V, so the lv active-resistor
+       gates exceed 1.65 V.
+     - major
+     - vctrl is discharged to vss through an sg13_hv NMOS whenever the ring is down, and
+       precharged only after it is up.
+     - reset bench: a reset from lock on transistors, printing the largest gate-source voltage
+       of the active resistors.
+   * - 10
+     - The modulus line from the TSPC cells (1.2 V CMOS) reaches the first CML cell with no
+       converter, so the chain cannot divide.
+     - major
+     - CMOS-to-CML converter on the modulus line inside the divider.
+     - divider bench: every ratio from 24 to 29 counted, with the ratio changed on every cycle.
+
+Cases on the logic
+------------------
+
+A second reading of the plan found three faults in sequences that are not built yet. Each rule
+below is part of the description of the logic that comes with the register block, sequencer,
+lock detection and standby control, and each case stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the design
+     - Covered by
+   * - 11
+     - A count window of 128 reference cycles resolves 7,800 ppm. A loop whose band tops out
+       2.8 MHz below the target reads 127 or 128 every window, so lock is declared and held
+       while it slips cycles.
+     - major
+     - The count serves band search only. Lock is asserted after 128 consecutive reference
+       cycles with the reference and DTC edges within 0.5 ns, and dropped on the first cycle
+       outside.
+     - logic bench case with the loop stuck 3,000 ppm off (with the logic bench).
+   * - 12
+     - A channel write from 784 MHz to 915 MHz needs 262 MHz, more than one band spans, and no
+       sequence repeats band search. A write in standby is lost because clk_ref is gated.
+     - major
+     - A channel write tri-states the pump, precharges vctrl and repeats band search and LMS.
+       Writes are accepted in standby, and wake takes the retune path when the channel changed.
+     - logic bench cases for a retune and a write in standby (with the sequencer).
+   * - 13
+     - Standby switches off the divider while it still clocks the LMS, offset and accumulator
+       registers, so runt edges can corrupt the stored gain, and the TSPC nodes float for 1 ms.
+     - major
+     - clk_dtc is stopped by a glitch-free gate before the tails go off, and the TSPC output is
+       clamped to a static level. The gate reopens only after the divider is released and its
+       edges are regular.
+     - standby bench on transistors and a logic bench case checking the kept codes (with the
+       standby control).

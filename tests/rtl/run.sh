@@ -1,0 +1,10 @@
+#!/bin/sh
+set -e
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+build=${BUILD_DIR:-$root/build/rtl}
+mkdir -p "$build"
+
+iverilog -g2012 -Wall -Wno-timescale -o "$build/lindrel_ctrl_tb.vvp" \
+    "$root/tests/rtl/lindrel_ctrl_tb.sv" "$root"/rtl/*.sv
+vvp -n "$build/lindrel_ctrl_tb.vvp"

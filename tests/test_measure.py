@@ -1,0 +1,221 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure
+
+
+def modulated_edges(f_carrier, duration, tones, start=0.3e-9):
+    """Rising edges of a carrier whose phase is the sum of (beta, frequency) tones."""
+    def phase(t):
+        return sum(beta * np.sin(2 * np.pi * f * t + 0.4) for beta, f in tones)
+
+    count = int(duration * f_carrier)
+    times = start + np.arange(count) / f_carrier
+    for _ in range(8):
+        times = start + (np.arange(count) - phase(times) / (2 * np.pi)) / f_carrier
+    return times
+
+
+# crossings
+
+def test_crossings_triangle_rising_and_falling():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    v = np.array([0.0, 1.2, 0.0, 1.2, 0.0])
+    assert np.allclose(measure.crossings(t, v, 0.3), [0.25e-9, 2.25e-9], rtol=0, atol=1e-18)
+    assert np.allclose(measure.crossings(t, v, 0.3, rising=False), [1.75e-9, 3.75e-9], rtol=0, atol=1e-18)
+
+
+def test_crossings_sine_interpolates():
+    f = 64e6
+    t = np.sort(np.random.default_rng(3).uniform(0, 10 / f, 20000))
+    v = 0.6 + 0.6 * np.sin(2 * np.pi * f * t)
+    rising = measure.crossings(t, v, 0.6)
+    falling = measure.crossings(t, v, 0.6, rising=False)
+    assert np.allclose(rising, np.arange(1, 10) / f, rtol=0, atol=2e-12)
+    assert np.allclose(falling, (np.arange(10) + 0.5) / f, rtol=0, atol=2e-12)
+
+
+@pytest.mark.parametrize("t, v", [([], []), ([0.0, 1.0, 2.0], [0.0, 1.0]), ([0.0, 1.0], [0.0, np.nan]), ([1.0, 0.0], [0.0, 1.0])])
+def test_crossings_rejects_bad_input(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+
+
+# frequency error
+
+@pytest.mark.parametrize("offset_ppm", [7.0, -7.0])
+def test_freq_error_is_magnitude(offset_ppm):
+    f_target = 1736.6e6
+    jitter = np.random.default_rng(1).normal(0, 1e-12, 7000)
+    edges = 2e-9 + np.arange(7000) / (f_target * (1 + offset_ppm * 1e-6)) + jitter
+    assert measure.freq_error_ppm(edges, f_target) == pytest.approx(7.0, abs=0.1)
+
+
+def test_freq_error_needs_three_edges():
+    with pytest.raises(ValueError):
+        measure.freq_error_ppm([0.0, 1e-9], 1e9)
+    with pytest.raises(ValueError):
+        measure.freq_error_ppm([0.0, 1e-9, 2e-9], 0.0)
+
+
+# edge pairing and phase error
+
+def test_pair_edges_gives_div_minus_ref():
+    ref = 10e-9 + np.arange(64) / 64e6
+    assert np.allclose(measure.pair_edges(ref, ref + 30e-12), 30e-12, rtol=0, atol=1e-18)
+    assert np.allclose(measure.pair_edges(ref, ref - 20e-12), -20e-12, rtol=0, atol=1e-18)
+
+
+def test_pair_edges_ignores_edges_outside_the_window():
+    ref = 100e-9 + np.arange(16) / 64e6
+    div = np.concatenate(([20e-9, 40e-9], ref + 5e-12, [ref[-1] + 15e-9]))
+    assert np.allclose(measure.pair_edges(ref, div), 5e-12, rtol=0, atol=1e-18)
+
+
+def test_pair_edges_rejects_missing_or_extra_edges():
+    ref = np.arange(32) / 64e6
+    with pytest.raises(ValueError):
+        measure.pair_edges(ref, np.delete(ref + 10e-12, 12))
+    with pytest.raises(ValueError):
+        measure.pair_edges(ref, np.sort(np.append(ref, ref[5] + 7e-9)))
+    with pytest.raises(ValueError):
+        measure.pair_edges(ref, [])
+
+
+def test_phase_error_is_rms_about_mean():
+    differences = 50e-12 + 3e-12 * np.tile([1.0, -1.0], 32)
+    assert measure.phase_error_ps(differences) == pytest.approx(3.0, rel=1e-9)
+    sine = -40e-12 + 4e-12 * np.sin(2 * np.pi * np.arange(64) / 16)
+    assert measure.phase_error_ps(sine) == pytest.approx(4.0 / math.sqrt(2), rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.phase_error_ps([1e-12, np.nan, 2e-12])
+
+
+# power
+
+def test_power_takes_ngspice_source_sign():
+    t = np.linspace(0, 1e-6, 1001)
+    avdd = (2.5, np.full(t.size, -4e-3))
+    vcore = (1.2, -1e-3 * (1 + 0.5 * np.sin(2 * np.pi * 10e6 * t)))
+    assert measure.average_power_mw(t, [avdd, vcore], 0.0, 1e-6) == pytest.approx(11.2, rel=1e-4)
+    with pytest.raises(ValueError):
+        measure.average_power_mw(t, [(2.5, np.full(t.size, 4e-3))], 0.0, 1e-6)
+
+
+def test_power_window_inside_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-6
+    current = -np.array([0.0, 1.0, 2.0, 3.0]) * 1e-3
+    # the current ramps linearly, so the mean over [0.5, 2.5] us is 1.5 mA
+    assert measure.average_power_mw(t, [(2.0, current)], 0.5e-6, 2.5e-6) == pytest.approx(3.0, rel=1e-12)
+    with pytest.raises(ValueError):
+        measure.average_power_mw(t, [(2.0, current)], 0.5e-6, 4e-6)
+    with pytest.raises(ValueError):
+        measure.average_power_mw(t, [], 0.0, 1e-6)
+
+
+# spurs
+
+def test_spur_of_known_modulation():
+    edges = modulated_edges(1736.6e6, 2.03e-6, [(0.01, 64e6)])
+    assert measure.spur_dbc(edges, 64e6) == pytest.approx(-46.02, abs=0.05)
+    assert measure.spur_dbc(edges, 32e6) < -120
+    assert measure.spur_dbc(edges, 48e6) < -80
+
+
+def test_spur_separates_two_tones_on_an_offset_carrier():
+    edges = modulated_edges(1855.3e6, 10.2e-6, [(0.01, 64e6), (0.001, 0.8e6)])
+    assert measure.spur_dbc(edges, 64e6) == pytest.approx(-46.02, abs=0.05)
+    assert measure.spur_dbc(edges, 0.8e6) == pytest.approx(-66.02, abs=0.15)
+    assert measure.spur_dbc(edges, 1.6e6) < -80
+
+
+def test_spur_rejects_bad_offsets():
+    edges = modulated_edges(1736.6e6, 0.5e-6, [(0.01, 64e6)])
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, 1e6)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, 1000e6)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges[:2], 64e6)
+
+
+# bands
+
+def test_band_summary_finds_worst_overlap_in_either_place():
+    low = [1500.0, 1530.0, 1560.0, 1590.0]
+    high = [1560.0, 1575.0, 1620.0, 1650.0]
+    summary = measure.band_summary(low, high)
+    assert summary == {"fmin": 1500.0, "fmax": 1650.0, "overlap": 15.0}
+
+    low = [1500.0, 1530.0, 1560.0, 1590.0]
+    high = [1560.0, 1590.0, 1585.0, 1650.0]
+    assert measure.band_summary(low, high)["overlap"] == pytest.approx(-5.0)
+
+
+def test_band_summary_rejects_bad_tables():
+    with pytest.raises(ValueError):
+        measure.band_summary([1500.0, 1530.0], [1560.0])
+    with pytest.raises(ValueError):
+        measure.band_summary([1500.0, np.nan], [1560.0, 1600.0])
+    with pytest.raises(ValueError):
+        measure.band_summary([1500.0, 1530.0], [1560.0, 1520.0])
+
+
+# dtc
+
+def test_dtc_cosine_bow():
+    codes = np.arange(256)
+    delays = 40e-12 + 3.5e-12 * codes + 1e-12 * np.cos(2 * np.pi * codes / 255)
+    result = measure.dtc_nonlinearity(codes, delays, 255)
+    assert result["range"] == pytest.approx(255 * 3.5e-12, rel=1e-9)
+    assert result["lsb"] == pytest.approx(3.5e-12, rel=1e-9)
+    assert result["inl_peak"] == pytest.approx(2e-12, rel=1e-3)
+    assert result["fundamental"] == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_dtc_sine_bow_loses_its_linear_part():
+    codes = np.arange(256)
+    delays = 3.5e-12 * codes + 1e-12 * np.sin(2 * np.pi * codes / 255)
+    result = measure.dtc_nonlinearity(codes, delays, 255)
+    assert result["fundamental"] == pytest.approx(1e-12 * (1 - 6 / np.pi**2), rel=1e-2)
+
+
+def test_dtc_fundamental_uses_only_the_span_in_use():
+    codes = np.arange(0, 256, 8)
+    bow = np.where(codes <= 160, 2e-12 * np.cos(2 * np.pi * codes / 160), 2e-12)
+    delays = 3e-12 * codes + bow
+    result = measure.dtc_nonlinearity(codes, delays, 160)
+    assert result["fundamental"] == pytest.approx(2e-12, rel=1e-2)
+    assert result["range"] == pytest.approx(248 * 3e-12, rel=1e-9)
+
+
+def test_dtc_rejects_bad_input():
+    codes = np.arange(256)
+    with pytest.raises(ValueError):
+        measure.dtc_nonlinearity(codes, 3e-12 * codes[:-1], 255)
+    with pytest.raises(ValueError):
+        measure.dtc_nonlinearity(codes[:200], 3e-12 * codes[:200], 255)
+    delays = 3e-12 * codes
+    delays[9] = np.nan
+    with pytest.raises(ValueError):
+        measure.dtc_nonlinearity(codes, delays, 255)
+
+
+# figures
+
+def test_print_figures(capsys):
+    measure.print_figures({"fmin_mhz": np.float64(1498.25), "overlap_mhz": -3.5, "failures": 0})
+    assert capsys.readouterr().out == "fmin_mhz = 1498.25\noverlap_mhz = -3.5\nfailures = 0\n"
+
+
+@pytest.mark.parametrize("value", [float("nan"), np.nan, -math.inf, "12", None])
+def test_print_figures_rejects_non_numbers(value, capsys):
+    with pytest.raises(ValueError):
+        measure.print_figures({"freq_error_ppm": 1.0, "spur_dbc": value})
+    assert capsys.readouterr().out == ""
