@@ -1,6 +1,6 @@
 cp bench: pump currents, matching, leakage and charge per pulse
 
-.param enable=1 scale_high=0 scale_low=1
+.param enable=1 scale_high=0 scale_low=1 precharge=1 discharge=0
 
 vavdd avdd 0 {vdd}
 vbias_rail bias_rail 0 {vdd}
@@ -10,11 +10,14 @@ vhigh high 0 {vcore}
 ven en 0 {enable*vcore}
 vscale1 scale1 0 {scale_high*vcore}
 vscale0 scale0 0 {scale_low*vcore}
+vpre pre 0 {precharge*vcore}
+vdis dis 0 {discharge*vcore}
 
 * bias block outputs, on their own rail so cp_ua counts the pump alone
 iib_up bias_rail ib_up 50u
 iib_dn bias_rail ib_dn 50u
 iib_pulse bias_rail ib_pulse 50u
+iib_window bias_rail ib_window 50u
 
 * vctrl held by sources, swept for matching
 vsweep sweep 0 1.85
@@ -26,9 +29,13 @@ vpulse_meter sweep vctrl_pulse 0
 xup_case avdd vcore 0 high 0 scale1 scale0 en 0 0 ib_up vctrl_up cp
 xdn_case avdd vcore 0 0 high scale1 scale0 en 0 0 ib_dn vctrl_dn cp
 
-* pulsed pump: 1 ns up at 2 ns, 1 ns dn at 12 ns, then both for 470 ps as at lock
-vup_source up_source 0 pwl(0 0 2n 0 2.08n {vcore} 3n {vcore} 3.08n 0 30n 0 30.08n {vcore} 30.47n {vcore} 30.55n 0)
-vdn_source dn_source 0 pwl(0 0 12n 0 12.08n {vcore} 13n {vcore} 13.08n 0 30n 0 30.08n {vcore} 30.47n {vcore} 30.55n 0)
+* precharge and discharge into the loop filter, pump idle
+xwindow_case avdd vcore 0 0 0 scale1 scale0 0 pre dis ib_window vctrl_window cp
+xwindow_filter vctrl_window 0 lpf
+
+* pulsed pump: 1 ns up at 2 ns, 1 ns dn at 12 ns, then both for 0.8 ns as at lock
+vup_source up_source 0 pwl(0 0 2n 0 2.08n {vcore} 3n {vcore} 3.08n 0 30n 0 30.08n {vcore} 30.8n {vcore} 30.88n 0)
+vdn_source dn_source 0 pwl(0 0 12n 0 12.08n {vcore} 13n {vcore} 13.08n 0 30n 0 30.08n {vcore} 30.8n {vcore} 30.88n 0)
 rup_source up_source up_pad 100
 rdn_source dn_source dn_pad 100
 xup_driver up up_pad logic 0 sg13g2_buf_2
@@ -46,6 +53,8 @@ let idn_ua = 1e6 * i(vdn_meter)
 let top = v(avdd) - 0.25
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
+let precharge_v = v(vctrl_window)
+echo "precharge_v = $&precharge_v"
 
 * matching over the output range
 dc vsweep 1.3 $&top 0.01
@@ -53,36 +62,42 @@ let up_sweep = -i(vup_meter)
 let dn_sweep = i(vdn_meter)
 let mismatch = 200 * abs(up_sweep - dn_sweep) / (up_sweep + dn_sweep)
 let mismatch_pct = vecmax(mismatch)
-let up_low = 1e6 * up_sweep[0]
-let up_high = 1e6 * up_sweep[length(up_sweep) - 1]
-let dn_low = 1e6 * dn_sweep[0]
-let dn_high = 1e6 * dn_sweep[length(dn_sweep) - 1]
+let iup_bottom_ua = 1e6 * up_sweep[0]
+let iup_top_ua = 1e6 * up_sweep[length(up_sweep) - 1]
+let idn_bottom_ua = 1e6 * dn_sweep[0]
+let idn_top_ua = 1e6 * dn_sweep[length(dn_sweep) - 1]
 echo "mismatch_pct = $&mismatch_pct"
-echo "iup_ends_ua = $&up_low $&up_high"
-echo "idn_ends_ua = $&dn_low $&dn_high"
+echo "iup_bottom_ua = $&iup_bottom_ua"
+echo "iup_top_ua = $&iup_top_ua"
+echo "idn_bottom_ua = $&idn_bottom_ua"
+echo "idn_top_ua = $&idn_top_ua"
 
 * up current at the other scales
 alterparam scale_low = 0
 reset
 op
 let iup_scale0_ua = -1e6 * i(vup_meter)
+echo "iup_scale0_ua = $&iup_scale0_ua"
 alterparam scale_high = 1
 reset
 op
 let iup_scale2_ua = -1e6 * i(vup_meter)
+echo "iup_scale2_ua = $&iup_scale2_ua"
 alterparam scale_low = 1
 reset
 op
 let iup_scale3_ua = -1e6 * i(vup_meter)
-echo "iup_scale0_ua = $&iup_scale0_ua"
-echo "iup_scale2_ua = $&iup_scale2_ua"
 echo "iup_scale3_ua = $&iup_scale3_ua"
 
 * standby leakage, both switches asked on
 alterparam scale_high = 0
 alterparam enable = 0
+alterparam precharge = 0
+alterparam discharge = 1
 reset
 op
+let discharge_mv = 1e3 * v(vctrl_window)
+echo "discharge_mv = $&discharge_mv"
 let leak_up = abs(i(vup_meter))
 let leak_dn = abs(i(vdn_meter))
 let leak_na = 1e9 * (leak_up + leak_dn + abs(leak_up - leak_dn)) / 2
@@ -90,6 +105,8 @@ echo "leak_na = $&leak_na"
 
 * charge per pulse
 alterparam enable = 1
+alterparam precharge = 1
+alterparam discharge = 0
 reset
 tran 5p 46n
 meas tran baseline avg i(vpulse_meter) from=20n to=29n

@@ -25,12 +25,16 @@ module lindrel_ctrl_cosim #(
     logic       vctrl_pre;
     logic       vctrl_dis;
 
-    // a preset start clears the registers with a 1 ps reset and holds the start-up outputs at
-    // their running values, as the sequencer leaves them, until the bench asserts rst_n itself
-    logic power_on = 1'b1;
+    // a preset start clears the registers with a reset from 1 to 2 ps, late enough for every
+    // flop to see its edge, and holds the start-up outputs at their running values, as the
+    // sequencer leaves them, until the bench asserts rst_n itself
+    logic power_on = 1'b0;
     logic hold = START_RUNNING;
 
-    initial #1 power_on = 1'b0;
+    initial begin
+        #1 power_on = 1'b1;
+        #1 power_on = 1'b0;
+    end
 
     always @(negedge din[0])
         if ($time > 10)

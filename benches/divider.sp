@@ -130,55 +130,70 @@ meas tran vcmeas find v(vcore) at=1n
 let vth = vcmeas / 2
 
 * rising edges of out
+let tmax = time[length(time) - 1]
 let edges = vector(64)
 let nedge = 0
-let k = 1
-while k < 64
-  let te = -1
+let tlast = 0
+while (tlast + 31 * tin lt tmax) and (nedge lt 60)
+  let k = nedge + 1
   meas tran te when v(out)=vth rise=$&k
-  if te < 0
-    break
-  end
   let edges[nedge] = te
+  let tlast = te
   let nedge = nedge + 1
-  let k = k + 1
 end
 
 * every cycle against the ratio set 4.5 ns after its first edge; the first four cycles are start-up
 let errs = 0
 let checked = 0
+let devmax = 0
+let devsq = 0
+let devcount = 0
 let j = 4
-while j < nedge - 1
+while j lt nedge - 1
   let tp = edges[j] + 4.5e-9
   meas tran v0 find v(p0) at=$&tp
   meas tran v1 find v(p1) at=$&tp
   meas tran v2 find v(p2) at=$&tp
   meas tran v3 find v(p3) at=$&tp
-  let nset = 16 + 8*(v3 > vth) + 4*(v2 > vth) + 2*(v1 > vth) + (v0 > vth)
+  let nset = 16 + 8*(v3 gt vth) + 4*(v2 gt vth) + 2*(v1 gt vth) + (v0 gt vth)
   let cycles = (edges[j+1] - edges[j]) / tin
-  if abs(cycles - nset) > 0.25
+  let dev = abs(cycles - nset) * tin * 1e12
+  if dev lt 0.25 * tin * 1e12
+    let devsq = devsq + dev * dev
+    let devcount = devcount + 1
+    if dev gt devmax
+      let devmax = dev
+    end
+  end
+  if abs(cycles - nset) gt 0.25
     let errs = errs + 1
     echo "cycle $&j: set $&nset, counted $&cycles"
   end
   let checked = checked + 1
   let j = j + 1
 end
-if checked < 12
+if checked lt 12
   let errs = 999
 end
+if devcount lt 1
+  let devcount = 1
+end
+let devrms = sqrt(devsq / devcount)
 
 * d2s duty over the 4-period cycles of cell 2
 let dsum = 0
 let dcount = 0
 let tstart = edges[4]
-let tend = edges[nedge-1]
+let tend = edges[nedge-2]
 let tr = tstart
-while tr < tend
+let guard = 0
+while (tr lt tend) and (guard lt 400)
+  let guard = guard + 1
   meas tran r1 when v(xdut.ck3)=vth rise=1 td=$&tr
   meas tran f1 when v(xdut.ck3)=vth fall=1 td=$&r1
   meas tran r2 when v(xdut.ck3)=vth rise=1 td=$&f1
   let per = (r2 - r1) / tin
-  if abs(per - 4) < 0.5
+  if abs(per - 4) lt 0.5
     let dsum = dsum + (f1 - r1) / (r2 - r1)
     let dcount = dcount + 1
   end
@@ -190,16 +205,14 @@ let duty = 100 * dsum / dcount
 let tout = edges[nedge-1]
 let d2 = v(xdut.o2p) - v(xdut.o2n)
 let d1 = v(xdut.o1p) - v(xdut.o1n)
-let tw = tout - 1e-9
-meas tran t4 when v(xdut.ck4)=vth rise=1 td=$&tw
-let tw = t4 - 1e-9
-meas tran t3 when v(xdut.ck3)=vth fall=1 td=$&tw
+let tw = tout - 0.6e-9
+meas tran t3 when v(xdut.ckr)=vth rise=1 td=$&tw
 let tw = t3 - 0.8e-9
-meas tran t2 when d2=0 fall=1 td=$&tw
-let tw = t2 - 1.5 * tin
-meas tran t1 when d1=0 fall=1 td=$&tw
-let tw = t1 - 0.7 * tin
-meas tran t0 when vdiff=0 fall=1 td=$&tw
+meas tran t2 when d2=0 rise=1 td=$&tw
+let tw = t2 - tin
+meas tran t1 when d1=0 cross=1 td=$&tw
+let tw = t1 - 0.5 * tin
+meas tran t0 when vdiff=0 cross=1 td=$&tw
 let delay = (tout - t0) * 1e12
 
 * supply currents over the checked cycles
@@ -210,6 +223,8 @@ let ivcore = -ic * 1e6
 
 echo "cycles_checked = $&checked"
 echo "ratio_errors = $&errs"
+echo "interval_dev_ps = $&devmax"
+echo "interval_rms_ps = $&devrms"
 echo "duty_pct = $&duty"
 echo "out_delay_ps = $&delay"
 echo "iavdd_ua = $&iavdd"

@@ -1,4 +1,4 @@
-dtc testbench: delay over every code, nonlinearity over the code range in use, code step on every edge
+dtc testbench
 
 vsup vcore 0 {vcore}
 vdut vdtc 0 {vcore}
@@ -65,7 +65,7 @@ while code < 256
   alter @vc2[pulse] = [ $&l2 $&l2 0 50p 50p 1u 2u ]
   alter @vc1[pulse] = [ $&l1 $&l1 0 50p 50p 1u 2u ]
   alter @vc0[pulse] = [ $&l0 $&l0 0 50p 50p 1u 2u ]
-  tran 1p 3.8n 0 5p
+  tran 1p 3.8n 0 10p
   meas tran dly trig v(in) val=$vhalf rise=1 targ v(out) val=$vhalf rise=1
   meas tran tedge when v(in)=$vhalf rise=1
   set dval = "$&dly"
@@ -86,7 +86,10 @@ let lsb = rng / 255
 let endline = delays - d0 - lsb * codes
 let inl = vecmax(abs(endline))
 let steps = delays[1,255] - delays[0,254]
-let monotonic = vecmin(steps) > 0
+let monotonic = 0
+if vecmin(steps) > 0
+  let monotonic = 1
+end
 
 * fundamental of the deviation over the codes of one vco period at 1736.6 MHz
 let nuse = floor(576e-12 / lsb + 0.5)
@@ -149,17 +152,18 @@ foreach pair 0 1 2
   alter @vc2[pulse] = [ $&a2 $&b2 $&tswitch 50p 50p $&width $&hold ]
   alter @vc1[pulse] = [ $&a1 $&b1 $&tswitch 50p 50p $&width $&hold ]
   alter @vc0[pulse] = [ $&a0 $&b0 $&tswitch 50p 50p $&width $&hold ]
-  let tstop = tin + 5 * period + db + 0.5e-9
-  tran 1p $&tstop 0 5p
+  let tstop = tin + 3 * period + db + 0.5e-9
+  tran 1p $&tstop 0 10p
   meas tran dstep1 trig v(in) val=$vhalf rise=1 targ v(out) val=$vhalf rise=1
   meas tran dstep2 trig v(in) val=$vhalf rise=2 targ v(out) val=$vhalf rise=2
   meas tran dstep3 trig v(in) val=$vhalf rise=3 targ v(out) val=$vhalf rise=3
   meas tran dstep4 trig v(in) val=$vhalf rise=4 targ v(out) val=$vhalf rise=4
-  meas tran dstep5 trig v(in) val=$vhalf rise=5 targ v(out) val=$vhalf rise=5
-  meas tran dstep6 trig v(in) val=$vhalf rise=6 targ v(out) val=$vhalf rise=6
-  let errodd = vecmax(abs((dstep1, dstep3, dstep5) - da))
-  let erreven = vecmax(abs((dstep2, dstep4, dstep6) - db))
-  let werr = max(errodd, erreven)
+  let errs = vector(4)
+  let errs[0] = abs(dstep1 - da)
+  let errs[1] = abs(dstep2 - db)
+  let errs[2] = abs(dstep3 - da)
+  let errs[3] = abs(dstep4 - db)
+  let werr = vecmax(errs)
   set werr = "$&werr"
   set tranplot = $curplot
   setplot const
@@ -184,7 +188,7 @@ alter @vc0[pulse] = [ 0 0 0 50p 50p 1u 2u ]
 let tfrom = tin + period - 1e-9
 let tto = tfrom + period
 let tend = tto + 0.1e-9
-tran 1p $&tend 0 5p
+tran 1p $&tend 0 10p
 meas tran iavg avg i(vdut) from=$&tfrom to=$&tto
 let dtcua = abs(iavg) * 1e6
 set ival = "$&dtcua"

@@ -25,99 +25,146 @@ STEP = T_VCO / 50
 
 PHASE_STEP = 1e-9
 WINDOW_CYCLES = 64
-STOP = float(os.environ.get("LOOP_STOP", "3e-6"))
-
-BANDS = range(16)
+SETTLING_STOP = 3e-6
+TRANSISTOR_CYCLES = 10
 NOMINAL_LOOP_GAIN = 100e-6 * 250e6
 PUMP_SCALES = (0.7, 0.93, 1.17, 1.4)
-
-VCO_NETLIST = """
-vavdd avdd 0 {vdd}
-vvcore vcore 0 {vcore}
-vband3 band3 0 %(b3)s
-vband2 band2 0 %(b2)s
-vband1 band1 0 %(b1)s
-vband0 band0 0 %(b0)s
-venable enable 0 {vcore}
-vtune tune 0 %(vctrl)g
-rtune tune vctrl 1k
-xbias avdd 0 ib_ring ib_buf ib_div2 ib_loi ib_loq ib_div ib_cp bias
-xvco avdd vcore 0 enable vctrl band3 band2 band1 band0 ib_ring ib_buf vco_p vco_n vco
-xdiv2 avdd 0 vco_p vco_n ib_div2 i_p i_n q_p q_n div2
-xlo_i avdd 0 i_p i_n ib_loi lo_ip lo_in lo_buffer
-xlo_q avdd 0 q_p q_n ib_loq lo_qp lo_qn lo_buffer
-* divider input stage as the second load, its digital side idle
-xdivider avdd vcore 0 vco_p vco_n ib_div vcore vss vcore vcore div_out divider
-vss vss 0 0
-ccp ib_cp 0 1p
-rcp ib_cp 0 10k
-clo1 lo_ip 0 100f
-clo2 lo_in 0 100f
-clo3 lo_qp 0 100f
-clo4 lo_qn 0 100f
-cdiv div_out 0 20f
-"""
+CURVE_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 
 
 def level(bit):
     return "{vcore}" if bit else "0"
 
 
-def vco_frequency(workdir, band, vctrl, stop=40e-9):
-    """Frequency of the oscillator alone at one band and a fixed vctrl."""
-    values = {"b%d" % i: level((band >> i) & 1) for i in range(4)}
-    values["vctrl"] = vctrl
-    body = VCO_NETLIST % values + f"""
-.options method=trap
+BLOCKS_ALONE = """
+vavdd avdd 0 {vdd}
+vvcore vcore 0 {vcore}
+vcml cml 0 {vdd - 0.3}
+vtune vctrl 0 %(vctrl)g
+%(bits)s
+xbias avdd 0 l1 l2 l3 l4 l5 l6 l7 bias
+vl1 l1 0 0.8
+vl2 l2 0 0.8
+vl3 l3 0 0.8
+vl4 l4 0 0.8
+vl5 l5 0 0.8
+vl6 l6 0 0.8
+vl7 l7 0 0.8
+iring avdd ib_ring 50u
+ibuf avdd ib_buf 50u
+xvco avdd vcore 0 vcore vctrl band3 band2 band1 band0 ib_ring ib_buf vco_p vco_n vco
+cvp vco_p 0 30f
+cvn vco_n 0 30f
+idiv avdd ib_div 50u
+xdivider avdd vcore 0 cml cml ib_div p3 p2 p1 p0 div_out divider
+cload div_out 0 20f
+.options rshunt=1e12
 .control
-tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}
+op
+set filetype=binary
+write hint.raw all
+.endc
+.end
+"""
+
+
+def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset"):
+    """Operating points of blocks, each on ideal stimuli, as .nodeset or .ic lines."""
+    p = N_INT - 16
+    bits = [f"vp{i} p{i} 0 {level((p >> i) & 1)}" for i in range(4)]
+    bits += [f"vband{i} band{i} 0 {level((band >> i) & 1)}" for i in range(4)]
+    lines = []
+    for block in blocks:
+        deck = "\n".join(line for line in BLOCKS_ALONE.splitlines()
+                         if not line.startswith("x") or line.startswith(block + " "))
+        result = spice.run(deck % {"bits": "\n".join(bits), "vctrl": vctrl}, "hint", workdir,
+                           expect="hint.raw")
+        data = spice.read_raw(result.outputs[0])
+        inner = [(name[2:-1], values[0]) for name, values in data.items()
+                 if name.startswith(f"v({block}.") and "#" not in name]
+        if not inner:
+            raise RuntimeError(f"the operating point of {block} gave no inner nodes")
+        lines += [f"{card} v({prefix}{name})={value:.5f}" for name, value in inner]
+    return "\n".join(lines)
+
+
+TUNE_NETLIST = """
+vavdd avdd 0 {vdd}
+vvcore vcore 0 {vcore}
+%(bits)s
+venable enable 0 {vcore}
+vtune tune 0 %(vctrl)g
+rtune tune vctrl 1k
+xbias avdd 0 ib_ring ib_buf ib_div2 ib_loi ib_loq ib_div ib_cp bias
+xvco avdd vcore 0 enable vctrl band3 band2 band1 band0 ib_ring ib_buf vco_p vco_n vco
+* div2 and divider inputs, and the unused bias outputs into diode loads
+cvp vco_p 0 60f
+cvn vco_n 0 60f
+xl1 ib_div2 ib_div2 0 0 sg13_hv_nmos w=4u l=1u
+xl2 ib_loi ib_loi 0 0 sg13_hv_nmos w=4u l=1u
+xl3 ib_loq ib_loq 0 0 sg13_hv_nmos w=4u l=1u
+xl4 ib_div ib_div 0 0 sg13_hv_nmos w=4u l=1u
+xl5 ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u
+%(hints)s
+.options method=trap rshunt=1e12
+.control
+tran %(step).4g %(stop).4g 0 %(step).4g
 set filetype=binary
 write tune.raw v(vco_p) v(vco_n)
 .endc
 .end
 """
+
+
+def vco_frequency(workdir, band, vctrl, stop=30e-9):
+    """Frequency of the oscillator and bias alone at one band and a fixed vctrl."""
+    bits = "\n".join(f"vband{i} band{i} 0 {level((band >> i) & 1)}" for i in range(4))
+    hints = block_hints(Path(workdir) / "hint", "", band, vctrl, ("xbias", "xvco"))
+    body = TUNE_NETLIST % {"bits": bits, "vctrl": vctrl, "hints": hints, "step": STEP,
+                           "stop": stop}
     result = spice.run(body, "tune", workdir, expect="tune.raw")
     data = spice.read_raw(result.outputs[0])
     edges = measure.crossings(data["time"], data["v(vco_p)"] - data["v(vco_n)"], 0.0)
-    edges = edges[edges > stop / 2]
+    edges = edges[edges > stop / 3]
     if len(edges) < 8:
         raise RuntimeError(f"band {band} at {vctrl} V: the ring did not oscillate")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    log(f"band {band} at {vctrl:.3f} V: {frequency / 1e6:.1f} MHz")
+    return frequency
 
 
-def choose_band(workdir, vctrl_centre):
+def choose_band(workdir, centre):
     """Band whose frequency at the window centre lies nearest the channel."""
     low, high = 0, 15
     measured = {}
     while low < high:
         middle = (low + high) // 2
-        measured[middle] = vco_frequency(workdir, middle, vctrl_centre)
+        measured[middle] = vco_frequency(workdir, middle, centre)
         if measured[middle] < F_TARGET:
             low = middle + 1
         else:
             high = middle
     for band in (low - 1, low):
         if 0 <= band <= 15 and band not in measured:
-            measured[band] = vco_frequency(workdir, band, vctrl_centre)
+            measured[band] = vco_frequency(workdir, band, centre)
     candidates = [band for band in (low - 1, low) if band in measured]
-    return min(candidates, key=lambda band: abs(measured[band] - F_TARGET)), measured
+    band = min(candidates, key=lambda band: abs(measured[band] - F_TARGET))
+    return band, measured[band]
 
 
-def solve_vctrl(workdir, band, vctrl_centre):
-    """vctrl for the channel, and the fine-tune gain, by the secant method."""
-    points = [(vctrl_centre - 0.15, None), (vctrl_centre + 0.15, None)]
-    points = [(v, vco_frequency(workdir, band, v)) for v, _ in points]
-    kvco = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
-    for _ in range(3):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        slope = (f1 - f0) / (v1 - v0)
-        guess = v1 + (F_TARGET - f1) / slope
-        guess = min(max(guess, 1.0), float(os.environ["SIGNOFF_VDD"]) - 0.2)
-        points.append((guess, vco_frequency(workdir, band, guess)))
-        if abs(points[-1][1] / F_TARGET - 1) < 3e-4:
-            break
-    best = min(points, key=lambda point: abs(point[1] - F_TARGET))
-    return best[0], best[1], kvco
+def tuning_curve(workdir, band, centre, f_centre):
+    """Frequency against vctrl over the window, the oscillator's model at this corner."""
+    points = []
+    for offset in CURVE_OFFSETS:
+        vctrl = centre + offset
+        points.append((vctrl, f_centre if offset == 0 else vco_frequency(workdir, band, vctrl)))
+    vctrl, frequency = (np.array(values) for values in zip(*points))
+    rising = [index for index in range(len(vctrl) - 1)
+              if frequency[index] <= F_TARGET <= frequency[index + 1]]
+    if not rising:
+        raise RuntimeError(f"band {band}: no rising part of the curve holds {F_TARGET / 1e6:.1f} MHz "
+                           f"({np.round(frequency / 1e6, 1)} MHz)")
+    return vctrl, frequency, rising[-1]
 
 
 DTC_NETLIST = """
@@ -149,7 +196,41 @@ write dtc.raw v(clock) v(out)
     half = float(os.environ["SIGNOFF_VCORE"]) / 2
     start = measure.crossings(data["time"], data["v(clock)"], half)
     end = measure.crossings(data["time"], data["v(out)"], half)
-    return measure.pair_edges(start[-1:], end)[0]
+    later = end[end > start[-1]]
+    if len(later) == 0:
+        raise RuntimeError(f"no dtc output edge after the clock edge at code {code}")
+    return later[0] - start[-1]
+
+
+
+REF_NETLIST = """
+vvcore vcore 0 {vcore}
+vref ref_source 0 pulse(0 {vcore} 2n 100p 100p %(high)g %(period)g)
+rref ref_source ref 50
+xref vcore 0 ref ref_out ref_buffer
+xload load ref_out vcore 0 sg13g2_inv_2
+.options method=trap
+.control
+tran 2p %(stop)g 0 2p
+set filetype=binary
+write ref.raw v(ref) v(ref_out)
+.endc
+.end
+"""
+
+
+def reference_delay(workdir):
+    """ref pin to ref_buffer output, rising edges."""
+    body = REF_NETLIST % {"high": T_REF / 2 - 100e-12, "period": T_REF, "stop": 2 * T_REF + 2e-9}
+    result = spice.run(body, "ref", workdir, expect="ref.raw")
+    data = spice.read_raw(result.outputs[0])
+    half = float(os.environ["SIGNOFF_VCORE"]) / 2
+    start = measure.crossings(data["time"], data["v(ref)"], half)
+    end = measure.crossings(data["time"], data["v(ref_out)"], half)
+    later = end[end > start[-1]]
+    if len(later) == 0:
+        raise RuntimeError("no ref_buffer edge after the last reference edge")
+    return later[0] - start[-1]
 
 
 def compile_logic(workdir, band, gain, scale, trim):
@@ -162,39 +243,118 @@ def compile_logic(workdir, band, gain, scale, trim):
     command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     subprocess.run(command, check=True)
 
+    command = ["iverilog", "-g2012", "-o", str(Path(workdir) / "settling_cosim.vvp")]
+    for name, value in parameters.items():
+        command += ["-P", f"settling_cosim.{name}={value}"]
+    command += [str(ROOT / "benches" / name) for name in ("settling_cosim.sv", "ctrl_cosim.sv",
+                                                         "divider_model.sv")]
+    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(command, check=True)
 
-LOOP_NETLIST = """
-.include "%(top)s"
+
+SOURCES = """
 vavdd avdd 0 {vdd}
 vvcore vcore 0 {vcore}
 vreset reset_source 0 {vcore}
 rreset reset_source rst_n 1k
 vref ref_source 0 pulse(0 {vcore} %(ref_delay)g 100p 100p %(ref_high)g %(ref_period)g)
 rref ref_source ref 50
+"""
+
+CODES = (["p3", "p2", "p1", "p0"] + [f"d{i}" for i in range(7, -1, -1)]
+         + [f"trim{i}" for i in range(7, -1, -1)]
+         + ["band3", "band2", "band1", "band0", "scale1", "scale0",
+            "ring_en", "pump_en", "vctrl_pre", "vctrl_dis"])
+
+# the settling run: oscillator and divider behavioural, fitted at this corner, the rest transistors
+SETTLING_NETLIST = """
+xbias avdd 0 ib_ring ib_buf ib_div2 ib_loi ib_loq ib_div ib_cp bias
+xl1 ib_ring ib_ring 0 0 sg13_hv_nmos w=4u l=1u
+xl2 ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=1u
+xl3 ib_div2 ib_div2 0 0 sg13_hv_nmos w=4u l=1u
+xl4 ib_loi ib_loi 0 0 sg13_hv_nmos w=4u l=1u
+xl5 ib_loq ib_loq 0 0 sg13_hv_nmos w=4u l=1u
+xl6 ib_div ib_div 0 0 sg13_hv_nmos w=4u l=1u
+xdtc vcore 0 div_out d7 d6 d5 d4 d3 d2 d1 d0 clk_dtc dtc
+xref vcore 0 ref ref_out ref_buffer
+xpfd vcore 0 ref_out clk_dtc trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 up dn early pfd
+xcp avdd vcore 0 up dn scale1 scale0 pump_en vctrl_pre vctrl_dis ib_cp vctrl cp
+xlpf vctrl 0 lpf
+
+aadc [ref_out clk_dtc early rst_n] [dig_ref dig_dtc dig_early dig_rst] settling_adc
+.model settling_adc adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=2p fall_delay=2p
+* the 2 ns output delay stands for the placed logic and, on div_d, for the divider's latency
+actrl [vco_d dig_ref dig_dtc dig_early dig_rst] [%(dig)s div_d] settling_ctrl
+.model settling_ctrl d_cosim simulation="ivlng" sim_args=["settling_cosim.vvp"] delay=2n
+adac [%(dig)s] [%(drv)s] settling_dac
+.model settling_dac dac_bridge out_low=0 out_high={vcore} t_rise=30p t_fall=30p
+%(drivers)s
+
+aosc vctrl vco_d settling_vco
+.model settling_vco d_osc cntl_array=[%(cntl)s] freq_array=[%(freq)s]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
+avco [vco_d div_d] [vco div_drive] settling_edge
+.model settling_edge dac_bridge out_low=0 out_high={vcore} t_rise=20p t_fall=20p
+xdivout div_out div_drive vcore 0 sg13g2_buf_2
+
+%(hints)s
+.ic v(vctrl)=%(vctrl)g v(xlpf.zero)=%(vctrl)g
+.options method=trap rshunt=1e12
+.control
+save v(ref_out) v(clk_dtc) v(vctrl) v(vco) i(vavdd) i(vvcore)
+tran 5p %(stop)g 0 %(max_step)g
+set filetype=binary
+write %(name)s.raw v(ref_out) v(clk_dtc) v(vctrl) v(vco) i(vavdd) i(vvcore)
+rusage everything
+.endc
+.end
+"""
+
+
+def settling_deck(name, vctrl, ref_delay, stop, curve, hints):
+    drivers = "\n".join(f"xdrv_{code} {code} drv_{code} vcore 0 sg13g2_inv_1" for code in CODES
+                        if not code.startswith("p") and not code.startswith("band")
+                        and code != "ring_en")
+    values = {"name": name, "vctrl": vctrl, "stop": stop, "max_step": 200e-12, "hints": hints,
+              "dig": " ".join("dig_" + code for code in CODES),
+              "drv": " ".join("drv_" + code for code in CODES), "drivers": drivers,
+              "cntl": " ".join(f"{v:.4f}" for v in curve[0]),
+              "freq": " ".join(f"{f:.6e}" for f in curve[1])}
+    sources = SOURCES % {"ref_delay": ref_delay, "ref_high": T_REF / 2 - 100e-12,
+                         "ref_period": T_REF}
+    return sources + SETTLING_NETLIST % values
+
+
+# ten reference cycles with every block as transistors and the logic through d_cosim
+TRANSISTOR_NETLIST = """
+.include "%(top)s"
 xtop avdd vcore 0 ref rst_n lo_ip lo_in lo_qp lo_qn lindrel
 clo1 lo_ip 0 100f
 clo2 lo_in 0 100f
 clo3 lo_qp 0 100f
 clo4 lo_qn 0 100f
-.ic v(xtop.vctrl)=%(vctrl)g %(lpf_ic)s
-.options method=trap
-"""
-
-
-def loop_deck(vctrl, ref_delay, stop, name):
-    values = {"top": ROOT / "circuits" / "lindrel.spice", "vctrl": vctrl,
-              "lpf_ic": "v(xtop.xlpf.zero)=%g" % vctrl,
-              "ref_delay": ref_delay, "ref_high": T_REF / 2 - 100e-12, "ref_period": T_REF}
-    return LOOP_NETLIST % values + f"""
+%(hints)s
+.ic v(xtop.vctrl)=%(vctrl)g v(xtop.xlpf.zero)=%(vctrl)g
+.options method=trap rshunt=1e12
 .control
-save v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.vctrl) v(xtop.vco_p) v(xtop.vco_n) i(vavdd) i(vvcore)
-tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}
+save v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.div_out) v(xtop.vctrl) v(xtop.vco_p) v(xtop.vco_n)
++ v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vavdd) i(vvcore)
+tran %(step).4g %(stop)g 0 %(step).4g
 set filetype=binary
-write {name}.raw v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.vctrl) v(xtop.vco_p) v(xtop.vco_n) i(vavdd) i(vvcore)
+write transistors.raw v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.div_out) v(xtop.vctrl)
++ v(xtop.vco_p) v(xtop.vco_n) v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vavdd) i(vvcore)
 rusage everything
 .endc
 .end
 """
+
+
+def transistor_deck(vctrl, ref_delay, stop, hints):
+    sources = SOURCES % {"ref_delay": ref_delay, "ref_high": T_REF / 2 - 100e-12,
+                         "ref_period": T_REF}
+    return sources + TRANSISTOR_NETLIST % {"top": ROOT / "circuits" / "lindrel.spice",
+                                           "hints": hints, "vctrl": vctrl, "step": STEP,
+                                           "stop": stop}
 
 
 def step_cost(log_text):
@@ -205,6 +365,78 @@ def step_cost(log_text):
     return float(seconds.group(1)), int(points.group(1))
 
 
+def log(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def settling_figures(workdir, data, vcore):
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(ref_out)"], vcore / 2)
+    dtc_edges = measure.crossings(t, data["v(clk_dtc)"], vcore / 2)
+    vco_edges = measure.crossings(t, data["v(vco)"], vcore / 2)
+    end = ref_edges[-1]
+    start = end - WINDOW_CYCLES * T_REF
+    window_ref = ref_edges[(ref_edges > start - 1e-12) & (ref_edges < end - T_REF / 2)]
+    window_vco = vco_edges[(vco_edges >= start) & (vco_edges <= end)]
+    differences = measure.pair_edges(window_ref, dtc_edges)
+
+    usable = ref_edges[(ref_edges > dtc_edges[0] - T_REF / 2) & (ref_edges < dtc_edges[-1])]
+    phase = np.array([measure.pair_edges([edge], dtc_edges)[0] if
+                      np.min(np.abs(dtc_edges - edge)) < T_REF / 2 else np.nan
+                      for edge in usable])
+    np.savetxt(workdir / "lock_transient.csv",
+               np.column_stack([usable, phase, np.interp(usable, t, data["v(vctrl)"])]),
+               delimiter=",", header="time_s,dtc_minus_ref_s,vctrl_v")
+    return {
+        "freq_error_ppm": measure.freq_error_ppm(window_vco, F_TARGET),
+        "phase_error_ps": measure.phase_error_ps(differences),
+        "phase_offset_ps": float(np.mean(differences)) * 1e12,
+        "ref_spur_dbc": measure.spur_dbc(window_vco, F_REF),
+        "initial_phase_ns": float(phase[0]) * 1e9,
+        "vctrl_final_v": float(np.interp(end, t, data["v(vctrl)"])),
+    }
+
+
+def transistor_figures(data, vdd, vcore):
+    """Count and correction sign over the ten cycles, and the power of the whole loop."""
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(xtop.ref_out)"], vcore / 2)
+    dtc_edges = measure.crossings(t, data["v(xtop.clk_dtc)"], vcore / 2)
+    div_edges = measure.crossings(t, data["v(xtop.div_out)"], vcore / 2)
+    vco_edges = measure.crossings(t, data["v(xtop.vco_p)"] - data["v(xtop.vco_n)"], 0.0)
+    if len(div_edges) < TRANSISTOR_CYCLES:
+        raise RuntimeError(f"{len(div_edges)} divider edges in the transistor run")
+
+    # p is read 8 ns into each cycle, after the logic has moved it
+    counts, errors = [], 0
+    for first, second in zip(div_edges[:-1], div_edges[1:]):
+        count = int(np.sum((vco_edges > first) & (vco_edges <= second)))
+        bits = [np.interp(first + 8e-9, t, data[f"v(xtop.p{i})"]) > vcore / 2 for i in range(4)]
+        ratio = 16 + sum(bit << i for i, bit in enumerate(bits))
+        counts.append(count)
+        errors += count != ratio
+
+    # each reference cycle: a late dtc edge must raise vctrl by the next reference edge
+    judged, wrong = 0, 0
+    for edge, following in zip(ref_edges[:-1], ref_edges[1:]):
+        if np.min(np.abs(dtc_edges - edge)) > T_REF / 2:
+            continue
+        error = measure.pair_edges([edge], dtc_edges)[0]
+        if abs(error) < 30e-12:
+            continue
+        change = np.interp(following, t, data["v(xtop.vctrl)"]) - np.interp(edge, t, data["v(xtop.vctrl)"])
+        judged += 1
+        wrong += np.sign(change) != np.sign(error)
+    if judged == 0:
+        raise RuntimeError("no reference cycle with a phase error to judge the correction by")
+
+    end = t[-1]
+    power = measure.average_power_mw(t, [(vdd, data["i(vavdd)"]), (vcore, data["i(vvcore)"])],
+                                     end - 4 * T_REF, end)
+    return {"count_errors": errors, "cycles_counted": len(counts),
+            "correction_errors": int(wrong), "corrections_judged": judged, "power_mw": power}
+
+
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -212,73 +444,62 @@ def main():
     began = time.time()
 
     # oscillator at this corner
-    vctrl_centre = (1.45 + vdd - 0.25) / 2
-    band, scan = choose_band(workdir / "tune", vctrl_centre)
-    vctrl, f_preset, kvco = solve_vctrl(workdir / "tune", band, vctrl_centre)
+    centre = vdd - 0.25 - 0.42
+    band, f_centre = choose_band(workdir / "tune", centre)
+    curve = tuning_curve(workdir / "tune", band, centre, f_centre)
+    *curve, segment = curve
+    (v0, v1), (f0, f1) = curve[0][segment:segment + 2], curve[1][segment:segment + 2]
+    kvco = (f1 - f0) / (v1 - v0)
+    vctrl = float(v0 + (F_TARGET - f0) / kvco)
     loop_gain = [scale * 100e-6 * kvco for scale in PUMP_SCALES]
     scale = min(range(4), key=lambda code: abs(np.log(loop_gain[code] / NOMINAL_LOOP_GAIN)))
+    log(f"band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V, pump scale {scale}")
 
-    # dtc gain at this corner over the code range in use
+    # dtc gain over the code range in use
     low, high = dtc_delay(workdir / "dtc", 16), dtc_delay(workdir / "dtc", 176)
     lsb = (high - low) / 160
     gain = int(round(T_VCO / lsb * 16))
     if not 1024 <= gain <= 4095:
         raise RuntimeError(f"dtc gain {gain / 16:.1f} codes a period lies outside the logic's range")
-
-    # first divider edge without a reference, then the loop with the reference 1 ns ahead
+    buffer_delay = reference_delay(workdir / "ref")
     compile_logic(workdir, band, gain, scale, 128)
-    probe = spice.run(loop_deck(vctrl, 200e-9, 60e-9, "first"), "first", workdir, expect="first.raw")
+    bias_hints = block_hints(workdir / "hint", "", band, vctrl, ("xbias",), ".ic")
+
+    # settling run, its first dtc edge found with the reference held back
+    probe = spice.run(settling_deck("first", vctrl, 1e-6, 40e-9, curve, bias_hints), "first",
+                      workdir, expect="first.raw")
     data = spice.read_raw(probe.outputs[0])
-    first_dtc = measure.crossings(data["time"], data["v(xtop.clk_dtc)"], vcore / 2)
+    first_dtc = measure.crossings(data["time"], data["v(clk_dtc)"], vcore / 2)
     if len(first_dtc) == 0:
-        raise RuntimeError("no clk_dtc edge within 60 ns of the start")
-    reference_delay = float(os.environ.get("LOOP_REF_DELAY", "0.25e-9"))
-    ref_delay = first_dtc[0] - PHASE_STEP - reference_delay - 50e-12
+        raise RuntimeError("no clk_dtc edge within 40 ns of the start")
+    ref_delay = first_dtc[0] - PHASE_STEP - buffer_delay - 50e-12
+    result = spice.run(settling_deck("settling", vctrl, ref_delay, SETTLING_STOP, curve,
+                                     bias_hints), "settling", workdir, expect="settling.raw")
+    settling_seconds, settling_points = step_cost(result.text)
+    figures = settling_figures(workdir, spice.read_raw(result.outputs[0]), vcore)
+    log(f"settling run: {settling_points} steps in {settling_seconds:.0f} s")
 
-    result = spice.run(loop_deck(vctrl, ref_delay, STOP, "loop"), "loop", workdir, expect="loop.raw")
+    # ten cycles on transistors, started from the same codes and vctrl
+    hints = block_hints(workdir / "hint", "xtop.", band, vctrl, ("xbias", "xvco", "xdivider"), ".ic")
+    stop = (TRANSISTOR_CYCLES + 2) * T_REF
+    result = spice.run(transistor_deck(vctrl, first_dtc[0] - buffer_delay - 50e-12, stop, hints),
+                       "transistors", workdir, expect="transistors.raw")
     seconds, points = step_cost(result.text)
-    data = spice.read_raw(result.outputs[0])
-    t = data["time"]
+    figures.update(transistor_figures(spice.read_raw(result.outputs[0]), vdd, vcore))
 
-    ref_edges = measure.crossings(t, data["v(xtop.ref_out)"], vcore / 2)
-    dtc_edges = measure.crossings(t, data["v(xtop.clk_dtc)"], vcore / 2)
-    vco_edges = measure.crossings(t, data["v(xtop.vco_p)"] - data["v(xtop.vco_n)"], 0.0)
-    end = ref_edges[-1]
-    start = end - WINDOW_CYCLES * T_REF
-    window_ref = ref_edges[(ref_edges > start - 1e-12) & (ref_edges < end - T_REF / 2)]
-    window_vco = vco_edges[(vco_edges >= start) & (vco_edges <= end)]
-    differences = measure.pair_edges(window_ref, dtc_edges)
-    initial = measure.pair_edges(ref_edges[:1], dtc_edges)[0]
-
-    power = measure.average_power_mw(t, [(vdd, data["i(vavdd)"]), (vcore, data["i(vvcore)"])],
-                                     start, end)
-
-    trace = np.column_stack([ref_edges[: len(ref_edges)],
-                             np.interp(ref_edges, t, data["v(xtop.vctrl)"])])
-    np.savetxt(workdir / "lock_vctrl.csv", trace, delimiter=",", header="time_s,vctrl_v")
-    pairs = [(edge, measure.pair_edges([edge], dtc_edges)[0]) for edge in ref_edges[:-1]]
-    np.savetxt(workdir / "lock_phase.csv", np.array(pairs), delimiter=",",
-               header="time_s,dtc_minus_ref_s")
-
-    measure.print_figures({
-        "freq_error_ppm": measure.freq_error_ppm(window_vco, F_TARGET),
-        "phase_error_ps": measure.phase_error_ps(differences),
-        "phase_offset_ps": float(np.mean(differences)) * 1e12,
-        "power_mw": power,
-        "ref_spur_dbc": measure.spur_dbc(window_vco, F_REF),
-        "initial_phase_ns": initial * 1e9,
+    figures.update({
         "band": band,
         "vctrl_preset_v": vctrl,
-        "f_preset_mhz": f_preset / 1e6,
         "kvco_mhz_per_v": kvco / 1e6,
         "pump_scale": scale,
         "dtc_lsb_ps": lsb * 1e12,
         "dtc_gain_codes": gain / 16,
-        "vctrl_final_v": float(np.interp(end, t, data["v(xtop.vctrl)"])),
-        "loop_steps": points,
-        "ms_per_step": seconds / points * 1e3,
+        "settling_steps": settling_points,
+        "transistor_steps": points,
+        "transistor_ms_per_step": seconds / points * 1e3,
         "loop_minutes": (time.time() - began) / 60,
     })
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":

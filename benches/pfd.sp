@@ -6,6 +6,7 @@ vcore vcore 0 {vcore}
 vlogic logic 0 {vcore}
 
 * stimulus
+* pulse widths stay off the half period, because ngspice stalled on that breakpoint
 vref_source ref_source 0 pulse(0 {vcore} 2n 80p 80p 7.5n 15.625n)
 vdiv_source div_source 0 pulse(0 {vcore} {2n+skew} 80p 80p 7.5n 15.625n)
 rref_source ref_source ref_pad 100
@@ -25,9 +26,13 @@ vtrim0 trim0 0 pwl(0 0 40n 0 40.1n {vcore})
 
 xdut vcore 0 ref div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 up dn early pfd
 
-* pump level shifter inputs, until the cp is instantiated
-cup up 0 10f
-cdn dn 0 10f
+* pump at scale 1 with vctrl held at the window centre
+vavdd avdd 0 {vdd}
+vbias_rail bias_rail 0 {vdd}
+iib bias_rail ib 50u
+vwindow window 0 {0.74*vdd}
+vpump_meter window vctrl 0
+xpump avdd logic 0 up dn 0 logic logic 0 0 ib vctrl cp
 
 .control
 set noaskquit
@@ -52,6 +57,23 @@ echo "trim_span_ps = $&trim_span_ps"
 echo "pfd_ua = $&pfd_ua"
 echo "trim_delay_mid_ps = $&mid_ps"
 
+* pump charge near zero phase error, to show there is no dead zone
+meas tran charge_zero integ i(vpump_meter) from=17n to=32n
+set charge_zero = "$&charge_zero"
+alterparam skew = 50p
+reset
+tran 5p 32n
+meas tran charge_late integ i(vpump_meter) from=17n to=32n
+set charge_late = "$&charge_late"
+alterparam skew = -50p
+reset
+tran 5p 32n
+meas tran charge_early integ i(vpump_meter) from=17n to=32n
+let zero_charge_fc = -1e15 * $charge_zero
+let pump_gain_ua = 1e6 * (charge_early - $charge_late) / 100p
+echo "zero_charge_fc = $&zero_charge_fc"
+echo "pump_gain_ua = $&pump_gain_ua"
+
 * sampler decision point at code 128, by bisection on the skew
 set low = -500e-12
 set high = 500e-12
@@ -60,7 +82,7 @@ repeat 10
   set trial = "$&trial"
   alterparam skew = $trial
   reset
-  tran 5p 6n
+  tran 5p 5.5n
   let decision = v(early)[length(v(early)) - 1]
   if decision > 0.6
     set high = "$trial"

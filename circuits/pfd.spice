@@ -1,30 +1,30 @@
-.subckt pfd_trim vcore vss in b7 b6 b5 b4 b3 b2 b1 b0 out
+.subckt pfd_trim vcore vss in bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 out
 
 * slope driver
-xmn slope in vss vss sg13_lv_nmos w=2.3e-6 l=0.13e-6 ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-6 ps=5.28e-6 m=1 $ sets the falling slope so one load unit adds 1.6 ps
-xmp slope in vcore vcore sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1 $ only restores the node, the rising edge is not timed
+xslope_n slope in vss vss sg13_lv_nmos w=2.3e-6 l=0.13e-6 ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-6 ps=5.28e-6 m=1 $ sets the falling slope so one load unit adds 1.6 ps
+xslope_p slope in vcore vcore sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1 $ only restores the node, the rising edge is not timed
 
 * binary loads
-xc0 slope n0 cap_cmim w=1.2e-6 l=1.2e-6 m=1 $ one unit, smallest mim plate
-xs0 n0 b0 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1 $ on resistance well below the slope time
-xc1 slope n1 cap_cmim w=1.2e-6 l=1.2e-6 m=2 $ two units
-xs1 n1 b1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2 $ scaled with its load
-xc2 slope n2 cap_cmim w=1.2e-6 l=1.2e-6 m=4 $ four units
-xs2 n2 b2 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4 $ scaled with its load
-xc3 slope n3 cap_cmim w=1.2e-6 l=1.2e-6 m=8 $ eight units
-xs3 n3 b3 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8 $ scaled with its load
-xc4 slope n4 cap_cmim w=1.2e-6 l=1.2e-6 m=16 $ 16 units
-xs4 n4 b4 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16 $ scaled with its load
-xc5 slope n5 cap_cmim w=1.2e-6 l=1.2e-6 m=32 $ 32 units
-xs5 n5 b5 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=32 $ scaled with its load
-xc6 slope n6 cap_cmim w=1.2e-6 l=1.2e-6 m=64 $ 64 units
-xs6 n6 b6 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=64 $ scaled with its load
-xc7 slope n7 cap_cmim w=1.2e-6 l=1.2e-6 m=128 $ 128 units
-xs7 n7 b7 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=128 $ scaled with its load
+xload0 slope load0 cap_cmim w=1.2e-6 l=1.2e-6 m=1 $ one unit, smallest mim plate
+xswitch0 load0 bit0 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1 $ on resistance well below the slope time
+xload1 slope load1 cap_cmim w=1.2e-6 l=1.2e-6 m=2 $ two units
+xswitch1 load1 bit1 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2 $ scaled with its load
+xload2 slope load2 cap_cmim w=1.2e-6 l=1.2e-6 m=4 $ four units
+xswitch2 load2 bit2 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4 $ scaled with its load
+xload3 slope load3 cap_cmim w=1.2e-6 l=1.2e-6 m=8 $ eight units
+xswitch3 load3 bit3 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8 $ scaled with its load
+xload4 slope load4 cap_cmim w=1.2e-6 l=1.2e-6 m=16 $ 16 units
+xswitch4 load4 bit4 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16 $ scaled with its load
+xload5 slope load5 cap_cmim w=1.2e-6 l=1.2e-6 m=32 $ 32 units
+xswitch5 load5 bit5 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=32 $ scaled with its load
+xload6 slope load6 cap_cmim w=1.2e-6 l=1.2e-6 m=64 $ 64 units
+xswitch6 load6 bit6 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=64 $ scaled with its load
+xload7 slope load7 cap_cmim w=1.2e-6 l=1.2e-6 m=128 $ 128 units
+xswitch7 load7 bit7 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=128 $ scaled with its load
 
 * restoring inverter
-xon out slope vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=1 $ small input load on the slope
-xop out slope vcore vcore sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-6 ps=3.68e-6 m=1 $ drives one flip-flop clock, timed edge
+xrestore_n out slope vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=1 $ small input load on the slope
+xrestore_p out slope vcore vcore sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-6 ps=3.68e-6 m=1 $ drives one flip-flop clock, timed edge
 
 * wiring estimate
 cw_slope slope vss 10f
@@ -41,7 +41,7 @@ xlow low vcore vss sg13g2_tielo $ replica code bits
 xref_flop up_q up_qn ref high reset_n vcore vss sg13g2_dfrbp_1 $ kit flip-flop
 xdiv_flop dn_q dn_qn div high reset_n vcore vss sg13g2_dfrbp_1 $ kit flip-flop
 xboth both_n up_q dn_q vcore vss sg13g2_nand2_1 $ reset request
-xreset_delay reset_n both_n vcore vss sg13g2_buf_1 $ holds reset until the slower flip-flop has cleared, and drives both pins
+xreset_delay reset_n both_n vcore vss sg13g2_dlygate4sd3_1 $ stretches the overlap to about 0.85 ns at typ so the pump current settles in both pulses
 
 * outputs
 xup_buffer up up_q vcore vss sg13g2_buf_2 $ drives the pump level shifter
@@ -51,7 +51,7 @@ xdn_buffer dn dn_q vcore vss sg13g2_buf_2 $ drives the pump level shifter
 xclock vcore vss div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 div_late pfd_trim $ trimmed copy of div
 
 * sampler data
-xdata vcore vss ref low low high high low high high high ref_late pfd_trim $ replica path at a fixed code
+xdata vcore vss ref low low high high low high high high ref_late pfd_trim $ code 55, not 128, so the flip-flop setup time is taken out and trim code 128 decides at zero skew
 
 * sampler
 xsampler early_q early_qn div_late ref_late high vcore vss sg13g2_dfrbp_1 $ kit flip-flop, decides at its own setup offset

@@ -1,1 +1,74 @@
+.subckt vco_ring_bias avdd vcore vss en band3 band2 band1 band0 ib_ring vring vbase vhigh vbn vcasc vbp enb
 
+* enable
+xinv enb en vcore vss sg13g2_inv_1 $ smallest kit inverter, drives only static switch gates
+
+* tail reference and its filter
+xd ib_ring ib_ring vss vss sg13_hv_nmos w=28u l=0.5u ng=1 ad=9.52e-12 as=9.52e-12 pd=56.68u ps=56.68u $ 50 uA into 28 um, so a 26 um leg copies 46 uA
+xrf ib_ring vbn vss rppd w=0.5u l=500u $ about 260 kohm, with xcf a 65 kHz corner
+xcf vbn vss cap_cmim w=80u l=80u $ 9.6 pF
+xoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ pulls every tail gate to vss when en is low
+
+* pmos bias
+xnm pbias vbn vss vss sg13_hv_nmos w=28u l=0.5u ng=1 ad=9.52e-12 as=9.52e-12 pd=56.68u ps=56.68u $ 50 uA copy of ib_ring
+xpd pbias pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ low overdrive so the sources below keep headroom at 2.375 V
+
+* reference string, vring = V_be + 0.8 V
+xps vtop pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA into the string
+xr1 vtop vhigh vss rppd w=0.5u l=13.2u $ 0.4 V at 50 uA
+xr2 vhigh vbase vss rppd w=0.5u l=6.6u $ 0.2 V at 50 uA
+xr3 vbase vbe vss rppd w=0.5u l=6.6u $ 0.2 V, sets the base bias above V_be
+xqd vbe vbe vss vss npn13G2 Nx=1 $ one emitter at 50 uA sits close to a ring HBT at its peak current
+xrr vtop vref vss rppd w=0.5u l=500u $ filters the vring reference with xcr
+xcr vref vss cap_cmim w=80u l=80u $ 9.6 pF, 65 kHz with xrr
+
+* vring regulator
+xot otail vbn vss vss sg13_hv_nmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u m=2 $ 70 uA, twice the diode current at mid band
+xoa pgate vref otail vss sg13_hv_nmos w=80u l=0.5u ng=1 ad=27.2e-12 as=27.2e-12 pd=160.68u ps=160.68u $ wide pair for gm, holds vring within about 50 mV from band 0 to band 15
+xob avdd vring otail vss sg13_hv_nmos w=80u l=0.5u ng=1 ad=27.2e-12 as=27.2e-12 pd=160.68u ps=160.68u $ matches xoa
+xop pgate pgate avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ mirror input, one seventieth of the pass device
+xpass vring pgate avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u m=70 $ up to 4.9 mA with 0.7 V across it
+xcv vring vss cap_cmim w=100u l=100u $ 15 pF, dominant pole and bypass for the ring current
+xdown vring enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ discharges vring when en is low
+
+* cascode bias
+xcs vcasc pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA
+xcd vcasc vcasc vss vss sg13_hv_nmos w=3u l=1u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ narrow diode puts the cascode sources near 0.2 V
+
+* folded-cascode load bias amplifier
+xft ftail pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA tail
+xf1 f1 vrep ftail avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ pmos pair because the inputs sit at V_be
+xf2 f2 vbe ftail avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ matches xf1
+xf3 f1 vbn vss vss sg13_hv_nmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ 35 uA fold, above half the tail
+xf4 f2 vbn vss vss sg13_hv_nmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf3
+xf5 fo1 vcasc f1 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ cascode shares the tail cascode bias
+xf6 vbp vcasc f2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ matches xf5
+xf7 fo1 fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ mirror load
+xf8 vbp fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf7
+xcb vbp vss cap_cmim w=40u l=40u $ 2.4 pF, dominant pole of the replica loop
+xbpd vbp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u $ holds the load gates low so no lv gate floats up with vring down
+
+* replica half-cell at one tenth of a cell
+xrq vrep vhigh rtail vss npn13G2 Nx=1 $ on-side transistor, base at the peak base level
+xrd vrep vrep vring vring sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476e-12 as=0.476e-12 pd=3.48u ps=3.48u $ one tenth of xdp
+xrs vrep vbp vring vring sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ one tenth of xsp
+xrc rtail vcasc rmid vss sg13_hv_nmos w=40u l=0.5u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ one tenth of the cell cascode
+xrt rmid vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=11 $ one tenth of the base leg
+xrs3 rmid band3 rleg3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=8 $ small switch, 4.6 uA a unit
+xrt3 rleg3 vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=8 $ band3 leg
+xrs2 rmid band2 rleg2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=4 $ scaled with its leg
+xrt2 rleg2 vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=4 $ band2 leg
+xrs1 rmid band1 rleg1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=2 $ scaled with its leg
+xrt1 rleg1 vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=2 $ band1 leg
+xrs0 rmid band0 rleg0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=1 $ one unit
+xrt0 rleg0 vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=1 $ band0 leg
+
+* wiring estimate
+cw_vbn vbn vss 10f
+cw_vbp vbp vss 20f
+cw_vcasc vcasc vss 10f
+cw_vbase vbase vss 20f
+cw_vhigh vhigh vss 10f
+cw_pgate pgate vss 10f
+cw_vrep vrep vss 5f
+.ends

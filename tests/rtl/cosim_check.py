@@ -51,8 +51,8 @@ edges = rising("v(clk_dtc)")
 release = rising("v(rst_n)")[0]
 first = next(k for k, t in enumerate(edges) if t > release)
 
-# two edges of reset synchroniser, then the accumulator runs
-residue, carry, p, code = 0, 0, 8, 0
+# two edges of reset synchroniser, then the accumulator runs; p leaves reset at the preset ratio
+residue, carry, p, code = 0, 0, N_INT - 16, 0
 mismatches = 0
 lines = []
 for k in range(len(edges) - 1):

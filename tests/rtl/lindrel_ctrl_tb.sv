@@ -254,7 +254,7 @@ module lindrel_ctrl_tb;
         #2000 rst_n = 1'b0;
         #1;
         check(outputs_known() && !ring_en && vctrl_dis && !pump_en && !vctrl_pre
-              && p == 4'd8 && dtc_code == 8'd0, "reset while running");
+              && p == n_int[3:0] && dtc_code == 8'd0, "reset while running");
 
         // code and modulus alignment
         line_test(27, 2254438, "0.134375");

@@ -1,0 +1,56 @@
+# Lindrel
+
+Lindrel is a fractional-N frequency synthesizer IP on IHP SG13G2 for the sub-GHz bands of an
+IEEE 802.15.4g smart-utility-network transceiver. A three-stage HBT ring oscillator runs at 1558
+to 1856 MHz, and a CML divide-by-2 gives the quadrature LO at 779 to 928 MHz. The 64 MHz reference
+drives a charge-pump loop of 2 MHz bandwidth. A first-order 24-bit accumulator sets the divide
+ratio between 24 and 29, and a digital-to-time converter (DTC) delays each divider edge by the
+accumulator's residue, so the phase detector sees an integer-N error. Sign-sign LMS trims the DTC
+gain in the background.
+
+```
+ref ──► ref_buffer ───────────────────────────┬────► pfd ──► cp ──► lpf ──► vctrl
+                                              │       ▲                      │
+                                              ├─► sampler (trimmed clock)    ▼
+                                              │       │ early          vco: ring_cell x3,
+                          lindrel_ctrl ◄──────┘       │                ring_bias, vco_buffer
+                          clk_dtc: accumulator,       │                      │
+                          dtc_code, lms, offset ──code──► dtc ◄── divider ◄──┤
+                          ──────────────── p[3:0] ──────────►  (2 CML 2/3,   ▼
+                                                               d2s, 2 TSPC)  div2 ──► lo_buffer x2 ──► I, Q
+```
+
+RESULTS_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit a block, and the top netlist `lindrel.spice` |
+| `rtl/` | lindrel_ctrl, the fractional path in synthesisable SystemVerilog |
+| `benches/` | ngspice testbenches, the loop script and its measurement code |
+| `signoff/` | the sign-off configuration, the locked specification rows and the pending list |
+| `tests/` | tests of the measurement code and of the logic |
+| `doc/` | datasheet, design review, design failures, and the scripts that draw the plots |
+
+## Running it
+
+The closed loop at the typical corner, with the lock-transient plot:
+
+    make loop
+
+The tests, then the whole sign-off, then the pending list:
+
+    make test
+
+`make test` is what CI runs (`.ci/run` installs the packages first). Other targets are
+`make plots` (tuning curves) and `make rtl-test` (the logic's self-checking testbench).
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy and
+pytest (matplotlib for the plots), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command
+`signoff`. The sign-off runs every bench at the typical, slow and fast corners and holds each
+figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row,
+block and planted fault not met or not built yet with its reason.
