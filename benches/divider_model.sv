@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 
-// behavioural 2/3 chain for the settling run: din = {vco, ~p3, ~p2, ~p1, ~p0}, because the logic's
-// outputs arrive as the complements that its kit drivers restore
+// behavioural 2/3 chain for the settling run: din = {half, ~p3, ~p2, ~p1, ~p0}, where half runs
+// at half the oscillator frequency so that each of its edges is one oscillator period, and p
+// arrives as the complements that the logic's kit drivers restore
 module divider_model (
     input  logic [4:0] din,
     output logic [0:0] dout
@@ -12,7 +13,7 @@ module divider_model (
     logic       out = 1'b0;
 
     // the chain reads the modulus late in each cycle, after the logic has updated p
-    always @(posedge din[4]) begin
+    always @(din[4]) begin
         if (count == 5'd12)
             ratio <= 5'd16 + {1'b0, ~din[3:0]};
         if (count + 5'd1 >= ratio) begin

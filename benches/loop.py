@@ -290,10 +290,11 @@ adac [%(dig)s] [%(drv)s] settling_dac
 .model settling_dac dac_bridge out_low=0 out_high={vcore} t_rise=30p t_fall=30p
 %(drivers)s
 
+* the oscillator runs at half its frequency, one edge a period, to halve the simulator's breakpoints
 aosc vctrl vco_d settling_vco
 .model settling_vco d_osc cntl_array=[%(cntl)s] freq_array=[%(freq)s]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
-avco [vco_d div_d] [vco div_drive] settling_edge
+adivout [div_d] [div_drive] settling_edge
 .model settling_edge dac_bridge out_low=0 out_high={vcore} t_rise=20p t_fall=20p
 xdivout div_out div_drive vcore 0 sg13g2_buf_2
 
@@ -301,10 +302,10 @@ xdivout div_out div_drive vcore 0 sg13g2_buf_2
 .ic v(vctrl)=%(vctrl)g v(xlpf.zero)=%(vctrl)g
 .options method=trap rshunt=1e12
 .control
-save v(ref_out) v(clk_dtc) v(vctrl) v(vco) i(vavdd) i(vvcore)
+save v(ref_out) v(clk_dtc) v(vctrl) i(vavdd) i(vvcore)
 tran 5p %(stop)g 0 %(max_step)g
 set filetype=binary
-write %(name)s.raw v(ref_out) v(clk_dtc) v(vctrl) v(vco) i(vavdd) i(vvcore)
+write %(name)s.raw v(ref_out) v(clk_dtc) v(vctrl) i(vavdd) i(vvcore)
 rusage everything
 .endc
 .end
@@ -312,14 +313,15 @@ rusage everything
 
 
 def settling_deck(name, vctrl, ref_delay, stop, curve, hints):
+    # the modulus reaches the behavioural divider digitally, and band and ring_en drive nothing
+    unused = ("p3", "p2", "p1", "p0", "band3", "band2", "band1", "band0", "ring_en")
     drivers = "\n".join(f"xdrv_{code} {code} drv_{code} vcore 0 sg13g2_inv_1" for code in CODES
-                        if not code.startswith("p") and not code.startswith("band")
-                        and code != "ring_en")
+                        if code not in unused)
     values = {"name": name, "vctrl": vctrl, "stop": stop, "max_step": 200e-12, "hints": hints,
               "dig": " ".join("dig_" + code for code in CODES),
               "drv": " ".join("drv_" + code for code in CODES), "drivers": drivers,
               "cntl": " ".join(f"{v:.4f}" for v in curve[0]),
-              "freq": " ".join(f"{f:.6e}" for f in curve[1])}
+              "freq": " ".join(f"{f / 2:.6e}" for f in curve[1])}
     sources = SOURCES % {"ref_delay": ref_delay, "ref_high": T_REF / 2 - 100e-12,
                          "ref_period": T_REF}
     return sources + SETTLING_NETLIST % values
@@ -369,30 +371,34 @@ def log(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-def settling_figures(workdir, data, vcore):
+def nearest(edge, edges):
+    """Time from edge to the nearest of edges, or NaN beyond half a reference period."""
+    gap = edges[np.argmin(np.abs(edges - edge))] - edge
+    return gap if abs(gap) < T_REF / 2 else np.nan
+
+
+def settling_figures(workdir, data, vcore, kvco):
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref_out)"], vcore / 2)
     dtc_edges = measure.crossings(t, data["v(clk_dtc)"], vcore / 2)
-    vco_edges = measure.crossings(t, data["v(vco)"], vcore / 2)
     end = ref_edges[-1]
     start = end - WINDOW_CYCLES * T_REF
     window_ref = ref_edges[(ref_edges > start - 1e-12) & (ref_edges < end - T_REF / 2)]
-    window_vco = vco_edges[(vco_edges >= start) & (vco_edges <= end)]
+    window_dtc = dtc_edges[(dtc_edges > start - T_REF / 2) & (dtc_edges < end - T_REF / 2)]
     differences = measure.pair_edges(window_ref, dtc_edges)
 
     usable = ref_edges[(ref_edges > dtc_edges[0] - T_REF / 2) & (ref_edges < dtc_edges[-1])]
-    phase = np.array([measure.pair_edges([edge], dtc_edges)[0] if
-                      np.min(np.abs(dtc_edges - edge)) < T_REF / 2 else np.nan
-                      for edge in usable])
+    phase = np.array([nearest(edge, dtc_edges) for edge in usable])
     np.savetxt(workdir / "lock_transient.csv",
                np.column_stack([usable, phase, np.interp(usable, t, data["v(vctrl)"])]),
                delimiter=",", header="time_s,dtc_minus_ref_s,vctrl_v")
+    # the dtc edges run at exactly the reference frequency when the oscillator sits at N times it
     return {
-        "freq_error_ppm": measure.freq_error_ppm(window_vco, F_TARGET),
+        "freq_error_ppm": measure.freq_error_ppm(window_dtc, F_REF),
         "phase_error_ps": measure.phase_error_ps(differences),
         "phase_offset_ps": float(np.mean(differences)) * 1e12,
-        "ref_spur_dbc": measure.spur_dbc(window_vco, F_REF),
-        "initial_phase_ns": float(phase[0]) * 1e9,
+        "ref_spur_dbc": measure.fm_spur_dbc(t, data["v(vctrl)"], kvco, F_REF, start, end),
+        "initial_phase_ns": float(phase[np.isfinite(phase)][0]) * 1e9,
         "vctrl_final_v": float(np.interp(end, t, data["v(vctrl)"])),
     }
 
@@ -419,10 +425,8 @@ def transistor_figures(data, vdd, vcore):
     # each reference cycle: a late dtc edge must raise vctrl by the next reference edge
     judged, wrong = 0, 0
     for edge, following in zip(ref_edges[:-1], ref_edges[1:]):
-        if np.min(np.abs(dtc_edges - edge)) > T_REF / 2:
-            continue
-        error = measure.pair_edges([edge], dtc_edges)[0]
-        if abs(error) < 30e-12:
+        error = nearest(edge, dtc_edges)
+        if not abs(error) >= 30e-12:
             continue
         change = np.interp(following, t, data["v(xtop.vctrl)"]) - np.interp(edge, t, data["v(xtop.vctrl)"])
         judged += 1
@@ -476,7 +480,7 @@ def main():
     result = spice.run(settling_deck("settling", vctrl, ref_delay, SETTLING_STOP, curve,
                                      bias_hints), "settling", workdir, expect="settling.raw")
     settling_seconds, settling_points = step_cost(result.text)
-    figures = settling_figures(workdir, spice.read_raw(result.outputs[0]), vcore)
+    figures = settling_figures(workdir, spice.read_raw(result.outputs[0]), vcore, kvco)
     log(f"settling run: {settling_points} steps in {settling_seconds:.0f} s")
 
     # ten cycles on transistors, started from the same codes and vctrl

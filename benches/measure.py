@@ -208,3 +208,24 @@ def print_figures(figures):
             raise ValueError(f"figure {name} is {value}, so its check cannot run")
         lines.append(f"{name} = {float(value)!r}")
     print("\n".join(lines), flush=True)
+
+
+def fm_spur_dbc(t, v, gain, f_offset, t0, t1):
+    """Spur at f_offset from a control voltage v driving an oscillator of gain Hz/V."""
+    t = _vector(t, "t", 2)
+    v = _vector(v, "v", 2)
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} points and v has {v.size}")
+    _ascending(t, "t")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError("the window lies outside the record")
+    periods = int(np.floor((t1 - t0) * f_offset))
+    if periods < 1:
+        raise ValueError("the window is shorter than one period of the offset")
+    grid = np.linspace(t1 - periods / f_offset, t1, 64 * periods, endpoint=False)
+    samples = np.interp(grid, t, v)
+    amplitude = 2 * abs(np.mean(samples * np.exp(-2j * np.pi * f_offset * grid)))
+    beta = abs(gain) * amplitude / f_offset
+    if beta <= 0:
+        raise ValueError("no component at the offset")
+    return float(20 * np.log10(beta / 2))

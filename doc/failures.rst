@@ -35,20 +35,29 @@ Divider operating point with self-heating
    With the kit's self-heating on, the divider's HBTs drove the operating point to NaN. Every
    npn13G2 of the divider carries selft=0, about 0.1 mW a device.
 
-Oscillator in a small-swing mode
-   In the low bands near the top of the fine-tune window, the ring left its 0.8 V swing and
-   oscillated in a small-swing mode up to 5 GHz (vco bench, all corners). The tuning curve
-   was then discontinuous there.
+Oscillator in a small-swing mode (open)
+   In the low bands near the top of the fine-tune window, the ring leaves its 0.8 V swing and
+   oscillates in a small-swing mode up to 3.6 GHz at typ and 5 GHz at fast (vco bench:
+   curve_ok = 0, swing_min_v = 0.21 at typ). The fixed active resistor cancels the latch at a
+   lower vctrl in the low bands than in the high ones. Replacing the active resistor by a
+   vctrl-driven tail leg gave continuous curves in every band at typ and slow, but the
+   specification tunes the ring through the active resistor, so that change was withdrawn.
+   The fault stays open, and the osc_overlap figure still counts the small-swing points.
 
 Divider edges that depend on the ratio history
    With the ratio changed on every cycle, the interval between output edges deviated from N
    input periods by up to 55 ps at typ and 101 ps at slow while every count was right (divider
-   bench). In the fractional loop such an error reaches the phase detector directly.
+   bench). Tracing each edge back through the chain put 65 ps of it in the AC-coupled converter
+   that clocks the first TSPC cell. The output is now retimed by a kit flip-flop clocked from
+   the second CML cell through a DC-coupled converter, and the spread is 0.22 ps at typ, 0.35 ps
+   at slow and 0.19 ps at fast.
 
 Divider missing p0 at slow
    At slow the modulus returning through the TSPC cells and the CMOS-to-CML converter reached
    the second cell 270 ps after its track phase opened, so the first cell never swallowed a
-   pulse and every ratio with p0 = 1 came out one short (divider bench, slow).
+   pulse and every ratio with p0 = 1 came out one short (divider bench, slow). Both hv gates
+   of the converter are now driven by 2u/1u inverters, and every ratio counts at all three
+   corners.
 
 Loop integration
 ----------------
@@ -60,3 +69,41 @@ Operating point of the combined blocks
    core, the oscillator and the divider alone, each on ideal stimuli, and gives their inner
    nodes as .nodeset hints. Hints for div2 and the LO buffers misled the solver, because their
    levels follow the oscillator's output, so those two get none.
+
+Transistor loop too slow to settle
+   One step of the whole loop on transistors costs about 32 ms of CPU with 4.2 Newton
+   iterations a step (60 ns run at typ), so the 4 us settling run would take about three hours
+   a corner. The loop bench uses the specification's two-run form instead: a settling run with
+   a behavioural oscillator and divider fitted at the corner, and ten reference cycles on
+   transistors.
+
+Two Icarus simulations in one process
+   The logic and the behavioural divider were first two d_cosim instances. Icarus runs one
+   simulation a process, so the second failed and ngspice crashed. Both now sit in one
+   wrapper under a single d_cosim instance.
+
+Reset pulse at time zero
+   The bench's preset start cleared the logic with a reset that began at time zero, where the
+   flip-flops could miss the edge, so every output stayed unknown and the behavioural divider
+   never fired. The pulse now runs from 1 to 2 ps.
+
+Ratio 24 after reset
+   The modulus register reset to p = 8, so the first cycle after a preset start divided by 24
+   and turned a 1 ns phase step into 2.7 ns. p is now formed from a registered carry after the
+   register, so it leaves reset at the preset ratio with the same edge timing. The alignment
+   test and the d_cosim smoke test expect the new reset value.
+
+Lost falling edge in the behavioural divider
+   The model dropped its output at half the current ratio, so a cycle of 28 followed by one of
+   27 never fell and lost the next rising edge. It now falls at a fixed count.
+
+Breakpoints of the behavioural oscillator
+   Every oscillator edge and its measurement ramp forced the simulator to a breakpoint, about 11
+   steps an oscillator cycle. The oscillator now runs at half frequency with one event a period,
+   frequency error is taken from the DTC edges, and the reference spur from the 64 MHz part of
+   vctrl through the measured gain.
+
+Floating pump enable in the settling run
+   The driver list of the settling run skipped every code whose name began with p, which
+   took pump_en with p3 to p0. The enable floated at 0.54 V, the pump hardly acted, and vctrl
+   froze 1 ns away from lock. The list now names the skipped codes.

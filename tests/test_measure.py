@@ -219,3 +219,29 @@ def test_print_figures_rejects_non_numbers(value, capsys):
     with pytest.raises(ValueError):
         measure.print_figures({"freq_error_ppm": 1.0, "spur_dbc": value})
     assert capsys.readouterr().out == ""
+
+
+def test_fm_spur_of_a_known_ripple():
+    # 1 mV at 64 MHz on a 250 MHz/V input gives beta = 250e3 / 64e6, so -54.2 dBc
+    t = np.linspace(0, 1e-6, 200001)
+    v = 1.8 + 1e-3 * np.sin(2 * np.pi * 64e6 * t)
+    expected = 20 * np.log10(250e6 * 1e-3 / 64e6 / 2)
+    assert measure.fm_spur_dbc(t, v, 250e6, 64e6, 0.0, 1e-6) == pytest.approx(expected, abs=0.05)
+    assert measure.fm_spur_dbc(t, v, 500e6, 64e6, 0.0, 1e-6) == pytest.approx(expected + 6.02, abs=0.05)
+
+
+def test_fm_spur_ignores_other_frequencies():
+    t = np.linspace(0, 1e-6, 200001)
+    v = 1.8 + 1e-3 * np.sin(2 * np.pi * 32e6 * t) + 1e-6 * np.sin(2 * np.pi * 64e6 * t)
+    assert measure.fm_spur_dbc(t, v, 250e6, 64e6, 0.0, 1e-6) < -100
+
+
+def test_fm_spur_rejects_bad_windows():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.full_like(t, 1.8)
+    with pytest.raises(ValueError):
+        measure.fm_spur_dbc(t, v, 250e6, 64e6, 0.5e-6, 2e-6)
+    with pytest.raises(ValueError):
+        measure.fm_spur_dbc(t, v, 250e6, 64e6, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.fm_spur_dbc(t[:-1], v, 250e6, 64e6, 0.0, 0.5e-6)
