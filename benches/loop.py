@@ -185,7 +185,7 @@ def dtc_delay(workdir, code):
     body = DTC_NETLIST % {"period": T_REF, "code": bits} + f"""
 .options method=trap
 .control
-tran 2p {2 * T_REF + 4e-9:.4g} 0 2p
+tran 2p {2 * T_REF + 8e-9:.4g} 0 2p
 set filetype=binary
 write dtc.raw v(clock) v(out)
 .endc

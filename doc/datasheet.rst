@@ -60,14 +60,76 @@ presets. The register bus, standby and lock ports come with the register block a
 Blocks
 ------
 
-BLOCK_TABLE
+Each block is one SPICE file in ``circuits/``. Currents come from each block's own bench at typ
+on the schematic (bench named in the last column), with the bias currents fed from the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Devices
+     - Current at typ
+     - Bench
+   * - bias
+     - delta-V_be npn13G2 core with start-up, seven cascoded 50 uA outputs
+     - 23 MOS, 5 HBT
+     - 0.48 mA avdd
+     - bias
+   * - vco
+     - three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads,
+       latch, NMOS active resistor on vctrl), replica bias with vring regulator, CML buffer
+     - 89 MOS, 10 HBT
+     - 3.73 mA avdd (band 8, window centre)
+     - vco
+   * - div2
+     - two CML latches, I and Q at half the oscillator frequency
+     - 4 MOS, 13 HBT
+     - 0.86 mA avdd
+     - div2
+   * - lo_buffer (x2)
+     - AC-coupled CML buffer into 100 fF a side
+     - 3 MOS, 2 HBT
+     - 0.44 mA avdd each
+     - lo_buffer
+   * - divider
+     - two CML 2/3 cells, d2s, two TSPC 2/3 cells, p level shifters, CMOS-to-CML modulus
+       converter, output retimed by a kit flip-flop
+     - 121 MOS, 61 HBT
+     - 1.16 mA avdd, 0.23 mA vcore
+     - divider
+   * - dtc
+     - RC slope reset by a latch, 8 binary cap_cmim loads, threshold inverter
+     - 36 MOS
+     - 49 uA vcore (64 MHz)
+     - dtc
+   * - ref_buffer
+     - self-biased squarer, copy of the divider's output stage, copy of the DTC at code 128
+     - 53 MOS
+     - 66 uA vcore
+     - ref_buffer
+   * - pfd
+     - tri-state PFD of kit flip-flops with a delayed reset, sampler with an 8-bit trim delay
+     - 3 kit flip-flops, 7 other kit cells, 24 MOS
+     - 70 uA vcore
+     - pfd
+   * - cp
+     - level shifters, cascoded pump with 2-bit scale, standby tri-state, precharge, discharge
+     - 51 MOS
+     - 69 uA avdd besides its 50 uA reference
+     - cp
+   * - lpf
+     - 8.5 kOhm rppd with 75 pF, and 4 pF, cap_cmim
+     - passive
+     -
+     -
 
 Loop verification
 -----------------
 
 The transistor loop cannot be settled within the time the specification allows for a corner.
-One time step of the whole loop on transistors costs COST_MS ms of CPU (measured in the
-transistor run below, trap, at most Tvco/50 a step), so 4 us would take about COST_HOURS hours a
+One time step of the whole loop on transistors costs 33.5 ms of CPU (measured in the
+transistor run below, trap, at most Tvco/50 a step), so 4 us would take about 3.2 hours a
 corner against 30 minutes. The loop is therefore judged in two runs, as the specification
 provides, both made by the loop bench at the corner:
 
@@ -88,7 +150,59 @@ Transistor run
    cycle's phase error moves vctrl in the correcting direction. Active power is taken from its
    last four cycles.
 
-RESULTS_TABLE
+Loop figures at typ, 1736.6 MHz (N = 27 + 2254438/2^24), from the loop bench in the
+clean-clone run of ``.ci/run`` made when this revision was committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - band, vctrl, fine-tune gain at vctrl
+     - 8, 1.899 V, 340 MHz/V
+     - tuning runs on transistors
+   * - pump scale, DTC LSB, DTC gain
+     - x0.7, 3.94 ps, 146.0 codes a period
+     - tuning runs on transistors
+   * - frequency error, last 64 reference cycles
+     - 4.19 ppm (row lock_typ, at most 5)
+     - settling run
+   * - rms phase error at the PFD, last 64 cycles
+     - 3.09 ps (row lock_typ_phase, at most 10)
+     - settling run
+   * - mean phase offset at the PFD
+     - -40.5 ps (DTC edge ahead)
+     - settling run
+   * - reference spur (stretch row, at most -45 dBc)
+     - -52.8 dBc, from vctrl's 64 MHz component through the measured gain
+     - settling run
+   * - settling run cost
+     - 61,755 steps in 1309 s of CPU
+     - settling run
+   * - cycles counted right
+     - 10 of 11 (the second cycle after start counted 26 for 27)
+     - transistor run
+   * - active power, both rails
+     - 18.4 mW (row power_active, at most 28)
+     - transistor run, last four cycles
+   * - transistor run cost
+     - 16,671 steps at 33.5 ms a step
+     - transistor run
+
+The power figure holds every analog block and the kit drivers of the logic, but not the logic
+itself, which runs in d_cosim. The plan budgets 1.0 mA of vcore for it.
+
+In the settling run the PFD's flip-flops leave the operating point with up asserted, so vctrl
+is pumped to 2.17 V before the first reference edge. The loop therefore recovers from a
+2.4 ns excursion rather than from the 1 ns step alone. The phase error settles within about
+1 us, and a slow drift of the static offset over the window is what the frequency error reads.
+
+The transistor run does not yet show the correction sign. Its reference is placed from the
+settling run's first DTC edge, so it starts 7.9 ns from lock on the transistor divider. The
+pump then lowers vctrl while the DTC edge leads, which is the correcting direction, but the
+bench's correction figure pairs each reference edge with the nearest DTC edge and reads 6 of 9
+cycles as wrong. Both points stand in the pending list.
 
 .. image:: lock_transient.png
 
@@ -97,9 +211,19 @@ Tuning curves
 
 .. image:: tuning_curves.png
 
-TUNING_TEXT
+The curves come from the vco bench at typ (schematic), three points a band: the low end,
+centre and top of the fine-tune window. In bands 0 to 5 the top point is a small-swing mode of
+the ring, not its 0.8 V oscillation, and the bench flags it (curve_ok = 0, swing_min_v 0.21 V).
+The fixed active resistor cancels the latch at a lower vctrl in the low bands than in the high
+ones. The loop at typ runs in band 8, whose curve is continuous.
 
 Known limits of this revision
 -----------------------------
 
-LIMITS_TEXT
+- The ring leaves its swing in the low bands near the top of the window at every corner.
+- A reset from lock stresses the active-resistor gates to 1.72 V at typ (limit 1.65 V), with
+  vctrl at the pump ceiling. vring does not fall when ring_en drops.
+- The PFD pulses are 0.58 to 1.12 ns wide at zero phase error, because the pump's level
+  shifters need that long, and the pump is on for 5 to 7% of each cycle.
+- The loop is closed at typ only. Slow and fast, the model, the noise budget, standby, the
+  register block, sequencer, band search and lock detection, and the layout are not built.

@@ -26,13 +26,16 @@ Findings on the plan
      - vring is held by an sg13_hv PMOS pass device pulled down by the replica amplifier, with
        cap_cmim on vring for the dominant pole.
      - vco bench at every corner (vring_v and tail_headroom_v beside the band frequencies). The
-       crossing run is not made yet.
+       run at the slow and cold crossing is not made yet and stands in the pending list.
    * - 2
      - PMOS symmetric loads at a 0.4 V swing sit below threshold, so the ring tops out near
        0.35 GHz. A larger swing saturates a DC-coupled pair.
      - blocker
      - 0.8 V swing with every base AC-coupled through cap_cmim onto an rppd bias near V_be.
-     - vco bench rows osc_low, osc_high and osc_overlap.
+       The base bias sits at V_be + 0.2 V, because at V_be + 0.04 V the tail node fell near
+       0.1 V.
+     - vco bench rows osc_low, osc_high and osc_overlap, and its swing_min_v and curve_ok,
+       which show the low bands leaving the 0.8 V swing near the top of the window.
    * - 3
      - The DTC code had no consistent clock. Clocked by the divider it switches loads on the
        slope, and clocked by the DTC behind a divider-clocked path it fails hold at fast.
@@ -84,14 +87,15 @@ Findings on the plan
      - major
      - vctrl is discharged to vss through an sg13_hv NMOS whenever the ring is down, and
        precharged only after it is up.
-     - reset bench: a reset from lock on transistors, printing the largest gate-source voltage
-       of the active resistors.
+     - reset bench and its row reset_gate_stress: a reset from lock on transistors, with vctrl
+       at the pump ceiling, printing the largest gate-source voltage of the active resistors.
    * - 10
      - The modulus line from the TSPC cells (1.2 V CMOS) reaches the first CML cell with no
        converter, so the chain cannot divide.
      - major
      - CMOS-to-CML converter on the modulus line inside the divider.
-     - divider bench: every ratio from 24 to 29 counted, with the ratio changed on every cycle.
+     - divider bench and its row divider_ratios: every ratio from 24 to 29 counted at each
+       corner, with the ratio changed on every cycle.
 
 Cases on the logic
 ------------------

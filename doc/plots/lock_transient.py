@@ -20,7 +20,7 @@ def main(run_folder, output):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Lock from a 1 ns phase step, 1736.6 MHz, typ (settling run)")
+    figure.suptitle("Lock from preset codes, reference 1 ns ahead, 1736.6 MHz, typ (settling run)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

@@ -20,7 +20,27 @@ ref ──► ref_buffer ──────────────────�
                                                                d2s, 2 TSPC)  div2 ──► lo_buffer x2 ──► I, Q
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure comes from schematic netlists with estimated wire loads; no block is drawn yet. The
+loop figures come from the loop bench at typ in the clean-clone run of `.ci/run` made when this
+revision was committed, in the specification's two-run form (the datasheet describes both runs).
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| lock_typ, frequency error | at most 5 ppm | 4.19 ppm | typ | loop bench, settling run |
+| lock_typ_phase, rms phase error at the PFD | at most 10 ps | 3.09 ps | typ | loop bench, settling run |
+| power_active, both rails, locked at 1736.6 MHz | at most 28 mW | 18.4 mW | typ | loop bench, transistor run |
+| ref_spur (stretch) | at most -45 dBc | -52.8 dBc | typ | loop bench, settling run (vctrl ripple through the measured gain) |
+| osc_low | at most 1520 MHz | 1049 / 930 / 1185 MHz | typ / slow / fast | vco bench |
+| osc_high | at least 1900 MHz | 3056 / 2395 / 5062 MHz | typ / slow / fast | vco bench |
+| osc_overlap | at least 15 MHz | 106 / 38 / 401 MHz | typ / slow / fast | vco bench, counting small-swing points in the low bands |
+| dtc span (dtc_range, through the own row dtc_span) | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner; CI refused the deck before the own row was added |
+| divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
+| reset_gate_stress (own row) | at most 1.65 V | 1.72 / 1.70 V, missed | typ / slow | reset bench |
+
+Every other row of the specification is open and stands in `signoff/pending` with its reason,
+among them the model rows, jitter, standby current, the logic rows, and lock at slow and fast.
 
 ## Layout of the repository
 
