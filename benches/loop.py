@@ -192,15 +192,18 @@ write dtc.raw v(clock) v(out)
 .end
 """
     result = spice.run(body, "dtc", workdir, expect="dtc.raw")
-    data = spice.read_raw(result.outputs[0])
+    return last_delay(spice.read_raw(result.outputs[0]), "v(clock)", "v(out)")
+
+
+def last_delay(data, driven, output):
+    """Delay from the last rising edge of driven to the next rising edge of output."""
     half = float(os.environ["SIGNOFF_VCORE"]) / 2
-    start = measure.crossings(data["time"], data["v(clock)"], half)
-    end = measure.crossings(data["time"], data["v(out)"], half)
+    start = measure.crossings(data["time"], data[driven], half)
+    end = measure.crossings(data["time"], data[output], half)
     later = end[end > start[-1]]
     if len(later) == 0:
-        raise RuntimeError(f"no dtc output edge after the clock edge at code {code}")
+        raise RuntimeError(f"no {output} edge after the last {driven} edge")
     return later[0] - start[-1]
-
 
 
 REF_NETLIST = """
@@ -223,14 +226,7 @@ def reference_delay(workdir):
     """ref pin to ref_buffer output, rising edges."""
     body = REF_NETLIST % {"high": T_REF / 2 - 100e-12, "period": T_REF, "stop": 2 * T_REF + 2e-9}
     result = spice.run(body, "ref", workdir, expect="ref.raw")
-    data = spice.read_raw(result.outputs[0])
-    half = float(os.environ["SIGNOFF_VCORE"]) / 2
-    start = measure.crossings(data["time"], data["v(ref)"], half)
-    end = measure.crossings(data["time"], data["v(ref_out)"], half)
-    later = end[end > start[-1]]
-    if len(later) == 0:
-        raise RuntimeError("no ref_buffer edge after the last reference edge")
-    return later[0] - start[-1]
+    return last_delay(spice.read_raw(result.outputs[0]), "v(ref)", "v(ref_out)")
 
 
 def compile_logic(workdir, band, gain, scale, trim):
