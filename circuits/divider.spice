@@ -1,5 +1,3 @@
-* lindrel programmable divider, N = 16 + 8*p3 + 4*p2 + 2*p1 + p0
-
 * self-heating is off in every hbt (selft=0) because its thermal node stalls the operating
 * point. At about 0.1 mW a device the rise is well under 1 K.
 
