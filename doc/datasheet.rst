@@ -151,7 +151,7 @@ Transistor run
    last four cycles.
 
 Loop figures at typ, 1736.6 MHz (N = 27 + 2254438/2^24), from the loop bench in the
-clean-clone run of ``.ci/run`` made when this revision was committed:
+clean-clone runs of ``.ci/run`` on commits c750e14 and 90c30a2, which gave the same typ figures:
 
 .. list-table::
    :header-rows: 1

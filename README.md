@@ -23,8 +23,9 @@ ref ──► ref_buffer ──────────────────�
 ## Results
 
 Every figure comes from schematic netlists with estimated wire loads; no block is drawn yet. The
-loop figures come from the loop bench at typ in the clean-clone run of `.ci/run` made when this
-revision was committed, in the specification's two-run form (the datasheet describes both runs).
+loop figures come from the loop bench at typ in the clean-clone runs of `.ci/run` on commits
+c750e14 and 90c30a2 (same figures in both), in the specification's two-run form (the datasheet
+describes both runs).
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
