@@ -36,7 +36,7 @@ describes both runs).
 | osc_low | at most 1520 MHz | 1049 / 930 / 1185 MHz | typ / slow / fast | vco bench |
 | osc_high | at least 1900 MHz | 3056 / 2395 / 5062 MHz | typ / slow / fast | vco bench |
 | osc_overlap | at least 15 MHz | 106 / 38 / 401 MHz | typ / slow / fast | vco bench, counting small-swing points in the low bands |
-| dtc span (dtc_range, through the own row dtc_span) | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing; at fast also the dtc_span bench (763.7 ps) |
+| dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
 | divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
 | reset_gate_stress (own row) | at most 1.65 V | 1.72 / 1.70 V, missed | typ / slow | reset bench |
 
