@@ -8,3 +8,8 @@ mkdir -p "$build"
 iverilog -g2012 -Wall -Wno-timescale -o "$build/lindrel_ctrl_tb.vvp" \
     "$root/tests/rtl/lindrel_ctrl_tb.sv" "$root"/rtl/*.sv
 vvp -n "$build/lindrel_ctrl_tb.vvp"
+
+iverilog -g2012 -Wall -Wno-timescale -o "$build/reset_tb.vvp" \
+    "$root/tests/rtl/reset_tb.sv" "$root"/rtl/*.sv
+vvp -n "$build/reset_tb.vvp" | tee "$build/reset_tb.log"
+grep -q '^reset_unknowns = 0$' "$build/reset_tb.log"

@@ -1,0 +1,195 @@
+module band_search #(
+    parameter int          WINDOW_CYCLES = 128,
+    parameter int          GUARD_CYCLES = 8,
+    parameter int          READ_CYCLES = 8,
+    parameter logic [8:0]  TARGET = 9'd128,
+    parameter int          GAIN_NOMINAL_X2 = 53,
+    parameter int          GAIN_SLOPE = 2
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic       override_enable,
+    input  logic [3:0] override_band,
+    input  logic [8:0] count,
+    output logic       open,
+    output logic [3:0] band,
+    output logic [1:0] scale,
+    output logic       done,
+    output logic       fail
+);
+
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, READ, DECIDE, FINISHED} phase_t;
+
+    phase_t     phase;
+    logic [7:0] timer;
+    logic [2:0] window;
+    logic [3:0] kept;
+    logic       any_kept;
+    logic       other_valid;
+    logic [8:0] first_count;
+    logic [8:0] second_count;
+    logic [8:0] kept_count;
+    logic [8:0] other_count;
+
+    // bisection step
+    logic       keep;
+    logic [3:0] next_kept;
+    logic       next_any_kept;
+
+    assign keep = count <= TARGET;
+    assign next_kept = keep ? band : kept;
+    assign next_any_kept = any_kept || keep;
+
+    // nearer centre, reach and pump scale
+    logic signed [11:0] below;
+    logic signed [11:0] above;
+    logic signed [11:0] step4;
+    logic signed [11:0] half_step_x8;
+    logic               take_other;
+    logic [3:0]         chosen;
+    logic signed [11:0] offset;
+    logic               out_of_reach;
+    logic signed [19:0] gain_x2;
+    logic signed [27:0] gain_x128;
+    logic [1:0]         chosen_scale;
+
+    always_comb begin
+        below = 12'(TARGET) - 12'(kept_count);
+        above = 12'(other_count) - 12'(TARGET);
+        step4 = 12'(first_count) - 12'(second_count);
+        if (step4 < 0)
+            step4 = -step4;
+
+        take_other = any_kept && other_valid && above < below;
+        chosen = take_other ? kept + 4'd1 : kept;
+        offset = take_other ? -above : below;
+
+        // target more than half a band step beyond the end bands
+        half_step_x8 = offset <<< 3;
+        if (half_step_x8 < 0)
+            half_step_x8 = -half_step_x8;
+        out_of_reach = !(any_kept && other_valid) && half_step_x8 > step4;
+
+        // fine-tune gain at the predicted lock point, relative to its nominal
+        gain_x2 = 20'(step4) * 20'sd2 + 20'(offset) * 20'(2 * GAIN_SLOPE);
+        gain_x128 = 28'(gain_x2) * 64;
+        if (gain_x128 > 28'(79 * GAIN_NOMINAL_X2))
+            chosen_scale = 2'd0;
+        else if (gain_x128 > 28'(61 * GAIN_NOMINAL_X2))
+            chosen_scale = 2'd1;
+        else if (gain_x128 > 28'(50 * GAIN_NOMINAL_X2))
+            chosen_scale = 2'd2;
+        else
+            chosen_scale = 2'd3;
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            phase <= IDLE;
+            timer <= '0;
+            window <= '0;
+            open <= 1'b0;
+            band <= 4'd8;
+            scale <= 2'd1;
+            done <= 1'b0;
+            fail <= 1'b0;
+            kept <= '0;
+            any_kept <= 1'b0;
+            other_valid <= 1'b0;
+            first_count <= '0;
+            second_count <= '0;
+            kept_count <= '0;
+            other_count <= '0;
+        end else if (!run) begin
+            phase <= IDLE;
+            open <= 1'b0;
+            done <= 1'b0;
+        end else
+            case (phase)
+                IDLE: begin
+                    fail <= 1'b0;
+                    timer <= '0;
+                    window <= '0;
+                    kept <= '0;
+                    any_kept <= 1'b0;
+                    other_valid <= 1'b0;
+                    if (override_enable) begin
+                        band <= override_band;
+                        done <= 1'b1;
+                        phase <= FINISHED;
+                    end else begin
+                        band <= 4'd8;
+                        phase <= SETTLE;
+                    end
+                end
+
+                SETTLE: begin
+                    timer <= timer + 8'd1;
+                    if (timer == 8'(GUARD_CYCLES - 1)) begin
+                        timer <= '0;
+                        open <= 1'b1;
+                        phase <= COUNT;
+                    end
+                end
+
+                COUNT: begin
+                    timer <= timer + 8'd1;
+                    if (timer == 8'(WINDOW_CYCLES - 1)) begin
+                        timer <= '0;
+                        open <= 1'b0;
+                        phase <= READ;
+                    end
+                end
+
+                // the count has settled in clk_dtc and is read as a static bus
+                READ: begin
+                    timer <= timer + 8'd1;
+                    if (timer == 8'(READ_CYCLES - 1)) begin
+                        timer <= '0;
+                        window <= window + 3'd1;
+                        phase <= SETTLE;
+                        if (window == 3'd0)
+                            first_count <= count;
+                        if (window == 3'd1)
+                            second_count <= count;
+
+                        if (window < 3'd4) begin
+                            kept <= next_kept;
+                            any_kept <= next_any_kept;
+                            if (keep)
+                                kept_count <= count;
+                        end
+
+                        if (window < 3'd3)
+                            band <= next_kept | (4'd4 >> window);
+                        else if (window == 3'd3) begin
+                            if (!next_any_kept)
+                                band <= 4'd0;
+                            else if (next_kept != 4'd15) begin
+                                band <= next_kept + 4'd1;
+                                other_valid <= 1'b1;
+                            end else
+                                phase <= DECIDE;
+                        end else begin
+                            if (other_valid)
+                                other_count <= count;
+                            else
+                                kept_count <= count;
+                            phase <= DECIDE;
+                        end
+                    end
+                end
+
+                DECIDE: begin
+                    band <= chosen;
+                    scale <= chosen_scale;
+                    fail <= out_of_reach;
+                    done <= 1'b1;
+                    phase <= FINISHED;
+                end
+
+                default: ;
+            endcase
+
+endmodule
