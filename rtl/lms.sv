@@ -1,7 +1,7 @@
 module lms #(
     parameter int          FINE_STEP = 2,
     parameter int          COARSE_STEP = 8,
-    parameter int          WINDOW_BITS = 7,
+    parameter int          WINDOW_BITS = 8,
     parameter logic [11:0] GAIN_RESET = 12'd2400,
     parameter logic [11:0] GAIN_MIN = 12'd1024,
     parameter logic [11:0] GAIN_MAX = 12'd4095

@@ -4,7 +4,7 @@ module sequencer #(
     parameter int CLOSE_TIMEOUT = 1024,
     parameter int OFFSET_TIMEOUT = 512,
     parameter int LMS_COARSE_CYCLES = 128,
-    parameter int LMS_TIMEOUT = 1024,
+    parameter int LMS_TIMEOUT = 1536,
     parameter int GATE_CYCLES = 4,
     parameter int WAKE_CYCLES = 8,
     parameter int WAKE_TIMEOUT = 64
