@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import model_analysis as analysis  # noqa: E402
+import model_harness as harness  # noqa: E402
+
+BANDS_MHZ = ((779.0, 787.0), (863.0, 870.0), (902.0, 928.0))
+SPACING_MHZ = 0.2
+RECORD_CYCLES = 1280
+RIPPLE_AMPLITUDE_V = 0.01
+RIPPLE_HZ = 100e3
+RIPPLE_PERIODS = 3
+STANDBY_S = 1e-3
+RELOCK_CYCLES = 1920
+COLDSTART_CYCLES = 4096
+GAIN_TOLERANCE = 8
+STANDIN = ROOT / "tests" / "cases" / "model_params_standin.json"
+
+# one channel in each band, the middle one at the plan's 1736.6 MHz
+PROBE_LO_MHZ = (783.0, 868.3, 915.0)
+
+
+def channels_lo_mhz():
+    channels = []
+    for low, high in BANDS_MHZ:
+        count = int(round((high - low) / SPACING_MHZ))
+        channels += [round(low + SPACING_MHZ * k, 1) for k in range(count + 1)]
+    return channels
+
+
+def parameters(workdir):
+    """The corner's parameter file from model/characterise.py, or the stand-in at typ alone."""
+    script = ROOT / "model" / "characterise.py"
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not script.is_file():
+        if corner != "typ":
+            raise harness.ModelError(f"no model/characterise.py, and the stand-in parameters "
+                                     f"hold typ only, not {corner or 'an unnamed corner'}")
+        return STANDIN, False
+    target = workdir / "params.json"
+    result = subprocess.run([sys.executable, str(script), str(target)], cwd=ROOT,
+                            stdin=subprocess.DEVNULL)
+    if result.returncode != 0 or not target.is_file():
+        raise harness.ModelError(f"model/characterise.py failed ({result.returncode})")
+    return target, True
+
+
+def loop_figures(model, blocks):
+    """Spur, bandwidth and peaking over every channel at its own lock point."""
+    records = model.records
+    delay = 0.5 / model.f_ref
+    r, c1, c2 = (records[key][0] for key in ("filter_r_ohm", "filter_c1_f", "filter_c2_f"))
+    worst_spur, worst = -300.0, None
+    bandwidths, peakings, unlocked = [], [], 0
+    for block in blocks:
+        state = block["state"]
+        f_vco = block["f_vco_hz"]
+        unlocked += state["lock"] != 1
+        level, offset = analysis.spur_dbc(block["phase"], model.f_ref, f_vco)
+        if level > worst_spur:
+            worst_spur, worst = level, (f_vco, offset)
+        band, scale = int(state["band"]), int(state["scale"])
+        _, kvco = analysis.tuning(records, band, block["vctrl_mean"])
+        i_cp = analysis.pump_current(records, scale, block["vctrl_mean"])
+        if kvco <= 0 or i_cp <= 0:
+            raise harness.ModelError(f"{f_vco / 1e6:.1f} MHz: no loop gain at "
+                                     f"{block['vctrl_mean']:.3f} V in band {band}")
+        bandwidth, peaking = analysis.closed_loop(i_cp, kvco, f_vco / model.f_ref, r, c1, c2, delay)
+        bandwidths.append(bandwidth)
+        peakings.append(peaking)
+    harness.log(f"worst spur {worst_spur:.1f} dBc at {worst[0] / 2e6:.1f} MHz LO, "
+                f"{worst[1] / 1e3:.0f} kHz offset")
+    return {"spur_dbc": worst_spur, "bw_min_mhz": min(bandwidths) / 1e6,
+            "bw_max_mhz": max(bandwidths) / 1e6, "peaking_db": max(peakings),
+            "unlocked_channels": unlocked, "spur_channel_mhz": worst[0] / 2e6}
+
+
+def ripple_ps(model, f_vco, cycles):
+    """Peak-to-peak added jitter of each rail's ripple, against a run without it."""
+    clean = np.asarray(model.ripple(f_vco, "none", RIPPLE_AMPLITUDE_V, cycles)["phase"])
+    skip = int(round(model.f_ref / RIPPLE_HZ))
+    result = {}
+    for rail in ("avdd", "vcore"):
+        disturbed = np.asarray(model.ripple(f_vco, rail, RIPPLE_AMPLITUDE_V, cycles)["phase"])
+        result[rail] = analysis.peak_to_peak((disturbed - clean)[skip:]) * 1e12
+    return result
+
+
+def relock_us(model, f_vco):
+    block = model.relock(f_vco, STANDBY_S, RELOCK_CYCLES)
+    period = 1.0 / model.f_ref
+    settled = analysis.relock_time(block["phase"], model.f_ref)
+    if settled is None:
+        harness.log(f"{f_vco / 2e6:.1f} MHz LO: no relock within the {RELOCK_CYCLES}-cycle record")
+        settled = RELOCK_CYCLES * period
+    # the record starts on the first reference edge after standby falls
+    return (settled + period) * 1e6, block["droop_v"]
+
+
+def coldstart_us(model, f_vco):
+    block = model.coldstart(f_vco, COLDSTART_CYCLES)
+    samples = np.asarray(block["coldstart"])
+    lock, gain = samples[:, 0], samples[:, 1]
+    if lock[-1] != 1:
+        harness.log(f"{f_vco / 2e6:.1f} MHz LO: no lock within {COLDSTART_CYCLES} cycles")
+        return float("inf")
+    locked = analysis.settle_index(lock, 0.5, 64)
+    converged = analysis.settle_index(gain, GAIN_TOLERANCE, 256)
+    end = max(locked, converged)
+    return block["record_us"] - block["start_us"] + end / model.f_ref * 1e6
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"]) / "model"
+    workdir.mkdir(parents=True, exist_ok=True)
+    began = time.time()
+
+    source, characterised = parameters(workdir)
+    harness.log(f"parameters from {'model/characterise.py' if characterised else source}")
+    model = harness.Model(source, workdir)
+
+    lo = channels_lo_mhz()
+    blocks, sweep_cpu = model.sweep([2e6 * f for f in lo], RECORD_CYCLES)
+    figures = loop_figures(model, blocks)
+    figures["cpu_s_per_channel"] = sweep_cpu / len(lo)
+    figures["channels"] = len(lo)
+
+    ripple = [ripple_ps(model, 2e6 * f, RIPPLE_PERIODS * int(model.f_ref / RIPPLE_HZ))
+              for f in PROBE_LO_MHZ]
+    figures["ripple_avdd_ps"] = max(item["avdd"] for item in ripple)
+    figures["ripple_vcore_ps"] = max(item["vcore"] for item in ripple)
+
+    relocks = [relock_us(model, 2e6 * f) for f in PROBE_LO_MHZ]
+    figures["relock_us"] = max(item[0] for item in relocks)
+    figures["standby_droop_mv"] = max(abs(item[1]) for item in relocks) * 1e3
+
+    colds = [coldstart_us(model, 2e6 * f) for f in PROBE_LO_MHZ]
+    if not all(np.isfinite(colds)):
+        raise harness.ModelError("a cold start never locked")
+    figures["coldstart_us"] = max(colds)
+
+    figures["characterised"] = int(characterised)
+    figures["model_cpu_s"] = model.cpu_s
+    figures["bench_minutes"] = (time.time() - began) / 60
+
+    source_words = "characterised at this corner" if characterised else "stand-in typ parameters"
+    print(f"model figures, real-number model in Verilator with {source_words}: every figure "
+          f"below comes from the model, not from transistors", flush=True)
+    measure.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (harness.ModelError, harness.ParameterError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

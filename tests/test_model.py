@@ -1,0 +1,269 @@
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import model_analysis as analysis  # noqa: E402
+import model_harness as harness  # noqa: E402
+
+STANDIN = ROOT / "tests" / "cases" / "model_params_standin.json"
+R, C1, C2 = 8.5e3, 75e-12, 4e-12
+
+
+@pytest.fixture(scope="module")
+def arith(tmp_path_factory):
+    """The filter and the parameter loader of the model, built alone around a small bench."""
+    workdir = tmp_path_factory.mktemp("arith")
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--timescale", "1fs/1fs", "--top-module", "model_arith_tb", "-o", "arith",
+               "-Mdir", str(workdir / "obj"),
+               str(ROOT / "model" / "lindrel_model_pkg.sv"), str(ROOT / "model" / "model_filter.sv"),
+               str(ROOT / "tests" / "model" / "model_arith_tb.sv")]
+    subprocess.run(command, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    return workdir / "obj" / "arith"
+
+
+def filter_run(binary, current, conductance=0.0, source=0.0):
+    text = subprocess.run([str(binary), "+mode=filter", f"+r={R}", f"+c1={C1}", f"+c2={C2}",
+                           f"+i={current}", f"+g={conductance}", f"+vs={source}"],
+                          check=True, capture_output=True, text=True).stdout
+    rows = [line.split() for line in text.splitlines() if line.startswith("t ")]
+    return np.array([[float(row[1]), float(row[3]), float(row[5]), float(row[7])] for row in rows])
+
+
+def integrate(current, conductance, source, times):
+    """Fourth-order Runge-Kutta on the filter, 1 ps steps, from rest at 1 ns."""
+    def slope(state):
+        v2, v1, _ = state
+        through = (v2 - v1) / R
+        return np.array([(current + conductance * (source - v2) - through) / C2, through / C1, v2])
+
+    state = np.zeros(3)
+    t, step, out = 1e-9, 1e-12, []
+    for target in times:
+        while t < target - step / 2:
+            k1 = slope(state)
+            k2 = slope(state + step / 2 * k1)
+            k3 = slope(state + step / 2 * k2)
+            k4 = slope(state + step * k3)
+            state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            t += step
+        out.append(state.copy())
+    return np.array(out)
+
+
+def test_filter_pump_current(arith):
+    result = filter_run(arith, 100e-6)
+    expected = integrate(100e-6, 0.0, 0.0, result[:, 0])
+    assert np.allclose(result[:, 1:], expected, rtol=1e-6, atol=1e-9)
+    # charge balance: all of it on C1 + C2 at 100 ns
+    assert result[-1, 2] * C1 + result[-1, 1] * C2 == pytest.approx(100e-6 * 100e-9, rel=1e-9)
+
+
+def test_filter_discharge_direction(arith):
+    result = filter_run(arith, -50e-6)
+    assert result[-1, 1] < 0 and result[-1, 2] < 0
+    assert np.allclose(result[:, 1:], integrate(-50e-6, 0.0, 0.0, result[:, 0]), rtol=1e-6, atol=1e-9)
+
+
+def test_filter_precharge_switch(arith):
+    result = filter_run(arith, 0.0, 1 / 3.6e3, 1.85)
+    expected = integrate(0.0, 1 / 3.6e3, 1.85, result[:, 0])
+    assert np.allclose(result[:, 1:], expected, rtol=1e-6, atol=1e-9)
+    assert 0.5 < result[-1, 1] < 1.85
+
+
+def test_loader_reads_standin(arith, tmp_path):
+    path = tmp_path / "params.txt"
+    harness.write_records(harness.load_params(STANDIN), path)
+    text = subprocess.run([str(arith), "+mode=load", f"+params={path}"], check=True,
+                          capture_output=True, text=True).stdout
+    assert "loaded bands 16 points 7" in text
+
+
+@pytest.mark.parametrize("damage", ["drop", "short", "word", "twice"])
+def test_loader_rejects_garbled(arith, tmp_path, damage):
+    path = tmp_path / "params.txt"
+    harness.write_records(harness.load_params(STANDIN), path)
+    lines = path.read_text().splitlines()
+    index = next(k for k, line in enumerate(lines) if line.startswith("filter_c1_f"))
+    if damage == "drop":
+        del lines[index]
+    elif damage == "short":
+        lines[index] = "dtc_delay_s 256 1e-10 2e-10"
+    elif damage == "word":
+        lines[index] = "filter_c1_f 1 seventy"
+    else:
+        lines.append(lines[index])
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([str(arith), "+mode=load", f"+params={path}"], capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert "loaded" not in result.stdout
+
+
+def test_loader_rejects_missing_file(arith, tmp_path):
+    result = subprocess.run([str(arith), "+mode=load", f"+params={tmp_path / 'none.txt'}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_parameters_missing_or_garbled(tmp_path):
+    with pytest.raises(harness.ParameterError):
+        harness.load_params(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{\"vco\": ")
+    with pytest.raises(harness.ParameterError):
+        harness.load_params(tmp_path / "bad.json")
+
+    params = json.loads(STANDIN.read_text())
+    cases = []
+    missing = json.loads(json.dumps(params))
+    del missing["lpf"]["c2_f"]
+    cases.append(missing)
+    short = json.loads(json.dumps(params))
+    short["dtc"]["delay_s"] = short["dtc"]["delay_s"][:255]
+    cases.append(short)
+    text = json.loads(json.dumps(params))
+    text["vco"]["bands"][3]["freq_hz"][2] = "1.7e9"
+    cases.append(text)
+    order = json.loads(json.dumps(params))
+    order["vco"]["bands"][5]["band"] = 6
+    cases.append(order)
+    scales = json.loads(json.dumps(params))
+    scales["cp"]["up_a"] = scales["cp"]["up_a"][:3]
+    cases.append(scales)
+    for case in cases:
+        with pytest.raises(harness.ParameterError):
+            harness.check_params(case)
+    (tmp_path / "nan.json").write_text(STANDIN.read_text().replace("8500.0", "NaN"))
+    with pytest.raises(harness.ParameterError):
+        harness.load_params(tmp_path / "nan.json")
+
+
+def textbook_bandwidth(i_cp, kvco, ratio, r, c):
+    """-3 dB frequency of the second-order loop with R and C alone."""
+    wn = math.sqrt(i_cp * kvco / (ratio * c))
+    zeta = r / 2 * math.sqrt(i_cp * kvco * c / ratio)
+    a = 1 + 2 * zeta ** 2
+    return wn * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+
+
+def test_bandwidth_textbook():
+    bandwidth, peaking = analysis.closed_loop(100e-6, 250e6, 27.1, R, C1, 0.0)
+    assert bandwidth == pytest.approx(textbook_bandwidth(100e-6, 250e6, 27.1, R, C1), rel=0.01)
+    assert 0 < peaking < 3
+
+
+def test_bandwidth_follows_kvco():
+    single, _ = analysis.closed_loop(100e-6, 250e6, 27.1, R, C1, 0.0)
+    double, _ = analysis.closed_loop(100e-6, 500e6, 27.1, R, C1, 0.0)
+    expected = (textbook_bandwidth(100e-6, 500e6, 27.1, R, C1)
+                / textbook_bandwidth(100e-6, 250e6, 27.1, R, C1))
+    assert double / single == pytest.approx(expected, rel=0.02)
+    assert double / single > 1.5
+    # the ripple pole and the sampling delay raise peaking, and the plan's loop stays near 1.9 MHz
+    full, peaking = analysis.closed_loop(100e-6, 250e6, 27.1, R, C1, C2, 0.5 / 64e6)
+    assert 1.6e6 < full < 2.3e6
+    assert peaking > analysis.closed_loop(100e-6, 250e6, 27.1, R, C1, 0.0)[1]
+
+
+def test_bandwidth_rejects_bad_loop():
+    with pytest.raises(ValueError):
+        analysis.closed_loop(0.0, 250e6, 27.1, R, C1, C2)
+
+
+def tone(amplitude, frequency, count=1280, f_ref=64e6):
+    return amplitude * np.sin(2 * np.pi * frequency * np.arange(count) / f_ref)
+
+
+def test_spur_known_level():
+    # 3.05 ps peak at 1855 MHz is -35 dBc
+    level, offset = analysis.spur_dbc(tone(3.05e-12, 800e3), 64e6, 1855e6)
+    assert level == pytest.approx(-35.0, abs=0.1)
+    assert offset == pytest.approx(800e3)
+    level, _ = analysis.spur_dbc(tone(6.1e-12, 800e3), 64e6, 1855e6)
+    assert level == pytest.approx(-29.0, abs=0.1)
+
+
+def test_spur_picks_larger_tone_in_either_order():
+    low = tone(1e-12, 400e3) + tone(3e-12, 4.8e6)
+    high = tone(3e-12, 400e3) + tone(1e-12, 4.8e6)
+    assert analysis.spur_dbc(low, 64e6, 1.8e9)[1] == pytest.approx(4.8e6)
+    assert analysis.spur_dbc(high, 64e6, 1.8e9)[1] == pytest.approx(400e3)
+
+
+def test_spur_ignores_ramp_and_slow_drift():
+    count = np.arange(1280)
+    record = tone(1e-12, 1.6e6) + 3e-12 * count + tone(20e-12, 50e3)
+    level, offset = analysis.spur_dbc(record, 64e6, 1.8e9)
+    assert offset == pytest.approx(1.6e6)
+
+
+def test_spur_rejects_garbled():
+    with pytest.raises(ValueError):
+        analysis.spur_dbc([1e-12] * 10, 64e6, 1.8e9)
+    with pytest.raises(ValueError):
+        analysis.spur_dbc(np.full(1280, np.nan), 64e6, 1.8e9)
+
+
+def test_tuning_slope_and_frequency():
+    records = harness.load_params(STANDIN)
+    v = records["band4_vctrl_v"]
+    f = records["band4_freq_hz"]
+    middle = 0.5 * (v[3] + v[4])
+    frequency, slope = analysis.tuning(records, 4, middle)
+    assert frequency == pytest.approx(0.5 * (f[3] + f[4]))
+    assert slope == pytest.approx((f[4] - f[3]) / (v[4] - v[3]))
+    assert analysis.tuning(records, 4, 0.0) == (f[0], 0.0)
+
+
+def frequency_record(error_ppm, count=1000, f_ref=64e6):
+    """Excess phase of an oscillator whose frequency error follows error_ppm(cycle)."""
+    steps = np.array([error_ppm(k) for k in range(count)]) * 1e-6 / f_ref
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_relock_time_known_decay():
+    # 100 ppm falling to zero at cycle 200, then 1 ppm: settles at the end of the window
+    record = frequency_record(lambda k: 100.0 if k < 200 else 1.0)
+    assert analysis.relock_time(record, 64e6) == pytest.approx(216 / 64e6)
+    # either sign of error
+    record = frequency_record(lambda k: -100.0 if k < 200 else -1.0)
+    assert analysis.relock_time(record, 64e6) == pytest.approx(216 / 64e6)
+
+
+def test_relock_time_late_excursion_counts():
+    record = frequency_record(lambda k: 100.0 if k < 100 or 600 <= k < 610 else 0.0)
+    assert analysis.relock_time(record, 64e6) == pytest.approx(626 / 64e6)
+
+
+def test_relock_time_never():
+    assert analysis.relock_time(frequency_record(lambda k: 20.0), 64e6) is None
+
+
+def test_settle_index_both_orders():
+    # sample 45 lies 8.16 from the final 100, sample 46 lies 6.12 from it
+    values = np.concatenate([np.linspace(0, 100, 50), np.full(300, 100.0)])
+    assert analysis.settle_index(values, 8, 256) == 46
+    values = np.concatenate([np.linspace(200, 100, 50), np.full(300, 100.0)])
+    assert analysis.settle_index(values, 8, 256) == 46
+
+
+def test_parse_rejects_garbled_output():
+    with pytest.raises(harness.ModelError):
+        harness.parse(["channel 27 100 lock_cycles 3 gain_cycles", "done"])
+    with pytest.raises(harness.ModelError):
+        harness.parse(["phase 1e-12 abc", "done"])
+    with pytest.raises(harness.ModelError):
+        harness.parse(["mystery 1", "done"])
+
+
+def test_channel_code():
+    assert harness.channel_code(1736.6e6, 64e6) == (27, 2254438)
+    assert harness.channel_code(1856e6, 64e6) == (29, 0)
