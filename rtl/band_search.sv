@@ -3,8 +3,8 @@ module band_search #(
     parameter int          GUARD_CYCLES = 8,
     parameter int          READ_CYCLES = 8,
     parameter logic [8:0]  TARGET = 9'd128,
-    parameter int          GAIN_NOMINAL_X2 = 53,
-    parameter int          GAIN_SLOPE = 2
+    parameter int          GAIN_NOMINAL_X4 = 106,
+    parameter int          GAIN_SLOPE_X16 = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -50,8 +50,8 @@ module band_search #(
     logic [3:0]         chosen;
     logic signed [11:0] offset;
     logic               out_of_reach;
-    logic signed [19:0] gain_x2;
-    logic signed [27:0] gain_x128;
+    logic signed [19:0] gain_x4;
+    logic signed [27:0] gain_x256;
     logic [1:0]         chosen_scale;
 
     always_comb begin
@@ -71,14 +71,16 @@ module band_search #(
             half_step_x8 = -half_step_x8;
         out_of_reach = !(any_kept && other_valid) && half_step_x8 > step4;
 
-        // fine-tune gain at the predicted lock point, relative to its nominal
-        gain_x2 = 20'(step4) * 20'sd2 + 20'(offset) * 20'(2 * GAIN_SLOPE);
-        gain_x128 = 28'(gain_x2) * 64;
-        if (gain_x128 > 28'(79 * GAIN_NOMINAL_X2))
+        // fine-tune gain over N at the predicted lock point, taken as the band
+        // step in counts bent by the slope of the gain across the band; each
+        // threshold lies at the geometric mean of two neighbouring scales
+        gain_x4 = 20'(step4) * 20'sd4 + 20'(offset) * 20'(GAIN_SLOPE_X16);
+        gain_x256 = 28'(gain_x4) * 64;
+        if (gain_x256 > 28'(79 * GAIN_NOMINAL_X4))
             chosen_scale = 2'd0;
-        else if (gain_x128 > 28'(61 * GAIN_NOMINAL_X2))
+        else if (gain_x256 > 28'(61 * GAIN_NOMINAL_X4))
             chosen_scale = 2'd1;
-        else if (gain_x128 > 28'(50 * GAIN_NOMINAL_X2))
+        else if (gain_x256 > 28'(50 * GAIN_NOMINAL_X4))
             chosen_scale = 2'd2;
         else
             chosen_scale = 2'd3;
