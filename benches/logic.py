@@ -28,7 +28,7 @@ def figure(lines, name):
 
 def bench_result(lines):
     """Checks of the logic bench by case, and its failure count, after checking that the count,
-    the printed failures and the check lines agree."""
+    the printed failures and the check lines agree. Figure lines pass through unread."""
     if "logic bench finished" not in lines:
         raise BenchError("the logic bench stopped before its end")
     cases = {}
@@ -77,7 +77,8 @@ def logic_bench(workdir):
     run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
          "--timescale", "1fs/1fs", "--top-module", "logic_bench", "-o", "logic_bench",
          "-Mdir", str(workdir / "obj"), "-j", "1"] + sources, workdir / "verilator.log", workdir)
-    return bench_result(run([str(binary), f"+params={params}"], workdir / "logic_bench.log", workdir))
+    lines = run([str(binary), f"+params={params}"], workdir / "logic_bench.log", workdir)
+    return bench_result(lines) + (lines,)
 
 
 def main():
@@ -87,8 +88,11 @@ def main():
     unknowns = reset_test(workdir)
     print(f"reset test (Icarus): {unknowns} output bits unknown at some sample")
 
-    cases, failed = logic_bench(workdir)
+    cases, failed, lines = logic_bench(workdir)
     print(f"logic bench around the real-number model, stand-in parameters at typ ({PARAMS.name})")
+    for line in lines:
+        if line.startswith("figure "):
+            print("  " + line[len("figure "):])
     for case, items in cases.items():
         misses = [name for name, passed, _ in items if not passed]
         print(f"  {case}: {len(items) - len(misses)} of {len(items)} checks pass"

@@ -39,6 +39,8 @@ module lms #(
     logic [WINDOW_BITS:0]   downs;
     logic [WINDOW_BITS:0]   updates;
     logic [WINDOW_BITS:0]   drift;
+    logic [WINDOW_BITS:0]   lates;
+    logic                   balanced;
 
     assign aligned = history[3*DELAY-1 -: 3];
 
@@ -56,6 +58,9 @@ module lms #(
 
     assign updates = ups + downs;
     assign drift = ups > downs ? ups - downs : downs - ups;
+
+    // a sampler that reads one way on most edges gives no sign to correlate
+    assign balanced = lates >= (1 << (WINDOW_BITS - 2)) && lates <= (3 << (WINDOW_BITS - 2));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
@@ -83,24 +88,28 @@ module lms #(
             cycle <= '0;
             ups <= '0;
             downs <= '0;
+            lates <= '0;
             converged <= 1'b0;
         end else if (!enable || coarse || restore) begin
             cycle <= '0;
             ups <= '0;
             downs <= '0;
+            lates <= '0;
             converged <= 1'b0;
         end else begin
             cycle <= cycle + 1'b1;
             if (cycle == '1) begin
                 ups <= '0;
                 downs <= '0;
+                lates <= '0;
                 if (!at_rail)
                     good_gain <= gain;
-                if (!at_rail && updates >= 16 && {drift, 2'b00} <= {2'b00, updates})
+                if (!at_rail && balanced && updates >= 16 && {drift, 2'b00} <= {2'b00, updates})
                     converged <= 1'b1;
             end else begin
                 ups <= ups + (update && !lower);
                 downs <= downs + (update && lower);
+                lates <= lates + late;
             end
         end
 
