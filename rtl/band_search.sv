@@ -3,7 +3,7 @@ module band_search #(
     parameter int          GUARD_CYCLES = 8,
     parameter int          READ_CYCLES = 8,
     parameter logic [8:0]  TARGET = 9'd128,
-    parameter int          GAIN_NOMINAL_X4 = 106,
+    parameter int          GAIN_NOMINAL_X4 = 110,
     parameter int          GAIN_SLOPE_X16 = 5
 ) (
     input  logic       clk,

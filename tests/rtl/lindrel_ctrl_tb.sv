@@ -373,7 +373,7 @@ module lindrel_ctrl_tb;
         counted_step = $abs(real'(dut.band_search.first_count) - real'(dut.band_search.second_count)) / 4.0;
         offset = 128.0 - (band == dut.band_search.kept ? real'(dut.band_search.kept_count)
                                                         : real'(dut.band_search.other_count));
-        relative_gain = (4.0 * counted_step + 1.25 * offset) / 26.5;
+        relative_gain = (4.0 * counted_step + 1.25 * offset) / 27.5;
         expected_scale = relative_gain > 1.2394 ? 0 : relative_gain > 0.9587 ? 1 : relative_gain > 0.7813 ? 2 : 3;
 
         $display("      %s: band %0d (nearest centre %0d), counts %0d %0d, step %.2f, offset %.1f, gain %.3f, scale %0d (rule %0d), band_fail %0b",
