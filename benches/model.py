@@ -23,7 +23,7 @@ RIPPLE_PERIODS = 3
 STANDBY_S = 1e-3
 RELOCK_CYCLES = 1920
 COLDSTART_CYCLES = 4096
-GAIN_TOLERANCE = 8
+TRACK_STATE = 7
 STANDIN = ROOT / "tests" / "cases" / "model_params_standin.json"
 
 # one channel in each band, the middle one at the plan's 1736.6 MHz
@@ -108,15 +108,16 @@ def relock_us(model, f_vco):
 
 
 def coldstart_us(model, f_vco):
+    """Reset release to lock in the tracking state, which the logic enters once LMS converges."""
     block = model.coldstart(f_vco, COLDSTART_CYCLES)
     samples = np.asarray(block["coldstart"])
-    lock, gain = samples[:, 0], samples[:, 1]
-    if lock[-1] != 1:
-        harness.log(f"{f_vco / 2e6:.1f} MHz LO: no lock within {COLDSTART_CYCLES} cycles")
+    done = (samples[:, 0] == 1) & (samples[:, 1] == TRACK_STATE)
+    if not done[-1]:
+        harness.log(f"{f_vco / 2e6:.1f} MHz LO: not tracking with lock after {COLDSTART_CYCLES} cycles")
         return float("inf")
-    locked = analysis.settle_index(lock, 0.5, 64)
-    converged = analysis.settle_index(gain, GAIN_TOLERANCE, 256)
-    end = max(locked, converged)
+    if block["state"]["lms_fail"]:
+        harness.log(f"{f_vco / 2e6:.1f} MHz LO: cold start ended with lms_fail")
+    end = analysis.settle_index(done.astype(float), 0.5, 64)
     return block["record_us"] - block["start_us"] + end / model.f_ref * 1e6
 
 

@@ -4,7 +4,10 @@ import numpy as np
 
 # no fractional tone of the 200 kHz channel raster lies below 400 kHz at the oscillator
 SPUR_FLOOR_HZ = 200e3
-WINDOW_CYCLES = 16
+
+# frequency windows as long as the loop bench's, because the fractional residue moves shorter
+# windows by several ppm in lock
+WINDOW_CYCLES = 64
 
 
 def _samples(values, name, least=2):

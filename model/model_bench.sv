@@ -4,7 +4,7 @@ module model_bench;
 
     import lindrel_model_pkg::*;
 
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        standby = 1'b0;
     logic [3:0]  reg_addr = 4'd0;
     logic [31:0] reg_wdata = '0;
@@ -73,14 +73,18 @@ module model_bench;
         error_s = cycles / (f_ref_hz * (real'(n_int) + real'(frac) / 16777216.0));
     endtask
 
-    // lock, then gain blocks until two block means agree within one LSB of gain
+    // tracking with lock, then gain blocks until two block means agree within one LSB of gain
+    localparam logic [3:0] TRACK = 4'd7;
+
     task automatic settle(output int lock_cycles, output int gain_cycles);
-        logic [31:0] word;
         real mean;
         real previous;
+        reg_addr = 4'd2;
         lock_cycles = 0;
-        while (!lock && lock_cycles < LOCK_TIMEOUT_CYCLES) begin
+        repeat (8) @(posedge clk_ref);
+        while (!(lock && reg_rdata[7:4] == TRACK) && lock_cycles < LOCK_TIMEOUT_CYCLES) begin
             @(posedge clk_ref);
+            #1;
             lock_cycles++;
         end
         reg_addr = 4'd3;
@@ -125,8 +129,7 @@ module model_bench;
         $fwrite(out, "\nvctrl_mean %.6f\n", vctrl_sum / cycles);
     endtask
 
-    task automatic reset_and_start(input int control);
-        rst_n = 1'b0;
+    task automatic release_reset(input int control);
         repeat (4) @(posedge model.ref_source);
         rst_n = 1'b1;
         write_register(4'd1, 32'(control));
@@ -154,6 +157,11 @@ module model_bench;
         if (!$value$plusargs("control=%d", control))
             control = 3;
 
+        // the asynchronous reset is asserted here, in the process itself, so that every module
+        // sees its falling edge
+        #1;
+        rst_n = 1'b0;
+
         if (mode == "sweep") begin
             int channels;
             int items;
@@ -163,7 +171,7 @@ module model_bench;
             channels = $fopen(list, "r");
             if (channels == 0)
                 $fatal(1, "model_bench: cannot read %s", list);
-            reset_and_start(control);
+            release_reset(control);
             forever begin
                 items = $fscanf(channels, "%d %d", n_int, frac);
                 if (items != 2)
@@ -186,7 +194,7 @@ module model_bench;
             if (!$value$plusargs("n_int=%d", n_int) || !$value$plusargs("frac=%d", frac)
                 || !$value$plusargs("rail=%s", rail) || !$value$plusargs("amplitude=%f", amplitude))
                 $fatal(1, "model_bench: ripple needs +n_int, +frac, +rail and +amplitude");
-            reset_and_start(control);
+            release_reset(control);
             write_register(4'd0, channel_word(n_int, frac));
             settle(lock_cycles, gain_cycles);
             report_state("state");
@@ -207,7 +215,7 @@ module model_bench;
             if (!$value$plusargs("n_int=%d", n_int) || !$value$plusargs("frac=%d", frac)
                 || !$value$plusargs("standby_s=%f", standby_s))
                 $fatal(1, "model_bench: relock needs +n_int, +frac and +standby_s");
-            reset_and_start(control);
+            release_reset(control);
             write_register(4'd0, channel_word(n_int, frac));
             settle(lock_cycles, gain_cycles);
             report_state("before");
@@ -225,20 +233,19 @@ module model_bench;
             real first;
             if (!$value$plusargs("n_int=%d", n_int) || !$value$plusargs("frac=%d", frac))
                 $fatal(1, "model_bench: coldstart needs +n_int and +frac");
-            rst_n = 1'b0;
             repeat (4) @(posedge model.ref_source);
             start = now_s();
             rst_n = 1'b1;
             write_register(4'd1, 32'(control));
             write_register(4'd0, channel_word(n_int, frac));
-            reg_addr = 4'd3;
+            reg_addr = 4'd2;
             $fwrite(out, "coldstart");
             for (int k = 0; k < cycles; k++) begin
                 @(posedge clk_ref);
                 #1;
                 if (k == 0)
                     first = now_s();
-                $fwrite(out, " %0d:%0d", lock, reg_rdata[11:0]);
+                $fwrite(out, " %0d:%0d", lock, reg_rdata[7:4]);
             end
             $fwrite(out, "\nstart_us %.6f\nrecord_us %.6f\n", start * 1.0e6, first * 1.0e6);
             report_state("state");
@@ -248,7 +255,7 @@ module model_bench;
             if (!$value$plusargs("n_int=%d", n_int) || !$value$plusargs("frac=%d", frac)
                 || !$value$plusargs("step_s=%f", step_s))
                 $fatal(1, "model_bench: step needs +n_int, +frac and +step_s");
-            reset_and_start(control);
+            release_reset(control);
             write_register(4'd0, channel_word(n_int, frac));
             settle(lock_cycles, gain_cycles);
             report_state("state");

@@ -31,13 +31,8 @@ module model_divider
         return real'(READ_CYCLE) / (frequency_hz > 1.0e8 ? frequency_hz : 1.0e8);
     endfunction
 
-    task automatic request(bit restart, bit active);
-        count_cycles = 16 + int'(p);
-        count_restart = restart;
-        count_active = active;
-        count_request = !count_request;
-    endtask
-
+    // the modulus request is written inside the forked process, not in a task it calls, so that
+    // the oscillator wakes at once under Verilator
     task automatic launch(int armed, real latency, real wait_read);
         fork
             begin
@@ -50,21 +45,30 @@ module model_divider
             end
             begin
                 #(wait_read * FEMTO);
-                if (armed == generation)
-                    request(1'b0, 1'b1);
+                if (armed == generation) begin
+                    count_cycles = 16 + int'(p);
+                    count_restart = 1'b0;
+                    count_active = 1'b1;
+                    count_request = !count_request;
+                end
             end
         join_none
     endtask
 
     always @(posedge en) begin
         generation++;
-        request(1'b1, 1'b1);
+        count_cycles = 16 + int'(p);
+        count_restart = 1'b1;
+        count_active = 1'b1;
+        count_request = !count_request;
     end
 
     always @(negedge en) begin
         generation++;
         div_out = 1'b0;
-        request(1'b1, 1'b0);
+        count_restart = 1'b1;
+        count_active = 1'b0;
+        count_request = !count_request;
     end
 
     always @(count_reached)

@@ -197,7 +197,10 @@ def run(binary, workdir, name, params_file, mode, **arguments):
     workdir = Path(workdir)
     out = workdir / f"{name}.out"
     out.unlink(missing_ok=True)
-    command = [str(binary), f"+params={params_file}", f"+mode={mode}", f"+out={out}"]
+    # every register starts at ones, so that the falling edge of rst_n reaches the asynchronous
+    # resets of the clk_dtc domain, which sees no clock edge during reset
+    command = [str(binary), "+verilator+rand+reset+1", f"+params={params_file}", f"+mode={mode}",
+               f"+out={out}"]
     command += [f"+{key}={value}" for key, value in arguments.items()]
     log = workdir / f"{name}.log"
     before = child_seconds()

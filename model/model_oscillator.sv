@@ -98,8 +98,9 @@ module model_oscillator
         return real'(target_whole - whole) + (target_part - part);
     endfunction
 
-    task automatic fire(int armed);
+    task automatic fire(int armed, output bit reached);
         real left;
+        reached = 1'b0;
         if (armed != generation)
             return;
         advance_to(now_s());
@@ -113,7 +114,7 @@ module model_oscillator
         base_whole = target_whole;
         base_part = target_part;
         target_valid = 1'b0;
-        count_reached = !count_reached;
+        reached = 1'b1;
     endtask
 
     task automatic arm(real at);
@@ -124,10 +125,15 @@ module model_oscillator
         delay = (at - now_s()) * FEMTO;
         if (delay < 1.0)
             delay = 1.0;
+        // a port written inside a task that a forked process calls wakes other modules late
+        // under Verilator, so the toggle is written here in the process itself
         fork
             begin
+                bit reached;
                 #(delay);
-                fire(armed);
+                fire(armed, reached);
+                if (reached)
+                    count_reached = !count_reached;
             end
         join_none
     endtask

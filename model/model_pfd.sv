@@ -71,20 +71,19 @@ module model_pfd
         dn = 1'b0;
     end
 
-    // the sampler reads 1 when the reference came first, offset by its own setup time and the
-    // trim delay in its clock branch; a larger trim gives more early samples
-    task automatic decide(real clock_edge);
+    // early: the dtc edge came before the reference, shifted by the sampler's own offset and by
+    // the trim delay in its clock branch, so a larger trim gives fewer early samples
+    always @(posedge div_in) begin
+        real clock_edge;
         real error;
         real threshold;
+        clock_edge = now_s();
         #(decision_delay_s * FEMTO);
         error = clock_edge - ref_time;
         if (error > 0.5 / f_ref_hz)
             error -= 1.0 / f_ref_hz;
         threshold = sampler_offset_s - real'(int'(trim) - trim_zero_code) * trim_step_s;
-        early = error > threshold;
-    endtask
-
-    always @(posedge div_in)
-        decide(now_s());
+        early = error < threshold;
+    end
 
 endmodule

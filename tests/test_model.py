@@ -230,17 +230,19 @@ def frequency_record(error_ppm, count=1000, f_ref=64e6):
 
 
 def test_relock_time_known_decay():
-    # 100 ppm falling to zero at cycle 200, then 1 ppm: settles at the end of the window
+    # 100 ppm falling to 1 ppm at cycle 200: the window from cycle 200 (16) or 198 (64, whose
+    # mean is 4.1 ppm) is the first within 5 ppm, and the time is its end
     record = frequency_record(lambda k: 100.0 if k < 200 else 1.0)
-    assert analysis.relock_time(record, 64e6) == pytest.approx(216 / 64e6)
+    assert analysis.relock_time(record, 64e6, window=16) == pytest.approx(216 / 64e6)
+    assert analysis.relock_time(record, 64e6) == pytest.approx(262 / 64e6)
     # either sign of error
     record = frequency_record(lambda k: -100.0 if k < 200 else -1.0)
-    assert analysis.relock_time(record, 64e6) == pytest.approx(216 / 64e6)
+    assert analysis.relock_time(record, 64e6, window=16) == pytest.approx(216 / 64e6)
 
 
 def test_relock_time_late_excursion_counts():
     record = frequency_record(lambda k: 100.0 if k < 100 or 600 <= k < 610 else 0.0)
-    assert analysis.relock_time(record, 64e6) == pytest.approx(626 / 64e6)
+    assert analysis.relock_time(record, 64e6, window=16) == pytest.approx(626 / 64e6)
 
 
 def test_relock_time_never():
