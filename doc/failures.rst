@@ -107,3 +107,24 @@ Floating pump enable in the settling run
    The driver list of the settling run skipped every code whose name began with p, which
    took pump_en with p3 to p0. The enable floated at 0.54 V, the pump hardly acted, and vctrl
    froze 1 ns away from lock. The list now names the skipped codes.
+
+Model
+-----
+
+Divider edges that ignored the count
+   In the first model build around lindrel_ctrl, the divider edges stayed evenly spaced while
+   the ratio alternated, so the phase error at the PFD grew by the DTC code each cycle (model
+   bench, typ, stand-in parameters). The oscillator toggled its count output inside a task that its timer
+   process called, and under Verilator the divider saw the change only at the next reference
+   edge. Every port that a timer process writes is now written in the process itself.
+
+LMS and the offset loop never reset
+   The clk_dtc registers keep their first value through reset, because their clock does not
+   run then and Verilator starts every variable at zero, so rst_n reached them with no falling
+   edge. The gain read 0 and the loop locked with no cancellation (model bench, typ). The model
+   now runs with every register starting at ones, and the bench drives rst_n from 1 to 0.
+
+Channels recorded during the retune
+   The sweep waited only for lock after each channel write, and lock was still asserted from
+   the previous channel, so 207 of 208 channels were recorded mid-retune (model bench, typ). The
+   sweep now waits for the tracking state with lock.
