@@ -18,6 +18,7 @@ module model_bench;
     localparam int LOCK_TIMEOUT_CYCLES = 16384;
     localparam int GAIN_BLOCK_CYCLES = 256;
     localparam int GAIN_BLOCKS_MAX = 48;
+    localparam int SETTLED_PAIRS = 64;
 
     int    out;
     string mode;
@@ -129,9 +130,11 @@ module model_bench;
         $fwrite(out, "\nvctrl_mean %.6f\n", vctrl_sum / cycles);
     endtask
 
+    // the register block leaves its own reset two clk_ref edges after rst_n
     task automatic release_reset(input int control);
         repeat (4) @(posedge model.ref_source);
         rst_n = 1'b1;
+        repeat (4) @(posedge clk_ref);
         write_register(4'd1, 32'(control));
     endtask
 
@@ -236,6 +239,7 @@ module model_bench;
             repeat (4) @(posedge model.ref_source);
             start = now_s();
             rst_n = 1'b1;
+            repeat (4) @(posedge clk_ref);
             write_register(4'd1, 32'(control));
             write_register(4'd0, channel_word(n_int, frac));
             reg_addr = 4'd2;
@@ -260,9 +264,15 @@ module model_bench;
             settle(lock_cycles, gain_cycles);
             report_state("state");
 
+            $fwrite(out, "settled");
+            for (int k = 0; k < SETTLED_PAIRS; k++) begin
+                @(model.pfd.pairs);
+                $fwrite(out, " %.6e", model.pfd.pair_error_s);
+            end
+            $fwrite(out, "\n");
+
             // moved right after a comparison, the reference makes the next dtc edge late by
             // the step
-            @(model.pfd.pairs);
             model.reference_shift_s -= step_s;
             $fwrite(out, "step");
             for (int k = 0; k < cycles; k++) begin

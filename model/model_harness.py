@@ -264,7 +264,7 @@ def parse(lines):
             block.update(_pairs(rest[2:], where))
         elif key in ("state", "before", "after"):
             block[key] = _pairs(rest, where)
-        elif key in ("phase", "step"):
+        elif key in ("phase", "step", "settled"):
             block[key] = _values(rest, where)
         elif key == "coldstart":
             try:
@@ -355,14 +355,17 @@ def step_response(params, channel_hz, band, scale, step_s, cycles, workdir, bina
     dict, channel_hz the oscillator frequency, band and scale the codes of the transistor run,
     which the model holds through the control register's overrides. The DTC gain and the
     sampler trim are not preset: LMS and the offset loop calibrate them in the model before the
-    step, because neither moves the loop's response. The reference edges move earlier by step_s,
-    so a positive step starts the DTC edge late by step_s. cycles counts the PFD comparisons
-    returned, the first being the first comparison after the step. The model is built in workdir
-    unless binary names one already built there. Returns a NumPy array of cycles values."""
+    step, because neither moves the loop's response. The reference edges move earlier by step_s
+    right after a PFD comparison, so a positive step starts the DTC edge late by step_s. cycles
+    counts the comparisons returned, the first being the first comparison after the step. The
+    settled error (the mean of the 64 comparisons before the step, which follows the pump
+    mismatch and the sampler, not the response) is subtracted, so the first value is close to
+    step_s and the last ones close to zero. The model is built in workdir unless binary names
+    one already built there. Returns a NumPy array of cycles values."""
     import numpy as np
     model = Model(params, workdir, binary)
     block = model.step(channel_hz, step_s, cycles, band=band, scale=scale)
-    errors = np.asarray(block["step"])
+    errors = np.asarray(block["step"]) - np.mean(block["settled"])
     if errors.size != cycles:
         raise ModelError(f"step response holds {errors.size} of {cycles} cycles")
     state = block.get("state", {})
