@@ -385,6 +385,10 @@ Figures from the model bench at typ, stand-in parameters, not characterised:
 
 The spur misses at the channels whose fractional offset from an integer ratio lies below the
 loop bandwidth: 863.6 to 865.0 MHz (0.4 to 2.0 MHz offset at the oscillator). There the loop
-follows the residue pattern, the error at the sampler no longer carries the sign of the gain
-error, and sign-sign LMS walks the gain to its rail (1024 at 864.2 and 864.4 MHz) or stops with
-lms_fail. The channels near 928 MHz, whose offsets are as small, keep -37 to -40 dBc.
+follows the slow residue ramp and corrects the phase step of each wrap only afterwards, so the
+error at the sampler no longer carries the sign of the gain error, and sign-sign LMS walks the
+gain to its rail (1024 at 864.2 and 864.4 MHz) or stops with lms_fail. With the gain held 11%
+above its ideal value (model, typ, stand-in parameters, LMS off), the error lies above its
+settled median on 72% of the comparisons with a residue below 3/8 and on 29% of those above
+5/8 at 864.2 MHz, while at 868.3 MHz the same gain gives 0% and 100%. The channels near
+928 MHz, whose offsets are as small, keep -37 to -40 dBc.
