@@ -49,6 +49,7 @@ among them the model rows, jitter, standby current, the logic rows, and lock at 
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top netlist `lindrel.spice` |
 | `rtl/` | lindrel_ctrl, the fractional path in synthesisable SystemVerilog |
+| `model/` | real-number model of the analog blocks around lindrel_ctrl, its Verilator bench and Python harness |
 | `benches/` | ngspice testbenches, the loop script and its measurement code |
 | `signoff/` | the sign-off configuration, the locked specification rows and the pending list |
 | `tests/` | tests of the measurement code and of the logic |
@@ -69,7 +70,7 @@ The tests, then the whole sign-off, then the pending list:
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy and
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator 5 (the model), Python 3 with NumPy and
 pytest (matplotlib for the plots), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command
 `signoff`. The sign-off runs every bench at the typical, slow and fast corners and holds each
 figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
