@@ -94,6 +94,19 @@ def closed_loop(i_cp, kvco_hz_per_v, ratio, r, c1, c2, delay_s=0.0):
     return math.sqrt(low * high), peaking
 
 
+def slowest_time_constant(i_cp, kvco_hz_per_v, ratio, r, c1, c2):
+    """Time constant (s) of the slowest closed-loop pole, with no sampling delay."""
+    if min(i_cp, kvco_hz_per_v, ratio, r, c1) <= 0 or c2 < 0:
+        raise ValueError("loop parameters must be positive")
+    series = c1 * c2 / (c1 + c2)
+    total = c1 + c2
+    poles = np.roots([ratio * total * r * series, ratio * total, i_cp * kvco_hz_per_v * r * c1,
+                      i_cp * kvco_hz_per_v])
+    if np.any(poles.real >= 0):
+        raise ValueError("the closed loop is unstable")
+    return float(1.0 / np.min(-poles.real))
+
+
 def relock_time(phase_s, f_ref_hz, limit_ppm=5.0, window=WINDOW_CYCLES):
     """Time from the first sample to the end of the first window of cycles after which every
     window's mean frequency lies within limit_ppm; None when the record never settles."""

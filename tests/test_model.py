@@ -173,6 +173,19 @@ def test_bandwidth_follows_kvco():
     assert peaking > analysis.closed_loop(100e-6, 250e6, 27.1, R, C1, 0.0)[1]
 
 
+def test_slowest_time_constant():
+    # with C2 near zero the poles are the roots of N C s^2 + I K R C s + I K
+    i_cp, kvco, ratio = 100e-6, 250e6, 27.1
+    poles = np.roots([ratio * C1, i_cp * kvco * R * C1, i_cp * kvco])
+    expected = 1 / np.min(-poles.real)
+    assert analysis.slowest_time_constant(i_cp, kvco, ratio, R, C1, 1e-18) == pytest.approx(expected, rel=1e-3)
+    # the plan's loop: the filter zero's slow pole near 0.6 us
+    assert 0.3e-6 < analysis.slowest_time_constant(i_cp, kvco, ratio, R, C1, C2) < 1e-6
+    # half the gain slows it
+    assert (analysis.slowest_time_constant(i_cp / 2, kvco, ratio, R, C1, C2)
+            > analysis.slowest_time_constant(i_cp, kvco, ratio, R, C1, C2))
+
+
 def test_bandwidth_rejects_bad_loop():
     with pytest.raises(ValueError):
         analysis.closed_loop(0.0, 250e6, 27.1, R, C1, C2)
