@@ -282,3 +282,62 @@ def test_parse_rejects_garbled_output():
 def test_channel_code():
     assert harness.channel_code(1736.6e6, 64e6) == (27, 2254438)
     assert harness.channel_code(1856e6, 64e6) == (29, 0)
+
+
+@pytest.fixture(scope="module")
+def event_model(tmp_path_factory):
+    """The whole model with lindrel_ctrl, built once for the step-response tests."""
+    workdir = tmp_path_factory.mktemp("model")
+    return harness.build(workdir)
+
+
+def linear_zero_crossing(i_cp, kvco, ratio, r, c1, c2, f_ref=64e6):
+    """Reference cycle at which the linear loop's error after a phase step first crosses zero."""
+    series, total = c1 * c2 / (c1 + c2), c1 + c2
+    denominator = np.array([ratio * total * r * series, ratio * total, i_cp * kvco * r * c1, i_cp * kvco])
+    numerator = np.array([ratio * total * r * series, ratio * total, 0.0])
+    poles = np.roots(denominator)
+    slope = np.polyder(denominator)
+    time = np.arange(0, 200, 0.01) / f_ref
+    error = sum(np.polyval(numerator, p) / np.polyval(slope, p) * np.exp(p * time) for p in poles).real
+    return time[np.argmax(error < 0)] * f_ref
+
+
+def event_zero_crossing(errors):
+    index = int(np.argmax(errors < 0))
+    return index - 1 + errors[index - 1] / (errors[index - 1] - errors[index])
+
+
+def steeper(params, factor):
+    """The stand-in with every tuning curve's slope multiplied about the window centre."""
+    changed = json.loads(json.dumps(params))
+    centre = 0.5 * (params["vco"]["window_low_v"] + params["vco"]["window_high_v"])
+    for band in changed["vco"]["bands"]:
+        middle = float(np.interp(centre, band["vctrl_v"], band["freq_hz"]))
+        band["freq_hz"] = [middle + factor * (f - middle) for f in band["freq_hz"]]
+    return changed
+
+
+@pytest.mark.parametrize("factor", [1.0, 2.0])
+def test_step_response_follows_linear_loop(event_model, tmp_path, factor):
+    params = steeper(json.loads(STANDIN.read_text()), factor)
+    errors = harness.step_response(params, 1736.6e6, 4, 1, 1e-9, 60, tmp_path, binary=event_model)
+    assert errors[0] == pytest.approx(1e-9, rel=0.05)
+
+    # the loop's own gain at the point where the model settled
+    model = harness.Model(params, tmp_path, binary=event_model)
+    block = model.step(1736.6e6, 1e-9, 4, band=4, scale=1)
+    vctrl = block["state"]["vctrl"]
+    _, kvco = analysis.tuning(model.records, 4, vctrl)
+    i_cp = analysis.pump_current(model.records, 1, vctrl)
+    expected = linear_zero_crossing(i_cp, kvco, 1736.6e6 / 64e6, 8.5e3, 75.02e-12, 4.02e-12)
+    assert event_zero_crossing(errors) == pytest.approx(expected, rel=0.1)
+
+
+def test_step_response_faster_with_twice_the_gain(event_model, tmp_path):
+    base = json.loads(STANDIN.read_text())
+    single = harness.step_response(base, 1736.6e6, 4, 1, 1e-9, 60, tmp_path / "single",
+                                   binary=event_model)
+    double = harness.step_response(steeper(base, 2.0), 1736.6e6, 4, 1, 1e-9, 60,
+                                   tmp_path / "double", binary=event_model)
+    assert event_zero_crossing(double) < 0.8 * event_zero_crossing(single)
