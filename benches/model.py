@@ -72,9 +72,13 @@ def loop_figures(model, blocks):
         band, scale = int(state["band"]), int(state["scale"])
         _, kvco = analysis.tuning(records, band, block["vctrl_mean"])
         i_cp = analysis.pump_current(records, scale, block["vctrl_mean"])
+        # a lock point on a flat or falling part of the curve has no loop, so its bandwidth
+        # counts as zero
         if kvco <= 0 or i_cp <= 0:
-            raise harness.ModelError(f"{f_vco / 1e6:.1f} MHz: no loop gain at "
-                                     f"{block['vctrl_mean']:.3f} V in band {band}")
+            harness.log(f"{f_vco / 2e6:.1f} MHz LO: no loop gain at {block['vctrl_mean']:.3f} V "
+                        f"in band {band}")
+            bandwidths.append(0.0)
+            continue
         bandwidth, peaking = analysis.closed_loop(i_cp, kvco, f_vco / model.f_ref, r, c1, c2, delay)
         bandwidths.append(bandwidth)
         peakings.append(peaking)

@@ -78,9 +78,6 @@ package lindrel_model_pkg;
     real window_limit_s = 0.5e-9;
     real decision_delay_s = 1.0e-9;
 
-    // oscillator start after osc_en
-    real oscillator_start_s = 2.0e-9;
-
     // supply ripple, amplitude in volts, from ripple_start_s on
     real ripple_avdd_v = 0.0;
     real ripple_vcore_v = 0.0;
