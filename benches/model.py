@@ -89,17 +89,6 @@ def loop_figures(model, blocks):
             "unlocked_channels": unlocked, "spur_channel_mhz": worst[0] / 2e6}
 
 
-def ripple_ps(model, f_vco, cycles):
-    """Peak-to-peak added jitter of each rail's ripple, against a run without it."""
-    clean = np.asarray(model.ripple(f_vco, "none", RIPPLE_AMPLITUDE_V, cycles)["phase"])
-    skip = int(round(model.f_ref / RIPPLE_HZ))
-    result = {}
-    for rail in ("avdd", "vcore"):
-        disturbed = np.asarray(model.ripple(f_vco, rail, RIPPLE_AMPLITUDE_V, cycles)["phase"])
-        result[rail] = analysis.peak_to_peak((disturbed - clean)[skip:]) * 1e12
-    return result
-
-
 def relock_us(model, f_vco):
     block = model.relock(f_vco, STANDBY_S, RELOCK_CYCLES)
     period = 1.0 / model.f_ref
@@ -140,10 +129,10 @@ def main():
     figures["cpu_s_per_channel"] = sweep_cpu / len(lo)
     figures["channels"] = len(lo)
 
-    ripple = [ripple_ps(model, 2e6 * f, RIPPLE_PERIODS * int(model.f_ref / RIPPLE_HZ))
+    ripple = [harness.ripple_jitter(model, 2e6 * f, RIPPLE_AMPLITUDE_V, RIPPLE_HZ, RIPPLE_PERIODS)
               for f in PROBE_LO_MHZ]
-    figures["ripple_avdd_ps"] = max(item["avdd"] for item in ripple)
-    figures["ripple_vcore_ps"] = max(item["vcore"] for item in ripple)
+    figures["ripple_avdd_ps"] = max(item["avdd"] for item in ripple) * 1e12
+    figures["ripple_vcore_ps"] = max(item["vcore"] for item in ripple) * 1e12
 
     relocks = [relock_us(model, 2e6 * f) for f in PROBE_LO_MHZ]
     figures["relock_us"] = max(item[0] for item in relocks)

@@ -340,8 +340,10 @@ Sweep
    half a reference period.
 Ripple
    At 783.0, 868.3 and 915.0 MHz a 10 mV amplitude, 100 kHz sine is applied to one rail once the
-   loop tracks. The figure is the peak-to-peak difference between the phase records with and
-   without it, after the first ripple period.
+   loop tracks, with the gain and the trim then held. The figure is the peak-to-peak difference
+   between the phase records with and without it, after the first ripple period. Held codes
+   keep the sign-sign loops from taking another dither path in the disturbed run, which would
+   otherwise read as a few picoseconds of added jitter at any ripple frequency.
 Relock
    At the same channels, after 1 ms of standby. The figure runs from the first reference edge
    after standby falls to the end of the first 64-cycle window from which every window's mean

@@ -201,6 +201,12 @@ module model_bench;
             write_register(4'd0, channel_word(n_int, frac));
             settle(lock_cycles, gain_cycles);
             report_state("state");
+
+            // gain and trim are held, because a sign-sign loop disturbed by the ripple takes
+            // another dither path, and that difference would read as added jitter
+            write_register(4'd1, 32'(control & ~3));
+            repeat (64) @(posedge clk_ref);
+            void'($value$plusargs("ripple_hz=%f", ripple_hz));
             @(posedge model.ref_source);
             ripple_start_s = now_s();
             if (rail == "avdd")

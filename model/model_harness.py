@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model_analysis import peak_to_peak
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 BANDS = 16
@@ -323,10 +325,10 @@ class Model:
             block["f_vco_hz"] = f_vco
         return blocks, used
 
-    def ripple(self, f_vco_hz, rail, amplitude_v, cycles):
+    def ripple(self, f_vco_hz, rail, amplitude_v, cycles, ripple_hz=100e3):
         n_int, frac = self.code(f_vco_hz)
         blocks, _ = self._run(f"ripple_{rail}", "ripple", n_int=n_int, frac=frac, rail=rail,
-                              amplitude=amplitude_v, cycles=cycles)
+                              amplitude=amplitude_v, cycles=cycles, ripple_hz=ripple_hz)
         return blocks[0]
 
     def relock(self, f_vco_hz, standby_s, cycles):
@@ -345,6 +347,20 @@ class Model:
         blocks, _ = self._run(name, "step", n_int=n_int, frac=frac, step_s=step_s,
                               cycles=cycles, control=control_word(band=band, scale=scale))
         return blocks[0]
+
+
+def ripple_jitter(model, f_vco_hz, amplitude_v, ripple_hz, periods=3):
+    """Peak-to-peak phase (s) that a sine of amplitude_v on each rail adds at the oscillator,
+    against a run without it, after the first ripple period."""
+    import numpy as np
+    period_cycles = int(round(model.f_ref / ripple_hz))
+    cycles = periods * period_cycles
+    clean = np.asarray(model.ripple(f_vco_hz, "none", amplitude_v, cycles, ripple_hz)["phase"])
+    result = {}
+    for rail in ("avdd", "vcore"):
+        disturbed = model.ripple(f_vco_hz, rail, amplitude_v, cycles, ripple_hz)["phase"]
+        result[rail] = peak_to_peak((np.asarray(disturbed) - clean)[period_cycles:])
+    return result
 
 
 def step_response(params, channel_hz, band, scale, step_s, cycles, workdir, binary=None):
