@@ -128,3 +128,10 @@ Channels recorded during the retune
    The sweep waited only for lock after each channel write, and lock was still asserted from
    the previous channel, so 207 of 208 channels were recorded mid-retune (model bench, typ). The
    sweep now waits for the tracking state with lock.
+
+Ripple read through the LMS dither
+   With LMS and the offset loop running, a 10 kHz ripple on avdd appeared to add 5.3 ps peak to
+   peak, where the loop's own suppression leaves well under 1 ps (model, typ, stand-in
+   parameters). The disturbed run's sign-sign loops took another dither path than the clean
+   run's, and the difference of the two records carried it. The ripple runs now hold the gain
+   and the trim once the loop tracks, and read 0.68 ps at 10 kHz.
