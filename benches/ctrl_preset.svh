@@ -12,12 +12,12 @@ localparam logic [7:0]  PRESET_CODE = PRESET_PRODUCT[27:24] != '0 ? 8'd255 : PRE
 
 initial begin
     logic [23:0] history_residue;
-    logic [11:0] history;
+    logic [14:0] history;
 
-    // residues of the four edges before the preset one, newest last
-    history_residue = PRESET_PREVIOUS - 24'(3) * FRAC;
-    for (int k = 0; k < 4; k++) begin
-        history = {history[8:0], history_residue[23:21]};
+    // residues of the five edges before the preset one, newest last
+    history_residue = PRESET_PREVIOUS - 24'(4) * FRAC;
+    for (int k = 0; k < 5; k++) begin
+        history = {history[11:0], history_residue[23:21]};
         history_residue = history_residue + FRAC;
     end
 

@@ -64,6 +64,10 @@ module logic_bench;
         return f_ref_hz * (real'(word[28:24]) + real'(word[23:0]) / FULL_SCALE);
     endfunction
 
+    function automatic real band_distance(input logic [3:0] code, input real f_hz);
+        return magnitude(tuning_frequency(int'(code), precharge_v) - f_hz);
+    endfunction
+
     // band whose centre, at the precharge voltage, lies nearest the target
     function automatic int nearest_band(input real f_hz);
         int  best;
@@ -136,8 +140,12 @@ module logic_bench;
         check(track_cycles >= 0 && lock_cycles >= 0 && lock, "locked and tracking",
               $sformatf("lock after %.2f us, tracking after %.2f us", lock_cycles / f_ref_hz * 1.0e6,
                         track_cycles / f_ref_hz * 1.0e6));
-        check(status[11:8] == 4'(band_wanted) && !status[1], "band of the nearest centre",
-              $sformatf("band %0d, nearest %0d, band_fail %0d", status[11:8], band_wanted, status[1]));
+        check((status[11:8] == 4'(band_wanted) || band_distance(status[11:8], f_vco_hz)
+               - band_distance(4'(band_wanted), f_vco_hz) < f_vco_hz / 256.0) && !status[1],
+              "band of the nearest centre, to half a count",
+              $sformatf("band %0d, nearest %0d, %.1f and %.1f MHz from the target, band_fail %0d", status[11:8],
+                        band_wanted, band_distance(status[11:8], f_vco_hz) / 1.0e6,
+                        band_distance(4'(band_wanted), f_vco_hz) / 1.0e6, status[1]));
         if (lms_wanted)
             check(!status[2] && magnitude(real'(model.ctrl.gain) - ideal_gain(f_vco_hz)) < 0.02 * ideal_gain(f_vco_hz),
                   "lms converged within 2% of the ideal gain", $sformatf("lms_fail %0d, gain %0d, ideal %.1f",
@@ -224,6 +232,14 @@ module logic_bench;
             if (k == 2)
                 check(model.ctrl.gain == 12'd2400, "lms frozen at zero fraction", $sformatf("gain %0d", model.ctrl.gain));
         end
+
+        // a fraction whose residue sweeps slower than the loop follows
+        f_vco = 1728.4e6;
+        case_name = "cold start 864.2 MHz, fraction 1/160";
+        start(f_vco);
+        check_locked(f_vco, nearest_band(f_vco), 1'b1);
+        $display("figure %s: cold start %.2f us, gain %0d (ideal %.0f)", case_name,
+                 track_cycles / f_ref_hz * 1.0e6, model.ctrl.gain, ideal_gain(f_vco));
 
         // almost one band step above a band's centre
         f_vco = tuning_frequency(3, precharge_v) + 0.94 * (tuning_frequency(4, precharge_v) - tuning_frequency(3, precharge_v));

@@ -30,7 +30,8 @@ module band_search #(
     logic [8:0] first_count;
     logic [8:0] second_count;
     logic [8:0] kept_count;
-    logic [8:0] other_count;
+    logic [9:0] kept_sum;
+    logic [9:0] other_sum;
 
     // bisection step
     logic       keep;
@@ -41,46 +42,47 @@ module band_search #(
     assign next_kept = keep ? band : kept;
     assign next_any_kept = any_kept || keep;
 
-    // nearer centre, reach and pump scale
+    // nearer centre, reach and pump scale, from two windows on each side so
+    // that the comparison resolves half a count
     logic signed [11:0] below;
     logic signed [11:0] above;
     logic signed [11:0] step4;
-    logic signed [11:0] half_step_x8;
+    logic signed [11:0] reach_x4;
     logic               take_other;
     logic [3:0]         chosen;
-    logic signed [11:0] offset;
+    logic signed [11:0] offset_x2;
     logic               out_of_reach;
-    logic signed [19:0] gain_x4;
-    logic signed [27:0] gain_x256;
+    logic signed [19:0] gain_x8;
+    logic signed [27:0] gain_x512;
     logic [1:0]         chosen_scale;
 
     always_comb begin
-        below = 12'(TARGET) - 12'(kept_count);
-        above = 12'(other_count) - 12'(TARGET);
+        below = 12'(2 * TARGET) - 12'(kept_sum);
+        above = 12'(other_sum) - 12'(2 * TARGET);
         step4 = 12'(first_count) - 12'(second_count);
         if (step4 < 0)
             step4 = -step4;
 
         take_other = any_kept && other_valid && above < below;
         chosen = take_other ? kept + 4'd1 : kept;
-        offset = take_other ? -above : below;
+        offset_x2 = take_other ? -above : below;
 
         // target more than half a band step beyond the end bands
-        half_step_x8 = offset <<< 3;
-        if (half_step_x8 < 0)
-            half_step_x8 = -half_step_x8;
-        out_of_reach = !(any_kept && other_valid) && half_step_x8 > step4;
+        reach_x4 = offset_x2 <<< 2;
+        if (reach_x4 < 0)
+            reach_x4 = -reach_x4;
+        out_of_reach = !(any_kept && other_valid) && reach_x4 > step4;
 
         // fine-tune gain over N at the predicted lock point, taken as the band
         // step in counts bent by the slope of the gain across the band; each
         // threshold lies at the geometric mean of two neighbouring scales
-        gain_x4 = 20'(step4) * 20'sd4 + 20'(offset) * 20'(GAIN_SLOPE_X16);
-        gain_x256 = 28'(gain_x4) * 64;
-        if (gain_x256 > 28'(79 * GAIN_NOMINAL_X4))
+        gain_x8 = 20'(step4) * 20'sd8 + 20'(offset_x2) * 20'(GAIN_SLOPE_X16);
+        gain_x512 = 28'(gain_x8) * 64;
+        if (gain_x512 > 28'(2 * 79 * GAIN_NOMINAL_X4))
             chosen_scale = 2'd0;
-        else if (gain_x256 > 28'(61 * GAIN_NOMINAL_X4))
+        else if (gain_x512 > 28'(2 * 61 * GAIN_NOMINAL_X4))
             chosen_scale = 2'd1;
-        else if (gain_x256 > 28'(50 * GAIN_NOMINAL_X4))
+        else if (gain_x512 > 28'(2 * 50 * GAIN_NOMINAL_X4))
             chosen_scale = 2'd2;
         else
             chosen_scale = 2'd3;
@@ -102,7 +104,8 @@ module band_search #(
             first_count <= '0;
             second_count <= '0;
             kept_count <= '0;
-            other_count <= '0;
+            kept_sum <= '0;
+            other_sum <= '0;
         end else if (!run) begin
             phase <= IDLE;
             open <= 1'b0;
@@ -144,42 +147,57 @@ module band_search #(
                     end
                 end
 
-                // the count has settled in clk_dtc and is read as a static bus
+                // the count has settled in clk_dtc and is read as a static bus;
+                // windows 0 to 3 bisect, 4 and 5 count the band above the kept
+                // one, 6 counts the kept band a second time
                 READ: begin
                     timer <= timer + 8'd1;
                     if (timer == 8'(READ_CYCLES - 1)) begin
                         timer <= '0;
                         window <= window + 3'd1;
                         phase <= SETTLE;
-                        if (window == 3'd0)
-                            first_count <= count;
-                        if (window == 3'd1)
-                            second_count <= count;
-
-                        if (window < 3'd4) begin
-                            kept <= next_kept;
-                            any_kept <= next_any_kept;
-                            if (keep)
-                                kept_count <= count;
-                        end
-
-                        if (window < 3'd3)
-                            band <= next_kept | (4'd4 >> window);
-                        else if (window == 3'd3) begin
-                            if (!next_any_kept)
-                                band <= 4'd0;
-                            else if (next_kept != 4'd15) begin
-                                band <= next_kept + 4'd1;
-                                other_valid <= 1'b1;
-                            end else
+                        case (window)
+                            3'd0, 3'd1, 3'd2: begin
+                                if (window == 3'd0)
+                                    first_count <= count;
+                                if (window == 3'd1)
+                                    second_count <= count;
+                                kept <= next_kept;
+                                any_kept <= next_any_kept;
+                                if (keep)
+                                    kept_count <= count;
+                                band <= next_kept | (4'd4 >> window);
+                            end
+                            3'd3: begin
+                                kept <= next_kept;
+                                any_kept <= next_any_kept;
+                                if (keep)
+                                    kept_count <= count;
+                                if (!next_any_kept) begin
+                                    band <= 4'd0;
+                                    window <= 3'd5;
+                                end else if (next_kept != 4'd15) begin
+                                    band <= next_kept + 4'd1;
+                                    other_valid <= 1'b1;
+                                end else begin
+                                    kept_sum <= {1'b0, count};
+                                    window <= 3'd6;
+                                end
+                            end
+                            3'd4:
+                                other_sum <= {1'b0, count};
+                            3'd5:
+                                if (other_valid) begin
+                                    other_sum <= other_sum + {1'b0, count};
+                                    kept_sum <= {1'b0, kept_count};
+                                    band <= kept;
+                                end else
+                                    kept_sum <= {1'b0, count};
+                            default: begin
+                                kept_sum <= kept_sum + {1'b0, count};
                                 phase <= DECIDE;
-                        end else begin
-                            if (other_valid)
-                                other_count <= count;
-                            else
-                                kept_count <= count;
-                            phase <= DECIDE;
-                        end
+                            end
+                        endcase
                     end
                 end
 

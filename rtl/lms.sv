@@ -1,6 +1,7 @@
 module lms #(
     parameter int          FINE_STEP = 2,
     parameter int          COARSE_STEP = 8,
+    parameter int          SLOW_STEP_MAX = 32,
     parameter int          WINDOW_BITS = 8,
     parameter logic [11:0] GAIN_RESET = 12'd2400,
     parameter logic [11:0] GAIN_MIN = 12'd1024,
@@ -23,9 +24,12 @@ module lms #(
     // delayed by four edges to pair both with the same edge
     localparam int DELAY = 4;
 
-    logic [3*DELAY-1:0] history;
+    logic [3*DELAY+2:0] history;
     logic [2:0]         aligned;
+    logic [2:0]         previous;
     logic               outside;
+    logic               slow;
+    logic               wrapped;
     logic               update;
     logic               lower;
     logic [12:0]        step;
@@ -33,6 +37,9 @@ module lms #(
     logic [12:0]        reduced;
     logic               at_rail;
 
+    logic [7:0]             slow_step;
+    logic                   last_lower;
+    logic                   slow_started;
     logic [11:0]            good_gain;
     logic [WINDOW_BITS-1:0] cycle;
     logic [WINDOW_BITS:0]   ups;
@@ -43,15 +50,23 @@ module lms #(
     logic                   balanced;
 
     assign aligned = history[3*DELAY-1 -: 3];
+    assign previous = history[3*DELAY+2 -: 3];
 
     // dead band of 1/8 either side of one half
     assign outside = aligned != 3'b011 && aligned != 3'b100;
-    assign update = enable && !restore && frac != '0 && outside;
+
+    // a fraction within 1/32 of an integer sweeps the residue slower than the
+    // loop follows it, so the error then keeps the sign of the gain error only
+    // on the edge right after a wrap, before the loop has answered the step;
+    // there lms updates once a wrap with a step that doubles while the sign holds
+    assign slow = frac[23:19] == 5'b00000 || frac[23:19] == 5'b11111;
+    assign wrapped = previous == 3'b111 && aligned == 3'b000 || previous == 3'b000 && aligned == 3'b111;
+    assign update = enable && !restore && frac != '0 && (slow ? wrapped : outside);
 
     // late with a large residue, or early with a small one, means too much gain
     assign lower = late == aligned[2];
 
-    assign step = coarse ? 13'(COARSE_STEP) : 13'(FINE_STEP);
+    assign step = slow ? 13'(slow_step) : coarse ? 13'(COARSE_STEP) : 13'(FINE_STEP);
     assign raised = {1'b0, gain} + step;
     assign reduced = {1'b0, gain} - step;
     assign at_rail = gain == GAIN_MIN || gain == GAIN_MAX;
@@ -66,7 +81,7 @@ module lms #(
         if (!rst_n)
             history <= '0;
         else
-            history <= {history[3*DELAY-4:0], residue};
+            history <= {history[3*DELAY-1:0], residue};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
@@ -78,6 +93,23 @@ module lms #(
                 gain <= reduced[12] || reduced < {1'b0, GAIN_MIN} ? GAIN_MIN : reduced[11:0];
             else
                 gain <= raised > {1'b0, GAIN_MAX} ? GAIN_MAX : raised[11:0];
+        end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            slow_step <= 8'(FINE_STEP);
+            last_lower <= 1'b0;
+            slow_started <= 1'b0;
+        end else if (!enable || restore || !slow) begin
+            slow_step <= 8'(FINE_STEP);
+            slow_started <= 1'b0;
+        end else if (update) begin
+            last_lower <= lower;
+            slow_started <= 1'b1;
+            if (slow_started && lower != last_lower)
+                slow_step <= 8'(FINE_STEP);
+            else if (slow_started && slow_step != 8'(SLOW_STEP_MAX))
+                slow_step <= slow_step << 1;
         end
 
     // convergence: in a window of fine steps the gain dithers with no drift,
@@ -98,13 +130,15 @@ module lms #(
             converged <= 1'b0;
         end else begin
             cycle <= cycle + 1'b1;
+            if (slow && update && slow_started && lower != last_lower && !at_rail)
+                converged <= 1'b1;
             if (cycle == '1) begin
                 ups <= '0;
                 downs <= '0;
                 lates <= '0;
                 if (!at_rail)
                     good_gain <= gain;
-                if (!at_rail && balanced && updates >= 16 && {drift, 2'b00} <= {2'b00, updates})
+                if (!slow && !at_rail && balanced && updates >= 16 && {drift, 2'b00} <= {2'b00, updates})
                     converged <= 1'b1;
             end else begin
                 ups <= ups + (update && !lower);

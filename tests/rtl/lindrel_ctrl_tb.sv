@@ -311,6 +311,31 @@ module lindrel_ctrl_tb;
 
     // a reduction rather than $isunknown, which reads a known vector wider
     // than 32 bits as unknown in this Icarus
+    // updates come once a residue wrap, so the gain is judged over many wraps
+    int lms_updates;
+
+    always @(posedge dut.dtc_gated)
+        if (dut.lms.update)
+            lms_updates++;
+
+    task automatic slow_lms_test(input int n, input int f, input string name);
+        real mean_gain;
+        real wraps;
+        start_channel(n, f, 2649);
+        write_register(4'd1, 32'h0000_0087);
+        repeat (16000) @(posedge clk_dtc);
+        edge_count = 0;
+        gain_sum = 0.0;
+        lms_updates = 0;
+        repeat (4096) @(posedge clk_dtc);
+        mean_gain = gain_sum / edge_count;
+        wraps = 4096.0 * (f < 8388608 ? f : 16777216 - f) / FULL_SCALE;
+        $display("      %s: lms gain %.2f LSB after 16000 edges from 2649 (exact %0d), %0d updates in %.1f wraps",
+                 name, mean_gain, EXACT_GAIN, lms_updates, wraps);
+        check(mean_gain > EXACT_GAIN * 0.99 && mean_gain < EXACT_GAIN * 1.01
+              && lms_updates <= int'(wraps) + 1 && lms_updates >= int'(wraps) - 1, {"lms at wraps, ", name});
+    endtask
+
     function automatic bit outputs_known;
         return (^{reg_rdata, lock, p, dtc_code, trim, band, scale, ring_en, osc_en, div_en,
                   pump_en, pfd_en, vctrl_pre, vctrl_dis}) !== 1'bx;
@@ -371,8 +396,8 @@ module lindrel_ctrl_tb;
 
         // the scale rule in real numbers, from the counts the search read
         counted_step = $abs(real'(dut.band_search.first_count) - real'(dut.band_search.second_count)) / 4.0;
-        offset = 128.0 - (band == dut.band_search.kept ? real'(dut.band_search.kept_count)
-                                                        : real'(dut.band_search.other_count));
+        offset = 128.0 - 0.5 * (band == dut.band_search.kept ? real'(dut.band_search.kept_sum)
+                                                              : real'(dut.band_search.other_sum));
         relative_gain = (4.0 * counted_step + 1.25 * offset) / 27.5;
         expected_scale = relative_gain > 1.2394 ? 0 : relative_gain > 0.9587 ? 1 : relative_gain > 0.7813 ? 2 : 3;
 
@@ -475,6 +500,10 @@ module lindrel_ctrl_tb;
         // residues alternate about one half here, so a residue paired with
         // the wrong edge drives the gain the wrong way
         lms_test(27, 8912896, "0.53125");
+
+        // a fraction within 1/32 of an integer: lms learns from the edge after each wrap
+        slow_lms_test(27, 104858, "0.00625");
+        slow_lms_test(28, 16672358, "0.99375");
 
         // lms freezes at zero fraction
         start_channel(28, 0, 2649);
