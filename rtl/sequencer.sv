@@ -4,7 +4,7 @@ module sequencer #(
     parameter int CLOSE_TIMEOUT = 1024,
     parameter int OFFSET_TIMEOUT = 512,
     parameter int LMS_COARSE_CYCLES = 128,
-    parameter int LMS_TIMEOUT = 1536,
+    parameter int LMS_TIMEOUT = 2560,
     parameter int GATE_CYCLES = 4,
     parameter int WAKE_CYCLES = 8,
     parameter int WAKE_TIMEOUT = 64
@@ -63,7 +63,7 @@ module sequencer #(
 
     logic        asleep;
     logic        awake_track;
-    logic [10:0] timer;
+    logic [11:0] timer;
     logic [3:0]  next;
     logic        restart_timer;
     logic        running;
@@ -81,35 +81,35 @@ module sequencer #(
             RESET:
                 next = RING;
             RING:
-                if (timer == 11'(RING_CYCLES - 1))
+                if (timer == 12'(RING_CYCLES - 1))
                     next = PRECHARGE;
             PRECHARGE:
-                if (timer == 11'(PRECHARGE_CYCLES - 1))
+                if (timer == 12'(PRECHARGE_CYCLES - 1))
                     next = SEARCH;
             SEARCH:
                 if (search_done)
                     next = search_fail ? FAIL : CLOSE;
             CLOSE:
-                if (lock || timer == 11'(CLOSE_TIMEOUT - 1))
+                if (lock || timer == 12'(CLOSE_TIMEOUT - 1))
                     next = offset_enable ? OFFSET : lms_wanted ? LMS : TRACK;
             OFFSET:
-                if (offset_done || timer == 11'(OFFSET_TIMEOUT - 1))
+                if (offset_done || timer == 12'(OFFSET_TIMEOUT - 1))
                     next = lms_wanted ? LMS : TRACK;
             LMS:
-                if (!lms_wanted || timer == 11'(LMS_TIMEOUT - 1)
-                    || lms_converged && timer >= 11'(LMS_COARSE_CYCLES + 8))
+                if (!lms_wanted || timer == 12'(LMS_TIMEOUT - 1)
+                    || lms_converged && timer >= 12'(LMS_COARSE_CYCLES + 8))
                     next = TRACK;
             SLEEP_ENTER:
-                if (timer == 11'(GATE_CYCLES - 1))
+                if (timer == 12'(GATE_CYCLES - 1))
                     next = SLEEP;
             SLEEP:
                 if (!asleep)
                     next = WAKE_RING;
             WAKE_RING:
-                if (timer == 11'(WAKE_CYCLES - 1))
+                if (timer == 12'(WAKE_CYCLES - 1))
                     next = WAKE_CLOCK;
             WAKE_CLOCK:
-                if (dtc_open || timer == 11'(WAKE_TIMEOUT - 1))
+                if (dtc_open || timer == 12'(WAKE_TIMEOUT - 1))
                     next = awake_track && dtc_open && !retune_pending ? TRACK : PRECHARGE;
             default: ;
         endcase
@@ -133,7 +133,7 @@ module sequencer #(
             retune_taken <= 1'b0;
         end else begin
             state <= next;
-            timer <= restart_timer ? '0 : timer + 11'd1;
+            timer <= restart_timer ? '0 : timer + 12'd1;
             retune_taken <= next == PRECHARGE;
             if (next == SLEEP_ENTER && state != SLEEP_ENTER)
                 awake_track <= state == TRACK;
@@ -184,6 +184,6 @@ module sequencer #(
     assign offset_search = state == OFFSET;
     assign offset_run = offset_enable && (state == LMS || state == TRACK);
     assign lms_run = lms_enable && !lms_fail && (state == LMS || state == TRACK);
-    assign lms_coarse = state == LMS && timer < 11'(LMS_COARSE_CYCLES);
+    assign lms_coarse = state == LMS && timer < 12'(LMS_COARSE_CYCLES);
 
 endmodule
