@@ -54,8 +54,7 @@ Ports
      - vcore CMOS
      - asynchronous reset: ring off, pump off, vctrl discharged
 
-In this revision the band, channel, DTC gain, sampler trim and pump scale enter the logic as
-presets. The register bus, standby and lock ports come with the register block and sequencer.
+The register bus, standby and lock ports of lindrel_ctrl are described under Logic.
 
 Blocks
 ------
@@ -217,6 +216,391 @@ the ring, not its 0.8 V oscillation, and the bench flags it (curve_ok = 0, swing
 The fixed active resistor cancels the latch at a lower vctrl in the low bands than in the high
 ones. The loop at typ runs in band 8, whose curve is continuous.
 
+Logic
+-----
+
+lindrel_ctrl (``rtl/``) is synthesisable SystemVerilog on the 1.2 V rail. The register block and
+the sequencer run on clk_ref directly. Band search and lock detection run on clk_ref behind a
+clock gate that the sequencer closes in standby. The accumulator, the DTC code register, LMS, the
+offset loop and the band-search edge counter run on clk_dtc behind a second gate. Each gate is a
+latch and an AND in the module clock_gate, which synthesis can map to the kit's clock-gate cell.
+Signals between the domains are quasi-static registers behind two-flop synchronisers, and each
+domain has its own reset synchroniser, asserted asynchronously by rst_n.
+
+The sampler's ``early`` is 1 when the DTC edge came before the reference. A larger trim delays
+the sampler's clock and gives fewer early samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk_ref
+     - in
+     - 1
+     - reference after ref_buffer, 64 MHz
+   * - clk_dtc
+     - in
+     - 1
+     - DTC output
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - standby
+     - in
+     - 1
+     - standby request, asynchronous
+   * - early
+     - in
+     - 1
+     - sampler output
+   * - window
+     - in
+     - 1
+     - 1 when the last reference and DTC edges lay within 0.5 ns
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 4, 32, 1
+     - register bus, clk_ref domain
+   * - reg_rdata
+     - out
+     - 32
+     - register read data, combinational on reg_addr
+   * - lock
+     - out
+     - 1
+     - lock indication
+   * - p
+     - out
+     - 4
+     - divider modulus, N = 16 + p
+   * - dtc_code
+     - out
+     - 8
+     - DTC code for the next divider edge
+   * - trim
+     - out
+     - 8
+     - sampler trim delay code
+   * - band, scale
+     - out
+     - 4, 2
+     - oscillator band, pump current scale (x0.7, x0.93, x1.17, x1.4)
+   * - ring_en
+     - out
+     - 1
+     - vring and ring bias up, low only in reset
+   * - osc_en
+     - out
+     - 1
+     - ring tails, CML stages and divider powered, low in reset and standby
+   * - div_en
+     - out
+     - 1
+     - divider released, changes on a clk_ref edge
+   * - pump_en, pfd_en
+     - out
+     - 1, 1
+     - pump enabled (low: tri-state), PFD released from reset; pfd_en rises one cycle after
+       pump_en and falls with or before it
+   * - vctrl_pre, vctrl_dis
+     - out
+     - 1, 1
+     - precharge vctrl to the window centre, discharge vctrl to vss
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+   * - 0
+     - channel
+     - frac[23:0], n_int[28:24]; a write starts a retune
+     - N = 27 + 2254438/2^24 (1736.6 MHz)
+   * - 1
+     - control
+     - lms_enable[0], offset_enable[1], band_override_enable[2], band_override[7:4],
+       scale_override_enable[8], scale_override[13:12]
+     - 0x0000_1083 (LMS and offset loop on, no override)
+   * - 2
+     - status, read only
+     - lock[0], band_fail[1], lms_fail[2], state[7:4], band[11:8], scale[13:12]
+     -
+   * - 3
+     - calibration, read only
+     - gain[11:0], trim[23:16]
+     - gain 2400, trim 128
+
+Addresses 4 to 15 read 0. The calibration register passes a two-flop synchroniser from clk_dtc,
+so a read while LMS moves the gain can return a value torn between two steps. The DTC code is
+the top 12 bits of the residue times the gain, over 2^16, rounded, with the gain in 1/16 codes
+a VCO period.
+
+Sequencer states
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - Name
+     - Enables high
+     - Leaves for
+   * - 0
+     - RESET
+     - vctrl_dis
+     - RING after the reset is released
+   * - 1
+     - RING
+     - ring_en, vctrl_dis
+     - PRECHARGE after 16 cycles
+   * - 2
+     - PRECHARGE
+     - ring_en, osc_en, div_en, vctrl_pre
+     - SEARCH after 64 cycles
+   * - 3
+     - SEARCH
+     - ring_en, osc_en, div_en, vctrl_pre
+     - CLOSE, or FAIL when the target lies outside every band
+   * - 4
+     - CLOSE
+     - ring_en, osc_en, div_en, pump_en, pfd_en
+     - OFFSET on lock or after 1024 cycles
+   * - 5
+     - OFFSET
+     - as CLOSE
+     - LMS when the trim search ends or after 512 cycles
+   * - 6
+     - LMS
+     - as CLOSE
+     - TRACK on convergence, or after 2560 cycles with lms_fail set
+   * - 7
+     - TRACK
+     - as CLOSE
+     - PRECHARGE on a channel write, SLEEP_ENTER on standby
+   * - 8
+     - FAIL
+     - ring_en, osc_en, div_en, vctrl_pre
+     - PRECHARGE on a channel write
+   * - 9
+     - SLEEP_ENTER
+     - ring_en, osc_en, div_en, pump_en
+     - SLEEP after 4 cycles
+   * - 10
+     - SLEEP
+     - ring_en
+     - WAKE_RING when standby falls
+   * - 11
+     - WAKE_RING
+     - ring_en, osc_en
+     - WAKE_CLOCK after 8 cycles
+   * - 12
+     - WAKE_CLOCK
+     - ring_en, osc_en, div_en
+     - TRACK once the clk_dtc gate is open, or PRECHARGE when the channel was written or the
+       sequencer was not tracking before standby
+
+Cycle counts are clk_ref cycles. OFFSET is skipped when offset_enable is 0, and LMS is skipped
+when lms_enable is 0 or the fraction is zero. A channel write in any state from PRECHARGE to
+FAIL goes to PRECHARGE, which tri-states the pump, holds the PFD, precharges vctrl, loads the new
+channel into the accumulator and clears band_fail and lms_fail. Standby in the same states goes
+to SLEEP_ENTER first, so a write in standby is kept and taken at wake.
+
+Cold start and retune
+~~~~~~~~~~~~~~~~~~~~~
+
+After reset the ring is enabled with vctrl still discharged, and vctrl is released and
+precharged only 16 cycles later, so no active-resistor gate sees vctrl while vring is down.
+Band search starts after 64 cycles of precharge. Each count window is 128 reference cycles
+long, opened and closed by the clk_ref side and counted by a counter on clk_dtc, with 8 cycles
+for the ring to settle before it and 8 for the count to settle after it. The divider runs at
+the channel's ratio, so the target is 128 counts. Four windows bisect band[3:0] from band 8,
+keeping a band whose count does not exceed 128. The band above the kept one is then counted
+over two windows and the kept one once more, and the band whose summed count lies nearer 256 is
+chosen (the lower one on a tie). If no band was kept, band 0 is counted twice instead. The
+search sets band_fail when the target lies more than half a band step beyond the centre of band
+0 or band 15, with the band step taken as a quarter of the difference between the first two
+counts (bands 8 and 4, or 8 and 12). The search takes seven windows, 16 us.
+
+With band_override_enable set, the search is skipped and band_override is used, and the pump
+scale keeps its last value unless scale_override_enable is set too.
+
+Pump scale
+~~~~~~~~~~
+
+The scale is chosen for each channel from the fine-tune gain over N at the lock point that band
+search predicts. With ``s4`` the difference of the first two counts (four band steps) and ``e``
+the target count minus the chosen band's count (two-window sum halved, positive when the target
+lies above the band centre), the estimate is
+
+    G = (4 s4 + 5 e) / 110
+
+in units of the nominal K_vco/N (250 MHz/V at 1736.6 MHz). The term 5 e / 4 bends the estimate
+by 0.31 of its value per band step, because the fine-tune gain rises with vctrl across a band.
+The scale is x0.7 for G above 1.234, x0.93 above 0.953, x1.17 above 0.781 and x1.4 below, each
+threshold at the geometric mean of two neighbouring scales. Both constants (110 and 5) are
+parameters of band_search (GAIN_NOMINAL_X4, GAIN_SLOPE_X16) and were set from the stand-in
+tuning curves at typ, over which 208 channels at 200 kHz spacing land at 0.92 to 1.16 of the
+nominal loop gain (computed from the curves with ideal counts, not simulated). The model runs
+this rule itself, because it runs lindrel_ctrl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop-gain term
+     - Low
+     - High
+   * - scale quantisation and the rule against the stand-in curves, typ
+     - 0.92
+     - 1.16
+   * - pump current from -40 to 85 C, taken as proportional to absolute temperature
+     - 0.78
+     - 1.19
+   * - product, against 0.53 to 2.0 for 1.0 to 3.9 MHz
+     - 0.72
+     - 1.38
+
+The drift term is an assumption for a ΔV_be-derived pump current, not a measured figure. The
+rule takes the fine-tune gain as proportional to the band step, which the corner curves from
+the characterisation have yet to confirm.
+
+Lock
+~~~~
+
+``window`` passes a two-flop synchroniser on clk_ref. Lock is asserted after 128 consecutive
+samples with window high and dropped on the first sample low, three cycles after that
+comparison. Samples count only in CLOSE, OFFSET, LMS and TRACK, so lock is never asserted during
+band search, in FAIL or in standby.
+
+Calibration
+~~~~~~~~~~~
+
+The offset loop first searches the trim bit by bit from the top, one 32-edge window a bit,
+clearing a bit when more than half the samples read late. It then tracks in 32-edge windows,
+one trim step at a time, doubling the step up to 4 while successive moves go the same way.
+
+LMS pairs the sampler's sign with the top three residue bits of the same edge, four edges old,
+and skips residues within 1/8 of one half. It uses a step of 8 for the first 128 cycles of the
+LMS state and 2 after that. A window of 256 edges counts as converged when it holds at least 16
+updates, the gain moved by at most a quarter of them, the gain is off its rails (1024 and 4095)
+and between a quarter and three quarters of the samples read late. The gain at the end of each
+such window off the rails is kept as the good gain. On the time-out the sequencer sets
+lms_fail, the gain returns to the good gain and LMS stops until the next retune. LMS freezes at
+zero fraction.
+
+When the fraction lies within 1/32 of an integer (the top five fraction bits all 0 or all 1),
+the residue sweeps slower than the loop follows it, and only the edge right after a wrap keeps
+the sign of the gain error. LMS then updates on that edge alone, with a step that starts at 2
+and doubles up to 32 while the sign holds, and counts a reversal as convergence.
+
+Standby and wake
+~~~~~~~~~~~~~~~~
+
+SLEEP_ENTER holds the PFD and closes the clk_dtc gate, whose request passes two clk_dtc edges.
+Four cycles later SLEEP drops osc_en, div_en and pump_en. ring_en stays high and vctrl is left
+floating on the filter. Band, scale, gain, trim and the accumulator keep their values because
+their clock is stopped, and the register block keeps accepting writes. At wake osc_en rises
+for 8 cycles before div_en, which changes on a clk_ref edge. The clk_dtc gate opens two divider
+edges after div_en, so the first edges after release never clock the logic, and pump_en rises
+once the open gate is seen on clk_ref, with pfd_en one cycle later. Wake skips band search
+unless the channel was written.
+
+Bench presets
+~~~~~~~~~~~~~
+
+``benches/ctrl_preset.svh`` is included inside a cosim wrapper whose lindrel_ctrl instance is
+``ctrl`` and which has the parameters N_INT, FRAC, GAIN, TRIM, BAND, SCALE, RESIDUE and TRACKING
+and a 1 ps time unit. It forces the channel, band, scale, gain, trim and the sequencer's state
+(TRACK, pump and PFD enabled, no precharge or discharge), resets every other register through the
+two reset synchronisers from 1 to 2 ps, and releases 1 ps after the first rising clk_dtc edge.
+From then on the accumulator holds RESIDUE, and its carries, the DTC code and the LMS residue
+history are those of an accumulator that had been running on that channel with that gain. With
+TRACKING at 1, lock is asserted with its count full and LMS and the offset loop run. With
+TRACKING at 0, lock counts from zero and the control register holds LMS and the offset loop off,
+so gain and trim stay at their presets.
+
+Verification
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Simulator
+     - What it checks
+     - Result
+   * - alignment test (``tests/rtl/lindrel_ctrl_tb.sv``)
+     - Icarus
+     - code and modulus timing on four channels, offset loop and LMS at two fractions and at
+       two fractions within 1/32 of an integer, LMS frozen at zero fraction, start-up order,
+       lock after 128 cycles and its drop, standby order and kept codes, retune on a write and
+       in standby, band search and scale rule on a 2:1 band plan, band_fail, LMS time-out
+     - 34 of 34
+   * - reset test (``tests/rtl/reset_tb.sv``)
+     - Icarus
+     - unknown output bits at 457 samples in reset, after release and in a second reset
+     - reset_unknowns = 0
+   * - preset test (``tests/rtl/preset_tb.sv``)
+     - Icarus and Verilator
+     - the state after the preset and the fractional path continuing from it
+     - 6 of 6 in each
+   * - logic bench (``benches/logic_bench.sv``, bench logic)
+     - Verilator, with the model
+     - the cases below
+     - failures = 0
+
+The logic bench closes the logic's loops around the real-number model with the stand-in
+parameters at typ. Its figures are model figures. The run named here is ``signoff sim`` of
+bench logic on commit e770596.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Figures
+   * - cold start 779.4 MHz
+     - 4 of 4
+     - lock after 20.3 us, tracking after 30.5 us, band 2, gain 2600 (ideal 2605)
+   * - cold start 866.0 MHz
+     - 4 of 4
+     - lock after 19.9 us, tracking after 30.0 us, band 4, gain 2348 (ideal 2345)
+   * - cold start 928.0 MHz (N = 29.0)
+     - 4 of 4
+     - lock after 20.1 us, tracking after 24.2 us, band 6, gain held at 2400
+   * - cold start 864.2 MHz (fraction 1/160)
+     - 4 of 4
+     - lock after 20.6 us, tracking after 41.8 us, gain 2366 (ideal 2350)
+   * - 0.94 of a band step above band 3 (854.8 MHz)
+     - 4 of 4
+     - band 4 chosen, where bisection alone keeps band 3
+   * - DTC spanning 0.8 of a period
+     - 3 of 3
+     - lms_fail, gain kept at 3934 (ideal 5100, above the rail), lock held
+   * - sampler offset 150 ps
+     - 5 of 5
+     - gain 2336 (ideal 2345), trim 232
+   * - loop stuck 3,000 ppm off
+     - 2 of 2
+     - lock dropped 14 cycles after the pump stopped, not asserted again in 2000 cycles
+   * - retune from 784 to 915 MHz
+     - 6 of 6
+     - pump tri-stated and vctrl precharged, band 2 to band 5
+   * - write in standby
+     - 6 of 6
+     - retune at wake
+   * - standby and wake, 1 ms
+     - 4 of 4
+     - codes kept, no band search, lock again 3.7 us after wake
+
 Known limits of this revision
 -----------------------------
 
@@ -225,8 +609,8 @@ Known limits of this revision
   vctrl at the pump ceiling. vring does not fall when ring_en drops.
 - The PFD pulses are 0.58 to 1.12 ns wide at zero phase error, because the pump's level
   shifters need that long, and the pump is on for 5 to 7% of each cycle.
-- The loop is closed at typ only. Slow and fast, the model, the noise budget, standby, the
-  register block, sequencer, band search and lock detection, and the layout are not built.
+- The loop is closed at typ only. Slow and fast, the model, the noise budget, standby and the
+  layout are not built.
 
 Model
 -----

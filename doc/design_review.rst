@@ -50,8 +50,9 @@ Findings on the plan
      - blocker
      - An 8-bit trim delay in the sampler's clock, driven by an offset loop until "early"
        averages one half, before LMS correlates.
-     - pfd bench (offset_ps, trim_step_ps). The logic bench case with a sampler offset and the
-       model's spur row come with the model.
+     - pfd bench (offset_ps, trim_step_ps), and the logic bench case with a 150 ps sampler
+       offset in the model, which checks the gain within 1% of ideal. The model's spur row covers
+       the rest.
    * - 5
      - A filter sized for a 2 MHz crossover gives a 3.2 MHz closed-loop bandwidth, so bw_high
        and peaking fail at the ends of the loop-gain range.
@@ -77,10 +78,11 @@ Findings on the plan
      - At N = 29.0 the residue is zero and LMS integrates the static offset's sign to a rail.
        Calibration failure had no end state.
      - major
-     - LMS updates only with a nonzero fraction and a residue outside a dead band. The time-out
-       and its flag come with the sequencer.
-     - alignment test of the logic (dead band and zero fraction). The logic bench cases at
-       928.0 MHz and with a DTC that cannot span a period come with the logic bench.
+     - LMS updates only with a nonzero fraction and a residue outside a dead band, and after a
+       time-out of 2560 reference cycles keeps its last good gain and sets lms_fail.
+     - alignment test of the logic (dead band, zero fraction, time-out), and the logic bench
+       cases at 928.0 MHz (gain held) and with a DTC that spans 0.8 of a period (lms_fail, gain
+       kept off the rails).
    * - 9
      - On reset from lock, vring falls while vctrl holds up to 2.4 V, so the lv active-resistor
        gates exceed 1.65 V.
@@ -100,9 +102,9 @@ Findings on the plan
 Cases on the logic
 ------------------
 
-A second reading of the plan found three faults in sequences that are not built yet. Each rule
-below is part of the description of the logic that comes with the register block, sequencer,
-lock detection and standby control, and each case stands in ``signoff/pending`` until then.
+A second reading of the plan found three faults in the logic's sequences. Each rule below is
+built into lindrel_ctrl, and the logic bench (bench logic, around the model) has a case for
+each.
 
 .. list-table::
    :header-rows: 1
@@ -121,14 +123,16 @@ lock detection and standby control, and each case stands in ``signoff/pending`` 
      - The count serves band search only. Lock is asserted after 128 consecutive reference
        cycles with the reference and DTC edges within 0.5 ns, and dropped on the first cycle
        outside.
-     - logic bench case with the loop stuck 3,000 ppm off (with the logic bench).
+     - logic bench case with the loop stuck 3,000 ppm off, which checks that lock drops and is
+       not asserted again, and the alignment test's lock cases.
    * - 12
      - A channel write from 784 MHz to 915 MHz needs 262 MHz, more than one band spans, and no
        sequence repeats band search. A write in standby is lost because clk_ref is gated.
      - major
      - A channel write tri-states the pump, precharges vctrl and repeats band search and LMS.
        Writes are accepted in standby, and wake takes the retune path when the channel changed.
-     - logic bench cases for a retune and a write in standby (with the sequencer).
+     - logic bench cases for a retune from 784 to 915 MHz and for a write in standby, and the
+       alignment test's retune cases.
    * - 13
      - Standby switches off the divider while it still clocks the LMS, offset and accumulator
        registers, so runt edges can corrupt the stored gain, and the TSPC nodes float for 1 ms.
@@ -136,5 +140,40 @@ lock detection and standby control, and each case stands in ``signoff/pending`` 
      - clk_dtc is stopped by a glitch-free gate before the tails go off, and the TSPC output is
        clamped to a static level. The gate reopens only after the divider is released and its
        edges are regular.
-     - standby bench on transistors and a logic bench case checking the kept codes (with the
-       standby control).
+     - logic bench case for standby and wake (gate closed before the blocks go off, no gated
+       edge while the divider is off, codes kept), and the alignment test's standby cases. The
+       TSPC clamp and the standby bench on transistors are not built.
+
+Findings on the revision
+------------------------
+
+Two findings of the review of the revision concern the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Bisection keeps the highest band whose count does not exceed the target, so a channel can
+       lie almost a whole step above that band's centre, beyond its reach at the slow and cold
+       crossing. Band search on clk_ref saw a 64 MHz clk_dtc only as a beat.
+     - blocker
+     - The count runs on clk_dtc inside a window opened and closed from clk_ref. After the
+       bisection the band above is counted too, and the band whose count lies nearer the target
+       is kept, both compared over two windows.
+     - logic bench cold starts at 779.4, 866.0, 928.0 and 864.2 MHz and at 0.94 of a step above
+       band 3, and the alignment test's band search cases. The vco crossing run is not made.
+   * - 16
+     - A pump scale set per band lets the gain spread inside a band and the pump current's
+       temperature drift into the loop gain, and bw_low fails at a channel locking at two
+       thirds of the band's gain at -40 C.
+     - major
+     - The scale is chosen per channel from the fine-tune gain predicted at the lock point
+       (datasheet, Logic, Pump scale), with the drift in the loop-gain budget.
+     - the alignment test's scale-rule cases, and the model rows bw_low, bw_high and peaking,
+       since the model runs the logic's rule.

@@ -135,3 +135,46 @@ Ripple read through the LMS dither
    parameters). The disturbed run's sign-sign loops took another dither path than the clean
    run's, and the difference of the two records carried it. The ripple runs now hold the gain
    and the trim once the loop tracks, and read 0.68 ps at 10 kHz.
+
+Logic
+-----
+
+Offset loop lagging LMS
+   With a DTC short of a period, LMS raised the gain at a fifth of its rate in the alignment
+   test (Icarus). The offset loop moved the trim one step in 64 edges, while each LMS step moved
+   the median of the sampled error by about as much, so the threshold sat at 0.7 of the residue
+   range and a third of the updates went the wrong way. The offset loop now tracks in 32-edge
+   windows and doubles its step up to 4 while the moves go the same way.
+
+A sampler stuck on one side read as converged
+   With the sampler read in the opposite sense, the offset loop ran the trim to 0 and every
+   sample read late, yet LMS flagged convergence, because with a constant sign its updates
+   cancel by residue (logic bench, model at typ, stand-in parameters). A window now counts only
+   when between a quarter and three quarters of its samples read late, so such a run ends in
+   lms_fail.
+
+LMS walking to its rail near an integer ratio
+   At 863.6 to 865.0 MHz the residue sweeps slower than the loop follows it, the sampled error
+   loses the sign of the gain error, and LMS walked the gain to 1024 (model bench, typ,
+   stand-in parameters). Within 1/32 of an integer ratio LMS now updates only on the edge right
+   after a residue wrap, before the loop answers the step, with a step that doubles while the
+   sign holds. 864.2 MHz settles at 2366 against an ideal 2350 (logic bench, typ).
+
+Band a count short of the nearer centre
+   At 927.6 and 927.8 MHz band search kept band 5, whose centre lies 50 MHz from the target,
+   because a single 128-cycle count could not tell it from band 6 at 40 MHz (logic bench,
+   typ). The last two bands are now compared over two windows each.
+
+Time-out beyond the sequencer's timer
+   A time-out of 2560 cycles on the 11-bit state timer became 511 cycles, and every LMS state
+   ended in lms_fail (logic bench, typ). The timer is 12 bits wide.
+
+Preset release under Verilator
+   The first preset pulsed rst_n by forcing the input port, and under Verilator the port stayed
+   low after its release, so the logic held itself in reset (preset test, Verilator). The preset
+   now pulses the two reset synchronisers' outputs instead.
+
+No reset in the clk_dtc domain at the first start
+   The first cold start of the logic bench began from a gain of 0, because the clk_dtc registers
+   see no clock during reset and Verilator starts them at zero with no falling reset edge
+   (logic bench, typ). The bench pulses both domains' reset synchronisers once at time zero.
