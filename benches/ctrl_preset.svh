@@ -80,6 +80,7 @@ initial begin
     force ctrl.lms.good_gain = GAIN;
     force ctrl.lms.history = history;
     force ctrl.offset_loop.trim = TRIM;
+    force ctrl.gain_scaler.reference = {N_INT, FRAC[23:13]};
 
     // reset of every register not forced, through the released reset of each
     // domain, because Verilator does not restore an input port on release
@@ -140,4 +141,5 @@ initial begin
     release ctrl.lms.good_gain;
     release ctrl.lms.history;
     release ctrl.offset_loop.trim;
+    release ctrl.gain_scaler.reference;
 end

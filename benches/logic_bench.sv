@@ -17,6 +17,7 @@ module logic_bench;
 
     localparam logic [3:0] PRECHARGE = 4'd2;
     localparam logic [3:0] SEARCH = 4'd3;
+    localparam logic [3:0] CLOSE = 4'd4;
     localparam logic [3:0] TRACK = 4'd7;
     localparam logic [3:0] SLEEP = 4'd10;
     localparam int START_CYCLES = 6000;
@@ -93,9 +94,10 @@ module logic_bench;
     endtask
 
     // reset, then a channel; returns the cycles to lock and to tracking
-    int  lock_cycles;
-    int  track_cycles;
-    bit  searched;
+    int          lock_cycles;
+    int          track_cycles;
+    bit          searched;
+    logic [11:0] gain_at_close;
 
     task automatic wait_tracking(input int cycles);
         lock_cycles = -1;
@@ -107,6 +109,8 @@ module logic_bench;
                 lock_cycles = k;
             if (model.ctrl.state == SEARCH || model.ctrl.state == PRECHARGE)
                 searched = 1'b1;
+            if (model.ctrl.state == CLOSE && model.ctrl.pump_en && !model.ctrl.pfd_en)
+                gain_at_close = model.ctrl.gain;
             if (model.ctrl.state == TRACK)
                 track_cycles = k;
         end
@@ -230,7 +234,8 @@ module logic_bench;
                      case_name, track_cycles / f_ref_hz * 1.0e6, model.ctrl.band, model.ctrl.scale,
                      model.ctrl.gain, ideal_gain(f_vco), model.ctrl.trim);
             if (k == 2)
-                check(model.ctrl.gain == 12'd2400, "lms frozen at zero fraction", $sformatf("gain %0d", model.ctrl.gain));
+                check(model.ctrl.gain == gain_at_close, "lms frozen at zero fraction",
+                      $sformatf("gain %0d, %0d when the loop closed", model.ctrl.gain, gain_at_close));
         end
 
         // a fraction whose residue sweeps slower than the loop follows

@@ -44,6 +44,10 @@ module lindrel_ctrl (
     logic [1:0]  scale_override;
     logic        retune_pending;
     logic        retune_taken;
+    logic        rescale_gain;
+    logic        gain_load;
+    logic [11:0] load_gain;
+    logic        gain_load_on;
 
     // channel in use, loaded when a retune is taken
     logic [4:0]  active_n_int;
@@ -140,6 +144,7 @@ module lindrel_ctrl (
         .standby(standby),
         .retune_pending(retune_pending),
         .retune_taken(retune_taken),
+        .rescale_gain(rescale_gain),
         .lms_enable(lms_enable),
         .offset_enable(offset_enable),
         .frac_zero(active_frac == '0),
@@ -167,6 +172,16 @@ module lindrel_ctrl (
         .vctrl_pre(vctrl_pre),
         .vctrl_dis(vctrl_dis),
         .state(state)
+    );
+
+    gain_scaler #(.REFERENCE_RESET({N_INT_RESET, FRAC_RESET[23:13]})) gain_scaler (
+        .clk(clk_ref),
+        .rst_n(ref_rst_n),
+        .start(rescale_gain),
+        .ratio({active_n_int, active_frac[23:13]}),
+        .gain(gain_ref),
+        .load(gain_load),
+        .load_gain(load_gain)
     );
 
     // clk_ref behind the standby gate
@@ -213,6 +228,7 @@ module lindrel_ctrl (
     synchroniser restore_cross (.clk(dtc_gated), .rst_n(dtc_rst_n), .d(lms_fail), .q(lms_restore));
     synchroniser search_cross (.clk(dtc_gated), .rst_n(dtc_rst_n), .d(offset_search), .q(offset_search_on));
     synchroniser offset_cross (.clk(dtc_gated), .rst_n(dtc_rst_n), .d(offset_run), .q(offset_on));
+    synchroniser load_cross (.clk(dtc_gated), .rst_n(dtc_rst_n), .d(gain_load), .q(gain_load_on));
 
     // band search count
     edge_counter edge_counter (
@@ -257,6 +273,8 @@ module lindrel_ctrl (
         .enable(lms_on),
         .coarse(lms_coarse_on),
         .restore(lms_restore),
+        .load(gain_load_on),
+        .load_gain(load_gain),
         .late(late),
         .frac(active_frac),
         .residue(residue[23:21]),

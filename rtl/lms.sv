@@ -12,6 +12,8 @@ module lms #(
     input  logic        enable,
     input  logic        coarse,
     input  logic        restore,
+    input  logic        load,
+    input  logic [11:0] load_gain,
     input  logic        late,
     input  logic [23:0] frac,
     input  logic [2:0]  residue,
@@ -61,7 +63,7 @@ module lms #(
     // there lms updates once a wrap with a step that doubles while the sign holds
     assign slow = frac[23:19] == 5'b00000 || frac[23:19] == 5'b11111;
     assign wrapped = previous == 3'b111 && aligned == 3'b000 || previous == 3'b000 && aligned == 3'b111;
-    assign update = enable && !restore && frac != '0 && (slow ? wrapped : outside);
+    assign update = enable && !restore && !load && frac != '0 && (slow ? wrapped : outside);
 
     // late with a large residue, or early with a small one, means too much gain
     assign lower = late == aligned[2];
@@ -86,6 +88,8 @@ module lms #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             gain <= GAIN_RESET;
+        else if (load)
+            gain <= load_gain;
         else if (restore)
             gain <= good_gain;
         else if (update) begin
@@ -122,7 +126,9 @@ module lms #(
             downs <= '0;
             lates <= '0;
             converged <= 1'b0;
-        end else if (!enable || coarse || restore) begin
+        end else if (!enable || coarse || restore || load) begin
+            if (load)
+                good_gain <= load_gain;
             cycle <= '0;
             ups <= '0;
             downs <= '0;

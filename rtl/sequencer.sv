@@ -15,6 +15,7 @@ module sequencer #(
 
     input  logic       retune_pending,
     output logic       retune_taken,
+    output logic       rescale_gain,
     input  logic       lms_enable,
     input  logic       offset_enable,
     input  logic       frac_zero,
@@ -179,6 +180,10 @@ module sequencer #(
             search_run <= next == SEARCH;
             lock_enable <= closed_next;
         end
+
+    // the gain is rescaled to the new channel once LMS has stopped and its
+    // value has crossed into clk_ref
+    assign rescale_gain = state == PRECHARGE && timer == 12'd8;
 
     // calibration controls, level signals that cross into clk_dtc
     assign offset_search = state == OFFSET;

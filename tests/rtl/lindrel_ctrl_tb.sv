@@ -488,6 +488,23 @@ module lindrel_ctrl_tb;
         check(outputs_known() && !ring_en && !osc_en && !div_en && vctrl_dis && !pump_en && !pfd_en
               && !vctrl_pre && !lock && p == 4'd11 && dtc_code == 8'd0, "reset while running");
 
+        // the reset gain belongs to 1736.6 MHz and is rescaled to the channel written
+        begin
+            int expected;
+            rst_n = 1'b0;
+            repeat (4) @(posedge clk_ref);
+            rst_n = 1'b1;
+            repeat (4) @(posedge clk_ref);
+            write_register(4'd1, 32'h0000_0084);
+            write_register(4'd0, {3'd0, 5'd24, 24'd5767168});
+            wait_state(SEARCH, 200, reached);
+            expected = (2400 * ((27 << 11) + (2254438 >> 13)) + ((24 << 11) + (5767168 >> 13)) / 2)
+                       / ((24 << 11) + (5767168 >> 13));
+            $display("      gain at band search %0d, rescaled from 2400 at 1736.6 MHz to N = 24.34375: %0d",
+                     dut.gain, expected);
+            check(reached && dut.gain == 12'(expected), "gain rescaled to the channel");
+        end
+
         // code and modulus alignment
         line_test(27, 2254438, "0.134375");
         line_test(27, 25166, "0.0015");
