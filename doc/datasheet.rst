@@ -496,6 +496,11 @@ such window off the rails is kept as the good gain. On the time-out the sequence
 lms_fail, the gain returns to the good gain and LMS stops until the next retune. LMS freezes at
 zero fraction.
 
+At every retune and cold start the gain is carried over to the new channel, because it counts
+DTC codes a VCO period. Eight cycles into PRECHARGE, once LMS has stopped, the gain is
+multiplied by the old ratio N and divided by the new one (both to 11 fractional bits), and
+loaded into LMS as its gain and good gain. The reset gain of 2400 belongs to 1736.6 MHz.
+
 When the fraction lies within 1/32 of an integer (the top five fraction bits all 0 or all 1),
 the residue sweeps slower than the loop follows it, and only the edge right after a wrap keeps
 the sign of the gain error. LMS then updates on that edge alone, with a step that starts at 2
@@ -522,7 +527,8 @@ and a 1 ps time unit. It forces the channel, band, scale, gain, trim and the seq
 (TRACK, pump and PFD enabled, no precharge or discharge), resets every other register through the
 two reset synchronisers from 1 to 2 ps, and releases 1 ps after the first rising clk_dtc edge.
 From then on the accumulator holds RESIDUE, and its carries, the DTC code and the LMS residue
-history are those of an accumulator that had been running on that channel with that gain. With
+history are those of an accumulator that had been running on that channel with that gain, and
+the gain is taken to belong to that channel at the next retune. With
 TRACKING at 1, lock is asserted with its count full and LMS and the offset loop run. With
 TRACKING at 0, lock counts from zero and the control register holds LMS and the offset loop off,
 so gain and trim stay at their presets.
@@ -542,8 +548,9 @@ Verification
      - code and modulus timing on four channels, offset loop and LMS at two fractions and at
        two fractions within 1/32 of an integer, LMS frozen at zero fraction, start-up order,
        lock after 128 cycles and its drop, standby order and kept codes, retune on a write and
-       in standby, band search and scale rule on a 2:1 band plan, band_fail, LMS time-out
-     - 34 of 34
+       in standby, band search and scale rule on a 2:1 band plan, band_fail, LMS time-out, gain
+       rescaled to a new channel
+     - 35 of 35
    * - reset test (``tests/rtl/reset_tb.sv``)
      - Icarus
      - unknown output bits at 457 samples in reset, after release and in a second reset
@@ -559,7 +566,7 @@ Verification
 
 The logic bench closes the logic's loops around the real-number model with the stand-in
 parameters at typ. Its figures are model figures. The run named here is ``signoff sim`` of
-bench logic on commit e770596.
+bench logic on commit b98b0ab.
 
 .. list-table::
    :header-rows: 1
@@ -569,25 +576,25 @@ bench logic on commit e770596.
      - Figures
    * - cold start 779.4 MHz
      - 4 of 4
-     - lock after 20.3 us, tracking after 30.5 us, band 2, gain 2600 (ideal 2605)
+     - lock after 20.3 us, tracking after 30.5 us, band 2, gain 2610 (ideal 2605)
    * - cold start 866.0 MHz
      - 4 of 4
-     - lock after 19.9 us, tracking after 30.0 us, band 4, gain 2348 (ideal 2345)
+     - lock after 19.9 us, tracking after 30.0 us, band 4, gain 2338 (ideal 2345)
    * - cold start 928.0 MHz (N = 29.0)
      - 4 of 4
-     - lock after 20.1 us, tracking after 24.2 us, band 6, gain held at 2400
+     - lock after 20.1 us, tracking after 24.2 us, band 6, gain held at 2246
    * - cold start 864.2 MHz (fraction 1/160)
      - 4 of 4
-     - lock after 20.6 us, tracking after 41.8 us, gain 2366 (ideal 2350)
+     - lock after 20.6 us, tracking after 44.3 us, gain 2349 (ideal 2350)
    * - 0.94 of a band step above band 3 (854.8 MHz)
      - 4 of 4
      - band 4 chosen, where bisection alone keeps band 3
    * - DTC spanning 0.8 of a period
      - 3 of 3
-     - lms_fail, gain kept at 3934 (ideal 5100, above the rail), lock held
+     - lms_fail, gain kept at 3940 (ideal 5100, above the rail), lock held
    * - sampler offset 150 ps
      - 5 of 5
-     - gain 2336 (ideal 2345), trim 232
+     - gain 2338 (ideal 2345), trim 231
    * - loop stuck 3,000 ppm off
      - 2 of 2
      - lock dropped 14 cycles after the pump stopped, not asserted again in 2000 cycles
