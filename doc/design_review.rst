@@ -174,6 +174,6 @@ Two findings of the review of the revision concern the logic.
        thirds of the band's gain at -40 C.
      - major
      - The scale is chosen per channel from the fine-tune gain predicted at the lock point
-       (datasheet, Logic, Pump scale), with the drift in the loop-gain budget.
+       (Lindrel datasheet, section Pump scale), with the drift in the loop-gain budget.
      - the alignment test's scale-rule cases, and the model rows bw_low, bw_high and peaking,
        since the model runs the logic's rule.
