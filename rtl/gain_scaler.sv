@@ -23,8 +23,6 @@ module gain_scaler #(
     logic [12:0] quotient;
     logic [28:0] divisor;
 
-    assign divisor = {13'd0, ratio} << step;
-
     // the gain is in DTC codes a VCO period, so it scales with the old ratio
     // over the new one; the division runs one quotient bit a cycle
     always_ff @(posedge clk or negedge rst_n)
@@ -34,11 +32,13 @@ module gain_scaler #(
             step <= '0;
             remainder <= '0;
             quotient <= '0;
+            divisor <= '0;
             load <= 1'b0;
             load_gain <= '0;
         end else if (start) begin
             remainder <= gain * reference + {14'd0, ratio[15:1]};
             quotient <= '0;
+            divisor <= {1'b0, ratio, 12'd0};
             step <= 4'd12;
             load <= 1'b0;
             phase <= DIVIDE;
@@ -49,6 +49,7 @@ module gain_scaler #(
                         remainder <= remainder - divisor;
                         quotient[step] <= 1'b1;
                     end
+                    divisor <= divisor >> 1;
                     if (step == 4'd0)
                         phase <= LOAD;
                     else
