@@ -364,22 +364,22 @@ Figures from the model bench at typ, stand-in parameters, not characterised:
      - -3.6 dBc at 864.2 MHz
      - spur, at most -35 dBc, missed
    * - least and greatest closed-loop bandwidth
-     - 1.30 and 2.51 MHz
+     - 1.31 and 2.29 MHz
      - bw_low and bw_high, 1.0 to 4.0 MHz
    * - greatest peaking
      - 1.77 dB
      - peaking, at most 2.5 dB
    * - ripple on avdd, on vcore
-     - 11.4 and 17.5 ps peak to peak
+     - 6.5 and 15.1 ps peak to peak
      - ripple_avdd and ripple_vcore, at most 30 ps
    * - relock after 1 ms of standby
-     - 4.69 us (12.6 mV droop)
+     - 4.84 us (12.7 mV droop)
      - relock, at most 5 us
    * - cold start
-     - 24.4 us
+     - 26.4 us
      - cold_start (stretch), at most 40 us
    * - CPU for one channel
-     - 0.077 s
+     - 0.085 s
      - model_cpu, at most 2 s
    * - channels without lock
      - 0
