@@ -361,36 +361,31 @@ Figures from the model bench at typ, stand-in parameters, not characterised:
      - Value
      - Row and limit
    * - worst fractional spur
-     - -3.6 dBc at 864.2 MHz
-     - spur, at most -35 dBc, missed
+     - -38.4 dBc at 926.6 MHz (200 kHz offset)
+     - spur, at most -35 dBc
    * - least and greatest closed-loop bandwidth
-     - 1.31 and 2.29 MHz
+     - 1.75 and 2.51 MHz
      - bw_low and bw_high, 1.0 to 4.0 MHz
    * - greatest peaking
-     - 1.77 dB
+     - 1.48 dB
      - peaking, at most 2.5 dB
    * - ripple on avdd, on vcore
      - 6.5 and 15.1 ps peak to peak
      - ripple_avdd and ripple_vcore, at most 30 ps
    * - relock after 1 ms of standby
-     - 4.84 us (12.7 mV droop)
+     - 4.75 us (12.6 mV droop)
      - relock, at most 5 us
    * - cold start
-     - 26.4 us
+     - 34.3 us
      - cold_start (stretch), at most 40 us
    * - CPU for one channel
-     - 0.085 s
+     - 0.14 s
      - model_cpu, at most 2 s
    * - channels without lock
      - 0
      - model_channels_locked, at most 0
 
-The spur misses at the channels whose fractional offset from an integer ratio lies below the
-loop bandwidth: 863.6 to 865.0 MHz (0.4 to 2.0 MHz offset at the oscillator). There the loop
-follows the slow residue ramp and corrects the phase step of each wrap only afterwards, so the
-error at the sampler no longer carries the sign of the gain error, and sign-sign LMS walks the
-gain to its rail (1024 at 864.2 and 864.4 MHz) or stops with lms_fail. With the gain held 11%
-above its ideal value (model, typ, stand-in parameters, LMS off), the error lies above its
-settled median on 72% of the comparisons with a residue below 3/8 and on 29% of those above
-5/8 at 864.2 MHz, while at 868.3 MHz the same gain gives 0% and 100%. The channels near
-928 MHz, whose offsets are as small, keep -37 to -40 dBc.
+The worst tones of the sweep lie off the 400 kHz raster of the fractional tones (200 to
+650 kHz), so they are not harmonics of the residue pattern. The slow dither of the two
+sign-sign loops is their likely source. One channel of 208 ends its retune with lms_fail and
+keeps its last good gain.

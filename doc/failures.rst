@@ -135,3 +135,13 @@ Ripple read through the LMS dither
    parameters). The disturbed run's sign-sign loops took another dither path than the clean
    run's, and the difference of the two records carried it. The ripple runs now hold the gain
    and the trim once the loop tracks, and read 0.68 ps at 10 kHz.
+
+LMS near an integer ratio
+   The first sweep around the merged logic gave -3.6 dBc at 864.2 MHz (model bench, typ,
+   stand-in parameters). At channels whose fractional offset lies below the loop bandwidth
+   (863.6 to 865.0 MHz) the loop follows the slow residue ramp and corrects the step of each
+   wrap only afterwards, so the sampler's sign no longer followed the gain error. With the gain
+   held 11% high at 864.2 MHz, the error lay above its settled median on 72% of the comparisons
+   with a residue below 3/8 and on 29% of those above 5/8, against 0% and 100% at 868.3 MHz,
+   and sign-sign LMS walked the gain to its rail. lindrel_ctrl now lets LMS learn once a wrap
+   at fractions within 1/32 of an integer, and the sweep's worst channel reads -38.4 dBc.
