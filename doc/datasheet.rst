@@ -551,6 +551,11 @@ Verification
        in standby, band search and scale rule on a 2:1 band plan, band_fail, LMS time-out, gain
        rescaled to a new channel
      - 35 of 35
+   * - band search test (``tests/rtl/band_search_tb.sv``)
+     - Icarus
+     - nearer band in both orders and on a tie, reach past both end bands, each pump scale
+       against the rule worked in real numbers
+     - 11 of 11
    * - reset test (``tests/rtl/reset_tb.sv``)
      - Icarus
      - unknown output bits at 457 samples in reset, after release and in a second reset

@@ -9,6 +9,10 @@ iverilog -g2012 -Wall -Wno-timescale -o "$build/lindrel_ctrl_tb.vvp" \
     "$root/tests/rtl/lindrel_ctrl_tb.sv" "$root"/rtl/*.sv
 vvp -n "$build/lindrel_ctrl_tb.vvp"
 
+iverilog -g2012 -Wall -Wno-timescale -o "$build/band_search_tb.vvp" \
+    "$root/tests/rtl/band_search_tb.sv" "$root/rtl/band_search.sv"
+vvp -n "$build/band_search_tb.vvp"
+
 iverilog -g2012 -Wall -Wno-timescale -o "$build/reset_tb.vvp" \
     "$root/tests/rtl/reset_tb.sv" "$root"/rtl/*.sv
 vvp -n "$build/reset_tb.vvp" | tee "$build/reset_tb.log"
