@@ -246,6 +246,69 @@ module logic_bench;
         $display("figure %s: cold start %.2f us, gain %0d (ideal %.0f)", case_name,
                  track_cycles / f_ref_hz * 1.0e6, model.ctrl.gain, ideal_gain(f_vco));
 
+        // every channel at 200 kHz spacing, each reached by a retune from the one before
+        case_name = "every channel, retuned in turn";
+        begin
+            int  channels;
+            int  unlocked;
+            int  far_band;
+            int  lms_failed;
+            int  off_frequency;
+            real worst_ppm;
+            real worst_track_us;
+            real f_hz;
+            real error_ppm;
+            logic [31:0] status;
+            channels = 0;
+            unlocked = 0;
+            far_band = 0;
+            lms_failed = 0;
+            off_frequency = 0;
+            worst_ppm = 0.0;
+            worst_track_us = 0.0;
+            start(2.0e6 * 779.0);
+            for (int range = 0; range < 3; range++) begin
+                real low;
+                real high;
+                low = range == 0 ? 779.0 : range == 1 ? 863.0 : 902.0;
+                high = range == 0 ? 787.0 : range == 1 ? 870.0 : 928.0;
+                for (real lo_mhz = low; lo_mhz < high + 0.01; lo_mhz += 0.2) begin
+                    f_vco = 2.0e6 * lo_mhz;
+                    write_register(4'd0, channel_word(f_vco));
+                    repeat (4) @(posedge clk_ref);
+                    wait_tracking(START_CYCLES);
+                    read_register(4'd2, status);
+                    if (band_distance(status[11:8], f_vco) - band_distance(4'(nearest_band(f_vco)), f_vco)
+                        >= f_vco / 256.0)
+                        $display("figure %s: %.1f MHz in band %0d, %.1f MHz from its centre, nearest %0d at %.1f MHz",
+                                 case_name, lo_mhz, status[11:8], band_distance(status[11:8], f_vco) / 1.0e6,
+                                 nearest_band(f_vco), band_distance(4'(nearest_band(f_vco)), f_vco) / 1.0e6);
+                    measure_frequency(256, f_hz);
+                    error_ppm = (f_hz - channel_hz(channel_word(f_vco))) / channel_hz(channel_word(f_vco)) * 1.0e6;
+                    channels++;
+                    unlocked += track_cycles < 0 || lock_cycles < 0 || !lock;
+                    lms_failed += status[2];
+                    if (status[2])
+                        $display("figure %s: lms_fail at %.1f MHz, gain %0d (ideal %.0f), retune %.1f us",
+                                 case_name, lo_mhz, model.ctrl.gain, ideal_gain(f_vco), track_cycles / f_ref_hz * 1.0e6);
+                    far_band += band_distance(status[11:8], f_vco) - band_distance(4'(nearest_band(f_vco)), f_vco)
+                                >= f_vco / 256.0 || status[1];
+                    off_frequency += magnitude(error_ppm) >= 5.0;
+                    if (magnitude(error_ppm) > worst_ppm)
+                        worst_ppm = magnitude(error_ppm);
+                    if (track_cycles / f_ref_hz * 1.0e6 > worst_track_us)
+                        worst_track_us = track_cycles / f_ref_hz * 1.0e6;
+                end
+            end
+            check(unlocked == 0 && off_frequency == 0, "every channel locked within 5 ppm",
+                  $sformatf("%0d channels, %0d unlocked, %0d at 5 ppm or more, worst %.2f ppm, longest retune %.1f us",
+                            channels, unlocked, off_frequency, worst_ppm, worst_track_us));
+            check(far_band == 0, "every band of the nearest centre, to half a count",
+                  $sformatf("%0d of %0d channels in another band", far_band, channels));
+            check(lms_failed == 0, "lms converged on every channel with a nonzero fraction",
+                  $sformatf("lms_fail on %0d of %0d channels", lms_failed, channels));
+        end
+
         // almost one band step above a band's centre
         f_vco = tuning_frequency(3, precharge_v) + 0.94 * (tuning_frequency(4, precharge_v) - tuning_frequency(3, precharge_v));
         case_name = $sformatf("0.94 of a step above band 3, %.1f MHz", f_vco / 2.0e6);

@@ -76,8 +76,10 @@ module lms #(
     assign updates = ups + downs;
     assign drift = ups > downs ? ups - downs : downs - ups;
 
-    // a sampler that reads one way on most edges gives no sign to correlate
-    assign balanced = lates >= (1 << (WINDOW_BITS - 2)) && lates <= (3 << (WINDOW_BITS - 2));
+    // a sampler that reads one way on nearly every edge gives no sign to
+    // correlate; the bounds are wide because near convergence the errors can
+    // cluster so tightly that the trim dithers across most of them
+    assign balanced = lates >= (1 << (WINDOW_BITS - 4)) && lates <= (15 << (WINDOW_BITS - 4));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
