@@ -491,7 +491,7 @@ LMS pairs the sampler's sign with the top three residue bits of the same edge, f
 and skips residues within 1/8 of one half. It uses a step of 8 for the first 128 cycles of the
 LMS state and 2 after that. A window of 256 edges counts as converged when it holds at least 16
 updates, the gain moved by at most a quarter of them, the gain is off its rails (1024 and 4095)
-and between a quarter and three quarters of the samples read late. The gain at the end of each
+and between 1/16 and 15/16 of the samples read late. The gain at the end of each
 such window off the rails is kept as the good gain. On the time-out the sequencer sets
 lms_fail, the gain returns to the good gain and LMS stops until the next retune. LMS freezes at
 zero fraction.
@@ -571,7 +571,7 @@ Verification
 
 The logic bench closes the logic's loops around the real-number model with the stand-in
 parameters at typ. Its figures are model figures. The run named here is ``signoff sim`` of
-bench logic on commit b98b0ab.
+bench logic on commit 5e5de1e.
 
 .. list-table::
    :header-rows: 1
@@ -591,6 +591,10 @@ bench logic on commit b98b0ab.
    * - cold start 864.2 MHz (fraction 1/160)
      - 4 of 4
      - lock after 20.6 us, tracking after 44.3 us, gain 2349 (ideal 2350)
+   * - every channel at 200 kHz spacing, each retuned from the one before
+     - 3 of 3
+     - 208 channels locked, worst 1.50 ppm, longest retune 34.0 us, each band within half a
+       count of the nearest centre, no lms_fail
    * - 0.94 of a band step above band 3 (854.8 MHz)
      - 4 of 4
      - band 4 chosen, where bisection alone keeps band 3

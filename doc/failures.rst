@@ -160,8 +160,10 @@ A sampler stuck on one side read as converged
    With the sampler read in the opposite sense, the offset loop ran the trim to 0 and every
    sample read late, yet LMS flagged convergence, because with a constant sign its updates
    cancel by residue (logic bench, model at typ, stand-in parameters). A window now counts only
-   when between a quarter and three quarters of its samples read late, so such a run ends in
-   lms_fail.
+   when at least 1/16 and at most 15/16 of its samples read late, so such a run ends in
+   lms_fail. A first bound of a quarter to three quarters timed out four retunes of the
+   channel sweep (783.2, 914.6, 915.8 and 916.4 MHz), where the errors cluster so tightly near
+   convergence that 42 to 48 of 256 samples read late with the gain within 1 of ideal.
 
 LMS walking to its rail near an integer ratio
    At 863.6 to 865.0 MHz the residue sweeps slower than the loop follows it, the sampled error
