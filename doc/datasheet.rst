@@ -446,7 +446,7 @@ lies above the band centre), the estimate is
 in units of the nominal K_vco/N (250 MHz/V at 1736.6 MHz). The term 5 e / 4 bends the estimate
 by 0.31 of its value per band step, because the fine-tune gain rises with vctrl across a band.
 The scale is x0.7 for G above 1.234, x0.93 above 0.953, x1.17 above 0.781 and x1.4 below, each
-threshold at the geometric mean of two neighbouring scales. Both constants (110 and 5) are
+threshold (79/64, 61/64, 50/64) near the geometric mean of two neighbouring scales. Both constants (110 and 5) are
 parameters of band_search (GAIN_NOMINAL_X4, GAIN_SLOPE_X16) and were set from the stand-in
 tuning curves at typ, over which 208 channels at 200 kHz spacing land at 0.92 to 1.16 of the
 nominal loop gain (computed from the curves with ideal counts, not simulated). The model runs
@@ -491,8 +491,8 @@ LMS pairs the sampler's sign with the top three residue bits of the same edge, f
 and skips residues within 1/8 of one half. It uses a step of 8 for the first 128 cycles of the
 LMS state and 2 after that. A window of 256 edges counts as converged when it holds at least 16
 updates, the gain moved by at most a quarter of them, the gain is off its rails (1024 and 4095)
-and between 1/16 and 15/16 of the samples read late. The gain at the end of each
-such window off the rails is kept as the good gain. On the time-out the sequencer sets
+and between 1/16 and 15/16 of the samples read late. The gain at the end of each such window
+off the rails is kept as the good gain. On the time-out the sequencer sets
 lms_fail, the gain returns to the good gain and LMS stops until the next retune. LMS freezes at
 zero fraction.
 
@@ -528,10 +528,10 @@ and a 1 ps time unit. It forces the channel, band, scale, gain, trim and the seq
 two reset synchronisers from 1 to 2 ps, and releases 1 ps after the first rising clk_dtc edge.
 From then on the accumulator holds RESIDUE, and its carries, the DTC code and the LMS residue
 history are those of an accumulator that had been running on that channel with that gain, and
-the gain is taken to belong to that channel at the next retune. With
-TRACKING at 1, lock is asserted with its count full and LMS and the offset loop run. With
-TRACKING at 0, lock counts from zero and the control register holds LMS and the offset loop off,
-so gain and trim stay at their presets.
+the gain is taken to belong to that channel at the next retune. With TRACKING at 1, lock is
+asserted with its count full and LMS and the offset loop run. With TRACKING at 0, lock counts
+from zero and the control register holds LMS and the offset loop off, so gain and trim stay at
+their presets.
 
 Verification
 ~~~~~~~~~~~~
@@ -587,7 +587,8 @@ bench logic on commit 5e5de1e.
      - lock after 19.9 us, tracking after 30.0 us, band 4, gain 2338 (ideal 2345)
    * - cold start 928.0 MHz (N = 29.0)
      - 4 of 4
-     - lock after 20.1 us, tracking after 24.2 us, band 6, gain held at 2246
+     - lock after 20.1 us, tracking after 24.2 us, band 6, gain rescaled from 2400 to 2246 and
+       held
    * - cold start 864.2 MHz (fraction 1/160)
      - 4 of 4
      - lock after 20.6 us, tracking after 44.3 us, gain 2349 (ideal 2350)
