@@ -349,6 +349,23 @@ module logic_bench;
               $sformatf("gain %0d, ideal %.1f, trim %0d", model.ctrl.gain, ideal_gain(f_vco), model.ctrl.trim));
         sampler_offset_s = saved_offset;
 
+        // every band 30% faster, so 779.4 MHz lies below band 0 by more than half a step
+        case_name = "target below every band";
+        for (int b = 0; b < BANDS; b++)
+            for (int i = 0; i < MAX_POINTS; i++)
+                band_freq_hz[b][i] = saved_freq[b][i] * 1.3;
+        start(1558.8e6);
+        lock_held = 0;
+        repeat (2000) begin
+            @(posedge clk_ref);
+            lock_held += lock;
+        end
+        read_register(4'd2, status);
+        check(status[1] && status[7:4] == 4'd8 && !model.ctrl.pump_en, "band_fail, pump tri-stated",
+              $sformatf("status %h, band %0d", status, status[11:8]));
+        check(lock_held == 0 && lock_cycles < 0, "lock never asserted", $sformatf("lock in %0d cycles", lock_held));
+        band_freq_hz = saved_freq;
+
         // loop stuck 3,000 ppm off: the pump delivers nothing and the oscillator moves
         f_vco = 1732.0e6;
         case_name = "loop stuck 3,000 ppm off";
