@@ -571,7 +571,7 @@ Verification
 
 The logic bench closes the logic's loops around the real-number model with the stand-in
 parameters at typ. Its figures are model figures. The run named here is ``signoff sim`` of
-bench logic on commit 5e5de1e.
+bench logic on commit a0c7192.
 
 .. list-table::
    :header-rows: 1
@@ -605,6 +605,9 @@ bench logic on commit 5e5de1e.
    * - sampler offset 150 ps
      - 5 of 5
      - gain 2338 (ideal 2345), trim 231
+   * - every band 30% fast, target 779.4 MHz below band 0
+     - 2 of 2
+     - band_fail, state FAIL, pump tri-stated, lock not asserted in 2000 cycles
    * - loop stuck 3,000 ppm off
      - 2 of 2
      - lock dropped 14 cycles after the pump stopped, not asserted again in 2000 cycles

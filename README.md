@@ -39,7 +39,7 @@ describes both runs).
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
 | divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
 | reset_gate_stress (own row) | at most 1.65 V | 1.72 / 1.70 V, missed | typ / slow | reset bench |
-| logic_bench, failed checks | 0 | 0 of 49 | model at typ, stand-in parameters | logic bench |
+| logic_bench, failed checks | 0 | 0 of 51 | model at typ, stand-in parameters | logic bench |
 | logic_reset, unknown output bits | 0 | 0 | Icarus | logic bench |
 
 Every other row of the specification is open and stands in `signoff/pending` with its reason,
