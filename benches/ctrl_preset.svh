@@ -1,11 +1,3 @@
-// Included inside a wrapper module whose lindrel_ctrl instance is named ctrl,
-// with the parameters N_INT, FRAC, GAIN, TRIM, BAND, SCALE, RESIDUE and
-// TRACKING and a 1 ps time unit. The forced registers hold their values
-// through a reset of both domains from 1 to 2 ps and through the first rising
-// clk_dtc edge, and are released 1 ps after it. From then on the accumulator holds
-// RESIDUE, and its carries and the DTC code are those it would hold had it
-// been running on this channel with this gain.
-
 localparam logic [23:0] PRESET_PREVIOUS = RESIDUE - FRAC;
 localparam logic [27:0] PRESET_PRODUCT = PRESET_PREVIOUS[23:12] * GAIN + 28'd32768;
 localparam logic [7:0]  PRESET_CODE = PRESET_PRODUCT[27:24] != '0 ? 8'd255 : PRESET_PRODUCT[23:16];

@@ -309,8 +309,6 @@ module lindrel_ctrl_tb;
         check(mean_gain > EXACT_GAIN - 4.0 && mean_gain < EXACT_GAIN + 4.0, {"lms convergence, ", name});
     endtask
 
-    // a reduction rather than $isunknown, which reads a known vector wider
-    // than 32 bits as unknown in this Icarus
     // updates come once a residue wrap, so the gain is judged over many wraps
     int lms_updates;
 
@@ -336,6 +334,8 @@ module lindrel_ctrl_tb;
               && lms_updates <= int'(wraps) + 1 && lms_updates >= int'(wraps) - 1, {"lms at wraps, ", name});
     endtask
 
+    // a reduction rather than $isunknown, which reads a known vector wider
+    // than 32 bits as unknown in this Icarus
     function automatic bit outputs_known;
         return (^{reg_rdata, lock, p, dtc_code, trim, band, scale, ring_en, osc_en, div_en,
                   pump_en, pfd_en, vctrl_pre, vctrl_dis}) !== 1'bx;
