@@ -1,22 +1,29 @@
 divide-by-2, quadrature outputs into two lo buffers
 
-.param fin=1.736e9
+.param fin=1.9e9
 .param period={1/fin}
-.param edge=60p
+.param edge=40p
 
 vdiv avdd_div 0 {vdd}
 vlo avdd_lo 0 {vdd}
 vbias avdd_bias 0 {vdd}
-vclk avdd_clk 0 {vdd}
 
 * reference currents from the bias block
 xbias avdd_bias 0 nc_ring nc_buf ib_div2 ib_loi ib_loq nc_div nc_cp bias
 
-* cml clock, 0.4 V per side at avdd - 0.3 V through 100 ohm
-vinp clkp 0 pulse({vdd-0.5} {vdd-0.1} 0 {edge} {edge} {period/2-edge} {period})
-vinn clkn 0 pulse({vdd-0.1} {vdd-0.5} 0 {edge} {edge} {period/2-edge} {period})
-rinp clkp inp 100
-rinn clkn inn 100
+* vco_buffer output
+* Its 0.7 mA tail is steered into two 640 ohm rppd loads from a common node about
+* 1 V below avdd, so the source is that swing behind the same rppd.
+vsrcp srcp 0 pulse({vdd-1.45} {vdd-1.0} 0 {edge} {edge} {period/2-edge} {period})
+vsrcn srcn 0 pulse({vdd-1.0} {vdd-1.45} 0 {edge} {edge} {period/2-edge} {period})
+xrsrcp srcp inp 0 rppd w=1e-6 l=2.2e-6
+xrsrcn srcn inn 0 rppd w=1e-6 l=2.2e-6
+cbufp inp 0 10f
+cbufn inn 0 10f
+
+* divider input on the same nets, 150 fF coupled into about 25 fF of base and wire
+xcdivp inp 0 cap_cmim w=4e-6 l=4e-6
+xcdivn inn 0 cap_cmim w=4e-6 l=4e-6
 
 xdut avdd_div 0 inp inn ib_div2 ip in qp qn div2
 
@@ -29,44 +36,69 @@ cloqp loqp 0 100f
 cloqn loqn 0 100f
 
 .control
-set fin_list = ( 1.736e9 2.3e9 )
-set suffix_list = ( "" "_hi" )
-let run = 0
-foreach fin $fin_list
+set num_threads=1
+let qworst = 0
+let sworst = 10
+let imax = 0
+let fworst = 0
+foreach fin 1.52e9 1.7366e9 1.9e9
   alterparam fin = $fin
   reset
-  tran 2p 45n 0 4p
+  tran 1p 48n 0 4p
   let di = v(ip) - v(in)
   let dq = v(qp) - v(qn)
+
+  * output period over ten cycles
   meas tran ta when di=0 rise=1 td=30n
   meas tran tb when di=0 rise=11 td=30n
   let tout = (tb - ta) / 10
   let fout = 1e-6 / tout
-  meas tran swing max di from=ta to=tb
-  meas tran iavg avg i(vdiv) from=ta to=tb
-  let ima = -1e3 * iavg
-  let qsum = 0
+  let fexp = 0.5e-6 * $fin
+  let ferr = abs(fout - fexp)
+  if ferr > fworst
+    let fworst = ferr
+  end
+
+  * q a quarter period after i on both edges, and the least peak of each cycle
   let k = 1
   while k < 11
     meas tran ti when di=0 rise=$&k td=30n
     meas tran tq when dq=0 rise=1 td=$&ti
-    let phase = 360 * (tq - ti) / tout
-    let qsum = qsum + abs(phase - 90)
+    meas tran tif when di=0 fall=$&k td=30n
+    meas tran tqf when dq=0 fall=1 td=$&tif
+    let qr = abs(360 * (tq - ti) / tout - 90)
+    let qf = abs(360 * (tqf - tif) / tout - 90)
+    if qr > qworst
+      let qworst = qr
+    end
+    if qf > qworst
+      let qworst = qf
+    end
+    let tend = ti + tout
+    meas tran ihigh max di from=$&ti to=$&tend
+    meas tran ilow min di from=$&ti to=$&tend
+    meas tran qhigh max dq from=$&ti to=$&tend
+    meas tran qlow min dq from=$&ti to=$&tend
+    let peaks = vector(4)
+    let peaks[0] = ihigh
+    let peaks[1] = -ilow
+    let peaks[2] = qhigh
+    let peaks[3] = -qlow
+    if vecmin(peaks) < sworst
+      let sworst = vecmin(peaks)
+    end
     let k = k + 1
   end
-  let qerr = qsum / 10
-  if run = 0
-    echo "fout_mhz = $&fout"
-    echo "quad_error_deg = $&qerr"
-    echo "swing_v = $&swing"
-    echo "avdd_ma = $&ima"
-  else
-    echo "fout_hi_mhz = $&fout"
-    echo "quad_error_hi_deg = $&qerr"
-    echo "swing_hi_v = $&swing"
+
+  meas tran iavg avg i(vdiv) from=ta to=tb
+  if -1e3 * iavg > imax
+    let imax = -1e3 * iavg
   end
-  let run = run + 1
 end
+echo "fout_error_mhz = $&fworst"
+echo "quad_error_deg = $&qworst"
+echo "swing_v = $&sworst"
+echo "avdd_ma = $&imax"
 .endc
 
 .end
