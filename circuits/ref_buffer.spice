@@ -92,10 +92,11 @@ xcouple ref a cap_cmim w=26e-6 l=26e-6 $ 1 pF, corner near 3 MHz with the bias r
 xbias a bias vss rppd w=0.5e-6 l=100e-6 $ 52 kOhm, far above the coupling reactance at 64 MHz
 xbiasn bias bias vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 $ replica of the squarer at its trip point, long channel for low current
 xbiasp bias bias vcore vcore sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 $ same ratio as the squarer
+xhold bias vss cap_cmim w=26e-6 l=26e-6 $ 1 pF holds the replica against the 12 uA that the sine drives through xbias
 
 * squarer
-xsqn b a vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 $ twice the replica, gain for a 0.6 V sine
-xsqp b a vcore vcore sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 $ twice the replica
+xsqn b a vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1 $ eight times the replica, a faster edge at slow keeps the squarer's vcore push under 750 ps/V
+xsqp b a vcore vcore sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1 $ eight times the replica
 xsharp ck b vcore vss sg13g2_inv_2 $ restores the edge and drives the latch clock
 
 * divider last stage and dtc at mid-code

@@ -59,6 +59,22 @@ Divider missing p0 at slow
    of the converter are now driven by 2u/1u inverters, and every ratio counts at all three
    corners.
 
+Bias start-up ramps stopped by the integrator
+   The bias bench ramps avdd from zero in 10 ns, 1 us and 100 us. With trap integration the
+   time step collapsed in the core's npn13G2 as the core turned on, and ngspice stopped with
+   "timestep too small" at slow and fast (bias bench), although the core does start. The
+   ramps now run with Gear integration and a step of at most a fiftieth of the ramp, and never
+   more than 0.1 us.
+
+Reference squarer too sensitive to vcore
+   The squarer's delay moved by 935 ps/V with vcore at slow (ref_buffer bench, row
+   ref_delay_push, limit 750 ps/V), against 665 at typ and 475 at fast. Its 1/2 um devices
+   drove the clock buffer with little current near the trip point, and the sine drove about
+   12 uA through the 52 kOhm bias resistor into the replica, which moved the replica's trip
+   point with the supply. The squarer is now four times wider (4/8 um at 0.5 um) and 1 pF of
+   cap_cmim holds the replica node, which brings the push at slow to 670 ps/V for about 4 uA
+   more current (ref_buffer bench, slow).
+
 Loop integration
 ----------------
 
