@@ -106,7 +106,7 @@ on the schematic (bench named in the last column), with the bias currents fed fr
    * - ref_buffer
      - self-biased squarer, copy of the divider's output stage, copy of the DTC at code 128
      - 53 MOS
-     - 66 uA vcore
+     - 76 uA vcore
      - ref_buffer
    * - pfd
      - tri-state PFD of kit flip-flops with a delayed reset, sampler with an 8-bit trim delay
@@ -123,6 +123,188 @@ on the schematic (bench named in the last column), with the bias currents fed fr
      - passive
      -
      -
+
+Block results
+-------------
+
+The bias, div2, lo_buffer and ref_buffer blocks are held to rows of their own in the sign-off
+configuration. Every figure in this section comes from the block's own bench, run by ``signoff
+sim`` at the corner named, on the schematic with estimated wire loads. Where a bench runs
+several cases, the figure is the worst of them.
+
+Bias
+~~~~
+
+The core sets 54 mV of delta-V_be (an 8:1 emitter ratio) across about 1.1 kOhm of rppd, and
+seven cascoded hv PMOS copies deliver 50 uA each. A start-up device injects current into the
+core until a copy of the core current, cascoded like the outputs, pulls its gate high. The bias
+bench loads every output with a copy of the diode of the block that it feeds, and ramps avdd
+from zero in 10 ns, 1 us and 100 us. Start-up time runs from the top of the ramp until the
+slowest output reaches 90% of its current, and is zero when every output was there first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - bias_current_low, least output (uA)
+     - 50.79
+     - 55.12
+     - 43.49
+     - at least 40
+   * - bias_current_high, greatest output (uA)
+     - 50.79
+     - 55.13
+     - 43.50
+     - at most 60
+   * - bias_startup, ramps that end more than 10% off
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias_startup_time (us)
+     - 0.124
+     - 0.184
+     - 0.078
+     - at most 1
+
+Besides its outputs, the core with its start-up and cascode branches draws 129 uA at typ (bias
+bench).
+
+Divide-by-2
+~~~~~~~~~~~
+
+Two CML latches with 0.4 mA tails and rppd loads form a loop clocked on opposite phases, so the
+master drives I and the slave drives Q a quarter of an output period later. The clock is
+AC-coupled onto a bias that keeps its high level near the clock pair collectors. The div2 bench
+drives the block as the vco_buffer does, with 0.45 V a side about 1 V below avdd behind the
+buffer's own 640 Ohm rppd load, and puts the divider's input capacitance on the same nets. I and
+Q drive the two lo_buffers, each with 100 fF a side. The input runs at 1520, 1736.6 and
+1900 MHz. Quadrature error is taken on the rising and the falling edges of ten output cycles at
+each frequency, and swing is the least differential peak of any of those cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - div2_swing, least differential peak (V)
+     - 0.363
+     - 0.416
+     - 0.294
+     - at least 0.2
+   * - div2_quadrature (degrees)
+     - 0.024
+     - 0.075
+     - 0.010
+     - at most 1.5
+   * - div2_ratio, error against half the input (MHz)
+     - 0.003
+     - 0.008
+     - 0.001
+     - at most 1
+
+LO buffer
+~~~~~~~~~
+
+Each LO buffer is an AC-coupled npn13G2 pair with a 0.4 mA tail and 1.38 kOhm rppd loads. The
+lo_buffer bench is the div2 bench measured at the LO ports, with 100 fF on each. The mismatch row
+runs five fixed-seed samples at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - lo_swing, least differential peak (V)
+     - 0.534
+     - 0.613
+     - 0.428
+     - at least 0.4
+   * - lo_quadrature (degrees)
+     - 0.028
+     - 0.079
+     - 0.007
+     - at most 2
+   * - lo_quadrature_mismatch, worst of five samples (degrees)
+     - 0.66
+     - 0.82
+     - not run
+     - at most 2
+
+The mismatch row judges typ alone. Its slow figure comes from the same five samples run at
+slow.
+
+Reference buffer
+~~~~~~~~~~~~~~~~
+
+The reference is AC-coupled onto a replica-biased inverter (the squarer) and sharpened by a kit
+inverter. A copy of the divider's output stage and a copy of the DTC at code 128 follow, so that
+a change of vcore moves the reference edge as it moves the feedback edge. The squarer has no
+copy in the feedback path, and row ref_delay_push holds its push. The ref_buffer bench drives a
+0.6 V peak sine through 50 Ohm, and a square from a kit buffer through 50 Ohm. Each output is
+loaded with a copy of the PFD's reference input (a kit flip-flop clock and the trim delay's input
+inverter), a kit buffer for the clock root of the logic, and 30 fF of wire. Two more copies run
+on vcore 10 mV above and below its value, and the push is their difference of delay over
+20 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - ref_duty, sine or square, further from 50% (%)
+     - 39.8
+     - 37.4
+     - 41.7
+     - 30 to 70
+   * - ref_delay_push, squarer (ps/V)
+     - 515
+     - 670
+     - 405
+     - at most 750
+
+The figures below carry no row. They are printed for the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - delay from the reference pin, sine (ps)
+     - 2124
+     - 2826
+     - 1578
+   * - delay from the reference pin, square (ps)
+     - 2067
+     - 2690
+     - 1598
+   * - push of the whole path (ps/V)
+     - 2295
+     - 3625
+     - 1540
+   * - vcore current (uA)
+     - 76.1
+     - 62.6
+     - 97.6
+
+Note that the copy in this block follows the divider's former TSPC output stage, while the
+divider's output is now retimed by a kit flip-flop. The copy stands in ``signoff/pending`` until
+it follows the flip-flop.
 
 Loop verification
 -----------------

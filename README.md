@@ -39,6 +39,17 @@ describes both runs).
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
 | divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
 | reset_gate_stress (own row) | at most 1.65 V | 1.72 / 1.70 V, missed | typ / slow | reset bench |
+| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA | typ / slow / fast | bias bench |
+| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.12 / 0.18 / 0.08 us | typ / slow / fast | bias bench |
+| div2_swing (own row) | at least 0.2 V | 0.363 / 0.416 / 0.294 V | typ / slow / fast | div2 bench |
+| div2_quadrature, div2_ratio (own rows) | at most 1.5 degrees, 1 MHz | 0.08 degrees, 0.008 MHz at worst | all | div2 bench |
+| lo_swing (own row) | at least 0.4 V | 0.534 / 0.613 / 0.428 V | typ / slow / fast | lo_buffer bench |
+| lo_quadrature, lo_quadrature_mismatch (own rows) | at most 2 degrees | 0.08 degrees at worst, 0.66 with five mismatch samples | all, typ | lo_buffer bench |
+| ref_duty (own row) | 30 to 70% | 39.8 / 37.4 / 41.7% | typ / slow / fast | ref_buffer bench |
+| ref_delay_push (own row) | at most 750 ps/V | 515 / 670 / 405 ps/V | typ / slow / fast | ref_buffer bench |
+
+The bias, div2, lo_buffer and ref_buffer figures come from `signoff sim` of each block bench at
+each corner, on the benches and circuits of this revision.
 
 Every other row of the specification is open and stands in `signoff/pending` with its reason,
 among them the model rows, jitter, standby current, the logic rows, and lock at slow and fast.
