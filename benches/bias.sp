@@ -70,11 +70,14 @@ foreach ramp 10n 1u 100u
   alterparam ramp = $ramp
   reset
 
-  * Gear integration for the ramps, because with trap the time step collapses as
-  * the core turns on at slow and fast.
+  * Gear integration and short steps for the ramps, because the time step collapses
+  * as the core turns on at slow and fast with trap, and with longer steps.
   option method=gear
   let tstop = $ramp + 5u
-  let tmax = $ramp / 50
+  let tmax = $ramp / 200
+  if tmax < 0.2n
+    let tmax = 0.2n
+  end
   if tmax > 0.1u
     let tmax = 0.1u
   end
