@@ -75,6 +75,15 @@ Reference squarer too sensitive to vcore
    cap_cmim holds the replica node, which brings the push at slow to 670 ps/V for about 4 uA
    more current (ref_buffer bench, slow).
 
+Bias current, LO swing and squarer push at the crossings (open)
+   Run at the corner crossings, the bias outputs read 35.9 uA at slow and -40 C and 67.1 uA
+   at fast, 85 C and 2.375 V (bias bench), outside the 40 to 60 uA of rows
+   bias_current_low and bias_current_high. The delta-V_be core current is PTAT and follows the
+   rppd corner. At slow and -40 C the LO swing follows it down to 0.39987 V against 0.4 V
+   (lo_buffer bench). At the same crossing the squarer's push rises to 875 ps/V against
+   750 ps/V (ref_buffer bench), because the higher thresholds leave it less current near its
+   trip point. No mend has been tried yet, and the three cases stand in the pending list.
+
 Loop integration
 ----------------
 
