@@ -306,6 +306,68 @@ Note that the copy in this block follows the divider's former TSPC output stage,
 divider's output is now retimed by a kit flip-flop. The copy stands in ``signoff/pending`` until
 it follows the flip-flop.
 
+Crossings
+~~~~~~~~~
+
+The four benches were also run once at the crossings that the specification's ranges allow,
+by ``signoff sim`` with the temperature and supply set on top of the slow and fast corners.
+These runs are not part of the sign-off. Low supply means 2.375 V for avdd and 1.14 V for vcore.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow, -40 C
+     - fast, 85 C, low supply
+     - Limit
+   * - bias_current_low (uA)
+     - 35.87, missed
+     - 67.11
+     - at least 40
+   * - bias_current_high (uA)
+     - 35.87
+     - 67.12, missed
+     - at most 60
+   * - bias_startup
+     - 0
+     - 0
+     - 0
+   * - bias_startup_time (us)
+     - 0.134
+     - 0.139
+     - at most 1
+   * - div2_swing (V)
+     - 0.282
+     - 0.430
+     - at least 0.2
+   * - div2_quadrature (degrees)
+     - 0.099
+     - 0.008
+     - at most 1.5
+   * - div2_ratio (MHz)
+     - 0.011
+     - 0.001
+     - at most 1
+   * - lo_swing (V)
+     - 0.39987, missed
+     - 0.651
+     - at least 0.4
+   * - lo_quadrature (degrees)
+     - 0.099
+     - 0.008
+     - at most 2
+   * - ref_duty (%)
+     - 37.1
+     - 41.1
+     - 30 to 70
+   * - ref_delay_push (ps/V)
+     - 875, missed
+     - 405
+     - at most 750
+
+The bias core current is PTAT and follows the rppd corner, so it leaves its window at both
+crossings, and the LO swing follows it at slow and -40 C. The misses stand in the pending list.
+
 Loop verification
 -----------------
 
