@@ -62,9 +62,9 @@ Divider missing p0 at slow
 Bias start-up ramps stopped by the integrator
    The bias bench ramps avdd from zero in 10 ns, 1 us and 100 us. With trap integration the
    time step collapsed in the core's npn13G2 as the core turned on, and ngspice stopped with
-   "timestep too small" at slow and fast (bias bench), although the core does start. The
-   ramps now run with Gear integration and a step of at most a fiftieth of the ramp, and never
-   more than 0.1 us.
+   "timestep too small" at slow and fast (bias bench), although the core does start. With
+   Gear integration it still stopped at fast, 85 C and 2.375 V. The ramps now run with Gear
+   integration and a step of a two-hundredth of the ramp, between 0.2 ns and 0.1 us.
 
 Reference squarer too sensitive to vcore
    The squarer's delay moved by 935 ps/V with vcore at slow (ref_buffer bench, row
