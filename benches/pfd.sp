@@ -1,9 +1,12 @@
-pfd bench: reset width, sampler offset and trim delay
+pfd bench: reset width, sampler offset, trim delay, enable and lock window
 
-.param skew=0
+.param skew=0 en_rise=8n
 
 vcore vcore 0 {vcore}
 vlogic logic 0 {vcore}
+
+* enable, low through the first pair of edges
+ven en 0 pwl(0 0 {en_rise} 0 {en_rise+0.1n} {vcore})
 
 * stimulus
 * pulse widths stay off the half period, because ngspice stalled on that breakpoint
@@ -24,14 +27,14 @@ vtrim2 trim2 0 pwl(0 0 40n 0 40.1n {vcore})
 vtrim1 trim1 0 pwl(0 0 40n 0 40.1n {vcore})
 vtrim0 trim0 0 pwl(0 0 40n 0 40.1n {vcore})
 
-xdut vcore 0 ref div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 up dn early pfd
+xdut vcore 0 ref div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 en up dn early window pfd
 
 * pump at scale 1 with vctrl held at the window centre
 vavdd avdd 0 {vdd}
 vbias_rail bias_rail 0 {vdd}
 iib bias_rail ib 50u
-vwindow window 0 {0.74*vdd}
-vpump_meter window vctrl 0
+vcentre centre 0 {0.74*vdd}
+vpump_meter centre vctrl 0
 xpump avdd logic 0 up dn 0 logic logic 0 0 ib vctrl cp
 
 .control
@@ -40,8 +43,11 @@ set noaskquit
 * pulses, current and trim delay
 tran 5p 52n
 let half = v(logic)[0] / 2
-meas tran up_width trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
-meas tran dn_width trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
+meas tran up_width trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
+meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
+meas tran up_held max v(up) from=0 to=8n
+meas tran dn_held max v(dn) from=0 to=8n
+meas tran window_settle trig v(ref) val=$&half rise=2 targ v(window) val=$&half rise=1
 meas tran pfd_current avg i(vcore) from=9n to=24.625n
 meas tran delay_mid trig v(div) val=$&half rise=2 targ v(xdut.div_late) val=$&half rise=2
 meas tran delay_min trig v(div) val=$&half rise=3 targ v(xdut.div_late) val=$&half rise=3
@@ -56,6 +62,10 @@ echo "trim_step_ps = $&trim_step_ps"
 echo "trim_span_ps = $&trim_span_ps"
 echo "pfd_ua = $&pfd_ua"
 echo "trim_delay_mid_ps = $&mid_ps"
+let held_v = (up_held + dn_held + abs(up_held - dn_held)) / 2
+let window_settle_ps = 1e12 * window_settle
+echo "held_v = $&held_v"
+echo "window_settle_ps = $&window_settle_ps"
 
 * pump charge near zero phase error, to show there is no dead zone
 meas tran charge_zero integ i(vpump_meter) from=17n to=32n
@@ -92,5 +102,29 @@ repeat 10
 end
 let offset_ps = 1e12 * ($low + $high) / 2
 echo "offset_ps = $&offset_ps"
+
+* lock window edge on either side, by bisection on the skew with en up before the first edge
+alterparam en_rise = 0.5n
+foreach sign 1 -1
+  set low = 0
+  set high = 1.2e-9
+  repeat 8
+    let magnitude = ($low + $high) / 2
+    let trial = $sign * magnitude
+    set magnitude = "$&magnitude"
+    set trial = "$&trial"
+    alterparam skew = $trial
+    reset
+    tran 10p 6n
+    let inside = v(window)[length(v(window)) - 1]
+    if inside > 0.6
+      set low = "$magnitude"
+    else
+      set high = "$magnitude"
+    end
+  end
+  let window_ps = 1e12 * ($low + $high) / 2
+  echo "window_ps = $&window_ps"
+end
 .endc
 .end

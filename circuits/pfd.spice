@@ -31,7 +31,7 @@ cw_slope slope vss 10f
 cw_out out vss 5f
 .ends pfd_trim
 
-.subckt pfd vcore vss ref div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 up dn early
+.subckt pfd vcore vss ref div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 en up dn early window
 
 * ties
 xhigh high vcore vss sg13g2_tiehi $ D input of every flip-flop
@@ -40,12 +40,22 @@ xlow low vcore vss sg13g2_tielo $ replica code bits
 * phase detector
 xref_flop up_q up_qn ref high reset_n vcore vss sg13g2_dfrbp_1 $ kit flip-flop
 xdiv_flop dn_q dn_qn div high reset_n vcore vss sg13g2_dfrbp_1 $ kit flip-flop
-xboth both_n up_q dn_q vcore vss sg13g2_nand2_1 $ reset request
+xen_invert en_n en vcore vss sg13g2_inv_1 $ only drives the reset request
+xboth both_n up_q dn_q en_n vcore vss sg13g2_a21oi_1 $ reset request, also held while en is low
 xreset_delay reset_n both_n vcore vss sg13g2_dlygate4sd3_1 $ stretches the overlap to about 0.85 ns at typ so the pump current settles in both pulses
 
 * outputs
 xup_buffer up up_q vcore vss sg13g2_buf_2 $ drives the pump level shifter
 xdn_buffer dn dn_q vcore vss sg13g2_buf_2 $ drives the pump level shifter
+
+* lock window
+xfirst first up_q dn_q vcore vss sg13g2_or2_1 $ rises on the earlier of the two edges
+xwindow_delay1 first_late1 first vcore vss sg13g2_dlygate4sd3_1 $ bulk of the 0.5 ns window
+xwindow_delay2 first_late2 first_late1 vcore vss sg13g2_dlygate4sd2_1 $ second part of the 0.5 ns window
+xwindow_delay3 first_late3 first_late2 vcore vss sg13g2_buf_1 $ trims the window to 0.5 ns at typ
+xsame same up_q dn_q vcore vss sg13g2_xnor2_1 $ high once both edges have arrived, or after the reset
+xwindow_flop window_q window_qn first_late3 same en vcore vss sg13g2_dfrbp_1 $ kit flip-flop, holds the result until the next comparison
+xwindow_buffer window window_q vcore vss sg13g2_buf_1 $ drives the synchroniser in the logic
 
 * sampler clock
 xclock vcore vss div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 div_late pfd_trim $ trimmed copy of div
@@ -69,4 +79,12 @@ cw_dn dn vss 10f
 cw_ref_late ref_late vss 5f
 cw_div_late div_late vss 5f
 cw_early early vss 10f
+cw_en_n en_n vss 5f
+cw_first first vss 5f
+cw_first_late1 first_late1 vss 5f
+cw_first_late2 first_late2 vss 5f
+cw_first_late3 first_late3 vss 5f
+cw_same same vss 5f
+cw_window_q window_q vss 5f
+cw_window window vss 10f
 .ends pfd
