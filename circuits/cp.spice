@@ -3,13 +3,17 @@
 xinvert in_n in vcore vss sg13g2_inv_1 $ complementary drive for the latch
 xpull_n out_n in vss vss sg13_hv_nmos w=6e-6 l=0.45e-6 ng=1 ad=2.04e-12 as=2.04e-12 pd=12.68e-6 ps=12.68e-6 m=1 $ overpowers the latch pmos with only vcore on its gate
 xpull out in_n vss vss sg13_hv_nmos w=6e-6 l=0.45e-6 ng=1 ad=2.04e-12 as=2.04e-12 pd=12.68e-6 ps=12.68e-6 m=1 $ overpowers the latch pmos with only vcore on its gate
-xlatch_n out_n out avdd avdd sg13_hv_pmos w=0.4e-6 l=0.45e-6 ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48e-6 ps=1.48e-6 m=1 $ weak so a 1.2 V input can flip it
-xlatch out out_n avdd avdd sg13_hv_pmos w=0.4e-6 l=0.45e-6 ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48e-6 ps=1.48e-6 m=1 $ weak so a 1.2 V input can flip it
+xlatch_n out_n out limit_n avdd sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=1 $ strong enough to raise out_n within about 0.2 ns at slow
+xlatch out out_n limit avdd sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=1 $ strong enough to raise out within about 0.2 ns at slow
+xlimit_n limit_n in avdd avdd sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 m=1 $ starved by the 1.2 V input while out_n is pulled down, fully on when out_n has to rise
+xlimit limit in_n avdd avdd sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 m=1 $ starved by the 1.2 V input while out is pulled down, fully on when out has to rise
 
 * wiring estimate
 cw_in_n in_n vss 5f
 cw_out out vss 5f
 cw_out_n out_n vss 5f
+cw_limit limit vss 2f
+cw_limit_n limit_n vss 2f
 .ends cp_shifter
 
 .subckt cp avdd vcore vss up dn scale1 scale0 en pre dis ib vctrl
@@ -55,8 +59,7 @@ xref_resistor vbp vbpc vss rppd w=1e-6 l=11.5e-6 $ 3 kohm, the output cascode co
 * dn reference
 xdnref_switch dnref_cascode_source vss dnref_source_drain avdd sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=1 $ same stack as the up reference
 xdnref_source dnref_source_drain vbp avdd avdd sg13_hv_pmos w=32e-6 l=1e-6 ng=1 ad=10.88e-12 as=10.88e-12 pd=64.68e-6 ps=64.68e-6 m=1 $ same stack as the up reference
-xdnref_cascode dnref_drain vbpc dnref_cascode_source avdd sg13_hv_pmos w=20e-6 l=0.45e-6 ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68e-6 ps=40.68e-6 m=1 $ same stack as the up reference
-xdnref_lift vbnc vbnc dnref_drain dnref_drain sg13_hv_pmos w=8e-6 l=0.45e-6 ng=1 ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 m=1 $ one V_sg lift, own well, puts this leg near the window centre like the up output
+xdnref_cascode vbnc vbpc dnref_cascode_source avdd sg13_hv_pmos w=20e-6 l=0.45e-6 ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68e-6 ps=40.68e-6 m=1 $ drain straight on vbnc, because a lift to the window centre left this cascode in triode at slow and x1.4
 xdnref_resistor vbnc vbn vss rppd w=1e-6 l=57.0e-6 $ 15 kohm keeps the sink about 0.2 V out of triode
 xdnref_cascode_n vbn vbnc dnref_cascode_n_source vss sg13_hv_nmos w=4e-6 l=0.9e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 m=1 $ one unit of the dn cascode
 xdnref_sink dnref_sink_drain vbn vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=1 $ one unit of the dn sink
@@ -71,6 +74,7 @@ xup_cascode vctrl vbpc up_cascode_source avdd sg13_hv_pmos w=20e-6 l=0.45e-6 ng=
 xdn_cascode vctrl vbnc dn_cascode_source vss sg13_hv_nmos w=4e-6 l=0.9e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 m=7 $ seven reference units
 xdn_sink dn_sink_drain vbn vss vss sg13_hv_nmos w=2e-6 l=1e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=7 $ seven reference units
 xdn_switch dn_cascode_source dn_switch dn_sink_drain vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 m=7 $ placed under the cascode so the sink drain barely moves when it opens
+xdn_balance dn_cascode_source vss cap_cmim w=13e-6 l=13e-6 m=1 $ 250 fF: after the switches open both cascodes keep draining their source nodes into vctrl, and the up node holds about 150 fF more, so this evens the two tails
 
 * bias decoupling
 xdecouple_vbp vbp avdd cap_cmim w=36.5e-6 l=36.5e-6 m=1 $ 2 pF holds the source gate against the switching kick
