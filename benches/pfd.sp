@@ -95,27 +95,29 @@ repeat 10
   tran 5p 5.5n
   let decision = v(early)[length(v(early)) - 1]
   if decision > 0.6
-    set high = "$trial"
-  else
     set low = "$trial"
+  else
+    set high = "$trial"
   end
 end
 let offset_ps = 1e12 * ($low + $high) / 2
+let offset_abs_ps = abs(offset_ps)
 echo "offset_ps = $&offset_ps"
+echo "offset_abs_ps = $&offset_abs_ps"
 
 * lock window edge on either side, by bisection on the skew with en up before the first edge
 alterparam en_rise = 0.5n
 foreach sign 1 -1
   set low = 0
   set high = 1.2e-9
-  repeat 8
+  repeat 7
     let magnitude = ($low + $high) / 2
     let trial = $sign * magnitude
     set magnitude = "$&magnitude"
     set trial = "$&trial"
     alterparam skew = $trial
     reset
-    tran 10p 6n
+    tran 10p 5n
     let inside = v(window)[length(v(window)) - 1]
     if inside > 0.6
       set low = "$magnitude"

@@ -65,7 +65,7 @@ xdata vcore vss ref low low high high low high high high ref_late pfd_trim $ cod
 
 * sampler
 xsampler early_q early_qn div_late ref_late high vcore vss sg13g2_dfrbp_1 $ kit flip-flop, decides at its own setup offset
-xearly_buffer early early_q vcore vss sg13g2_buf_1 $ drives the synchroniser in the logic
+xearly_buffer early early_qn vcore vss sg13g2_buf_1 $ from Q_N, so early is 1 when the DTC edge came before the reference
 
 * wiring estimate
 cw_up_q up_q vss 5f
