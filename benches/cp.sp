@@ -43,6 +43,9 @@ xdn_driver dn dn_pad logic 0 sg13g2_buf_2
 vpulse_avdd pulse_avdd 0 {vdd}
 xpulse_case pulse_avdd vcore 0 up dn scale1 scale0 en 0 0 ib_pulse vctrl_pulse cp
 
+* at fast the shifter latches leave Newton without an operating point unless every node has a 1 Tohm shunt, which adds under 3 pA to leak_na
+.options rshunt=1e12
+
 .control
 set noaskquit
 
@@ -50,47 +53,56 @@ set noaskquit
 op
 let iup_ua = -1e6 * i(vup_meter)
 let idn_ua = 1e6 * i(vdn_meter)
-let top = v(avdd) - 0.25
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
 let precharge_v = v(vctrl_window)
 echo "precharge_v = $&precharge_v"
 
-* matching over the output range
-dc vsweep 1.3 $&top 0.01
-let up_sweep = -i(vup_meter)
-let dn_sweep = i(vdn_meter)
-let mismatch = 200 * abs(up_sweep - dn_sweep) / (up_sweep + dn_sweep)
-let mismatch_pct = vecmax(mismatch)
-let iup_bottom_ua = 1e6 * up_sweep[0]
-let iup_top_ua = 1e6 * up_sweep[length(up_sweep) - 1]
-let idn_bottom_ua = 1e6 * dn_sweep[0]
-let idn_top_ua = 1e6 * dn_sweep[length(dn_sweep) - 1]
-echo "mismatch_pct = $&mismatch_pct"
-echo "iup_bottom_ua = $&iup_bottom_ua"
-echo "iup_top_ua = $&iup_top_ua"
-echo "idn_bottom_ua = $&idn_bottom_ua"
-echo "idn_top_ua = $&idn_top_ua"
+* matching and currents over the window at every scale
+let top = v(avdd) - 0.25
+let step = (top - 1.3) / 6
+set top = "$&top"
+set step = "$&step"
+let core = v(high)
+set core = "$&core"
+foreach code 0 1 2 3
+  if $code = 0
+    alter vscale1 dc = 0
+    alter vscale0 dc = 0
+  end
+  if $code = 1
+    alter vscale1 dc = 0
+    alter vscale0 dc = $core
+  end
+  if $code = 2
+    alter vscale1 dc = $core
+    alter vscale0 dc = 0
+  end
+  if $code = 3
+    alter vscale1 dc = $core
+    alter vscale0 dc = $core
+  end
+  dc vsweep 1.3 $top $step
+  let up_sweep = -i(vup_meter)
+  let dn_sweep = i(vdn_meter)
+  let mismatch = 200 * abs(up_sweep - dn_sweep) / (up_sweep + dn_sweep)
+  let mismatch_pct = vecmax(mismatch)
+  echo "mismatch_pct = $&mismatch_pct"
+  let point = 0
+  while point < length(up_sweep)
+    let up_ua = 1e6 * up_sweep[point]
+    let dn_ua = 1e6 * dn_sweep[point]
+    let vctrl_v = v(sweep)[point]
+    echo "vctrl_v_{$&point} = $&vctrl_v"
+    echo "iup_ua_scale{$code}_{$&point} = $&up_ua"
+    echo "idn_ua_scale{$code}_{$&point} = $&dn_ua"
+    let point = point + 1
+  end
+end
 
-* up current at the other scales
-alterparam scale_low = 0
-reset
-op
-let iup_scale0_ua = -1e6 * i(vup_meter)
-echo "iup_scale0_ua = $&iup_scale0_ua"
-alterparam scale_high = 1
-reset
-op
-let iup_scale2_ua = -1e6 * i(vup_meter)
-echo "iup_scale2_ua = $&iup_scale2_ua"
-alterparam scale_low = 1
-reset
-op
-let iup_scale3_ua = -1e6 * i(vup_meter)
-echo "iup_scale3_ua = $&iup_scale3_ua"
-
-* standby leakage, both switches asked on
+* standby leakage over the window, both switches asked on
 alterparam scale_high = 0
+alterparam scale_low = 0
 alterparam enable = 0
 alterparam precharge = 0
 alterparam discharge = 1
@@ -98,12 +110,14 @@ reset
 op
 let discharge_mv = 1e3 * v(vctrl_window)
 echo "discharge_mv = $&discharge_mv"
+dc vsweep 1.3 $top $step
 let leak_up = abs(i(vup_meter))
 let leak_dn = abs(i(vdn_meter))
-let leak_na = 1e9 * (leak_up + leak_dn + abs(leak_up - leak_dn)) / 2
+let leak_na = 1e9 * vecmax((leak_up + leak_dn + abs(leak_up - leak_dn)) / 2)
 echo "leak_na = $&leak_na"
 
 * charge per pulse
+alterparam scale_low = 1
 alterparam enable = 1
 alterparam precharge = 1
 alterparam discharge = 0

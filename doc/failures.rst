@@ -107,3 +107,36 @@ Floating pump enable in the settling run
    The driver list of the settling run skipped every code whose name began with p, which
    took pump_en with p3 to p0. The enable floated at 0.54 V, the pump hardly acted, and vctrl
    froze 1 ns away from lock. The list now names the skipped codes.
+
+PFD and charge pump
+-------------------
+
+PFD starting with up asserted
+   In the loop bench's settling run at typ the PFD's flip-flops left the operating point with
+   up asserted, so the pump drove vctrl to 2.17 V before the first reference edge and the 1 ns
+   phase step became a 2.4 ns excursion. The PFD now has an enable (en) that holds both
+   flip-flops in reset through the reset request gate, and the logic raises it with or after
+   the pump enable. In the pfd bench up and dn stay below 2 uV while en is low and both inputs
+   switch (pfd bench, typ).
+
+Static phase offset at slow
+   The settling run at slow settled with the DTC edge 601 ps ahead of the reference (typ
+   40 ps). The pfd_cp bench at slow, scale x1.4 and vctrl at 1.76 V, showed a net up charge of
+   52 fC a cycle at zero skew and a static offset of -430 ps. Three causes added up:
+
+   - The dn reference leg lifted its drain by a PMOS diode to copy the window centre. At slow
+     and x1.4 this left the leg's PMOS cascode with 60 mV across it, in triode, so the dn
+     current was 110 uA against 136 uA up, and 10% short at x1.17. The cp bench had checked
+     the match at x0.93 alone, where it was 3%. The leg's drain now sits on vbnc.
+   - The pump's level shifters raised their outputs through 0.4 um latch devices, so the pump
+     switches stayed on for 2.15 to 2.24 ns on a 1.19 ns PFD pulse, and every current error
+     acted over twice the PFD pulse. The latch devices are now 2 um wide behind 4 um limiters
+     driven from the input, which starve the latch while the input pulls its node down. The
+     switches now stay on 1.63 to 1.67 ns.
+   - With the currents matched, 10 to 12 fC a cycle of net up charge remained at every corner
+     and scale, a static offset near -150 ps at x0.7. After the switches open, each cascode
+     keeps draining its own source node into vctrl, and the up node holds about 150 fF more
+     than the dn node (96 fF added to it gave 6.9 fC more up charge). A 250 fF cap_cmim on
+     the dn cascode source evens the two tails.
+
+   The pfd_cp bench at slow now reads -26.6 ps at x0.7 and -17.7 ps at x1.4.
