@@ -109,14 +109,15 @@ on the schematic (bench named in the last column), with the bias currents fed fr
      - 66 uA vcore
      - ref_buffer
    * - pfd
-     - tri-state PFD of kit flip-flops with a delayed reset, sampler with an 8-bit trim delay
-     - 3 kit flip-flops, 7 other kit cells, 24 MOS
-     - 70 uA vcore
+     - tri-state PFD of kit flip-flops with a delayed reset and an enable, lock-window detector,
+       sampler with an 8-bit trim delay
+     - 4 kit flip-flops, 14 other kit cells, 24 MOS
+     - 83 uA vcore
      - pfd
    * - cp
      - level shifters, cascoded pump with 2-bit scale, standby tri-state, precharge, discharge
-     - 51 MOS
-     - 69 uA avdd besides its 50 uA reference
+     - 58 MOS
+     - 72 uA avdd besides its 50 uA reference
      - cp
    * - lpf
      - 8.5 kOhm rppd with 75 pF, and 4 pF, cap_cmim
@@ -223,7 +224,165 @@ Known limits of this revision
 - The ring leaves its swing in the low bands near the top of the window at every corner.
 - A reset from lock stresses the active-resistor gates to 1.72 V at typ (limit 1.65 V), with
   vctrl at the pump ceiling. vring does not fall when ring_en drops.
-- The PFD pulses are 0.58 to 1.12 ns wide at zero phase error, because the pump's level
-  shifters need that long, and the pump is on for 5 to 7% of each cycle.
+- The PFD pulses are 0.85 ns (typ) to 1.19 ns (slow) wide at zero phase error, because the
+  pump's level shifters need that long, and the pump switches stay on for up to 1.67 ns (slow),
+  11% of each cycle.
+- The pump's up/dn mismatch exceeds 6% near the top of the fine-tune window (above about
+  2.05 V at slow), where the up cascode runs out of headroom (9.6% at slow and x1.4).
 - The loop is closed at typ only. Slow and fast, the model, the noise budget, standby, the
   register block, sequencer, band search and lock detection, and the layout are not built.
+
+PFD, sampler and charge pump
+----------------------------
+
+The PFD holds two kit flip-flops (sg13g2_dfrbp_1) with D tied high, clocked by the reference
+and by the DTC output. Once both are set, an a21oi gate and a dlygate4sd3 cell reset them
+together, which stretches the overlap so that the pump's level shifters pass both pulses at
+zero phase error. The enable enters the same gate, so en low holds both flip-flops in reset
+with up and dn low from the operating point on. The logic raises pfd_en with or after pump_en.
+
+The lock window is a third kit flip-flop. The OR of the two PFD states rises on the earlier
+edge and clocks it through dlygate4sd3, dlygate4sd2 and a buffer, about 0.55 ns at typ. Its D
+input is up XNOR dn, which is high once both edges have arrived, so window reads 1 when the
+later edge came within that delay. The result holds until the next comparison, and en low
+clears it.
+
+The sampler is a kit flip-flop clocked by the DTC output through the 8-bit trim delay. It
+samples the reference through a copy of the trim delay held at code 55, which takes the
+flip-flop's setup time out so that code 128 decides near zero skew. early is taken from its
+Q_N and is 1 when the DTC edge came before the reference.
+
+The pump has seven unit sources and sinks, each with its switch placed between the current
+device and its cascode. Mirror legs of 3, 1 and 2 units set the scale (x0.7, x0.93, x1.17 and
+x1.4 of 100 uA), and the dn reference leg copies one up unit into the NMOS mirror. Each of up
+and dn passes the en gate and a level shifter, whose latch devices are starved from the input
+while it pulls the opposite node down. Two hv inverters drive the up switch and one drives the
+dn switch. After the switches open, each cascode keeps draining its source node into vctrl,
+and a 250 fF cap_cmim on the dn cascode source makes the two tails equal. In standby the
+switch drives are gated and the bias gates clamped. vctrl can be precharged to 0.74 avdd
+through an rppd divider, and discharged to vss.
+
+.. list-table:: pfd ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vcore, vss
+     - supply
+     - core rail
+   * - ref
+     - in
+     - reference from ref_buffer
+   * - div
+     - in
+     - DTC output
+   * - trim7 to trim0
+     - in
+     - sampler trim code, 1.6 ps steps at typ, code 128 near zero skew
+   * - en
+     - in
+     - pfd_en, low holds the PFD flip-flops in reset with up and dn low
+   * - up, dn
+     - out
+     - pump pulses
+   * - early
+     - out
+     - sampler, 1 when the DTC edge came before the reference
+   * - window
+     - out
+     - 1 when the last reference and DTC edges lay within the lock window, settled within 2 ns
+       after the later edge and held until the next comparison
+
+Figures from the schematic, each from ``signoff sim`` of the named bench at the named corner.
+The static offset comes from the pfd_cp bench, where the PFD drives the pump into the loop
+filter with vctrl at the window centre (0.74 avdd), the reference and DTC edges pass 100 Ohm and
+kit buffers, and the net charge of the third comparison is brought to zero by two trial skews
+and a secant step. The static offset runs at typ and slow were made before early was taken
+from Q_N, which the pfd_cp bench only loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row and limit
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - shorter of up and dn at zero phase error
+     - pfd_reset_width, at least 550 ps
+     - 853 ps
+     - 1190 ps
+     - 618 ps
+     - pfd
+   * - up and dn while en is low
+     - pfd_enable_hold, at most 0.1 V
+     - 1.6 uV
+     - 1.3 uV
+     - 2.0 uV
+     - pfd
+   * - lock window edge, DTC late and DTC early
+     - pfd_window, 300 to 800 ps
+     - 548, 530 ps
+     - 745, 745 ps
+     - 380, 389 ps
+     - pfd
+   * - window settled after the later edge
+     - pfd_window_settle, at most 2000 ps
+     - 1297 ps
+     - 1808 ps
+     - 928 ps
+     - pfd
+   * - sampler offset at code 128 (negative: decides with the DTC edge ahead)
+     - sampler_offset, at most 50 ps
+     - -2.4 ps
+     - -12.2 ps
+     - 1.5 ps
+     - pfd
+   * - trim step (span)
+     - sampler_trim_step, 1.18 to 3.3 ps
+     - 1.58 ps (404 ps)
+     - 2.57 ps (654 ps)
+     - 1.02 ps (259 ps), missed
+     - pfd
+   * - static offset at x0.7 and x1.4 (negative: DTC edge ahead)
+     - static_offset, at most 100 ps
+     - -24.2, -21.4 ps
+     - -26.6, -17.7 ps
+     - -4.4, -24.3 ps
+     - pfd_cp
+   * - pump current on the loop's pulses, x0.7 and x1.4
+     -
+     - 76.3, 150.5 uA
+     - 77.5, 151.9 uA
+     - 73.6, 150.5 uA
+     - pfd_cp
+   * - largest up/dn mismatch, 1.3 V to avdd - 0.25 V, x0.7, x0.93, x1.17, x1.4
+     - cp_mismatch, at most 6%
+     - 5.6, 5.6, 6.2, 7.1%
+     - 5.8, 6.4, 7.6, 9.6%
+     - 4.0, 3.4, 3.0, 2.7%
+     - cp
+   * - leakage into the filter in standby, 1.3 V to avdd - 0.25 V
+     - cp_leakage, at most 2 nA
+     - 0.014 nA
+     - 0.034 nA
+     - 0.015 nA
+     - cp
+
+The cp bench also prints the up and dn currents at seven points of vctrl for each scale
+(iup_ua_scaleK_J, idn_ua_scaleK_J at vctrl_v_J), which the model reads as its pump curves, and
+its standby leakage (leak_na). The pfd bench prints the reset width (min_pulse_ps), the signed
+sampler offset (offset_ps) and the trim step (trim_step_ps). Its charge figures
+(zero_charge_fc, pump_gain_ua) come from the first comparison after en rises, before the pump's
+cascode nodes reach their periodic state, and are not the static offset. The pump current on
+the loop's pulses is the slope of the pfd_cp bench's net charge against skew, which the model
+can use to scale the DC curves.
+
+An isolated 1 ns dn pulse at x0.93 delivers 19 fC within 10 ns at slow (31 fC at typ), against
+154 fC for an up pulse (cp bench), because the sink first discharges the dn cascode source and
+its 250 fF before current flows from vctrl. The net charge at lock balances within 27 ps of
+skew at every corner (pfd_cp bench), but an isolated dn pulse acts more slowly than an up
+pulse, so the model should take its pump gain from the pfd_cp slope and not from these
+isolated-pulse charges.

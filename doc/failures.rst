@@ -140,3 +140,16 @@ Static phase offset at slow
      the dn cascode source evens the two tails.
 
    The pfd_cp bench at slow now reads -26.6 ps at x0.7 and -17.7 ps at x1.4.
+
+Pump mismatch at the top of the window (open)
+   The cp bench sweeps the up/dn match from 1.3 V to avdd - 0.25 V at every scale. Near the
+   top the up cascode leaves saturation and the up current falls, so the mismatch reaches 7.1%
+   at typ and 9.6% at slow at x1.4, against 6%. It stays within 6% below about 2.05 V at slow,
+   and at fast it is 4.0%. A wider up cascode, with a new balance of the cascode tails, is the
+   next attempt.
+
+Sampler trim step at fast (open)
+   The trim delay's step follows its slope driver and spreads 2.5:1 over the corners: 1.02 ps
+   at fast, 1.58 ps at typ and 2.57 ps at slow (pfd bench). At fast the 255 steps span 259 ps,
+   short of the +-150 ps that the sampler and static offset rows allow. A slope driver about
+   1.2 times narrower would put every corner within 1.18 to 3.3 ps, and has not been run.

@@ -39,6 +39,11 @@ describes both runs).
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
 | divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
 | reset_gate_stress (own row) | at most 1.65 V | 1.72 / 1.70 V, missed | typ / slow | reset bench |
+| static_offset (own row), PFD and pump | at most 100 ps | 24 / 27 / 24 ps | typ / slow / fast | pfd_cp bench, worst of x0.7 and x1.4 |
+| pfd_window (own row) | 300 to 800 ps | 530 / 745 / 380 ps | typ / slow / fast | pfd bench, nearer edge |
+| sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.58 / 2.57 / 1.02 ps, missed at fast | typ / slow / fast | pfd bench |
+| cp_mismatch (own row) | at most 6% | 7.1 / 9.6 / 4.0%, missed at typ and slow | typ / slow / fast | cp bench, top of the window |
+| cp_leakage (own row) | at most 2 nA | 0.014 / 0.034 / 0.015 nA | typ / slow / fast | cp bench |
 
 Every other row of the specification is open and stands in `signoff/pending` with its reason,
 among them the model rows, jitter, standby current, the logic rows, and lock at slow and fast.
