@@ -3,8 +3,8 @@
 xinvert in_n in vcore vss sg13g2_inv_1 $ complementary drive for the latch
 xpull_n out_n in vss vss sg13_hv_nmos w=6e-6 l=0.45e-6 ng=1 ad=2.04e-12 as=2.04e-12 pd=12.68e-6 ps=12.68e-6 m=1 $ overpowers the latch pmos with only vcore on its gate
 xpull out in_n vss vss sg13_hv_nmos w=6e-6 l=0.45e-6 ng=1 ad=2.04e-12 as=2.04e-12 pd=12.68e-6 ps=12.68e-6 m=1 $ overpowers the latch pmos with only vcore on its gate
-xlatch_n out_n out limit_n avdd sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=1 $ strong enough to raise out_n within about 0.2 ns at slow
-xlatch out out_n limit avdd sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=1 $ strong enough to raise out within about 0.2 ns at slow
+xlatch_n out_n out limit_n avdd sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=1 $ wide, so the end of a pulse does not wait on a slow pull-up of out_n
+xlatch out out_n limit avdd sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 m=1 $ wide, so the start of a pulse does not wait on a slow pull-up of out
 xlimit_n limit_n in avdd avdd sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 m=1 $ starved by the 1.2 V input while out_n is pulled down, fully on when out_n has to rise
 xlimit limit in_n avdd avdd sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 m=1 $ starved by the 1.2 V input while out is pulled down, fully on when out has to rise
 

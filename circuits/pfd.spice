@@ -52,7 +52,7 @@ xdn_buffer dn dn_q vcore vss sg13g2_buf_2 $ drives the pump level shifter
 xfirst first up_q dn_q vcore vss sg13g2_or2_1 $ rises on the earlier of the two edges
 xwindow_delay1 first_late1 first vcore vss sg13g2_dlygate4sd3_1 $ bulk of the 0.5 ns window
 xwindow_delay2 first_late2 first_late1 vcore vss sg13g2_dlygate4sd2_1 $ second part of the 0.5 ns window
-xwindow_delay3 first_late3 first_late2 vcore vss sg13g2_buf_1 $ trims the window to 0.5 ns at typ
+xwindow_delay3 first_late3 first_late2 vcore vss sg13g2_buf_1 $ brings the window to about 0.53 ns at typ
 xsame same up_q dn_q vcore vss sg13g2_xnor2_1 $ high once both edges have arrived, or after the reset
 xwindow_flop window_q window_qn first_late3 same en vcore vss sg13g2_dfrbp_1 $ kit flip-flop, holds the result until the next comparison
 xwindow_buffer window window_q vcore vss sg13g2_buf_1 $ drives the synchroniser in the logic

@@ -295,6 +295,7 @@ through an rppd divider, and discharged to vss.
        after the later edge and held until the next comparison
 
 Figures from the schematic, each from ``signoff sim`` of the named bench at the named corner.
+The cp figures come from its runs with the 1 Tohm shunt option in place.
 The static offset comes from the pfd_cp bench, where the PFD drives the pump into the loop
 filter with vctrl at the window centre (0.74 avdd), the reference and DTC edges pass 100 Ohm and
 kit buffers, and the net charge of the third comparison is brought to zero by two trial skews
@@ -366,8 +367,8 @@ from Q_N, which the pfd_cp bench only loads.
      - cp
    * - leakage into the filter in standby, 1.3 V to avdd - 0.25 V
      - cp_leakage, at most 2 nA
-     - 0.014 nA
-     - 0.034 nA
+     - 0.016 nA
+     - 0.022 nA
      - 0.015 nA
      - cp
 
@@ -380,9 +381,9 @@ cascode nodes reach their periodic state, and are not the static offset. The pum
 the loop's pulses is the slope of the pfd_cp bench's net charge against skew, which the model
 can use to scale the DC curves.
 
-An isolated 1 ns dn pulse at x0.93 delivers 19 fC within 10 ns at slow (31 fC at typ), against
-154 fC for an up pulse (cp bench), because the sink first discharges the dn cascode source and
-its 250 fF before current flows from vctrl. The net charge at lock balances within 27 ps of
+An isolated 1 ns dn pulse at x0.93 delivers 22 fC within 10 ns at slow (43 fC at typ), against
+154 fC (116 fC at typ) for an up pulse in the cp bench, because the sink first discharges the
+dn cascode source and its 250 fF before current flows from vctrl. The net charge at lock balances within 27 ps of
 skew at every corner (pfd_cp bench), but an isolated dn pulse acts more slowly than an up
 pulse, so the model should take its pump gain from the pfd_cp slope and not from these
 isolated-pulse charges.

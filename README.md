@@ -43,7 +43,7 @@ describes both runs).
 | pfd_window (own row) | 300 to 800 ps | 530 / 745 / 380 ps | typ / slow / fast | pfd bench, nearer edge |
 | sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.58 / 2.57 / 1.02 ps, missed at fast | typ / slow / fast | pfd bench |
 | cp_mismatch (own row) | at most 6% | 7.1 / 9.6 / 4.0%, missed at typ and slow | typ / slow / fast | cp bench, top of the window |
-| cp_leakage (own row) | at most 2 nA | 0.014 / 0.034 / 0.015 nA | typ / slow / fast | cp bench |
+| cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA | typ / slow / fast | cp bench |
 
 Every other row of the specification is open and stands in `signoff/pending` with its reason,
 among them the model rows, jitter, standby current, the logic rows, and lock at slow and fast.
