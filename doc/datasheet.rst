@@ -299,8 +299,8 @@ The cp figures come from its runs with the 1 Tohm shunt option in place.
 The static offset comes from the pfd_cp bench, where the PFD drives the pump into the loop
 filter with vctrl at the window centre (0.74 avdd), the reference and DTC edges pass 100 Ohm and
 kit buffers, and the net charge of the third comparison is brought to zero by two trial skews
-and a secant step. The static offset runs at typ and slow were made before early was taken
-from Q_N, which the pfd_cp bench only loads.
+and a secant step. The static offset runs were made before early was taken from Q_N, which
+the pfd_cp bench only loads.
 
 .. list-table::
    :header-rows: 1

@@ -122,7 +122,8 @@ PFD starting with up asserted
 Static phase offset at slow
    The settling run at slow settled with the DTC edge 601 ps ahead of the reference (typ
    40 ps). The pfd_cp bench at slow, scale x1.4 and vctrl at 1.76 V, showed a net up charge of
-   52 fC a cycle at zero skew and a static offset of -430 ps. Three causes added up:
+   52 fC a cycle at zero skew and a static offset of -430 ps. Three causes added up, traced
+   in a copy of that deck with a meter in each pump branch:
 
    - The dn reference leg lifted its drain by a PMOS diode to copy the window centre. At slow
      and x1.4 this left the leg's PMOS cascode with 60 mV across it, in triode, so the dn
@@ -136,8 +137,8 @@ Static phase offset at slow
    - With the currents matched, 10 to 12 fC a cycle of net up charge remained at every corner
      and scale, a static offset near -150 ps at x0.7. After the switches open, each cascode
      keeps draining its own source node into vctrl, and the up node holds about 150 fF more
-     than the dn node (96 fF added to it gave 6.9 fC more up charge). A 250 fF cap_cmim on
-     the dn cascode source evens the two tails.
+     than the dn node (96 fF added to it gave 6.9 fC more up charge at typ). A 250 fF
+     cap_cmim on the dn cascode source evens the two tails.
 
    The pfd_cp bench at slow now reads -26.6 ps at x0.7 and -17.7 ps at x1.4.
 
