@@ -215,3 +215,50 @@ No reset in the clk_dtc domain at the first start
    The first cold start of the logic bench began from a gain of 0, because the clk_dtc registers
    see no clock during reset and Verilator starts them at zero with no falling reset edge
    (logic bench, typ). The bench pulses both domains' reset synchronisers once at time zero.
+
+PFD and charge pump
+-------------------
+
+PFD starting with up asserted
+   In the loop bench's settling run at typ the PFD's flip-flops left the operating point with
+   up asserted, so the pump drove vctrl to 2.17 V before the first reference edge and the 1 ns
+   phase step became a 2.4 ns excursion. The PFD now has an enable (en) that holds both
+   flip-flops in reset through the reset request gate, and the logic raises it with or after
+   the pump enable. In the pfd bench up and dn stay below 2 uV while en is low and both inputs
+   switch (pfd bench, typ).
+
+Static phase offset at slow
+   The settling run at slow settled with the DTC edge 601 ps ahead of the reference (typ
+   40 ps). The pfd_cp bench at slow, scale x1.4 and vctrl at 1.76 V, showed a net up charge of
+   52 fC a cycle at zero skew and a static offset of -430 ps. Three causes added up, traced
+   in a copy of that deck with a meter in each pump branch:
+
+   - The dn reference leg lifted its drain by a PMOS diode to copy the window centre. At slow
+     and x1.4 this left the leg's PMOS cascode with 60 mV across it, in triode, so the dn
+     current was 110 uA against 136 uA up, and 10% short at x1.17. The cp bench had checked
+     the match at x0.93 alone, where it was 3%. The leg's drain now sits on vbnc.
+   - The pump's level shifters raised their outputs through 0.4 um latch devices, so the pump
+     switches stayed on for 2.15 to 2.24 ns on a 1.19 ns PFD pulse, and every current error
+     acted over twice the PFD pulse. The latch devices are now 2 um wide behind 4 um limiters
+     driven from the input, which starve the latch while the input pulls its node down. The
+     switches now stay on 1.63 to 1.67 ns.
+   - With the currents matched, 10 to 12 fC a cycle of net up charge remained at every corner
+     and scale, a static offset near -150 ps at x0.7. After the switches open, each cascode
+     keeps draining its own source node into vctrl, and the up node holds about 150 fF more
+     than the dn node (96 fF added to it gave 6.9 fC more up charge at typ). A 250 fF
+     cap_cmim on the dn cascode source evens the two tails.
+
+   The pfd_cp bench at slow now reads -26.6 ps at x0.7 and -17.7 ps at x1.4.
+
+Pump mismatch at the top of the window (open)
+   The cp bench sweeps the up/dn match from 1.3 V to avdd - 0.25 V at every scale. Near the
+   top the up cascode leaves saturation and the up current falls, so the mismatch reaches 7.1%
+   at typ and 9.6% at slow at x1.4, against 6%. It stays within 6% below about 2.05 V at slow,
+   and at fast it is 4.0%. A wider up cascode, with a new balance of the cascode tails, is the
+   next attempt.
+
+Sampler trim step at fast (open)
+   The trim delay's step follows its slope driver and spreads 2.5:1 over the corners: 1.02 ps
+   at fast, 1.58 ps at typ and 2.57 ps at slow (pfd bench). At fast the 255 steps span 259 ps,
+   short of the +-150 ps that the sampler and static offset rows allow. A slope driver about
+   1.2 times narrower would put every corner within 1.18 to 3.3 ps, and has not been run.
