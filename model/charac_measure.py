@@ -1,0 +1,251 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+ECHOED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def fill_deck(text, values):
+    """Deck body with the given .param values set, its title line dropped."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise MeasurementError("the deck has no title line")
+    pending = dict(values)
+    body = []
+    for line in lines[1:]:
+        match = PARAM_LINE.match(line)
+        if match:
+            def replace(assignment):
+                name = assignment.group(1)
+                if name not in pending:
+                    return assignment.group(0)
+                value = pending.pop(name)
+                if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+                    raise MeasurementError(f"parameter {name} is not a number: {value!r}")
+                if not math.isfinite(value):
+                    raise MeasurementError(f"parameter {name} is {value}")
+                return f"{name}={value:.9g}"
+            line = ".param " + ASSIGNMENT.sub(replace, match.group(1))
+        body.append(line)
+    if pending:
+        raise MeasurementError("the deck has no .param for " + ", ".join(sorted(pending)))
+    return "\n".join(body) + "\n"
+
+
+def echoed(text, name):
+    """The number that a log prints as 'name = number', exactly once."""
+    found = []
+    for line in text.splitlines():
+        match = ECHOED.match(line)
+        if match and match.group(1) == name:
+            found.append(match.group(2))
+    if not found:
+        raise MeasurementError(f"the log prints no {name}")
+    if len(found) > 1:
+        raise MeasurementError(f"the log prints {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {value}")
+    return value
+
+
+def rising_edges(t, v, level=0.0):
+    return measure.crossings(t, v, level, rising=True)
+
+
+def window_frequency(edges, start, stop, least=3):
+    """Frequency of the edges inside [start, stop], from a line through their times."""
+    inside = edges[(edges > start) & (edges <= stop)]
+    if inside.size < least:
+        raise MeasurementError(f"{inside.size} edges between {start:.4g} and {stop:.4g} s, "
+                               f"at least {least} needed")
+    index = np.arange(inside.size, dtype=float)
+    period = np.polyfit(index, inside, 1)[0]
+    if not period > 0:
+        raise MeasurementError("edge times do not advance")
+    return 1.0 / period
+
+
+def peak_to_peak(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return float(np.max(v[inside]) - np.min(v[inside]))
+
+
+def edge_delay(t, start_wave, start_level, end_wave, end_level, after=0.0):
+    """Time from the first rising edge of start_wave after 'after' to the next rising edge of end_wave."""
+    starts = measure.crossings(t, start_wave, start_level)
+    starts = starts[starts > after]
+    if starts.size == 0:
+        raise MeasurementError("no rising edge at the input")
+    ends = measure.crossings(t, end_wave, end_level)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise MeasurementError("no rising edge at the output after the input edge")
+    return float(ends[0] - starts[0])
+
+
+def pulse_width(t, v, level, after=0.0):
+    """Width of the first high pulse that rises after 'after'."""
+    rises = measure.crossings(t, v, level, rising=True)
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise MeasurementError("no pulse")
+    falls = measure.crossings(t, v, level, rising=False)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasurementError("the pulse never ends")
+    return float(falls[0] - rises[0])
+
+
+def charge(t, current, start, stop):
+    """Integral of current over [start, stop], trapezoidal on the simulator's own points."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"[{start:.4g}, {stop:.4g}] lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside],
+                             [np.interp(stop, t, current)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def incremental_current(charge_short, charge_long, extra):
+    """Current that the extra pulse width adds, from the charge of two pulses."""
+    if not extra > 0:
+        raise MeasurementError("the two pulses must differ in width")
+    return (charge_long - charge_short) / extra
+
+
+def central_slope(value_low, value_high, delta):
+    """Derivative from values at -delta and +delta."""
+    if not delta > 0:
+        raise MeasurementError("delta must be positive")
+    return (value_high - value_low) / (2 * delta)
+
+
+def launching_edge(edge, stages):
+    """Walk an output edge back through a chain of stages to the input edge that launched it.
+
+    stages holds, from the output side to the input, the transition times of each stage. Each
+    stage's delay must be shorter than the time between its input's transitions, so the latest
+    transition before the current one is its cause.
+    """
+    current = edge
+    for number, times in enumerate(stages):
+        times = np.asarray(times, dtype=float)
+        before = times[times < current]
+        if before.size == 0:
+            raise MeasurementError(f"stage {number} has no transition before {current:.6g} s")
+        current = float(before[-1])
+    return current
+
+
+def filter_values(frequency, admittance):
+    """R, C1 and C2 of a series R-C1 branch beside C2, fitted to its admittance.
+
+    Y/s = C2 + C1 / (1 + s R C1) gives Y/s = A + s D - s B Y/s with A = C1 + C2, B = R C1 and
+    D = B C2, which is linear in A, B and D.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size < 3 or frequency.size != admittance.size:
+        raise MeasurementError("at least three frequencies and one admittance each are needed")
+    s = 2j * np.pi * frequency
+    reduced = admittance / s
+    matrix = np.column_stack([np.ones_like(s), s, -s * reduced])
+    weights = 1 / np.abs(reduced)
+    rows = np.concatenate([(matrix * weights[:, None]).real, (matrix * weights[:, None]).imag])
+    target = np.concatenate([(reduced * weights).real, (reduced * weights).imag])
+
+    # columns differ by twenty decades, so each is scaled to unit length first
+    scale = np.linalg.norm(rows, axis=0)
+    if not np.all(scale > 0):
+        raise MeasurementError("the admittance is degenerate")
+    solution, *_ = np.linalg.lstsq(rows / scale, target, rcond=None)
+    total, product_d, tau = solution / scale
+    if not (total > 0 and tau > 0 and product_d > 0):
+        raise MeasurementError("the admittance does not fit a series R-C beside a C")
+    c2 = product_d / tau
+    c1 = total - c2
+    if not c1 > 0:
+        raise MeasurementError("the fit gives no series capacitor")
+    r = tau / c1
+    model = s * (c2 + c1 / (1 + s * r * c1))
+    error = float(np.max(np.abs(model - admittance) / np.abs(admittance)))
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "fit_error": error}
+
+
+def read_complex_raw(path):
+    """Vectors of a binary ngspice raw file of complex data (an ac run), by lower-case name."""
+    path = Path(path)
+    content = path.read_bytes()
+    marker = b"Binary:\n"
+    split = content.find(marker)
+    if split < 0:
+        raise MeasurementError(f"{path} has no Binary: line")
+    header = content[:split].decode("latin-1").splitlines()
+    fields, names, in_variables = {}, [], False
+    for line in header:
+        if in_variables and line[:1].isspace() and line.strip():
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise MeasurementError(f"{path}: cannot parse variable line {line!r}")
+            names.append(parts[1].lower())
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise MeasurementError(f"{path}: cannot parse header line {line!r}")
+        in_variables = key == "Variables"
+        fields[key] = value.strip()
+    for key in ("Flags", "No. Variables", "No. Points"):
+        if key not in fields:
+            raise MeasurementError(f"{path}: header has no {key}: line")
+    if "complex" not in fields["Flags"].lower().split():
+        raise MeasurementError(f"{path} holds no complex data")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except ValueError:
+        raise MeasurementError(f"{path}: bad variable or point count") from None
+    if count != len(names) or count < 1 or points < 1:
+        raise MeasurementError(f"{path}: {count} variables declared, {len(names)} listed, {points} points")
+    data = content[split + len(marker):]
+    size = count * points * 16
+    if len(data) != size:
+        raise MeasurementError(f"{path} holds {len(data)} data bytes, {size} expected")
+    values = np.frombuffer(data, dtype="<c16").reshape(points, count)
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
+def drift_corrected(times, values):
+    """Values less a drift in time, taken as linear from the first value and its repeat at the end.
+
+    Returns the corrected values without the repeat, and the drift as a share of the first value.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 3 or times.size != values.size:
+        raise MeasurementError("a drift needs the first value, at least one more, and its repeat")
+    if not times[-1] > times[0]:
+        raise MeasurementError("the repeat must come after the first value")
+    rate = (values[-1] - values[0]) / (times[-1] - times[0])
+    corrected = values[:-1] - rate * (times[:-1] - times[0])
+    return [float(value) for value in corrected], float(abs(values[-1] - values[0]) / abs(values[0]))

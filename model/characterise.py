@@ -1,0 +1,356 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import charac_measure as cm  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+F_REF = 64e6
+F_CHANNEL = 1736.6e6
+BANDS = 16
+CENTRE_BAND = 8
+DELTA = 0.025
+
+# the tuning-curve run
+VCO_RUN = {"points": 7, "hold": 2.5e-9, "first_hold": 8e-9, "return_hold": 3e-9, "settle": 16e-9,
+           "step": 15e-12, "first_band": 0, "last_band": BANDS - 1, "push_band": CENTRE_BAND,
+           "push_settle": 28e-9, "delta": DELTA}
+VCO_WINDOW = 2.1e-9
+PUSH_NAMES = ("avdd_low", "avdd_high", "vcore_low", "vcore_high")
+
+# the pump pulses
+PUMP_EXTRA = 0.1e-9
+PUMP_GAP = 3e-9
+PUMP_POINTS = 5
+
+
+def log(text):
+    print(f"characterise: {text}", file=sys.stderr, flush=True)
+
+
+def run_deck(block, values, workdir, expect):
+    text = (ROOT / "benches" / f"charac_{block}.sp").read_text()
+    body = cm.fill_deck(text, values)
+    began = time.time()
+    result = spice.run(body, f"charac_{block}", workdir, expect=expect)
+    log(f"{block}: {time.time() - began:.0f} s")
+    return result
+
+
+def read(workdir, name):
+    return spice.read_raw(Path(workdir) / name)
+
+
+# oscillator
+
+def vco_level_ends(run):
+    """End time of every vctrl level of every band as the deck lays them out, the return included."""
+    span = run["first_hold"] + (run["points"] - 1) * run["hold"] + run["return_hold"]
+    lead = run["settle"] - run["first_hold"]
+    bands = run["last_band"] - run["first_band"] + 1
+    return [[lead + band * span + run["first_hold"] + level * run["hold"]
+             for level in range(run["points"])] + [lead + (band + 1) * span]
+            for band in range(bands)]
+
+
+def characterise_vco(workdir):
+    result = run_deck("vco", VCO_RUN, workdir, ["charac_vco.raw"] + [
+        f"charac_vco_push{run}.raw" for run in range(len(PUSH_NAMES))])
+    window_low = cm.echoed(result.text, "window_low_v")
+    window_high = cm.echoed(result.text, "window_high_v")
+    data = read(workdir, "charac_vco.raw")
+    t = data["time"]
+    edges = cm.rising_edges(t, data["v(outp)"] - data["v(outn)"])
+
+    bands, drifts = [], []
+    for band, ends in enumerate(vco_level_ends(VCO_RUN)):
+        vctrl, freq, swing = [], [], []
+        for end in ends:
+            start = end - VCO_WINDOW
+            vctrl.append(float(np.mean(data["v(vctrl)"][(t >= start) & (t <= end)])))
+            freq.append(cm.window_frequency(edges, start, end, least=2))
+            swing.append(cm.peak_to_peak(t, data["v(xvco.p1)"], start, end))
+        corrected, drift = cm.drift_corrected(ends, freq)
+        drifts.append(drift)
+        bands.append({"band": VCO_RUN["first_band"] + band, "vctrl_v": vctrl[:-1],
+                      "freq_hz": corrected, "swing_min_v": min(swing)})
+    log(f"bands {bands[0]['freq_hz'][0] / 1e6:.0f} to {bands[-1]['freq_hz'][-1] / 1e6:.0f} MHz, "
+        f"largest drift inside a band {max(drifts) * 100:.2f}%")
+
+    # output levels for the divider's drive
+    last = vco_level_ends(VCO_RUN)[CENTRE_BAND][VCO_RUN["points"] // 2]
+    inside = (t >= last - VCO_WINDOW) & (t <= last)
+    levels = (float(np.max(data["v(outp)"][inside])), float(np.min(data["v(outp)"][inside])))
+
+    # pushing, every run measured over the same window so the start-up drift cancels
+    stop = VCO_RUN["push_settle"]
+    pushed = {}
+    for number, name in enumerate(PUSH_NAMES):
+        run = read(workdir, f"charac_vco_push{number}.raw")
+        run_edges = cm.rising_edges(run["time"], run["v(outp)"] - run["v(outn)"])
+        pushed[name] = cm.window_frequency(run_edges, stop - 2 * VCO_WINDOW, stop)
+    vco = {
+        "window_low_v": window_low,
+        "window_high_v": window_high,
+        "bands": bands,
+        "push_avdd_hz_per_v": cm.central_slope(pushed["avdd_low"], pushed["avdd_high"], DELTA),
+        "push_vcore_hz_per_v": cm.central_slope(pushed["vcore_low"], pushed["vcore_high"], DELTA),
+    }
+    return vco, levels, max(drifts)
+
+
+# divider
+
+DIVIDER_EDGES = ((14e-9, 23e-9, 0.0), (29e-9, 40e-9, DELTA), (43e-9, 49.5e-9, -DELTA))
+
+
+def characterise_divider(workdir, levels):
+    high, low = levels
+    run_deck("divider", {"fin": F_CHANNEL, "high": high, "low": low, "delta": DELTA}, workdir,
+             ["charac_divider.raw"])
+    data = read(workdir, "charac_divider.raw")
+    t = data["time"]
+    half = vcore() / 2
+    outputs = measure.crossings(t, data["v(out)"], half)
+
+    # from div_out back through the retiming clock, cell 2 and cell 1 to the vco edge
+    o2 = data["v(xdut.o2p)"] - data["v(xdut.o2n)"]
+    o1 = data["v(xdut.o1p)"] - data["v(xdut.o1n)"]
+    stages = [measure.crossings(t, data["v(xdut.ckr)"], half),
+              np.sort(np.concatenate([measure.crossings(t, o2, 0.0),
+                                      measure.crossings(t, o2, 0.0, rising=False)])),
+              np.sort(np.concatenate([measure.crossings(t, o1, 0.0),
+                                      measure.crossings(t, o1, 0.0, rising=False)])),
+              cm.rising_edges(t, data["v(inp)"] - data["v(inn)"])]
+    delays = {}
+    for start, stop, delta in DIVIDER_EDGES:
+        inside = outputs[(outputs > start) & (outputs < stop)]
+        if inside.size != 1:
+            raise cm.MeasurementError(f"{inside.size} divider edges between {start * 1e9:.1f} "
+                                      f"and {stop * 1e9:.1f} ns, one expected")
+        delays[delta] = float(inside[0] - cm.launching_edge(inside[0], stages))
+    log("divider latency " + ", ".join(f"{value * 1e12:.1f} ps" for value in delays.values()))
+
+    # the two pushed edges straddle the nominal rail, so their mean stands for a nominal edge at ratio 29
+    return {
+        "latency_s": float(np.mean([delays[0.0], 0.5 * (delays[DELTA] + delays[-DELTA])])),
+        "push_vcore_s_per_v": cm.central_slope(delays[-DELTA], delays[DELTA], DELTA),
+    }
+
+
+# dtc
+
+def characterise_dtc(workdir):
+    codes = range(256)
+    run_deck("dtc", {"delta": DELTA}, workdir,
+             [f"charac_dtc_code{code}.raw" for code in codes]
+             + ["charac_dtc_push_low.raw", "charac_dtc_push_high.raw"])
+    half = vcore() / 2
+
+    def delay(name, rail):
+        data = read(workdir, name)
+        return cm.edge_delay(data["time"], data["v(in)"], half, data["v(out)"], rail / 2)
+
+    delays = [delay(f"charac_dtc_code{code}.raw", vcore()) for code in codes]
+    low = delay("charac_dtc_push_low.raw", vcore() - DELTA)
+    high = delay("charac_dtc_push_high.raw", vcore() + DELTA)
+    return {"delay_s": delays, "push_vcore_s_per_v": cm.central_slope(low, high, DELTA)}
+
+
+# reference buffer
+
+def characterise_ref_buffer(workdir):
+    run_deck("ref_buffer", {"delta": DELTA}, workdir,
+             [f"charac_ref_buffer_{side}.raw" for side in ("nominal", "low", "high")])
+    delays = {}
+    for side, rail in (("nominal", vcore()), ("low", vcore() - DELTA), ("high", vcore() + DELTA)):
+        data = read(workdir, f"charac_ref_buffer_{side}.raw")
+        # the first rising edge after the half period low that follows the mid-level start
+        delays[side] = cm.edge_delay(data["time"], data["v(ref)"], vcore() / 2, data["v(ref_out)"],
+                                     rail / 2, after=2e-9)
+    return {"delay_s": delays["nominal"],
+            "push_vcore_s_per_v": cm.central_slope(delays["low"], delays["high"], DELTA)}
+
+
+# pfd and sampler
+
+PFD_RUN = {"bracket": 400e-12, "near": 250e-12, "fine": 10, "coarse": 7}
+
+
+def characterise_pfd(workdir):
+    result = run_deck("pfd", PFD_RUN, workdir, ["charac_pfd_reset.raw"])
+    half = vcore() / 2
+    data = read(workdir, "charac_pfd_reset.raw")
+    t = data["time"]
+    widths = [cm.pulse_width(t, data[name], half, after=5e-9) for name in ("v(up)", "v(dn)")]
+
+    low = cm.echoed(result.text, "early_at_low")
+    high = cm.echoed(result.text, "early_at_high")
+    if {low, high} != {0.0, 1.0}:
+        raise cm.MeasurementError(f"the sampler reads {low:.0f} at both ends of the skew range, "
+                                  "so its decision lies outside it")
+    if low != 1.0:
+        log("the sampler reads 1 when the dtc edge comes after the reference")
+
+    # a decision pinned to an end of its search range lies outside it
+    skews = {code: cm.echoed(result.text, f"decision_skew_c{code}") for code in (128, 0, 255)}
+    bisected = {128: (0.0, PFD_RUN["bracket"], PFD_RUN["fine"]),
+                0: (skews[128], PFD_RUN["near"], PFD_RUN["coarse"]),
+                255: (skews[128], PFD_RUN["near"], PFD_RUN["coarse"])}
+    for code, (centre, reach, rounds) in bisected.items():
+        resolution = 2 * reach / 2 ** rounds
+        if abs(skews[code] - centre) > reach - resolution:
+            raise cm.MeasurementError(f"the decision at trim code {code} lies at the end of its "
+                                      "search range")
+    step = (skews[0] - skews[255]) / 255
+    if not step > 0:
+        raise cm.MeasurementError("a larger trim code does not delay the sampler clock")
+    return {
+        "reset_width_s": float(np.mean(widths)),
+        "sampler_offset_s": skews[128],
+        "trim_step_s": step,
+        "trim_zero_code": 128,
+    }, low == 1.0
+
+
+# charge pump
+
+def characterise_cp(workdir, window_low, window_high, width):
+    # the two widths straddle the loop's width, so their charge difference is its slope there
+    run_deck("cp", {"width": width - PUMP_EXTRA / 2, "extra": PUMP_EXTRA, "gap": PUMP_GAP,
+                    "vlow": window_low, "vhigh": window_high, "points": PUMP_POINTS},
+             workdir, ["charac_cp.raw"])
+    data = read(workdir, "charac_cp.raw")
+    t = data["time"]
+    vctrl = list(np.linspace(window_low, window_high, PUMP_POINTS))
+    up = [[0.0] * PUMP_POINTS for _ in range(4)]
+    dn = [[0.0] * PUMP_POINTS for _ in range(4)]
+    for point in range(PUMP_POINTS):
+        base = point * 5 * PUMP_GAP
+        for scale in range(4):
+            current = data[f"i(vmeter{scale})"]
+            pulses = [cm.charge(t, current, base + slot * PUMP_GAP, base + (slot + 1) * PUMP_GAP)
+                      for slot in (1, 2, 3, 4)]
+            up[scale][point] = cm.incremental_current(pulses[0], pulses[1], PUMP_EXTRA)
+            dn[scale][point] = -cm.incremental_current(pulses[2], pulses[3], PUMP_EXTRA)
+    for scale in range(4):
+        if not (min(up[scale]) > 0 and min(dn[scale]) > 0):
+            raise cm.MeasurementError(f"scale {scale}: a pump current has the wrong sign")
+
+    centre = 0.5 * (window_low + window_high)
+    result = run_deck("cp_standby", {"vhold": centre}, workdir, [])
+    cp = {"vctrl_v": vctrl, "up_a": up, "dn_a": dn,
+          "leak_standby_a": cm.echoed(result.text, "leak_standby_a")}
+    return cp, cm.echoed(result.text, "precharge_v")
+
+
+# loop filter
+
+FILTER_DEVICES = re.compile(r"^\s*x\S*\s+.*\b(rppd|cap_cmim)\b", re.IGNORECASE)
+
+
+def filter_netlist_devices(netlist_text):
+    """Kit devices of the lpf subcircuit as signoff instantiates it."""
+    inside, devices = False, []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "lpf":
+            inside = True
+            continue
+        if inside and words[:1] and words[0].lower().startswith(".ends"):
+            return devices
+        if inside and FILTER_DEVICES.match(line):
+            devices.append(FILTER_DEVICES.match(line).group(1).lower())
+    raise cm.MeasurementError("the netlist holds no complete lpf subcircuit")
+
+
+def characterise_lpf(workdir, centre):
+    devices = filter_netlist_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    if devices.count("rppd") != 1 or devices.count("cap_cmim") != 2:
+        raise cm.MeasurementError(f"the lpf holds {devices}, not one rppd and two cap_cmim")
+    run_deck("lpf", {"vcentre": centre}, workdir, ["charac_lpf.raw"])
+    data = cm.read_complex_raw(Path(workdir) / "charac_lpf.raw")
+    frequency = data["frequency"].real
+    admittance = -data["i(vdrive)"]
+    values = cm.filter_values(frequency, admittance)
+    if values["fit_error"] > 0.02:
+        raise cm.MeasurementError(f"the filter fits a series R-C beside a C only to "
+                                  f"{values['fit_error'] * 100:.1f}%")
+    return {key: values[key] for key in ("r_ohm", "c1_f", "c2_f")}
+
+
+def vcore():
+    return float(os.environ["SIGNOFF_VCORE"])
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: characterise.py OUT.json")
+    output = Path(sys.argv[1])
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCORE",
+                 "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        if not os.environ.get(name):
+            raise SystemExit(f"${name} is not set; run inside a signoff command bench")
+    workdir = Path(os.environ["SIGNOFF_DIR"]) / "charac"
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    vco, levels, drift = characterise_vco(workdir)
+    pfd, polarity_ok = characterise_pfd(workdir)
+    cp, precharge = characterise_cp(workdir, vco["window_low_v"], vco["window_high_v"],
+                                    pfd["reset_width_s"])
+    vco["precharge_v"] = precharge
+    parameters = {
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "avdd_v": float(os.environ["SIGNOFF_VDD"]),
+        "vcore_v": vcore(),
+        "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+        "f_ref_hz": F_REF,
+        "vco": vco,
+        "divider": characterise_divider(workdir, levels),
+        "dtc": characterise_dtc(workdir),
+        "ref_buffer": characterise_ref_buffer(workdir),
+        "pfd": pfd,
+        "cp": cp,
+        "lpf": characterise_lpf(workdir, precharge),
+    }
+    output.write_text(json.dumps(parameters, indent=1) + "\n")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    centre_band = vco["bands"][CENTRE_BAND]
+    measure.print_figures({
+        "fmin_mhz": vco["bands"][0]["freq_hz"][0] / 1e6,
+        "fmax_mhz": vco["bands"][-1]["freq_hz"][-1] / 1e6,
+        "f_centre_b8_mhz": centre_band["freq_hz"][len(centre_band["freq_hz"]) // 2] / 1e6,
+        "swing_min_v": min(band["swing_min_v"] for band in vco["bands"]),
+        "window_low_v": vco["window_low_v"],
+        "push_avdd_mhz_per_v": vco["push_avdd_hz_per_v"] / 1e6,
+        "push_vcore_mhz_per_v": vco["push_vcore_hz_per_v"] / 1e6,
+        "divider_latency_ps": parameters["divider"]["latency_s"] * 1e12,
+        "dtc_range_ps": (parameters["dtc"]["delay_s"][-1] - parameters["dtc"]["delay_s"][0]) * 1e12,
+        "ref_delay_ps": parameters["ref_buffer"]["delay_s"] * 1e12,
+        "reset_width_ps": pfd["reset_width_s"] * 1e12,
+        "sampler_offset_ps": pfd["sampler_offset_s"] * 1e12,
+        "trim_step_ps": pfd["trim_step_s"] * 1e12,
+        "sampler_sense_ok": int(polarity_ok),
+        "vco_drift_pct": drift * 100,
+        "iup_scale1_centre_ua": cp["up_a"][1][PUMP_POINTS // 2] * 1e6,
+        "idn_scale1_centre_ua": cp["dn_a"][1][PUMP_POINTS // 2] * 1e6,
+        "lpf_r_kohm": parameters["lpf"]["r_ohm"] / 1e3,
+        "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime,
+    })
+
+
+if __name__ == "__main__":
+    main()

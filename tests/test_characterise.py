@@ -1,0 +1,262 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import charac_measure as cm
+import characterise
+import spice
+
+CASES = ROOT / "tests" / "cases"
+
+
+def sine(frequency, duration, step=2e-12, delay=0.0):
+    t = np.arange(0, duration, step)
+    return t, np.sin(2 * np.pi * frequency * (t - delay))
+
+
+def ramp(t, start, rise, high=1.2):
+    return np.clip((t - start) / rise, 0, 1) * high
+
+
+def write_complex_raw(path, frequency, values, flags="complex", cut=0):
+    names = ["frequency", "i(vdrive)"]
+    lines = ["Title: synthetic", "Date: none", "Plotname: AC Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    rows = np.column_stack([np.asarray(frequency, dtype=complex), np.asarray(values, dtype=complex)])
+    data = rows.astype("<c16").tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data[:len(data) - cut])
+
+
+# deck filling
+
+DECK = """charac test: a deck
+.param width=0.8n extra=0.25n
+.param points=9
+r1 a 0 {width*1e12}
+"""
+
+
+def test_fill_deck_sets_values_and_drops_title():
+    body = cm.fill_deck(DECK, {"width": 1.1e-9, "points": 7})
+    assert body.splitlines()[0] == ".param width=1.1e-09 extra=0.25n"
+    assert body.splitlines()[1] == ".param points=7"
+    assert "charac test" not in body
+
+
+def test_fill_deck_rejects_unknown_parameter():
+    with pytest.raises(cm.MeasurementError, match="gap"):
+        cm.fill_deck(DECK, {"gap": 3e-9})
+
+
+@pytest.mark.parametrize("value", ["1n", float("nan"), True])
+def test_fill_deck_rejects_a_value_that_is_no_number(value):
+    with pytest.raises(cm.MeasurementError):
+        cm.fill_deck(DECK, {"width": value})
+
+
+def test_fill_deck_needs_a_title_line():
+    with pytest.raises(cm.MeasurementError, match="title"):
+        cm.fill_deck(".param width=1n\nr1 a 0 1k\n", {"width": 2e-9})
+
+
+# log figures
+
+def test_echoed_reads_a_figure():
+    assert cm.echoed("x\nwindow_low_v = 1.43128\nwindow_high_v = 2.25\n", "window_low_v") == 1.43128
+
+
+@pytest.mark.parametrize("text", ["window_high_v = 2.25\n", "window_low_v = 1.2.3\n",
+                                  "window_low_v = nan\n", "window_low_v = 1\nwindow_low_v = 2\n"])
+def test_echoed_fails_on_missing_garbled_or_repeated_figure(text):
+    with pytest.raises(cm.MeasurementError):
+        cm.echoed(text, "window_low_v")
+
+
+# frequency, swing and delay
+
+@pytest.mark.parametrize("frequency", [1.35e9, 1.7366e9, 2.7e9])
+def test_window_frequency_of_a_sine(frequency):
+    t, v = sine(frequency, 6e-9)
+    edges = cm.rising_edges(t, v)
+    measured = cm.window_frequency(edges, 2e-9, 6e-9)
+    assert measured == pytest.approx(frequency, rel=1e-4)
+
+
+def test_window_frequency_needs_enough_edges():
+    t, v = sine(1e9, 6e-9)
+    edges = cm.rising_edges(t, v)
+    with pytest.raises(cm.MeasurementError):
+        cm.window_frequency(edges, 2e-9, 3.5e-9, least=3)
+
+
+def test_peak_to_peak_inside_window_only():
+    t, v = sine(1e9, 6e-9)
+    v = np.where(t < 3e-9, 0.4 * v, v)
+    assert cm.peak_to_peak(t, v, 3.2e-9, 6e-9) == pytest.approx(2.0, abs=1e-3)
+    assert cm.peak_to_peak(t, v, 0.5e-9, 2.8e-9) == pytest.approx(0.8, abs=1e-3)
+
+
+def test_edge_delay_of_a_known_ramp():
+    t = np.arange(0, 5e-9, 1e-12)
+    start, end = ramp(t, 1e-9, 100e-12), ramp(t, 1.3e-9, 100e-12)
+    assert cm.edge_delay(t, start, 0.6, end, 0.6) == pytest.approx(300e-12, abs=0.05e-12)
+
+
+def test_edge_delay_with_the_edges_swapped_fails():
+    t = np.arange(0, 5e-9, 1e-12)
+    start, end = ramp(t, 1.3e-9, 100e-12), ramp(t, 1e-9, 100e-12)
+    with pytest.raises(cm.MeasurementError):
+        cm.edge_delay(t, start, 0.6, end, 0.6)
+
+
+def test_edge_delay_without_an_output_edge_fails():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(cm.MeasurementError):
+        cm.edge_delay(t, ramp(t, 1e-9, 100e-12), 0.6, np.zeros_like(t), 0.6)
+
+
+def test_pulse_width_and_an_endless_pulse():
+    t = np.arange(0, 10e-9, 1e-12)
+    pulse = ramp(t, 2e-9, 50e-12) - ramp(t, 2.85e-9, 50e-12)
+    assert cm.pulse_width(t, pulse, 0.6) == pytest.approx(850e-12, abs=0.05e-12)
+    with pytest.raises(cm.MeasurementError):
+        cm.pulse_width(t, ramp(t, 2e-9, 50e-12), 0.6)
+
+
+# pump charge
+
+def test_charge_and_incremental_current():
+    t = np.arange(0, 20e-9, 5e-12)
+    current = np.where((t > 1e-9) & (t < 1.8e-9), 70e-6, 0.0) + np.where(
+        (t > 5e-9) & (t < 5.9e-9), 70e-6, 0.0)
+    short = cm.charge(t, current, 0, 4e-9)
+    long = cm.charge(t, current, 4e-9, 8e-9)
+    assert short == pytest.approx(56e-15, rel=0.01)
+    assert cm.incremental_current(short, long, 0.1e-9) == pytest.approx(70e-6, rel=0.02)
+    assert cm.incremental_current(long, short, 0.1e-9) == pytest.approx(-70e-6, rel=0.02)
+
+
+def test_charge_outside_the_record_fails():
+    t = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(cm.MeasurementError):
+        cm.charge(t, np.ones_like(t), 8e-9, 12e-9)
+
+
+def test_central_slope_keeps_its_sign():
+    assert cm.central_slope(1.0e-9, 1.1e-9, 0.025) == pytest.approx(2e-9)
+    assert cm.central_slope(1.1e-9, 1.0e-9, 0.025) == pytest.approx(-2e-9)
+    with pytest.raises(cm.MeasurementError):
+        cm.central_slope(1.0, 1.1, 0)
+
+
+# divider latency
+
+def test_launching_edge_walks_back_stage_by_stage():
+    period = 1 / 1.7366e9
+    inputs = np.arange(100) * period
+    first = inputs[::2] + 90e-12
+    second = first[::3] + 150e-12
+    clock = second[::2] + 120e-12
+    out = clock[4] + 200e-12
+    launch = cm.launching_edge(out, [clock, second, first, inputs])
+    assert launch == pytest.approx(inputs[48])
+    assert out - launch == pytest.approx(560e-12)
+
+
+def test_launching_edge_with_a_stage_missing_fails():
+    inputs = np.arange(10) * 1e-9
+    with pytest.raises(cm.MeasurementError):
+        cm.launching_edge(5.5e-9, [np.array([6e-9, 7e-9]), inputs])
+
+
+# loop filter
+
+FREQUENCY = np.logspace(3, 8, 51)
+
+
+def admittance(r, c1, c2):
+    s = 2j * np.pi * FREQUENCY
+    return s * (c2 + c1 / (1 + s * r * c1))
+
+
+def test_filter_values_of_a_known_filter():
+    values = cm.filter_values(FREQUENCY, admittance(8.5e3, 75e-12, 4e-12))
+    assert values["r_ohm"] == pytest.approx(8.5e3, rel=1e-6)
+    assert values["c1_f"] == pytest.approx(75e-12, rel=1e-6)
+    assert values["c2_f"] == pytest.approx(4e-12, rel=1e-6)
+
+
+def test_filter_values_tell_the_two_capacitors_apart():
+    values = cm.filter_values(FREQUENCY, admittance(8.5e3, 4e-12, 75e-12))
+    assert values["c1_f"] == pytest.approx(4e-12, rel=1e-6)
+    assert values["c2_f"] == pytest.approx(75e-12, rel=1e-6)
+
+
+def test_filter_values_of_a_plain_resistor_fail():
+    with pytest.raises(cm.MeasurementError):
+        cm.filter_values(FREQUENCY, np.full(FREQUENCY.size, 1 / 8.5e3, dtype=complex))
+
+
+def test_complex_raw_round_trip_and_damage(tmp_path):
+    path = tmp_path / "lpf.raw"
+    write_complex_raw(path, FREQUENCY, -admittance(8.5e3, 75e-12, 4e-12))
+    data = cm.read_complex_raw(path)
+    values = cm.filter_values(data["frequency"].real, -data["i(vdrive)"])
+    assert values["r_ohm"] == pytest.approx(8.5e3, rel=1e-6)
+
+    write_complex_raw(path, FREQUENCY, FREQUENCY, cut=8)
+    with pytest.raises(cm.MeasurementError, match="data bytes"):
+        cm.read_complex_raw(path)
+    write_complex_raw(path, FREQUENCY, FREQUENCY, flags="real")
+    with pytest.raises(cm.MeasurementError, match="complex"):
+        cm.read_complex_raw(path)
+    path.write_bytes(b"Title: nothing here\n")
+    with pytest.raises(cm.MeasurementError):
+        cm.read_complex_raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        characterise.read(tmp_path, "charac_vco.raw")
+    (tmp_path / "charac_vco.raw").write_bytes(b"Title: x\nFlags: real\n")
+    with pytest.raises(spice.RawFileError):
+        characterise.read(tmp_path, "charac_vco.raw")
+
+
+def test_filter_devices_read_from_the_netlist():
+    text = (CASES / "charac_lpf_netlist.spice").read_text()
+    assert sorted(characterise.filter_netlist_devices(text)) == ["cap_cmim", "cap_cmim", "rppd"]
+    with pytest.raises(cm.MeasurementError):
+        characterise.filter_netlist_devices(text.replace(".ends lpf", ""))
+
+
+# tuning-curve timing and drift
+
+def test_drift_is_taken_out_in_either_direction():
+    times = [10e-9, 12e-9, 14e-9, 16e-9]
+    true = [1.70e9, 1.75e9, 1.80e9]
+    for rate in (2e15, -2e15):
+        measured = [f + rate * (time - times[0]) for f, time in zip(true + [true[0]], times)]
+        corrected, drift = cm.drift_corrected(times, measured)
+        assert corrected == pytest.approx(true, rel=1e-12)
+        assert drift == pytest.approx(abs(rate) * 6e-9 / 1.70e9, rel=1e-9)
+
+
+def test_level_ends_follow_the_deck():
+    run = dict(characterise.VCO_RUN, points=7, hold=2.5e-9, first_hold=8e-9, return_hold=4e-9,
+               settle=20e-9, first_band=0, last_band=15)
+    ends = characterise.vco_level_ends(run)
+    span = 8e-9 + 6 * 2.5e-9 + 4e-9
+    assert len(ends) == 16 and all(len(band) == 8 for band in ends)
+    assert ends[0][0] == pytest.approx(20e-9)
+    assert ends[0][6] == pytest.approx(20e-9 + 6 * 2.5e-9)
+    assert ends[0][-1] == pytest.approx(12e-9 + span)
+    assert ends[15][-1] == pytest.approx(12e-9 + 16 * span)
+    assert ends[1][0] - ends[0][-1] == pytest.approx(8e-9)
