@@ -24,7 +24,6 @@ STANDBY_S = 1e-3
 RELOCK_CYCLES = 1920
 COLDSTART_CYCLES = 4096
 TRACK_STATE = 7
-STANDIN = ROOT / "tests" / "cases" / "model_params_standin.json"
 
 # one channel in each band, the middle one at the plan's 1736.6 MHz
 PROBE_LO_MHZ = (783.0, 868.3, 915.0)
@@ -39,20 +38,16 @@ def channels_lo_mhz():
 
 
 def parameters(workdir):
-    """The corner's parameter file from model/characterise.py, or the stand-in at typ alone."""
-    script = ROOT / "model" / "characterise.py"
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if not script.is_file():
-        if corner != "typ":
-            raise harness.ModelError(f"no model/characterise.py, and the stand-in parameters "
-                                     f"hold typ only, not {corner or 'an unnamed corner'}")
-        return STANDIN, False
+    """The corner's parameter file, from model/characterise.py at this corner or sample."""
     target = workdir / "params.json"
-    result = subprocess.run([sys.executable, str(script), str(target)], cwd=ROOT,
-                            stdin=subprocess.DEVNULL)
+    log = workdir / "characterise.log"
+    with open(log, "w") as stream:
+        result = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"),
+                                 str(target)], cwd=ROOT, stdin=subprocess.DEVNULL, stdout=stream,
+                                stderr=subprocess.STDOUT)
     if result.returncode != 0 or not target.is_file():
-        raise harness.ModelError(f"model/characterise.py failed ({result.returncode})")
-    return target, True
+        raise harness.ModelError(f"model/characterise.py failed ({result.returncode}, log {log})")
+    return target
 
 
 def loop_figures(model, blocks):
@@ -93,11 +88,13 @@ def relock_us(model, f_vco):
     block = model.relock(f_vco, STANDBY_S, RELOCK_CYCLES)
     period = 1.0 / model.f_ref
     settled = analysis.relock_time(block["phase"], model.f_ref)
-    if settled is None:
-        harness.log(f"{f_vco / 2e6:.1f} MHz LO: no relock within the {RELOCK_CYCLES}-cycle record")
+    finished = settled is not None
+    if not finished:
+        harness.log(f"{f_vco / 2e6:.1f} MHz LO: no relock within the {RELOCK_CYCLES}-cycle record, "
+                    f"so its figure is the record's length")
         settled = RELOCK_CYCLES * period
     # the record starts on the first reference edge after standby falls
-    return (settled + period) * 1e6, block["droop_v"]
+    return (settled + period) * 1e6, block["droop_v"], finished
 
 
 def coldstart_us(model, f_vco):
@@ -106,12 +103,13 @@ def coldstart_us(model, f_vco):
     samples = np.asarray(block["coldstart"])
     done = (samples[:, 0] == 1) & (samples[:, 1] == TRACK_STATE)
     if not done[-1]:
-        harness.log(f"{f_vco / 2e6:.1f} MHz LO: not tracking with lock after {COLDSTART_CYCLES} cycles")
-        return float("inf")
+        harness.log(f"{f_vco / 2e6:.1f} MHz LO: not tracking with lock after {COLDSTART_CYCLES} "
+                    f"cycles, so its figure is the record's length")
+        return block["record_us"] - block["start_us"] + COLDSTART_CYCLES / model.f_ref * 1e6, False
     if block["state"]["lms_fail"]:
         harness.log(f"{f_vco / 2e6:.1f} MHz LO: cold start ended with lms_fail")
     end = analysis.settle_index(done.astype(float), 0.5, 64)
-    return block["record_us"] - block["start_us"] + end / model.f_ref * 1e6
+    return block["record_us"] - block["start_us"] + end / model.f_ref * 1e6, True
 
 
 def main():
@@ -119,13 +117,14 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     began = time.time()
 
-    source, characterised = parameters(workdir)
-    harness.log(f"parameters from {'model/characterise.py' if characterised else source}")
+    began_cpu = harness.child_seconds()
+    source = parameters(workdir)
+    figures = {"charac_cpu_s": harness.child_seconds() - began_cpu}
     model = harness.Model(source, workdir)
 
     lo = channels_lo_mhz()
     blocks, sweep_cpu = model.sweep([2e6 * f for f in lo], RECORD_CYCLES)
-    figures = loop_figures(model, blocks)
+    figures.update(loop_figures(model, blocks))
     figures["cpu_s_per_channel"] = sweep_cpu / len(lo)
     figures["channels"] = len(lo)
 
@@ -137,19 +136,18 @@ def main():
     relocks = [relock_us(model, 2e6 * f) for f in PROBE_LO_MHZ]
     figures["relock_us"] = max(item[0] for item in relocks)
     figures["standby_droop_mv"] = max(abs(item[1]) for item in relocks) * 1e3
+    figures["relock_unfinished"] = sum(not item[2] for item in relocks)
 
     colds = [coldstart_us(model, 2e6 * f) for f in PROBE_LO_MHZ]
-    if not all(np.isfinite(colds)):
-        raise harness.ModelError("a cold start never locked")
-    figures["coldstart_us"] = max(colds)
+    figures["coldstart_us"] = max(item[0] for item in colds)
+    figures["coldstart_unfinished"] = sum(not item[1] for item in colds)
 
-    figures["characterised"] = int(characterised)
     figures["model_cpu_s"] = model.cpu_s
     figures["bench_minutes"] = (time.time() - began) / 60
 
-    source_words = "characterised at this corner" if characterised else "stand-in typ parameters"
-    print(f"model figures, real-number model in Verilator with {source_words}: every figure "
-          f"below comes from the model, not from transistors", flush=True)
+    print("model figures: every figure below comes from the real-number model in Verilator, with "
+          "parameters characterised through this corner's netlist, not from a "
+          "transistor loop", flush=True)
     measure.print_figures(figures)
 
 

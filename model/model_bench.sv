@@ -15,7 +15,7 @@ module model_bench;
 
     lindrel_model model (.*);
 
-    localparam int LOCK_TIMEOUT_CYCLES = 16384;
+    localparam int LOCK_TIMEOUT_CYCLES = 8192;
     localparam int GAIN_BLOCK_CYCLES = 256;
     localparam int GAIN_BLOCKS_MAX = 48;
     localparam int SETTLED_PAIRS = 64;

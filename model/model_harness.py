@@ -304,7 +304,7 @@ class Model:
         self.f_ref = self.records["f_ref_hz"][0]
         self.params_file = self.workdir / "params.txt"
         write_records(self.records, self.params_file)
-        self.binary = Path(binary) if binary else build(self.workdir)
+        self.binary = Path(binary).resolve() if binary else build(self.workdir)
         self.cpu_s = 0.0
 
     def _run(self, name, mode, **arguments):
