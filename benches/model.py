@@ -38,7 +38,8 @@ def channels_lo_mhz():
 
 
 def parameters(workdir):
-    """The corner's parameter file, from model/characterise.py at this corner or sample."""
+    """The corner's parameter file from model/characterise.py at this corner or sample, and True
+    for characterised, which the loop bench checks."""
     target = workdir / "params.json"
     log = workdir / "characterise.log"
     with open(log, "w") as stream:
@@ -47,7 +48,7 @@ def parameters(workdir):
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0 or not target.is_file():
         raise harness.ModelError(f"model/characterise.py failed ({result.returncode}, log {log})")
-    return target
+    return target, True
 
 
 def loop_figures(model, blocks):
@@ -118,7 +119,7 @@ def main():
     began = time.time()
 
     began_cpu = harness.child_seconds()
-    source = parameters(workdir)
+    source, _ = parameters(workdir)
     figures = {"charac_cpu_s": harness.child_seconds() - began_cpu}
     model = harness.Model(source, workdir)
 
