@@ -1,6 +1,6 @@
 charac pfd: reset width at zero phase error, sampler decision point and trim step
 
-.param period=6n bracket=400p near=250p fine=10 coarse=7 step=20p
+.param period=6n bracket=400p near=400p fine=10 coarse=8 step=20p
 
 vvcore vcore 0 {vcore}
 vlogic logic 0 {vcore}
@@ -98,7 +98,7 @@ foreach code 128 0 255
         let trial = high
       end
       let start = first + trial
-      let stop = start + 1.5e-9
+      let stop = start + 2.5e-9
       alter @vref_source[pulse] = [ 0 $&rail $&first 80p 80p $&width $&period ]
       alter @vdiv_source[pulse] = [ 0 $&rail $&start 80p 80p $&width $&period ]
       tran $&tstep $&stop 0 $&tstep
@@ -119,7 +119,7 @@ foreach code 128 0 255
   while round < rounds
     let trial = (low + high) / 2
     let start = first + trial
-    let stop = start + 1.5e-9
+    let stop = start + 2.5e-9
     alter @vdiv_source[pulse] = [ 0 $&rail $&start 80p 80p $&width $&period ]
     tran $&tstep $&stop 0 $&tstep
     let last = v(early)[length(v(early)) - 1]

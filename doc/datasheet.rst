@@ -217,6 +217,110 @@ the ring, not its 0.8 V oscillation, and the bench flags it (curve_ok = 0, swing
 The fixed active resistor cancels the latch at a lower vctrl in the low bands than in the high
 ones. The loop at typ runs in band 8, whose curve is continuous.
 
+Characterisation
+----------------
+
+The model takes its parameters from ``model/characterise.py``, which simulates every block at
+one corner, or one mismatch sample, and writes them as one JSON file. It runs inside a signoff
+command bench (``python3 model/characterise.py OUT.json``), includes the header and netlist that
+signoff gives for that corner, and works in ``$SIGNOFF_DIR/charac``. Each block has one plain
+ngspice deck, ``benches/charac_BLOCK.sp``, whose parameters are ``.param`` lines, so the filled
+deck in the run folder can be rerun by hand. Every block is driven through a source impedance
+with real edges and loaded by its next stage or by that stage's input gates. A simulation that
+fails, or a figure that cannot be measured, stops the script with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key
+     - Measurement
+   * - ``vco.bands``
+     - All 16 bands in one transient, the bias block feeding the ring and 60 fF loading each
+       output. Each band climbs seven vctrl levels from ``window_low_v`` to ``window_high_v``,
+       2.5 ns a level after 8 ns at the foot, and returns to the foot. The frequency comes from
+       the rising edges of the last 2.1 ns of each level. The return shows how far the ring's
+       own bias drifted inside the band, and that drift, taken as linear in time, is removed from
+       every level. ``swing_min_v`` is the least peak-to-peak swing of ring node ``p1``.
+   * - ``window_low_v``, ``window_high_v``
+     - The replica's low level plus the threshold of an lv NMOS at 10 uA, and avdd - 0.25 V.
+   * - ``precharge_v``
+     - The pump's precharge divider into the loop filter, pump tri-stated.
+   * - ``push_avdd_hz_per_v``, ``push_vcore_hz_per_v``
+     - Band 8 at the window centre, four runs with one rail 25 mV low or high, each from its own
+       operating point, compared over the same window (23.8 to 28 ns). The bias block sees the
+       rail too, so the figure is the static pushing.
+   * - ``divider.latency_s``
+     - 1736.6 MHz from the vco_buffer's own high and low levels through 640 Ohm, the DTC as
+       load. Each output edge is traced back through the retiming clock, cell 2 and cell 1 to the
+       rising oscillator edge that launched it. The figure is the mean of an edge after a cycle
+       of 24 at nominal vcore and the pair of edges at vcore -25 mV and +25 mV (cycles of 24
+       and 29), which also give the pushing.
+   * - ``dtc.delay_s``
+     - One rising edge from rest at each code, ``in`` to ``out`` at half vcore, the clock from a
+       kit buffer, 20 fF and a kit inverter as load. The pushing moves the DTC's rail alone, at
+       code 128.
+   * - ``ref_buffer``
+     - A 64 MHz CMOS reference through 50 Ohm, ``ref`` to ``out``, the pushing on its rail alone.
+   * - ``pfd.reset_width_s``
+     - The mean width of up and dn at zero skew, loaded by the pump's input gates.
+   * - ``pfd.sampler_offset_s``, ``trim_step_s``, ``trim_zero_code``
+     - The skew of the DTC edge after the reference at which the sampler's output changes,
+       found by bisection at trim codes 128 (to 0.8 ps), 0 and 255 (to 3 ps). The decision skew
+       at code c is ``sampler_offset_s - (c - trim_zero_code) * trim_step_s``, with
+       ``trim_zero_code`` = 128.
+   * - ``cp.up_a``, ``cp.dn_a``
+     - Four pumps, one a scale, with vctrl held at five levels across the window. At each level
+       up and dn are pulsed twice, 100 ps apart in width around the PFD's reset width, and the
+       current is the slope of the delivered charge against pulse width. That slope is the
+       pump's gain in the locked loop, where both pulses are near the reset width.
+   * - ``cp.leak_standby_a``
+     - Operating point of a pump with en low at the window centre, positive into the filter.
+   * - ``lpf``
+     - The admittance of the filter from 1 kHz to 100 MHz, fitted with R in series with C1,
+       beside C2, to within 0.02%. The netlist is checked to hold one rppd and two cap_cmim.
+
+Results
+~~~~~~~
+
+From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER``), schematic
+netlists with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+   * - band 0 at the window foot, band 15 at the top
+     - 1052 MHz, 3581 MHz
+   * - band 8 at the window centre
+     - 1689 MHz
+   * - oscillator pushing by avdd
+     - -736 MHz/V
+   * - divider latency, its vcore pushing
+     - 1131 ps, -864 ps/V
+   * - DTC span, code 0 to 255
+     - 1005 ps
+   * - reference buffer delay, its vcore pushing
+     - 2055 ps, 64 ps/V
+   * - PFD reset width
+     - 853 ps
+   * - sampler offset at code 128, trim step
+     - -0.4 ps, 1.16 ps
+   * - pump slope at scale 1, window centre, up and dn
+     - 212 uA, 464 uA
+   * - loop filter R, C1, C2
+     - 8.41 kOhm, 75.2 pF, 4.04 pF
+   * - CPU time of the whole characterisation
+     - 393 s
+
+The pump's slope at the reset width is two to six times its static current, because a pulse of
+0.85 ns barely outlasts the level shifters, so each extra picosecond of width still adds more
+switch-on time. In the low bands the ring drifts by up to 11% between the start of a band and
+its return, where it leaves its full swing at the top of the window. Band 8 at the window centre
+reads 1689 MHz in the tuning run and about 1700 MHz after 28 ns from its own operating point,
+because the cascode bias of the ring settles over tens of nanoseconds after every band change.
+
 Known limits of this revision
 -----------------------------
 

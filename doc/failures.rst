@@ -107,3 +107,43 @@ Floating pump enable in the settling run
    The driver list of the settling run skipped every code whose name began with p, which
    took pump_en with p3 to p0. The enable floated at 0.54 V, the pump hardly acted, and vctrl
    froze 1 ns away from lock. The list now names the skipped codes.
+
+Characterisation
+----------------
+
+Tuning curves drifting after a band change
+   The first characterisation stepped vctrl through each band after 4 ns at the foot. The ring
+   kept drifting for tens of nanoseconds after every band change, because its cascode bias is
+   a large gate load on a 50 uA diode, and band 9 rose from 1730 to 1880 MHz at a fixed vctrl
+   (charac bench, typ). Each band now starts with 8 ns at the foot and ends with a return to
+   it, and the drift between the two is removed from every level.
+
+Ring stopped in a low band
+   With odd bands swept down the window, band 7 started at the top in the small-swing mode and
+   stopped oscillating on the way down, because lowering vctrl does not restart a ring (charac
+   bench, typ). Every band now climbs from the foot, with a current kick on one ring node at
+   the start of the band and at the return.
+
+Supply pushing read as zero
+   The four pushing runs chose their rail by comparing the run's name in the deck's control
+   block, and every comparison held, so all four ran at the same supplies and both pushing
+   figures were zero (charac bench, typ). The runs are now numbered and each rail is computed
+   from the number.
+
+Pump pulses that never came
+   The up and dn waveforms were built from ngspice's vector(), which counts up from zero rather
+   than filling with zeros, so both inputs sat high from the start and no pulse reached the
+   pump (charac bench, typ). The waveforms now start from zero times the vector.
+
+Sampler runs in gmin stepping
+   With the pump as the PFD's load, every bisection run of the sampler spent most of its time
+   finding the operating point, and the PFD deck took 5 minutes (charac bench, typ). Starting
+   from zero instead moved the sampler's decision by 75 ps, because the trim delay lines were
+   still charging. The pump is replaced by its input gates, which is all that up and dn drive,
+   and each run keeps its operating point.
+
+Divider latency guessed at a low frequency
+   The divider's output phase repeats every input period, so the launching edge was first named
+   by a second run at 0.4 GHz. The latency there was 2090 ps against 1131 ps at 1736.6 MHz, and
+   the guess was two periods out (charac bench, typ). Each output edge is now traced back
+   through the retiming clock and both CML cells to its launching edge.

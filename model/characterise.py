@@ -185,7 +185,7 @@ def characterise_ref_buffer(workdir):
 
 # pfd and sampler
 
-PFD_RUN = {"bracket": 400e-12, "near": 250e-12, "fine": 10, "coarse": 7}
+PFD_RUN = {"bracket": 400e-12, "near": 400e-12, "fine": 10, "coarse": 8}
 
 
 def characterise_pfd(workdir):
@@ -329,7 +329,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     centre_band = vco["bands"][CENTRE_BAND]
-    measure.print_figures({
+    figures = {
         "fmin_mhz": vco["bands"][0]["freq_hz"][0] / 1e6,
         "fmax_mhz": vco["bands"][-1]["freq_hz"][-1] / 1e6,
         "f_centre_b8_mhz": centre_band["freq_hz"][len(centre_band["freq_hz"]) // 2] / 1e6,
@@ -349,7 +349,9 @@ def main():
         "idn_scale1_centre_ua": cp["dn_a"][1][PUMP_POINTS // 2] * 1e6,
         "lpf_r_kohm": parameters["lpf"]["r_ohm"] / 1e3,
         "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime,
-    })
+    }
+    # the model and loop benches run this script too, so every figure carries its own prefix
+    measure.print_figures({f"charac_{name}": value for name, value in figures.items()})
 
 
 if __name__ == "__main__":
