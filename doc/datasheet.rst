@@ -383,10 +383,9 @@ reference buffer through their pushing figures.
 The parameters of a corner are the JSON file that ``model/characterise.py`` writes from block
 simulations at that corner. ``model/model_harness.py`` checks it and writes the flat file that
 the model loads with ``+params=FILE``. A missing key, a list of the wrong length, a value that
-is not a finite number and an unknown record in the flat file stop the run. Until the
-characterisation lands, the bench runs at typ alone on the stand-in file
+is not a finite number and an unknown record in the flat file stop the run. The stand-in file
 ``tests/cases/model_params_standin.json``, typed from this datasheet and the architecture by
-its generator script, and stops at every other corner.
+its generator script, serves the model's tests and the logic bench, never a row.
 
 Driving the model
 ~~~~~~~~~~~~~~~~~
@@ -456,7 +455,73 @@ Cold start
    At the same channels, from the release of rst_n to the tracking state with lock, which the
    logic enters once LMS has converged or timed out.
 
-Figures from the model bench at typ, stand-in parameters, not characterised:
+Results
+~~~~~~~
+
+Figures from the model bench by ``signoff sim`` with no mismatch samples, each corner on its
+own characterisation of the schematic netlists (model/characterise.py as merged at commit
+688936e for typ and fast, e760396 for slow). No block is drawn, so none comes from an extracted
+layout. Counts are over the 208 channels or the three probe channels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - typ
+     - fast
+   * - worst fractional spur (spur, at most -35 dBc)
+     - -4.8 dBc
+     - -6.3 dBc
+   * - least closed-loop bandwidth (bw_low, at least 1.0 MHz)
+     - 8.21 MHz
+     - 13.4 MHz
+   * - greatest closed-loop bandwidth (bw_high, at most 4.0 MHz)
+     - 13.4 MHz
+     - 30.9 MHz
+   * - greatest peaking (peaking, at most 2.5 dB)
+     - 21.8 dB
+     - 14.7 dB
+   * - ripple on avdd (ripple_avdd, at most 30 ps)
+     - 113 ps
+     - 45,800 ps
+   * - ripple on vcore (ripple_vcore, at most 30 ps)
+     - 17.5 ps
+     - 11.7 ps
+   * - relock after 1 ms of standby (relock, at most 5 us)
+     - 29.9 us
+     - 30.0 us, 2 of 3 never relocked
+   * - cold start (cold_start, stretch, at most 40 us)
+     - 64.1 us, none of 3 locked
+     - 64.1 us, 2 of 3 never locked
+   * - channels without lock (model_channels_locked, at most 0)
+     - 208
+     - 142
+   * - CPU for one channel (model_cpu, at most 2 s)
+     - 0.25 s
+     - 0.22 s
+   * - characterisation CPU
+     - 466 s
+     - 523 s
+
+The model follows the blocks as characterised, and three of their figures keep the loop out
+of lock. The pump delivers 212 uA up and 464 uA down at scale 1 and typ, on pulses of the
+loop's width, against 93 uA nominal. With a 0.85 ns reset width the loop therefore settles
+with the DTC edge 0.95 ns late (step run of the model at 1736.6 MHz), outside the 0.5 ns lock
+window, so lock never comes, the offset loop runs the trim to 0 and LMS fails. The same
+currents, two to five times nominal, with the steep parts of the tuning curves, put the
+bandwidth at 8 to 31 MHz. The ring's frequency moves by -726 MHz/V of avdd at typ and
+-2,250 MHz/V at fast, which sets the avdd ripple figure. At fast, band search lands in band 0
+for 142 channels, in the ring's small-swing mode (least swing 0.20 V in that band at typ).
+The vcore figure follows the divider's pushing (-0.86 ns/V at typ), which the reference buffer
+(+0.06 ns/V) does not balance.
+
+At slow the characterisation stopped, so the model did not run there: at commit 688936e the
+sampler's decision lay at the end of its trim search, and at e760396 the divider's deck ended
+with an ngspice error.
+
+With the stand-in parameters, which follow the plan, the same logic and model give the
+figures below (model bench at typ, stand-in parameters, not characterised). They show the
+model and the logic working together, and count for no row.
 
 .. list-table::
    :header-rows: 1
