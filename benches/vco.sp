@@ -34,6 +34,12 @@ xvt tg tg ts 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2
 .options rshunt=1e12
 .control
 set noaskquit
+
+* vectors made before the first analysis stay reachable from every later plot
+let npts = 5
+let fband = vector(80)
+let sband = vector(80)
+let vpoint = vector(5)
 op
 let tmp = v(tg)
 set vlo = "$&tmp"
@@ -43,17 +49,18 @@ let tmp = (v(tg) + v(avdd) - 0.25)/2
 set vmid = "$&tmp"
 let tmp = v(vcore)
 set vcv = "$&tmp"
+
+* five points a band across the window, kept for the figures below
+let k = 0
+while k < npts
+  let vpoint[k] = $vlo + k*($vhi - $vlo)/(npts - 1)
+  let k = k + 1
+end
 set fguess = 1e9
 set tailmin = 10
-set swingmin = 10
 set vcemax = 0
-set overlap = 1e6
-set prevhi = 1e6
-set slopemin = 1e12
-set ratiomax = 0
-set curve_ok = 1
+set stressmax = 0
 
-* every band at both ends and the centre of the window
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bb = $band
   let bit3 = floor(bb/8)
@@ -69,16 +76,10 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&x1
   alter vb0 dc = $&x0
 
-  foreach side 0 1 2
-    if $side = 0
-      alter vct dc = $vlo
-    end
-    if $side = 1
-      alter vct dc = $vmid
-    end
-    if $side = 2
-      alter vct dc = $vhi
-    end
+  foreach side 0 1 2 3 4
+    let tmp = vpoint[$side]
+    set vnow = "$&tmp"
+    alter vct dc = $vnow
     let tmp = 1/(50*1.3*$fguess)
     if tmp > 8e-12
       let tmp = 8e-12
@@ -88,15 +89,20 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     * the step stays under a fiftieth of the period, rerun when the guess was low
     set again = 1
     while $again > 0
-      tran $tstep 14n 0 $tstep
+      tran $tstep 12n 0 $tstep
       let d = v(outp)-v(outn)
       meas tran t1 when d=0 rise=1 td=5n
-      meas tran t2 when d=0 rise=7 td=5n
-      meas tran tailavg avg v(xdut.x1.tail) from=5n to=14n
-      meas tran swing pp v(xdut.p1) from=8n to=14n
+      meas tran t2 when d=0 rise=5 td=5n
+      meas tran tailavg avg v(xdut.x1.tail) from=5n to=12n
+      meas tran swing pp v(xdut.p1) from=7n to=12n
+      meas tran lowest min v(xdut.p1) from=7n to=12n
       let vce = v(xdut.p2) - v(xdut.x1.tail)
-      meas tran vcepk max vce from=8n to=14n
-      let f = 6/(t2-t1)
+      meas tran vcepk max vce from=7n to=12n
+      let raised = v(xdut.vraised) - v(xdut.p1)
+      meas tran raisedpk max raised from=7n to=12n
+      meas tran vbplow min v(xdut.vbp) from=7n to=12n
+      meas tran vringpk max v(xdut.vring) from=7n to=12n
+      let f = 4/(t2-t1)
       set again = 0
       if $tstep > 1/(50*f)
         let tmp = 1/(55*f)
@@ -106,51 +112,29 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
 
     let fm = f/1e6
+    let idx = 5*$band + $side
+    let fband[idx] = fm
+    let sband[idx] = swing
     set fguess = "$&f"
-    if $side = 0
-      echo "f_lo_b{$band}_mhz = $&fm"
-      if $band = 0
-        set fmin = "$&fm"
-      end
-      let gap = $prevhi - fm
-      if gap < $overlap
-        set overlap = "$&gap"
-      end
-      set flo = "$&fm"
-      set flohz = "$&f"
-    end
-    if $side = 1
-      echo "f_mid_b{$band}_mhz = $&fm"
-      let slope = (fm - $flo)/($vmid - $vlo)
-      set slopelow = "$&slope"
-      set fmid = "$&fm"
-    end
-    if $side = 2
-      echo "f_hi_b{$band}_mhz = $&fm"
-      set prevhi = "$&fm"
-      let slope = $slopelow
-      let slope2 = (fm - $fmid)/($vhi - $vmid)
-      if slope2 < slope
-        let tmp = slope
-        let slope = slope2
-        let slope2 = tmp
-      end
-      if slope < $slopemin
-        set slopemin = "$&slope"
-      end
-      let ratio = slope2/slope
-      if ratio > $ratiomax
-        set ratiomax = "$&ratio"
-      end
-      set fguess = $flohz
+    echo "f_v{$side}_b{$band}_mhz = $&fm"
+    if $side = 4
+      let tmp = fband[5*$band]*1e6
+      set fguess = "$&tmp"
     end
 
-    * a ring that leaves its latched full swing runs fast and small, so flag it
-    if swing < 0.5
-      set curve_ok = 0
+    * lv gates of a cell: active resistors, loads and latch
+    let stress = $vnow - lowest
+    if raisedpk > stress
+      let stress = raisedpk
     end
-    if swing < $swingmin
-      set swingmin = "$&swing"
+    if vringpk - lowest > stress
+      let stress = vringpk - lowest
+    end
+    if vringpk - vbplow > stress
+      let stress = vringpk - vbplow
+    end
+    if stress > $stressmax
+      set stressmax = "$&stress"
     end
     if tailavg < $tailmin
       set tailmin = "$&tailavg"
@@ -160,9 +144,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
-if $slopemin <= 0
-  set curve_ok = 0
-end
 
 * fine-tune gain, vring and supply current at band 8, window centre
 alter vb3 dc = $vcv
@@ -171,47 +152,169 @@ alter vb1 dc = 0
 alter vb0 dc = 0
 let tmp = $vmid - 0.025
 alter vct dc = $&tmp
-tran 6p 14n 0 6p
+tran 6p 12n 0 6p
 let d = v(outp)-v(outn)
 meas tran t1 when d=0 rise=1 td=5n
-meas tran t2 when d=0 rise=7 td=5n
-let tmp = 6/(t2-t1)
+meas tran t2 when d=0 rise=5 td=5n
+let tmp = 4/(t2-t1)
 set fdown = "$&tmp"
 let tmp = $vmid + 0.025
 alter vct dc = $&tmp
-tran 6p 14n 0 6p
+tran 6p 12n 0 6p
 let d = v(outp)-v(outn)
 meas tran t1 when d=0 rise=1 td=5n
-meas tran t2 when d=0 rise=7 td=5n
-meas tran vringavg avg v(xdut.vring) from=5n to=14n
-meas tran iavdd avg i(vam) from=5n to=14n
-let fup = 6/(t2-t1)
+meas tran t2 when d=0 rise=5 td=5n
+meas tran vringavg avg v(xdut.vring) from=5n to=12n
+meas tran iavdd avg i(vam) from=5n to=12n
+let fup = 4/(t2-t1)
 
-let fmin_mhz = $fmin
-let fmax_mhz = $prevhi
-let overlap_mhz = $overlap
-let swing_min_v = $swingmin
-let curve_ok = $curve_ok
-let kvco_ratio = $ratiomax
+* least swing, and the full-swing span of every band
+let swingfull = 0.6
+let swing_min_v = vecmin(sband)
+let flow = vector(16)
+let fhigh = vector(16)
+let fcentre = vector(16)
+let b = 0
+while b < 16
+  let flow[b] = 1e6
+  let fhigh[b] = -1e6
+  let k = 0
+  while k < npts
+    if sband[5*b + k] >= swingfull
+      if fband[5*b + k] < flow[b]
+        let flow[b] = fband[5*b + k]
+      end
+      if fband[5*b + k] > fhigh[b]
+        let fhigh[b] = fband[5*b + k]
+      end
+    end
+    let k = k + 1
+  end
+  let fcentre[b] = fband[5*b + 2]
+  let b = b + 1
+end
+
+* overlap of neighbours, full-swing points only
+let overlap_mhz = 1e6
+let b = 0
+while b < 15
+  let gap = fhigh[b] - flow[b + 1]
+  if gap < overlap_mhz
+    let overlap_mhz = gap
+  end
+  let b = b + 1
+end
+
+* reach either side of the centre against half the step to the neighbours
+let reach_margin_mhz = 1e6
+let b = 0
+while b < 16
+  if b = 0
+    let step = fcentre[1] - fcentre[0]
+  else
+    if b = 15
+      let step = fcentre[15] - fcentre[14]
+    else
+      let step = (fcentre[b + 1] - fcentre[b - 1])/2
+    end
+  end
+  let up = fhigh[b] - fcentre[b]
+  let down = fcentre[b] - flow[b]
+  let margin = up - step/2
+  if down - step/2 < margin
+    let margin = down - step/2
+  end
+  if margin < reach_margin_mhz
+    let reach_margin_mhz = margin
+  end
+  let b = b + 1
+end
+
+* gain spread over the segments a channel can lock in: inside the channels' 1558 to 1856 MHz and
+* within half a step of the band's centre, where band search leaves it
+let gainmin = 1e12
+let gainmax = -1e12
+let dv = ($vhi - $vlo)/(npts - 1)
+let b = 0
+while b < 16
+  if b = 0
+    let step = fcentre[1] - fcentre[0]
+  else
+    if b = 15
+      let step = fcentre[15] - fcentre[14]
+    else
+      let step = (fcentre[b + 1] - fcentre[b - 1])/2
+    end
+  end
+  let k = 0
+  while k < npts - 1
+    let fa = fband[5*b + k]
+    let fb = fband[5*b + k + 1]
+    let inside = 1
+    if fb < fcentre[b] - step/2
+      let inside = 0
+    end
+    if fa > fcentre[b] + step/2
+      let inside = 0
+    end
+    if fb < 1558
+      let inside = 0
+    end
+    if fa > 1856
+      let inside = 0
+    end
+    if inside > 0
+      let gain = (fb - fa)/dv
+      if gain < gainmin
+        let gainmin = gain
+      end
+      if gain > gainmax
+        let gainmax = gain
+      end
+    end
+    let k = k + 1
+  end
+  let b = b + 1
+end
+* no segment inside the channels, or a falling one, reads as a huge spread
+let kvco_spread = 1e6
+if gainmin > 0
+  if gainmax > 0
+    let kvco_spread = gainmax/gainmin
+  end
+end
+let kvco_min_mhz_per_v = gainmin
+let kvco_max_mhz_per_v = gainmax
+
+let fmin_mhz = fband[0]
+let fmax_mhz = fband[79]
 let vring_v = vringavg
 let tail_headroom_v = $tailmin
 let vce_max_v = $vcemax
+let lv_gate_max_v = $stressmax
 let window_v = $vhi - $vlo
 let kvco_mhz_per_v = (fup - $fdown)/1e6/0.05
 let avdd_ma = iavdd*1e3
+let vctrl_low_v = $vlo
 let vctrl_centre_v = $vmid
+let vctrl_high_v = $vhi
 echo "fmin_mhz = $&fmin_mhz"
 echo "fmax_mhz = $&fmax_mhz"
 echo "overlap_mhz = $&overlap_mhz"
 echo "swing_min_v = $&swing_min_v"
-echo "curve_ok = $&curve_ok"
-echo "kvco_ratio = $&kvco_ratio"
+echo "reach_margin_mhz = $&reach_margin_mhz"
+echo "kvco_spread = $&kvco_spread"
+echo "kvco_min_mhz_per_v = $&kvco_min_mhz_per_v"
+echo "kvco_max_mhz_per_v = $&kvco_max_mhz_per_v"
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
+echo "lv_gate_max_v = $&lv_gate_max_v"
 echo "vring_v = $&vring_v"
 echo "tail_headroom_v = $&tail_headroom_v"
 echo "vce_max_v = $&vce_max_v"
 echo "window_v = $&window_v"
 echo "avdd_ma = $&avdd_ma"
+echo "vctrl_low_v = $&vctrl_low_v"
 echo "vctrl_centre_v = $&vctrl_centre_v"
+echo "vctrl_high_v = $&vctrl_high_v"
 .endc
 .end

@@ -1,13 +1,16 @@
-.subckt vco_ring_bias avdd vcore vss en band3 band2 band1 band0 ib_ring vring vbase vhigh vbn vcasc vbp enb
+.subckt vco_ring_bias avdd vcore vss en band3 band2 band1 band0 ib_ring vring vbase vhigh vbn vcasc vbp enb vctrl vraised ga3 ga2 ga1 gb3 gb2 gb1
 
 * enable
 xinv enb en vcore vss sg13g2_inv_1 $ smallest kit inverter, drives only static switch gates
+xshn enh_n en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ overpowers the latch pmos from a vcore gate
+xsh enh enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ matches xshn
+xsln enh_n enh avdd avdd sg13_hv_pmos w=0.4u l=0.45u ng=1 ad=0.14e-12 as=0.14e-12 pd=1.48u ps=1.48u $ weak latch, en at avdd level
+xsl enh enh_n avdd avdd sg13_hv_pmos w=0.4u l=0.45u ng=1 ad=0.14e-12 as=0.14e-12 pd=1.48u ps=1.48u $ matches xsln
 
 * tail reference and its filter
 xd ib_ring ib_ring vss vss sg13_hv_nmos w=28u l=0.5u ng=1 ad=9.52e-12 as=9.52e-12 pd=56.68u ps=56.68u $ 50 uA into 28 um, so a 26 um leg copies 46 uA
 xrf ib_ring vbn vss rppd w=0.5u l=500u $ about 260 kohm, with xcf a 65 kHz corner
 xcf vbn vss cap_cmim w=80u l=80u $ 9.6 pF
-xoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ pulls every tail gate to vss when en is low
 
 * pmos bias
 xnm pbias vbn vss vss sg13_hv_nmos w=28u l=0.5u ng=1 ad=9.52e-12 as=9.52e-12 pd=56.68u ps=56.68u $ 50 uA copy of ib_ring
@@ -18,7 +21,7 @@ xps vtop pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd
 xr1 vtop vhigh vss rppd w=0.5u l=13.2u $ 0.4 V at 50 uA
 xr2 vhigh vbase vss rppd w=0.5u l=6.6u $ 0.2 V at 50 uA
 xr3 vbase vbe vss rppd w=0.5u l=6.6u $ 0.2 V, sets the base bias above V_be
-xqd vbe vbe vss vss npn13G2 Nx=1 $ one emitter at 50 uA sits close to a ring HBT at its peak current
+xqd vbe vbe vss vss npn13G2 Nx=1 selft=0 $ one emitter at 50 uA sits close to a ring HBT at its peak current
 xrr vtop vref vss rppd w=0.5u l=500u $ filters the vring reference with xcr
 xcr vref vss cap_cmim w=80u l=80u $ 9.6 pF, 65 kHz with xrr
 
@@ -29,7 +32,8 @@ xob avdd vring otail vss sg13_hv_nmos w=80u l=0.5u ng=1 ad=27.2e-12 as=27.2e-12 
 xop pgate pgate avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ mirror input, one seventieth of the pass device
 xpass vring pgate avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u m=70 $ up to 4.9 mA with 0.7 V across it
 xcv vring vss cap_cmim w=100u l=100u $ 15 pF, dominant pole and bypass for the ring current
-xdown vring enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ discharges vring when en is low
+xpoff pgate enh avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ shuts the pass device when en is low
+xdown vring enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ empties vring in about 0.1 us, about as fast as the pump pulls vctrl down
 
 * cascode bias
 xcs vcasc pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA
@@ -46,24 +50,40 @@ xf6 vbp vcasc f2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20
 xf7 fo1 fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ mirror load
 xf8 vbp fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf7
 xcb vbp vss cap_cmim w=40u l=40u $ 2.4 pF, dominant pole of the replica loop
-xbpd vbp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u $ holds the load gates low so no lv gate floats up with vring down
+xbpr vbp enh vring avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ ties the load gates to vring when en is low, so their gates follow it down
 
 * replica half-cell at one tenth of a cell
-xrq vrep vhigh rtail vss npn13G2 Nx=1 $ on-side transistor, base at the peak base level
+xrq vrep vhigh rtail vss npn13G2 Nx=1 selft=0 $ on-side transistor, base at the peak base level
 xrd vrep vrep vring vring sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476e-12 as=0.476e-12 pd=3.48u ps=3.48u $ one tenth of xdp
 xrs vrep vbp vring vring sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ one tenth of xsp
 xrc rtail vcasc rmid vss sg13_hv_nmos w=40u l=0.5u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ one tenth of the cell cascode
-xrt rmid vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=11 $ one tenth of the base leg
+xrt rmid vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=15 $ one tenth of the base leg
 xrs3 rmid band3 rleg3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=8 $ small switch, 4.6 uA a unit
-xrt3 rleg3 vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=8 $ band3 leg
+xrt3 rleg3 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=8 $ band3 leg
 xrs2 rmid band2 rleg2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=4 $ scaled with its leg
-xrt2 rleg2 vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=4 $ band2 leg
+xrt2 rleg2 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=4 $ band2 leg
 xrs1 rmid band1 rleg1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=2 $ scaled with its leg
-xrt1 rleg1 vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=2 $ band1 leg
+xrt1 rleg1 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=2 $ band1 leg
 xrs0 rmid band0 rleg0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=1 $ one unit
-xrt0 rleg0 vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=1 $ band0 leg
+xrt0 rleg0 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=1 $ band0 leg
+
+* raised copy of vctrl, clamped near vring + 0.45 V
+xvs vraised pbias avdd avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ about 2.5 uA, one twentieth of pbias
+xvf vdrain vctrl vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ own well, weak inversion keeps the lift near 0.45 V
+xvc vdrain vring vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ takes the current once vctrl passes vring, so the raised node never runs more than 0.5 V above vring
+xvk vss vss vdrain vdrain sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ holds the follower drains near 0.8 V, so their gate-drain stays under 1.65 V at the pump ceiling
+xcv2 vraised vss cap_cmim w=12u l=12u $ 0.2 pF, a pole near 30 MHz, far above the loop
+
+* fine-tune legs follow the three upper band bits
+* the band2 leg is dropped in bands 12 to 15, because with both upper legs the ring there lost its swing at fast
+xinv2 band2n band2 vcore vss sg13g2_inv_1 $ smallest kit inverter, static
+xnor2 leg2on band2n band3 vcore vss sg13g2_nor2_1 $ band2 and not band3
+xleg3 avdd vcore vss band3 vctrl vraised vbase ga3 gb3 vco_tune_switch
+xleg2 avdd vcore vss leg2on vctrl vraised vbase ga2 gb2 vco_tune_switch
+xleg1 avdd vcore vss band1 vctrl vraised vbase ga1 gb1 vco_tune_switch
 
 * wiring estimate
+cw_vraised vraised vss 10f
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 20f
 cw_vcasc vcasc vss 10f
@@ -71,4 +91,26 @@ cw_vbase vbase vss 20f
 cw_vhigh vhigh vss 10f
 cw_pgate pgate vss 10f
 cw_vrep vrep vss 5f
+.ends
+
+.subckt vco_tune_switch avdd vcore vss bit vctrl vraised vbase ga gb
+
+* bit at avdd level
+xinv bitn bit vcore vss sg13g2_inv_1 $ smallest kit inverter, static
+xpull_n highn bit vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ overpowers the latch pmos from a vcore gate
+xpull high bitn vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ matches xpull_n
+xlatch_n highn high avdd avdd sg13_hv_pmos w=0.4u l=0.45u ng=1 ad=0.14e-12 as=0.14e-12 pd=1.48u ps=1.48u $ weak latch
+xlatch high highn avdd avdd sg13_hv_pmos w=0.4u l=0.45u ng=1 ad=0.14e-12 as=0.14e-12 pd=1.48u ps=1.48u $ matches xlatch_n
+
+* leg gates pass the control or rest at vbase
+xpassa ga highn vraised vraised sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ own well, so it passes vraised with no body effect and draws no dc current
+xresta ga high vbase ga sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ an off leg rests near vbase, below its turn-on and far from every lv limit
+xpassb gb highn vctrl vctrl sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ as xpassa
+xrestb gb high vbase gb sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ as xresta
+
+* wiring estimate
+cw_ga ga vss 10f
+cw_gb gb vss 10f
+cw_high high vss 5f
+cw_highn highn vss 5f
 .ends

@@ -1,4 +1,4 @@
-.subckt vco_ring_cell vring vss inp inn outp outn vbase vbn vcasc vbp vctrl band3 band2 band1 band0
+.subckt vco_ring_cell vring vss inp inn outp outn vbase vbn vcasc vbp vctrl vraised ga3 ga2 ga1 gb3 gb2 gb1 band3 band2 band1 band0
 
 * base coupling and bias
 xcp inp basep cap_cmim w=6u l=6u $ 54 fF, large against the base so most of the 0.8 V swing reaches it
@@ -7,8 +7,10 @@ xrp basep vbase vss rppd w=0.5u l=20u $ about 10 kohm, corner far below the ring
 xrn basen vbase vss rppd w=0.5u l=20u $ matches xrp
 
 * switching pair
-xqp outn basep tail vss npn13G2 Nx=4 $ 4 emitters keep V_be near the replica at 0.5 to 0.9 mA
-xqn outp basen tail vss npn13G2 Nx=4 $ matches xqp
+* self-heating is off in every HBT of the oscillator, because with it the operating point of band 15 at
+* the window centre did not converge, and no device dissipates more than about 1.2 mW
+xqp outn basep tail vss npn13G2 Nx=4 selft=0 $ 4 emitters keep V_be near the replica at 0.7 to 1.2 mA
+xqn outp basen tail vss npn13G2 Nx=4 selft=0 $ matches xqp
 
 * symmetric loads and latch
 xdp outp outp vring vring sg13_lv_pmos w=14u l=0.13u ng=1 ad=4.76e-12 as=4.76e-12 pd=28.68u ps=28.68u $ diode carries over half the tail at 0.8 V so the balance point stays mid swing
@@ -18,20 +20,43 @@ xsn outn vbp vring vring sg13_lv_pmos w=30u l=0.26u ng=1 ad=10.2e-12 as=10.2e-12
 xlp outp outn vring vring sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72e-12 as=2.72e-12 pd=16.68u ps=16.68u $ about half the diode, enough hysteresis for full swing without slowing the ring much
 xln outn outp vring vring sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72e-12 as=2.72e-12 pd=16.68u ps=16.68u $ matches xlp
 
-* fine tune
-xr outp vctrl outn vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ long channel keeps the fine-tune gain near 170 MHz/V at band 8
+* fine tune, low half of the window from the raised copy
+xra outp vraised outn vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u $ conducts at the output crossing from the window floor and saturates with its clamped gate
+xrap3 outp ap3 vss rppd w=0.5u l=24u $ 12.5 kohm a side caps the leg near 40 uS
+xra3 ap3 ga3 an3 vss sg13_lv_nmos w=0.15u l=0.75u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.98u ps=0.98u $ band3 leg, short so its gate adds little to the ring node
+xran3 an3 outn vss rppd w=0.5u l=24u $ matches xrap3
+xrap2 outp ap2 vss rppd w=0.5u l=32u $ 16.7 kohm a side, about 30 uS
+xra2 ap2 ga2 an2 vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.98u ps=0.98u $ band2 leg
+xran2 an2 outn vss rppd w=0.5u l=32u $ matches xrap2
+xrap1 outp ap1 vss rppd w=0.5u l=48u $ 25 kohm a side, about 20 uS
+xra1 ap1 ga1 an1 vss sg13_lv_nmos w=0.15u l=1.5u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.98u ps=0.98u $ band1 leg
+xran1 an1 outn vss rppd w=0.5u l=48u $ matches xrap1
+
+* fine tune, high half of the window from vctrl, degenerated so the gain flattens at the top
+xrbp outp bp vss rppd w=0.5u l=9.6u $ 5 kohm a side
+xrb bp vctrl bn vss sg13_lv_nmos w=0.35u l=1u ng=1 ad=0.12e-12 as=0.12e-12 pd=1.38u ps=1.38u $ turns on near 1.8 V at typ
+xrbn bn outn vss rppd w=0.5u l=9.6u $ matches xrbp
+xrbp3 outp bp3 vss rppd w=0.5u l=24u $ as xrap3
+xrb3 bp3 gb3 bn3 vss sg13_lv_nmos w=0.15u l=0.54u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.98u ps=0.98u $ band3 leg
+xrbn3 bn3 outn vss rppd w=0.5u l=24u $ matches xrbp3
+xrbp2 outp bp2 vss rppd w=0.5u l=32u $ as xrap2
+xrb2 bp2 gb2 bn2 vss sg13_lv_nmos w=0.15u l=0.72u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.98u ps=0.98u $ band2 leg
+xrbn2 bn2 outn vss rppd w=0.5u l=32u $ matches xrbp2
+xrbp1 outp bp1 vss rppd w=0.5u l=48u $ as xrap1
+xrb1 bp1 gb1 bn1 vss sg13_lv_nmos w=0.15u l=1.07u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.98u ps=0.98u $ band1 leg
+xrbn1 bn1 outn vss rppd w=0.5u l=48u $ matches xrbp1
 
 * tail, base leg plus binary band legs
 xc tail vcasc mid vss sg13_hv_nmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u m=20 $ 400 um wide cascode, low overdrive for the 0.3 V tail node
-xt mid vbn vss vss sg13_hv_nmos w=26u l=0.5u ng=1 ad=8.84e-12 as=8.84e-12 pd=52.68u ps=52.68u m=11 $ 11 units of 46 uA, sets band 0
+xt mid vbn vss vss sg13_hv_nmos w=26u l=0.5u ng=1 ad=8.84e-12 as=8.84e-12 pd=52.68u ps=52.68u m=15 $ 15 units of 46 uA put band 0 near 1300 MHz at typ and below 1520 MHz at fast
 xs3 mid band3 leg3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=8 $ 2 um per unit keeps the drop near 20 mV
-xt3 leg3 vbn vss vss sg13_hv_nmos w=26u l=0.5u ng=1 ad=8.84e-12 as=8.84e-12 pd=52.68u ps=52.68u m=8 $ band3 leg, 8 units
+xt3 leg3 vbn vss vss sg13_hv_nmos w=17.5u l=0.5u ng=1 ad=5.95e-12 as=5.95e-12 pd=35.68u ps=35.68u m=8 $ band3 leg, 8 steps
 xs2 mid band2 leg2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=4 $ scaled with its leg
-xt2 leg2 vbn vss vss sg13_hv_nmos w=26u l=0.5u ng=1 ad=8.84e-12 as=8.84e-12 pd=52.68u ps=52.68u m=4 $ band2 leg, 4 units
+xt2 leg2 vbn vss vss sg13_hv_nmos w=17.5u l=0.5u ng=1 ad=5.95e-12 as=5.95e-12 pd=35.68u ps=35.68u m=4 $ band2 leg, 4 steps
 xs1 mid band1 leg1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=2 $ scaled with its leg
-xt1 leg1 vbn vss vss sg13_hv_nmos w=26u l=0.5u ng=1 ad=8.84e-12 as=8.84e-12 pd=52.68u ps=52.68u m=2 $ band1 leg, 2 units
-xs0 mid band0 leg0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=1 $ one unit
-xt0 leg0 vbn vss vss sg13_hv_nmos w=26u l=0.5u ng=1 ad=8.84e-12 as=8.84e-12 pd=52.68u ps=52.68u m=1 $ band0 leg, 1 unit
+xt1 leg1 vbn vss vss sg13_hv_nmos w=17.5u l=0.5u ng=1 ad=5.95e-12 as=5.95e-12 pd=35.68u ps=35.68u m=2 $ band1 leg, 2 steps
+xs0 mid band0 leg0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=1 $ one switch a step
+xt0 leg0 vbn vss vss sg13_hv_nmos w=17.5u l=0.5u ng=1 ad=5.95e-12 as=5.95e-12 pd=35.68u ps=35.68u m=1 $ band0 leg, one step of 31 uA
 
 * wiring estimate
 cw_basep basep vss 5f

@@ -1,10 +1,10 @@
 .subckt vco avdd vcore vss en vctrl band3 band2 band1 band0 ib_ring ib_buf outp outn
-xbias avdd vcore vss en band3 band2 band1 band0 ib_ring vring vbase vhigh vbn vcasc vbp enb vco_ring_bias
-x1 vring vss p1 n1 p2 n2 vbase vbn vcasc vbp vctrl band3 band2 band1 band0 vco_ring_cell
-x2 vring vss p2 n2 p3 n3 vbase vbn vcasc vbp vctrl band3 band2 band1 band0 vco_ring_cell
+xbias avdd vcore vss en band3 band2 band1 band0 ib_ring vring vbase vhigh vbn vcasc vbp enb vctrl vraised ga3 ga2 ga1 gb3 gb2 gb1 vco_ring_bias
+x1 vring vss p1 n1 p2 n2 vbase vbn vcasc vbp vctrl vraised ga3 ga2 ga1 gb3 gb2 gb1 band3 band2 band1 band0 vco_ring_cell
+x2 vring vss p2 n2 p3 n3 vbase vbn vcasc vbp vctrl vraised ga3 ga2 ga1 gb3 gb2 gb1 band3 band2 band1 band0 vco_ring_cell
 
 * the crossed outputs give the ring its inversion
-x3 vring vss p3 n3 n1 p1 vbase vbn vcasc vbp vctrl band3 band2 band1 band0 vco_ring_cell
+x3 vring vss p3 n3 n1 p1 vbase vbn vcasc vbp vctrl vraised ga3 ga2 ga1 gb3 gb2 gb1 band3 band2 band1 band0 vco_ring_cell
 xbuf avdd vss p1 n1 p2 n2 p3 n3 vhigh ib_buf enb outp outn vco_buffer
 
 * wiring estimate

@@ -7,8 +7,8 @@ xrp bp vhigh vss rppd w=0.5u l=20u $ about 10 kohm to V_be + 0.4 V
 xrn bn vhigh vss rppd w=0.5u l=20u $ matches xrp
 
 * cml stage
-xqp outn bp btail vss npn13G2 Nx=2 $ 0.7 mA tail
-xqn outp bn btail vss npn13G2 Nx=2 $ matches xqp
+xqp outn bp btail vss npn13G2 Nx=2 selft=0 $ 0.7 mA tail
+xqn outp bn btail vss npn13G2 Nx=2 selft=0 $ matches xqp
 xlp outp cm vss rppd w=1u l=2.2u $ about 640 ohm, 0.4 V swing
 xln outn cm vss rppd w=1u l=2.2u $ matches xlp
 xlc avdd cm vss rppd w=1u l=5u $ drops the common mode about 0.9 V so no HBT sees 1.4 V

@@ -35,14 +35,46 @@ Divider operating point with self-heating
    With the kit's self-heating on, the divider's HBTs drove the operating point to NaN. Every
    npn13G2 of the divider carries selft=0, about 0.1 mW a device.
 
-Oscillator in a small-swing mode (open)
-   In the low bands near the top of the fine-tune window, the ring leaves its 0.8 V swing and
-   oscillates in a small-swing mode up to 3.6 GHz at typ and 5 GHz at fast (vco bench:
-   curve_ok = 0, swing_min_v = 0.21 at typ). The fixed active resistor cancels the latch at a
-   lower vctrl in the low bands than in the high ones. Replacing the active resistor by a
-   vctrl-driven tail leg gave continuous curves in every band at typ and slow, but the
-   specification tunes the ring through the active resistor, so that change was withdrawn.
-   The fault stays open, and the osc_overlap figure still counts the small-swing points.
+Fine tune late, steep and collapsing in the low bands
+   The first ring had one 1 um by 1 um lv NMOS active resistor a cell with its gate on vctrl,
+   the same in every band. It conducts at the output crossing only once vctrl passes the output
+   common mode plus its threshold, about 1.8 V at typ, so the vco bench at typ read a flat tune
+   below 1.75 V and 640 MHz/V near 2.1 V in band 8 (1698 to 1860 MHz from 1.53 to 2.13 V). In
+   bands 0 to 5 it cancelled the latch before the pump ceiling, and the ring dropped into a
+   small-swing mode (3.6 GHz and 0.21 V at typ, 5 GHz and 0.15 V at fast), where the band choice
+   at fast then landed. The tune is now split in two. A device whose gate is a copy of vctrl
+   raised by a PMOS follower covers the low half of the window, and its gate is clamped near
+   vring + 0.45 V. A degenerated device on vctrl itself covers the high half. Both have legs
+   switched with band1 to band3.
+
+Fine-tune gain falling with the band
+   With the two devices the same in every band, sweeps of the schematic at typ with the vco
+   bench's stimulus were linear within a band, but the gain fell from about 250 MHz/V in band 0
+   to 80 MHz/V in band 5 and 70 MHz/V in band 10 (69 MHz over the window against an 84 MHz band
+   step), because the latch of a band with more tail current needs more conductance to move.
+   Legs binary-weighted with all four band bits, 8, 4, 2 and 1 fifths of the base devices,
+   overshot: band 10 left its full swing at 1.8 V (3.5 GHz, 0.48 V). Legs on band2 and band3
+   alone left band 3 at 85 to 130 MHz/V and 7 MHz of overlap with band 4. The legs now follow
+   band1 to band3 with caps near 20, 30 and 40 uS set by rppd degeneration.
+
+Ring slowed by its fine-tune legs
+   Legs built from long devices and long resistors (about 8 um2 of gate a cell) loaded each
+   ring node with tens of fF, and band 15 fell to 2000 to 2200 MHz at typ, too low to keep 20%
+   above 1900 MHz at slow. The leg devices are now 0.15 um wide and at most 1.5 um long, and
+   the base tail leg has 15 units rather than 14.
+
+Ring that never powered down
+   After ring_en fell, vring rose to about 2.0 V within 30 ns at typ and slow (reset bench),
+   because the pass device's gate floated with its amplifier unbiased, while vbp was pulled to
+   vss, so the lv loads and latch saw about 2.0 V from gate to source. In reset a level-shifted
+   copy of en now pulls the pass device's gate to avdd, vbp is tied to vring, and vring is
+   pulled to vss within about 0.1 us, as fast as the pump empties vctrl. The filtered references
+   stay charged in reset, so vring is back within a few reference cycles of ring_en.
+
+Reset bench without an operating point at fast
+   The first reset bench borrowed the loop bench's operating-point hints, which did not converge
+   at fast. It is now a plain deck with the bias block, oscillator, pump and filter as
+   transistors and the control lines driven through kit inverters.
 
 Divider edges that depend on the ratio history
    With the ratio changed on every cycle, the interval between output edges deviated from N

@@ -17,16 +17,18 @@ def figures(log_text):
 
 def main(run_folder, output):
     values = figures((Path(run_folder) / "run.log").read_text())
-    centre, window = values["vctrl_centre_v"], values["window_v"]
-    ends = {"lo": centre - window / 2, "mid": centre, "hi": centre + window / 2}
+    low, high = values["vctrl_low_v"], values["vctrl_high_v"]
+    points = 5
+    vctrl = [low + k * (high - low) / (points - 1) for k in range(points)]
 
     figure, axes = plt.subplots(figsize=(6.4, 4.8))
     for band in range(16):
-        points = [(ends[end], values[f"f_{end}_b{band}_mhz"]) for end in ("lo", "mid", "hi")
-                  if f"f_{end}_b{band}_mhz" in values]
-        if not points:
-            raise SystemExit(f"band {band} is missing from {run_folder}/run.log")
-        axes.plot(*zip(*points), marker="o", markersize=3, label=f"{band}" if band % 3 == 0 else None)
+        names = [f"f_v{k}_b{band}_mhz" for k in range(points)]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SystemExit(f"{', '.join(missing)} missing from {run_folder}/run.log")
+        axes.plot(vctrl, [values[name] for name in names], marker="o", markersize=3,
+                  label=f"{band}" if band % 3 == 0 else None)
     for limit in (1520, 1900):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("vctrl (V)")
