@@ -283,6 +283,181 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
 Results
 ~~~~~~~
 
+From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER``), schematic
+netlists with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+   * - band 0 at the window foot, band 15 at the top
+     - 1052 MHz, 3581 MHz
+   * - band 8 at the window centre
+     - 1689 MHz
+   * - oscillator pushing by avdd
+     - -736 MHz/V
+   * - divider latency, its vcore pushing
+     - 1131 ps, -864 ps/V
+   * - DTC span, code 0 to 255
+     - 1005 ps
+   * - reference buffer delay, its vcore pushing
+     - 2055 ps, 64 ps/V
+   * - PFD reset width
+     - 853 ps
+   * - sampler offset at code 128, trim step
+     - -0.4 ps, 1.16 ps
+   * - pump slope at scale 1, window centre, up and dn
+     - 212 uA, 464 uA
+   * - loop filter R, C1, C2
+     - 8.41 kOhm, 75.2 pF, 4.04 pF
+   * - CPU time of the whole characterisation
+     - 393 s
+
+The pump's slope at the reset width is two to six times its static current, because a pulse of
+0.85 ns barely outlasts the level shifters, so each extra picosecond of width still adds more
+switch-on time. In the low bands the ring drifts by up to 11% between the start of a band and
+its return, where it leaves its full swing at the top of the window. Band 8 at the window centre
+reads 1689 MHz in the tuning run and about 1700 MHz after 28 ns from its own operating point,
+because the cascode bias of the ring settles over tens of nanoseconds after every band change.
+
+Known limits of this revision
+-----------------------------
+
+- The ring leaves its swing in the low bands near the top of the window at every corner.
+- A reset from lock stresses the active-resistor gates to 1.72 V at typ (limit 1.65 V), with
+  vctrl at the pump ceiling. vring does not fall when ring_en drops.
+- The PFD pulses are 0.58 to 1.12 ns wide at zero phase error, because the pump's level
+  shifters need that long, and the pump is on for 5 to 7% of each cycle.
+- The loop is closed at typ only. Slow and fast, the model, the noise budget, standby, the
+  register block, sequencer, band search and lock detection, and the layout are not built.
+
+Model
+-----
+
+The real-number model in ``model/`` places one SystemVerilog module for each analog block
+around the product logic (lindrel_ctrl, instance ``ctrl``) and runs in Verilator. It has no
+time step. Each block acts at the clock edges, and between edges the filter and the oscillator
+phase advance by their exact solutions. The filter trajectory is the closed form of R in series
+with C1, both across C2, fed by a constant pump current or pulled by the precharge or discharge
+switch. The oscillator integrates its tuning curve along that trajectory, linearised inside each
+segment of the curve, and the divider edge is the time at which the phase reaches the count,
+found by Newton iteration. Supply ripple enters the oscillator, the divider, the DTC and the
+reference buffer through their pushing figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Block
+     - Behaviour
+   * - model_ref_buffer
+     - ref_buffer
+     - delay with vcore pushing, drives clk_ref
+   * - model_oscillator
+     - vco
+     - tuning curve of the selected band, avdd and vcore pushing, runs while ring_en and
+       osc_en are high
+   * - model_divider
+     - divider
+     - counts 16 + p oscillator cycles, reads p twelve cycles into each count, latency with
+       vcore pushing, held while div_en is low
+   * - model_dtc
+     - dtc
+     - delay of each of the 256 codes with vcore pushing, code read at the divider edge
+   * - model_pfd
+     - pfd
+     - tri-state flip-flops with the reset width, sampler with its offset and trim step, window
+       detector (0.5 ns, decided 1 ns after the later edge)
+   * - model_pump
+     - cp
+     - up and dn currents against vctrl for each scale, leakage when tri-stated, precharge
+       divider (3.6 kOhm to precharge_v) and discharge switch (3 kOhm), read off the cp netlist
+   * - model_filter
+     - lpf
+     - R, C1 and C2, exact solution for each interval
+   * - lindrel_model
+     - top
+     - 64 MHz reference source, the blocks and lindrel_ctrl
+
+The parameters of a corner are the JSON file that ``model/characterise.py`` writes from block
+simulations at that corner. ``model/model_harness.py`` checks it and writes the flat file that
+the model loads with ``+params=FILE``. A missing key, a list of the wrong length, a value that
+is not a finite number and an unknown record in the flat file stop the run. The stand-in file
+``tests/cases/model_params_standin.json``, typed from this datasheet and the architecture by
+its generator script, serves the model's tests and the logic bench, never a row.
+
+Driving the model
+~~~~~~~~~~~~~~~~~
+
+A testbench instantiates ``lindrel_model``, which generates the reference itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rst_n, standby
+     - in
+     - as on lindrel_ctrl
+   * - reg_addr, reg_wdata, reg_we, reg_rdata
+     - in, out
+     - register bus of lindrel_ctrl, clk_ref domain
+   * - lock
+     - out
+     - lock of lindrel_ctrl
+   * - clk_ref
+     - out
+     - reference after the reference buffer, for the register bus
+
+Build with ``--binary --timing --timescale 1fs/1fs`` and the sources that
+``model_harness.sources()`` lists, and run with ``+verilator+rand+reset+1``. Registers then
+start at ones, so the falling edge of rst_n reaches the asynchronous resets of the clk_dtc
+domain, which sees no clock edge during reset. The testbench must drive rst_n from 1 to 0 in
+its own process. The variables of ``lindrel_model_pkg`` can be changed after loading, for
+example ``sampler_offset_s`` for a sampler offset case or ``dtc_delay_s`` for a DTC that
+cannot span a period, and ``model.reference_shift_s`` moves the reference edges still to come.
+
+The loop bench compares the model with the transistors through
+``model_harness.step_response(params, channel_hz, band, scale, step_s, cycles, workdir)``. It
+settles the loop at the channel with band and scale held by the control register's overrides,
+lets LMS and the offset loop calibrate, moves the reference earlier by step_s right after a
+PFD comparison, and returns the DTC-minus-reference error of each of the next cycles
+comparisons.
+
+Model bench
+~~~~~~~~~~~
+
+Bench ``model`` builds the model, runs the characterisation and then these runs:
+
+Sweep
+   Every channel at 200 kHz spacing in 779 to 787, 863 to 870 and 902 to 928 MHz (208
+   channels) is written in turn to the channel register. After each write the bench waits for
+   the tracking state with lock, then for LMS (two 256-cycle means of the gain within one LSB),
+   and records the oscillator phase against the ideal channel at 1280 reference edges.
+   spur_dbc is the largest tone of that record at or above 200 kHz (detrended, Hann window),
+   as 20 log10(pi f A) for a peak time deviation A. Bandwidth and peaking come from the linear
+   loop at each channel's lock point: the tuning slope at the mean vctrl of the record, the mean
+   of the up and dn currents of the scale the logic chose, N, R, C1, C2 and a sampling delay of
+   half a reference period.
+Ripple
+   At 783.0, 868.3 and 915.0 MHz a 10 mV amplitude, 100 kHz sine is applied to one rail once the
+   loop tracks, with the gain and the trim then held. The figure is the peak-to-peak difference
+   between the phase records with and without it, after the first ripple period. Held codes
+   keep the sign-sign loops from taking another dither path in the disturbed run, which would
+   otherwise read as a few picoseconds of added jitter at any ripple frequency.
+Relock
+   At the same channels, after 1 ms of standby. The figure runs from the first reference edge
+   after standby falls to the end of the first 64-cycle window from which every window's mean
+   frequency lies within 5 ppm.
+Cold start
+   At the same channels, from the release of rst_n to the tracking state with lock, which the
+   logic enters once LMS has converged or timed out.
+
+Results
+~~~~~~~
+
 Figures from the model bench by ``signoff sim`` with no mismatch samples, each corner on its
 own characterisation of the schematic netlists. No block is drawn, so none comes from an
 extracted layout. The typ column comes from model/characterise.py at commit bfd24fe, which
