@@ -1022,6 +1022,110 @@ bench logic on commit a0c7192.
      - 4 of 4
      - codes kept, no band search, lock again 3.7 us after wake
 
+Characterisation
+----------------
+
+The model takes its parameters from ``model/characterise.py``, which simulates every block at
+one corner, or one mismatch sample, and writes them as one JSON file. It runs inside a signoff
+command bench (``python3 model/characterise.py OUT.json``), includes the header and netlist that
+signoff gives for that corner, and works in ``$SIGNOFF_DIR/charac``. Each block has one plain
+ngspice deck, ``benches/charac_BLOCK.sp``, whose parameters are ``.param`` lines, so the filled
+deck in the run folder can be rerun by hand. Every block is driven through a source impedance
+with real edges and loaded by its next stage or by that stage's input gates. A simulation that
+fails, or a figure that cannot be measured, stops the script with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key
+     - Measurement
+   * - ``vco.bands``
+     - All 16 bands in one transient, the bias block feeding the ring and 60 fF loading each
+       output. Each band climbs seven vctrl levels from ``window_low_v`` to ``window_high_v``,
+       2.5 ns a level after 8 ns at the foot, and returns to the foot. The frequency comes from
+       the rising edges of the last 2.1 ns of each level. The return shows how far the ring's
+       own bias drifted inside the band, and that drift, taken as linear in time, is removed from
+       every level. ``swing_min_v`` is the least peak-to-peak swing of ring node ``p1``.
+   * - ``window_low_v``, ``window_high_v``
+     - The replica's low level plus the threshold of an lv NMOS at 10 uA, and avdd - 0.25 V.
+   * - ``precharge_v``
+     - The pump's precharge divider into the loop filter, pump tri-stated.
+   * - ``push_avdd_hz_per_v``, ``push_vcore_hz_per_v``
+     - Band 8 at the window centre, four runs with one rail 25 mV low or high, each from its own
+       operating point, compared over the same window (23.8 to 28 ns). The bias block sees the
+       rail too, so the figure is the static pushing.
+   * - ``divider.latency_s``
+     - 1736.6 MHz from the vco_buffer's own high and low levels through 640 Ohm, the DTC as
+       load. Each output edge is traced back through the retiming clock, cell 2 and cell 1 to the
+       rising oscillator edge that launched it. The figure is the mean of an edge after a cycle
+       of 24 at nominal vcore and the pair of edges at vcore -25 mV and +25 mV (cycles of 24
+       and 29), which also give the pushing.
+   * - ``dtc.delay_s``
+     - One rising edge from rest at each code, ``in`` to ``out`` at half vcore, the clock from a
+       kit buffer, 20 fF and a kit inverter as load. The pushing moves the DTC's rail alone, at
+       code 128.
+   * - ``ref_buffer``
+     - A 64 MHz CMOS reference through 50 Ohm, ``ref`` to ``out``, the pushing on its rail alone.
+   * - ``pfd.reset_width_s``
+     - The mean width of up and dn at zero skew, loaded by the pump's input gates.
+   * - ``pfd.sampler_offset_s``, ``trim_step_s``, ``trim_zero_code``
+     - The skew of the DTC edge after the reference at which the sampler's output changes,
+       found by bisection at trim codes 128 (to 0.8 ps), 0 and 255 (to 3 ps). The decision skew
+       at code c is ``sampler_offset_s - (c - trim_zero_code) * trim_step_s``, with
+       ``trim_zero_code`` = 128.
+   * - ``cp.up_a``, ``cp.dn_a``
+     - Four pumps, one a scale, with vctrl held at five levels across the window. At each level
+       up and dn are pulsed twice, 100 ps apart in width around the PFD's reset width, and the
+       current is the slope of the delivered charge against pulse width. That slope is the
+       pump's gain in the locked loop, where both pulses are near the reset width.
+   * - ``cp.leak_standby_a``
+     - Operating point of a pump with en low at the window centre, positive into the filter.
+   * - ``lpf``
+     - The admittance of the filter from 1 kHz to 100 MHz, fitted with R in series with C1,
+       beside C2, to within 0.02%. The netlist is checked to hold one rppd and two cap_cmim.
+
+Results
+~~~~~~~
+
+From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER``), schematic
+netlists with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+   * - band 0 at the window foot, band 15 at the top
+     - 1052 MHz, 3581 MHz
+   * - band 8 at the window centre
+     - 1689 MHz
+   * - oscillator pushing by avdd
+     - -736 MHz/V
+   * - divider latency, its vcore pushing
+     - 1131 ps, -864 ps/V
+   * - DTC span, code 0 to 255
+     - 1005 ps
+   * - reference buffer delay, its vcore pushing
+     - 2055 ps, 64 ps/V
+   * - PFD reset width
+     - 853 ps
+   * - sampler offset at code 128, trim step
+     - -0.4 ps, 1.16 ps
+   * - pump slope at scale 1, window centre, up and dn
+     - 212 uA, 464 uA
+   * - loop filter R, C1, C2
+     - 8.41 kOhm, 75.2 pF, 4.04 pF
+   * - CPU time of the whole characterisation
+     - 393 s
+
+The pump's slope at the reset width is two to six times its static current, because a pulse of
+0.85 ns barely outlasts the level shifters, so each extra picosecond of width still adds more
+switch-on time. In the low bands the ring drifts by up to 11% between the start of a band and
+its return, where it leaves its full swing at the top of the window. Band 8 at the window centre
+reads 1689 MHz in the tuning run and about 1700 MHz after 28 ns from its own operating point,
+because the cascode bias of the ring settles over tens of nanoseconds after every band change.
+
 Known limits of this revision
 -----------------------------
 
@@ -1087,10 +1191,9 @@ reference buffer through their pushing figures.
 The parameters of a corner are the JSON file that ``model/characterise.py`` writes from block
 simulations at that corner. ``model/model_harness.py`` checks it and writes the flat file that
 the model loads with ``+params=FILE``. A missing key, a list of the wrong length, a value that
-is not a finite number and an unknown record in the flat file stop the run. Until the
-characterisation lands, the bench runs at typ alone on the stand-in file
+is not a finite number and an unknown record in the flat file stop the run. The stand-in file
 ``tests/cases/model_params_standin.json``, typed from this datasheet and the architecture by
-its generator script, and stops at every other corner.
+its generator script, serves the model's tests and the logic bench, never a row.
 
 Driving the model
 ~~~~~~~~~~~~~~~~~
@@ -1160,7 +1263,74 @@ Cold start
    At the same channels, from the release of rst_n to the tracking state with lock, which the
    logic enters once LMS has converged or timed out.
 
-Figures from the model bench at typ, stand-in parameters, not characterised:
+Results
+~~~~~~~
+
+Figures from the model bench by ``signoff sim`` with no mismatch samples, each corner on its
+own characterisation of the schematic netlists. No block is drawn, so none comes from an
+extracted layout. The typ column comes from model/characterise.py at commit bfd24fe, which
+carries the revised fine tuning of the ring, and the fast column from commit 688936e, before
+that revision. Counts are over the 208 channels or the three probe channels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - typ
+     - fast
+   * - worst fractional spur (spur, at most -35 dBc)
+     - -4.4 dBc
+     - -6.3 dBc
+   * - least closed-loop bandwidth (bw_low, at least 1.0 MHz)
+     - 4.91 MHz
+     - 13.4 MHz
+   * - greatest closed-loop bandwidth (bw_high, at most 4.0 MHz)
+     - 6.46 MHz
+     - 30.9 MHz
+   * - greatest peaking (peaking, at most 2.5 dB)
+     - 3.49 dB
+     - 14.7 dB
+   * - ripple on avdd (ripple_avdd, at most 30 ps)
+     - 274 ps
+     - 45,800 ps
+   * - ripple on vcore (ripple_vcore, at most 30 ps)
+     - 17.7 ps
+     - 11.7 ps
+   * - relock after 1 ms of standby (relock, at most 5 us)
+     - 6.09 us
+     - 30.0 us, 2 of 3 never relocked
+   * - cold start (cold_start, stretch, at most 40 us)
+     - 64.1 us, none of 3 locked
+     - 64.1 us, 2 of 3 never locked
+   * - channels without lock (model_channels_locked, at most 0)
+     - 208
+     - 142
+   * - CPU for one channel (model_cpu, at most 2 s)
+     - 0.24 s
+     - 0.22 s
+   * - characterisation CPU
+     - 562 s
+     - 523 s
+
+The model follows the blocks as characterised, and three of their figures keep the loop out
+of lock. The pump delivers 212 uA up and 464 uA down at scale 1 and typ, on pulses of the
+loop's width, against 93 uA nominal. With a 0.85 ns reset width the loop therefore settles
+with the DTC edge 1.03 ns late (step run of the model at 1736.6 MHz, typ), outside the 0.5 ns
+lock window, so lock never comes, the offset loop runs the trim to 0 and LMS fails. The same
+currents, two to five times nominal, put the bandwidth at 4.9 to 6.5 MHz at typ, and at 13 to
+31 MHz at fast with the steep curves of the ring before its revision. The ring's frequency
+moves by -789 MHz/V of avdd at typ and -2,250 MHz/V at fast, which sets the avdd ripple
+figure. At fast, band search lands in band 0 for 142 channels, in the small-swing mode of the
+ring before its revision. The vcore figure follows the divider's pushing (-0.86 ns/V at typ),
+which the reference buffer (+0.06 ns/V) does not balance.
+
+At slow the characterisation stopped, so the model did not run there: at commit 688936e the
+sampler's decision lay at the end of its trim search, and at e760396 the divider's deck ended
+with an ngspice error. Fast was not run again on bfd24fe.
+
+With the stand-in parameters, which follow the plan, the same logic and model give the
+figures below (model bench at typ, stand-in parameters, not characterised). They show the
+model and the logic working together, and count for no row.
 
 .. list-table::
    :header-rows: 1

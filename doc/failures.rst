@@ -35,14 +35,46 @@ Divider operating point with self-heating
    With the kit's self-heating on, the divider's HBTs drove the operating point to NaN. Every
    npn13G2 of the divider carries selft=0, about 0.1 mW a device.
 
-Oscillator in a small-swing mode (open)
-   In the low bands near the top of the fine-tune window, the ring leaves its 0.8 V swing and
-   oscillates in a small-swing mode up to 3.6 GHz at typ and 5 GHz at fast (vco bench:
-   curve_ok = 0, swing_min_v = 0.21 at typ). The fixed active resistor cancels the latch at a
-   lower vctrl in the low bands than in the high ones. Replacing the active resistor by a
-   vctrl-driven tail leg gave continuous curves in every band at typ and slow, but the
-   specification tunes the ring through the active resistor, so that change was withdrawn.
-   The fault stays open, and the osc_overlap figure still counts the small-swing points.
+Fine tune late, steep and collapsing in the low bands
+   The first ring had one 1 um by 1 um lv NMOS active resistor a cell with its gate on vctrl,
+   the same in every band. It conducts at the output crossing only once vctrl passes the output
+   common mode plus its threshold, about 1.8 V at typ, so the vco bench at typ read a flat tune
+   below 1.75 V and 640 MHz/V near 2.1 V in band 8 (1698 to 1860 MHz from 1.53 to 2.13 V). In
+   bands 0 to 5 it cancelled the latch before the pump ceiling, and the ring dropped into a
+   small-swing mode (3.6 GHz and 0.21 V at typ, 5 GHz and 0.15 V at fast), where the band choice
+   at fast then landed. The tune is now split in two. A device whose gate is a copy of vctrl
+   raised by a PMOS follower covers the low half of the window, and its gate is clamped near
+   vring + 0.45 V. A degenerated device on vctrl itself covers the high half. Both have legs
+   switched with band1 to band3.
+
+Fine-tune gain falling with the band
+   With the two devices the same in every band, sweeps of the schematic at typ with the vco
+   bench's stimulus were linear within a band, but the gain fell from about 250 MHz/V in band 0
+   to 80 MHz/V in band 5 and 70 MHz/V in band 10 (69 MHz over the window against an 84 MHz band
+   step), because the latch of a band with more tail current needs more conductance to move.
+   Legs binary-weighted with all four band bits, 8, 4, 2 and 1 fifths of the base devices,
+   overshot: band 10 left its full swing at 1.8 V (3.5 GHz, 0.48 V). Legs on band2 and band3
+   alone left band 3 at 85 to 130 MHz/V and 7 MHz of overlap with band 4. The legs now follow
+   band1 to band3 with caps near 20, 30 and 40 uS set by rppd degeneration.
+
+Ring slowed by its fine-tune legs
+   Legs built from long devices and long resistors (about 8 um2 of gate a cell) loaded each
+   ring node with tens of fF, and band 15 fell to 2000 to 2200 MHz at typ, too low to keep 20%
+   above 1900 MHz at slow. The leg devices are now 0.15 um wide and at most 1.5 um long, and
+   the base tail leg has 15 units rather than 14.
+
+Ring that never powered down
+   After ring_en fell, vring rose to about 2.0 V within 30 ns at typ and slow (reset bench),
+   because the pass device's gate floated with its amplifier unbiased, while vbp was pulled to
+   vss, so the lv loads and latch saw about 2.0 V from gate to source. In reset a level-shifted
+   copy of en now pulls the pass device's gate to avdd, vbp is tied to vring, and vring is
+   pulled to vss within about 0.1 us, as fast as the pump empties vctrl. The filtered references
+   stay charged in reset, so vring is back within a few reference cycles of ring_en.
+
+Reset bench without an operating point at fast
+   The first reset bench borrowed the loop bench's operating-point hints, which did not converge
+   at fast. It is now a plain deck with the bias block, oscillator, pump and filter as
+   transistors and the control lines driven through kit inverters.
 
 Divider edges that depend on the ratio history
    With the ratio changed on every cycle, the interval between output edges deviated from N
@@ -139,9 +171,9 @@ Model
 Divider edges that ignored the count
    In the first model build around lindrel_ctrl, the divider edges stayed evenly spaced while
    the ratio alternated, so the phase error at the PFD grew by the DTC code each cycle (model
-   bench, typ, stand-in parameters). The oscillator toggled its count output inside a task that its timer
-   process called, and under Verilator the divider saw the change only at the next reference
-   edge. Every port that a timer process writes is now written in the process itself.
+   bench, typ, stand-in parameters). The oscillator toggled its count output inside a task that
+   its timer process called, and under Verilator the divider saw the change only at the next
+   reference edge. Every port that a timer process writes is now written in the process itself.
 
 LMS and the offset loop never reset
    The clk_dtc registers keep their first value through reset, because their clock does not
@@ -262,3 +294,43 @@ Sampler trim step at fast (open)
    at fast, 1.58 ps at typ and 2.57 ps at slow (pfd bench). At fast the 255 steps span 259 ps,
    short of the +-150 ps that the sampler and static offset rows allow. A slope driver about
    1.2 times narrower would put every corner within 1.18 to 3.3 ps, and has not been run.
+
+Characterisation
+----------------
+
+Tuning curves drifting after a band change
+   The first characterisation stepped vctrl through each band after 4 ns at the foot. The ring
+   kept drifting for tens of nanoseconds after every band change, because its cascode bias is
+   a large gate load on a 50 uA diode, and band 9 rose from 1730 to 1880 MHz at a fixed vctrl
+   (charac bench, typ). Each band now starts with 8 ns at the foot and ends with a return to
+   it, and the drift between the two is removed from every level.
+
+Ring stopped in a low band
+   With odd bands swept down the window, band 7 started at the top in the small-swing mode and
+   stopped oscillating on the way down, because lowering vctrl does not restart a ring (charac
+   bench, typ). Every band now climbs from the foot, with a current kick on one ring node at
+   the start of the band and at the return.
+
+Supply pushing read as zero
+   The four pushing runs chose their rail by comparing the run's name in the deck's control
+   block, and every comparison held, so all four ran at the same supplies and both pushing
+   figures were zero (charac bench, typ). The runs are now numbered and each rail is computed
+   from the number.
+
+Pump pulses that never came
+   The up and dn waveforms were built from ngspice's vector(), which counts up from zero rather
+   than filling with zeros, so both inputs sat high from the start and no pulse reached the
+   pump (charac bench, typ). The waveforms now start from zero times the vector.
+
+Sampler runs in gmin stepping
+   With the pump as the PFD's load, every bisection run of the sampler spent most of its time
+   finding the operating point, and the PFD deck took 5 minutes (charac bench, typ). Starting
+   from zero instead moved the sampler's decision by 75 ps, because the trim delay lines were
+   still charging. The pump is replaced by its input gates, which is all that up and dn drive,
+   and each run keeps its operating point.
+
+Divider latency guessed at a low frequency
+   The divider's output phase repeats every input period, so the launching edge was first named
+   by a second run at 0.4 GHz. The latency there was 2090 ps against 1131 ps at 1736.6 MHz, and
+   the guess was two periods out (charac bench, typ). Each output edge is now traced back
+   through the retiming clock and both CML cells to its launching edge.
