@@ -22,7 +22,13 @@ xr1 vtop vhigh vss rppd w=0.5u l=13.2u $ 0.4 V at 50 uA
 xr2 vhigh vbase vss rppd w=0.5u l=6.6u $ 0.2 V at 50 uA
 xr3 vbase vbe vss rppd w=0.5u l=6.6u $ 0.2 V, sets the base bias above V_be
 xqd vbe vbe vss vss npn13G2 Nx=1 selft=0 $ one emitter at 50 uA sits close to a ring HBT at its peak current
-xrr vtop vref vss rppd w=0.5u l=500u $ filters the vring reference with xcr
+
+* vring reference from a copy of the string, because in reset the ring bases pull vbase and vtop down
+* and the filtered reference would then take microseconds to recover
+xpsr vtopr pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA, as xps
+xr4 vtopr vber vss rppd w=0.5u l=26.4u $ 0.8 V at 50 uA, the whole of xr1 to xr3
+xqr vber vber vss vss npn13G2 Nx=1 selft=0 $ as xqd
+xrr vtopr vref vss rppd w=0.5u l=500u $ filters the vring reference with xcr
 xcr vref vss cap_cmim w=80u l=80u $ 9.6 pF, 65 kHz with xrr
 
 * vring regulator

@@ -71,6 +71,31 @@ Ring that never powered down
    pulled to vss within about 0.1 us, as fast as the pump empties vctrl. The filtered references
    stay charged in reset, so vring is back within a few reference cycles of ring_en.
 
+vring reference pulled down in reset
+   With vring low, the ring bases forward-bias their collectors and load vbase, so in a part run
+   of the reset deck at typ the string top fell to 1.36 V in reset, and vring came back only to
+   1.31 V, to recover over the 2.5 us of its reference filter. The vring reference now has its
+   own copy of the V_be + 0.8 V string, held at 1.61 V in reset, and vring returns to 1.55 V
+   within about 20 ns of ring_en.
+
+Operating point of band 15 with self-heating
+   The vco bench at typ stopped at band 15 at the window centre, where the transient's operating
+   point did not converge (gmin and source stepping failed, with the string's diode HBT named).
+   As in the divider, self-heating is now off in every HBT of the oscillator, whose largest
+   dissipation is about 1.2 mW.
+
+Swing of the top bands at fast (open)
+   At fast the bands spread to 3.6 GHz, and in bands 13 to 15 the fine-tune legs take the swing
+   down to 0.58 V at the pump ceiling (vco bench, fast). Dropping the band2 leg in bands 12 to
+   15 raised it from 0.56 V, but not to the 0.6 V that the bench asks, and band 15 then lacks
+   reach above its centre. The gain spread where channels lock is 2.26 there.
+
+Reset deck stopping at the release of vctrl_dis (open)
+   The standalone reset deck stops with a time step too small at the instant vctrl_dis is
+   released (78 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop with
+   it, and slower edges, gear integration, a looser reltol and self-heating on the replica did
+   not help, so no gate figure is printed yet.
+
 Reset bench without an operating point at fast
    The first reset bench borrowed the loop bench's operating-point hints, which did not converge
    at fast. It is now a plain deck with the bias block, oscillator, pump and filter as
