@@ -16,7 +16,7 @@ Operation
 ---------
 
 The oscillator covers the band plan with 16 tail-current bands, and vctrl fine-tunes within a
-band through an NMOS active resistor across each cell's outputs. The band for a channel is the
+band through NMOS active resistors across each cell's outputs. The band for a channel is the
 one whose frequency at the centre of the fine-tune window lies nearest the channel. The pump
 current scale (x0.7 to x1.4) is chosen per band from the measured oscillator gain, so that the
 loop gain stays near its nominal value.
@@ -78,9 +78,10 @@ on the schematic (bench named in the last column), with the bias currents fed fr
      - bias
    * - vco
      - three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads,
-       latch, NMOS active resistor on vctrl), replica bias with vring regulator, CML buffer
-     - 89 MOS, 10 HBT
-     - 3.73 mA avdd (band 8, window centre)
+       latch, NMOS active resistors on vctrl and on a raised copy, with band legs), replica
+       bias with vring regulator, CML buffer
+     - 142 MOS, 10 HBT, 6 kit cells
+     - 3.99 mA avdd (band 8, window centre)
      - vco
    * - div2
      - two CML latches, I and Q at half the oscillator frequency
@@ -206,23 +207,152 @@ cycles as wrong. Both points stand in the pending list.
 
 .. image:: lock_transient.png
 
-Tuning curves
--------------
+Oscillator
+----------
+
+Each ring cell is a four-emitter npn13G2 pair over a cascoded sg13_hv tail, with lv PMOS
+symmetric loads and a cross-coupled latch from vring. The tail has a base leg of 15 units of
+46 uA and legs of 8, 4, 2 and 1 steps of 31 uA switched by band[3:0], so a cell draws 0.69 mA in
+band 0 and 1.16 mA in band 15. ring_bias copies the tail at one tenth in a replica half-cell,
+whose folded-cascode amplifier sets the load bias for a 0.8 V swing, and an sg13_hv PMOS pass
+device holds vring at V_be + 0.8 V. Self-heating is turned off in the model of every HBT of the
+oscillator, because with it the operating point of band 15 at the window centre did not
+converge.
+
+An active resistor across a cell's outputs conducts at the output crossing only once its gate
+is a threshold above the output common mode, about 1.8 V at typ, which lies in the middle of the
+window. The window is therefore tuned by two groups of lv NMOS active resistors:
+
+- The low half is tuned by devices whose gate is vraised, a copy of vctrl lifted about 0.45 V by
+  an lv PMOS follower in ring_bias. A second follower from vring takes the current once vctrl
+  passes vring, so vraised never runs more than about 0.5 V above vring.
+- The high half is tuned by devices on vctrl itself, each with 5 to 25 kOhm of rppd on either
+  side, which flattens their conductance near the pump ceiling.
+
+Both groups have legs switched with the band, capped near 40 uS (band3), 30 uS (band2, left off
+in bands 12 to 15) and 20 uS (band1). Their gates are passed from vctrl and vraised by sg13_hv
+PMOS switches driven through level shifters, and an off leg rests near vbase, below its turn-on.
+Only gates reach vctrl, so the oscillator draws no DC current from the filter in any band.
+
+The vco bench measures every band at five vctrl points from the window floor (the replica's low
+level plus an lv NMOS threshold) to the pump ceiling (avdd - 0.25 V). Its figures below come from
+the schematic with estimated wire loads, run by ``signoff sim signoff/lindrel.toml vco --corner
+CORNER``. The fast column was run on commit 22b4968, before the vring reference moved to its own
+string, and the typ and slow columns on the netlist of this revision. The gain spread counts the
+segments that a channel can lock in, inside 1558 to 1856 MHz and within half a step of the band's centre.
+The band reach is the least reach above or below a band's centre, less half the step to its
+neighbours. Only points of at least 0.6 V swing count for the overlap and the reach, because the
+ring tap reaches vco_buffer halved, and 0.6 V keeps its pair fully switched (4.6 V_T at 85 C)
+with a margin of 2, so div2 and the divider's first CML cell get their full swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - typ
+     - slow
+     - fast
+   * - band 0 at the window floor (osc_low, at most 1520 MHz)
+     - 1188 MHz
+     - 1073 MHz
+     - 1333 MHz
+   * - band 15 at the pump ceiling (osc_high, at least 1900 MHz)
+     - 2594 MHz
+     - 1990 MHz
+     - 3587 MHz
+   * - least overlap of neighbours (osc_overlap, at least 15 MHz)
+     - 58.5 MHz
+     - 32.2 MHz
+     - 72.9 MHz
+   * - least swing (vco_swing_min, at least 0.6 V)
+     - 0.707 V
+     - 0.720 V
+     - 0.579 V, missed
+   * - fine-tune gain where channels lock
+     - 131 to 249 MHz/V
+     - 102 to 252 MHz/V
+     - 120 to 271 MHz/V
+   * - gain spread (vco_gain_spread, at most 2)
+     - 1.90
+     - 2.47, missed
+     - 2.26, missed
+   * - band reach margin (vco_band_reach, at least 0)
+     - 5.0 MHz
+     - 11.7 MHz
+     - -80 MHz, missed
+   * - largest lv gate voltage, every band and point (vco_gate_stress, at most 1.65 V)
+     - 1.52 V
+     - 1.55 V
+     - 1.51 V
+   * - window, floor to ceiling
+     - 1.36 to 2.25 V
+     - 1.35 to 2.12 V
+     - 1.38 to 2.38 V
+   * - avdd current, band 8 at the window centre
+     - 3.99 mA
+     - 4.04 mA
+     - 4.02 mA
+
+The slow and cold crossing (ss, -40 C, 2.375 V and 1.14 V) was run as ``signoff sim
+signoff/lindrel.toml vco --corner slow --at temp=-40``. The transient operating point failed to
+converge at 6 of the first 19 band and vctrl points, with Newton reaching NaN in the replica and
+string HBTs, and the run was stopped, so it gives no figures. Band 0 ran at every point, from
+1336 MHz at the window floor (1.49 V) to 1421 MHz at the pump ceiling (2.125 V).
+
+At slow the top of band 15 is 1990 MHz, which meets osc_high on the schematic but keeps only 5%
+of the 20% above 1900 MHz that extraction is expected to take.
+
+At fast the bands spread to 3.6 GHz, and in bands 13 to 15 the swing falls to 0.58 V near the
+top of the window. Those points drop out of the reach of band 15, which is why the reach is
+missed there. No channel locks in those bands.
+
+The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vctrl (V)
+     - 1.360
+     - 1.582
+     - 1.805
+     - 2.027
+     - 2.250
+   * - band 7 at typ (MHz)
+     - 1672.5
+     - 1722.2
+     - 1773.6
+     - 1825.2
+     - 1855.1
 
 .. image:: tuning_curves.png
 
-The curves come from the vco bench at typ (schematic), three points a band: the low end,
-centre and top of the fine-tune window. In bands 0 to 5 the top point is a small-swing mode of
-the ring, not its 0.8 V oscillation, and the bench flags it (curve_ok = 0, swing_min_v 0.21 V).
-The fixed active resistor cancels the latch at a lower vctrl in the low bands than in the high
-ones. The loop at typ runs in band 8, whose curve is continuous.
+Power-down and reset
+~~~~~~~~~~~~~~~~~~~~
+
+When ring_en is low, a level-shifted copy of en pulls the pass device's gate to avdd, vring is
+pulled to vss in about 0.1 us, and vbp is tied to vring, so that the load gates follow it down.
+The tail reference and the vring reference stay biased in reset. The vring reference is taken
+from its own copy of the V_be + 0.8 V string, because the ring bases pull the first string down
+while vring is low. With both references charged, vring returns to 1.55 V within about 20 ns of
+ring_en at typ (a part run of the reset deck), so vctrl can be precharged after the logic's
+short hold.
+
+The reset bench (``benches/reset.sp``) runs the bias block, oscillator in band 15, pump and
+filter as transistors, with ring_en, vctrl_dis, vctrl_pre, pump_en and up driven through kit
+inverters in the sequence the logic drives them: ring_en rises, vctrl_dis is released three
+reference cycles later together with the precharge, the pump then drives vctrl to its ceiling,
+and ring_en, vctrl_dis and pump_en change together on one reference edge for the reset. It
+prints the largest voltage from any lv gate of the ring to its source or drain in each phase.
+In this revision the deck stops with a time step too small at the release of vctrl_dis, so it
+prints no figure yet.
 
 Known limits of this revision
 -----------------------------
 
-- The ring leaves its swing in the low bands near the top of the window at every corner.
-- A reset from lock stresses the active-resistor gates to 1.72 V at typ (limit 1.65 V), with
-  vctrl at the pump ceiling. vring does not fall when ring_en drops.
+- At fast the ring's swing falls to 0.58 V near the top of the window in bands 13 to 15, and
+  the gain spread where channels lock is 2.26 (2.47 at slow).
+- At slow band 15 tops out at 1990 MHz on the schematic, short of the 20% margin for extraction.
+- The reset bench prints no figure yet (see Power-down and reset).
 - The PFD pulses are 0.58 to 1.12 ns wide at zero phase error, because the pump's level
   shifters need that long, and the pump is on for 5 to 7% of each cycle.
 - The loop is closed at typ only. Slow and fast, the model, the noise budget, standby, the

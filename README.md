@@ -33,12 +33,16 @@ describes both runs).
 | lock_typ_phase, rms phase error at the PFD | at most 10 ps | 3.09 ps | typ | loop bench, settling run |
 | power_active, both rails, locked at 1736.6 MHz | at most 28 mW | 18.4 mW | typ | loop bench, transistor run |
 | ref_spur (stretch) | at most -45 dBc | -52.8 dBc | typ | loop bench, settling run (vctrl ripple through the measured gain) |
-| osc_low | at most 1520 MHz | 1049 / 930 / 1185 MHz | typ / slow / fast | vco bench |
-| osc_high | at least 1900 MHz | 3056 / 2395 / 5062 MHz | typ / slow / fast | vco bench |
-| osc_overlap | at least 15 MHz | 106 / 38 / 401 MHz | typ / slow / fast | vco bench, counting small-swing points in the low bands |
+| osc_low | at most 1520 MHz | 1188 / 1073 / 1333 MHz | typ / slow / fast | vco bench |
+| osc_high | at least 1900 MHz | 2594 / 1990 / 3587 MHz | typ / slow / fast | vco bench |
+| osc_overlap | at least 15 MHz | 58.5 / 32.2 / 72.9 MHz | typ / slow / fast | vco bench, full-swing points only |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
 | divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
-| reset_gate_stress (own row) | at most 1.65 V | 1.72 / 1.70 V, missed | typ / slow | reset bench |
+| vco_swing_min (own row) | at least 0.6 V | 0.707 / 0.720 / 0.579 V, missed at fast | typ / slow / fast | vco bench |
+| vco_gain_spread (own row) | at most 2 | 1.90 / 2.47 / 2.26, missed at slow and fast | typ / slow / fast | vco bench |
+| vco_band_reach (own row) | at least 0 MHz | 5.0 / 11.7 / -80 MHz, missed at fast | typ / slow / fast | vco bench |
+| vco_gate_stress (own row) | at most 1.65 V | 1.52 / 1.55 / 1.51 V | typ / slow / fast | vco bench |
+| reset_gate_stress (own row) | at most 1.65 V | no figure, the reset deck stops at the release of vctrl_dis | typ | reset bench |
 
 Every other row of the specification is open and stands in `signoff/pending` with its reason,
 among them the model rows, jitter, standby current, the logic rows, and lock at slow and fast.
