@@ -81,7 +81,7 @@ on the schematic (bench named in the last column), with the bias currents fed fr
        latch, NMOS active resistors on vctrl and on a raised copy, with band legs), replica
        bias with vring regulator, CML buffer
      - 142 MOS, 10 HBT, 6 kit cells
-     - 3.99 mA avdd (band 8, window centre)
+     - 4.05 mA avdd (band 8, window centre)
      - vco
    * - div2
      - two CML latches, I and Q at half the oscillator frequency
@@ -253,31 +253,31 @@ with a margin of 2, so div2 and the divider's first CML cell get their full swin
      - slow
      - fast
    * - band 0 at the window floor (osc_low, at most 1520 MHz)
-     - 1188 MHz
+     - 1189 MHz
      - 1073 MHz
      - 1333 MHz
    * - band 15 at the pump ceiling (osc_high, at least 1900 MHz)
-     - 2594 MHz
+     - 2572 MHz
      - 1990 MHz
      - 3587 MHz
    * - least overlap of neighbours (osc_overlap, at least 15 MHz)
-     - 58.5 MHz
+     - 59.5 MHz
      - 32.2 MHz
      - 72.9 MHz
    * - least swing (vco_swing_min, at least 0.6 V)
-     - 0.707 V
+     - 0.708 V
      - 0.720 V
      - 0.579 V, missed
    * - fine-tune gain where channels lock
-     - 131 to 249 MHz/V
+     - 131 to 250 MHz/V
      - 102 to 252 MHz/V
      - 120 to 271 MHz/V
    * - gain spread (vco_gain_spread, at most 2)
-     - 1.90
+     - 1.91
      - 2.47, missed
      - 2.26, missed
    * - band reach margin (vco_band_reach, at least 0)
-     - 5.0 MHz
+     - 6.1 MHz
      - 11.7 MHz
      - -80 MHz, missed
    * - largest lv gate voltage, every band and point (vco_gate_stress, at most 1.65 V)
@@ -289,7 +289,7 @@ with a margin of 2, so div2 and the divider's first CML cell get their full swin
      - 1.35 to 2.12 V
      - 1.38 to 2.38 V
    * - avdd current, band 8 at the window centre
-     - 3.99 mA
+     - 4.05 mA
      - 4.04 mA
      - 4.02 mA
 
@@ -318,11 +318,11 @@ The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
      - 2.027
      - 2.250
    * - band 7 at typ (MHz)
-     - 1672.5
-     - 1722.2
-     - 1773.6
-     - 1825.2
-     - 1855.1
+     - 1669.2
+     - 1718.9
+     - 1770.4
+     - 1822.0
+     - 1851.9
 
 .. image:: tuning_curves.png
 

@@ -33,14 +33,14 @@ describes both runs).
 | lock_typ_phase, rms phase error at the PFD | at most 10 ps | 3.09 ps | typ | loop bench, settling run |
 | power_active, both rails, locked at 1736.6 MHz | at most 28 mW | 18.4 mW | typ | loop bench, transistor run |
 | ref_spur (stretch) | at most -45 dBc | -52.8 dBc | typ | loop bench, settling run (vctrl ripple through the measured gain) |
-| osc_low | at most 1520 MHz | 1188 / 1073 / 1333 MHz | typ / slow / fast | vco bench |
-| osc_high | at least 1900 MHz | 2594 / 1990 / 3587 MHz | typ / slow / fast | vco bench |
-| osc_overlap | at least 15 MHz | 58.5 / 32.2 / 72.9 MHz | typ / slow / fast | vco bench, full-swing points only |
+| osc_low | at most 1520 MHz | 1189 / 1073 / 1333 MHz | typ / slow / fast | vco bench |
+| osc_high | at least 1900 MHz | 2572 / 1990 / 3587 MHz | typ / slow / fast | vco bench |
+| osc_overlap | at least 15 MHz | 59.5 / 32.2 / 72.9 MHz | typ / slow / fast | vco bench, full-swing points only |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
 | divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
-| vco_swing_min (own row) | at least 0.6 V | 0.707 / 0.720 / 0.579 V, missed at fast | typ / slow / fast | vco bench |
-| vco_gain_spread (own row) | at most 2 | 1.90 / 2.47 / 2.26, missed at slow and fast | typ / slow / fast | vco bench |
-| vco_band_reach (own row) | at least 0 MHz | 5.0 / 11.7 / -80 MHz, missed at fast | typ / slow / fast | vco bench |
+| vco_swing_min (own row) | at least 0.6 V | 0.708 / 0.720 / 0.579 V, missed at fast | typ / slow / fast | vco bench |
+| vco_gain_spread (own row) | at most 2 | 1.91 / 2.47 / 2.26, missed at slow and fast | typ / slow / fast | vco bench |
+| vco_band_reach (own row) | at least 0 MHz | 6.1 / 11.7 / -80 MHz, missed at fast | typ / slow / fast | vco bench |
 | vco_gate_stress (own row) | at most 1.65 V | 1.52 / 1.55 / 1.51 V | typ / slow / fast | vco bench |
 | reset_gate_stress (own row) | at most 1.65 V | no figure, the reset deck stops at the release of vctrl_dis | typ | reset bench |
 
