@@ -33,12 +33,11 @@ describes both runs).
 | lock_typ_phase, rms phase error at the PFD | at most 10 ps | 3.09 ps | typ | loop bench, settling run |
 | power_active, both rails, locked at 1736.6 MHz | at most 28 mW | 18.4 mW | typ | loop bench, transistor run |
 | ref_spur (stretch) | at most -45 dBc | -52.8 dBc | typ | loop bench, settling run (vctrl ripple through the measured gain) |
-| osc_low | at most 1520 MHz | 1049 / 930 / 1185 MHz | typ / slow / fast | vco bench |
-| osc_high | at least 1900 MHz | 3056 / 2395 / 5062 MHz | typ / slow / fast | vco bench |
-| osc_overlap | at least 15 MHz | 106 / 38 / 401 MHz | typ / slow / fast | vco bench, counting small-swing points in the low bands |
+| osc_low | at most 1520 MHz | 1189 / 1073 / 1333 MHz | typ / slow / fast | vco bench |
+| osc_high | at least 1900 MHz | 2572 / 1990 / 3587 MHz | typ / slow / fast | vco bench |
+| osc_overlap | at least 15 MHz | 59.5 / 32.2 / 72.9 MHz | typ / slow / fast | vco bench, full-swing points only |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
 | divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
-| reset_gate_stress (own row) | at most 1.65 V | 1.72 / 1.70 V, missed | typ / slow | reset bench |
 | logic_bench, failed checks | 0 | 0 of 51 | model at typ, stand-in parameters | logic bench |
 | logic_reset, unknown output bits | 0 | 0 | Icarus | logic bench |
 | bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA | typ / slow / fast | bias bench |
@@ -57,6 +56,11 @@ each corner, on the benches and circuits of this revision.
 | sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.58 / 2.57 / 1.02 ps, missed at fast | typ / slow / fast | pfd bench |
 | cp_mismatch (own row) | at most 6% | 7.1 / 9.6 / 4.0%, missed at typ and slow | typ / slow / fast | cp bench, top of the window |
 | cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA | typ / slow / fast | cp bench |
+| vco_swing_min (own row) | at least 0.6 V | 0.708 / 0.720 / 0.579 V, missed at fast | typ / slow / fast | vco bench |
+| vco_gain_spread (own row) | at most 2 | 1.91 / 2.47 / 2.26, missed at slow and fast | typ / slow / fast | vco bench |
+| vco_band_reach (own row) | at least 0 MHz | 6.1 / 11.7 / -80 MHz, missed at fast | typ / slow / fast | vco bench |
+| vco_gate_stress (own row) | at most 1.65 V | 1.52 / 1.55 / 1.51 V | typ / slow / fast | vco bench |
+| reset_gate_stress (own row) | at most 1.65 V | no figure, the reset deck stops at the release of vctrl_dis | typ | reset bench |
 
 Every other row of the specification is open and stands in `signoff/pending` with its reason,
 among them the model rows, jitter, standby current, the logic's flow rows, and lock at slow and fast.
