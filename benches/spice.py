@@ -64,7 +64,35 @@ def failures(log_text):
             if any(pattern.search(line) for pattern in FAILURE_PATTERNS)]
 
 
-def write_deck(deck_body, name, workdir):
+PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def fill(template, values):
+    """Body of a plain deck, its title dropped and its .param lines set from values."""
+    template = Path(template)
+    lines = template.read_text().splitlines()
+    if len(lines) < 2 or lines[0].startswith("."):
+        raise ValueError(f"{template} has no title line")
+    remaining = dict(values)
+    body = []
+    for line in lines[1:]:
+        match = PARAM_LINE.match(line)
+        if match and match.group(1) in remaining:
+            value = remaining.pop(match.group(1))
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+                raise ValueError(f"parameter {match.group(1)} is not a number: {value!r}")
+            if not np.isfinite(value):
+                raise ValueError(f"parameter {match.group(1)} is {value}")
+            line = f".param {match.group(1)}={value:.10g}"
+        elif match and match.group(1) in values:
+            raise ValueError(f"{template} sets {match.group(1)} twice")
+        body.append(line)
+    if remaining:
+        raise ValueError(f"{template} has no .param line for {', '.join(sorted(remaining))}")
+    return "\n".join(body) + "\n"
+
+
+def write_deck(deck_body, name, workdir, includes=()):
     """Write workdir/name.sp and its .spiceinit, returning the deck path."""
     if not name or "/" in name or name.startswith("."):
         raise ValueError(f"bad deck name {name!r}")
@@ -77,10 +105,11 @@ def write_deck(deck_body, name, workdir):
     if not re.search(r"^\s*\.end\s*$", body, re.IGNORECASE | re.MULTILINE):
         body += "\n.end"
     deck = workdir / f"{name}.sp"
+    extra = "".join(f'.include "{Path(path).resolve()}"\n' for path in includes)
     deck.write_text(f"lindrel {name}\n"
                     f'.include "{header}"\n'
                     f'.include "{netlist}"\n'
-                    f"{body}\n")
+                    f"{extra}{body}\n")
 
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     init += [f"osdi '{path}'" for path in _osdi_paths()]
@@ -88,10 +117,10 @@ def write_deck(deck_body, name, workdir):
     return deck
 
 
-def run(deck_body, name, workdir, timeout=None, expect=None):
+def run(deck_body, name, workdir, timeout=None, expect=None, includes=()):
     """Run one ngspice deck in workdir and check that it finished."""
     workdir = Path(workdir)
-    deck = write_deck(deck_body, name, workdir)
+    deck = write_deck(deck_body, name, workdir, includes)
     log = workdir / f"{name}.log"
     if expect is None:
         expect = [f"{name}.raw"]

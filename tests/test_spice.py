@@ -12,8 +12,17 @@ import measure
 import spice
 
 OSDI = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not OSDI.is_dir(),
-                                   reason="ngspice or the PDK OSDI models are not installed")
+
+
+def needs_ngspice(test):
+    """A test that runs ngspice fails, rather than skips, where ngspice or the kit is missing."""
+    def checked(*args, **kwargs):
+        assert shutil.which("ngspice") is not None, "ngspice is not installed"
+        assert OSDI.is_dir(), f"the PDK OSDI models are not under {OSDI}"
+        return test(*args, **kwargs)
+    checked.__name__ = test.__name__
+    checked.__signature__ = __import__("inspect").signature(test)
+    return checked
 
 RC_BODY = """\
 vin in 0 pulse(0 {vdd} 1n 1p 1p 10n 20n)
@@ -179,3 +188,65 @@ def test_read_raw_truncated_ngspice_file(corner):
     raw.write_bytes(raw.read_bytes()[:-12])
     with pytest.raises(spice.RawFileError, match="truncated"):
         spice.read_raw(raw)
+
+
+# deck templates
+
+TEMPLATE = """\
+bench title
+.param stop=6n
+.param level=0.5
+vin in 0 {level}
+.tran 2p {stop}
+.end
+"""
+
+
+def test_fill_sets_parameters_and_drops_the_title(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text(TEMPLATE)
+    body = spice.fill(template, {"stop": 8e-9, "level": 1.25})
+    lines = body.splitlines()
+    assert lines[0] == ".param stop=8e-09"
+    assert lines[1] == ".param level=1.25"
+    assert lines[2:] == TEMPLATE.splitlines()[3:]
+
+
+def test_fill_keeps_defaults_it_is_not_given(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text(TEMPLATE)
+    lines = spice.fill(template, {"level": 2}).splitlines()
+    assert lines[:2] == [".param stop=6n", ".param level=2"]
+
+
+@pytest.mark.parametrize("values", [{"missing": 1.0}, {"stop": "8n"}, {"stop": float("nan")},
+                                    {"level": True}])
+def test_fill_rejects_unknown_or_bad_values(tmp_path, values):
+    template = tmp_path / "bench.sp"
+    template.write_text(TEMPLATE)
+    with pytest.raises(ValueError):
+        spice.fill(template, values)
+
+
+def test_fill_rejects_a_template_without_title_or_with_a_repeated_parameter(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text(TEMPLATE.split("\n", 1)[1])
+    with pytest.raises(ValueError, match="title"):
+        spice.fill(template, {"stop": 1e-9})
+    template.write_text(TEMPLATE.replace(".param level=0.5", ".param level=0.5\n.param stop=2n"))
+    with pytest.raises(ValueError, match="twice"):
+        spice.fill(template, {"stop": 1e-9})
+    with pytest.raises(FileNotFoundError):
+        spice.fill(tmp_path / "absent.sp", {})
+
+
+@needs_ngspice
+def test_filled_deck_runs_with_an_extra_include(corner, tmp_path):
+    template = tmp_path / "rc.sp"
+    template.write_text("rc step\n.param level=0.8\n" + RC_BODY.replace("pulse(0 {vdd}", "pulse(0 {level}"))
+    extra = tmp_path / "extra.spice"
+    extra.write_text("* nothing but a comment\n")
+    result = spice.run(spice.fill(template, {"level": 0.4}), "rc", corner, timeout=60, includes=[extra])
+    assert f'.include "{extra.resolve()}"' in result.deck.read_text().splitlines()[3]
+    vout = spice.read_raw(result.outputs[0])["v(out)"]
+    assert vout.max() == pytest.approx(0.4 * (1 - np.exp(-5)), rel=2e-2)
