@@ -229,3 +229,74 @@ def fm_spur_dbc(t, v, gain, f_offset, t0, t1):
     if beta <= 0:
         raise ValueError("no component at the offset")
     return float(20 * np.log10(beta / 2))
+
+
+def pfd_pairs(ref_edges, dtc_edges):
+    """Reference and DTC edges as a tri-state PFD pairs them, returned as two arrays.
+
+    An edge that arrives while its own flip-flop is already set is lost, as in the PFD, and an
+    edge left without a partner at the end of the record is dropped."""
+    ref = _vector(ref_edges, "ref_edges", 1)
+    dtc = _vector(dtc_edges, "dtc_edges", 1)
+    _ascending(ref, "ref_edges")
+    _ascending(dtc, "dtc_edges")
+
+    events = sorted([(time, 0) for time in ref] + [(time, 1) for time in dtc])
+    held = [None, None]
+    pairs = []
+    for time, side in events:
+        if held[side] is None:
+            held[side] = time
+        if held[0] is not None and held[1] is not None:
+            pairs.append((held[0], held[1]))
+            held = [None, None]
+    if not pairs:
+        raise ValueError("no reference edge is paired with a DTC edge")
+    paired = np.array(pairs)
+    return paired[:, 0], paired[:, 1]
+
+
+def cycle_charges(t, vctrl, vzero, starts, c_vctrl, c_zero):
+    """Net charge into the filter between successive start times, from its two node voltages."""
+    t = _vector(t, "t", 2)
+    vctrl = _vector(vctrl, "vctrl", 2)
+    vzero = _vector(vzero, "vzero", 2)
+    starts = _vector(starts, "starts", 2)
+    if not (t.size == vctrl.size == vzero.size):
+        raise ValueError("t, vctrl and vzero differ in length")
+    _ascending(t, "t")
+    _ascending(starts, "starts")
+    if not (t[0] <= starts[0] and starts[-1] <= t[-1]):
+        raise ValueError("the cycle boundaries lie outside the record")
+    if not (c_vctrl > 0 and c_zero > 0):
+        raise ValueError("filter capacitances must be positive")
+    charge = c_vctrl * np.interp(starts, t, vctrl) + c_zero * np.interp(starts, t, vzero)
+    return np.diff(charge)
+
+
+def slowest_time_constant(i_cp, kvco_hz_per_v, ratio, r, c1, c2):
+    """Time constant of the slowest closed-loop pole of a type-II pump loop with an R-C1 || C2 filter."""
+    for name, value in (("i_cp", i_cp), ("kvco_hz_per_v", kvco_hz_per_v), ("ratio", ratio),
+                        ("r", r), ("c1", c1), ("c2", c2)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive, not {value}")
+    gain = i_cp * kvco_hz_per_v
+    total = c1 + c2
+    tau_zero = r * c1
+    tau_pole = r * c1 * c2 / total
+    poles = np.roots([ratio * total * tau_pole, ratio * total, gain * tau_zero, gain])
+    return float(1 / np.min(np.abs(poles.real)))
+
+
+def correction_errors(errors, charges, settled_charge):
+    """Cycles whose net pump charge, against the settled one, does not oppose the phase error.
+
+    errors are DTC minus reference times from the settled offset, so a late DTC edge (positive)
+    needs charge into the filter."""
+    errors = _vector(errors, "errors", 1)
+    charges = _vector(charges, "charges", 1)
+    if errors.size != charges.size:
+        raise ValueError(f"{errors.size} errors and {charges.size} charges")
+    if not math.isfinite(settled_charge):
+        raise ValueError("the settled charge is not finite")
+    return int(np.sum(np.sign(charges - settled_charge) != np.sign(errors)))

@@ -245,3 +245,106 @@ def test_fm_spur_rejects_bad_windows():
         measure.fm_spur_dbc(t, v, 250e6, 64e6, 0.0, 1e-9)
     with pytest.raises(ValueError):
         measure.fm_spur_dbc(t[:-1], v, 250e6, 64e6, 0.0, 0.5e-6)
+
+
+# pfd pairing
+
+def test_pfd_pairs_keep_the_order_and_sign():
+    ref = np.array([10.0, 25.625, 41.25]) * 1e-9
+    late = ref + 200e-12
+    paired_ref, paired_dtc = measure.pfd_pairs(ref, late)
+    assert np.allclose(paired_dtc - paired_ref, 200e-12, rtol=0, atol=1e-15)
+    early = ref - 300e-12
+    paired_ref, paired_dtc = measure.pfd_pairs(ref, early)
+    assert np.allclose(paired_dtc - paired_ref, -300e-12, rtol=0, atol=1e-15)
+
+
+def test_pfd_pairs_lose_an_edge_as_the_pfd_does():
+    # the dtc edge comes 8 ns late, more than half a period, so the nearest edges would pair otherwise
+    ref = np.array([0.0, 15.625, 31.25]) * 1e-9
+    dtc = np.array([8.0, 31.0]) * 1e-9
+    paired_ref, paired_dtc = measure.pfd_pairs(ref, dtc)
+    assert np.allclose(paired_ref, [0.0, 15.625e-9])
+    assert np.allclose(paired_dtc, [8.0e-9, 31.0e-9])
+
+
+@pytest.mark.parametrize("ref, dtc", [([], [1e-9]), ([1e-9], [np.nan]), ([2e-9, 1e-9], [1e-9, 2e-9]),
+                                      ([1e-9, 2e-9], [])])
+def test_pfd_pairs_reject_bad_input(ref, dtc):
+    with pytest.raises(ValueError):
+        measure.pfd_pairs(ref, dtc)
+
+
+# filter charge
+
+def test_cycle_charges_of_known_steps():
+    t = np.linspace(0, 40e-9, 401)
+    vctrl = 1.9 + 1e-3 * (t > 10e-9) - 2e-3 * (t > 30e-9)
+    vzero = 1.9 + 0.1e-3 * (t > 10e-9)
+    charges = measure.cycle_charges(t, vctrl, vzero, [5e-9, 20e-9, 35e-9], 4e-12, 75e-12)
+    assert np.allclose(charges, [4e-15 + 7.5e-15, -8e-15], rtol=0, atol=1e-19)
+
+
+def test_cycle_charges_sign_follows_the_larger_capacitor():
+    t = np.linspace(0, 10e-9, 11)
+    vctrl = np.full(t.size, 1.9) + 1e-3 * (t > 5e-9)
+    vzero = np.full(t.size, 1.9) - 1e-4 * (t > 5e-9)
+    assert measure.cycle_charges(t, vctrl, vzero, [1e-9, 9e-9], 4e-12, 75e-12)[0] < 0
+    assert measure.cycle_charges(t, vctrl, vzero, [1e-9, 9e-9], 75e-12, 4e-12)[0] > 0
+
+
+def test_cycle_charges_reject_bad_input():
+    t = np.linspace(0, 10e-9, 11)
+    v = np.full(t.size, 1.9)
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, v, v, [1e-9, 12e-9], 4e-12, 75e-12)
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, v, v[:-1], [1e-9, 9e-9], 4e-12, 75e-12)
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, v, v, [1e-9, 9e-9], 0.0, 75e-12)
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, v, v, [9e-9, 1e-9], 4e-12, 75e-12)
+
+
+# loop time constant
+
+def test_slowest_time_constant_of_a_second_order_loop():
+    # with c2 negligible the loop is second order: ratio c1 s^2 + k r c1 s + k = 0
+    i_cp, kvco, ratio, r, c1 = 100e-6, 250e6, 27.0, 8.5e3, 75e-12
+    gain = i_cp * kvco
+    poles = np.roots([ratio * c1, gain * r * c1, gain])
+    expected = 1 / np.min(np.abs(poles.real))
+    assert measure.slowest_time_constant(i_cp, kvco, ratio, r, c1, 1e-18) == pytest.approx(expected, rel=1e-3)
+
+
+def test_slowest_time_constant_near_the_filter_zero():
+    tau = measure.slowest_time_constant(70e-6, 340e6, 27.13, 8.5e3, 75e-12, 4e-12)
+    assert 0.3e-6 < tau < 8.5e3 * 75e-12
+    assert measure.slowest_time_constant(35e-6, 340e6, 27.13, 8.5e3, 75e-12, 4e-12) > tau
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, np.nan])
+def test_slowest_time_constant_rejects_bad_values(bad):
+    with pytest.raises(ValueError):
+        measure.slowest_time_constant(bad, 340e6, 27.13, 8.5e3, 75e-12, 4e-12)
+    with pytest.raises(ValueError):
+        measure.slowest_time_constant(70e-6, 340e6, 27.13, 8.5e3, bad, 4e-12)
+
+
+# correction sign
+
+def test_correction_errors_against_the_settled_charge():
+    errors = np.array([200e-12, 150e-12, -20e-12])
+    charges = np.array([30e-15, 22e-15, 2e-15])
+    assert measure.correction_errors(errors, charges, 0.0) == 1
+    assert measure.correction_errors(errors, charges, 5e-15) == 0
+    assert measure.correction_errors(-errors, charges, 5e-15) == 3
+
+
+def test_correction_errors_reject_bad_input():
+    with pytest.raises(ValueError):
+        measure.correction_errors([1e-12, 2e-12], [1e-15], 0.0)
+    with pytest.raises(ValueError):
+        measure.correction_errors([1e-12], [1e-15], float("nan"))
+    with pytest.raises(ValueError):
+        measure.correction_errors([], [], 0.0)
