@@ -3,12 +3,24 @@ import sys
 N_INT = 27
 FRAC = 2254438
 GAIN = 2408
+RESIDUE = 9876543
+BAND = 8
+SCALE = 1
 THRESHOLD = 0.6
+MASK = (1 << 24) - 1
+
+
+def code_of(residue, gain):
+    product = (residue >> 12) * gain + (1 << 15)
+    return min(product >> 16, 255)
+
 
 with open(sys.argv[1]) as data:
     names = data.readline().split()
     rows = [[float(x) for x in line.split()] for line in data if line.strip()]
 column = {name: i for i, name in enumerate(names)}
+with open(sys.argv[2]) as states:
+    dumped = [[int(field) for field in line.split()] for line in states if line.strip()]
 
 
 def bits(row, prefix, width):
@@ -19,21 +31,8 @@ def bits(row, prefix, width):
 
 
 def rising(name):
-    times = []
     index = column[name]
-    for before, after in zip(rows, rows[1:]):
-        if before[index] < THRESHOLD <= after[index]:
-            times.append(after[0])
-    return times
-
-
-def falling(name):
-    times = []
-    index = column[name]
-    for before, after in zip(rows, rows[1:]):
-        if before[index] >= THRESHOLD > after[index]:
-            times.append(after[0])
-    return times
+    return [after[0] for before, after in zip(rows, rows[1:]) if before[index] < THRESHOLD <= after[index]]
 
 
 def at(time):
@@ -48,39 +47,40 @@ def at(time):
 
 
 edges = rising("v(clk_dtc)")
-release = rising("v(rst_n)")[0]
-first = next(k for k, t in enumerate(edges) if t > release)
+if len(dumped) < len(edges) - 1:
+    print(f"{len(dumped)} dumped states for {len(edges)} clk_dtc edges")
+    sys.exit(1)
 
-# two edges of reset synchroniser, then the accumulator runs; p leaves reset at the preset ratio
-residue, carry, p, code = 0, 0, N_INT - 16, 0
+# state after the first edge as the preset leaves it, then the accumulator and code register
+previous = (RESIDUE - FRAC) & MASK
+residue, carry, carry_late = RESIDUE, RESIDUE < FRAC, previous < FRAC
+code = code_of(previous, GAIN)
 mismatches = 0
 lines = []
 for k in range(len(edges) - 1):
-    if k >= first + 2:
-        product = (residue >> 12) * GAIN + (1 << 15)
-        code = min(product >> 16, 255)
-        p = (N_INT - 16) + carry
+    if k > 0:
+        gain = dumped[k - 1][2]
+        code = code_of(residue, gain)
         total = residue + FRAC
-        residue, carry = total % (1 << 24), total >> 24
+        residue, carry, carry_late = total & MASK, total >> 24, carry
+    p = (N_INT - 16) + carry_late
     row = at(edges[k + 1] - 1e-9)
-    seen_p, seen_code = bits(row, "p", 4), bits(row, "c", 8)
-    if (seen_p, seen_code) != (p, code):
+    seen = (bits(row, "p", 4), bits(row, "c", 8), bits(row, "t", 8))
+    expected = (p, code, dumped[k][3])
+    if seen != expected or dumped[k][1] != residue:
         mismatches += 1
-    if first <= k < first + 12:
-        lines.append(f"edge {k - first:3d} at {edges[k] * 1e9:8.3f} ns: p {seen_p:2d} code {seen_code:3d}"
-                     f" (expected {p:2d} {code:3d})")
+    if k < 12:
+        lines.append(f"edge {k:3d} at {edges[k] * 1e9:8.3f} ns: p {seen[0]:2d} code {seen[1]:3d} trim {seen[2]:3d}"
+                     f" residue {dumped[k][1]:8d} (expected {p:2d} {code:3d} {expected[2]:3d} {residue:8d})")
 
 last = rows[-1]
-static = (bits(last, "t", 8), bits(last, "b", 4), bits(last, "s", 2))
-enables = [last[column[f"v({name})"]] > THRESHOLD for name in ("ring_en", "pump_en", "vctrl_pre", "vctrl_dis")]
+static = (bits(last, "b", 4), bits(last, "s", 2))
+enables = [int(last[column[f"v({name})"]] > THRESHOLD)
+           for name in ("ring_en", "pump_en", "pfd_en", "vctrl_pre", "vctrl_dis", "lock")]
 
 print("\n".join(lines))
-print(f"ring_en rises at {rising('v(ring_en)')[0] * 1e9:.2f} ns, vctrl_dis falls at "
-      f"{falling('v(vctrl_dis)')[0] * 1e9:.2f} ns, pump_en rises at {rising('v(pump_en)')[0] * 1e9:.2f} ns")
-delay = min(t - e for t in rising("v(p0)") + falling("v(p0)") for e in edges if t > e)
-print(f"p0 settles {delay * 1e9:.3f} ns after the clk_dtc edge at the buffer output")
-print(f"trim {static[0]}, band {static[1]}, scale {static[2]}, enables {[int(x) for x in enables]}")
-print(f"{len(edges) - 1 - first} edges checked, {mismatches} mismatches")
+print(f"band {static[0]}, scale {static[1]}, ring_en pump_en pfd_en vctrl_pre vctrl_dis lock {enables}")
+print(f"{len(edges) - 1} edges checked, {mismatches} mismatches")
 
-ok = mismatches == 0 and static == (128, 8, 1) and enables == [True, True, False, False]
+ok = mismatches == 0 and static == (BAND, SCALE) and enables == [1, 1, 1, 0, 0, 1]
 sys.exit(0 if ok else 1)
