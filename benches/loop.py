@@ -13,72 +13,66 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 
 F_REF = 64e6
 F_CHANNEL = 1736.6e6
 N_INT = int(F_CHANNEL // F_REF)
 FRAC = round((F_CHANNEL / F_REF - N_INT) * 2**24)
-F_TARGET = F_REF * (N_INT + FRAC / 2**24)
+RATIO = N_INT + FRAC / 2**24
+F_TARGET = F_REF * RATIO
 T_REF = 1 / F_REF
 T_VCO = 1 / F_TARGET
 STEP = T_VCO / 50
 
-PHASE_STEP = 1e-9
+SETTLING_STEP = 1e-9
+TRANSISTOR_STEP = 200e-12
 WINDOW_CYCLES = 64
-SETTLING_STOP = 3e-6
+SETTLING_TIME_CONSTANTS = 6
 TRANSISTOR_CYCLES = 10
+PROBE_CYCLES = 5
 NOMINAL_LOOP_GAIN = 100e-6 * 250e6
 PUMP_SCALES = (0.7, 0.93, 1.17, 1.4)
-CURVE_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
+CURVE_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
+
+# filter values of circuits/lpf.spice: 8.5 kOhm rppd, 20 x 3.76 pF and 2 x 2.0 pF cap_cmim
+FILTER_R = 8.5e3
+FILTER_C1 = 75.2e-12
+FILTER_C2 = 4.0e-12
+
+# the pfd is released this long before the first reference edge, after the dtc edge before it
+PFD_LEAD = 3e-9
+
+# a probe's reference starts here, at least half a period in because the source starts high
+PROBE_REF = 10e-9
 
 
-def level(bit):
-    return "{vcore}" if bit else "0"
+def log(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-BLOCKS_ALONE = """
-vavdd avdd 0 {vdd}
-vvcore vcore 0 {vcore}
-vcml cml 0 {vdd - 0.3}
-vtune vctrl 0 %(vctrl)g
-%(bits)s
-xbias avdd 0 l1 l2 l3 l4 l5 l6 l7 bias
-vl1 l1 0 0.8
-vl2 l2 0 0.8
-vl3 l3 0 0.8
-vl4 l4 0 0.8
-vl5 l5 0 0.8
-vl6 l6 0 0.8
-vl7 l7 0 0.8
-iring avdd ib_ring 50u
-ibuf avdd ib_buf 50u
-xvco avdd vcore 0 vcore vctrl band3 band2 band1 band0 ib_ring ib_buf vco_p vco_n vco
-cvp vco_p 0 30f
-cvn vco_n 0 30f
-idiv avdd ib_div 50u
-xdivider avdd vcore 0 cml cml ib_div p3 p2 p1 p0 div_out divider
-cload div_out 0 20f
-.options rshunt=1e12
-.control
-op
-set filetype=binary
-write hint.raw all
-.endc
-.end
-"""
+def bits(prefix, value, width):
+    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset"):
+def run_deck(template, values, name, workdir, hints=None, expect=None, includes=()):
+    """Fill a plain deck from benches/ and run it, with the hint file it includes."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if hints is not None:
+        (workdir / "hints.spice").write_text(hints + "\n")
+    body = spice.fill(BENCHES / template, values)
+    return spice.run(body, name, workdir, expect=expect or f"{name}.raw", includes=includes)
+
+
+def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset", p=N_INT - 16):
     """Operating points of blocks, each on ideal stimuli, as .nodeset or .ic lines."""
-    p = N_INT - 16
-    bits = [f"vp{i} p{i} 0 {level((p >> i) & 1)}" for i in range(4)]
-    bits += [f"vband{i} band{i} 0 {level((band >> i) & 1)}" for i in range(4)]
+    numbers = {"xbias": 1, "xvco": 2, "xdivider": 3}
     lines = []
     for block in blocks:
-        deck = "\n".join(line for line in BLOCKS_ALONE.splitlines()
-                         if not line.startswith("x") or line.startswith(block + " "))
-        result = spice.run(deck % {"bits": "\n".join(bits), "vctrl": vctrl}, "hint", workdir,
-                           expect="hint.raw")
+        values = {"block": numbers[block], "vctrl_start": vctrl,
+                  **bits("band_bit", band, 4), **bits("p_bit", p, 4)}
+        result = run_deck("loop_op.sp", values, "op", workdir, expect="op.raw")
         data = spice.read_raw(result.outputs[0])
         inner = [(name[2:-1], values[0]) for name, values in data.items()
                  if name.startswith(f"v({block}.") and "#" not in name]
@@ -88,41 +82,11 @@ def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset"):
     return "\n".join(lines)
 
 
-TUNE_NETLIST = """
-vavdd avdd 0 {vdd}
-vvcore vcore 0 {vcore}
-%(bits)s
-venable enable 0 {vcore}
-vtune tune 0 %(vctrl)g
-rtune tune vctrl 1k
-xbias avdd 0 ib_ring ib_buf ib_div2 ib_loi ib_loq ib_div ib_cp bias
-xvco avdd vcore 0 enable vctrl band3 band2 band1 band0 ib_ring ib_buf vco_p vco_n vco
-* div2 and divider inputs, and the unused bias outputs into diode loads
-cvp vco_p 0 60f
-cvn vco_n 0 60f
-xl1 ib_div2 ib_div2 0 0 sg13_hv_nmos w=4u l=1u
-xl2 ib_loi ib_loi 0 0 sg13_hv_nmos w=4u l=1u
-xl3 ib_loq ib_loq 0 0 sg13_hv_nmos w=4u l=1u
-xl4 ib_div ib_div 0 0 sg13_hv_nmos w=4u l=1u
-xl5 ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u
-%(hints)s
-.options method=trap rshunt=1e12
-.control
-tran %(step).4g %(stop).4g 0 %(step).4g
-set filetype=binary
-write tune.raw v(vco_p) v(vco_n)
-.endc
-.end
-"""
-
-
 def vco_frequency(workdir, band, vctrl, stop=30e-9):
     """Frequency of the oscillator and bias alone at one band and a fixed vctrl."""
-    bits = "\n".join(f"vband{i} band{i} 0 {level((band >> i) & 1)}" for i in range(4))
     hints = block_hints(Path(workdir) / "hint", "", band, vctrl, ("xbias", "xvco"))
-    body = TUNE_NETLIST % {"bits": bits, "vctrl": vctrl, "hints": hints, "step": STEP,
-                           "stop": stop}
-    result = spice.run(body, "tune", workdir, expect="tune.raw")
+    values = {"vctrl_start": vctrl, "step": STEP, "stop": stop, **bits("band_bit", band, 4)}
+    result = run_deck("loop_tune.sp", values, "tune", workdir, hints=hints)
     data = spice.read_raw(result.outputs[0])
     edges = measure.crossings(data["time"], data["v(vco_p)"] - data["v(vco_n)"], 0.0)
     edges = edges[edges > stop / 3]
@@ -167,192 +131,88 @@ def tuning_curve(workdir, band, centre, f_centre):
     return vctrl, frequency, rising[-1]
 
 
-DTC_NETLIST = """
-vvcore vcore 0 {vcore}
-vclock clock_source 0 pulse(0 {vcore} 2n 50p 50p 5n %(period)g)
-rclock clock_source clock_in 100
-xdrive clock clock_in vcore 0 sg13g2_buf_2
-%(code)s
-xdtc vcore 0 clock d7 d6 d5 d4 d3 d2 d1 d0 out dtc
-xload load out vcore 0 sg13g2_inv_2
-cload out 0 20f
-"""
-
-
-def dtc_delay(workdir, code):
-    """Rising-edge delay of the DTC at one code, clock to output."""
-    bits = "\n".join(f"vd{i} d{i} 0 {level((code >> i) & 1)}" for i in range(8))
-    body = DTC_NETLIST % {"period": T_REF, "code": bits} + f"""
-.options method=trap
-.control
-tran 2p {2 * T_REF + 8e-9:.4g} 0 2p
-set filetype=binary
-write dtc.raw v(clock) v(out)
-.endc
-.end
-"""
-    result = spice.run(body, "dtc", workdir, expect="dtc.raw")
-    return last_delay(spice.read_raw(result.outputs[0]), "v(clock)", "v(out)")
-
-
 def last_delay(data, driven, output):
     """Delay from the last rising edge of driven to the next rising edge of output."""
     half = float(os.environ["SIGNOFF_VCORE"]) / 2
     start = measure.crossings(data["time"], data[driven], half)
     end = measure.crossings(data["time"], data[output], half)
+    if len(start) == 0:
+        raise RuntimeError(f"no rising edge of {driven}")
     later = end[end > start[-1]]
     if len(later) == 0:
         raise RuntimeError(f"no {output} edge after the last {driven} edge")
     return later[0] - start[-1]
 
 
-REF_NETLIST = """
-vvcore vcore 0 {vcore}
-vref ref_source 0 pulse(0 {vcore} 2n 100p 100p %(high)g %(period)g)
-rref ref_source ref 50
-xref vcore 0 ref ref_out ref_buffer
-xload load ref_out vcore 0 sg13g2_inv_2
-.options method=trap
-.control
-tran 2p %(stop)g 0 2p
-set filetype=binary
-write ref.raw v(ref) v(ref_out)
-.endc
-.end
-"""
+def dtc_delay(workdir, code):
+    """Rising-edge delay of the DTC at one code, clock to output."""
+    result = run_deck("loop_dtc.sp", {"period": T_REF, **bits("code_bit", code, 8)}, "dtc", workdir)
+    return last_delay(spice.read_raw(result.outputs[0]), "v(clock)", "v(out)")
 
 
-def reference_delay(workdir):
-    """ref pin to ref_buffer output, rising edges."""
-    body = REF_NETLIST % {"high": T_REF / 2 - 100e-12, "period": T_REF, "stop": 2 * T_REF + 2e-9}
-    result = spice.run(body, "ref", workdir, expect="ref.raw")
-    return last_delay(spice.read_raw(result.outputs[0]), "v(ref)", "v(ref_out)")
+def probe_edges(data, prefix, vcore):
+    """Delay of the loaded reference buffer from the source's edge, and the clk_dtc edges."""
+    ref_out = edges_of(data, f"v({prefix}ref_out)", vcore)
+    dtc = edges_of(data, f"v({prefix}clk_dtc)", vcore)
+    if len(ref_out) == 0 or len(dtc) == 0:
+        raise RuntimeError(f"the probe shows {len(ref_out)} ref_out and {len(dtc)} clk_dtc edges")
+    return ref_out[0] - PROBE_REF, dtc
 
 
-def compile_logic(workdir, band, gain, scale, trim):
+def compile_logic(workdir, band, gain, scale, trim, residue=0, tracking=1, pfd_release=0.0):
+    """Both cosim wrappers, started from presets, the pfd held in reset until pfd_release (s)."""
     parameters = {"N_INT": N_INT, "FRAC": FRAC, "GAIN": gain, "TRIM": trim, "BAND": band,
-                  "SCALE": scale, "LMS": 1, "OFFSET": 1, "START_RUNNING": 1}
-    command = ["iverilog", "-g2012", "-o", str(Path(workdir) / "lindrel_ctrl_cosim.vvp")]
-    for name, value in parameters.items():
-        command += ["-P", f"lindrel_ctrl_cosim.{name}={value}"]
-    command += [str(ROOT / "benches" / "ctrl_cosim.sv")]
-    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    subprocess.run(command, check=True)
-
-    command = ["iverilog", "-g2012", "-o", str(Path(workdir) / "settling_cosim.vvp")]
-    for name, value in parameters.items():
-        command += ["-P", f"settling_cosim.{name}={value}"]
-    command += [str(ROOT / "benches" / name) for name in ("settling_cosim.sv", "ctrl_cosim.sv",
-                                                         "divider_model.sv")]
-    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    subprocess.run(command, check=True)
+                  "SCALE": scale, "RESIDUE": residue, "TRACKING": tracking,
+                  "PFD_RELEASE": int(round(pfd_release * 1e12))}
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    for top, sources in (("lindrel_ctrl_cosim", ["ctrl_cosim.sv"]),
+                         ("settling_cosim", ["settling_cosim.sv", "ctrl_cosim.sv", "divider_model.sv"])):
+        command = ["iverilog", "-g2012", "-I", str(BENCHES), "-o", str(Path(workdir) / f"{top}.vvp")]
+        for name, value in parameters.items():
+            command += ["-P", f"{top}.{name}={value}"]
+        command += [str(BENCHES / name) for name in sources] + rtl
+        subprocess.run(command, check=True)
 
 
-SOURCES = """
-vavdd avdd 0 {vdd}
-vvcore vcore 0 {vcore}
-vreset reset_source 0 {vcore}
-rreset reset_source rst_n 1k
-vref ref_source 0 pulse(0 {vcore} %(ref_delay)g 100p 100p %(ref_high)g %(ref_period)g)
-rref ref_source ref 50
-"""
-
-CODES = (["p3", "p2", "p1", "p0"] + [f"d{i}" for i in range(7, -1, -1)]
-         + [f"trim{i}" for i in range(7, -1, -1)]
-         + ["band3", "band2", "band1", "band0", "scale1", "scale0",
-            "ring_en", "pump_en", "vctrl_pre", "vctrl_dis"])
-
-# the settling run: oscillator and divider behavioural, fitted at this corner, the rest transistors
-SETTLING_NETLIST = """
-xbias avdd 0 ib_ring ib_buf ib_div2 ib_loi ib_loq ib_div ib_cp bias
-xl1 ib_ring ib_ring 0 0 sg13_hv_nmos w=4u l=1u
-xl2 ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=1u
-xl3 ib_div2 ib_div2 0 0 sg13_hv_nmos w=4u l=1u
-xl4 ib_loi ib_loi 0 0 sg13_hv_nmos w=4u l=1u
-xl5 ib_loq ib_loq 0 0 sg13_hv_nmos w=4u l=1u
-xl6 ib_div ib_div 0 0 sg13_hv_nmos w=4u l=1u
-xdtc vcore 0 div_out d7 d6 d5 d4 d3 d2 d1 d0 clk_dtc dtc
-xref vcore 0 ref ref_out ref_buffer
-xpfd vcore 0 ref_out clk_dtc trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 up dn early pfd
-xcp avdd vcore 0 up dn scale1 scale0 pump_en vctrl_pre vctrl_dis ib_cp vctrl cp
-xlpf vctrl 0 lpf
-
-aadc [ref_out clk_dtc early rst_n] [dig_ref dig_dtc dig_early dig_rst] settling_adc
-.model settling_adc adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=2p fall_delay=2p
-* the 2 ns output delay stands for the placed logic and, on div_d, for the divider's latency
-actrl [vco_d dig_ref dig_dtc dig_early dig_rst] [%(dig)s div_d] settling_ctrl
-.model settling_ctrl d_cosim simulation="ivlng" sim_args=["settling_cosim.vvp"] delay=2n
-adac [%(dig)s] [%(drv)s] settling_dac
-.model settling_dac dac_bridge out_low=0 out_high={vcore} t_rise=30p t_fall=30p
-%(drivers)s
-
-* the oscillator runs at half its frequency, one edge a period, to halve the simulator's breakpoints
-aosc vctrl vco_d settling_vco
-.model settling_vco d_osc cntl_array=[%(cntl)s] freq_array=[%(freq)s]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
-adivout [div_d] [div_drive] settling_edge
-.model settling_edge dac_bridge out_low=0 out_high={vcore} t_rise=20p t_fall=20p
-xdivout div_out div_drive vcore 0 sg13g2_buf_2
-
-%(hints)s
-.ic v(vctrl)=%(vctrl)g v(xlpf.zero)=%(vctrl)g
-.options method=trap rshunt=1e12
-.control
-save v(ref_out) v(clk_dtc) v(vctrl) i(vavdd) i(vvcore)
-tran 5p %(stop)g 0 %(max_step)g
-set filetype=binary
-write %(name)s.raw v(ref_out) v(clk_dtc) v(vctrl) i(vavdd) i(vvcore)
-rusage everything
-.endc
-.end
-"""
+def read_states(path):
+    """Lines of ctrl_state.txt: time (s), residue, gain, trim, code, p, lock."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"the wrapper wrote no {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 7 or not all(field.isdigit() for field in fields):
+            raise RuntimeError(f"{path.name} line {number} is garbled: {line!r}")
+        rows.append([int(field) for field in fields])
+    if not rows:
+        raise RuntimeError(f"{path.name} is empty")
+    states = np.array(rows, dtype=float)
+    states[:, 0] *= 1e-12
+    return states
 
 
-def settling_deck(name, vctrl, ref_delay, stop, curve, hints):
-    # the modulus reaches the behavioural divider digitally, and band and ring_en drive nothing
-    unused = ("p3", "p2", "p1", "p0", "band3", "band2", "band1", "band0", "ring_en")
-    drivers = "\n".join(f"xdrv_{code} {code} drv_{code} vcore 0 sg13g2_inv_1" for code in CODES
-                        if code not in unused)
-    values = {"name": name, "vctrl": vctrl, "stop": stop, "max_step": 200e-12, "hints": hints,
-              "dig": " ".join("dig_" + code for code in CODES),
-              "drv": " ".join("drv_" + code for code in CODES), "drivers": drivers,
-              "cntl": " ".join(f"{v:.4f}" for v in curve[0]),
-              "freq": " ".join(f"{f / 2:.6e}" for f in curve[1])}
-    sources = SOURCES % {"ref_delay": ref_delay, "ref_high": T_REF / 2 - 100e-12,
-                         "ref_period": T_REF}
-    return sources + SETTLING_NETLIST % values
+def settling_values(vctrl, ref_delay, stop, curve):
+    vctrl_points, frequencies = curve
+    values = {"vctrl_start": vctrl, "zero_start": vctrl, "ref_delay": ref_delay, "period": T_REF,
+              "stop": stop, "max_step": 200e-12}
+    values.update({f"cntl{i}": float(v) for i, v in enumerate(vctrl_points)})
+    values.update({f"half{i}": float(f) / 2 for i, f in enumerate(frequencies)})
+    return values
 
 
-# ten reference cycles with every block as transistors and the logic through d_cosim
-TRANSISTOR_NETLIST = """
-.include "%(top)s"
-xtop avdd vcore 0 ref rst_n lo_ip lo_in lo_qp lo_qn lindrel
-clo1 lo_ip 0 100f
-clo2 lo_in 0 100f
-clo3 lo_qp 0 100f
-clo4 lo_qn 0 100f
-%(hints)s
-.ic v(xtop.vctrl)=%(vctrl)g v(xtop.xlpf.zero)=%(vctrl)g
-.options method=trap rshunt=1e12
-.control
-save v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.div_out) v(xtop.vctrl) v(xtop.vco_p) v(xtop.vco_n)
-+ v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vavdd) i(vvcore)
-tran %(step).4g %(stop)g 0 %(step).4g
-set filetype=binary
-write transistors.raw v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.div_out) v(xtop.vctrl)
-+ v(xtop.vco_p) v(xtop.vco_n) v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vavdd) i(vvcore)
-rusage everything
-.endc
-.end
-"""
+def transistor_deck(vctrl, ref_delay, stop, hints, zero=None):
+    """Ten-cycle deck body with the hints in place of the file it includes."""
+    values = {"vctrl_start": vctrl, "zero_start": vctrl if zero is None else zero,
+              "ref_delay": ref_delay, "period": T_REF, "stop": stop, "step": STEP}
+    body = spice.fill(BENCHES / "loop_transistors.sp", values)
+    return body.replace(".include hints.spice", hints)
 
 
-def transistor_deck(vctrl, ref_delay, stop, hints):
-    sources = SOURCES % {"ref_delay": ref_delay, "ref_high": T_REF / 2 - 100e-12,
-                         "ref_period": T_REF}
-    return sources + TRANSISTOR_NETLIST % {"top": ROOT / "circuits" / "lindrel.spice",
-                                           "hints": hints, "vctrl": vctrl, "step": STEP,
-                                           "stop": stop}
+def run_transistors(body, name, workdir):
+    return spice.run(body, name, workdir, expect=f"{name}.raw",
+                     includes=[ROOT / "circuits" / "lindrel.spice"])
 
 
 def step_cost(log_text):
@@ -363,78 +223,119 @@ def step_cost(log_text):
     return float(seconds.group(1)), int(points.group(1))
 
 
-def log(text):
-    print(f"loop: {text}", file=sys.stderr, flush=True)
+def edges_of(data, name, vcore):
+    return measure.crossings(data["time"], data[name], vcore / 2)
 
 
-def nearest(edge, edges):
-    """Time from edge to the nearest of edges, or NaN beyond half a reference period."""
-    gap = edges[np.argmin(np.abs(edges - edge))] - edge
-    return gap if abs(gap) < T_REF / 2 else np.nan
-
-
-def settling_figures(workdir, data, vcore, kvco):
+def settling_figures(workdir, data, vcore, kvco, step_at):
     t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref_out)"], vcore / 2)
-    dtc_edges = measure.crossings(t, data["v(clk_dtc)"], vcore / 2)
-    end = ref_edges[-1]
-    start = end - WINDOW_CYCLES * T_REF
-    window_ref = ref_edges[(ref_edges > start - 1e-12) & (ref_edges < end - T_REF / 2)]
-    window_dtc = dtc_edges[(dtc_edges > start - T_REF / 2) & (dtc_edges < end - T_REF / 2)]
-    differences = measure.pair_edges(window_ref, dtc_edges)
+    ref_edges = edges_of(data, "v(ref_out)", vcore)
+    dtc_edges = edges_of(data, "v(clk_dtc)", vcore)
+    pair_ref, pair_dtc = measure.pfd_pairs(ref_edges, dtc_edges)
+    error = pair_dtc - pair_ref
 
-    usable = ref_edges[(ref_edges > dtc_edges[0] - T_REF / 2) & (ref_edges < dtc_edges[-1])]
-    phase = np.array([nearest(edge, dtc_edges) for edge in usable])
+    end = pair_ref[-1]
+    start = end - WINDOW_CYCLES * T_REF
+    judged = pair_ref > start - 1e-12
+    window_dtc = dtc_edges[(dtc_edges > start - T_REF / 2) & (dtc_edges < end + T_REF / 2)]
+
+    boundaries = np.minimum(pair_ref, pair_dtc) - PFD_LEAD / 3
+    charges = measure.cycle_charges(t, data["v(vctrl)"], data["v(xlpf.zero)"], boundaries,
+                                    FILTER_C2, FILTER_C1)
+    settled_charges = charges[judged[:-1]]
+
     np.savetxt(workdir / "lock_transient.csv",
-               np.column_stack([usable, phase, np.interp(usable, t, data["v(vctrl)"])]),
+               np.column_stack([pair_ref, error, np.interp(pair_ref, t, data["v(vctrl)"])]),
                delimiter=",", header="time_s,dtc_minus_ref_s,vctrl_v")
-    # the dtc edges run at exactly the reference frequency when the oscillator sits at N times it
+    after = pair_ref >= step_at - T_REF / 2
     return {
         "freq_error_ppm": measure.freq_error_ppm(window_dtc, F_REF),
-        "phase_error_ps": measure.phase_error_ps(differences),
-        "phase_offset_ps": float(np.mean(differences)) * 1e12,
+        "phase_error_ps": measure.phase_error_ps(error[judged]),
+        "phase_offset_ps": float(np.mean(error[judged])) * 1e12,
+        "static_offset_ps": abs(float(np.mean(error[judged]))) * 1e12,
         "ref_spur_dbc": measure.fm_spur_dbc(t, data["v(vctrl)"], kvco, F_REF, start, end),
-        "initial_phase_ns": float(phase[np.isfinite(phase)][0]) * 1e9,
+        "initial_phase_ns": float(error[after][0]) * 1e9,
         "vctrl_final_v": float(np.interp(end, t, data["v(vctrl)"])),
-    }
+    }, {"offset": float(np.mean(error[judged])), "charge": float(np.mean(settled_charges)),
+        "charge_spread": float(np.std(settled_charges)), "errors": error[after],
+        "times": pair_ref[after]}
 
 
-def transistor_figures(data, vdd, vcore):
-    """Count and correction sign over the ten cycles, and the power of the whole loop."""
+def count_errors(data, vcore, first):
+    """Divider cycles from first on whose oscillator count differs from the ratio set for them."""
     t = data["time"]
-    ref_edges = measure.crossings(t, data["v(xtop.ref_out)"], vcore / 2)
-    dtc_edges = measure.crossings(t, data["v(xtop.clk_dtc)"], vcore / 2)
-    div_edges = measure.crossings(t, data["v(xtop.div_out)"], vcore / 2)
+    div_edges = edges_of(data, "v(xtop.div_out)", vcore)
     vco_edges = measure.crossings(t, data["v(xtop.vco_p)"] - data["v(xtop.vco_n)"], 0.0)
-    if len(div_edges) < TRANSISTOR_CYCLES:
+    div_edges = div_edges[div_edges >= first - 1e-12]
+    if len(div_edges) < TRANSISTOR_CYCLES + 1:
         raise RuntimeError(f"{len(div_edges)} divider edges in the transistor run")
 
     # p is read 8 ns into each cycle, after the logic has moved it
     counts, errors = [], 0
-    for first, second in zip(div_edges[:-1], div_edges[1:]):
-        count = int(np.sum((vco_edges > first) & (vco_edges <= second)))
-        bits = [np.interp(first + 8e-9, t, data[f"v(xtop.p{i})"]) > vcore / 2 for i in range(4)]
-        ratio = 16 + sum(bit << i for i, bit in enumerate(bits))
-        counts.append(count)
+    for start, end in zip(div_edges[:-1], div_edges[1:]):
+        count = int(np.sum((vco_edges > start) & (vco_edges <= end)))
+        levels = [np.interp(start + 8e-9, t, data[f"v(xtop.p{i})"]) > vcore / 2 for i in range(4)]
+        ratio = 16 + sum(level << i for i, level in enumerate(levels))
+        counts.append((count, ratio))
         errors += count != ratio
+    return errors, counts
 
-    # each reference cycle: a late dtc edge must raise vctrl by the next reference edge
-    judged, wrong = 0, 0
-    for edge, following in zip(ref_edges[:-1], ref_edges[1:]):
-        error = nearest(edge, dtc_edges)
-        if not abs(error) >= 30e-12:
-            continue
-        change = np.interp(following, t, data["v(xtop.vctrl)"]) - np.interp(edge, t, data["v(xtop.vctrl)"])
-        judged += 1
-        wrong += np.sign(change) != np.sign(error)
-    if judged == 0:
-        raise RuntimeError("no reference cycle with a phase error to judge the correction by")
+
+def transistor_figures(data, vdd, vcore, settled, first_ref):
+    """Count, net pump charge and error of each cycle after the 200 ps step, and power."""
+    t = data["time"]
+    ref_edges = edges_of(data, "v(xtop.ref_out)", vcore)
+    dtc_edges = edges_of(data, "v(xtop.clk_dtc)", vcore)
+    ref_edges = ref_edges[ref_edges >= first_ref - T_REF / 4]
+    dtc_edges = dtc_edges[dtc_edges >= first_ref - T_REF / 2]
+    pair_ref, pair_dtc = measure.pfd_pairs(ref_edges, dtc_edges)
+    if len(pair_ref) < TRANSISTOR_CYCLES + 1:
+        raise RuntimeError(f"{len(pair_ref)} paired edges in the transistor run")
+    pair_ref, pair_dtc = pair_ref[:TRANSISTOR_CYCLES + 1], pair_dtc[:TRANSISTOR_CYCLES + 1]
+
+    # each cycle's charge against the settled one must follow the error from the settled offset
+    error = pair_dtc - pair_ref - settled["offset"]
+    boundaries = np.minimum(pair_ref, pair_dtc) - PFD_LEAD / 3
+    charges = measure.cycle_charges(t, data["v(xtop.vctrl)"], data["v(xtop.xlpf.zero)"],
+                                    boundaries, FILTER_C2, FILTER_C1)
+    excess = charges - settled["charge"]
+    wrong = measure.correction_errors(error[:-1], charges, settled["charge"])
+
+    errors, counts = count_errors(data, vcore, pair_dtc[0] - T_REF)
+    log("cycle, error ps, excess charge fC, count/ratio: " + "; ".join(
+        f"{k} {error[k] * 1e12:.1f} {excess[k] * 1e15:.2f} {counts[k][0]}/{counts[k][1]}"
+        if k < len(counts) else f"{k} {error[k] * 1e12:.1f} {excess[k] * 1e15:.2f}"
+        for k in range(TRANSISTOR_CYCLES)))
 
     end = t[-1]
     power = measure.average_power_mw(t, [(vdd, data["i(vavdd)"]), (vcore, data["i(vvcore)"])],
                                      end - 4 * T_REF, end)
     return {"count_errors": errors, "cycles_counted": len(counts),
-            "correction_errors": int(wrong), "corrections_judged": judged, "power_mw": power}
+            "correction_errors": wrong, "corrections_judged": TRANSISTOR_CYCLES,
+            "step_error_first_ps": float(error[0]) * 1e12,
+            "step_error_last_ps": float(error[TRANSISTOR_CYCLES]) * 1e12,
+            "step_error_ratio": float(abs(error[TRANSISTOR_CYCLES]) / abs(error[0])),
+            "power_mw": power}, error
+
+
+def model_comparison(workdir, band, scale, settled, transistor_error):
+    """Largest error of the model's step responses against both runs, in % of each step."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import model as model_bench  # noqa: E402
+    import model_harness as harness  # noqa: E402
+
+    params, characterised = model_bench.parameters(workdir)
+    if not characterised:
+        raise RuntimeError("the model has no parameters characterised at this corner")
+    worst = []
+    for step, measured in ((SETTLING_STEP, settled["errors"] - settled["offset"]),
+                           (TRANSISTOR_STEP, transistor_error)):
+        cycles = min(len(measured), WINDOW_CYCLES)
+        response = harness.step_response(params, F_TARGET, band, scale, step, cycles, workdir)
+        baseline = harness.step_response(params, F_TARGET, band, scale, 0.0, cycles, workdir)
+        worst.append(float(np.max(np.abs((response - baseline) - measured[:cycles]))) / step * 100)
+    return {"model_error_settling_pct": worst[0], "model_error_transistor_pct": worst[1],
+            "model_error_pct": max(worst)}
 
 
 def main():
@@ -446,14 +347,16 @@ def main():
     # oscillator at this corner
     centre = vdd - 0.25 - 0.42
     band, f_centre = choose_band(workdir / "tune", centre)
-    curve = tuning_curve(workdir / "tune", band, centre, f_centre)
-    *curve, segment = curve
+    *curve, segment = tuning_curve(workdir / "tune", band, centre, f_centre)
     (v0, v1), (f0, f1) = curve[0][segment:segment + 2], curve[1][segment:segment + 2]
     kvco = (f1 - f0) / (v1 - v0)
     vctrl = float(v0 + (F_TARGET - f0) / kvco)
     loop_gain = [scale * 100e-6 * kvco for scale in PUMP_SCALES]
     scale = min(range(4), key=lambda code: abs(np.log(loop_gain[code] / NOMINAL_LOOP_GAIN)))
-    log(f"band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V, pump scale {scale}")
+    tau = measure.slowest_time_constant(PUMP_SCALES[scale] * 100e-6, kvco, RATIO, FILTER_R,
+                                        FILTER_C1, FILTER_C2)
+    log(f"band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V, pump scale {scale}, "
+        f"slowest closed-loop time constant {tau * 1e9:.0f} ns")
 
     # dtc gain over the code range in use
     low, high = dtc_delay(workdir / "dtc", 16), dtc_delay(workdir / "dtc", 176)
@@ -461,44 +364,87 @@ def main():
     gain = int(round(T_VCO / lsb * 16))
     if not 1024 <= gain <= 4095:
         raise RuntimeError(f"dtc gain {gain / 16:.1f} codes a period lies outside the logic's range")
-    buffer_delay = reference_delay(workdir / "ref")
-    compile_logic(workdir, band, gain, scale, 128)
     bias_hints = block_hints(workdir / "hint", "", band, vctrl, ("xbias",), ".ic")
 
-    # settling run, its first dtc edge found with the reference held back
-    probe = spice.run(settling_deck("first", vctrl, 1e-6, 40e-9, curve, bias_hints), "first",
-                      workdir, expect="first.raw")
-    data = spice.read_raw(probe.outputs[0])
-    first_dtc = measure.crossings(data["time"], data["v(clk_dtc)"], vcore / 2)
-    if len(first_dtc) == 0:
-        raise RuntimeError("no clk_dtc edge within 40 ns of the start")
-    ref_delay = first_dtc[0] - PHASE_STEP - buffer_delay - 50e-12
-    result = spice.run(settling_deck("settling", vctrl, ref_delay, SETTLING_STOP, curve,
-                                     bias_hints), "settling", workdir, expect="settling.raw")
+    # settling run: its own first dtc edge and the loaded reference buffer's delay, from a probe
+    # with the pfd held in reset
+    compile_logic(workdir / "probe", band, gain, scale, 128, pfd_release=1.0)
+    probe = run_deck("loop_settling.sp", settling_values(vctrl, PROBE_REF, 40e-9, curve), "settling",
+                     workdir / "probe", hints=bias_hints)
+    buffer_delay, first_dtc = probe_edges(spice.read_raw(probe.outputs[0]), "", vcore)
+    step_at = first_dtc[0] - SETTLING_STEP
+    settling_stop = step_at + SETTLING_TIME_CONSTANTS * tau + T_REF
+    settling_stop = max(settling_stop, step_at + (WINDOW_CYCLES + 8) * T_REF)
+    compile_logic(workdir, band, gain, scale, 128, pfd_release=step_at - PFD_LEAD)
+    result = run_deck("loop_settling.sp",
+                      settling_values(vctrl, step_at - buffer_delay, settling_stop, curve),
+                      "settling", workdir, hints=bias_hints)
     settling_seconds, settling_points = step_cost(result.text)
-    figures = settling_figures(workdir, spice.read_raw(result.outputs[0]), vcore, kvco)
-    log(f"settling run: {settling_points} steps in {settling_seconds:.0f} s")
+    data = spice.read_raw(result.outputs[0])
+    figures, settled = settling_figures(workdir, data, vcore, kvco, step_at)
+    log(f"settling run: {settling_points} steps in {settling_seconds:.0f} s, "
+        f"{settling_stop * 1e6:.2f} us, step at {step_at * 1e9:.2f} ns")
 
-    # ten cycles on transistors, started from the same codes and vctrl
-    hints = block_hints(workdir / "hint", "xtop.", band, vctrl, ("xbias", "xvco", "xdivider"), ".ic")
-    stop = (TRANSISTOR_CYCLES + 2) * T_REF
-    result = spice.run(transistor_deck(vctrl, first_dtc[0] - buffer_delay - 50e-12, stop, hints),
-                       "transistors", workdir, expect="transistors.raw")
+    # settled state at the last dtc edge: logic registers, vctrl and the filter zero
+    states = read_states(workdir / "ctrl_state.txt")
+    last = states[-1]
+    residue, final_gain, final_trim = int(last[1]), int(last[2]), int(last[3])
+    vctrl_settled = float(np.interp(last[0], data["time"], data["v(vctrl)"]))
+    zero_settled = float(np.interp(last[0], data["time"], data["v(xlpf.zero)"]))
+    log(f"settled state: residue {residue}, gain {final_gain}, trim {final_trim}, "
+        f"vctrl {vctrl_settled:.4f} V, zero {zero_settled:.4f} V")
+
+    # ten cycles on transistors: the divider's own settled edge from a probe with the pfd held
+    # every logic line reads low at the operating point, so band and p enter it at 15 through
+    # their inverters until the logic drives them 2 ns into the run
+    hints = block_hints(workdir / "hint", "xtop.", 15, vctrl_settled,
+                        ("xbias", "xvco", "xdivider"), ".ic", p=15)
+    compile_logic(workdir / "tprobe", band, final_gain, scale, final_trim, residue, pfd_release=1.0)
+    probe = run_transistors(transistor_deck(vctrl_settled, PROBE_REF, PROBE_CYCLES * T_REF, hints,
+                                            zero_settled), "transistors", workdir / "tprobe")
+    buffer_delay, probe_dtc = probe_edges(spice.read_raw(probe.outputs[0]), "xtop.", vcore)
+    if len(probe_dtc) < 3:
+        raise RuntimeError(f"{len(probe_dtc)} clk_dtc edges in the transistor probe")
+    spacing = np.diff(probe_dtc[-3:])
+    if np.max(np.abs(spacing - T_REF)) > 0.02 * T_REF:
+        raise RuntimeError(f"the transistor divider's edges are not settled: {spacing * 1e9} ns")
+    target = probe_dtc[-2] - settled["offset"] - TRANSISTOR_STEP
+    stop = target + (TRANSISTOR_CYCLES + 0.5) * T_REF
+    compile_logic(workdir, band, final_gain, scale, final_trim, residue,
+                  pfd_release=target - PFD_LEAD)
+    result = run_transistors(transistor_deck(vctrl_settled, target - buffer_delay, stop, hints,
+                                             zero_settled), "transistors", workdir)
     seconds, points = step_cost(result.text)
-    figures.update(transistor_figures(spice.read_raw(result.outputs[0]), vdd, vcore))
+    transistor, transistor_error = transistor_figures(spice.read_raw(result.outputs[0]), vdd, vcore,
+                                                      settled, target)
+    figures.update(transistor)
 
     figures.update({
         "band": band,
         "vctrl_preset_v": vctrl,
         "kvco_mhz_per_v": kvco / 1e6,
         "pump_scale": scale,
+        "time_constant_ns": tau * 1e9,
         "dtc_lsb_ps": lsb * 1e12,
         "dtc_gain_codes": gain / 16,
+        "settled_gain_codes": final_gain / 16,
+        "settled_trim": final_trim,
+        "settled_charge_fc": settled["charge"] * 1e15,
+        "settled_charge_spread_fc": settled["charge_spread"] * 1e15,
+        "settling_stop_us": settling_stop * 1e6,
         "settling_steps": settling_points,
+        "settling_ms_per_step": settling_seconds / settling_points * 1e3,
+        "settling_minutes": settling_seconds / 60,
         "transistor_steps": points,
         "transistor_ms_per_step": seconds / points * 1e3,
-        "loop_minutes": (time.time() - began) / 60,
     })
+
+    # model against both runs; a missing model leaves its figure out, so its row fails
+    try:
+        figures.update(model_comparison(workdir / "model", band, scale, settled, transistor_error))
+    except Exception as failure:  # noqa: BLE001
+        log(f"no model comparison: {failure}")
+    figures["loop_minutes"] = (time.time() - began) / 60
     measure.print_figures(figures)
 
 
