@@ -65,13 +65,13 @@ def run_deck(template, values, name, workdir, hints=None, expect=None, includes=
     return spice.run(body, name, workdir, expect=expect or f"{name}.raw", includes=includes)
 
 
-def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset", p=N_INT - 16):
+def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset", scale=1):
     """Operating points of blocks, each on ideal stimuli, as .nodeset or .ic lines."""
-    numbers = {"xbias": 1, "xvco": 2, "xdivider": 3}
+    numbers = {"xbias": 1, "xvco": 2, "xdivider": 3, "xcp": 4}
     lines = []
     for block in blocks:
-        values = {"block": numbers[block], "vctrl_start": vctrl,
-                  **bits("band_bit", band, 4), **bits("p_bit", p, 4)}
+        values = {"block": numbers[block], "vctrl_start": vctrl, **bits("band_bit", band, 4),
+                  **bits("p_bit", N_INT - 16, 4), **bits("scale_bit", scale, 2)}
         result = run_deck("loop_op.sp", values, "op", workdir, expect="op.raw")
         data = spice.read_raw(result.outputs[0])
         inner = [(name[2:-1], values[0]) for name, values in data.items()
@@ -395,10 +395,11 @@ def main():
         f"vctrl {vctrl_settled:.4f} V, zero {zero_settled:.4f} V")
 
     # ten cycles on transistors: the divider's own settled edge from a probe with the pfd held
-    # every logic line reads low at the operating point, so band and p enter it at 15 through
-    # their inverters until the logic drives them 2 ns into the run
-    hints = block_hints(workdir / "hint", "xtop.", 15, vctrl_settled,
-                        ("xbias", "xvco", "xdivider"), ".ic", p=15)
+    # every logic line reads low at the operating point, so band, p and scale enter it at their
+    # highest codes until the logic drives them 2 ns into the run; the hints hold the slow bias
+    # nodes of the oscillator at their values for the preset band
+    hints = block_hints(workdir / "hint", "xtop.", band, vctrl_settled,
+                        ("xbias", "xvco", "xdivider"), ".ic")
     compile_logic(workdir / "tprobe", band, final_gain, scale, final_trim, residue, pfd_release=1.0)
     probe = run_transistors(transistor_deck(vctrl_settled, PROBE_REF, PROBE_CYCLES * T_REF, hints,
                                             zero_settled), "transistors", workdir / "tprobe")

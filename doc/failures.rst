@@ -107,3 +107,43 @@ Floating pump enable in the settling run
    The driver list of the settling run skipped every code whose name began with p, which
    took pump_en with p3 to p0. The enable floated at 0.54 V, the pump hardly acted, and vctrl
    froze 1 ns away from lock. The list now names the skipped codes.
+
+Settling run stopped too early
+   The settling run lasted 3 us, which left the slow tail of the filter zero in the frequency
+   error, and the slow corner read 6.86 ppm against 5 (loop bench, slow). The run now lasts six
+   time constants of the slowest closed-loop pole past the step, computed from the measured
+   oscillator gain, the pump scale and the filter values (489 ns at typ, so 2.95 us).
+
+Pump driven before the step
+   The PFD flip-flops left the operating point with up asserted, so vctrl was pumped to 2.17 V
+   before the first reference edge and the loop recovered from 2.4 ns instead of the 1 ns step
+   (loop bench, typ), and at slow the step shrank to 0.13 ns. The logic's pfd_en now holds the
+   PFD in reset until 3 ns before the first reference edge, and the step is placed from the run's
+   own first DTC edge.
+
+Icarus cosimulation stuck at time zero
+   With the fixed lindrel_ctrl ports the settling wrapper had 33 outputs, and ngspice never left
+   time zero (settling run, typ). d_cosim with Icarus hangs on an output vector of more than 32
+   bits, while 32 run. The settling wrapper now sends out only the 23 lines that reach a block.
+
+Reference buffer missing its first edge
+   The ref_buffer leaves the operating point with its output high while ref is low, so the first
+   rising reference edge produced no ref_out edge and the PFD paired the next one with a DTC edge
+   14.7 ns earlier (settling run, typ). The reference now starts high and falls half a period
+   before its first rising edge.
+
+Logic lines at the operating point
+   Every d_cosim output reads low at the operating point and until the logic drives it 2 ns
+   into the run, whatever the output delay or the bridge's undefined level. Through the kit
+   inverters that put vctrl_pre, vctrl_dis and pfd_en high, and vctrl rose 67 mV before the step
+   (settling run, typ). These three lines now pass kit buffers, so they start low. pump_en stays
+   on an inverter because the pump's operating point does not converge in standby, and the band
+   and pump-scale lines still start at their highest codes for 2 ns. The oscillator's hints are
+   taken at the preset band, and hints at band 15 left the ring 50 % fast and settling for
+   longer than the probe (ten-cycle probe, typ).
+
+Reference buffer slower under load
+   The reference buffer's delay was taken from a run loaded by one inverter (1.98 ns at typ),
+   but the PFD and sampler load it to 2.40 ns, so the step came out 0.63 ns instead of 1 ns
+   (settling run, typ). The probe that finds the first DTC edge now also measures the loaded
+   delay, and the step reads 0.997 ns.
