@@ -1,23 +1,15 @@
-// Included inside a wrapper module whose lindrel_ctrl instance is named ctrl,
-// with the parameters N_INT, FRAC, GAIN, TRIM, BAND, SCALE, RESIDUE and
-// TRACKING and a 1 ps time unit. The forced registers hold their values
-// through a reset of both domains from 1 to 2 ps and through the first rising
-// clk_dtc edge, and are released 1 ps after it. From then on the accumulator holds
-// RESIDUE, and its carries and the DTC code are those it would hold had it
-// been running on this channel with this gain.
-
 localparam logic [23:0] PRESET_PREVIOUS = RESIDUE - FRAC;
 localparam logic [27:0] PRESET_PRODUCT = PRESET_PREVIOUS[23:12] * GAIN + 28'd32768;
 localparam logic [7:0]  PRESET_CODE = PRESET_PRODUCT[27:24] != '0 ? 8'd255 : PRESET_PRODUCT[23:16];
 
 initial begin
     logic [23:0] history_residue;
-    logic [11:0] history;
+    logic [14:0] history;
 
-    // residues of the four edges before the preset one, newest last
-    history_residue = PRESET_PREVIOUS - 24'(3) * FRAC;
-    for (int k = 0; k < 4; k++) begin
-        history = {history[8:0], history_residue[23:21]};
+    // residues of the five edges before the preset one, newest last
+    history_residue = PRESET_PREVIOUS - 24'(4) * FRAC;
+    for (int k = 0; k < 5; k++) begin
+        history = {history[11:0], history_residue[23:21]};
         history_residue = history_residue + FRAC;
     end
 
@@ -80,6 +72,7 @@ initial begin
     force ctrl.lms.good_gain = GAIN;
     force ctrl.lms.history = history;
     force ctrl.offset_loop.trim = TRIM;
+    force ctrl.gain_scaler.reference = {N_INT, FRAC[23:13]};
 
     // reset of every register not forced, through the released reset of each
     // domain, because Verilator does not restore an input port on release
@@ -140,4 +133,5 @@ initial begin
     release ctrl.lms.good_gain;
     release ctrl.lms.history;
     release ctrl.offset_loop.trim;
+    release ctrl.gain_scaler.reference;
 end

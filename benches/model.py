@@ -23,7 +23,7 @@ RIPPLE_PERIODS = 3
 STANDBY_S = 1e-3
 RELOCK_CYCLES = 1920
 COLDSTART_CYCLES = 4096
-GAIN_TOLERANCE = 8
+TRACK_STATE = 7
 STANDIN = ROOT / "tests" / "cases" / "model_params_standin.json"
 
 # one channel in each band, the middle one at the plan's 1736.6 MHz
@@ -72,9 +72,13 @@ def loop_figures(model, blocks):
         band, scale = int(state["band"]), int(state["scale"])
         _, kvco = analysis.tuning(records, band, block["vctrl_mean"])
         i_cp = analysis.pump_current(records, scale, block["vctrl_mean"])
+        # a lock point on a flat or falling part of the curve has no loop, so its bandwidth
+        # counts as zero
         if kvco <= 0 or i_cp <= 0:
-            raise harness.ModelError(f"{f_vco / 1e6:.1f} MHz: no loop gain at "
-                                     f"{block['vctrl_mean']:.3f} V in band {band}")
+            harness.log(f"{f_vco / 2e6:.1f} MHz LO: no loop gain at {block['vctrl_mean']:.3f} V "
+                        f"in band {band}")
+            bandwidths.append(0.0)
+            continue
         bandwidth, peaking = analysis.closed_loop(i_cp, kvco, f_vco / model.f_ref, r, c1, c2, delay)
         bandwidths.append(bandwidth)
         peakings.append(peaking)
@@ -83,17 +87,6 @@ def loop_figures(model, blocks):
     return {"spur_dbc": worst_spur, "bw_min_mhz": min(bandwidths) / 1e6,
             "bw_max_mhz": max(bandwidths) / 1e6, "peaking_db": max(peakings),
             "unlocked_channels": unlocked, "spur_channel_mhz": worst[0] / 2e6}
-
-
-def ripple_ps(model, f_vco, cycles):
-    """Peak-to-peak added jitter of each rail's ripple, against a run without it."""
-    clean = np.asarray(model.ripple(f_vco, "none", RIPPLE_AMPLITUDE_V, cycles)["phase"])
-    skip = int(round(model.f_ref / RIPPLE_HZ))
-    result = {}
-    for rail in ("avdd", "vcore"):
-        disturbed = np.asarray(model.ripple(f_vco, rail, RIPPLE_AMPLITUDE_V, cycles)["phase"])
-        result[rail] = analysis.peak_to_peak((disturbed - clean)[skip:]) * 1e12
-    return result
 
 
 def relock_us(model, f_vco):
@@ -108,15 +101,16 @@ def relock_us(model, f_vco):
 
 
 def coldstart_us(model, f_vco):
+    """Reset release to lock in the tracking state, which the logic enters once LMS converges."""
     block = model.coldstart(f_vco, COLDSTART_CYCLES)
     samples = np.asarray(block["coldstart"])
-    lock, gain = samples[:, 0], samples[:, 1]
-    if lock[-1] != 1:
-        harness.log(f"{f_vco / 2e6:.1f} MHz LO: no lock within {COLDSTART_CYCLES} cycles")
+    done = (samples[:, 0] == 1) & (samples[:, 1] == TRACK_STATE)
+    if not done[-1]:
+        harness.log(f"{f_vco / 2e6:.1f} MHz LO: not tracking with lock after {COLDSTART_CYCLES} cycles")
         return float("inf")
-    locked = analysis.settle_index(lock, 0.5, 64)
-    converged = analysis.settle_index(gain, GAIN_TOLERANCE, 256)
-    end = max(locked, converged)
+    if block["state"]["lms_fail"]:
+        harness.log(f"{f_vco / 2e6:.1f} MHz LO: cold start ended with lms_fail")
+    end = analysis.settle_index(done.astype(float), 0.5, 64)
     return block["record_us"] - block["start_us"] + end / model.f_ref * 1e6
 
 
@@ -135,10 +129,10 @@ def main():
     figures["cpu_s_per_channel"] = sweep_cpu / len(lo)
     figures["channels"] = len(lo)
 
-    ripple = [ripple_ps(model, 2e6 * f, RIPPLE_PERIODS * int(model.f_ref / RIPPLE_HZ))
+    ripple = [harness.ripple_jitter(model, 2e6 * f, RIPPLE_AMPLITUDE_V, RIPPLE_HZ, RIPPLE_PERIODS)
               for f in PROBE_LO_MHZ]
-    figures["ripple_avdd_ps"] = max(item["avdd"] for item in ripple)
-    figures["ripple_vcore_ps"] = max(item["vcore"] for item in ripple)
+    figures["ripple_avdd_ps"] = max(item["avdd"] for item in ripple) * 1e12
+    figures["ripple_vcore_ps"] = max(item["vcore"] for item in ripple) * 1e12
 
     relocks = [relock_us(model, 2e6 * f) for f in PROBE_LO_MHZ]
     figures["relock_us"] = max(item[0] for item in relocks)

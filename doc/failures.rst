@@ -179,3 +179,86 @@ Reference buffer slower under load
    but the PFD and sampler load it to 2.40 ns, so the step came out 0.63 ns instead of 1 ns
    (settling run, typ). The probe that finds the first DTC edge now also measures the loaded
    delay, and the step reads 0.997 ns.
+
+Model
+-----
+
+Divider edges that ignored the count
+   In the first model build around lindrel_ctrl, the divider edges stayed evenly spaced while
+   the ratio alternated, so the phase error at the PFD grew by the DTC code each cycle (model
+   bench, typ, stand-in parameters). The oscillator toggled its count output inside a task that its timer
+   process called, and under Verilator the divider saw the change only at the next reference
+   edge. Every port that a timer process writes is now written in the process itself.
+
+LMS and the offset loop never reset
+   The clk_dtc registers keep their first value through reset, because their clock does not
+   run then and Verilator starts every variable at zero, so rst_n reached them with no falling
+   edge. The gain read 0 and the loop locked with no cancellation (model bench, typ). The model
+   now runs with every register starting at ones, and the bench drives rst_n from 1 to 0.
+
+Channels recorded during the retune
+   The sweep waited only for lock after each channel write, and lock was still asserted from
+   the previous channel, so 207 of 208 channels were recorded mid-retune (model bench, typ). The
+   sweep now waits for the tracking state with lock.
+
+Ripple read through the LMS dither
+   With LMS and the offset loop running, a 10 kHz ripple on avdd appeared to add 5.3 ps peak to
+   peak, where the loop's own suppression leaves well under 1 ps (model, typ, stand-in
+   parameters). The disturbed run's sign-sign loops took another dither path than the clean
+   run's, and the difference of the two records carried it. The ripple runs now hold the gain
+   and the trim once the loop tracks, and read 0.68 ps at 10 kHz.
+
+LMS near an integer ratio
+   The first sweep around the merged logic gave -3.6 dBc at 864.2 MHz (model bench, typ,
+   stand-in parameters). At channels whose fractional offset lies below the loop bandwidth
+   (863.6 to 865.0 MHz) the loop follows the slow residue ramp and corrects the step of each
+   wrap only afterwards, so the sampler's sign no longer followed the gain error. With the gain
+   held 11% high at 864.2 MHz, the error lay above its settled median on 72% of the comparisons
+   with a residue below 3/8 and on 29% of those above 5/8, against 0% and 100% at 868.3 MHz,
+   and sign-sign LMS walked the gain to its rail. lindrel_ctrl now lets LMS learn once a wrap
+   at fractions within 1/32 of an integer, and the sweep's worst channel reads -38.4 dBc.
+
+Logic
+-----
+
+Offset loop lagging LMS
+   With a DTC short of a period, LMS raised the gain at a fifth of its rate in the alignment
+   test (Icarus). The offset loop moved the trim one step in 64 edges, while each LMS step moved
+   the median of the sampled error by about as much, so the threshold sat at 0.7 of the residue
+   range and a third of the updates went the wrong way. The offset loop now tracks in 32-edge
+   windows and doubles its step up to 4 while the moves go the same way.
+
+A sampler stuck on one side read as converged
+   With the sampler read in the opposite sense, the offset loop ran the trim to 0 and every
+   sample read late, yet LMS flagged convergence, because with a constant sign its updates
+   cancel by residue (logic bench, model at typ, stand-in parameters). A window now counts only
+   when at least 1/16 and at most 15/16 of its samples read late, so such a run ends in
+   lms_fail. A first bound of a quarter to three quarters timed out four retunes of the
+   channel sweep (783.2, 914.6, 915.8 and 916.4 MHz), where the errors cluster so tightly near
+   convergence that 42 to 48 of 256 samples read late with the gain within 1 of ideal.
+
+LMS walking to its rail near an integer ratio
+   At 863.6 to 865.0 MHz the residue sweeps slower than the loop follows it, the sampled error
+   loses the sign of the gain error, and LMS walked the gain to 1024 (model bench, typ,
+   stand-in parameters). Within 1/32 of an integer ratio LMS now updates only on the edge right
+   after a residue wrap, before the loop answers the step, with a step that doubles while the
+   sign holds. 864.2 MHz settles at 2366 against an ideal 2350 (logic bench, typ).
+
+Band a count short of the nearer centre
+   At 927.6 and 927.8 MHz band search kept band 5, whose centre lies 50 MHz from the target,
+   because a single 128-cycle count could not tell it from band 6 at 40 MHz (logic bench,
+   typ). The last two bands are now compared over two windows each.
+
+Time-out beyond the sequencer's timer
+   A time-out of 2560 cycles on the 11-bit state timer became 511 cycles, and every LMS state
+   ended in lms_fail (logic bench, typ). The timer is 12 bits wide.
+
+Preset release under Verilator
+   The first preset pulsed rst_n by forcing the input port, and under Verilator the port stayed
+   low after its release, so the logic held itself in reset (preset test, Verilator). The preset
+   now pulses the two reset synchronisers' outputs instead.
+
+No reset in the clk_dtc domain at the first start
+   The first cold start of the logic bench began from a gain of 0, because the clk_dtc registers
+   see no clock during reset and Verilator starts them at zero with no falling reset edge
+   (logic bench, typ). The bench pulses both domains' reset synchronisers once at time zero.

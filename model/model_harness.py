@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model_analysis import peak_to_peak
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 BANDS = 16
@@ -197,7 +199,10 @@ def run(binary, workdir, name, params_file, mode, **arguments):
     workdir = Path(workdir)
     out = workdir / f"{name}.out"
     out.unlink(missing_ok=True)
-    command = [str(binary), f"+params={params_file}", f"+mode={mode}", f"+out={out}"]
+    # every register starts at ones, so that the falling edge of rst_n reaches the asynchronous
+    # resets of the clk_dtc domain, which sees no clock edge during reset
+    command = [str(binary), "+verilator+rand+reset+1", f"+params={params_file}", f"+mode={mode}",
+               f"+out={out}"]
     command += [f"+{key}={value}" for key, value in arguments.items()]
     log = workdir / f"{name}.log"
     before = child_seconds()
@@ -261,7 +266,7 @@ def parse(lines):
             block.update(_pairs(rest[2:], where))
         elif key in ("state", "before", "after"):
             block[key] = _pairs(rest, where)
-        elif key in ("phase", "step"):
+        elif key in ("phase", "step", "settled"):
             block[key] = _values(rest, where)
         elif key == "coldstart":
             try:
@@ -320,10 +325,10 @@ class Model:
             block["f_vco_hz"] = f_vco
         return blocks, used
 
-    def ripple(self, f_vco_hz, rail, amplitude_v, cycles):
+    def ripple(self, f_vco_hz, rail, amplitude_v, cycles, ripple_hz=100e3):
         n_int, frac = self.code(f_vco_hz)
         blocks, _ = self._run(f"ripple_{rail}", "ripple", n_int=n_int, frac=frac, rail=rail,
-                              amplitude=amplitude_v, cycles=cycles)
+                              amplitude=amplitude_v, cycles=cycles, ripple_hz=ripple_hz)
         return blocks[0]
 
     def relock(self, f_vco_hz, standby_s, cycles):
@@ -344,6 +349,20 @@ class Model:
         return blocks[0]
 
 
+def ripple_jitter(model, f_vco_hz, amplitude_v, ripple_hz, periods=3):
+    """Peak-to-peak phase (s) that a sine of amplitude_v on each rail adds at the oscillator,
+    against a run without it, after the first ripple period."""
+    import numpy as np
+    period_cycles = int(round(model.f_ref / ripple_hz))
+    cycles = periods * period_cycles
+    clean = np.asarray(model.ripple(f_vco_hz, "none", amplitude_v, cycles, ripple_hz)["phase"])
+    result = {}
+    for rail in ("avdd", "vcore"):
+        disturbed = model.ripple(f_vco_hz, rail, amplitude_v, cycles, ripple_hz)["phase"]
+        result[rail] = peak_to_peak((np.asarray(disturbed) - clean)[period_cycles:])
+    return result
+
+
 def step_response(params, channel_hz, band, scale, step_s, cycles, workdir, binary=None):
     """Phase error at the PFD (DTC edge minus reference edge, s) in each reference cycle after a
     phase step of step_s, with the loop starting settled.
@@ -352,14 +371,17 @@ def step_response(params, channel_hz, band, scale, step_s, cycles, workdir, bina
     dict, channel_hz the oscillator frequency, band and scale the codes of the transistor run,
     which the model holds through the control register's overrides. The DTC gain and the
     sampler trim are not preset: LMS and the offset loop calibrate them in the model before the
-    step, because neither moves the loop's response. The reference edges move earlier by step_s,
-    so a positive step starts the DTC edge late by step_s. cycles counts the PFD comparisons
-    returned, the first being the first comparison after the step. The model is built in workdir
-    unless binary names one already built there. Returns a NumPy array of cycles values."""
+    step, because neither moves the loop's response. The reference edges move earlier by step_s
+    right after a PFD comparison, so a positive step starts the DTC edge late by step_s. cycles
+    counts the comparisons returned, the first being the first comparison after the step. The
+    settled error (the mean of the 64 comparisons before the step, which follows the pump
+    mismatch and the sampler, not the response) is subtracted, so the first value is close to
+    step_s and the last ones close to zero. The model is built in workdir unless binary names
+    one already built there. Returns a NumPy array of cycles values."""
     import numpy as np
     model = Model(params, workdir, binary)
     block = model.step(channel_hz, step_s, cycles, band=band, scale=scale)
-    errors = np.asarray(block["step"])
+    errors = np.asarray(block["step"]) - np.mean(block["settled"])
     if errors.size != cycles:
         raise ModelError(f"step response holds {errors.size} of {cycles} cycles")
     state = block.get("state", {})

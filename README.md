@@ -39,9 +39,11 @@ describes both runs).
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
 | divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
 | reset_gate_stress (own row) | at most 1.65 V | 1.72 / 1.70 V, missed | typ / slow | reset bench |
+| logic_bench, failed checks | 0 | 0 of 51 | model at typ, stand-in parameters | logic bench |
+| logic_reset, unknown output bits | 0 | 0 | Icarus | logic bench |
 
 Every other row of the specification is open and stands in `signoff/pending` with its reason,
-among them the model rows, jitter, standby current, the logic rows, and lock at slow and fast.
+among them the model rows, jitter, standby current, the logic's flow rows, and lock at slow and fast.
 
 ## Layout of the repository
 
@@ -49,6 +51,7 @@ among them the model rows, jitter, standby current, the logic rows, and lock at 
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top netlist `lindrel.spice` |
 | `rtl/` | lindrel_ctrl, the fractional path in synthesisable SystemVerilog |
+| `model/` | real-number model of the analog blocks around lindrel_ctrl, its Verilator bench and Python harness |
 | `benches/` | ngspice testbenches, the loop script and its measurement code |
 | `signoff/` | the sign-off configuration, the locked specification rows and the pending list |
 | `tests/` | tests of the measurement code and of the logic |
@@ -65,11 +68,12 @@ The tests, then the whole sign-off, then the pending list:
     make test
 
 `make test` is what CI runs (`.ci/run` installs the packages first). Other targets are
-`make plots` (tuning curves) and `make rtl-test` (the logic's self-checking testbench).
+`make plots` (tuning curves) and `make rtl-test` (the logic's alignment, reset and preset
+tests in Icarus, the preset test in Verilator too).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy and
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator 5 (the model), Python 3 with NumPy and
 pytest (matplotlib for the plots), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command
 `signoff`. The sign-off runs every bench at the typical, slow and fast corners and holds each
 figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
