@@ -9,8 +9,6 @@ loop operating point of one block on ideal stimuli
 .param p_bit2=0
 .param p_bit1=1
 .param p_bit0=1
-.param scale_bit1=0
-.param scale_bit0=1
 
 vavdd avdd 0 {vdd}
 vvcore vcore 0 {vcore}
@@ -24,10 +22,8 @@ vp3 p3 0 {p_bit3 * vcore}
 vp2 p2 0 {p_bit2 * vcore}
 vp1 p1 0 {p_bit1 * vcore}
 vp0 p0 0 {p_bit0 * vcore}
-vscale1 scale1 0 {scale_bit1 * vcore}
-vscale0 scale0 0 {scale_bit0 * vcore}
 
-* 1: bias core, 2: oscillator, 3: divider, 4: pump
+* 1: bias core, 2: oscillator, 3: divider
 .if (block == 1)
 xbias avdd 0 l1 l2 l3 l4 l5 l6 l7 bias
 vl1 l1 0 0.8
@@ -43,13 +39,10 @@ ibuf avdd ib_buf 50u
 xvco avdd vcore 0 vcore vctrl band3 band2 band1 band0 ib_ring ib_buf vco_p vco_n vco
 cvp vco_p 0 30f
 cvn vco_n 0 30f
-.elseif (block == 3)
+.else
 idiv avdd ib_div 50u
 xdivider avdd vcore 0 cml cml ib_div p3 p2 p1 p0 div_out divider
 cload div_out 0 20f
-.else
-icp avdd ib_cp 50u
-xcp avdd vcore 0 0 0 scale1 scale0 vcore 0 0 ib_cp vctrl cp
 .endif
 
 .options rshunt=1e12
