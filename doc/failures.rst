@@ -165,14 +165,17 @@ Reference buffer missing its first edge
    before its first rising edge.
 
 Logic lines at the operating point
-   Every d_cosim output reads low at the operating point and until the logic drives it 2 ns
-   into the run, whatever the output delay or the bridge's undefined level. Through the kit
-   inverters that put vctrl_pre, vctrl_dis and pfd_en high, and vctrl rose 67 mV before the step
-   (settling run, typ). These three lines now pass kit buffers, so they start low. pump_en stays
-   on an inverter because the pump's operating point does not converge in standby, and the band
-   and pump-scale lines still start at their highest codes for 2 ns. The oscillator's hints are
-   taken at the preset band, and hints at band 15 left the ring 50 % fast and settling for
-   longer than the probe (ten-cycle probe, typ).
+   Every d_cosim output reads low at the operating point and until the logic drives it, whatever
+   the output delay or the bridge's undefined level. Through the kit inverters that put
+   vctrl_pre, vctrl_dis and pfd_en high, and vctrl rose 67 mV in the 2 ns before the logic
+   took over (settling run, typ). The three lines now pass kit buffers, so they start low, and
+   d_cosim adds only 1 ps, with the 2 ns clock-to-output of p, the DTC code and trim inside the
+   wrapper, so the band and pump-scale lines hold their preset codes from 1 ps on. pump_en stays
+   on an inverter because the pump's operating point does not converge in standby. The
+   ten-cycle run's hints are taken at band 15 and p = 15, the codes of the operating point:
+   hints at the preset band gave an operating point that the run left within 5 ns with a time
+   step too small in the bias core (ten-cycle probe, typ). From band 15 the ring starts near
+   2.6 GHz and needs about 70 ns to settle, so the probe runs six reference cycles.
 
 Reference buffer slower under load
    The reference buffer's delay was taken from a run loaded by one inverter (1.98 ns at typ),
@@ -262,3 +265,67 @@ No reset in the clk_dtc domain at the first start
    The first cold start of the logic bench began from a gain of 0, because the clk_dtc registers
    see no clock during reset and Verilator starts them at zero with no falling reset edge
    (logic bench, typ). The bench pulses both domains' reset synchronisers once at time zero.
+
+Settling run cost
+   The settling run took 21 to 25 ms of CPU a step, 61,755 steps for 3 us at typ (22 to 26
+   minutes, depending on the machine's load). The transient statistics of a 150 ns stretch of
+   the settling run at typ were compared with each change, and the edge times with those of the
+   unchanged run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Steps (rejected)
+        - ms a step
+        - Edges against the unchanged run
+        - Kept
+      * - none
+        - 3241 (1199)
+        - 24.2
+        -
+        -
+      * - reltol 3e-3
+        - 2153 (670)
+        - 25.9
+        - up to 20 ps
+        - no
+      * - trtol 15, trtol 1, itl4 30
+        - 3241 (1199)
+        - 24.6 to 37.8 (machine load)
+        - identical
+        - no effect
+      * - xtrtol 7
+        - 1438 (324)
+        - 45.6
+        - up to 39 ps
+        - no
+      * - xtrtol 2
+        - 2516 (861)
+        - 23.7
+        - up to 5.5 ps
+        - no
+      * - KLU
+        - 3251 (1210)
+        - 18.3 to 23.3
+        - within 1.6 ps
+        - no gain beyond the load spread
+      * - oscillator at the reference rate, no divider
+        - 3294 (1199)
+        - 21.4
+        -
+        - no effect
+      * - bridge edges of 100 ps
+        - 3225 (1187)
+        - 27.1
+        -
+        - no effect
+
+   Device evaluation takes 89 % of the time: about 410 PSP transistors at about 10 us each, with
+   3.7 Newton iterations an attempted step. ngspice forces trtol to 1 whenever an XSPICE device
+   is present, so trtol has no effect, and 27 % of the attempted steps are rejected by the
+   truncation test that this sets. The behavioural oscillator's breakpoints cost nothing
+   measurable. No option cut the cost without moving the edges by more than the 3 ps rms that
+   the phase error reads, so the run's length is what was cut: six closed-loop time constants
+   past the step (2.95 us at typ) in place of a fixed 3 us, and no time before the step beyond
+   the first DTC edge.

@@ -46,3 +46,49 @@ def test_probe_edges_fail_without_edges():
     flat = np.zeros(t.size)
     with pytest.raises(RuntimeError):
         loop.probe_edges({"time": t, "v(ref_out)": flat, "v(clk_dtc)": flat}, "", 1.2)
+
+
+def divider_record(ratios, drop=None):
+    """A record whose oscillator edges are counted into divider cycles of the given ratios."""
+    period = 1 / 1736.6e6
+    t = np.arange(0, (sum(ratios) + 40) * period, period / 20)
+    phase = t / period
+    vco = np.sin(2 * np.pi * phase)
+    if drop is not None:
+        vco = np.where(np.abs(phase - drop) < 0.75, 0.5, vco)
+    div = np.zeros(t.size)
+    p_bits = np.zeros((4, t.size))
+    start = 2.25
+    for ratio in ratios:
+        inside = (phase >= start) & (phase < start + ratio)
+        div[inside & (phase < start + ratio / 2)] = 1.2
+        ready = inside & (phase >= start + 3e-9 / period)
+        for i in range(4):
+            p_bits[i, ready] = 1.2 * (((ratio - 16) >> i) & 1)
+        later = phase >= start + ratio
+        for i in range(4):
+            p_bits[i, later] = 1.2 * (((ratio - 16) >> i) & 1)
+        start += ratio
+    data = {"time": t, "v(xtop.div_out)": div, "v(xtop.vco_p)": vco, "v(xtop.vco_n)": -vco}
+    data.update({f"v(xtop.p{i})": p_bits[i] for i in range(4)})
+    return data
+
+
+def test_count_errors_of_a_right_sequence():
+    ratios = [27, 28, 27, 27, 28, 27, 27, 28, 27, 27, 28, 27]
+    errors, counts = loop.count_errors(divider_record(ratios), 1.2, 0.0)
+    assert errors == 0
+    assert [count for count, _ in counts] == ratios[:len(counts)]
+    assert len(counts) >= loop.TRANSISTOR_CYCLES
+
+
+def test_count_errors_catch_a_lost_edge():
+    ratios = [27, 28, 27, 27, 28, 27, 27, 28, 27, 27, 28, 27]
+    errors, counts = loop.count_errors(divider_record(ratios, drop=2 + 27 + 10), 1.2, 0.0)
+    assert errors == 1
+    assert counts[1] == (27, 28)
+
+
+def test_count_errors_need_enough_cycles():
+    with pytest.raises(RuntimeError):
+        loop.count_errors(divider_record([27, 28, 27]), 1.2, 0.0)
