@@ -349,8 +349,15 @@ def main():
     # settling run: its own first dtc edge and the loaded reference buffer's delay, from a probe
     # with the pfd held in reset
     compile_logic(workdir / "probe", band, gain, scale, 128, pfd_release=1.0)
-    probe = run_deck("loop_settling.sp", settling_values(vctrl, PROBE_REF, 40e-9, curve), "settling",
-                     workdir / "probe", hints=bias_hints)
+    try:
+        probe = run_deck("loop_settling.sp", settling_values(vctrl, PROBE_REF, 40e-9, curve),
+                         "settling", workdir / "probe", hints=bias_hints)
+    except spice.SimulationError as failure:
+        # at slow the bias core's hints, taken on ideal loads, mislead the operating point
+        log(f"settling probe without the bias hints, because with them: {failure}")
+        bias_hints = ""
+        probe = run_deck("loop_settling.sp", settling_values(vctrl, PROBE_REF, 40e-9, curve),
+                         "settling", workdir / "probe", hints=bias_hints)
     buffer_delay, first_dtc = probe_edges(spice.read_raw(probe.outputs[0]), "", vcore)
     step_at = first_dtc[0] - SETTLING_STEP
     settling_stop = step_at + SETTLING_TIME_CONSTANTS * tau + T_REF
