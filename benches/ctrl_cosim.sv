@@ -30,7 +30,6 @@ module lindrel_ctrl_cosim #(
     logic        vctrl_pre;
     logic        vctrl_dis;
     logic        released = 1'b0;
-    logic [19:0] timed = '0;
     integer      state_file;
 
     // one vector each way keeps the node order, because vlnggen reorders
@@ -81,17 +80,12 @@ module lindrel_ctrl_cosim #(
         $fflush(state_file);
     end
 
-    // the clk_dtc outputs follow 2 ns late, for the placed logic's clock-to-output and wiring;
-    // d_cosim itself adds only 1 ps, so that the quasi-static lines hold their codes from the start
-    always @(p, dtc_code, trim)
-        timed <= #2000 {p, dtc_code, trim};
-
     // complements where a line enters its block through a kit inverter; pfd_en, vctrl_pre and
     // vctrl_dis go through kit buffers instead, because every line reads low at the operating
     // point, before the logic drives it, and these three must start low; the pump starts enabled
     // because its operating point does not converge in standby; osc_en and div_en have no analog
     // input yet
-    assign dout = {~timed, ~band, ~scale, ~ring_en, ~pump_en, pfd_en && released, vctrl_pre,
-                   vctrl_dis, ~lock};
+    assign dout = {~p, ~dtc_code, ~trim, ~band, ~scale, ~ring_en, ~pump_en, pfd_en && released,
+                   vctrl_pre, vctrl_dis, ~lock};
 
 endmodule

@@ -50,14 +50,12 @@ xl6 ib_div ib_div 0 0 sg13_hv_nmos w=4u l=1u
 aadc [ref_out clk_dtc early window rst_n] [dig_ref dig_dtc dig_early dig_window dig_rst] settling_adc
 .model settling_adc adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=2p fall_delay=2p
 
-* the wrapper delays the clk_dtc outputs by 2 ns for the placed logic and div_d by 2 ns for the
-* divider's latency, and d_cosim adds 1 ps, so that the quasi-static lines hold their codes from
-* the start
+* the 2 ns output delay stands for the placed logic and, on div_d, for the divider's latency
 actrl [vco_d dig_ref dig_dtc dig_early dig_window dig_rst]
 + [dig_d7 dig_d6 dig_d5 dig_d4 dig_d3 dig_d2 dig_d1 dig_d0
 + dig_trim7 dig_trim6 dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0
 + dig_scale1 dig_scale0 dig_pump_en dig_pfd_en dig_vctrl_pre dig_vctrl_dis div_d] settling_ctrl
-.model settling_ctrl d_cosim simulation="ivlng" sim_args=["settling_cosim.vvp"] delay=1p
+.model settling_ctrl d_cosim simulation="ivlng" sim_args=["settling_cosim.vvp"] delay=2n
 
 * p reaches the divider inside the wrapper, and band, ring_en and lock drive nothing here,
 * so the wrapper leaves them out

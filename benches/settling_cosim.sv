@@ -20,7 +20,6 @@ module settling_cosim #(
 
     logic [31:0] codes;
     logic [0:0]  divided;
-    logic        divided_late = 1'b0;
 
     // standby stays low in the settling run
     lindrel_ctrl_cosim #(
@@ -36,12 +35,8 @@ module settling_cosim #(
         .dout(divided)
     );
 
-    // the divider's latency
-    always @(divided)
-        divided_late <= #2000 divided;
-
     // only the lines that reach a block here, because d_cosim with Icarus hangs at time zero
     // on an output vector of more than 32 bits
-    assign dout = {codes[27:12], codes[7:6], codes[4:1], divided_late};
+    assign dout = {codes[27:12], codes[7:6], codes[4:1], divided};
 
 endmodule

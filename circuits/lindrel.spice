@@ -18,15 +18,14 @@ aadc [ref_out clk_dtc early window rst_n standby] [dig_ref dig_dtc dig_early dig
 + dig_standby] lindrel_adc
 .model lindrel_adc adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=2p fall_delay=2p
 
-* the wrapper delays p, the dtc code and trim by 2 ns for the clock-to-output and wiring of the
-* placed logic, and d_cosim adds 1 ps, so that the quasi-static lines hold their codes from the
-* start; osc_en and div_en have no analog input yet, so they stay inside the wrapper
+* the 2 ns output delay stands in for the clock-to-output and wiring of the placed logic;
+* osc_en and div_en have no analog input yet, so they stay inside the wrapper
 actrl [dig_ref dig_dtc dig_early dig_window dig_rst dig_standby]
 + [dig_p3 dig_p2 dig_p1 dig_p0 dig_d7 dig_d6 dig_d5 dig_d4 dig_d3 dig_d2 dig_d1 dig_d0
 + dig_trim7 dig_trim6 dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0 dig_band3
 + dig_band2 dig_band1 dig_band0 dig_scale1 dig_scale0 dig_ring_en dig_pump_en dig_pfd_en
 + dig_vctrl_pre dig_vctrl_dis dig_lock] lindrel_ctrl_cosim
-.model lindrel_ctrl_cosim d_cosim simulation="ivlng" sim_args=["lindrel_ctrl_cosim.vvp"] delay=1p
+.model lindrel_ctrl_cosim d_cosim simulation="ivlng" sim_args=["lindrel_ctrl_cosim.vvp"] delay=2n
 adac [dig_p3 dig_p2 dig_p1 dig_p0 dig_d7 dig_d6 dig_d5 dig_d4 dig_d3 dig_d2 dig_d1 dig_d0
 + dig_trim7 dig_trim6 dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0 dig_band3
 + dig_band2 dig_band1 dig_band0 dig_scale1 dig_scale0 dig_ring_en dig_pump_en dig_pfd_en

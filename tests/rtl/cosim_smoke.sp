@@ -17,12 +17,12 @@ vstandby standby 0 0
 aadc [clk_ref clk_dtc early window rst_n standby] [d_ref d_dtc d_early d_window d_rst d_standby] adc
 .model adc adc_bridge in_low=0.6 in_high=0.6 rise_delay=2p fall_delay=2p
 
-* the wrapper delays p and the code by 2 ns, which places them inside the divider and dtc windows
+* 2 ns output delay places p and the code inside the divider and dtc windows
 actrl [d_ref d_dtc d_early d_window d_rst d_standby]
 + [d_p3 d_p2 d_p1 d_p0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2
 + d_t1 d_t0 d_b3 d_b2 d_b1 d_b0 d_s1 d_s0 d_ring_en d_pump_en d_pfd_en d_vctrl_pre
 + d_vctrl_dis d_lock] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["lindrel_ctrl_cosim.vvp"] delay=1p
+.model ctrl d_cosim simulation="ivlng" sim_args=["lindrel_ctrl_cosim.vvp"] delay=2n
 
 adac [d_p3 d_p2 d_p1 d_p0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2
 + d_t1 d_t0 d_b3 d_b2 d_b1 d_b0 d_s1 d_s0 d_ring_en d_pump_en d_pfd_en d_vctrl_pre
