@@ -126,82 +126,93 @@ on the schematic (bench named in the last column), with the bias currents fed fr
 Loop verification
 -----------------
 
-The transistor loop cannot be settled within the time the specification allows for a corner.
-One time step of the whole loop on transistors costs 33.5 ms of CPU (measured in the
-transistor run below, trap, at most Tvco/50 a step), so 4 us would take about 3.2 hours a
-corner against 30 minutes. The loop is therefore judged in two runs, as the specification
-provides, both made by the loop bench at the corner:
+One step of the whole loop on transistors costs about 33 ms of CPU, so settling it would take
+hours a corner against the 30 minutes that the specification allows. The loop bench therefore
+judges the loop in the specification's two-run form at each corner. Both runs start the product
+logic (lindrel_ctrl through d_cosim and Icarus) from ``ctrl_preset.svh`` in its tracking state
+with lock asserted, and every figure below names its run. The decks are plain ngspice files in
+``benches/`` (``loop_op.sp``, ``loop_tune.sp``, ``loop_dtc.sp``, ``loop_settling.sp`` and
+``loop_transistors.sp``) whose ``.param`` lines the bench fills. A deck can be run by hand with
+the corner's header and cells included after its title line, and with ``circuits/lindrel.spice``
+for the ten-cycle deck.
 
 Settling run
    The oscillator and the divider are behavioural. The oscillator follows the tuning curve that
-   the bench measures on transistors at that corner (the chosen band at five vctrl values), and
-   the divider counts its edges with the modulus from the logic, reading it late in each cycle as
-   the transistor chain does, with a 2 ns latency. Bias, DTC, reference buffer, PFD, sampler,
-   pump and filter are transistors, and the logic runs through d_cosim from preset codes, with
-   its outputs entering the blocks through kit inverters. The reference starts 1 ns ahead of
-   the DTC edge and the run lasts 3 us. Frequency error, phase error and the reference spur are
-   taken from it over the last 64 reference cycles.
+   the bench measures on transistors at the corner (the chosen band at seven vctrl points over
+   0.3 V either side of the window centre), and the divider counts its edges with the modulus
+   from the logic, read late in each cycle, with a 2 ns latency. Bias, DTC, reference buffer,
+   PFD with its sampler, pump and filter are transistors. A probe with the PFD held in reset
+   finds the run's own first DTC edge and the loaded delay of the reference buffer, and the
+   reference is placed 1 ns ahead of that edge. The logic releases the PFD 3 ns before this
+   step. The run lasts six time constants of the slowest closed-loop pole past the step, as the
+   measured oscillator gain, the pump scale and the filter values give it, and the last 64
+   reference cycles are judged.
 
-Transistor run
-   Every analog block is transistors and the logic acts through d_cosim, started from the
-   codes and vctrl of the settling run. Over ten reference cycles it counts the oscillator edges
-   between divider edges against the ratio the logic set, and checks that each reference
-   cycle's phase error moves vctrl in the correcting direction. Active power is taken from its
-   last four cycles.
+Ten-cycle run
+   Every block is transistors. The run starts from the settling run's state at its last DTC
+   edge: the accumulator residue, DTC gain and sampler trim of the logic, and the voltages of
+   vctrl and of the filter's zero node. A probe of six reference cycles with the PFD held finds
+   the transistor divider's own edges after start-up, and the reference is placed so that the
+   fifth DTC edge comes 200 ps late against the settled offset. Over the next ten reference
+   cycles the bench counts the oscillator edges of every divider cycle against the ratio set
+   for it, pairs the edges as the PFD does, and takes each cycle's net pump charge from the
+   change of charge on the filter's two capacitors between points 1 ns ahead of each pair.
+   Against the mean charge per cycle of the settling run's judged window, this charge must
+   have the sign of the error, and the error must be smaller after ten cycles than at the step.
+   Active power is taken from the last four cycles.
 
-Loop figures at typ, 1736.6 MHz (N = 27 + 2254438/2^24), from the loop bench in the
-clean-clone runs of ``.ci/run`` on commits c750e14 and 90c30a2, which gave the same typ figures:
+The sampler trim spans about 200 ps either side of zero skew, so the static offset at the PFD
+is held to 100 ps (own row lock_static_offset), leaving the other half for the sampler's own
+setup offset.
+
+The three corners were run by ``signoff sim`` on commit ae7bc40 (slow on 5cd78e2) with the
+oscillator revision merged (schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24). In that
+code d_cosim added only 1 ps, and the Icarus shim reported a time reversal at rejected steps,
+so every settling run ended in an error and no ten-cycle run followed. The figures below were computed
+from the settling run's record by the bench's own measurement functions after it stopped.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - typ
      - Run
-   * - band, vctrl, fine-tune gain at vctrl
-     - 8, 1.899 V, 340 MHz/V
+   * - band, preset vctrl, fine-tune gain at vctrl
+     - 6, 1.946 V, 219 MHz/V
      - tuning runs on transistors
-   * - pump scale, DTC LSB, DTC gain
-     - x0.7, 3.94 ps, 146.0 codes a period
-     - tuning runs on transistors
-   * - frequency error, last 64 reference cycles
-     - 4.19 ppm (row lock_typ, at most 5)
+   * - pump scale, slowest closed-loop time constant
+     - x1.17, 474 ns
+     - tuning runs, linear model
+   * - step at the first comparison
+     - 0.997 ns
      - settling run
-   * - rms phase error at the PFD, last 64 cycles
-     - 3.09 ps (row lock_typ_phase, at most 10)
+   * - frequency error, last 64 cycles (rows lock and lock_typ, at most 5 ppm)
+     - 7.90 ppm, missed
      - settling run
-   * - mean phase offset at the PFD
-     - -40.5 ps (DTC edge ahead)
+   * - rms phase error at the PFD, last 64 cycles (rows lock_phase and lock_typ_phase, at most 10 ps)
+     - 3.81 ps
      - settling run
-   * - reference spur (stretch row, at most -45 dBc)
-     - -52.8 dBc, from vctrl's 64 MHz component through the measured gain
+   * - static offset at the PFD (row lock_static_offset, at most 100 ps)
+     - 22.3 ps (DTC edge ahead)
      - settling run
-   * - settling run cost
-     - 61,755 steps in 1309 s of CPU
+   * - reference spur (stretch, at most -45 dBc)
+     - -47.4 dBc
      - settling run
-   * - cycles counted right
-     - 10 of 11 (the second cycle after start counted 26 for 27)
-     - transistor run
-   * - active power, both rails
-     - 18.4 mW (row power_active, at most 28)
-     - transistor run, last four cycles
-   * - transistor run cost
-     - 16,671 steps at 33.5 ms a step
-     - transistor run
+   * - mean net charge a cycle, and its spread
+     - -0.61 fC, 0.53 fC
+     - settling run
+   * - DTC gain and sampler trim at the end
+     - 145.4 codes a period, 127
+     - settling run
+   * - cost
+     - 63,278 steps (22,991 rejected) in 30.3 minutes, 28.8 ms a step, 2.97 us
+     - settling run
 
-The power figure holds every analog block and the kit drivers of the logic, but not the logic
-itself, which runs in d_cosim. The plan budgets 1.0 mA of vcore for it.
-
-In the settling run the PFD's flip-flops leave the operating point with up asserted, so vctrl
-is pumped to 2.17 V before the first reference edge. The loop therefore recovers from a
-2.4 ns excursion rather than from the 1 ns step alone. The phase error settles within about
-1 us, and a slow drift of the static offset over the window is what the frequency error reads.
-
-The transistor run does not yet show the correction sign. Its reference is placed from the
-settling run's first DTC edge, so it starts 7.9 ns from lock on the transistor divider. The
-pump then lowers vctrl while the DTC edge leads, which is the correcting direction, but the
-bench's correction figure pairs each reference edge with the nearest DTC edge and reads 6 of 9
-cycles as wrong. Both points stand in the pending list.
+At slow and fast the settling runs had not finished when this revision closed. The ten-cycle
+run was not run on the revised oscillator at any corner, so count, correction, step decay and
+active power have no figure from this revision. The plot below comes from the typ record. After
+its undershoot to -200 ps the offset creeps back towards -22 ps for well over the 474 ns time
+constant, and this creep is what the frequency error of the last 64 cycles reads.
 
 .. image:: lock_transient.png
 
@@ -629,8 +640,7 @@ Known limits of this revision
   vctrl at the pump ceiling. vring does not fall when ring_en drops.
 - The PFD pulses are 0.58 to 1.12 ns wide at zero phase error, because the pump's level
   shifters need that long, and the pump is on for 5 to 7% of each cycle.
-- The loop is closed at typ only. Slow and fast, the model, the noise budget, standby and the
-  layout are not built.
+- The model is not yet compared with the transistor loop (row model_agreement).
 
 Model
 -----

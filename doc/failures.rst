@@ -165,17 +165,19 @@ Reference buffer missing its first edge
    before its first rising edge.
 
 Logic lines at the operating point
-   Every d_cosim output reads low at the operating point and until the logic drives it, whatever
-   the output delay or the bridge's undefined level. Through the kit inverters that put
-   vctrl_pre, vctrl_dis and pfd_en high, and vctrl rose 67 mV in the 2 ns before the logic
-   took over (settling run, typ). The three lines now pass kit buffers, so they start low, and
-   d_cosim adds only 1 ps, with the 2 ns clock-to-output of p, the DTC code and trim inside the
-   wrapper, so the band and pump-scale lines hold their preset codes from 1 ps on. pump_en stays
-   on an inverter because the pump's operating point does not converge in standby. The
-   ten-cycle run's hints are taken at band 15 and p = 15, the codes of the operating point:
-   hints at the preset band gave an operating point that the run left within 5 ns with a time
-   step too small in the bias core (ten-cycle probe, typ). From band 15 the ring starts near
-   2.6 GHz and needs about 70 ns to settle, so the probe runs six reference cycles.
+   Every d_cosim output reads low at the operating point and until the logic drives it 2 ns
+   into the run, whatever the bridge's undefined level. Through the kit inverters that put
+   vctrl_pre, vctrl_dis and pfd_en high, and vctrl rose 67 mV before the logic took over
+   (settling run, typ). These three lines now pass kit buffers, so they start low. pump_en stays
+   on an inverter because the pump's operating point does not converge in standby. The band,
+   p and pump-scale lines still start at their highest codes for 2 ns, so the ten-cycle run's
+   hints are taken at band 15 and p = 15: hints at the preset band gave an operating point that
+   the run left within 5 ns with a time step too small in the bias core (ten-cycle probe, typ).
+   From band 15 the ring starts near 2.6 GHz and needs about 70 ns to settle, so the probe runs
+   six reference cycles. Cutting d_cosim's delay to 1 ps, with the 2 ns moved into the wrapper,
+   held the codes from the start, but the Icarus shim then reported a time reversal at 659
+   rejected steps of the settling run at typ, by up to 56 ps, and the run was void. The 2 ns
+   delay was restored.
 
 Reference buffer slower under load
    The reference buffer's delay was taken from a run loaded by one inverter (1.98 ns at typ),
@@ -329,3 +331,13 @@ Settling run cost
    the phase error reads, so the run's length is what was cut: six closed-loop time constants
    past the step (2.95 us at typ) in place of a fixed 3 us, and no time before the step beyond
    the first DTC edge.
+
+Ten-cycle run on the first probe
+   A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
+   from the settled offset as planned, counted 27 in both divider cycles, but its first
+   comparison lowered vctrl by 13 mV where the error called for a raise, and the second cycle's
+   down pulse took about twice the charge of its up pulse. The probe's DTC period was 2.3 %
+   longer than the reference while the ring still settled from the band-15 operating point,
+   so the error grew to 1.24 ns in two cycles. The pump-scale lines start at code 3 for the
+   first 2 ns, which leaves the pump's bias nodes to settle during the probe, and this is the
+   likely cause of the first cycle's sign. Both points stand in the pending list.

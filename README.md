@@ -23,16 +23,18 @@ ref ──► ref_buffer ──────────────────�
 ## Results
 
 Every figure comes from schematic netlists with estimated wire loads; no block is drawn yet. The
-loop figures come from the loop bench at typ in the clean-clone runs of `.ci/run` on commits
-c750e14 and 90c30a2 (same figures in both), in the specification's two-run form (the datasheet
-describes both runs).
+loop figures come from the loop bench's settling run at typ by `signoff sim` on commit ae7bc40,
+with the revised oscillator, computed from the run's record after it stopped on a cosimulation
+error (the datasheet describes both runs and the error). The ten-cycle run has no figure on the
+revised oscillator.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| lock_typ, frequency error | at most 5 ppm | 4.19 ppm | typ | loop bench, settling run |
-| lock_typ_phase, rms phase error at the PFD | at most 10 ps | 3.09 ps | typ | loop bench, settling run |
-| power_active, both rails, locked at 1736.6 MHz | at most 28 mW | 18.4 mW | typ | loop bench, transistor run |
-| ref_spur (stretch) | at most -45 dBc | -52.8 dBc | typ | loop bench, settling run (vctrl ripple through the measured gain) |
+| lock_typ, frequency error | at most 5 ppm | 7.90 ppm, missed | typ | loop bench, settling run |
+| lock_typ_phase, rms phase error at the PFD | at most 10 ps | 3.81 ps | typ | loop bench, settling run |
+| lock_static_offset (own row) | at most 100 ps | 22.3 ps | typ | loop bench, settling run |
+| power_active, both rails, locked at 1736.6 MHz | at most 28 mW | 18.4 mW before the oscillator revision, not run after it | typ | loop bench, ten-cycle run |
+| ref_spur (stretch) | at most -45 dBc | -47.4 dBc | typ | loop bench, settling run (vctrl ripple through the measured gain) |
 | osc_low | at most 1520 MHz | 1049 / 930 / 1185 MHz | typ / slow / fast | vco bench |
 | osc_high | at least 1900 MHz | 3056 / 2395 / 5062 MHz | typ / slow / fast | vco bench |
 | osc_overlap | at least 15 MHz | 106 / 38 / 401 MHz | typ / slow / fast | vco bench, counting small-swing points in the low bands |
