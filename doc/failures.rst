@@ -144,7 +144,8 @@ Settling run stopped too early
    The settling run lasted 3 us, which left the slow tail of the filter zero in the frequency
    error, and the slow corner read 6.86 ppm against 5 (loop bench, slow). The run now lasts six
    time constants of the slowest closed-loop pole past the step, computed from the measured
-   oscillator gain, the pump scale and the filter values (489 ns at typ, so 2.95 us).
+   oscillator gain, the pump scale and the filter values (474 ns at typ on the revised
+   oscillator, so 2.97 us).
 
 Pump driven before the step
    The PFD flip-flops left the operating point with up asserted, so vctrl was pumped to 2.17 V
@@ -329,8 +330,10 @@ Settling run cost
    truncation test that this sets. The behavioural oscillator's breakpoints cost nothing
    measurable. No option cut the cost without moving the edges by more than the 3 ps rms that
    the phase error reads, so the run's length is what was cut: six closed-loop time constants
-   past the step (2.95 us at typ) in place of a fixed 3 us, and no time before the step beyond
-   the first DTC edge.
+   past the step (2.97 us at typ) in place of a fixed 3 us, and no time before the step beyond
+   the first DTC edge. On the revised oscillator the typ run still took 63,278 steps in 30.3
+   minutes (28.8 ms a step, with three corner runs and other benches sharing the machine), just
+   over the 30 minutes allowed.
 
 Ten-cycle run on the first probe
    A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
