@@ -167,49 +167,71 @@ setup offset.
 
 The three corners were run by ``signoff sim`` on commit ae7bc40 (slow on 5cd78e2) with the
 oscillator revision merged (schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24). In that
-code d_cosim added only 1 ps, and the Icarus shim reported a time reversal at rejected steps,
-so every settling run ended in an error and no ten-cycle run followed. The figures below were computed
-from the settling run's record by the bench's own measurement functions after it stopped.
+code d_cosim added only 1 ps, and the Icarus shim reported a time reversal at 438 to 780
+rejected steps of each settling run, so every run ended in an error and no ten-cycle run
+followed. The figures below were computed from each settling run's record by the bench's own
+measurement functions after it stopped.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - typ
+     - slow
+     - fast
      - Run
    * - band, preset vctrl, fine-tune gain at vctrl
      - 6, 1.946 V, 219 MHz/V
+     - 10, 1.595 V, 202 MHz/V
+     - 0, 1.903 V, 1766 MHz/V
      - tuning runs on transistors
    * - pump scale, slowest closed-loop time constant
      - x1.17, 474 ns
+     - x1.17, 452 ns
+     - x0.7, 612 ns
      - tuning runs, linear model
    * - step at the first comparison
      - 0.997 ns
+     - 0.996 ns
+     - 0.998 ns
      - settling run
    * - frequency error, last 64 cycles (rows lock and lock_typ, at most 5 ppm)
      - 7.90 ppm, missed
+     - 17.5 ppm, missed
+     - 0.96 ppm
      - settling run
    * - rms phase error at the PFD, last 64 cycles (rows lock_phase and lock_typ_phase, at most 10 ps)
      - 3.81 ps
+     - 6.56 ps
+     - 2.25 ps
      - settling run
-   * - static offset at the PFD (row lock_static_offset, at most 100 ps)
-     - 22.3 ps (DTC edge ahead)
+   * - static offset at the PFD (row lock_static_offset, at most 100 ps), DTC edge ahead when negative
+     - 22.3 ps (-22.3)
+     - 34.8 ps (-34.8)
+     - 6.1 ps (+6.1)
      - settling run
    * - reference spur (stretch, at most -45 dBc)
      - -47.4 dBc
+     - -46.2 dBc
+     - -32.9 dBc
      - settling run
    * - mean net charge a cycle, and its spread
      - -0.61 fC, 0.53 fC
+     - -1.58 fC, 0.96 fC
+     - -0.02 fC, 0.19 fC
      - settling run
    * - DTC gain and sampler trim at the end
      - 145.4 codes a period, 127
+     - 112.8, 127
+     - 191.8, 105
      - settling run
-   * - cost
-     - 63,278 steps (22,991 rejected) in 30.3 minutes, 28.8 ms a step, 2.97 us
+   * - steps (rejected), minutes of CPU, ms a step, length
+     - 63,278 (22,991), 30.3, 28.8, 2.97 us
+     - 56,693 (21,345), 26.7, 28.3, 2.74 us
+     - 87,224 (30,335), 39.7, 27.3, 3.70 us
      - settling run
 
-At slow and fast the settling runs had not finished when this revision closed. The ten-cycle
-run was not run on the revised oscillator at any corner, so count, correction, step decay and
+The ten-cycle run was not run on the revised oscillator at any corner, so count, correction, step decay and
 active power have no figure from this revision. The plot below comes from the typ record. After
 its undershoot to -200 ps the offset creeps back towards -22 ps for well over the 474 ns time
 constant, and this creep is what the frequency error of the last 64 cycles reads.
