@@ -331,9 +331,9 @@ Settling run cost
    measurable. No option cut the cost without moving the edges by more than the 3 ps rms that
    the phase error reads, so the run's length is what was cut: six closed-loop time constants
    past the step (2.97 us at typ) in place of a fixed 3 us, and no time before the step beyond
-   the first DTC edge. On the revised oscillator the typ run still took 63,278 steps in 30.3
-   minutes (28.8 ms a step, with three corner runs and other benches sharing the machine), just
-   over the 30 minutes allowed.
+   the first DTC edge. On the revised oscillator the runs still took 30.3 minutes at typ, 26.7
+   at slow and 39.7 at fast (27 to 29 ms a step, with three corner runs and other benches
+   sharing the machine), and fast needs 3.70 us for its 612 ns time constant.
 
 Ten-cycle run on the first probe
    A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps

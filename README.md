@@ -23,8 +23,8 @@ ref ──► ref_buffer ──────────────────�
 ## Results
 
 Every figure comes from schematic netlists with estimated wire loads; no block is drawn yet. The
-loop figures come from the loop bench's settling run at typ by `signoff sim` on commit ae7bc40,
-with the revised oscillator, computed from the run's record after it stopped on a cosimulation
+loop figures come from the loop bench's settling run by `signoff sim` on commit ae7bc40 (slow
+on 5cd78e2), with the revised oscillator, computed from the run's record after it stopped on a cosimulation
 error (the datasheet describes both runs and the error). The ten-cycle run has no figure on the
 revised oscillator.
 
@@ -32,7 +32,9 @@ revised oscillator.
 |---|---|---|---|---|
 | lock_typ, frequency error | at most 5 ppm | 7.90 ppm, missed | typ | loop bench, settling run |
 | lock_typ_phase, rms phase error at the PFD | at most 10 ps | 3.81 ps | typ | loop bench, settling run |
-| lock_static_offset (own row) | at most 100 ps | 22.3 ps | typ | loop bench, settling run |
+| lock, frequency error | at most 5 ppm | 7.90 / 17.5 / 0.96 ppm, missed at typ and slow | typ / slow / fast | loop bench, settling run |
+| lock_phase, rms phase error at the PFD | at most 10 ps | 3.81 / 6.56 / 2.25 ps | typ / slow / fast | loop bench, settling run |
+| lock_static_offset (own row) | at most 100 ps | 22.3 / 34.8 / 6.1 ps | typ / slow / fast | loop bench, settling run |
 | power_active, both rails, locked at 1736.6 MHz | at most 28 mW | 18.4 mW before the oscillator revision, not run after it | typ | loop bench, ten-cycle run |
 | ref_spur (stretch) | at most -45 dBc | -47.4 dBc | typ | loop bench, settling run (vctrl ripple through the measured gain) |
 | osc_low | at most 1520 MHz | 1049 / 930 / 1185 MHz | typ / slow / fast | vco bench |
