@@ -190,6 +190,52 @@ Floating pump enable in the settling run
    took pump_en with p3 to p0. The enable floated at 0.54 V, the pump hardly acted, and vctrl
    froze 1 ns away from lock. The list now names the skipped codes.
 
+Settling run stopped too early
+   The settling run lasted 3 us, which left the slow tail of the filter zero in the frequency
+   error, and the slow corner read 6.86 ppm against 5 (loop bench, slow). The run now lasts six
+   time constants of the slowest closed-loop pole past the step, computed from the measured
+   oscillator gain, the pump scale and the filter values (474 ns at typ on the revised
+   oscillator, so 2.97 us).
+
+Pump driven before the step
+   The PFD flip-flops left the operating point with up asserted, so vctrl was pumped to 2.17 V
+   before the first reference edge and the loop recovered from 2.4 ns instead of the 1 ns step
+   (loop bench, typ), and at slow the step shrank to 0.13 ns. The logic's pfd_en now holds the
+   PFD in reset until 3 ns before the first reference edge, and the step is placed from the run's
+   own first DTC edge.
+
+Icarus cosimulation stuck at time zero
+   With the fixed lindrel_ctrl ports the settling wrapper had 33 outputs, and ngspice never left
+   time zero (settling run, typ). d_cosim with Icarus hangs on an output vector of more than 32
+   bits, while 32 run. The settling wrapper now sends out only the 23 lines that reach a block.
+
+Reference buffer missing its first edge
+   The ref_buffer leaves the operating point with its output high while ref is low, so the first
+   rising reference edge produced no ref_out edge and the PFD paired the next one with a DTC edge
+   14.7 ns earlier (settling run, typ). The reference now starts high and falls half a period
+   before its first rising edge.
+
+Logic lines at the operating point
+   Every d_cosim output reads low at the operating point and until the logic drives it 2 ns
+   into the run, whatever the bridge's undefined level. Through the kit inverters that put
+   vctrl_pre, vctrl_dis and pfd_en high, and vctrl rose 67 mV before the logic took over
+   (settling run, typ). These three lines now pass kit buffers, so they start low. pump_en stays
+   on an inverter because the pump's operating point does not converge in standby. The band,
+   p and pump-scale lines still start at their highest codes for 2 ns, so the ten-cycle run's
+   hints are taken at band 15 and p = 15: hints at the preset band gave an operating point that
+   the run left within 5 ns with a time step too small in the bias core (ten-cycle probe, typ).
+   From band 15 the ring starts near 2.6 GHz and needs about 70 ns to settle, so the probe runs
+   six reference cycles. Cutting d_cosim's delay to 1 ps, with the 2 ns moved into the wrapper,
+   held the codes from the start, but the Icarus shim then reported a time reversal at 659
+   rejected steps of the settling run at typ, by up to 56 ps, and the run was void. The 2 ns
+   delay was restored.
+
+Reference buffer slower under load
+   The reference buffer's delay was taken from a run loaded by one inverter (1.98 ns at typ),
+   but the PFD and sampler load it to 2.40 ns, so the step came out 0.63 ns instead of 1 ns
+   (settling run, typ). The probe that finds the first DTC edge now also measures the loaded
+   delay, and the step reads 0.997 ns.
+
 Model
 -----
 
@@ -359,3 +405,79 @@ Divider latency guessed at a low frequency
    by a second run at 0.4 GHz. The latency there was 2090 ps against 1131 ps at 1736.6 MHz, and
    the guess was two periods out (charac bench, typ). Each output edge is now traced back
    through the retiming clock and both CML cells to its launching edge.
+
+Settling run cost
+   The settling run took 21 to 25 ms of CPU a step, 61,755 steps for 3 us at typ (22 to 26
+   minutes, depending on the machine's load). The transient statistics of a 150 ns stretch of
+   the settling run at typ were compared with each change, and the edge times with those of the
+   unchanged run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Steps (rejected)
+        - ms a step
+        - Edges against the unchanged run
+        - Kept
+      * - none
+        - 3241 (1199)
+        - 24.2
+        -
+        -
+      * - reltol 3e-3
+        - 2153 (670)
+        - 25.9
+        - up to 20 ps
+        - no
+      * - trtol 15, trtol 1, itl4 30
+        - 3241 (1199)
+        - 24.6 to 37.8 (machine load)
+        - identical
+        - no effect
+      * - xtrtol 7
+        - 1438 (324)
+        - 45.6
+        - up to 39 ps
+        - no
+      * - xtrtol 2
+        - 2516 (861)
+        - 23.7
+        - up to 5.5 ps
+        - no
+      * - KLU
+        - 3251 (1210)
+        - 18.3 to 23.3
+        - within 1.6 ps
+        - no gain beyond the load spread
+      * - oscillator at the reference rate, no divider
+        - 3294 (1199)
+        - 21.4
+        -
+        - no effect
+      * - bridge edges of 100 ps
+        - 3225 (1187)
+        - 27.1
+        -
+        - no effect
+
+   Device evaluation takes 89 % of the time: about 410 PSP transistors at about 10 us each, with
+   3.7 Newton iterations an attempted step. ngspice forces trtol to 1 whenever an XSPICE device
+   is present, so trtol has no effect, and 27 % of the attempted steps are rejected by the
+   truncation test that this sets. The behavioural oscillator's breakpoints cost nothing
+   measurable. No option cut the cost without moving the edges by more than the 3 ps rms that
+   the phase error reads, so the run's length is what was cut: six closed-loop time constants
+   past the step (2.97 us at typ) in place of a fixed 3 us, and no time before the step beyond
+   the first DTC edge. On the revised oscillator the runs still took 30.3 minutes at typ, 26.7
+   at slow and 39.7 at fast (27 to 29 ms a step, with three corner runs and other benches
+   sharing the machine), and fast needs 3.70 us for its 612 ns time constant.
+
+Ten-cycle run on the first probe
+   A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
+   from the settled offset as planned, counted 27 in both divider cycles, but its first
+   comparison lowered vctrl by 13 mV where the error called for a raise, and the second cycle's
+   down pulse took about twice the charge of its up pulse. The probe's DTC period was 2.3 %
+   longer than the reference while the ring still settled from the band-15 operating point,
+   so the error grew to 1.24 ns in two cycles. The pump-scale lines start at code 3 for the
+   first 2 ns, which leaves the pump's bias nodes to settle during the probe, and this is the
+   likely cause of the first cycle's sign. Both points stand in the pending list.

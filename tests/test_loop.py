@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop
+
+
+def test_read_states_of_a_known_file(tmp_path):
+    path = tmp_path / "ctrl_state.txt"
+    path.write_text("18662 0 2336 128 126 11 1\n34145 2254438 2340 127 0 12 1\n")
+    states = loop.read_states(path)
+    assert states.shape == (2, 7)
+    assert states[1, 0] == pytest.approx(34.145e-9)
+    assert list(states[1, 1:]) == [2254438, 2340, 127, 0, 12, 1]
+
+
+@pytest.mark.parametrize("text", ["", "18662 0 2336 128 126 11\n", "18662 0 2336 x 126 11 1\n",
+                                  "18662 -1 2336 128 126 11 1\n"])
+def test_read_states_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "ctrl_state.txt"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        loop.read_states(path)
+
+
+def test_read_states_needs_the_file(tmp_path):
+    with pytest.raises(RuntimeError):
+        loop.read_states(tmp_path / "ctrl_state.txt")
+
+
+def test_probe_edges_take_the_first_reference_edge():
+    t = np.linspace(0, 40e-9, 4001)
+    ref_out = np.where((t > 12.4e-9) & (t < 20e-9), 1.2, 0.0)
+    clk_dtc = np.where((t > 18.6e-9) & (t < 26e-9) | (t > 34.2e-9), 1.2, 0.0)
+    delay, dtc = loop.probe_edges({"time": t, "v(ref_out)": ref_out, "v(clk_dtc)": clk_dtc}, "", 1.2)
+    assert delay == pytest.approx(12.4e-9 - loop.PROBE_REF, abs=2e-11)
+    assert np.allclose(dtc, [18.6e-9, 34.2e-9], atol=2e-11)
+
+
+def test_probe_edges_fail_without_edges():
+    t = np.linspace(0, 40e-9, 401)
+    flat = np.zeros(t.size)
+    with pytest.raises(RuntimeError):
+        loop.probe_edges({"time": t, "v(ref_out)": flat, "v(clk_dtc)": flat}, "", 1.2)
+
+
+def divider_record(ratios, drop=None):
+    """A record whose oscillator edges are counted into divider cycles of the given ratios."""
+    period = 1 / 1736.6e6
+    t = np.arange(0, (sum(ratios) + 40) * period, period / 20)
+    phase = t / period
+    vco = np.sin(2 * np.pi * phase)
+    if drop is not None:
+        vco = np.where(np.abs(phase - drop) < 0.75, 0.5, vco)
+    div = np.zeros(t.size)
+    p_bits = np.zeros((4, t.size))
+    start = 2.25
+    for ratio in ratios:
+        inside = (phase >= start) & (phase < start + ratio)
+        div[inside & (phase < start + ratio / 2)] = 1.2
+        ready = inside & (phase >= start + 3e-9 / period)
+        for i in range(4):
+            p_bits[i, ready] = 1.2 * (((ratio - 16) >> i) & 1)
+        later = phase >= start + ratio
+        for i in range(4):
+            p_bits[i, later] = 1.2 * (((ratio - 16) >> i) & 1)
+        start += ratio
+    data = {"time": t, "v(xtop.div_out)": div, "v(xtop.vco_p)": vco, "v(xtop.vco_n)": -vco}
+    data.update({f"v(xtop.p{i})": p_bits[i] for i in range(4)})
+    return data
+
+
+def test_count_errors_of_a_right_sequence():
+    ratios = [27, 28, 27, 27, 28, 27, 27, 28, 27, 27, 28, 27]
+    errors, counts = loop.count_errors(divider_record(ratios), 1.2, 0.0)
+    assert errors == 0
+    assert [count for count, _ in counts] == ratios[:len(counts)]
+    assert len(counts) >= loop.TRANSISTOR_CYCLES
+
+
+def test_count_errors_catch_a_lost_edge():
+    ratios = [27, 28, 27, 27, 28, 27, 27, 28, 27, 27, 28, 27]
+    errors, counts = loop.count_errors(divider_record(ratios, drop=2 + 27 + 10), 1.2, 0.0)
+    assert errors == 1
+    assert counts[1] == (27, 28)
+
+
+def test_count_errors_need_enough_cycles():
+    with pytest.raises(RuntimeError):
+        loop.count_errors(divider_record([27, 28, 27]), 1.2, 0.0)
