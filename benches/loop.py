@@ -360,8 +360,9 @@ def main():
                          "settling", workdir / "probe", hints=bias_hints)
     buffer_delay, first_dtc = probe_edges(spice.read_raw(probe.outputs[0]), "", vcore)
     step_at = first_dtc[0] - SETTLING_STEP
-    settling_stop = step_at + SETTLING_TIME_CONSTANTS * tau + T_REF
-    settling_stop = max(settling_stop, step_at + (WINDOW_CYCLES + 8) * T_REF)
+    # the judged window starts six time constants past the step, because a window that ends
+    # there still holds the filter zero's tail (7.9 ppm at typ)
+    settling_stop = step_at + SETTLING_TIME_CONSTANTS * tau + (WINDOW_CYCLES + 1) * T_REF
     compile_logic(workdir, band, gain, scale, 128, pfd_release=step_at - PFD_LEAD)
     result = run_deck("loop_settling.sp",
                       settling_values(vctrl, step_at - buffer_delay, settling_stop, curve),
