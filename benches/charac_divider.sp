@@ -1,28 +1,29 @@
-charac divider: latency from the vco edge to div_out, ratios 24 and 29, and its vcore pushing
+charac divider: latency from the vco edge to div_out, and its vcore pushing
 
-.param fin=1.7366e9 high=1.57 low=1.10 delta=25m step=14p stop=49.5n
+.param fin=1.7366e9 high=1.57 low=1.10 delta=25m step=14p stop=68n
 
-vavdd avdd 0 {vdd}
-vlogic logic 0 {vcore}
-vbias_rail bias_rail 0 {vdd}
-
-* the divider rail steps up and down between output edges, so one operating point serves all
-vdiv vdiv 0 pwl(0 {vcore} 25n {vcore} 25.1n {vcore+delta} 41n {vcore+delta} 41.1n {vcore-delta})
+* The rails ramp up from zero and the run starts with uic, because the divider's operating point
+* fails at slow whenever its surroundings change. The divider rail then steps up and down, one
+* segment at least one output cycle long.
+vavdd avdd 0 pwl(0 0 1n {vdd})
+vlogic logic 0 pwl(0 0 1n {vcore})
+vbias_rail bias_rail 0 pwl(0 0 1n {vdd})
+vdiv vdiv 0 pwl(0 0 1n {vcore} 34n {vcore} 34.1n {vcore+delta} 51n {vcore+delta} 51.1n {vcore-delta})
 
 * 50 uA from the bias block
 iib bias_rail ib 50u
 
 * vco_buffer output through its load resistance
-vip sp 0 pulse({low} {high} 0 60p 60p {0.5/fin-60p} {1/fin})
-vin sn 0 pulse({high} {low} 0 60p 60p {0.5/fin-60p} {1/fin})
+vip sp 0 sin({(high+low)/2} {(high-low)/2} {fin} 0 0 0)
+vin sn 0 sin({(high+low)/2} {(high-low)/2} {fin} 0 0 180)
 rsp sp inp 640
 rsn sn inn 640
 
-* ratio 24, 29 for the cycle that starts near 18 ns, then 24
-vp3 c3 0 {vcore}
-vp2 c2 0 pwl(0 0 21n 0 21.05n {vcore} 37.5n {vcore} 37.55n 0)
+* ratio 24
+vp3 c3 0 pwl(0 0 1n {vcore})
+vp2 c2 0 0
 vp1 c1 0 0
-vp0 c0 0 pwl(0 0 21n 0 21.05n {vcore} 37.5n {vcore} 37.55n 0)
+vp0 c0 0 0
 xp3 p3 c3 logic 0 sg13g2_buf_2
 xp2 p2 c2 logic 0 sg13g2_buf_2
 xp1 p1 c1 logic 0 sg13g2_buf_2
@@ -40,7 +41,7 @@ cdtc dtc_out 0 20f
 .options rshunt=1e12
 .control
 set filetype=binary
-tran $&tstep $&stop 0 $&tstep
+tran $&tstep $&stop 0 $&tstep uic
 write charac_divider.raw v(inp) v(inn) v(out) v(vdiv) v(xdut.ckr) v(xdut.o2p) v(xdut.o2n) v(xdut.o1p) v(xdut.o1n)
 .endc
 .end

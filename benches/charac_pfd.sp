@@ -1,6 +1,6 @@
 charac pfd: reset width at zero phase error, sampler decision point and trim step
 
-.param period=6n bracket=400p near=400p fine=10 coarse=8 step=20p
+.param period=6n bracket=400p near=400p fine=9 coarse=7 step=20p
 
 vvcore vcore 0 {vcore}
 vlogic logic 0 {vcore}

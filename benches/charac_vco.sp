@@ -1,7 +1,7 @@
 charac vco: tuning curves of every band in one run, and supply pushing at the centre of band 8
 
-.param points=7 hold=2.5n first_hold=8n return_hold=3n settle=16n step=15p
-.param first_band=0 last_band=15 push_band=8 push_settle=28n delta=25m
+.param points=7 hold=2.3n first_hold=6n return_hold=2.6n settle=12n step=15p
+.param first_band=0 last_band=15 push_band=8 push_settle=16n delta=25m
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -75,8 +75,8 @@ echo "window_high_v = $&vhigh"
 
 * staircases
 * Each band climbs the window and returns to its foot, so the bias drift inside a band can be
-* measured and vctrl never jumps at a band change. A kick starts each band and each return,
-* because at the top of the window a low band can leave its full swing or stop.
+* measured and vctrl never jumps at a band change. A kick starts each band, because a ring that
+* stopped at the top of the previous band does not restart by itself.
 let bands = last_band - first_band + 1
 let levels = points + 1
 let ramp = 50e-12
@@ -84,7 +84,7 @@ let span = first_hold + (points - 1) * hold + return_hold
 let lead = settle - first_hold
 let pitch = (vhigh - vlow) / (points - 1)
 let tune = vector(4 * bands * levels)
-let kick = vector(16 * bands)
+let kick = vector(8 * bands)
 let bit3 = vector(4 * bands)
 let bit2 = vector(4 * bands)
 let bit1 = vector(4 * bands)
@@ -114,23 +114,14 @@ while b < bands
     let tune[4 * n + 3] = level
     let k = k + 1
   end
-  let back = base + first_hold + (points - 1) * hold
-  let kick[16 * b] = begin + ramp
-  let kick[16 * b + 1] = 0
-  let kick[16 * b + 2] = begin + 2 * ramp
-  let kick[16 * b + 3] = 200e-6
-  let kick[16 * b + 4] = begin + 4 * ramp
-  let kick[16 * b + 5] = 200e-6
-  let kick[16 * b + 6] = begin + 5 * ramp
-  let kick[16 * b + 7] = 0
-  let kick[16 * b + 8] = back + 2 * ramp
-  let kick[16 * b + 9] = 0
-  let kick[16 * b + 10] = back + 3 * ramp
-  let kick[16 * b + 11] = 200e-6
-  let kick[16 * b + 12] = back + 5 * ramp
-  let kick[16 * b + 13] = 200e-6
-  let kick[16 * b + 14] = back + 6 * ramp
-  let kick[16 * b + 15] = 0
+  let kick[8 * b] = begin + ramp
+  let kick[8 * b + 1] = 0
+  let kick[8 * b + 2] = begin + 2 * ramp
+  let kick[8 * b + 3] = 200e-6
+  let kick[8 * b + 4] = begin + 4 * ramp
+  let kick[8 * b + 5] = 200e-6
+  let kick[8 * b + 6] = begin + 5 * ramp
+  let kick[8 * b + 7] = 0
   let finish = base + span
   let bit3[4 * b] = begin + ramp
   let bit3[4 * b + 1] = rail * floor(band / 8)

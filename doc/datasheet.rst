@@ -251,11 +251,12 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
        operating point, compared over the same window (23.8 to 28 ns). The bias block sees the
        rail too, so the figure is the static pushing.
    * - ``divider.latency_s``
-     - 1736.6 MHz from the vco_buffer's own high and low levels through 640 Ohm, the DTC as
-       load. Each output edge is traced back through the retiming clock, cell 2 and cell 1 to the
-       rising oscillator edge that launched it. The figure is the mean of an edge after a cycle
-       of 24 at nominal vcore and the pair of edges at vcore -25 mV and +25 mV (cycles of 24
-       and 29), which also give the pushing.
+     - 1736.6 MHz as a sine between the vco_buffer's own high and low levels through 640 Ohm,
+       ratio 24, the DTC as load. The rails ramp up from zero, and the divider's rail then steps
+       25 mV up and down between output edges. Each output edge after 20 ns is traced back
+       through the retiming clock, cell 2 and cell 1 to the rising oscillator edge that launched
+       it, so the figure does not depend on the ratio. The edges at each rail give the latency
+       and its pushing.
    * - ``dtc.delay_s``
      - One rising edge from rest at each code, ``in`` to ``out`` at half vcore, the clock from a
        kit buffer, 20 fF and a kit inverter as load. The pushing moves the DTC's rail alone, at

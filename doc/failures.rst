@@ -147,14 +147,14 @@ Tuning curves drifting after a band change
    The first characterisation stepped vctrl through each band after 4 ns at the foot. The ring
    kept drifting for tens of nanoseconds after every band change, because its cascode bias is
    a large gate load on a 50 uA diode, and band 9 rose from 1730 to 1880 MHz at a fixed vctrl
-   (charac bench, typ). Each band now starts with 8 ns at the foot and ends with a return to
+   (charac bench, typ). Each band now starts with 6 ns at the foot and ends with a return to
    it, and the drift between the two is removed from every level.
 
 Ring stopped in a low band
    With odd bands swept down the window, band 7 started at the top in the small-swing mode and
    stopped oscillating on the way down, because lowering vctrl does not restart a ring (charac
    bench, typ). Every band now climbs from the foot, with a current kick on one ring node at
-   the start of the band and at the return.
+   the start of the band.
 
 Supply pushing read as zero
    The four pushing runs chose their rail by comparing the run's name in the deck's control
@@ -179,3 +179,9 @@ Divider latency guessed at a low frequency
    by a second run at 0.4 GHz. The latency there was 2090 ps against 1131 ps at 1736.6 MHz, and
    the guess was two periods out (charac bench, typ). Each output edge is now traced back
    through the retiming clock and both CML cells to its launching edge.
+
+Divider operating point at slow
+   At slow the divider's operating point failed in every form tried (Newton, gmin and source
+   stepping), and it failed or converged depending on whether a rail was a plain or a
+   piecewise-linear source (charac bench, slow). The divider deck now ramps its rails up from
+   zero and starts with uic, and measures only edges after 20 ns.

@@ -23,9 +23,9 @@ CENTRE_BAND = 8
 DELTA = 0.025
 
 # the tuning-curve run
-VCO_RUN = {"points": 7, "hold": 2.5e-9, "first_hold": 8e-9, "return_hold": 3e-9, "settle": 16e-9,
+VCO_RUN = {"points": 7, "hold": 2.3e-9, "first_hold": 6e-9, "return_hold": 2.6e-9, "settle": 12e-9,
            "step": 15e-12, "first_band": 0, "last_band": BANDS - 1, "push_band": CENTRE_BAND,
-           "push_settle": 28e-9, "delta": DELTA}
+           "push_settle": 16e-9, "delta": DELTA}
 VCO_WINDOW = 2.1e-9
 PUSH_NAMES = ("avdd_low", "avdd_high", "vcore_low", "vcore_high")
 
@@ -112,7 +112,8 @@ def characterise_vco(workdir):
 
 # divider
 
-DIVIDER_EDGES = ((14e-9, 23e-9, 0.0), (29e-9, 40e-9, DELTA), (43e-9, 49.5e-9, -DELTA))
+DIVIDER_SETTLED = 20e-9
+DIVIDER_QUIET = 1.5e-9
 
 
 def characterise_divider(workdir, levels):
@@ -123,6 +124,7 @@ def characterise_divider(workdir, levels):
     t = data["time"]
     half = vcore() / 2
     outputs = measure.crossings(t, data["v(out)"], half)
+    outputs = outputs[outputs > DIVIDER_SETTLED]
 
     # from div_out back through the retiming clock, cell 2 and cell 1 to the vco edge
     o2 = data["v(xdut.o2p)"] - data["v(xdut.o2n)"]
@@ -133,19 +135,24 @@ def characterise_divider(workdir, levels):
               np.sort(np.concatenate([measure.crossings(t, o1, 0.0),
                                       measure.crossings(t, o1, 0.0, rising=False)])),
               cm.rising_edges(t, data["v(inp)"] - data["v(inn)"])]
-    delays = {}
-    for start, stop, delta in DIVIDER_EDGES:
-        inside = outputs[(outputs > start) & (outputs < stop)]
-        if inside.size != 1:
-            raise cm.MeasurementError(f"{inside.size} divider edges between {start * 1e9:.1f} "
-                                      f"and {stop * 1e9:.1f} ns, one expected")
-        delays[delta] = float(inside[0] - cm.launching_edge(inside[0], stages))
-    log("divider latency " + ", ".join(f"{value * 1e12:.1f} ps" for value in delays.values()))
 
-    # the two pushed edges straddle the nominal rail, so their mean stands for a nominal edge at ratio 29
+    # each edge counts for the rail it saw over the time before it
+    delays = {0.0: [], DELTA: [], -DELTA: []}
+    for edge in outputs:
+        quiet = data["v(vdiv)"][(t >= edge - DIVIDER_QUIET) & (t <= edge)]
+        if np.ptp(quiet) > DELTA / 10:
+            continue
+        offset = min(delays, key=lambda delta: abs(quiet.mean() - vcore() - delta))
+        delays[offset].append(float(edge - cm.launching_edge(edge, stages)))
+    for offset, values in delays.items():
+        if not values:
+            raise cm.MeasurementError(f"no divider edge with vcore {offset * 1e3:+.0f} mV")
+    log("divider latency " + ", ".join(f"{offset * 1e3:+.0f} mV: "
+                                       + " ".join(f"{value * 1e12:.1f}" for value in values)
+                                       + " ps" for offset, values in delays.items()))
     return {
-        "latency_s": float(np.mean([delays[0.0], 0.5 * (delays[DELTA] + delays[-DELTA])])),
-        "push_vcore_s_per_v": cm.central_slope(delays[-DELTA], delays[DELTA], DELTA),
+        "latency_s": float(np.mean(delays[0.0])),
+        "push_vcore_s_per_v": cm.central_slope(np.mean(delays[-DELTA]), np.mean(delays[DELTA]), DELTA),
     }
 
 
@@ -185,7 +192,7 @@ def characterise_ref_buffer(workdir):
 
 # pfd and sampler
 
-PFD_RUN = {"bracket": 400e-12, "near": 400e-12, "fine": 10, "coarse": 8}
+PFD_RUN = {"bracket": 400e-12, "near": 400e-12, "fine": 9, "coarse": 7}
 
 
 def characterise_pfd(workdir):
