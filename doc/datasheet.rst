@@ -238,17 +238,18 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
    * - ``vco.bands``
      - All 16 bands in one transient, the bias block feeding the ring and 60 fF loading each
        output. Each band climbs seven vctrl levels from ``window_low_v`` to ``window_high_v``,
-       2.5 ns a level after 8 ns at the foot, and returns to the foot. The frequency comes from
-       the rising edges of the last 2.1 ns of each level. The return shows how far the ring's
-       own bias drifted inside the band, and that drift, taken as linear in time, is removed from
-       every level. ``swing_min_v`` is the least peak-to-peak swing of ring node ``p1``.
+       2.3 ns a level after 6 ns at the foot, and returns to the foot for 2.6 ns. The frequency
+       comes from the rising edges of the last 2.1 ns of each level. The return shows how far
+       the ring's own bias drifted inside the band, and that drift, taken as linear in time, is
+       removed from every level. ``swing_min_v`` is the least peak-to-peak swing of ring node
+       ``p1``.
    * - ``window_low_v``, ``window_high_v``
      - The replica's low level plus the threshold of an lv NMOS at 10 uA, and avdd - 0.25 V.
    * - ``precharge_v``
      - The pump's precharge divider into the loop filter, pump tri-stated.
    * - ``push_avdd_hz_per_v``, ``push_vcore_hz_per_v``
      - Band 8 at the window centre, four runs with one rail 25 mV low or high, each from its own
-       operating point, compared over the same window (23.8 to 28 ns). The bias block sees the
+       operating point, compared over the same window (11.8 to 16 ns). The bias block sees the
        rail too, so the figure is the static pushing.
    * - ``divider.latency_s``
      - 1736.6 MHz as a sine between the vco_buffer's own high and low levels through 640 Ohm,
@@ -267,7 +268,7 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
      - The mean width of up and dn at zero skew, loaded by the pump's input gates.
    * - ``pfd.sampler_offset_s``, ``trim_step_s``, ``trim_zero_code``
      - The skew of the DTC edge after the reference at which the sampler's output changes,
-       found by bisection at trim codes 128 (to 0.8 ps), 0 and 255 (to 3 ps). The decision skew
+       found by bisection at trim codes 128 (to 1.6 ps), 0 and 255 (to 6 ps). The decision skew
        at code c is ``sampler_offset_s - (c - trim_zero_code) * trim_step_s``, with
        ``trim_zero_code`` = 128.
    * - ``cp.up_a``, ``cp.dn_a``
@@ -279,48 +280,82 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
      - Operating point of a pump with en low at the window centre, positive into the filter.
    * - ``lpf``
      - The admittance of the filter from 1 kHz to 100 MHz, fitted with R in series with C1,
-       beside C2, to within 0.02%. The netlist is checked to hold one rppd and two cap_cmim.
+       beside C2 (fit error 0.02% at typ, 2% allowed). The netlist is checked to hold one rppd
+       and two cap_cmim.
 
 Results
 ~~~~~~~
 
-From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER``), schematic
-netlists with estimated wire loads.
+From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER``) on commit
+1680f17 with the revised oscillator, schematic netlists with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - typ
+     - slow
+     - fast
    * - band 0 at the window foot, band 15 at the top
-     - 1052 MHz, 3581 MHz
+     - 1184, 2828 MHz
+     - 1134, 2233 MHz
+     - FAST_BANDS
    * - band 8 at the window centre
-     - 1689 MHz
+     - 1860 MHz
+     - 1558 MHz
+     - FAST_B8
+   * - least ring swing, largest drift inside a band
+     - 0.71 V, 4.0%
+     - 0.81 V, 6.0%
+     - FAST_SWING
    * - oscillator pushing by avdd
-     - -736 MHz/V
+     - -767 MHz/V
+     - -383 MHz/V
+     - FAST_PUSH
    * - divider latency, its vcore pushing
-     - 1131 ps, -864 ps/V
-   * - DTC span, code 0 to 255
-     - 1005 ps
+     - 1133 ps, -856 ps/V
+     - 1438 ps, -1241 ps/V
+     - FAST_DIV
+   * - DTC span, code 0 to 255, its vcore pushing at code 128
+     - 1005 ps, 57 ps/V
+     - 1296 ps, 82 ps/V
+     - FAST_DTC
    * - reference buffer delay, its vcore pushing
      - 2055 ps, 64 ps/V
+     - 2682 ps, 88 ps/V
+     - FAST_REF
    * - PFD reset width
      - 853 ps
+     - 1189 ps
+     - FAST_RESET
    * - sampler offset at code 128, trim step
-     - -0.4 ps, 1.16 ps
+     - -0.8 ps, 1.15 ps
+     - -10.2 ps, 1.91 ps
+     - FAST_SAMPLER
    * - pump slope at scale 1, window centre, up and dn
      - 212 uA, 464 uA
+     - 1143 uA, 2199 uA
+     - FAST_PUMP
    * - loop filter R, C1, C2
      - 8.41 kOhm, 75.2 pF, 4.04 pF
+     - 9.34 kOhm, 82.7 pF, 4.44 pF
+     - FAST_LPF
    * - CPU time of the whole characterisation
-     - 393 s
+     - 469 s
+     - 507 s
+     - FAST_CPU
 
-The pump's slope at the reset width is two to six times its static current, because a pulse of
-0.85 ns barely outlasts the level shifters, so each extra picosecond of width still adds more
-switch-on time. In the low bands the ring drifts by up to 11% between the start of a band and
-its return, where it leaves its full swing at the top of the window. Band 8 at the window centre
-reads 1689 MHz in the tuning run and about 1700 MHz after 28 ns from its own operating point,
-because the cascode bias of the ring settles over tens of nanoseconds after every band change.
+The pump's slope at the reset width is two to six times the nominal current of its scale,
+because a pulse of 0.85 ns barely outlasts the level shifters, so each extra picosecond of width
+still adds more switch-on time. The sampler's output is 1 when the DTC edge comes after the
+reference, which is the opposite of the sense that lindrel_ctrl expects. The ring's cascode bias
+settles over tens of nanoseconds after a band change, so the absolute frequencies carry a few
+percent of error: band 8 at the window centre reads 1860 MHz in the tuning run and 1818 MHz
+16 ns after its own operating point, still rising (typ). At slow the divider's pushed edges
+disagree with its nominal edge, which comes first after the power-up ramp and had not settled
+(1438 ps nominal against 1355 ps at +25 mV and 1417 ps at -25 mV), so the slow divider figures
+are not trusted yet. At slow the reset width of 1.19 ns lies where the pump's level shifters
+are still turning on, and the pump's slope reaches 1143 uA (up) and 2199 uA (dn) at scale 1.
 
 Known limits of this revision
 -----------------------------
