@@ -299,51 +299,51 @@ From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER
    * - band 0 at the window foot, band 15 at the top
      - 1184, 2828 MHz
      - 1134, 2233 MHz
-     - FAST_BANDS
+     - 1337, 6816 MHz
    * - band 8 at the window centre
      - 1860 MHz
      - 1558 MHz
-     - FAST_B8
+     - 2777 MHz
    * - least ring swing, largest drift inside a band
      - 0.71 V, 4.0%
      - 0.81 V, 6.0%
-     - FAST_SWING
+     - 0.38 V, 73.4%
    * - oscillator pushing by avdd
      - -767 MHz/V
      - -383 MHz/V
-     - FAST_PUSH
+     - -2907 MHz/V
    * - divider latency, its vcore pushing
      - 1133 ps, -856 ps/V
      - 1438 ps, -1241 ps/V
-     - FAST_DIV
+     - 928 ps, -567 ps/V
    * - DTC span, code 0 to 255, its vcore pushing at code 128
      - 1005 ps, 57 ps/V
      - 1296 ps, 82 ps/V
-     - FAST_DTC
+     - 767 ps, 42 ps/V
    * - reference buffer delay, its vcore pushing
      - 2055 ps, 64 ps/V
      - 2682 ps, 88 ps/V
-     - FAST_REF
+     - 1592 ps, 41 ps/V
    * - PFD reset width
      - 853 ps
      - 1189 ps
-     - FAST_RESET
+     - 617 ps
    * - sampler offset at code 128, trim step
      - -0.8 ps, 1.15 ps
      - -10.2 ps, 1.91 ps
-     - FAST_SAMPLER
+     - 3.9 ps, 0.76 ps
    * - pump slope at scale 1, window centre, up and dn
      - 212 uA, 464 uA
      - 1143 uA, 2199 uA
-     - FAST_PUMP
+     - 155 uA, 177 uA
    * - loop filter R, C1, C2
      - 8.41 kOhm, 75.2 pF, 4.04 pF
      - 9.34 kOhm, 82.7 pF, 4.44 pF
-     - FAST_LPF
+     - 7.50 kOhm, 67.7 pF, 3.64 pF
    * - CPU time of the whole characterisation
      - 469 s
      - 507 s
-     - FAST_CPU
+     - 550 s
 
 The pump's slope at the reset width is two to six times the nominal current of its scale,
 because a pulse of 0.85 ns barely outlasts the level shifters, so each extra picosecond of width
@@ -356,6 +356,9 @@ disagree with its nominal edge, which comes first after the power-up ramp and ha
 (1438 ps nominal against 1355 ps at +25 mV and 1417 ps at -25 mV), so the slow divider figures
 are not trusted yet. At slow the reset width of 1.19 ns lies where the pump's level shifters
 are still turning on, and the pump's slope reaches 1143 uA (up) and 2199 uA (dn) at scale 1.
+At fast bands 12 to 15 run at 6.4 to 6.8 GHz with 0.40 to 0.46 V of swing across the whole
+window, a small-swing mode of the ring rather than its full-swing oscillation, which is also
+why the drift inside a band reads 73% there.
 
 Known limits of this revision
 -----------------------------
