@@ -345,7 +345,7 @@ From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER
      - 507 s
      - 550 s
 
-The pump's slope at the reset width is two to six times the nominal current of its scale,
+At typ the pump's slope at the reset width is two to six times the nominal current of its scale,
 because a pulse of 0.85 ns barely outlasts the level shifters, so each extra picosecond of width
 still adds more switch-on time. The sampler's output is 1 when the DTC edge comes after the
 reference, which is the opposite of the sense that lindrel_ctrl expects. The ring's cascode bias
