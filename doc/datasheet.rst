@@ -16,7 +16,7 @@ Operation
 ---------
 
 The oscillator covers the band plan with 16 tail-current bands, and vctrl fine-tunes within a
-band through an NMOS active resistor across each cell's outputs. The band for a channel is the
+band through NMOS active resistors across each cell's outputs. The band for a channel is the
 one whose frequency at the centre of the fine-tune window lies nearest the channel. The pump
 current scale (x0.7 to x1.4) is chosen per band from the measured oscillator gain, so that the
 loop gain stays near its nominal value.
@@ -54,8 +54,7 @@ Ports
      - vcore CMOS
      - asynchronous reset: ring off, pump off, vctrl discharged
 
-In this revision the band, channel, DTC gain, sampler trim and pump scale enter the logic as
-presets. The register bus, standby and lock ports come with the register block and sequencer.
+The register bus, standby and lock ports of lindrel_ctrl are described under Logic.
 
 Blocks
 ------
@@ -78,9 +77,10 @@ on the schematic (bench named in the last column), with the bias currents fed fr
      - bias
    * - vco
      - three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads,
-       latch, NMOS active resistor on vctrl), replica bias with vring regulator, CML buffer
-     - 89 MOS, 10 HBT
-     - 3.73 mA avdd (band 8, window centre)
+       latch, NMOS active resistors on vctrl and on a raised copy, with band legs), replica
+       bias with vring regulator, CML buffer
+     - 142 MOS, 10 HBT, 6 kit cells
+     - 4.05 mA avdd (band 8, window centre)
      - vco
    * - div2
      - two CML latches, I and Q at half the oscillator frequency
@@ -106,23 +106,424 @@ on the schematic (bench named in the last column), with the bias currents fed fr
    * - ref_buffer
      - self-biased squarer, copy of the divider's output stage, copy of the DTC at code 128
      - 53 MOS
-     - 66 uA vcore
+     - 76 uA vcore
      - ref_buffer
    * - pfd
-     - tri-state PFD of kit flip-flops with a delayed reset, sampler with an 8-bit trim delay
-     - 3 kit flip-flops, 7 other kit cells, 24 MOS
-     - 70 uA vcore
+     - tri-state PFD of kit flip-flops with a delayed reset and an enable, lock-window detector,
+       sampler with an 8-bit trim delay
+     - 4 kit flip-flops, 14 other kit cells, 24 MOS
+     - 83 uA vcore
      - pfd
    * - cp
      - level shifters, cascoded pump with 2-bit scale, standby tri-state, precharge, discharge
-     - 51 MOS
-     - 69 uA avdd besides its 50 uA reference
+     - 58 MOS
+     - 72 uA avdd besides its 50 uA reference
      - cp
    * - lpf
      - 8.5 kOhm rppd with 75 pF, and 4 pF, cap_cmim
      - passive
      -
      -
+
+Block results
+-------------
+
+The bias, div2, lo_buffer and ref_buffer blocks are held to rows of their own in the sign-off
+configuration. Every figure in this section comes from the block's own bench, run by ``signoff
+sim`` at the corner named, on the schematic with estimated wire loads. Where a bench runs
+several cases, the figure is the worst of them.
+
+Bias
+~~~~
+
+The core sets 54 mV of delta-V_be (an 8:1 emitter ratio) across about 1.1 kOhm of rppd, and
+seven cascoded hv PMOS copies deliver 50 uA each. A start-up device injects current into the
+core until a copy of the core current, cascoded like the outputs, pulls its gate high. The bias
+bench loads every output with a copy of the diode of the block that it feeds, and ramps avdd
+from zero in 10 ns, 1 us and 100 us. Start-up time runs from the top of the ramp until the
+slowest output reaches 90% of its current, and is zero when every output was there first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - bias_current_low, least output (uA)
+     - 50.79
+     - 55.12
+     - 43.49
+     - at least 40
+   * - bias_current_high, greatest output (uA)
+     - 50.79
+     - 55.13
+     - 43.50
+     - at most 60
+   * - bias_startup, ramps that end more than 10% off
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias_startup_time (us)
+     - 0.124
+     - 0.184
+     - 0.078
+     - at most 1
+
+Besides its outputs, the core with its start-up and cascode branches draws 129 uA at typ (bias
+bench).
+
+Divide-by-2
+~~~~~~~~~~~
+
+Two CML latches with 0.4 mA tails and rppd loads form a loop clocked on opposite phases, so the
+master drives I and the slave drives Q a quarter of an output period later. The clock is
+AC-coupled onto a bias that keeps its high level near the clock pair collectors. The div2 bench
+drives the block as the vco_buffer does, with 0.45 V a side about 1 V below avdd behind the
+buffer's own 640 Ohm rppd load, and puts the divider's input capacitance on the same nets. I and
+Q drive the two lo_buffers, each with 100 fF a side. The input runs at 1520, 1736.6 and
+1900 MHz. Quadrature error is taken on the rising and the falling edges of ten output cycles at
+each frequency, and swing is the least differential peak of any of those cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - div2_swing, least differential peak (V)
+     - 0.363
+     - 0.416
+     - 0.294
+     - at least 0.2
+   * - div2_quadrature (degrees)
+     - 0.024
+     - 0.075
+     - 0.010
+     - at most 1.5
+   * - div2_ratio, error against half the input (MHz)
+     - 0.003
+     - 0.008
+     - 0.001
+     - at most 1
+
+LO buffer
+~~~~~~~~~
+
+Each LO buffer is an AC-coupled npn13G2 pair with a 0.4 mA tail and 1.38 kOhm rppd loads. The
+lo_buffer bench is the div2 bench measured at the LO ports, with 100 fF on each. The mismatch row
+runs five fixed-seed samples at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - lo_swing, least differential peak (V)
+     - 0.534
+     - 0.613
+     - 0.428
+     - at least 0.4
+   * - lo_quadrature (degrees)
+     - 0.028
+     - 0.079
+     - 0.007
+     - at most 2
+   * - lo_quadrature_mismatch, worst of five samples (degrees)
+     - 0.66
+     - 0.82
+     - not run
+     - at most 2
+
+The mismatch row judges typ alone. Its slow figure comes from the same five samples run at
+slow.
+
+Reference buffer
+~~~~~~~~~~~~~~~~
+
+The reference is AC-coupled onto a replica-biased inverter (the squarer) and sharpened by a kit
+inverter. A copy of the divider's output stage and a copy of the DTC at code 128 follow, so that
+a change of vcore moves the reference edge as it moves the feedback edge. The squarer has no
+copy in the feedback path, and row ref_delay_push holds its push. The ref_buffer bench drives a
+0.6 V peak sine through 50 Ohm, and a square from a kit buffer through 50 Ohm. Each output is
+loaded with a copy of the PFD's reference input (a kit flip-flop clock and the trim delay's input
+inverter), a kit buffer for the clock root of the logic, and 30 fF of wire. Two more copies run
+on vcore 10 mV above and below its value, and the push is their difference of delay over
+20 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - ref_duty, sine or square, further from 50% (%)
+     - 39.8
+     - 37.4
+     - 41.7
+     - 30 to 70
+   * - ref_delay_push, squarer (ps/V)
+     - 515
+     - 670
+     - 405
+     - at most 750
+
+The figures below carry no row. They are printed for the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - delay from the reference pin, sine (ps)
+     - 2124
+     - 2826
+     - 1578
+   * - delay from the reference pin, square (ps)
+     - 2067
+     - 2690
+     - 1598
+   * - push of the whole path (ps/V)
+     - 2295
+     - 3625
+     - 1540
+   * - vcore current (uA)
+     - 76.1
+     - 62.6
+     - 97.6
+
+Note that the copy in this block follows the divider's former TSPC output stage, while the
+divider's output is now retimed by a kit flip-flop. The copy stands in ``signoff/pending`` until
+it follows the flip-flop.
+
+Crossings
+~~~~~~~~~
+
+The four benches were also run once at the crossings that the specification's ranges allow,
+by ``signoff sim`` with the temperature and supply set on top of the slow and fast corners.
+These runs are not part of the sign-off. Low supply means 2.375 V for avdd and 1.14 V for vcore.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow, -40 C
+     - fast, 85 C, low supply
+     - Limit
+   * - bias_current_low (uA)
+     - 35.87, missed
+     - 67.11
+     - at least 40
+   * - bias_current_high (uA)
+     - 35.87
+     - 67.12, missed
+     - at most 60
+   * - bias_startup
+     - 0
+     - 0
+     - 0
+   * - bias_startup_time (us)
+     - 0.134
+     - 0.139
+     - at most 1
+   * - div2_swing (V)
+     - 0.282
+     - 0.430
+     - at least 0.2
+   * - div2_quadrature (degrees)
+     - 0.099
+     - 0.008
+     - at most 1.5
+   * - div2_ratio (MHz)
+     - 0.011
+     - 0.001
+     - at most 1
+   * - lo_swing (V)
+     - 0.39987, missed
+     - 0.651
+     - at least 0.4
+   * - lo_quadrature (degrees)
+     - 0.099
+     - 0.008
+     - at most 2
+   * - ref_duty (%)
+     - 37.1
+     - 41.1
+     - 30 to 70
+   * - ref_delay_push (ps/V)
+     - 875, missed
+     - 405
+     - at most 750
+
+The bias core current is PTAT and follows the rppd corner, so it leaves its window at both
+crossings, and the LO swing follows it at slow and -40 C. The misses stand in the pending list.
+
+PFD, sampler and charge pump
+----------------------------
+
+The PFD holds two kit flip-flops (sg13g2_dfrbp_1) with D tied high, clocked by the reference
+and by the DTC output. Once both are set, an a21oi gate and a dlygate4sd3 cell reset them
+together, which stretches the overlap so that the pump's level shifters pass both pulses at
+zero phase error. The enable enters the same gate, so en low holds both flip-flops in reset
+with up and dn low from the operating point on. The logic raises pfd_en with or after pump_en.
+
+The lock window is a third kit flip-flop. The OR of the two PFD states rises on the earlier
+edge and clocks it through dlygate4sd3, dlygate4sd2 and a buffer, about 0.55 ns at typ. Its D
+input is up XNOR dn, which is high once both edges have arrived, so window reads 1 when the
+later edge came within that delay. The result holds until the next comparison, and en low
+clears it.
+
+The sampler is a kit flip-flop clocked by the DTC output through the 8-bit trim delay. It
+samples the reference through a copy of the trim delay held at code 55, which takes the
+flip-flop's setup time out so that code 128 decides near zero skew. early is taken from its
+Q_N and is 1 when the DTC edge came before the reference.
+
+The pump has seven unit sources and sinks, each with its switch placed between the current
+device and its cascode. Mirror legs of 3, 1 and 2 units set the scale (x0.7, x0.93, x1.17 and
+x1.4 of 100 uA), and the dn reference leg copies one up unit into the NMOS mirror. Each of up
+and dn passes the en gate and a level shifter, whose latch devices are starved from the input
+while it pulls the opposite node down. Two hv inverters drive the up switch and one drives the
+dn switch. After the switches open, each cascode keeps draining its source node into vctrl,
+and a 250 fF cap_cmim on the dn cascode source makes the two tails equal. In standby the
+switch drives are gated and the bias gates clamped. vctrl can be precharged to 0.74 avdd
+through an rppd divider, and discharged to vss.
+
+.. list-table:: pfd ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vcore, vss
+     - supply
+     - core rail
+   * - ref
+     - in
+     - reference from ref_buffer
+   * - div
+     - in
+     - DTC output
+   * - trim7 to trim0
+     - in
+     - sampler trim code, 1.6 ps steps at typ, code 128 near zero skew
+   * - en
+     - in
+     - pfd_en, low holds the PFD flip-flops in reset with up and dn low
+   * - up, dn
+     - out
+     - pump pulses
+   * - early
+     - out
+     - sampler, 1 when the DTC edge came before the reference
+   * - window
+     - out
+     - 1 when the last reference and DTC edges lay within the lock window, settled within 2 ns
+       after the later edge and held until the next comparison
+
+Figures from the schematic, each from ``signoff sim`` of the named bench at the named corner.
+The cp figures come from its runs with the 1 Tohm shunt option in place.
+The static offset comes from the pfd_cp bench, where the PFD drives the pump into the loop
+filter with vctrl at the window centre (0.74 avdd), the reference and DTC edges pass 100 Ohm and
+kit buffers, and the net charge of the third comparison is brought to zero by two trial skews
+and a secant step. The static offset runs were made before early was taken from Q_N, which
+the pfd_cp bench only loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row and limit
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - shorter of up and dn at zero phase error
+     - pfd_reset_width, at least 550 ps
+     - 853 ps
+     - 1190 ps
+     - 618 ps
+     - pfd
+   * - up and dn while en is low
+     - pfd_enable_hold, at most 0.1 V
+     - 1.6 uV
+     - 1.3 uV
+     - 2.0 uV
+     - pfd
+   * - lock window edge, DTC late and DTC early
+     - pfd_window, 300 to 800 ps
+     - 548, 530 ps
+     - 745, 745 ps
+     - 380, 389 ps
+     - pfd
+   * - window settled after the later edge
+     - pfd_window_settle, at most 2000 ps
+     - 1297 ps
+     - 1808 ps
+     - 928 ps
+     - pfd
+   * - sampler offset at code 128 (negative: decides with the DTC edge ahead)
+     - sampler_offset, at most 50 ps
+     - -2.4 ps
+     - -12.2 ps
+     - 1.5 ps
+     - pfd
+   * - trim step (span)
+     - sampler_trim_step, 1.18 to 3.3 ps
+     - 1.58 ps (404 ps)
+     - 2.57 ps (654 ps)
+     - 1.02 ps (259 ps), missed
+     - pfd
+   * - static offset at x0.7 and x1.4 (negative: DTC edge ahead)
+     - static_offset, at most 100 ps
+     - -24.2, -21.4 ps
+     - -26.6, -17.7 ps
+     - -4.4, -24.3 ps
+     - pfd_cp
+   * - pump current on the loop's pulses, x0.7 and x1.4
+     -
+     - 76.3, 150.5 uA
+     - 77.5, 151.9 uA
+     - 73.6, 150.5 uA
+     - pfd_cp
+   * - largest up/dn mismatch, 1.3 V to avdd - 0.25 V, x0.7, x0.93, x1.17, x1.4
+     - cp_mismatch, at most 6%
+     - 5.6, 5.6, 6.2, 7.1%
+     - 5.8, 6.4, 7.6, 9.6%
+     - 4.0, 3.4, 3.0, 2.7%
+     - cp
+   * - leakage into the filter in standby, 1.3 V to avdd - 0.25 V
+     - cp_leakage, at most 2 nA
+     - 0.016 nA
+     - 0.022 nA
+     - 0.015 nA
+     - cp
+
+The cp bench also prints the up and dn currents at seven points of vctrl for each scale
+(iup_ua_scaleK_J, idn_ua_scaleK_J at vctrl_v_J), which the model reads as its pump curves, and
+its standby leakage (leak_na). The pfd bench prints the reset width (min_pulse_ps), the signed
+sampler offset (offset_ps) and the trim step (trim_step_ps). Its charge figures
+(zero_charge_fc, pump_gain_ua) come from the first comparison after en rises, before the pump's
+cascode nodes reach their periodic state, and are not the static offset. The pump current on
+the loop's pulses is the slope of the pfd_cp bench's net charge against skew, which the model
+can use to scale the DC curves.
+
+An isolated 1 ns dn pulse at x0.93 delivers 22 fC within 10 ns at slow (43 fC at typ), against
+154 fC (116 fC at typ) for an up pulse in the cp bench, because the sink first discharges the
+dn cascode source and its 250 fF before current flows from vctrl. The net charge at lock balances within 27 ps of
+skew at every corner (pfd_cp bench), but an isolated dn pulse acts more slowly than an up
+pulse, so the model should take its pump gain from the pfd_cp slope and not from these
+isolated-pulse charges.
 
 Loop verification
 -----------------
@@ -206,16 +607,549 @@ cycles as wrong. Both points stand in the pending list.
 
 .. image:: lock_transient.png
 
-Tuning curves
--------------
+Oscillator
+----------
+
+Each ring cell is a four-emitter npn13G2 pair over a cascoded sg13_hv tail, with lv PMOS
+symmetric loads and a cross-coupled latch from vring. The tail has a base leg of 15 units of
+46 uA and legs of 8, 4, 2 and 1 steps of 31 uA switched by band[3:0], so a cell draws 0.69 mA in
+band 0 and 1.16 mA in band 15. ring_bias copies the tail at one tenth in a replica half-cell,
+whose folded-cascode amplifier sets the load bias for a 0.8 V swing, and an sg13_hv PMOS pass
+device holds vring at V_be + 0.8 V. Self-heating is turned off in the model of every HBT of the
+oscillator, because with it the operating point of band 15 at the window centre did not
+converge.
+
+An active resistor across a cell's outputs conducts at the output crossing only once its gate
+is a threshold above the output common mode, about 1.8 V at typ, which lies in the middle of the
+window. The window is therefore tuned by two groups of lv NMOS active resistors:
+
+- The low half is tuned by devices whose gate is vraised, a copy of vctrl lifted about 0.45 V by
+  an lv PMOS follower in ring_bias. A second follower from vring takes the current once vctrl
+  passes vring, so vraised never runs more than about 0.5 V above vring.
+- The high half is tuned by devices on vctrl itself, each with 5 to 25 kOhm of rppd on either
+  side, which flattens their conductance near the pump ceiling.
+
+Both groups have legs switched with the band, capped near 40 uS (band3), 30 uS (band2, left off
+in bands 12 to 15) and 20 uS (band1). Their gates are passed from vctrl and vraised by sg13_hv
+PMOS switches driven through level shifters, and an off leg rests near vbase, below its turn-on.
+Only gates reach vctrl, so the oscillator draws no DC current from the filter in any band.
+
+The vco bench measures every band at five vctrl points from the window floor (the replica's low
+level plus an lv NMOS threshold) to the pump ceiling (avdd - 0.25 V). Its figures below come from
+the schematic with estimated wire loads, run by ``signoff sim signoff/lindrel.toml vco --corner
+CORNER``. The fast column was run on commit 22b4968, before the vring reference moved to its own
+string, and the typ and slow columns on the netlist of this revision. The gain spread counts the
+segments that a channel can lock in, inside 1558 to 1856 MHz and within half a step of the band's centre.
+The band reach is the least reach above or below a band's centre, less half the step to its
+neighbours. Only points of at least 0.6 V swing count for the overlap and the reach, because the
+ring tap reaches vco_buffer halved, and 0.6 V keeps its pair fully switched (4.6 V_T at 85 C)
+with a margin of 2, so div2 and the divider's first CML cell get their full swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - typ
+     - slow
+     - fast
+   * - band 0 at the window floor (osc_low, at most 1520 MHz)
+     - 1189 MHz
+     - 1073 MHz
+     - 1333 MHz
+   * - band 15 at the pump ceiling (osc_high, at least 1900 MHz)
+     - 2572 MHz
+     - 1990 MHz
+     - 3587 MHz
+   * - least overlap of neighbours (osc_overlap, at least 15 MHz)
+     - 59.5 MHz
+     - 32.2 MHz
+     - 72.9 MHz
+   * - least swing (vco_swing_min, at least 0.6 V)
+     - 0.708 V
+     - 0.720 V
+     - 0.579 V, missed
+   * - fine-tune gain where channels lock
+     - 131 to 250 MHz/V
+     - 102 to 252 MHz/V
+     - 120 to 271 MHz/V
+   * - gain spread (vco_gain_spread, at most 2)
+     - 1.91
+     - 2.47, missed
+     - 2.26, missed
+   * - band reach margin (vco_band_reach, at least 0)
+     - 6.1 MHz
+     - 11.7 MHz
+     - -80 MHz, missed
+   * - largest lv gate voltage, every band and point (vco_gate_stress, at most 1.65 V)
+     - 1.52 V
+     - 1.55 V
+     - 1.51 V
+   * - window, floor to ceiling
+     - 1.36 to 2.25 V
+     - 1.35 to 2.12 V
+     - 1.38 to 2.38 V
+   * - avdd current, band 8 at the window centre
+     - 4.05 mA
+     - 4.04 mA
+     - 4.02 mA
+
+The slow and cold crossing (ss, -40 C, 2.375 V and 1.14 V) was run as ``signoff sim
+signoff/lindrel.toml vco --corner slow --at temp=-40``. The transient operating point failed to
+converge at 6 of the first 19 band and vctrl points, with Newton reaching NaN in the replica and
+string HBTs, and the run was stopped, so it gives no figures. Band 0 ran at every point, from
+1336 MHz at the window floor (1.49 V) to 1421 MHz at the pump ceiling (2.125 V).
+
+At slow the top of band 15 is 1990 MHz, which meets osc_high on the schematic but keeps only 5%
+of the 20% above 1900 MHz that extraction is expected to take.
+
+At fast the bands spread to 3.6 GHz, and in bands 13 to 15 the swing falls to 0.58 V near the
+top of the window. Those points drop out of the reach of band 15, which is why the reach is
+missed there. No channel locks in those bands.
+
+The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vctrl (V)
+     - 1.360
+     - 1.582
+     - 1.805
+     - 2.027
+     - 2.250
+   * - band 7 at typ (MHz)
+     - 1669.2
+     - 1718.9
+     - 1770.4
+     - 1822.0
+     - 1851.9
 
 .. image:: tuning_curves.png
 
-The curves come from the vco bench at typ (schematic), three points a band: the low end,
-centre and top of the fine-tune window. In bands 0 to 5 the top point is a small-swing mode of
-the ring, not its 0.8 V oscillation, and the bench flags it (curve_ok = 0, swing_min_v 0.21 V).
-The fixed active resistor cancels the latch at a lower vctrl in the low bands than in the high
-ones. The loop at typ runs in band 8, whose curve is continuous.
+Power-down and reset
+~~~~~~~~~~~~~~~~~~~~
+
+When ring_en is low, a level-shifted copy of en pulls the pass device's gate to avdd, vring is
+pulled to vss in about 0.1 us, and vbp is tied to vring, so that the load gates follow it down.
+The tail reference and the vring reference stay biased in reset. The vring reference is taken
+from its own copy of the V_be + 0.8 V string, because the ring bases pull the first string down
+while vring is low. With both references charged, vring returns to 1.55 V within about 20 ns of
+ring_en at typ (a part run of the reset deck), so vctrl can be precharged after the logic's
+short hold.
+
+The reset bench (``benches/reset.sp``) runs the bias block, oscillator in band 15, pump and
+filter as transistors, with ring_en, vctrl_dis, vctrl_pre, pump_en and up driven through kit
+inverters in the sequence the logic drives them: ring_en rises, vctrl_dis is released three
+reference cycles later together with the precharge, the pump then drives vctrl to its ceiling,
+and ring_en, vctrl_dis and pump_en change together on one reference edge for the reset. It
+prints the largest voltage from any lv gate of the ring to its source or drain in each phase.
+In this revision the deck stops with a time step too small at the release of vctrl_dis, so it
+prints no figure yet.
+
+Logic
+-----
+
+lindrel_ctrl (``rtl/``) is synthesisable SystemVerilog on the 1.2 V rail. The register block and
+the sequencer run on clk_ref directly. Band search and lock detection run on clk_ref behind a
+clock gate that the sequencer closes in standby. The accumulator, the DTC code register, LMS, the
+offset loop and the band-search edge counter run on clk_dtc behind a second gate. Each gate is a
+latch and an AND in the module clock_gate, which synthesis can map to the kit's clock-gate cell.
+Signals between the domains are quasi-static registers behind two-flop synchronisers, and each
+domain has its own reset synchroniser, asserted asynchronously by rst_n.
+
+The sampler's ``early`` is 1 when the DTC edge came before the reference. A larger trim delays
+the sampler's clock and gives fewer early samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk_ref
+     - in
+     - 1
+     - reference after ref_buffer, 64 MHz
+   * - clk_dtc
+     - in
+     - 1
+     - DTC output
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - standby
+     - in
+     - 1
+     - standby request, asynchronous
+   * - early
+     - in
+     - 1
+     - sampler output
+   * - window
+     - in
+     - 1
+     - 1 when the last reference and DTC edges lay within 0.5 ns
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 4, 32, 1
+     - register bus, clk_ref domain
+   * - reg_rdata
+     - out
+     - 32
+     - register read data, combinational on reg_addr
+   * - lock
+     - out
+     - 1
+     - lock indication
+   * - p
+     - out
+     - 4
+     - divider modulus, N = 16 + p
+   * - dtc_code
+     - out
+     - 8
+     - DTC code for the next divider edge
+   * - trim
+     - out
+     - 8
+     - sampler trim delay code
+   * - band, scale
+     - out
+     - 4, 2
+     - oscillator band, pump current scale (x0.7, x0.93, x1.17, x1.4)
+   * - ring_en
+     - out
+     - 1
+     - vring and ring bias up, low only in reset
+   * - osc_en
+     - out
+     - 1
+     - ring tails, CML stages and divider powered, low in reset and standby
+   * - div_en
+     - out
+     - 1
+     - divider released, changes on a clk_ref edge
+   * - pump_en, pfd_en
+     - out
+     - 1, 1
+     - pump enabled (low: tri-state), PFD released from reset; pfd_en rises one cycle after
+       pump_en and falls with or before it
+   * - vctrl_pre, vctrl_dis
+     - out
+     - 1, 1
+     - precharge vctrl to the window centre, discharge vctrl to vss
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+   * - 0
+     - channel
+     - frac[23:0], n_int[28:24]; a write starts a retune
+     - N = 27 + 2254438/2^24 (1736.6 MHz)
+   * - 1
+     - control
+     - lms_enable[0], offset_enable[1], band_override_enable[2], band_override[7:4],
+       scale_override_enable[8], scale_override[13:12]
+     - 0x0000_1083 (LMS and offset loop on, no override)
+   * - 2
+     - status, read only
+     - lock[0], band_fail[1], lms_fail[2], state[7:4], band[11:8], scale[13:12]
+     -
+   * - 3
+     - calibration, read only
+     - gain[11:0], trim[23:16]
+     - gain 2400, trim 128
+
+Addresses 4 to 15 read 0. The calibration register passes a two-flop synchroniser from clk_dtc,
+so a read while LMS moves the gain can return a value torn between two steps. The DTC code is
+the top 12 bits of the residue times the gain, over 2^16, rounded, with the gain in 1/16 codes
+a VCO period.
+
+Sequencer states
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - Name
+     - Enables high
+     - Leaves for
+   * - 0
+     - RESET
+     - vctrl_dis
+     - RING after the reset is released
+   * - 1
+     - RING
+     - ring_en, vctrl_dis
+     - PRECHARGE after 16 cycles
+   * - 2
+     - PRECHARGE
+     - ring_en, osc_en, div_en, vctrl_pre
+     - SEARCH after 64 cycles
+   * - 3
+     - SEARCH
+     - ring_en, osc_en, div_en, vctrl_pre
+     - CLOSE, or FAIL when the target lies outside every band
+   * - 4
+     - CLOSE
+     - ring_en, osc_en, div_en, pump_en, pfd_en
+     - OFFSET on lock or after 1024 cycles
+   * - 5
+     - OFFSET
+     - as CLOSE
+     - LMS when the trim search ends or after 512 cycles
+   * - 6
+     - LMS
+     - as CLOSE
+     - TRACK on convergence, or after 2560 cycles with lms_fail set
+   * - 7
+     - TRACK
+     - as CLOSE
+     - PRECHARGE on a channel write, SLEEP_ENTER on standby
+   * - 8
+     - FAIL
+     - ring_en, osc_en, div_en, vctrl_pre
+     - PRECHARGE on a channel write
+   * - 9
+     - SLEEP_ENTER
+     - ring_en, osc_en, div_en, pump_en
+     - SLEEP after 4 cycles
+   * - 10
+     - SLEEP
+     - ring_en
+     - WAKE_RING when standby falls
+   * - 11
+     - WAKE_RING
+     - ring_en, osc_en
+     - WAKE_CLOCK after 8 cycles
+   * - 12
+     - WAKE_CLOCK
+     - ring_en, osc_en, div_en
+     - TRACK once the clk_dtc gate is open, or PRECHARGE when the channel was written or the
+       sequencer was not tracking before standby
+
+Cycle counts are clk_ref cycles. OFFSET is skipped when offset_enable is 0, and LMS is skipped
+when lms_enable is 0 or the fraction is zero. A channel write in any state from PRECHARGE to
+FAIL goes to PRECHARGE, which tri-states the pump, holds the PFD, precharges vctrl, loads the new
+channel into the accumulator and clears band_fail and lms_fail. Standby in the same states goes
+to SLEEP_ENTER first, so a write in standby is kept and taken at wake.
+
+Cold start and retune
+~~~~~~~~~~~~~~~~~~~~~
+
+After reset the ring is enabled with vctrl still discharged, and vctrl is released and
+precharged only 16 cycles later, so no active-resistor gate sees vctrl while vring is down.
+Band search starts after 64 cycles of precharge. Each count window is 128 reference cycles
+long, opened and closed by the clk_ref side and counted by a counter on clk_dtc, with 8 cycles
+for the ring to settle before it and 8 for the count to settle after it. The divider runs at
+the channel's ratio, so the target is 128 counts. Four windows bisect band[3:0] from band 8,
+keeping a band whose count does not exceed 128. The band above the kept one is then counted
+over two windows and the kept one once more, and the band whose summed count lies nearer 256 is
+chosen (the lower one on a tie). If no band was kept, band 0 is counted twice instead. The
+search sets band_fail when the target lies more than half a band step beyond the centre of band
+0 or band 15, with the band step taken as a quarter of the difference between the first two
+counts (bands 8 and 4, or 8 and 12). The search takes seven windows, 16 us.
+
+With band_override_enable set, the search is skipped and band_override is used, and the pump
+scale keeps its last value unless scale_override_enable is set too.
+
+Pump scale
+~~~~~~~~~~
+
+The scale is chosen for each channel from the fine-tune gain over N at the lock point that band
+search predicts. With ``s4`` the difference of the first two counts (four band steps) and ``e``
+the target count minus the chosen band's count (two-window sum halved, positive when the target
+lies above the band centre), the estimate is
+
+    G = (4 s4 + 5 e) / 110
+
+in units of the nominal K_vco/N (250 MHz/V at 1736.6 MHz). The term 5 e / 4 bends the estimate
+by 0.31 of its value per band step, because the fine-tune gain rises with vctrl across a band.
+The scale is x0.7 for G above 1.234, x0.93 above 0.953, x1.17 above 0.781 and x1.4 below, each
+threshold (79/64, 61/64, 50/64) near the geometric mean of two neighbouring scales. Both constants (110 and 5) are
+parameters of band_search (GAIN_NOMINAL_X4, GAIN_SLOPE_X16) and were set from the stand-in
+tuning curves at typ, over which 208 channels at 200 kHz spacing land at 0.92 to 1.16 of the
+nominal loop gain (computed from the curves with ideal counts, not simulated). The model runs
+this rule itself, because it runs lindrel_ctrl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop-gain term
+     - Low
+     - High
+   * - scale quantisation and the rule against the stand-in curves, typ
+     - 0.92
+     - 1.16
+   * - pump current from -40 to 85 C, taken as proportional to absolute temperature
+     - 0.78
+     - 1.19
+   * - product, against 0.53 to 2.0 for 1.0 to 3.9 MHz
+     - 0.72
+     - 1.38
+
+The drift term is an assumption for a ΔV_be-derived pump current, not a measured figure. The
+rule takes the fine-tune gain as proportional to the band step, which the corner curves from
+the characterisation have yet to confirm.
+
+Lock
+~~~~
+
+``window`` passes a two-flop synchroniser on clk_ref. Lock is asserted after 128 consecutive
+samples with window high and dropped on the first sample low, three cycles after that
+comparison. Samples count only in CLOSE, OFFSET, LMS and TRACK, so lock is never asserted during
+band search, in FAIL or in standby.
+
+Calibration
+~~~~~~~~~~~
+
+The offset loop first searches the trim bit by bit from the top, one 32-edge window a bit,
+clearing a bit when more than half the samples read late. It then tracks in 32-edge windows,
+one trim step at a time, doubling the step up to 4 while successive moves go the same way.
+
+LMS pairs the sampler's sign with the top three residue bits of the same edge, four edges old,
+and skips residues within 1/8 of one half. It uses a step of 8 for the first 128 cycles of the
+LMS state and 2 after that. A window of 256 edges counts as converged when it holds at least 16
+updates, the gain moved by at most a quarter of them, the gain is off its rails (1024 and 4095)
+and between 1/16 and 15/16 of the samples read late. The gain at the end of each such window
+off the rails is kept as the good gain. On the time-out the sequencer sets
+lms_fail, the gain returns to the good gain and LMS stops until the next retune. LMS freezes at
+zero fraction.
+
+At every retune and cold start the gain is carried over to the new channel, because it counts
+DTC codes a VCO period. Eight cycles into PRECHARGE, once LMS has stopped, the gain is
+multiplied by the old ratio N and divided by the new one (both to 11 fractional bits), and
+loaded into LMS as its gain and good gain. The reset gain of 2400 belongs to 1736.6 MHz.
+
+When the fraction lies within 1/32 of an integer (the top five fraction bits all 0 or all 1),
+the residue sweeps slower than the loop follows it, and only the edge right after a wrap keeps
+the sign of the gain error. LMS then updates on that edge alone, with a step that starts at 2
+and doubles up to 32 while the sign holds, and counts a reversal as convergence.
+
+Standby and wake
+~~~~~~~~~~~~~~~~
+
+SLEEP_ENTER holds the PFD and closes the clk_dtc gate, whose request passes two clk_dtc edges.
+Four cycles later SLEEP drops osc_en, div_en and pump_en. ring_en stays high and vctrl is left
+floating on the filter. Band, scale, gain, trim and the accumulator keep their values because
+their clock is stopped, and the register block keeps accepting writes. At wake osc_en rises
+for 8 cycles before div_en, which changes on a clk_ref edge. The clk_dtc gate opens two divider
+edges after div_en, so the first edges after release never clock the logic, and pump_en rises
+once the open gate is seen on clk_ref, with pfd_en one cycle later. Wake skips band search
+unless the channel was written.
+
+Bench presets
+~~~~~~~~~~~~~
+
+``benches/ctrl_preset.svh`` is included inside a cosim wrapper whose lindrel_ctrl instance is
+``ctrl`` and which has the parameters N_INT, FRAC, GAIN, TRIM, BAND, SCALE, RESIDUE and TRACKING
+and a 1 ps time unit. It forces the channel, band, scale, gain, trim and the sequencer's state
+(TRACK, pump and PFD enabled, no precharge or discharge), resets every other register through the
+two reset synchronisers from 1 to 2 ps, and releases 1 ps after the first rising clk_dtc edge.
+From then on the accumulator holds RESIDUE, and its carries, the DTC code and the LMS residue
+history are those of an accumulator that had been running on that channel with that gain, and
+the gain is taken to belong to that channel at the next retune. With TRACKING at 1, lock is
+asserted with its count full and LMS and the offset loop run. With TRACKING at 0, lock counts
+from zero and the control register holds LMS and the offset loop off, so gain and trim stay at
+their presets.
+
+Verification
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Simulator
+     - What it checks
+     - Result
+   * - alignment test (``tests/rtl/lindrel_ctrl_tb.sv``)
+     - Icarus
+     - code and modulus timing on four channels, offset loop and LMS at two fractions and at
+       two fractions within 1/32 of an integer, LMS frozen at zero fraction, start-up order,
+       lock after 128 cycles and its drop, standby order and kept codes, retune on a write and
+       in standby, band search and scale rule on a 2:1 band plan, band_fail, LMS time-out, gain
+       rescaled to a new channel
+     - 35 of 35
+   * - band search test (``tests/rtl/band_search_tb.sv``)
+     - Icarus
+     - nearer band in both orders and on a tie, reach past both end bands, each pump scale
+       against the rule worked in real numbers
+     - 11 of 11
+   * - reset test (``tests/rtl/reset_tb.sv``)
+     - Icarus
+     - unknown output bits at 457 samples in reset, after release and in a second reset
+     - reset_unknowns = 0
+   * - preset test (``tests/rtl/preset_tb.sv``)
+     - Icarus and Verilator
+     - the state after the preset and the fractional path continuing from it
+     - 6 of 6 in each
+   * - logic bench (``benches/logic_bench.sv``, bench logic)
+     - Verilator, with the model
+     - the cases below
+     - failures = 0
+
+The logic bench closes the logic's loops around the real-number model with the stand-in
+parameters at typ. Its figures are model figures. The run named here is ``signoff sim`` of
+bench logic on commit a0c7192.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Figures
+   * - cold start 779.4 MHz
+     - 4 of 4
+     - lock after 20.3 us, tracking after 30.5 us, band 2, gain 2610 (ideal 2605)
+   * - cold start 866.0 MHz
+     - 4 of 4
+     - lock after 19.9 us, tracking after 30.0 us, band 4, gain 2338 (ideal 2345)
+   * - cold start 928.0 MHz (N = 29.0)
+     - 4 of 4
+     - lock after 20.1 us, tracking after 24.2 us, band 6, gain rescaled from 2400 to 2246 and
+       held
+   * - cold start 864.2 MHz (fraction 1/160)
+     - 4 of 4
+     - lock after 20.6 us, tracking after 44.3 us, gain 2349 (ideal 2350)
+   * - every channel at 200 kHz spacing, each retuned from the one before
+     - 3 of 3
+     - 208 channels locked, worst 1.50 ppm, longest retune 34.0 us, each band within half a
+       count of the nearest centre, no lms_fail
+   * - 0.94 of a band step above band 3 (854.8 MHz)
+     - 4 of 4
+     - band 4 chosen, where bisection alone keeps band 3
+   * - DTC spanning 0.8 of a period
+     - 3 of 3
+     - lms_fail, gain kept at 3940 (ideal 5100, above the rail), lock held
+   * - sampler offset 150 ps
+     - 5 of 5
+     - gain 2338 (ideal 2345), trim 231
+   * - every band 30% fast, target 779.4 MHz below band 0
+     - 2 of 2
+     - band_fail, state FAIL, pump tri-stated, lock not asserted in 2000 cycles
+   * - loop stuck 3,000 ppm off
+     - 2 of 2
+     - lock dropped 14 cycles after the pump stopped, not asserted again in 2000 cycles
+   * - retune from 784 to 915 MHz
+     - 6 of 6
+     - pump tri-stated and vctrl precharged, band 2 to band 5
+   * - write in standby
+     - 6 of 6
+     - retune at wake
+   * - standby and wake, 1 ms
+     - 4 of 4
+     - codes kept, no band search, lock again 3.7 us after wake
 
 Characterisation
 ----------------
@@ -363,10 +1297,242 @@ why the drift inside a band reads 73% there.
 Known limits of this revision
 -----------------------------
 
-- The ring leaves its swing in the low bands near the top of the window at every corner.
-- A reset from lock stresses the active-resistor gates to 1.72 V at typ (limit 1.65 V), with
-  vctrl at the pump ceiling. vring does not fall when ring_en drops.
-- The PFD pulses are 0.58 to 1.12 ns wide at zero phase error, because the pump's level
-  shifters need that long, and the pump is on for 5 to 7% of each cycle.
-- The loop is closed at typ only. Slow and fast, the model, the noise budget, standby, the
-  register block, sequencer, band search and lock detection, and the layout are not built.
+- At fast the ring's swing falls to 0.58 V near the top of the window in bands 13 to 15, and
+  the gain spread where channels lock is 2.26 (2.47 at slow).
+- At slow band 15 tops out at 1990 MHz on the schematic, short of the 20% margin for extraction.
+- The reset bench prints no figure yet (see Power-down and reset).
+- The PFD pulses are 0.85 ns (typ) to 1.19 ns (slow) wide at zero phase error, because the
+  pump's level shifters need that long, and the pump switches stay on for up to 1.67 ns (slow),
+  11% of each cycle.
+- The pump's up/dn mismatch exceeds 6% near the top of the fine-tune window (above about
+  2.05 V at slow), where the up cascode runs out of headroom (9.6% at slow and x1.4).
+- The loop is closed at typ only. Slow and fast, the model, the noise budget, standby and the
+  layout are not built.
+
+Model
+-----
+
+The real-number model in ``model/`` places one SystemVerilog module for each analog block
+around the product logic (lindrel_ctrl, instance ``ctrl``) and runs in Verilator. It has no
+time step. Each block acts at the clock edges, and between edges the filter and the oscillator
+phase advance by their exact solutions. The filter trajectory is the closed form of R in series
+with C1, both across C2, fed by a constant pump current or pulled by the precharge or discharge
+switch. The oscillator integrates its tuning curve along that trajectory, linearised inside each
+segment of the curve, and the divider edge is the time at which the phase reaches the count,
+found by Newton iteration. Supply ripple enters the oscillator, the divider, the DTC and the
+reference buffer through their pushing figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Block
+     - Behaviour
+   * - model_ref_buffer
+     - ref_buffer
+     - delay with vcore pushing, drives clk_ref
+   * - model_oscillator
+     - vco
+     - tuning curve of the selected band, avdd and vcore pushing, runs while ring_en and
+       osc_en are high
+   * - model_divider
+     - divider
+     - counts 16 + p oscillator cycles, reads p twelve cycles into each count, latency with
+       vcore pushing, held while div_en is low
+   * - model_dtc
+     - dtc
+     - delay of each of the 256 codes with vcore pushing, code read at the divider edge
+   * - model_pfd
+     - pfd
+     - tri-state flip-flops with the reset width, sampler with its offset and trim step, window
+       detector (0.5 ns, decided 1 ns after the later edge)
+   * - model_pump
+     - cp
+     - up and dn currents against vctrl for each scale, leakage when tri-stated, precharge
+       divider (3.6 kOhm to precharge_v) and discharge switch (3 kOhm), read off the cp netlist
+   * - model_filter
+     - lpf
+     - R, C1 and C2, exact solution for each interval
+   * - lindrel_model
+     - top
+     - 64 MHz reference source, the blocks and lindrel_ctrl
+
+The parameters of a corner are the JSON file that ``model/characterise.py`` writes from block
+simulations at that corner. ``model/model_harness.py`` checks it and writes the flat file that
+the model loads with ``+params=FILE``. A missing key, a list of the wrong length, a value that
+is not a finite number and an unknown record in the flat file stop the run. The stand-in file
+``tests/cases/model_params_standin.json``, typed from this datasheet and the architecture by
+its generator script, serves the model's tests and the logic bench, never a row.
+
+Driving the model
+~~~~~~~~~~~~~~~~~
+
+A testbench instantiates ``lindrel_model``, which generates the reference itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rst_n, standby
+     - in
+     - as on lindrel_ctrl
+   * - reg_addr, reg_wdata, reg_we, reg_rdata
+     - in, out
+     - register bus of lindrel_ctrl, clk_ref domain
+   * - lock
+     - out
+     - lock of lindrel_ctrl
+   * - clk_ref
+     - out
+     - reference after the reference buffer, for the register bus
+
+Build with ``--binary --timing --timescale 1fs/1fs`` and the sources that
+``model_harness.sources()`` lists, and run with ``+verilator+rand+reset+1``. Registers then
+start at ones, so the falling edge of rst_n reaches the asynchronous resets of the clk_dtc
+domain, which sees no clock edge during reset. The testbench must drive rst_n from 1 to 0 in
+its own process. The variables of ``lindrel_model_pkg`` can be changed after loading, for
+example ``sampler_offset_s`` for a sampler offset case or ``dtc_delay_s`` for a DTC that
+cannot span a period, and ``model.reference_shift_s`` moves the reference edges still to come.
+
+The loop bench compares the model with the transistors through
+``model_harness.step_response(params, channel_hz, band, scale, step_s, cycles, workdir)``. It
+settles the loop at the channel with band and scale held by the control register's overrides,
+lets LMS and the offset loop calibrate, moves the reference earlier by step_s right after a
+PFD comparison, and returns the DTC-minus-reference error of each of the next cycles
+comparisons.
+
+Model bench
+~~~~~~~~~~~
+
+Bench ``model`` builds the model, runs the characterisation and then these runs:
+
+Sweep
+   Every channel at 200 kHz spacing in 779 to 787, 863 to 870 and 902 to 928 MHz (208
+   channels) is written in turn to the channel register. After each write the bench waits for
+   the tracking state with lock, then for LMS (two 256-cycle means of the gain within one LSB),
+   and records the oscillator phase against the ideal channel at 1280 reference edges.
+   spur_dbc is the largest tone of that record at or above 200 kHz (detrended, Hann window),
+   as 20 log10(pi f A) for a peak time deviation A. Bandwidth and peaking come from the linear
+   loop at each channel's lock point: the tuning slope at the mean vctrl of the record, the mean
+   of the up and dn currents of the scale the logic chose, N, R, C1, C2 and a sampling delay of
+   half a reference period.
+Ripple
+   At 783.0, 868.3 and 915.0 MHz a 10 mV amplitude, 100 kHz sine is applied to one rail once the
+   loop tracks, with the gain and the trim then held. The figure is the peak-to-peak difference
+   between the phase records with and without it, after the first ripple period. Held codes
+   keep the sign-sign loops from taking another dither path in the disturbed run, which would
+   otherwise read as a few picoseconds of added jitter at any ripple frequency.
+Relock
+   At the same channels, after 1 ms of standby. The figure runs from the first reference edge
+   after standby falls to the end of the first 64-cycle window from which every window's mean
+   frequency lies within 5 ppm.
+Cold start
+   At the same channels, from the release of rst_n to the tracking state with lock, which the
+   logic enters once LMS has converged or timed out.
+
+Results
+~~~~~~~
+
+Figures from the model bench by ``signoff sim`` with no mismatch samples, each corner on its
+own characterisation of the schematic netlists. No block is drawn, so none comes from an
+extracted layout. The typ column comes from model/characterise.py at commit bfd24fe, which
+carries the revised fine tuning of the ring, and the fast column from commit 688936e, before
+that revision. Counts are over the 208 channels or the three probe channels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - typ
+     - fast
+   * - worst fractional spur (spur, at most -35 dBc)
+     - -4.4 dBc
+     - -6.3 dBc
+   * - least closed-loop bandwidth (bw_low, at least 1.0 MHz)
+     - 4.91 MHz
+     - 13.4 MHz
+   * - greatest closed-loop bandwidth (bw_high, at most 4.0 MHz)
+     - 6.46 MHz
+     - 30.9 MHz
+   * - greatest peaking (peaking, at most 2.5 dB)
+     - 3.49 dB
+     - 14.7 dB
+   * - ripple on avdd (ripple_avdd, at most 30 ps)
+     - 274 ps
+     - 45,800 ps
+   * - ripple on vcore (ripple_vcore, at most 30 ps)
+     - 17.7 ps
+     - 11.7 ps
+   * - relock after 1 ms of standby (relock, at most 5 us)
+     - 6.09 us
+     - 30.0 us, 2 of 3 never relocked
+   * - cold start (cold_start, stretch, at most 40 us)
+     - 64.1 us, none of 3 locked
+     - 64.1 us, 2 of 3 never locked
+   * - channels without lock (model_channels_locked, at most 0)
+     - 208
+     - 142
+   * - CPU for one channel (model_cpu, at most 2 s)
+     - 0.24 s
+     - 0.22 s
+   * - characterisation CPU
+     - 562 s
+     - 523 s
+
+The model follows the blocks as characterised, and three of their figures keep the loop out
+of lock. The pump delivers 212 uA up and 464 uA down at scale 1 and typ, on pulses of the
+loop's width, against 93 uA nominal. With a 0.85 ns reset width the loop therefore settles
+with the DTC edge 1.03 ns late (step run of the model at 1736.6 MHz, typ), outside the 0.5 ns
+lock window, so lock never comes, the offset loop runs the trim to 0 and LMS fails. The same
+currents, two to five times nominal, put the bandwidth at 4.9 to 6.5 MHz at typ, and at 13 to
+31 MHz at fast with the steep curves of the ring before its revision. The ring's frequency
+moves by -789 MHz/V of avdd at typ and -2,250 MHz/V at fast, which sets the avdd ripple
+figure. At fast, band search lands in band 0 for 142 channels, in the small-swing mode of the
+ring before its revision. The vcore figure follows the divider's pushing (-0.86 ns/V at typ),
+which the reference buffer (+0.06 ns/V) does not balance.
+
+At slow the characterisation stopped, so the model did not run there: at commit 688936e the
+sampler's decision lay at the end of its trim search, and at e760396 the divider's deck ended
+with an ngspice error. Fast was not run again on bfd24fe.
+
+With the stand-in parameters, which follow the plan, the same logic and model give the
+figures below (model bench at typ, stand-in parameters, not characterised). They show the
+model and the logic working together, and count for no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row and limit
+   * - worst fractional spur
+     - -38.4 dBc at 926.6 MHz (200 kHz offset)
+     - spur, at most -35 dBc
+   * - least and greatest closed-loop bandwidth
+     - 1.75 and 2.51 MHz
+     - bw_low and bw_high, 1.0 to 4.0 MHz
+   * - greatest peaking
+     - 1.48 dB
+     - peaking, at most 2.5 dB
+   * - ripple on avdd, on vcore
+     - 6.5 and 15.1 ps peak to peak
+     - ripple_avdd and ripple_vcore, at most 30 ps
+   * - relock after 1 ms of standby
+     - 4.75 us (12.6 mV droop)
+     - relock, at most 5 us
+   * - cold start
+     - 34.3 us
+     - cold_start (stretch), at most 40 us
+   * - CPU for one channel
+     - 0.14 s
+     - model_cpu, at most 2 s
+   * - channels without lock
+     - 0
+     - model_channels_locked, at most 0
+
+The worst tones of the sweep lie off the 400 kHz raster of the fractional tones (200 to
+650 kHz), so they are not harmonics of the residue pattern. The slow dither of the two
+sign-sign loops is their likely source. One channel of 208 ends its retune with lms_fail and
+keeps its last good gain.

@@ -71,6 +71,31 @@ Ring that never powered down
    pulled to vss within about 0.1 us, as fast as the pump empties vctrl. The filtered references
    stay charged in reset, so vring is back within a few reference cycles of ring_en.
 
+vring reference pulled down in reset
+   With vring low, the ring bases forward-bias their collectors and load vbase, so in a part run
+   of the reset deck at typ the string top fell to 1.36 V in reset, and vring came back only to
+   1.31 V, to recover over the 2.5 us of its reference filter. The vring reference now has its
+   own copy of the V_be + 0.8 V string, held at 1.61 V in reset, and vring returns to 1.55 V
+   within about 20 ns of ring_en.
+
+Operating point of band 15 with self-heating
+   The vco bench at typ stopped at band 15 at the window centre, where the transient's operating
+   point did not converge (gmin and source stepping failed, with the string's diode HBT named).
+   As in the divider, self-heating is now off in every HBT of the oscillator, whose largest
+   dissipation is about 1.2 mW.
+
+Swing of the top bands at fast (open)
+   At fast the bands spread to 3.6 GHz, and in bands 13 to 15 the fine-tune legs take the swing
+   down to 0.58 V at the pump ceiling (vco bench, fast). Dropping the band2 leg in bands 12 to
+   15 raised it from 0.56 V, but not to the 0.6 V that the bench asks, and band 15 then lacks
+   reach above its centre. The gain spread where channels lock is 2.26 there.
+
+Reset deck stopping at the release of vctrl_dis (open)
+   The standalone reset deck stops with a time step too small at the instant vctrl_dis is
+   released (78 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop with
+   it, and slower edges, gear integration, a looser reltol and self-heating on the replica did
+   not help, so no gate figure is printed yet.
+
 Reset bench without an operating point at fast
    The first reset bench borrowed the loop bench's operating-point hints, which did not converge
    at fast. It is now a plain deck with the bias block, oscillator, pump and filter as
@@ -90,6 +115,31 @@ Divider missing p0 at slow
    pulse and every ratio with p0 = 1 came out one short (divider bench, slow). Both hv gates
    of the converter are now driven by 2u/1u inverters, and every ratio counts at all three
    corners.
+
+Bias start-up ramps stopped by the integrator
+   The bias bench ramps avdd from zero in 10 ns, 1 us and 100 us. With trap integration the
+   time step collapsed in the core's npn13G2 as the core turned on, and ngspice stopped with
+   "timestep too small" at slow and fast (bias bench), although the core does start. With
+   Gear integration it still stopped at fast, 85 C and 2.375 V. The ramps now run with Gear
+   integration and a step of a two-hundredth of the ramp, between 0.2 ns and 0.1 us.
+
+Reference squarer too sensitive to vcore
+   The squarer's delay moved by 935 ps/V with vcore at slow (ref_buffer bench, row
+   ref_delay_push, limit 750 ps/V), against 665 at typ and 475 at fast. Its 1/2 um devices
+   drove the clock buffer with little current near the trip point, and the sine drove about
+   12 uA through the 52 kOhm bias resistor into the replica, which moved the replica's trip
+   point with the supply. The squarer is now four times wider (4/8 um at 0.5 um) and 1 pF of
+   cap_cmim holds the replica node, which brings the push at slow to 670 ps/V for about 4 uA
+   more current (ref_buffer bench, slow).
+
+Bias current, LO swing and squarer push at the crossings (open)
+   Run at the corner crossings, the bias outputs read 35.9 uA at slow and -40 C and 67.1 uA
+   at fast, 85 C and 2.375 V (bias bench), outside the 40 to 60 uA of rows
+   bias_current_low and bias_current_high. The delta-V_be core current is PTAT and follows the
+   rppd corner. At slow and -40 C the LO swing follows it down to 0.39987 V against 0.4 V
+   (lo_buffer bench). At the same crossing the squarer's push rises to 875 ps/V against
+   750 ps/V (ref_buffer bench), because the higher thresholds leave it less current near its
+   trip point. No mend has been tried yet, and the three cases stand in the pending list.
 
 Loop integration
 ----------------
@@ -139,6 +189,136 @@ Floating pump enable in the settling run
    The driver list of the settling run skipped every code whose name began with p, which
    took pump_en with p3 to p0. The enable floated at 0.54 V, the pump hardly acted, and vctrl
    froze 1 ns away from lock. The list now names the skipped codes.
+
+Model
+-----
+
+Divider edges that ignored the count
+   In the first model build around lindrel_ctrl, the divider edges stayed evenly spaced while
+   the ratio alternated, so the phase error at the PFD grew by the DTC code each cycle (model
+   bench, typ, stand-in parameters). The oscillator toggled its count output inside a task that
+   its timer process called, and under Verilator the divider saw the change only at the next
+   reference edge. Every port that a timer process writes is now written in the process itself.
+
+LMS and the offset loop never reset
+   The clk_dtc registers keep their first value through reset, because their clock does not
+   run then and Verilator starts every variable at zero, so rst_n reached them with no falling
+   edge. The gain read 0 and the loop locked with no cancellation (model bench, typ). The model
+   now runs with every register starting at ones, and the bench drives rst_n from 1 to 0.
+
+Channels recorded during the retune
+   The sweep waited only for lock after each channel write, and lock was still asserted from
+   the previous channel, so 207 of 208 channels were recorded mid-retune (model bench, typ). The
+   sweep now waits for the tracking state with lock.
+
+Ripple read through the LMS dither
+   With LMS and the offset loop running, a 10 kHz ripple on avdd appeared to add 5.3 ps peak to
+   peak, where the loop's own suppression leaves well under 1 ps (model, typ, stand-in
+   parameters). The disturbed run's sign-sign loops took another dither path than the clean
+   run's, and the difference of the two records carried it. The ripple runs now hold the gain
+   and the trim once the loop tracks, and read 0.68 ps at 10 kHz.
+
+LMS near an integer ratio
+   The first sweep around the merged logic gave -3.6 dBc at 864.2 MHz (model bench, typ,
+   stand-in parameters). At channels whose fractional offset lies below the loop bandwidth
+   (863.6 to 865.0 MHz) the loop follows the slow residue ramp and corrects the step of each
+   wrap only afterwards, so the sampler's sign no longer followed the gain error. With the gain
+   held 11% high at 864.2 MHz, the error lay above its settled median on 72% of the comparisons
+   with a residue below 3/8 and on 29% of those above 5/8, against 0% and 100% at 868.3 MHz,
+   and sign-sign LMS walked the gain to its rail. lindrel_ctrl now lets LMS learn once a wrap
+   at fractions within 1/32 of an integer, and the sweep's worst channel reads -38.4 dBc.
+
+Logic
+-----
+
+Offset loop lagging LMS
+   With a DTC short of a period, LMS raised the gain at a fifth of its rate in the alignment
+   test (Icarus). The offset loop moved the trim one step in 64 edges, while each LMS step moved
+   the median of the sampled error by about as much, so the threshold sat at 0.7 of the residue
+   range and a third of the updates went the wrong way. The offset loop now tracks in 32-edge
+   windows and doubles its step up to 4 while the moves go the same way.
+
+A sampler stuck on one side read as converged
+   With the sampler read in the opposite sense, the offset loop ran the trim to 0 and every
+   sample read late, yet LMS flagged convergence, because with a constant sign its updates
+   cancel by residue (logic bench, model at typ, stand-in parameters). A window now counts only
+   when at least 1/16 and at most 15/16 of its samples read late, so such a run ends in
+   lms_fail. A first bound of a quarter to three quarters timed out four retunes of the
+   channel sweep (783.2, 914.6, 915.8 and 916.4 MHz), where the errors cluster so tightly near
+   convergence that 42 to 48 of 256 samples read late with the gain within 1 of ideal.
+
+LMS walking to its rail near an integer ratio
+   At 863.6 to 865.0 MHz the residue sweeps slower than the loop follows it, the sampled error
+   loses the sign of the gain error, and LMS walked the gain to 1024 (model bench, typ,
+   stand-in parameters). Within 1/32 of an integer ratio LMS now updates only on the edge right
+   after a residue wrap, before the loop answers the step, with a step that doubles while the
+   sign holds. 864.2 MHz settles at 2366 against an ideal 2350 (logic bench, typ).
+
+Band a count short of the nearer centre
+   At 927.6 and 927.8 MHz band search kept band 5, whose centre lies 50 MHz from the target,
+   because a single 128-cycle count could not tell it from band 6 at 40 MHz (logic bench,
+   typ). The last two bands are now compared over two windows each.
+
+Time-out beyond the sequencer's timer
+   A time-out of 2560 cycles on the 11-bit state timer became 511 cycles, and every LMS state
+   ended in lms_fail (logic bench, typ). The timer is 12 bits wide.
+
+Preset release under Verilator
+   The first preset pulsed rst_n by forcing the input port, and under Verilator the port stayed
+   low after its release, so the logic held itself in reset (preset test, Verilator). The preset
+   now pulses the two reset synchronisers' outputs instead.
+
+No reset in the clk_dtc domain at the first start
+   The first cold start of the logic bench began from a gain of 0, because the clk_dtc registers
+   see no clock during reset and Verilator starts them at zero with no falling reset edge
+   (logic bench, typ). The bench pulses both domains' reset synchronisers once at time zero.
+
+PFD and charge pump
+-------------------
+
+PFD starting with up asserted
+   In the loop bench's settling run at typ the PFD's flip-flops left the operating point with
+   up asserted, so the pump drove vctrl to 2.17 V before the first reference edge and the 1 ns
+   phase step became a 2.4 ns excursion. The PFD now has an enable (en) that holds both
+   flip-flops in reset through the reset request gate, and the logic raises it with or after
+   the pump enable. In the pfd bench up and dn stay below 2 uV while en is low and both inputs
+   switch (pfd bench, typ).
+
+Static phase offset at slow
+   The settling run at slow settled with the DTC edge 601 ps ahead of the reference (typ
+   40 ps). The pfd_cp bench at slow, scale x1.4 and vctrl at 1.76 V, showed a net up charge of
+   52 fC a cycle at zero skew and a static offset of -430 ps. Three causes added up, traced
+   in a copy of that deck with a meter in each pump branch:
+
+   - The dn reference leg lifted its drain by a PMOS diode to copy the window centre. At slow
+     and x1.4 this left the leg's PMOS cascode with 60 mV across it, in triode, so the dn
+     current was 110 uA against 136 uA up, and 10% short at x1.17. The cp bench had checked
+     the match at x0.93 alone, where it was 3%. The leg's drain now sits on vbnc.
+   - The pump's level shifters raised their outputs through 0.4 um latch devices, so the pump
+     switches stayed on for 2.15 to 2.24 ns on a 1.19 ns PFD pulse, and every current error
+     acted over twice the PFD pulse. The latch devices are now 2 um wide behind 4 um limiters
+     driven from the input, which starve the latch while the input pulls its node down. The
+     switches now stay on 1.63 to 1.67 ns.
+   - With the currents matched, 10 to 12 fC a cycle of net up charge remained at every corner
+     and scale, a static offset near -150 ps at x0.7. After the switches open, each cascode
+     keeps draining its own source node into vctrl, and the up node holds about 150 fF more
+     than the dn node (96 fF added to it gave 6.9 fC more up charge at typ). A 250 fF
+     cap_cmim on the dn cascode source evens the two tails.
+
+   The pfd_cp bench at slow now reads -26.6 ps at x0.7 and -17.7 ps at x1.4.
+
+Pump mismatch at the top of the window (open)
+   The cp bench sweeps the up/dn match from 1.3 V to avdd - 0.25 V at every scale. Near the
+   top the up cascode leaves saturation and the up current falls, so the mismatch reaches 7.1%
+   at typ and 9.6% at slow at x1.4, against 6%. It stays within 6% below about 2.05 V at slow,
+   and at fast it is 4.0%. A wider up cascode, with a new balance of the cascode tails, is the
+   next attempt.
+
+Sampler trim step at fast (open)
+   The trim delay's step follows its slope driver and spreads 2.5:1 over the corners: 1.02 ps
+   at fast, 1.58 ps at typ and 2.57 ps at slow (pfd bench). At fast the 255 steps span 259 ps,
+   short of the +-150 ps that the sampler and static offset rows allow. A slope driver about
+   1.2 times narrower would put every corner within 1.18 to 3.3 ps, and has not been run.
 
 Characterisation
 ----------------
