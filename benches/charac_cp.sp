@@ -1,104 +1,78 @@
-charac cp: pump charge on pulses of the loop's width against vctrl, every scale
+charac cp: net pump charge a reference cycle against skew, pfd into pump and filter, every scale
 
-.param width=0.8n extra=0.1n gap=3n vlow=1.41 vhigh=2.25 points=5 step=40p
+.param vstart=1.85 scale_high=1 scale_low=1 vlow=1.41 vhigh=2.25 points=3 first=-120p step=40p cycles=6 period=15.625n
 
 vavdd avdd 0 {vdd}
+vbias_rail bias_rail 0 {vdd}
 vvcore vcore 0 {vcore}
 vlogic logic 0 {vcore}
-vbias_rail bias_rail 0 {vdd}
+vscale1 scale1 0 {scale_high*vcore}
+vscale0 scale0 0 {scale_low*vcore}
 
-* pfd outputs and vctrl, filled in below as piecewise-linear waveforms
-vup_source up_source 0 pwl(0 0 1 0)
-vdn_source dn_source 0 pwl(0 0 1 0)
-rup_source up_source up_pad 100
-rdn_source dn_source dn_pad 100
-xup_driver up up_pad logic 0 sg13g2_buf_2
-xdn_driver dn dn_pad logic 0 sg13g2_buf_2
-vhold hold 0 pwl(0 {vlow} 1 {vlow})
+* pump on from the operating point, pfd released before the first edge as the logic does
+ven en 0 pwl(0 0 0.5n 0 0.6n {vcore})
 
-* one pump a scale, each from its own bias output
-iib0 bias_rail ib0 50u
-iib1 bias_rail ib1 50u
-iib2 bias_rail ib2 50u
-iib3 bias_rail ib3 50u
-vmeter0 out0 hold 0
-vmeter1 out1 hold 0
-vmeter2 out2 hold 0
-vmeter3 out3 hold 0
-xscale0 avdd vcore 0 up dn 0 0 logic 0 0 ib0 out0 cp
-xscale1 avdd vcore 0 up dn 0 logic logic 0 0 ib1 out1 cp
-xscale2 avdd vcore 0 up dn logic 0 logic 0 0 ib2 out2 cp
-xscale3 avdd vcore 0 up dn logic logic logic 0 0 ib3 out3 cp
+* the dtc period is one step longer than the reference, so the skew grows by a step every cycle
+vref_source ref_source 0 pulse(0 {vcore} 2n 80p 80p {period/2} {period})
+vdiv_source div_source 0 pulse(0 {vcore} {2n+first} 80p 80p {period/2} {period+step})
+rref_source ref_source ref_pad 100
+rdiv_source div_source div_pad 100
+xref_driver ref ref_pad logic 0 sg13g2_buf_2
+xdiv_driver div div_pad logic 0 sg13g2_buf_2
+xtrim_tie trim_low logic 0 sg13g2_tielo
 
-* level shifters as the pulses leave them, because the latches stall the operating point
-.nodeset v(xscale0.up_high)=0 v(xscale0.up_high_n)={vdd} v(xscale0.dn_high)=0 v(xscale0.dn_high_n)={vdd}
-.nodeset v(xscale1.up_high)=0 v(xscale1.up_high_n)={vdd} v(xscale1.dn_high)=0 v(xscale1.dn_high_n)={vdd}
-.nodeset v(xscale2.up_high)=0 v(xscale2.up_high_n)={vdd} v(xscale2.dn_high)=0 v(xscale2.dn_high_n)={vdd}
-.nodeset v(xscale3.up_high)=0 v(xscale3.up_high_n)={vdd} v(xscale3.dn_high)=0 v(xscale3.dn_high_n)={vdd}
-.nodeset v(xscale0.en_high)={vdd} v(xscale0.en_high_n)=0 v(xscale0.pre_high)=0 v(xscale0.pre_high_n)={vdd}
-.nodeset v(xscale1.en_high)={vdd} v(xscale1.en_high_n)=0 v(xscale1.pre_high)=0 v(xscale1.pre_high_n)={vdd}
-.nodeset v(xscale2.en_high)={vdd} v(xscale2.en_high_n)=0 v(xscale2.pre_high)=0 v(xscale2.pre_high_n)={vdd}
-.nodeset v(xscale3.en_high)={vdd} v(xscale3.en_high_n)=0 v(xscale3.pre_high)=0 v(xscale3.pre_high_n)={vdd}
+xpfd logic 0 ref div logic trim_low trim_low trim_low trim_low trim_low trim_low trim_low en up dn early window pfd
+xpump avdd logic 0 up dn scale1 scale0 logic 0 0 ib pump cp
+iib bias_rail ib 50u
 
-.csparam width={width}
-.csparam extra={extra}
-.csparam gap={gap}
+* loop filter, started at the vctrl point
+vmeter pump vctrl 0
+xfilter vctrl 0 lpf
+.ic v(vctrl)={vstart} v(xfilter.zero)={vstart}
+
+* synchroniser inputs in the logic
+xearly_load early_q early_qn 0 early logic logic 0 sg13g2_dfrbp_1
+xwindow_load window_q window_qn 0 window logic logic 0 sg13g2_dfrbp_1
+
 .csparam vlow={vlow}
 .csparam vhigh={vhigh}
 .csparam points={points}
-.csparam tstep={step}
-.csparam rail={vcore}
+.csparam cycles={cycles}
+.csparam period={period}
 
 .control
 set filetype=binary
+set noaskquit
 
-* five slots a vctrl point: the step of vctrl, up for width and width + extra, dn the same
-let ramp = 50e-12
-let slot = 5 * gap
 let pitch = (vhigh - vlow) / (points - 1)
-let hold = vector(4 * points)
-let up_wave = 0 * vector(16 * points + 4)
-let dn_wave = 0 * vector(16 * points + 4)
-let k = 0
-while k < points
-  let base = k * slot
-  let level = vlow + k * pitch
-  let hold[4 * k] = base + ramp
-  let hold[4 * k + 1] = level
-  let hold[4 * k + 2] = base + slot
-  let hold[4 * k + 3] = level
-  let j = 0
-  while j < 2
-    let n = 16 * k + 8 * j + 2
-    let rise = base + (1.2 + j) * gap
-    let fall = rise + width + j * extra
-    let up_wave[n] = rise
-    let up_wave[n + 2] = rise + ramp
-    let up_wave[n + 3] = rail
-    let up_wave[n + 4] = fall + ramp
-    let up_wave[n + 5] = rail
-    let up_wave[n + 6] = fall + 2 * ramp
-    let rise = base + (3.2 + j) * gap
-    let fall = rise + width + j * extra
-    let dn_wave[n] = rise
-    let dn_wave[n + 2] = rise + ramp
-    let dn_wave[n + 3] = rail
-    let dn_wave[n + 4] = fall + ramp
-    let dn_wave[n + 5] = rail
-    let dn_wave[n + 6] = fall + 2 * ramp
-    let j = j + 1
+let stop = 2n + cycles * period
+foreach code 0 1 2 3
+  if $code = 0
+    alterparam scale_high = 0
+    alterparam scale_low = 0
   end
-  let k = k + 1
+  if $code = 1
+    alterparam scale_high = 0
+    alterparam scale_low = 1
+  end
+  if $code = 2
+    alterparam scale_high = 1
+    alterparam scale_low = 0
+  end
+  if $code = 3
+    alterparam scale_high = 1
+    alterparam scale_low = 1
+  end
+  let k = 0
+  while k < points
+    let level = vlow + k * pitch
+    alterparam vstart = $&level
+    reset
+    tran 5p $&stop 0 40p
+    set name = "charac_cp_s{$code}_p{$&k}.raw"
+    write $name i(vmeter) v(vctrl)
+    let k = k + 1
+  end
 end
-let hold[0] = 0
-let up_wave[16 * points + 2] = points * slot + ramp
-let dn_wave[16 * points + 2] = points * slot + ramp
-alter @vhold[pwl] = hold
-alter @vup_source[pwl] = up_wave
-alter @vdn_source[pwl] = dn_wave
-
-let stop = points * slot
-tran $&tstep $&stop 0 $&tstep
-write charac_cp.raw v(up) v(dn) v(hold) i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3)
 .endc
 .end

@@ -1,14 +1,15 @@
 charac divider: latency from the vco edge to div_out, and its vcore pushing
 
-.param fin=1.7366e9 high=1.57 low=1.10 delta=25m step=14p stop=68n
+.param fin=1.7366e9 high=1.57 low=1.10 delta=25m step=14p stop=82n
 
 * The rails ramp up from zero and the run starts with uic, because the divider's operating point
 * fails at slow whenever its surroundings change. The divider rail then steps up and down, one
-* segment at least one output cycle long.
+* segment at least one output cycle long. The nominal segment lasts two output cycles, because at
+* slow the first cycle after the ramp has not settled.
 vavdd avdd 0 pwl(0 0 1n {vdd})
 vlogic logic 0 pwl(0 0 1n {vcore})
 vbias_rail bias_rail 0 pwl(0 0 1n {vdd})
-vdiv vdiv 0 pwl(0 0 1n {vcore} 34n {vcore} 34.1n {vcore+delta} 51n {vcore+delta} 51.1n {vcore-delta})
+vdiv vdiv 0 pwl(0 0 1n {vcore} 48n {vcore} 48.1n {vcore+delta} 65n {vcore+delta} 65.1n {vcore-delta})
 
 * 50 uA from the bias block
 iib bias_rail ib 50u

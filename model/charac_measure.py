@@ -128,11 +128,48 @@ def charge(t, current, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
 
 
-def incremental_current(charge_short, charge_long, extra):
-    """Current that the extra pulse width adds, from the charge of two pulses."""
-    if not extra > 0:
-        raise MeasurementError("the two pulses must differ in width")
-    return (charge_long - charge_short) / extra
+def pump_skew_fit(skews, charges, reset_width):
+    """Pump up and dn currents for the tri-state PFD from net charge a cycle against skew.
+
+    Skew is the dtc edge minus the reference edge. The model's net charge is
+    up (reset_width + skew) - dn reset_width for a late dtc edge and
+    up reset_width - dn (reset_width - skew) for an early one, so its slope is up on the late
+    side and dn on the early side. The side that holds the zero-charge skew sets its own
+    current from the measured slope there, and the other current places the zero.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape or len(skews) < 4:
+        raise MeasurementError("the charge sweep needs four or more skews, one charge each")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("the charge sweep holds a value that is not finite")
+    if not reset_width > 0:
+        raise MeasurementError("the reset width must be positive")
+    if np.any(np.diff(skews) <= 0):
+        raise MeasurementError("the skews must rise")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasurementError("the net charge does not rise with the skew")
+
+    early = skews <= 0
+    late = skews >= 0
+    if early.sum() < 2 or late.sum() < 2:
+        raise MeasurementError("the skews must reach both sides of zero")
+    slope_early = float(np.polyfit(skews[early], charges[early], 1)[0])
+    slope_late = float(np.polyfit(skews[late], charges[late], 1)[0])
+
+    if not charges[0] < 0 < charges[-1]:
+        raise MeasurementError("the zero-charge skew lies outside the sweep")
+    above = int(np.argmax(charges > 0))
+    zero = float(np.interp(0.0, charges[above - 1:above + 1], skews[above - 1:above + 1]))
+
+    if zero <= 0:
+        dn = slope_early
+        up = dn * (1 - zero / reset_width)
+    else:
+        up = slope_late
+        dn = up * (1 + zero / reset_width)
+    return {"up_a": up, "dn_a": dn, "zero_skew_s": zero,
+            "slope_early_a": slope_early, "slope_late_a": slope_late}
 
 
 def central_slope(value_low, value_high, delta):

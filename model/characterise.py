@@ -29,10 +29,11 @@ VCO_RUN = {"points": 7, "hold": 2.3e-9, "first_hold": 6e-9, "return_hold": 2.6e-
 VCO_WINDOW = 2.1e-9
 PUSH_NAMES = ("avdd_low", "avdd_high", "vcore_low", "vcore_high")
 
-# the pump pulses
-PUMP_EXTRA = 0.1e-9
-PUMP_GAP = 3e-9
-PUMP_POINTS = 5
+# the pump sweep: one settling comparison, then one comparison a skew step
+PUMP_POINTS = 3
+PUMP_SKEWS = np.arange(-80e-12, 81e-12, 40e-12)
+PUMP_SETTLE = 1
+PERIOD = 1 / F_REF
 
 
 def log(text):
@@ -112,7 +113,7 @@ def characterise_vco(workdir):
 
 # divider
 
-DIVIDER_SETTLED = 20e-9
+DIVIDER_SETTLED = 34e-9
 DIVIDER_QUIET = 1.5e-9
 
 
@@ -233,33 +234,46 @@ def characterise_pfd(workdir):
 
 # charge pump
 
-def characterise_cp(workdir, window_low, window_high, width):
-    # the two widths straddle the loop's width, so their charge difference is its slope there
-    run_deck("cp", {"width": width - PUMP_EXTRA / 2, "extra": PUMP_EXTRA, "gap": PUMP_GAP,
-                    "vlow": window_low, "vhigh": window_high, "points": PUMP_POINTS},
-             workdir, ["charac_cp.raw"])
-    data = read(workdir, "charac_cp.raw")
-    t = data["time"]
+def pump_charges(data, cycles):
+    """Net charge into the filter for each comparison, from 2 ns before its reference edge."""
+    return [cm.charge(data["time"], data["i(vmeter)"], cycle * PERIOD, (cycle + 1) * PERIOD)
+            for cycle in cycles]
+
+
+def characterise_cp(workdir, window_low, window_high, reset_width):
+    step = float(PUMP_SKEWS[1] - PUMP_SKEWS[0])
+    first = float(PUMP_SKEWS[0]) - PUMP_SETTLE * step
+    cycles = PUMP_SETTLE + len(PUMP_SKEWS)
+    run_deck("cp", {"vlow": window_low, "vhigh": window_high, "points": PUMP_POINTS,
+                    "first": first, "step": step, "cycles": cycles},
+             workdir, [f"charac_cp_s{scale}_p{point}.raw" for scale in range(4)
+                       for point in range(PUMP_POINTS)])
     vctrl = list(np.linspace(window_low, window_high, PUMP_POINTS))
     up = [[0.0] * PUMP_POINTS for _ in range(4)]
     dn = [[0.0] * PUMP_POINTS for _ in range(4)]
-    for point in range(PUMP_POINTS):
-        base = point * 5 * PUMP_GAP
-        for scale in range(4):
-            current = data[f"i(vmeter{scale})"]
-            pulses = [cm.charge(t, current, base + slot * PUMP_GAP, base + (slot + 1) * PUMP_GAP)
-                      for slot in (1, 2, 3, 4)]
-            up[scale][point] = cm.incremental_current(pulses[0], pulses[1], PUMP_EXTRA)
-            dn[scale][point] = -cm.incremental_current(pulses[2], pulses[3], PUMP_EXTRA)
+    fits = [[None] * PUMP_POINTS for _ in range(4)]
     for scale in range(4):
-        if not (min(up[scale]) > 0 and min(dn[scale]) > 0):
-            raise cm.MeasurementError(f"scale {scale}: a pump current has the wrong sign")
+        for point in range(PUMP_POINTS):
+            data = read(workdir, f"charac_cp_s{scale}_p{point}.raw")
+            charges = pump_charges(data, range(PUMP_SETTLE, cycles))
+            try:
+                fit = cm.pump_skew_fit(PUMP_SKEWS, charges, reset_width)
+            except cm.MeasurementError as error:
+                raise cm.MeasurementError(f"scale {scale}, vctrl {vctrl[point]:.2f} V: {error}")
+            up[scale][point] = fit["up_a"]
+            dn[scale][point] = fit["dn_a"]
+            fits[scale][point] = fit
+    for scale in range(4):
+        log(f"pump scale {scale}: zero-charge skew " + " ".join(
+            f"{fit['zero_skew_s'] * 1e12:.1f}" for fit in fits[scale]) + " ps, slope early/late "
+            + " ".join(f"{fit['slope_early_a'] * 1e6:.0f}/{fit['slope_late_a'] * 1e6:.0f}"
+                       for fit in fits[scale]) + " uA")
 
     centre = 0.5 * (window_low + window_high)
     result = run_deck("cp_standby", {"vhold": centre}, workdir, [])
     cp = {"vctrl_v": vctrl, "up_a": up, "dn_a": dn,
           "leak_standby_a": cm.echoed(result.text, "leak_standby_a")}
-    return cp, cm.echoed(result.text, "precharge_v")
+    return cp, cm.echoed(result.text, "precharge_v"), fits
 
 
 # loop filter
@@ -314,7 +328,7 @@ def main():
 
     vco, levels, drift = characterise_vco(workdir)
     pfd, polarity_ok = characterise_pfd(workdir)
-    cp, precharge = characterise_cp(workdir, vco["window_low_v"], vco["window_high_v"],
+    cp, precharge, pump_fits = characterise_cp(workdir, vco["window_low_v"], vco["window_high_v"],
                                     pfd["reset_width_s"])
     vco["precharge_v"] = precharge
     parameters = {
@@ -354,6 +368,8 @@ def main():
         "vco_drift_pct": drift * 100,
         "iup_scale1_centre_ua": cp["up_a"][1][PUMP_POINTS // 2] * 1e6,
         "idn_scale1_centre_ua": cp["dn_a"][1][PUMP_POINTS // 2] * 1e6,
+        "pump_zero_skew_scale1_centre_ps": pump_fits[1][PUMP_POINTS // 2]["zero_skew_s"] * 1e12,
+        "pump_slope_late_scale1_centre_ua": pump_fits[1][PUMP_POINTS // 2]["slope_late_a"] * 1e6,
         "lpf_r_kohm": parameters["lpf"]["r_ohm"] / 1e3,
         "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime,
     }

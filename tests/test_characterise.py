@@ -132,15 +132,14 @@ def test_pulse_width_and_an_endless_pulse():
 
 # pump charge
 
-def test_charge_and_incremental_current():
+def test_charge_of_two_pulses():
     t = np.arange(0, 20e-9, 5e-12)
     current = np.where((t > 1e-9) & (t < 1.8e-9), 70e-6, 0.0) + np.where(
         (t > 5e-9) & (t < 5.9e-9), 70e-6, 0.0)
     short = cm.charge(t, current, 0, 4e-9)
     long = cm.charge(t, current, 4e-9, 8e-9)
     assert short == pytest.approx(56e-15, rel=0.01)
-    assert cm.incremental_current(short, long, 0.1e-9) == pytest.approx(70e-6, rel=0.02)
-    assert cm.incremental_current(long, short, 0.1e-9) == pytest.approx(-70e-6, rel=0.02)
+    assert long == pytest.approx(63e-15, rel=0.01)
 
 
 def test_charge_outside_the_record_fails():
@@ -260,3 +259,62 @@ def test_level_ends_follow_the_deck():
     assert ends[0][-1] == pytest.approx(12e-9 + span)
     assert ends[15][-1] == pytest.approx(12e-9 + 16 * span)
     assert ends[1][0] - ends[0][-1] == pytest.approx(8e-9)
+
+
+def tri_state_charge(skews, up, dn, reset_width):
+    skews = np.asarray(skews)
+    return np.where(skews >= 0, up * (reset_width + skews) - dn * reset_width,
+                    up * reset_width - dn * (reset_width - skews))
+
+
+@pytest.mark.parametrize("up, dn, zero", [(120e-6, 100e-6, -40e-12), (100e-6, 120e-6, 40e-12)])
+def test_pump_skew_fit_of_the_model_pfd(up, dn, zero):
+    skews = np.arange(-80e-12, 81e-12, 20e-12)
+    fit = cm.pump_skew_fit(skews, tri_state_charge(skews, up, dn, 200e-12), 200e-12)
+    assert fit["up_a"] == pytest.approx(up, rel=1e-6)
+    assert fit["dn_a"] == pytest.approx(dn, rel=1e-6)
+    assert fit["zero_skew_s"] == pytest.approx(zero, abs=0.5e-12)
+    assert fit["slope_early_a"] == pytest.approx(dn, rel=1e-6)
+    assert fit["slope_late_a"] == pytest.approx(up, rel=1e-6)
+
+
+def test_pump_skew_fit_places_the_zero_of_a_straight_line():
+    skews = np.arange(-80e-12, 81e-12, 20e-12)
+    charges = 76e-6 * (skews + 25e-12)
+    fit = cm.pump_skew_fit(skews, charges, 300e-12)
+    assert fit["zero_skew_s"] == pytest.approx(-25e-12, abs=0.1e-12)
+    assert fit["dn_a"] == pytest.approx(76e-6, rel=1e-6)
+    assert fit["up_a"] == pytest.approx(76e-6 * (1 + 25 / 300), rel=1e-6)
+    model = tri_state_charge(fit["zero_skew_s"], fit["up_a"], fit["dn_a"], 300e-12)
+    assert abs(model) < 1e-21
+
+
+def test_pump_skew_fit_needs_the_right_reset_width():
+    skews = np.arange(-80e-12, 81e-12, 20e-12)
+    charges = tri_state_charge(skews, 120e-6, 100e-6, 200e-12)
+    fit = cm.pump_skew_fit(skews, charges, 400e-12)
+    assert fit["up_a"] != pytest.approx(120e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["negated", "reversed", "short", "nan", "one_side", "no_zero",
+                                    "no_width"])
+def test_pump_skew_fit_rejects_a_bad_sweep(change):
+    skews = np.arange(-80e-12, 81e-12, 20e-12)
+    charges = tri_state_charge(skews, 120e-6, 100e-6, 200e-12)
+    width = 200e-12
+    if change == "negated":
+        charges = -charges
+    if change == "reversed":
+        skews = skews[::-1]
+    if change == "short":
+        charges = charges[:-1]
+    if change == "nan":
+        charges[3] = np.nan
+    if change == "one_side":
+        skews, charges = skews[5:], charges[5:]
+    if change == "no_zero":
+        charges = charges + 1e-13
+    if change == "no_width":
+        width = 0.0
+    with pytest.raises(cm.MeasurementError):
+        cm.pump_skew_fit(skews, charges, width)
