@@ -1188,10 +1188,10 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
    * - ``divider.latency_s``
      - 1736.6 MHz as a sine between the vco_buffer's own high and low levels through 640 Ohm,
        ratio 24, the DTC as load. The rails ramp up from zero, and the divider's rail then steps
-       25 mV up and down between output edges. Each output edge after 20 ns is traced back
-       through the retiming clock, cell 2 and cell 1 to the rising oscillator edge that launched
-       it, so the figure does not depend on the ratio. The edges at each rail give the latency
-       and its pushing.
+       25 mV up and down between output edges. The nominal rail lasts two output cycles, and each
+       output edge after 34 ns is traced back through the retiming clock, cell 2 and cell 1 to
+       the rising oscillator edge that launched it, so the figure does not depend on the ratio.
+       The edges at each rail give the latency and its pushing.
    * - ``dtc.delay_s``
      - One rising edge from rest at each code, ``in`` to ``out`` at half vcore, the clock from a
        kit buffer, 20 fF and a kit inverter as load. The pushing moves the DTC's rail alone, at
@@ -1206,16 +1206,47 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
        at code c is ``sampler_offset_s - (c - trim_zero_code) * trim_step_s``, with
        ``trim_zero_code`` = 128.
    * - ``cp.up_a``, ``cp.dn_a``
-     - Four pumps, one a scale, with vctrl held at five levels across the window. At each level
-       up and dn are pulsed twice, 100 ps apart in width around the PFD's reset width, and the
-       current is the slope of the delivered charge against pulse width. That slope is the
-       pump's gain in the locked loop, where both pulses are near the reset width.
+     - The PFD, released, drives one pump into the loop filter, the reference and DTC edges
+       each through 100 Ohm and a kit buffer. Each of the four scales runs at three vctrl levels
+       (window foot, centre and top), which the filter holds from its ``.ic`` within millivolts.
+       The DTC period is 40 ps longer than the reference, so after one settling comparison the
+       skew steps through -80, -40, 0, 40 and 80 ps, and the net charge of each reference cycle
+       is integrated. A straight line on each side of zero skew gives the two slopes, and
+       interpolation gives the zero-charge skew. The currents are then fitted to the model's
+       tri-state PFD (see below).
    * - ``cp.leak_standby_a``
      - Operating point of a pump with en low at the window centre, positive into the filter.
    * - ``lpf``
      - The admittance of the filter from 1 kHz to 100 MHz, fitted with R in series with C1,
        beside C2 (fit error 0.02% at typ, 2% allowed). The netlist is checked to hold one rppd
        and two cap_cmim.
+
+Pump fit
+~~~~~~~~
+
+The model's PFD is tri-state. Up rises with the reference, dn with the DTC edge, and both clear
+one reset width ``w`` after the later edge. With the skew ``s`` taken as the DTC edge minus the
+reference edge, the model's net charge a cycle is ``up (w + s) - dn w`` for a late DTC edge and
+``up w - dn (w - s)`` for an early one. Its slope is therefore ``up_a`` on the late side and
+``dn_a`` on the early side. The fit keeps the measured slope on the side that holds the measured
+zero-charge skew ``s0``, because the locked loop works there, and sets the other current so that
+the model's charge is zero at ``s0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measured zero
+     - ``dn_a``
+     - ``up_a``
+   * - ``s0 <= 0``
+     - early slope
+     - ``dn_a (1 - s0 / w)``
+   * - ``s0 > 0``
+     - ``up_a (1 + s0 / w)``
+     - late slope
+
+Two currents cannot match three measured figures, so the model's slope on the far side is the
+fitted current, which is compared with the measured slope in the results below.
 
 Results
 ~~~~~~~

@@ -365,3 +365,22 @@ Divider operating point at slow
    stepping), and it failed or converged depending on whether a rail was a plain or a
    piecewise-linear source (charac bench, slow). The divider deck now ramps its rails up from
    zero and starts with uic, and measures only edges after 20 ns.
+
+Divider edge before it settled at slow
+   At slow the nominal edge came first after the power-up ramp and had not settled, so it read
+   1438 ps against 1355 ps at +25 mV and 1417 ps at -25 mV (charac bench, slow). The nominal
+   rail now lasts two output cycles, and only edges after 34 ns are measured.
+
+Pump gain from isolated pulses
+   The pump currents were first taken as the slope of delivered charge against width for
+   isolated up or dn pulses near the reset width. They read 212 uA up and 464 uA dn at scale 1
+   (typ) and 1143 and 2199 uA at slow, two to twenty times the pump's 100 uA, because at 0.85 to
+   1.19 ns the level shifters are still switching on and every extra picosecond adds switch-on
+   time (charac bench, typ and slow). With these figures no channel locked (model bench, typ,
+   characterisation bfd24fe). In the loop both pulses come at every comparison, so the PFD now drives the pump
+   into the loop filter, and the currents are fitted to the net charge a cycle against skew.
+
+Four pumps in one deck
+   The first deck of that run held four PFDs, pumps and filters, one a scale, and its operating
+   point failed in gmin and source stepping (the filled deck run by hand at fast). Each scale
+   now runs alone in its own transient, as the pfd_cp bench drives its pump.
