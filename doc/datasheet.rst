@@ -1297,10 +1297,6 @@ From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER
      - -0.8 ps, 1.15 ps
      - -10.2 ps, 1.91 ps
      - 3.9 ps, 0.76 ps
-   * - pump slope at scale 1, window centre, up and dn
-     - 212 uA, 464 uA
-     - 1143 uA, 2199 uA
-     - 155 uA, 177 uA
    * - loop filter R, C1, C2
      - 8.41 kOhm, 75.2 pF, 4.04 pF
      - 9.34 kOhm, 82.7 pF, 4.44 pF
@@ -1310,20 +1306,61 @@ From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER
      - 507 s
      - 550 s
 
-At typ the pump's slope at the reset width is two to six times the nominal current of its scale,
-because a pulse of 0.85 ns barely outlasts the level shifters, so each extra picosecond of width
-still adds more switch-on time. The sampler's output is 1 when the DTC edge comes after the
-reference, which is the opposite of the sense that lindrel_ctrl expects. The ring's cascode bias
+The ring's cascode bias
 settles over tens of nanoseconds after a band change, so the absolute frequencies carry a few
 percent of error: band 8 at the window centre reads 1860 MHz in the tuning run and 1818 MHz
 16 ns after its own operating point, still rising (typ). At slow the divider's pushed edges
 disagree with its nominal edge, which comes first after the power-up ramp and had not settled
 (1438 ps nominal against 1355 ps at +25 mV and 1417 ps at -25 mV), so the slow divider figures
-are not trusted yet. At slow the reset width of 1.19 ns lies where the pump's level shifters
-are still turning on, and the pump's slope reaches 1143 uA (up) and 2199 uA (dn) at scale 1.
-At fast bands 12 to 15 run at 6.4 to 6.8 GHz with 0.40 to 0.46 V of swing across the whole
+are not trusted yet. At fast bands 12 to 15 run at 6.4 to 6.8 GHz with 0.40 to 0.46 V of swing across the whole
 window, a small-swing mode of the ring rather than its full-swing oscillation, which is also
 why the drift inside a band reads 73% there.
+
+The pump figures come from the PFD driving the pump into the filter, after merging the final
+PFD (early from Q_N) and the repaired pump, at commit a0f75b6 on schematic netlists with
+estimated wire loads. The typ run is the characterisation inside the model bench
+(``signoff sim signoff/lindrel.toml model --corner typ --samples 0``), the slow run the charac
+bench. Each cell gives the window foot, centre and top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - zero-charge skew, scale 0 (x0.7)
+     - -33.8, -21.6, +19.8 ps
+     - -42.1, -25.8, +58.4 ps
+   * - zero-charge skew, scale 1 (x0.93)
+     - -38.2, -26.4, +33.2 ps
+     - -37.3, -23.3, beyond +80 ps
+   * - zero-charge skew, scale 3 (x1.4)
+     - -32.2, -21.4, +74.4 ps
+     - -29.5, -16.7, beyond +80 ps
+   * - measured slope early and late, scale 0, centre
+     - 49, 84 uA
+     - 53, 76 uA
+   * - measured slope early and late, scale 1, centre
+     - 102, 111 uA
+     - 96, 101 uA
+   * - measured slope early and late, scale 3, centre
+     - 163, 160 uA
+     - 149, 149 uA
+   * - fitted ``up_a``, ``dn_a``, scale 1, centre
+     - 104.9, 101.8 uA
+     - not written
+   * - CPU time of the pump sweep
+     - 479 s
+     - 498 s
+
+At the window centre the zero-charge skew agrees with the static offset of the pfd_cp bench
+(-24 to -27 ps). At the window top the up current falls as its cascode nears the pump ceiling,
+so the zero moves late, and at slow it lies beyond the +80 ps end of the sweep for scales 1 to 3,
+which stops the script there. At scale 0 the charge rises by only 9 uA times 40 ps from -80 to
+-40 ps against about 85 uA times 40 ps in the later steps, so its line over the early side reads
+about half the slope near zero. The fast corner has not been run with this sweep. In the same
+typ run the sampler reads 1 when the DTC edge comes before the reference, the sense that
+lindrel_ctrl expects.
 
 Known limits of this revision
 -----------------------------
