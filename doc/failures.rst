@@ -379,6 +379,8 @@ Pump gain from isolated pulses
    time (charac bench, typ and slow). With these figures no channel locked (model bench, typ,
    characterisation bfd24fe). In the loop both pulses come at every comparison, so the PFD now drives the pump
    into the loop filter, and the currents are fitted to the net charge a cycle against skew.
+   Scale 1 at the window centre now reads 104.9 uA up and 101.8 uA dn, and every channel locks
+   (model bench, typ, characterisation a0f75b6).
 
 Four pumps in one deck
    The first deck of that run held four PFDs, pumps and filters, one a scale, and its operating
