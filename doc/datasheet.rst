@@ -1205,24 +1205,26 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
    * - ``vco.bands``
      - All 16 bands in one transient, the bias block feeding the ring and 60 fF loading each
        output. Each band climbs seven vctrl levels from ``window_low_v`` to ``window_high_v``,
-       2.5 ns a level after 8 ns at the foot, and returns to the foot. The frequency comes from
-       the rising edges of the last 2.1 ns of each level. The return shows how far the ring's
-       own bias drifted inside the band, and that drift, taken as linear in time, is removed from
-       every level. ``swing_min_v`` is the least peak-to-peak swing of ring node ``p1``.
+       2.3 ns a level after 6 ns at the foot, and returns to the foot for 2.6 ns. The frequency
+       comes from the rising edges of the last 2.1 ns of each level. The return shows how far
+       the ring's own bias drifted inside the band, and that drift, taken as linear in time, is
+       removed from every level. ``swing_min_v`` is the least peak-to-peak swing of ring node
+       ``p1``.
    * - ``window_low_v``, ``window_high_v``
      - The replica's low level plus the threshold of an lv NMOS at 10 uA, and avdd - 0.25 V.
    * - ``precharge_v``
      - The pump's precharge divider into the loop filter, pump tri-stated.
    * - ``push_avdd_hz_per_v``, ``push_vcore_hz_per_v``
      - Band 8 at the window centre, four runs with one rail 25 mV low or high, each from its own
-       operating point, compared over the same window (23.8 to 28 ns). The bias block sees the
+       operating point, compared over the same window (11.8 to 16 ns). The bias block sees the
        rail too, so the figure is the static pushing.
    * - ``divider.latency_s``
-     - 1736.6 MHz from the vco_buffer's own high and low levels through 640 Ohm, the DTC as
-       load. Each output edge is traced back through the retiming clock, cell 2 and cell 1 to the
-       rising oscillator edge that launched it. The figure is the mean of an edge after a cycle
-       of 24 at nominal vcore and the pair of edges at vcore -25 mV and +25 mV (cycles of 24
-       and 29), which also give the pushing.
+     - 1736.6 MHz as a sine between the vco_buffer's own high and low levels through 640 Ohm,
+       ratio 24, the DTC as load. The rails ramp up from zero, and the divider's rail then steps
+       25 mV up and down between output edges. The nominal rail lasts two output cycles, and each
+       output edge after 34 ns is traced back through the retiming clock, cell 2 and cell 1 to
+       the rising oscillator edge that launched it, so the figure does not depend on the ratio.
+       The edges at each rail give the latency and its pushing.
    * - ``dtc.delay_s``
      - One rising edge from rest at each code, ``in`` to ``out`` at half vcore, the clock from a
        kit buffer, 20 fF and a kit inverter as load. The pushing moves the DTC's rail alone, at
@@ -1233,60 +1235,165 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
      - The mean width of up and dn at zero skew, loaded by the pump's input gates.
    * - ``pfd.sampler_offset_s``, ``trim_step_s``, ``trim_zero_code``
      - The skew of the DTC edge after the reference at which the sampler's output changes,
-       found by bisection at trim codes 128 (to 0.8 ps), 0 and 255 (to 3 ps). The decision skew
+       found by bisection at trim codes 128 (to 1.6 ps), 0 and 255 (to 6 ps). The decision skew
        at code c is ``sampler_offset_s - (c - trim_zero_code) * trim_step_s``, with
        ``trim_zero_code`` = 128.
    * - ``cp.up_a``, ``cp.dn_a``
-     - Four pumps, one a scale, with vctrl held at five levels across the window. At each level
-       up and dn are pulsed twice, 100 ps apart in width around the PFD's reset width, and the
-       current is the slope of the delivered charge against pulse width. That slope is the
-       pump's gain in the locked loop, where both pulses are near the reset width.
+     - The PFD, released, drives one pump into the loop filter, the reference and DTC edges
+       each through 100 Ohm and a kit buffer. Each of the four scales runs at three vctrl levels
+       (window foot, centre and top), which the filter holds from its ``.ic`` within millivolts.
+       The DTC period is 40 ps longer than the reference, so after one settling comparison the
+       skew steps through -80, -40, 0, 40 and 80 ps, and the net charge of each reference cycle
+       is integrated. A straight line on each side of zero skew gives the two slopes, and
+       interpolation gives the zero-charge skew. The currents are then fitted to the model's
+       tri-state PFD (see below).
    * - ``cp.leak_standby_a``
      - Operating point of a pump with en low at the window centre, positive into the filter.
    * - ``lpf``
      - The admittance of the filter from 1 kHz to 100 MHz, fitted with R in series with C1,
-       beside C2, to within 0.02%. The netlist is checked to hold one rppd and two cap_cmim.
+       beside C2 (fit error 0.02% at typ, 2% allowed). The netlist is checked to hold one rppd
+       and two cap_cmim.
+
+Pump fit
+~~~~~~~~
+
+The model's PFD is tri-state. Up rises with the reference, dn with the DTC edge, and both clear
+one reset width ``w`` after the later edge. With the skew ``s`` taken as the DTC edge minus the
+reference edge, the model's net charge a cycle is ``up (w + s) - dn w`` for a late DTC edge and
+``up w - dn (w - s)`` for an early one. Its slope is therefore ``up_a`` on the late side and
+``dn_a`` on the early side. The fit keeps the measured slope on the side that holds the measured
+zero-charge skew ``s0``, because the locked loop works there, and sets the other current so that
+the model's charge is zero at ``s0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measured zero
+     - ``dn_a``
+     - ``up_a``
+   * - ``s0 <= 0``
+     - early slope
+     - ``dn_a (1 - s0 / w)``
+   * - ``s0 > 0``
+     - ``up_a (1 + s0 / w)``
+     - late slope
+
+Two currents cannot match three measured figures, so the model's slope on the far side is the
+fitted current, which is compared with the measured slope in the results below.
 
 Results
 ~~~~~~~
 
-From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER``), schematic
-netlists with estimated wire loads.
+From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER``) on commit
+1680f17 with the revised oscillator, schematic netlists with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - typ
+     - slow
+     - fast
    * - band 0 at the window foot, band 15 at the top
-     - 1052 MHz, 3581 MHz
+     - 1184, 2828 MHz
+     - 1134, 2233 MHz
+     - 1337, 6816 MHz
    * - band 8 at the window centre
-     - 1689 MHz
+     - 1860 MHz
+     - 1558 MHz
+     - 2777 MHz
+   * - least ring swing, largest drift inside a band
+     - 0.71 V, 4.0%
+     - 0.81 V, 6.0%
+     - 0.38 V, 73.4%
    * - oscillator pushing by avdd
-     - -736 MHz/V
+     - -767 MHz/V
+     - -383 MHz/V
+     - -2907 MHz/V
    * - divider latency, its vcore pushing
-     - 1131 ps, -864 ps/V
-   * - DTC span, code 0 to 255
-     - 1005 ps
+     - 1133 ps, -856 ps/V
+     - 1438 ps, -1241 ps/V
+     - 928 ps, -567 ps/V
+   * - DTC span, code 0 to 255, its vcore pushing at code 128
+     - 1005 ps, 57 ps/V
+     - 1296 ps, 82 ps/V
+     - 767 ps, 42 ps/V
    * - reference buffer delay, its vcore pushing
      - 2055 ps, 64 ps/V
+     - 2682 ps, 88 ps/V
+     - 1592 ps, 41 ps/V
    * - PFD reset width
      - 853 ps
+     - 1189 ps
+     - 617 ps
    * - sampler offset at code 128, trim step
-     - -0.4 ps, 1.16 ps
-   * - pump slope at scale 1, window centre, up and dn
-     - 212 uA, 464 uA
+     - -0.8 ps, 1.15 ps
+     - -10.2 ps, 1.91 ps
+     - 3.9 ps, 0.76 ps
    * - loop filter R, C1, C2
      - 8.41 kOhm, 75.2 pF, 4.04 pF
+     - 9.34 kOhm, 82.7 pF, 4.44 pF
+     - 7.50 kOhm, 67.7 pF, 3.64 pF
    * - CPU time of the whole characterisation
-     - 393 s
+     - 469 s
+     - 507 s
+     - 550 s
 
-The pump's slope at the reset width is two to six times its static current, because a pulse of
-0.85 ns barely outlasts the level shifters, so each extra picosecond of width still adds more
-switch-on time. In the low bands the ring drifts by up to 11% between the start of a band and
-its return, where it leaves its full swing at the top of the window. Band 8 at the window centre
-reads 1689 MHz in the tuning run and about 1700 MHz after 28 ns from its own operating point,
-because the cascode bias of the ring settles over tens of nanoseconds after every band change.
+The ring's cascode bias
+settles over tens of nanoseconds after a band change, so the absolute frequencies carry a few
+percent of error: band 8 at the window centre reads 1860 MHz in the tuning run and 1818 MHz
+16 ns after its own operating point, still rising (typ). At slow the divider's pushed edges
+disagree with its nominal edge, which comes first after the power-up ramp and had not settled
+(1438 ps nominal against 1355 ps at +25 mV and 1417 ps at -25 mV), so the slow divider figures
+are not trusted yet. At fast bands 12 to 15 run at 6.4 to 6.8 GHz with 0.40 to 0.46 V of swing across the whole
+window, a small-swing mode of the ring rather than its full-swing oscillation, which is also
+why the drift inside a band reads 73% there.
+
+The pump figures come from the PFD driving the pump into the filter, after merging the final
+PFD (early from Q_N) and the repaired pump, at commit a0f75b6 on schematic netlists with
+estimated wire loads. The typ run is the characterisation inside the model bench
+(``signoff sim signoff/lindrel.toml model --corner typ --samples 0``), the slow run the charac
+bench. Each cell gives the window foot, centre and top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - zero-charge skew, scale 0 (x0.7)
+     - -33.8, -21.6, +19.8 ps
+     - -42.1, -25.8, +58.4 ps
+   * - zero-charge skew, scale 1 (x0.93)
+     - -38.2, -26.4, +33.2 ps
+     - -37.3, -23.3, beyond +80 ps
+   * - zero-charge skew, scale 3 (x1.4)
+     - -32.2, -21.4, +74.4 ps
+     - -29.5, -16.7, beyond +80 ps
+   * - measured slope early and late, scale 0, centre
+     - 49, 84 uA
+     - 53, 76 uA
+   * - measured slope early and late, scale 1, centre
+     - 102, 111 uA
+     - 96, 101 uA
+   * - measured slope early and late, scale 3, centre
+     - 163, 160 uA
+     - 149, 149 uA
+   * - fitted ``up_a``, ``dn_a``, scale 1, centre
+     - 104.9, 101.8 uA
+     - not written
+   * - CPU time of the pump sweep
+     - 479 s
+     - 498 s
+
+At the window centre the zero-charge skew agrees with the static offset of the pfd_cp bench
+(-24 to -27 ps). At the window top the up current falls as its cascode nears the pump ceiling,
+so the zero moves late, and at slow it lies beyond the +80 ps end of the sweep for scales 1 to 3,
+which stops the script there. At scale 0 the charge rises by only 9 uA times 40 ps from -80 to
+-40 ps against about 85 uA times 40 ps in the later steps, so its line over the early side reads
+about half the slope near zero. The fast corner has not been run with this sweep. In the same
+typ run the sampler reads 1 when the DTC edge comes before the reference, the sense that
+lindrel_ctrl expects.
 
 Known limits of this revision
 -----------------------------

@@ -59,14 +59,16 @@ Findings on the plan
      - blocker
      - 100 uA, 8.5 kOhm, 75 pF and 4 pF, with the pump scale chosen per band from the
        measured K_vco/N.
-     - model rows bw_low, bw_high and peaking, which come with the model.
+     - model bench rows bw_low, bw_high and peaking, each channel at its lock point with the
+       pump scale the logic chooses (still missed, see the pending list).
    * - 6
      - The spur budget ignored closed-loop peaking and the top channels, so three coherent
        shares reach about -29 dBc at 927.6 MHz.
      - blocker
      - Periodic error at the PFD held to 2.3 ps, with 1.4 ps for the fundamental of the DTC
        nonlinearity over the code range in use.
-     - dtc bench (nl_fund_ps). The model's spur rows come with the model.
+     - dtc bench (nl_fund_ps), and the model bench rows spur and spur_mismatch over every
+       channel at 200 kHz spacing, including 927.6 MHz (still missed, see the pending list).
    * - 7
      - Noise of the shared tail reference moves all three cells together, about 19 ps rms
        against 12 ps.
@@ -147,7 +149,9 @@ each.
 Findings on the revision
 ------------------------
 
-Two findings of the review of the revision concern the logic.
+After the first loop the plan was revised (fine tuning, the logic's rules and register table,
+the two-run form, the event-driven model) and read once more by hand against the specification
+and the measured figures. Five findings held, numbered after the cases on the logic.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +162,18 @@ Two findings of the review of the revision concern the logic.
      - Severity
      - Fix
      - Covered by
+   * - 14
+     - Bands re-sized to 1350 to 2150 MHz at typ put the top band near 1900 MHz at slow on the
+       schematic, with nothing left for the 0.45 to 0.8 that extraction takes, so the extracted
+       top band at slow reads near 1580 MHz and osc_high fails.
+     - blocker
+     - The band legs are sized for 1189 to 2572 MHz at typ, with the fine-tune legs switched by
+       the same band bits as the tail legs, and each band must reach half a step either side of
+       its centre.
+     - vco bench rows osc_low, osc_high and osc_overlap (full-swing points only) and the own rows
+       vco_swing_min, vco_gain_spread and vco_band_reach, on the schematic. At slow the top band
+       reaches 1990 MHz, 5% above 1900 MHz rather than 20%. The extracted layout and the run at
+       the slow and cold crossing are not made.
    * - 15
      - Bisection keeps the highest band whose count does not exceed the target, so a channel can
        lie almost a whole step above that band's centre, beyond its reach at the slow and cold
@@ -177,3 +193,22 @@ Two findings of the review of the revision concern the logic.
        (Lindrel datasheet, section Pump scale), with the drift in the loop-gain budget.
      - the alignment test's scale-rule cases, and the model rows bw_low, bw_high and peaking,
        since the model runs the logic's rule.
+   * - 17
+     - A ten-cycle run started exactly in lock judges the sign of a correction at zero error,
+       where the net charge of a cycle follows pump mismatch and the DTC residue, so a correct
+       loop fails lock_correction in about half its cycles.
+     - major
+     - The run starts from the settling run's settled state (residue, gain, trim, vctrl and the
+       filter zero) with the reference 200 ps off the transistor divider's own settled edge.
+       Each reference cycle's net filter charge, paired as the PFD pairs the edges, is judged
+       against the settled zero-error charge, and the error must shrink over the ten cycles.
+     - rows lock_typ_count, lock_typ_correction, lock_count and lock_correction, and the own row
+       lock_step_decay (loop bench, ten-cycle run).
+   * - 18
+     - The settling run uses the model's own fitted tuning curve and divider, so agreement
+       between the two cannot catch an error in the oscillator gain.
+     - major
+     - The model is compared with the ten-cycle transistor run on its 200 ps step too, and
+       model_agreement is the larger of the two errors.
+     - row model_agreement. The model's step response exists (model harness), but the loop bench
+       does not run the comparison yet, so the row stands in the pending list.

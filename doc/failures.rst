@@ -373,14 +373,14 @@ Tuning curves drifting after a band change
    The first characterisation stepped vctrl through each band after 4 ns at the foot. The ring
    kept drifting for tens of nanoseconds after every band change, because its cascode bias is
    a large gate load on a 50 uA diode, and band 9 rose from 1730 to 1880 MHz at a fixed vctrl
-   (charac bench, typ). Each band now starts with 8 ns at the foot and ends with a return to
+   (charac bench, typ). Each band now starts with 6 ns at the foot and ends with a return to
    it, and the drift between the two is removed from every level.
 
 Ring stopped in a low band
    With odd bands swept down the window, band 7 started at the top in the small-swing mode and
    stopped oscillating on the way down, because lowering vctrl does not restart a ring (charac
    bench, typ). Every band now climbs from the foot, with a current kick on one ring node at
-   the start of the band and at the return.
+   the start of the band.
 
 Supply pushing read as zero
    The four pushing runs chose their rail by comparing the run's name in the deck's control
@@ -481,3 +481,30 @@ Ten-cycle run on the first probe
    so the error grew to 1.24 ns in two cycles. The pump-scale lines start at code 3 for the
    first 2 ns, which leaves the pump's bias nodes to settle during the probe, and this is the
    likely cause of the first cycle's sign. Both points stand in the pending list.
+
+Divider operating point at slow
+   At slow the divider's operating point failed in every form tried (Newton, gmin and source
+   stepping), and it failed or converged depending on whether a rail was a plain or a
+   piecewise-linear source (charac bench, slow). The divider deck now ramps its rails up from
+   zero and starts with uic, and measures only edges after 20 ns.
+
+Divider edge before it settled at slow
+   At slow the nominal edge came first after the power-up ramp and had not settled, so it read
+   1438 ps against 1355 ps at +25 mV and 1417 ps at -25 mV (charac bench, slow). The nominal
+   rail now lasts two output cycles, and only edges after 34 ns are measured.
+
+Pump gain from isolated pulses
+   The pump currents were first taken as the slope of delivered charge against width for
+   isolated up or dn pulses near the reset width. They read 212 uA up and 464 uA dn at scale 1
+   (typ) and 1143 and 2199 uA at slow, two to twenty times the pump's 100 uA, because at 0.85 to
+   1.19 ns the level shifters are still switching on and every extra picosecond adds switch-on
+   time (charac bench, typ and slow). With these figures no channel locked (model bench, typ,
+   characterisation bfd24fe). In the loop both pulses come at every comparison, so the PFD now drives the pump
+   into the loop filter, and the currents are fitted to the net charge a cycle against skew.
+   Scale 1 at the window centre now reads 104.9 uA up and 101.8 uA dn, and every channel locks
+   (model bench, typ, characterisation a0f75b6).
+
+Four pumps in one deck
+   The first deck of that run held four PFDs, pumps and filters, one a scale, and its operating
+   point failed in gmin and source stepping (the filled deck run by hand at fast). Each scale
+   now runs alone in its own transient, as the pfd_cp bench drives its pump.

@@ -23,16 +23,17 @@ CENTRE_BAND = 8
 DELTA = 0.025
 
 # the tuning-curve run
-VCO_RUN = {"points": 7, "hold": 2.5e-9, "first_hold": 8e-9, "return_hold": 3e-9, "settle": 16e-9,
+VCO_RUN = {"points": 7, "hold": 2.3e-9, "first_hold": 6e-9, "return_hold": 2.6e-9, "settle": 12e-9,
            "step": 15e-12, "first_band": 0, "last_band": BANDS - 1, "push_band": CENTRE_BAND,
-           "push_settle": 28e-9, "delta": DELTA}
+           "push_settle": 16e-9, "delta": DELTA}
 VCO_WINDOW = 2.1e-9
 PUSH_NAMES = ("avdd_low", "avdd_high", "vcore_low", "vcore_high")
 
-# the pump pulses
-PUMP_EXTRA = 0.1e-9
-PUMP_GAP = 3e-9
-PUMP_POINTS = 5
+# the pump sweep: one settling comparison, then one comparison a skew step
+PUMP_POINTS = 3
+PUMP_SKEWS = np.arange(-80e-12, 81e-12, 40e-12)
+PUMP_SETTLE = 1
+PERIOD = 1 / F_REF
 
 
 def log(text):
@@ -112,7 +113,8 @@ def characterise_vco(workdir):
 
 # divider
 
-DIVIDER_EDGES = ((14e-9, 23e-9, 0.0), (29e-9, 40e-9, DELTA), (43e-9, 49.5e-9, -DELTA))
+DIVIDER_SETTLED = 34e-9
+DIVIDER_QUIET = 1.5e-9
 
 
 def characterise_divider(workdir, levels):
@@ -123,6 +125,7 @@ def characterise_divider(workdir, levels):
     t = data["time"]
     half = vcore() / 2
     outputs = measure.crossings(t, data["v(out)"], half)
+    outputs = outputs[outputs > DIVIDER_SETTLED]
 
     # from div_out back through the retiming clock, cell 2 and cell 1 to the vco edge
     o2 = data["v(xdut.o2p)"] - data["v(xdut.o2n)"]
@@ -133,19 +136,24 @@ def characterise_divider(workdir, levels):
               np.sort(np.concatenate([measure.crossings(t, o1, 0.0),
                                       measure.crossings(t, o1, 0.0, rising=False)])),
               cm.rising_edges(t, data["v(inp)"] - data["v(inn)"])]
-    delays = {}
-    for start, stop, delta in DIVIDER_EDGES:
-        inside = outputs[(outputs > start) & (outputs < stop)]
-        if inside.size != 1:
-            raise cm.MeasurementError(f"{inside.size} divider edges between {start * 1e9:.1f} "
-                                      f"and {stop * 1e9:.1f} ns, one expected")
-        delays[delta] = float(inside[0] - cm.launching_edge(inside[0], stages))
-    log("divider latency " + ", ".join(f"{value * 1e12:.1f} ps" for value in delays.values()))
 
-    # the two pushed edges straddle the nominal rail, so their mean stands for a nominal edge at ratio 29
+    # each edge counts for the rail it saw over the time before it
+    delays = {0.0: [], DELTA: [], -DELTA: []}
+    for edge in outputs:
+        quiet = data["v(vdiv)"][(t >= edge - DIVIDER_QUIET) & (t <= edge)]
+        if np.ptp(quiet) > DELTA / 10:
+            continue
+        offset = min(delays, key=lambda delta: abs(quiet.mean() - vcore() - delta))
+        delays[offset].append(float(edge - cm.launching_edge(edge, stages)))
+    for offset, values in delays.items():
+        if not values:
+            raise cm.MeasurementError(f"no divider edge with vcore {offset * 1e3:+.0f} mV")
+    log("divider latency " + ", ".join(f"{offset * 1e3:+.0f} mV: "
+                                       + " ".join(f"{value * 1e12:.1f}" for value in values)
+                                       + " ps" for offset, values in delays.items()))
     return {
-        "latency_s": float(np.mean([delays[0.0], 0.5 * (delays[DELTA] + delays[-DELTA])])),
-        "push_vcore_s_per_v": cm.central_slope(delays[-DELTA], delays[DELTA], DELTA),
+        "latency_s": float(np.mean(delays[0.0])),
+        "push_vcore_s_per_v": cm.central_slope(np.mean(delays[-DELTA]), np.mean(delays[DELTA]), DELTA),
     }
 
 
@@ -185,7 +193,7 @@ def characterise_ref_buffer(workdir):
 
 # pfd and sampler
 
-PFD_RUN = {"bracket": 400e-12, "near": 400e-12, "fine": 10, "coarse": 8}
+PFD_RUN = {"bracket": 400e-12, "near": 400e-12, "fine": 9, "coarse": 7}
 
 
 def characterise_pfd(workdir):
@@ -226,33 +234,46 @@ def characterise_pfd(workdir):
 
 # charge pump
 
-def characterise_cp(workdir, window_low, window_high, width):
-    # the two widths straddle the loop's width, so their charge difference is its slope there
-    run_deck("cp", {"width": width - PUMP_EXTRA / 2, "extra": PUMP_EXTRA, "gap": PUMP_GAP,
-                    "vlow": window_low, "vhigh": window_high, "points": PUMP_POINTS},
-             workdir, ["charac_cp.raw"])
-    data = read(workdir, "charac_cp.raw")
-    t = data["time"]
+def pump_charges(data, cycles):
+    """Net charge into the filter for each comparison, from 2 ns before its reference edge."""
+    return [cm.charge(data["time"], data["i(vmeter)"], cycle * PERIOD, (cycle + 1) * PERIOD)
+            for cycle in cycles]
+
+
+def characterise_cp(workdir, window_low, window_high, reset_width):
+    step = float(PUMP_SKEWS[1] - PUMP_SKEWS[0])
+    first = float(PUMP_SKEWS[0]) - PUMP_SETTLE * step
+    cycles = PUMP_SETTLE + len(PUMP_SKEWS)
+    run_deck("cp", {"vlow": window_low, "vhigh": window_high, "points": PUMP_POINTS,
+                    "first": first, "step": step, "cycles": cycles},
+             workdir, [f"charac_cp_s{scale}_p{point}.raw" for scale in range(4)
+                       for point in range(PUMP_POINTS)])
     vctrl = list(np.linspace(window_low, window_high, PUMP_POINTS))
     up = [[0.0] * PUMP_POINTS for _ in range(4)]
     dn = [[0.0] * PUMP_POINTS for _ in range(4)]
-    for point in range(PUMP_POINTS):
-        base = point * 5 * PUMP_GAP
-        for scale in range(4):
-            current = data[f"i(vmeter{scale})"]
-            pulses = [cm.charge(t, current, base + slot * PUMP_GAP, base + (slot + 1) * PUMP_GAP)
-                      for slot in (1, 2, 3, 4)]
-            up[scale][point] = cm.incremental_current(pulses[0], pulses[1], PUMP_EXTRA)
-            dn[scale][point] = -cm.incremental_current(pulses[2], pulses[3], PUMP_EXTRA)
+    fits = [[None] * PUMP_POINTS for _ in range(4)]
     for scale in range(4):
-        if not (min(up[scale]) > 0 and min(dn[scale]) > 0):
-            raise cm.MeasurementError(f"scale {scale}: a pump current has the wrong sign")
+        for point in range(PUMP_POINTS):
+            data = read(workdir, f"charac_cp_s{scale}_p{point}.raw")
+            charges = pump_charges(data, range(PUMP_SETTLE, cycles))
+            try:
+                fit = cm.pump_skew_fit(PUMP_SKEWS, charges, reset_width)
+            except cm.MeasurementError as error:
+                raise cm.MeasurementError(f"scale {scale}, vctrl {vctrl[point]:.2f} V: {error}")
+            up[scale][point] = fit["up_a"]
+            dn[scale][point] = fit["dn_a"]
+            fits[scale][point] = fit
+    for scale in range(4):
+        log(f"pump scale {scale}: zero-charge skew " + " ".join(
+            f"{fit['zero_skew_s'] * 1e12:.1f}" for fit in fits[scale]) + " ps, slope early/late "
+            + " ".join(f"{fit['slope_early_a'] * 1e6:.0f}/{fit['slope_late_a'] * 1e6:.0f}"
+                       for fit in fits[scale]) + " uA")
 
     centre = 0.5 * (window_low + window_high)
     result = run_deck("cp_standby", {"vhold": centre}, workdir, [])
     cp = {"vctrl_v": vctrl, "up_a": up, "dn_a": dn,
           "leak_standby_a": cm.echoed(result.text, "leak_standby_a")}
-    return cp, cm.echoed(result.text, "precharge_v")
+    return cp, cm.echoed(result.text, "precharge_v"), fits
 
 
 # loop filter
@@ -307,7 +328,7 @@ def main():
 
     vco, levels, drift = characterise_vco(workdir)
     pfd, polarity_ok = characterise_pfd(workdir)
-    cp, precharge = characterise_cp(workdir, vco["window_low_v"], vco["window_high_v"],
+    cp, precharge, pump_fits = characterise_cp(workdir, vco["window_low_v"], vco["window_high_v"],
                                     pfd["reset_width_s"])
     vco["precharge_v"] = precharge
     parameters = {
@@ -347,6 +368,8 @@ def main():
         "vco_drift_pct": drift * 100,
         "iup_scale1_centre_ua": cp["up_a"][1][PUMP_POINTS // 2] * 1e6,
         "idn_scale1_centre_ua": cp["dn_a"][1][PUMP_POINTS // 2] * 1e6,
+        "pump_zero_skew_scale1_centre_ps": pump_fits[1][PUMP_POINTS // 2]["zero_skew_s"] * 1e12,
+        "pump_slope_late_scale1_centre_ua": pump_fits[1][PUMP_POINTS // 2]["slope_late_a"] * 1e6,
         "lpf_r_kohm": parameters["lpf"]["r_ohm"] / 1e3,
         "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime,
     }
