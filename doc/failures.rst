@@ -236,6 +236,90 @@ Reference buffer slower under load
    (settling run, typ). The probe that finds the first DTC edge now also measures the loaded
    delay, and the step reads 0.997 ns.
 
+Settling run cost
+   The settling run took 21 to 25 ms of CPU a step, 61,755 steps for 3 us at typ (22 to 26
+   minutes, depending on the machine's load). The transient statistics of a 150 ns stretch of
+   the settling run at typ were compared with each change, and the edge times with those of the
+   unchanged run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Steps (rejected)
+        - ms a step
+        - Edges against the unchanged run
+        - Kept
+      * - none
+        - 3241 (1199)
+        - 24.2
+        -
+        -
+      * - reltol 3e-3
+        - 2153 (670)
+        - 25.9
+        - up to 20 ps
+        - no
+      * - trtol 15, trtol 1, itl4 30
+        - 3241 (1199)
+        - 24.6 to 37.8 (machine load)
+        - identical
+        - no effect
+      * - xtrtol 7
+        - 1438 (324)
+        - 45.6
+        - up to 39 ps
+        - no
+      * - xtrtol 2
+        - 2516 (861)
+        - 23.7
+        - up to 5.5 ps
+        - no
+      * - KLU
+        - 3251 (1210)
+        - 18.3 to 23.3
+        - within 1.6 ps
+        - no gain beyond the load spread
+      * - oscillator at the reference rate, no divider
+        - 3294 (1199)
+        - 21.4
+        -
+        - no effect
+      * - bridge edges of 100 ps
+        - 3225 (1187)
+        - 27.1
+        -
+        - no effect
+
+   Device evaluation takes 89 % of the time: about 410 PSP transistors at about 10 us each, with
+   3.7 Newton iterations an attempted step. ngspice forces trtol to 1 whenever an XSPICE device
+   is present, so trtol has no effect, and 27 % of the attempted steps are rejected by the
+   truncation test that this sets. The behavioural oscillator's breakpoints cost nothing
+   measurable. No option cut the cost without moving the edges by more than the 3 ps rms that
+   the phase error reads, so the run's length is what was cut: six closed-loop time constants
+   past the step (2.97 us at typ) in place of a fixed 3 us, and no time before the step beyond
+   the first DTC edge. On the revised oscillator the runs still took 30.3 minutes at typ, 26.7
+   at slow and 39.7 at fast (27 to 29 ms a step, with three corner runs and other benches
+   sharing the machine), and fast needs 3.70 us for its 612 ns time constant.
+
+Ten-cycle run on the first probe
+   A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
+   from the settled offset as planned, counted 27 in both divider cycles, but its first
+   comparison lowered vctrl by 13 mV where the error called for a raise, and the second cycle's
+   down pulse took about twice the charge of its up pulse. The probe's DTC period was 2.3 %
+   longer than the reference while the ring still settled from the band-15 operating point,
+   so the error grew to 1.24 ns in two cycles. The pump-scale lines start at code 3 for the
+   first 2 ns, which leaves the pump's bias nodes to settle during the probe, and this is the
+   likely cause of the first cycle's sign. Both points stand in the pending list.
+
+Frequency error read in the filter zero's tail
+   The settling run on the revised oscillator stopped six closed-loop time constants past the
+   step and judged the 64 reference cycles before that, so the window began near four time
+   constants and still held the slow tail of the filter zero. It read 7.90 ppm at typ and
+   17.5 ppm at slow against 5 ppm (loop bench, records of the runs on ae7bc40 and 5cd78e2). The
+   run now lasts six time constants past the step plus the 64 judged cycles, so the window
+   starts at six time constants.
+
 Model
 -----
 
@@ -405,82 +489,6 @@ Divider latency guessed at a low frequency
    by a second run at 0.4 GHz. The latency there was 2090 ps against 1131 ps at 1736.6 MHz, and
    the guess was two periods out (charac bench, typ). Each output edge is now traced back
    through the retiming clock and both CML cells to its launching edge.
-
-Settling run cost
-   The settling run took 21 to 25 ms of CPU a step, 61,755 steps for 3 us at typ (22 to 26
-   minutes, depending on the machine's load). The transient statistics of a 150 ns stretch of
-   the settling run at typ were compared with each change, and the edge times with those of the
-   unchanged run:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Change
-        - Steps (rejected)
-        - ms a step
-        - Edges against the unchanged run
-        - Kept
-      * - none
-        - 3241 (1199)
-        - 24.2
-        -
-        -
-      * - reltol 3e-3
-        - 2153 (670)
-        - 25.9
-        - up to 20 ps
-        - no
-      * - trtol 15, trtol 1, itl4 30
-        - 3241 (1199)
-        - 24.6 to 37.8 (machine load)
-        - identical
-        - no effect
-      * - xtrtol 7
-        - 1438 (324)
-        - 45.6
-        - up to 39 ps
-        - no
-      * - xtrtol 2
-        - 2516 (861)
-        - 23.7
-        - up to 5.5 ps
-        - no
-      * - KLU
-        - 3251 (1210)
-        - 18.3 to 23.3
-        - within 1.6 ps
-        - no gain beyond the load spread
-      * - oscillator at the reference rate, no divider
-        - 3294 (1199)
-        - 21.4
-        -
-        - no effect
-      * - bridge edges of 100 ps
-        - 3225 (1187)
-        - 27.1
-        -
-        - no effect
-
-   Device evaluation takes 89 % of the time: about 410 PSP transistors at about 10 us each, with
-   3.7 Newton iterations an attempted step. ngspice forces trtol to 1 whenever an XSPICE device
-   is present, so trtol has no effect, and 27 % of the attempted steps are rejected by the
-   truncation test that this sets. The behavioural oscillator's breakpoints cost nothing
-   measurable. No option cut the cost without moving the edges by more than the 3 ps rms that
-   the phase error reads, so the run's length is what was cut: six closed-loop time constants
-   past the step (2.97 us at typ) in place of a fixed 3 us, and no time before the step beyond
-   the first DTC edge. On the revised oscillator the runs still took 30.3 minutes at typ, 26.7
-   at slow and 39.7 at fast (27 to 29 ms a step, with three corner runs and other benches
-   sharing the machine), and fast needs 3.70 us for its 612 ns time constant.
-
-Ten-cycle run on the first probe
-   A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
-   from the settled offset as planned, counted 27 in both divider cycles, but its first
-   comparison lowered vctrl by 13 mV where the error called for a raise, and the second cycle's
-   down pulse took about twice the charge of its up pulse. The probe's DTC period was 2.3 %
-   longer than the reference while the ring still settled from the band-15 operating point,
-   so the error grew to 1.24 ns in two cycles. The pump-scale lines start at code 3 for the
-   first 2 ns, which leaves the pump's bias nodes to settle during the probe, and this is the
-   likely cause of the first cycle's sign. Both points stand in the pending list.
 
 Divider operating point at slow
    At slow the divider's operating point failed in every form tried (Newton, gmin and source
