@@ -65,14 +65,21 @@ def run_deck(template, values, name, workdir, hints=None, expect=None, includes=
     return spice.run(body, name, workdir, expect=expect or f"{name}.raw", includes=includes)
 
 
-def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset", p=N_INT - 16):
+def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset", p=N_INT - 16,
+                optional=False):
     """Operating points of blocks, each on ideal stimuli, as .nodeset or .ic lines."""
     numbers = {"xbias": 1, "xvco": 2, "xdivider": 3}
     lines = []
     for block in blocks:
         values = {"block": numbers[block], "vctrl_start": vctrl, **bits("band_bit", band, 4),
                   **bits("p_bit", p, 4)}
-        result = run_deck("loop_op.sp", values, "op", workdir, expect="op.raw")
+        try:
+            result = run_deck("loop_op.sp", values, "op", workdir, expect="op.raw")
+        except spice.SimulationError as failure:
+            if not optional:
+                raise
+            log(f"no hints for {block}, because its operating point alone failed: {failure}")
+            continue
         data = spice.read_raw(result.outputs[0])
         inner = [(name[2:-1], values[0]) for name, values in data.items()
                  if name.startswith(f"v({block}.") and "#" not in name]
@@ -385,9 +392,11 @@ def main():
     # ten cycles on transistors: the divider's own settled edge from a probe with the pfd held
     # every logic line reads low at the operating point, so band and p enter it at 15 through
     # their inverters and the hints are taken there; hints at the preset band do not agree with
-    # that operating point, and the run then stops within 5 ns
-    hints = block_hints(workdir / "hint", "xtop.", 15, vctrl_settled,
-                        ("xbias", "xvco", "xdivider"), ".ic", p=15)
+    # that operating point, and the run then stops within 5 ns. The revised ring takes no hint,
+    # because with its own it stopped 4.7 ns in at typ, and a block whose operating point fails
+    # alone (the divider at slow) is left to the whole loop's
+    hints = block_hints(workdir / "hint", "xtop.", 15, vctrl_settled, ("xbias", "xdivider"),
+                        ".ic", p=15, optional=True)
     compile_logic(workdir / "tprobe", band, final_gain, scale, final_trim, residue, pfd_release=1.0)
     probe = run_transistors(transistor_deck(vctrl_settled, PROBE_REF, PROBE_CYCLES * T_REF, hints,
                                             zero_settled), "transistors", workdir / "tprobe")

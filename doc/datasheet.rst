@@ -1408,6 +1408,12 @@ Known limits of this revision
 - The pump's up/dn mismatch exceeds 6% near the top of the fine-tune window (above about
   2.05 V at slow), where the up cascode runs out of headroom (9.6% at slow and x1.4).
 - The model is not yet compared with the transistor loop (row model_agreement).
+- The ten-cycle transistor run has no figure on the revised oscillator. In the clean-clone
+  run on 9e881c9 its probe stopped 4.7 ns in at typ and its hints failed at slow, and the
+  settling run judged from those runs' records reads 0.02 ppm and 2.53 ps at typ, 7.0 ppm and
+  4.31 ps at slow (loop bench, schematic, behavioural oscillator and divider).
+- The model's characterisation stops at slow in the pump sweep, and its mismatch samples 1 and
+  2 stop in the pump sweep and the vco deck.
 
 Model
 -----

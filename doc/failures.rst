@@ -320,6 +320,16 @@ Frequency error read in the filter zero's tail
    run now lasts six time constants past the step plus the 64 judged cycles, so the window
    starts at six time constants.
 
+Ten-cycle probe stopped by the ring's own hints (open)
+   In the clean-clone run on 9e881c9 the ten-cycle probe stopped with a time step too small
+   4.7 ns in at typ, in a ring HBT, where the band lines leave their operating-point code of 15
+   (loop bench, typ). The hints for the revised ring come from the ring alone at band 15 and do
+   not agree with the whole loop there. The same deck run by hand passed 8 ns without the
+   ring's hints, and passed the whole probe with gear integration. The bench now drops the
+   ring's hints and keeps trap. At slow the divider's operating point alone failed, so a block
+   whose hint fails is now left to the whole loop's operating point. Neither change has been
+   run as a whole bench.
+
 Model
 -----
 

@@ -22,52 +22,60 @@ ref ──► ref_buffer ──────────────────�
 
 ## Results
 
-Every figure comes from schematic netlists with estimated wire loads; no block is drawn yet. The
-loop figures come from the loop bench's settling run by `signoff sim` on commit ae7bc40 (slow
-on 5cd78e2), with the revised oscillator, computed from the run's record after it stopped on a cosimulation
-error (the datasheet describes both runs and the error). The ten-cycle run has no figure on the
-revised oscillator.
+Every figure comes from schematic netlists with estimated wire loads or from the model; no block
+is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
+on commit 9e881c9 (started 16:53), whose benches ran at typ, slow and fast. In that run the loop
+bench finished its settling run at typ and slow and then stopped in the ten-cycle transistor
+run: at typ the ring stopped with a time step too small 4.7 ns in, under hints taken from the
+ring alone, and at slow the divider's own operating point failed. The settling figures below
+were computed from those runs' records with the bench's own functions. The bench has since
+dropped the ring's hints and skips a block whose hint fails, and this has not been run as a
+whole bench. The vco bench ran out of its 30 minutes at fast in that run, so its fast figures
+come from the vco bench of the oscillator's own design runs.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| lock_typ, frequency error | at most 5 ppm | 7.90 ppm, missed | typ | loop bench, settling run |
-| lock_typ_phase, rms phase error at the PFD | at most 10 ps | 3.81 ps | typ | loop bench, settling run |
-| lock, frequency error | at most 5 ppm | 7.90 / 17.5 / 0.96 ppm, missed at typ and slow | typ / slow / fast | loop bench, settling run |
-| lock_phase, rms phase error at the PFD | at most 10 ps | 3.81 / 6.56 / 2.25 ps | typ / slow / fast | loop bench, settling run |
-| lock_static_offset (own row) | at most 100 ps | 22.3 / 34.8 / 6.1 ps | typ / slow / fast | loop bench, settling run |
-| power_active, both rails, locked at 1736.6 MHz | at most 28 mW | 18.4 mW before the oscillator revision, not run after it | typ | loop bench, ten-cycle run |
-| ref_spur (stretch) | at most -45 dBc | -47.4 dBc | typ | loop bench, settling run (vctrl ripple through the measured gain) |
-| osc_low | at most 1520 MHz | 1189 / 1073 / 1333 MHz | typ / slow / fast | vco bench |
-| osc_high | at least 1900 MHz | 2572 / 1990 / 3587 MHz | typ / slow / fast | vco bench |
-| osc_overlap | at least 15 MHz | 59.5 / 32.2 / 72.9 MHz | typ / slow / fast | vco bench, full-swing points only |
-| dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | typ / slow / fast | dtc bench by `signoff sim` at each corner while designing |
-| divider_ratios (own row) | 0 | 0 at every corner | all | divider bench |
-| logic_bench, failed checks | 0 | 0 of 51 | model at typ, stand-in parameters | logic bench |
-| logic_reset, unknown output bits | 0 | 0 | Icarus | logic bench |
-| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA | typ / slow / fast | bias bench |
-| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.12 / 0.18 / 0.08 us | typ / slow / fast | bias bench |
-| div2_swing (own row) | at least 0.2 V | 0.363 / 0.416 / 0.294 V | typ / slow / fast | div2 bench |
-| div2_quadrature, div2_ratio (own rows) | at most 1.5 degrees, 1 MHz | 0.08 degrees, 0.008 MHz at worst | all | div2 bench |
-| lo_swing (own row) | at least 0.4 V | 0.534 / 0.613 / 0.428 V | typ / slow / fast | lo_buffer bench |
-| lo_quadrature, lo_quadrature_mismatch (own rows) | at most 2 degrees | 0.08 degrees at worst, 0.66 with five mismatch samples | all, typ | lo_buffer bench |
-| ref_duty (own row) | 30 to 70% | 39.8 / 37.4 / 41.7% | typ / slow / fast | ref_buffer bench |
-| ref_delay_push (own row) | at most 750 ps/V | 515 / 670 / 405 ps/V | typ / slow / fast | ref_buffer bench |
+| Row | Limit | typ / slow / fast | Run |
+|---|---|---|---|
+| lock_typ, lock: frequency error | at most 5 ppm | 0.02 / 7.0 ppm (missed) / not finished | loop bench, settling run |
+| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.53 / 4.31 ps / not finished | loop bench, settling run |
+| lock_static_offset (own row) | at most 100 ps | 18.3 / 24.1 ps / not finished | loop bench, settling run |
+| ref_spur (stretch) | at most -45 dBc | -47.1 / -48.0 dBc / not finished | loop bench, settling run |
+| power_active, lock_typ_count, lock_typ_correction | as specified | no figure, the ten-cycle run stopped | loop bench, ten-cycle run |
+| osc_low | at most 1520 MHz | 1189 / 1073 / 1333 MHz | vco bench (fast on the oscillator's design run) |
+| osc_high | at least 1900 MHz | 2572 / 1990 / 3587 MHz | vco bench (fast as above) |
+| osc_overlap | at least 15 MHz | 59.5 / 32.2 / 72.9 MHz | vco bench, full-swing points only (fast as above) |
+| vco_swing_min (own row) | at least 0.6 V | 0.708 / 0.720 / 0.579 V, missed at fast | vco bench (fast as above) |
+| vco_gain_spread (own row) | at most 2 | 1.91 / 2.47 / 2.26, missed at slow and fast | vco bench (fast as above) |
+| vco_band_reach (own row) | at least 0 MHz | 6.1 / 11.7 / -80 MHz, missed at fast | vco bench (fast as above) |
+| vco_gate_stress (own row) | at most 1.65 V | 1.52 / 1.55 / 1.51 V | vco bench (fast as above) |
+| reset_gate_stress (own row) | at most 1.65 V | no figure: the reset deck stops at the release of vctrl_dis | reset bench |
+| dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
+| divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
+| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA | bias bench |
+| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.12 / 0.18 / 0.08 us | bias bench |
+| div2_swing (own row) | at least 0.2 V | 0.363 / 0.416 / 0.294 V | div2 bench |
+| div2_quadrature, div2_ratio (own rows) | at most 1.5 degrees, 1 MHz | 0.08 degrees, 0.008 MHz at worst | div2 bench |
+| lo_swing (own row) | at least 0.4 V | 0.534 / 0.613 / 0.428 V | lo_buffer bench |
+| lo_quadrature, lo_quadrature_mismatch (own rows) | at most 2 degrees | 0.08 degrees at worst; 0.66 degrees, worst of five mismatch samples at typ | lo_buffer bench |
+| ref_duty (own row) | 30 to 70% | 39.8 / 37.4 / 41.7% | ref_buffer bench |
+| ref_delay_push (own row) | at most 750 ps/V | 515 / 670 / 405 ps/V | ref_buffer bench |
+| pfd_reset_width (own row) | at least 550 ps | 853 / 1190 / 618 ps | pfd bench |
+| pfd_window (own row) | 300 to 800 ps | 530 / 745 / 380 ps | pfd bench, nearer edge |
+| sampler_offset (own row) | at most 50 ps | 2.4 / 12.2 / 1.5 ps | pfd bench |
+| sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.58 / 2.57 / 1.02 ps, missed at fast | pfd bench |
+| static_offset (own row), PFD and pump | at most 100 ps | 24 / 27 / 24 ps | pfd_cp bench, worst of x0.7 and x1.4 |
+| cp_mismatch (own row) | at most 6% | 7.1 / 9.6 / 4.0%, missed at typ and slow | cp bench, top of the window |
+| cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA | cp bench |
+| logic_bench, failed checks | 0 | 0 of 51 | logic bench, model on stand-in parameters |
+| logic_reset, unknown output bits | 0 | 0 | logic bench, Icarus |
+| spur, bw_low, bw_high, peaking, relock, ripple rows | as specified | see the pending list; the characterisation now stops at slow | model bench |
 
-The bias, div2, lo_buffer and ref_buffer figures come from `signoff sim` of each block bench at
-each corner, on the benches and circuits of this revision.
-| static_offset (own row), PFD and pump | at most 100 ps | 24 / 27 / 24 ps | typ / slow / fast | pfd_cp bench, worst of x0.7 and x1.4 |
-| pfd_window (own row) | 300 to 800 ps | 530 / 745 / 380 ps | typ / slow / fast | pfd bench, nearer edge |
-| sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.58 / 2.57 / 1.02 ps, missed at fast | typ / slow / fast | pfd bench |
-| cp_mismatch (own row) | at most 6% | 7.1 / 9.6 / 4.0%, missed at typ and slow | typ / slow / fast | cp bench, top of the window |
-| cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA | typ / slow / fast | cp bench |
-| vco_swing_min (own row) | at least 0.6 V | 0.708 / 0.720 / 0.579 V, missed at fast | typ / slow / fast | vco bench |
-| vco_gain_spread (own row) | at most 2 | 1.91 / 2.47 / 2.26, missed at slow and fast | typ / slow / fast | vco bench |
-| vco_band_reach (own row) | at least 0 MHz | 6.1 / 11.7 / -80 MHz, missed at fast | typ / slow / fast | vco bench |
-| vco_gate_stress (own row) | at most 1.65 V | 1.52 / 1.55 / 1.51 V | typ / slow / fast | vco bench |
-| reset_gate_stress (own row) | at most 1.65 V | no figure, the reset deck stops at the release of vctrl_dis | typ | reset bench |
+The model rows on the pump as characterised since commit a0f75b6 read, at typ only (model bench by
+`signoff sim`, characterisation a0f75b6): spur -35.3 dBc, bandwidth 0.64 to 2.17 MHz, peaking
+2.98 dB, relock 5.02 us, cold start 30.9 us, 0.11 s of CPU a channel, every channel locked. The
+clean-clone run above still had the earlier pump characterisation, under which no channel locked.
 
-Every other row of the specification is open and stands in `signoff/pending` with its reason,
-among them the model rows, jitter, standby current, the logic's flow rows, and lock at slow and fast.
+Every row that is missed or has no figure stands in `signoff/pending` with its reason, among them
+jitter, standby current, the flow rows, model agreement and lock at slow and fast.
 
 ## Layout of the repository
 
