@@ -30,8 +30,11 @@ run: at typ the ring stopped with a time step too small 4.7 ns in, under hints t
 ring alone, and at slow the divider's own operating point failed. The settling figures below
 were computed from those runs' records with the bench's own functions. The bench has since
 dropped the ring's hints and skips a block whose hint fails, and this has not been run as a
-whole bench. The vco bench ran out of its 30 minutes at fast in that run, so its fast figures
-come from the vco bench of the oscillator's own design runs.
+whole bench. The vco bench ran out of its 30 minutes at fast in that run. With 60 minutes it ran to the end
+at fast (signoff sim on 9bf9aa3), but two band points stopped at their initial time point, so
+that run gave no figure, and osc_low, osc_high and osc_overlap, met at fast before the
+oscillator revision, are missed there. The fast figures below come from the oscillator's design
+run on the first version of the revised ring (commit 22b4968).
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
