@@ -1411,7 +1411,8 @@ Known limits of this revision
 - The ten-cycle transistor run has no figure on the revised oscillator. In the clean-clone
   run on 9e881c9 its probe stopped 4.7 ns in at typ and its hints failed at slow, and the
   settling run judged from those runs' records reads 0.02 ppm and 2.53 ps at typ, 7.0 ppm and
-  4.31 ps at slow (loop bench, schematic, behavioural oscillator and divider).
+  4.31 ps at slow, 0.04 ppm and 1.87 ps at fast (loop bench, schematic, behavioural oscillator
+  and divider).
 - The model's characterisation stops at slow in the pump sweep, and its mismatch samples 1 and
   2 stop in the pump sweep and the vco deck.
 

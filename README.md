@@ -25,7 +25,7 @@ ref ──► ref_buffer ──────────────────�
 Every figure comes from schematic netlists with estimated wire loads or from the model; no block
 is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
 on commit 9e881c9 (started 16:53), whose benches ran at typ, slow and fast. In that run the loop
-bench finished its settling run at typ and slow and then stopped in the ten-cycle transistor
+bench finished its settling run at every corner and then stopped in the ten-cycle transistor
 run: at typ the ring stopped with a time step too small 4.7 ns in, under hints taken from the
 ring alone, and at slow the divider's own operating point failed. The settling figures below
 were computed from those runs' records with the bench's own functions. The bench has since
@@ -38,10 +38,10 @@ run on the first version of the revised ring (commit 22b4968).
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
-| lock_typ, lock: frequency error | at most 5 ppm | 0.02 / 7.0 ppm (missed) / not finished | loop bench, settling run |
-| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.53 / 4.31 ps / not finished | loop bench, settling run |
-| lock_static_offset (own row) | at most 100 ps | 18.3 / 24.1 ps / not finished | loop bench, settling run |
-| ref_spur (stretch) | at most -45 dBc | -47.1 / -48.0 dBc / not finished | loop bench, settling run |
+| lock_typ, lock: frequency error | at most 5 ppm | 0.02 / 7.0 (missed) / 0.04 ppm | loop bench, settling run |
+| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.53 / 4.31 / 1.87 ps | loop bench, settling run |
+| lock_static_offset (own row) | at most 100 ps | 18.3 / 24.1 / 2.9 ps | loop bench, settling run |
+| ref_spur (stretch) | at most -45 dBc | -47.1 / -48.0 / -31.9 dBc (fast in band 0 at 1980 MHz/V) | loop bench, settling run |
 | power_active, lock_typ_count, lock_typ_correction | as specified | no figure, the ten-cycle run stopped | loop bench, ten-cycle run |
 | osc_low | at most 1520 MHz | 1189 / 1073 / 1333 MHz | vco bench (fast on the oscillator's design run) |
 | osc_high | at least 1900 MHz | 2572 / 1990 / 3587 MHz | vco bench (fast as above) |
