@@ -153,8 +153,8 @@ def run(deck_body, name, workdir, timeout=None, expect=None, includes=()):
     return Result(deck, log, outputs, text)
 
 
-def read_raw(path):
-    """Vectors of a binary ngspice raw file, by lower-case name."""
+def read_raw(path, complex_data=False):
+    """Vectors of a binary ngspice raw file, by lower-case name (complex for an ac run)."""
     path = Path(path)
     content = path.read_bytes()
     marker = b"Binary:\n"
@@ -186,9 +186,11 @@ def read_raw(path):
         if key not in fields:
             raise RawFileError(f"{path}: header has no {key}: line")
     flags = fields["Flags"].lower().split()
-    if "complex" in flags:
+    if complex_data and "complex" not in flags:
+        raise RawFileError(f"{path} holds no complex data")
+    if not complex_data and "complex" in flags:
         raise RawFileError(f"{path} holds complex data, which is not read here")
-    if "real" not in flags:
+    if not complex_data and "real" not in flags:
         raise RawFileError(f"{path}: unknown flags {fields['Flags']!r}")
     try:
         count = int(fields["No. Variables"])
@@ -202,10 +204,11 @@ def read_raw(path):
     if points < 1:
         raise RawFileError(f"{path} holds no points")
 
-    size = count * points * 8
+    width = 16 if complex_data else 8
+    size = count * points * width
     if len(data) < size:
         raise RawFileError(f"{path} is truncated ({len(data)} of {size} data bytes)")
     if len(data) > size:
         raise RawFileError(f"{path} has {len(data) - size} bytes past its plot")
-    values = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    values = np.frombuffer(data, dtype="<c16" if complex_data else "<f8").reshape(points, count)
     return {name: values[:, index].copy() for index, name in enumerate(names)}

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 
 class MeasurementError(RuntimeError):
@@ -233,43 +234,10 @@ def filter_values(frequency, admittance):
 
 def read_complex_raw(path):
     """Vectors of a binary ngspice raw file of complex data (an ac run), by lower-case name."""
-    path = Path(path)
-    content = path.read_bytes()
-    marker = b"Binary:\n"
-    split = content.find(marker)
-    if split < 0:
-        raise MeasurementError(f"{path} has no Binary: line")
-    header = content[:split].decode("latin-1").splitlines()
-    fields, names, in_variables = {}, [], False
-    for line in header:
-        if in_variables and line[:1].isspace() and line.strip():
-            parts = line.split()
-            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
-                raise MeasurementError(f"{path}: cannot parse variable line {line!r}")
-            names.append(parts[1].lower())
-            continue
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise MeasurementError(f"{path}: cannot parse header line {line!r}")
-        in_variables = key == "Variables"
-        fields[key] = value.strip()
-    for key in ("Flags", "No. Variables", "No. Points"):
-        if key not in fields:
-            raise MeasurementError(f"{path}: header has no {key}: line")
-    if "complex" not in fields["Flags"].lower().split():
-        raise MeasurementError(f"{path} holds no complex data")
     try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except ValueError:
-        raise MeasurementError(f"{path}: bad variable or point count") from None
-    if count != len(names) or count < 1 or points < 1:
-        raise MeasurementError(f"{path}: {count} variables declared, {len(names)} listed, {points} points")
-    data = content[split + len(marker):]
-    size = count * points * 16
-    if len(data) != size:
-        raise MeasurementError(f"{path} holds {len(data)} data bytes, {size} expected")
-    values = np.frombuffer(data, dtype="<c16").reshape(points, count)
-    return {name: values[:, index].copy() for index, name in enumerate(names)}
+        return spice.read_raw(path, complex_data=True)
+    except spice.RawFileError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def drift_corrected(times, values):
