@@ -22,16 +22,19 @@ xdut avdd_dut vcore 0 en vctrl band3 band2 band1 band0 ib_ring ib_buf outp outn 
 cl1 outp 0 30f
 cl2 outn 0 30f
 
-* start-up kick on one ring node
-ikick 0 xdut.p1 pulse(0 200u 0 20p 20p 100p 1)
+* start-up kick on one ring node; its 20 uA at the operating point unbalances the first cell,
+* because Newton failed at the balanced point of some bands at fast, where the latch and the
+* fine-tune resistors nearly cancel
+ikick 0 xdut.p1 pwl(0 20u 20p 200u 120p 200u 140p 0)
 
 * window floor: replica low level plus an lv nmos threshold at 10 uA x W/L
 evt ts 0 xdut.xbias.vrep 0 1
 ivt vcore tg 10u
 xvt tg tg ts 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
 
-* the ring's operating point needs a shunt on every node to converge
-.options rshunt=1e12
+* the ring's operating point needs a shunt on every node to converge; noopiter goes straight to
+* gmin stepping, because points whose direct Newton pass failed also failed gmin stepping at fast
+.options rshunt=1e12 noopiter
 
 * bias points near typ, because from a cold start Newton reached NaN in some bands at slow and at the crossing
 .nodeset v(xdut.vbn)=0.74 v(xdut.xbias.pbias)=1.55 v(xdut.xbias.vtop)=1.60 v(xdut.vhigh)=1.18
@@ -42,6 +45,7 @@ xvt tg tg ts 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2
 + v(xdut.xbias.vtopr)=1.60 v(xdut.xbias.vber)=0.77
 .control
 set noaskquit
+set num_threads=1
 
 * vectors made before the first analysis stay reachable from every later plot
 let npts = 5
@@ -68,6 +72,8 @@ set fguess = 1e9
 set tailmin = 10
 set vcemax = 0
 set stressmax = 0
+set settlemax = 0
+set failed = 0
 
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bb = $band
@@ -79,37 +85,43 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let x2 = $vcv*bit2
   let x1 = $vcv*bit1
   let x0 = $vcv*bit0
-  alter vb3 dc = $&x3
-  alter vb2 dc = $&x2
-  alter vb1 dc = $&x1
-  alter vb0 dc = $&x0
+  set x3 = "$&x3"
+  set x2 = "$&x2"
+  set x1 = "$&x1"
+  set x0 = "$&x0"
 
+  * each point starts from the netlist's own state, because an operating point searched from the
+  * last transient's end failed at fast and slow; the reset restores the sources too
   foreach side 0 1 2 3 4
+    reset
+    alter vb3 dc = $x3
+    alter vb2 dc = $x2
+    alter vb1 dc = $x1
+    alter vb0 dc = $x0
     let tmp = vpoint[$side]
     set vnow = "$&tmp"
     alter vct dc = $vnow
     let tmp = 1/(50*1.3*$fguess)
-    if tmp > 8e-12
-      let tmp = 8e-12
-    end
     set tstep = "$&tmp"
 
     * the step stays under a fiftieth of the period, rerun when the guess was low
     set again = 1
     while $again > 0
-      tran $tstep 12n 0 $tstep
+      tran $tstep 10n 0 $tstep
       let d = v(outp)-v(outn)
       meas tran t1 when d=0 rise=1 td=5n
       meas tran t2 when d=0 rise=5 td=5n
-      meas tran tailavg avg v(xdut.x1.tail) from=5n to=12n
-      meas tran swing pp v(xdut.p1) from=7n to=12n
-      meas tran lowest min v(xdut.p1) from=7n to=12n
+      meas tran tailavg avg v(xdut.x1.tail) from=5n to=10n
+      meas tran swing pp v(xdut.p1) from=7n to=10n
+      meas tran lowest min v(xdut.p1) from=7n to=10n
       let vce = v(xdut.p2) - v(xdut.x1.tail)
-      meas tran vcepk max vce from=7n to=12n
+      meas tran vcepk max vce from=7n to=10n
       let raised = v(xdut.vraised) - v(xdut.p1)
-      meas tran raisedpk max raised from=7n to=12n
-      meas tran vbplow min v(xdut.vbp) from=7n to=12n
-      meas tran vringpk max v(xdut.vring) from=7n to=12n
+      meas tran raisedpk max raised from=7n to=10n
+      meas tran vbplow min v(xdut.vbp) from=7n to=10n
+      meas tran vringpk max v(xdut.vring) from=7n to=10n
+      meas tran t3 when d=0 rise=1 td=8n
+      meas tran t4 when d=0 rise=2 td=8n
       let f = 4/(t2-t1)
       set again = 0
       if $tstep > 1/(50*f)
@@ -117,6 +129,22 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         set tstep = "$&tmp"
         set again = 1
       end
+    end
+
+    * a start from a fallback operating point leaves the 65 kHz filters off their dc value
+    let drift = abs(v(xdut.xbias.vref)[0] - v(xdut.xbias.vtopr)[0])
+    if abs(v(xdut.vbn)[0] - v(ib_ring)[0]) > drift
+      let drift = abs(v(xdut.vbn)[0] - v(ib_ring)[0])
+    end
+    if drift > 1e-4
+      echo "band $band point $side starts from an unsettled bias, $&drift V off"
+      set failed = 1
+    end
+
+    * last whole cycle against the measured four
+    let settle = abs(1/(t4-t3) - f)/f*100
+    if settle > $settlemax
+      set settlemax = "$&settle"
     end
 
     let fm = f/1e6
@@ -154,6 +182,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * fine-tune gain, vring and supply current at band 8, window centre
+reset
 alter vb3 dc = $vcv
 alter vb2 dc = 0
 alter vb1 dc = 0
@@ -167,6 +196,8 @@ meas tran t2 when d=0 rise=5 td=5n
 let tmp = 4/(t2-t1)
 set fdown = "$&tmp"
 let tmp = $vmid + 0.025
+reset
+alter vb3 dc = $vcv
 alter vct dc = $&tmp
 tran 6p 12n 0 6p
 let d = v(outp)-v(outn)
@@ -294,8 +325,9 @@ end
 let kvco_min_mhz_per_v = gainmin
 let kvco_max_mhz_per_v = gainmax
 
-let fmin_mhz = fband[0]
-let fmax_mhz = fband[79]
+* the ends of the range from full-swing points, as the overlap
+let fmin_mhz = flow[0]
+let fmax_mhz = fhigh[15]
 let vring_v = vringavg
 let tail_headroom_v = $tailmin
 let vce_max_v = $vcemax
@@ -306,6 +338,13 @@ let avdd_ma = iavdd*1e3
 let vctrl_low_v = $vlo
 let vctrl_centre_v = $vmid
 let vctrl_high_v = $vhi
+let settle_max_pct = $settlemax
+
+* a point on an unsettled bias voids every figure
+if $failed > 0
+  echo "vco bench: figures withheld, see the unsettled points above"
+  quit 1
+end
 echo "fmin_mhz = $&fmin_mhz"
 echo "fmax_mhz = $&fmax_mhz"
 echo "overlap_mhz = $&overlap_mhz"
@@ -324,5 +363,6 @@ echo "avdd_ma = $&avdd_ma"
 echo "vctrl_low_v = $&vctrl_low_v"
 echo "vctrl_centre_v = $&vctrl_centre_v"
 echo "vctrl_high_v = $&vctrl_high_v"
+echo "settle_max_pct = $&settle_max_pct"
 .endc
 .end
