@@ -668,14 +668,17 @@ PMOS switches driven through level shifters, and an off leg rests near vbase, be
 Only gates reach vctrl, so the oscillator draws no DC current from the filter in any band.
 
 The vco bench measures every band at five vctrl points from the window floor (the replica's low
-level plus an lv NMOS threshold) to the pump ceiling (avdd - 0.25 V). Its figures below come from
-the schematic with estimated wire loads, run by ``signoff sim signoff/lindrel.toml vco --corner
-CORNER``. The fast column was run on commit 22b4968, before the vring reference moved to its own
-string, and the typ and slow columns on the netlist of this revision. The gain spread counts the
-segments that a channel can lock in, inside 1558 to 1856 MHz and within half a step of the band's centre.
-The band reach is the least reach above or below a band's centre, less half the step to its
-neighbours. Only points of at least 0.6 V swing count for the overlap and the reach, because the
-ring tap reaches vco_buffer halved, and 0.6 V keeps its pair fully switched (4.6 V_T at 85 C)
+level plus an lv NMOS threshold) to the pump ceiling (avdd - 0.25 V). Each point runs 10 ns from
+its own operating point, its frequency is read over four cycles from 5 ns and its swing from 7 to
+10 ns. The start-up kick holds 20 uA into one ring node at the operating point, because the
+balanced point of some bands was not found without it, and the bench withholds every figure when
+the tail or vring reference filter starts more than 0.1 mV off its dc value. Its figures below
+come from the schematic with estimated wire loads, run by ``signoff sim signoff/lindrel.toml vco
+--corner CORNER -j 1`` on the netlist of this revision. The gain spread counts the segments that a
+channel can lock in, inside 1558 to 1856 MHz and within half a step of the band's centre. The band
+reach is the least reach above or below a band's centre, less half the step to its neighbours.
+Only points of at least 0.6 V swing count for the range ends, the overlap and the reach, because
+the ring tap reaches vco_buffer halved, and 0.6 V keeps its pair fully switched (4.6 V_T at 85 C)
 with a margin of 2, so div2 and the divider's first CML cell get their full swing.
 
 .. list-table::
@@ -685,46 +688,54 @@ with a margin of 2, so div2 and the divider's first CML cell get their full swin
      - typ
      - slow
      - fast
-   * - band 0 at the window floor (osc_low, at most 1520 MHz)
-     - 1189 MHz
-     - 1073 MHz
-     - 1333 MHz
-   * - band 15 at the pump ceiling (osc_high, at least 1900 MHz)
-     - 2572 MHz
-     - 1990 MHz
-     - 3587 MHz
+   * - lowest full-swing point of band 0 (osc_low, at most 1520 MHz)
+     - 1190.5 MHz
+     - 1074.6 MHz
+     - 1366.5 MHz
+   * - highest full-swing point of band 15 (osc_high, at least 1900 MHz)
+     - 2561.9 MHz
+     - 1983.6 MHz
+     - 3373.7 MHz
    * - least overlap of neighbours (osc_overlap, at least 15 MHz)
-     - 59.5 MHz
-     - 32.2 MHz
-     - 72.9 MHz
+     - 60.2 MHz
+     - 33.0 MHz
+     - 29.3 MHz
    * - least swing (vco_swing_min, at least 0.6 V)
-     - 0.708 V
-     - 0.720 V
-     - 0.579 V, missed
+     - 0.700 V
+     - 0.770 V
+     - 0.564 V, missed
    * - fine-tune gain where channels lock
-     - 131 to 250 MHz/V
-     - 102 to 252 MHz/V
-     - 120 to 271 MHz/V
+     - 173 to 254 MHz/V
+     - 102 to 246 MHz/V
+     - 104 to 271 MHz/V
    * - gain spread (vco_gain_spread, at most 2)
-     - 1.91
-     - 2.47, missed
-     - 2.26, missed
+     - 1.47
+     - 2.40, missed
+     - 2.60, missed
    * - band reach margin (vco_band_reach, at least 0)
      - 6.1 MHz
-     - 11.7 MHz
-     - -80 MHz, missed
+     - 12.2 MHz
+     - -194.8 MHz, missed
    * - largest lv gate voltage, every band and point (vco_gate_stress, at most 1.65 V)
      - 1.52 V
      - 1.55 V
-     - 1.51 V
+     - 1.52 V
    * - window, floor to ceiling
      - 1.36 to 2.25 V
-     - 1.35 to 2.12 V
+     - 1.35 to 2.13 V
      - 1.38 to 2.38 V
    * - avdd current, band 8 at the window centre
-     - 4.05 mA
+     - 4.06 mA
      - 4.04 mA
-     - 4.02 mA
+     - 4.08 mA
+   * - last cycle before 9 ns against the reading, worst point (settle_max_pct)
+     - 4.3%
+     - 4.2%
+     - 6.8%
+   * - bench time on one core, machine shared
+     - 18.3 min
+     - 14.1 min
+     - 24.6 min
 
 The slow and cold crossing (ss, -40 C, 2.375 V and 1.14 V) was run as ``signoff sim
 signoff/lindrel.toml vco --corner slow --at temp=-40``. The transient operating point failed to
@@ -732,12 +743,22 @@ converge at 6 of the first 19 band and vctrl points, with Newton reaching NaN in
 string HBTs, and the run was stopped, so it gives no figures. Band 0 ran at every point, from
 1336 MHz at the window floor (1.49 V) to 1421 MHz at the pump ceiling (2.125 V).
 
-At slow the top of band 15 is 1990 MHz, which meets osc_high on the schematic but keeps only 5%
-of the 20% above 1900 MHz that extraction is expected to take.
+At slow the top of band 15 is 1983.6 MHz, which meets osc_high on the schematic but keeps only
+4% of the 20% above 1900 MHz that extraction is expected to take.
 
-At fast the bands spread to 3.6 GHz, and in bands 13 to 15 the swing falls to 0.58 V near the
-top of the window. Those points drop out of the reach of band 15, which is why the reach is
+At fast the bands spread to 3.6 GHz, and in bands 10 to 15 the swing falls below 0.6 V near the
+top of the window, to 0.56 V in band 15. Band 15 keeps full swing at its two lowest points only,
+so osc_high at fast reads its second point (3373.7 MHz at 0.604 V), while its top point runs at
+3646.6 MHz with 0.567 V. Those points drop out of the reach of band 15, which is why the reach is
 missed there. No channel locks in those bands.
+
+The ring has not settled when its frequency is read. The bench compares the last whole cycle
+before 9 ns with its four-cycle reading, and the worst point differs by the settle figure in the
+table, with the top bands reading low and band 0 high. A 40 ns run of band 15 at the window
+centre at typ (the bench's netlist and kick, outside the bench) read 2462.5 MHz from 5 ns,
+2699.6 MHz from 20 ns and 2681.6 MHz from 35 ns, while the swing fell from 0.81 to 0.71 V and
+vbp from 0.68 to 0.65 V, so the top bands read up to about 9% below their settled frequency.
+The table keeps the bench's readings, and the settling is listed as open.
 
 The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
 
@@ -751,11 +772,11 @@ The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
      - 2.027
      - 2.250
    * - band 7 at typ (MHz)
-     - 1669.2
-     - 1718.9
-     - 1770.4
-     - 1822.0
-     - 1851.9
+     - 1666.3
+     - 1715.5
+     - 1767.2
+     - 1819.1
+     - 1849.2
 
 .. image:: tuning_curves.png
 

@@ -90,6 +90,21 @@ Swing of the top bands at fast (open)
    15 raised it from 0.56 V, but not to the 0.6 V that the bench asks, and band 15 then lacks
    reach above its centre. The gain spread where channels lock is 2.26 there.
 
+Operating points of the vco bench at fast
+   Each point of the vco bench starts its transient from its own operating point. At fast, 14 of
+   the 80 band and vctrl points found none by Newton, gmin or source stepping (an op-only sweep of
+   the bench's points, fast). ngspice then falls back to a 10 us transient operating point, which
+   left the 65 kHz filters of the tail and vring references 17 to 52 mV off their dc values, and
+   two points of band 13 failed that too and voided the run (vco bench, fast). Nine of the ten
+   points on an unsettled bias read 250 to 372 MHz high, and the segment of band 13 that ended at
+   a failed point gave that run's fine-tune gain of 13379 MHz/V. At slow one point (band 6 at the
+   pump ceiling) came the same way and read 209 MHz high. Whether Newton found the balanced point
+   of the ring, with both outputs of every cell equal, depended on the state it started from. The
+   start-up kick now holds 20 uA into one ring node at the operating point, which unbalances the
+   first cell by 17 to 49 mV, every point starts from the netlist's own state after a reset, and
+   the search goes straight to gmin stepping. Every point then converges at typ, slow and fast,
+   and the bench withholds its figures when either filter starts more than 0.1 mV off.
+
 Reset deck stopping at the release of vctrl_dis (open)
    The standalone reset deck stops with a time step too small at the instant vctrl_dis is
    released (78 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop with
