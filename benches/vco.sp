@@ -131,6 +131,12 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
 
+    * a transient that stopped at its operating point leaves no time points
+    if length(time) < 10
+      echo "band $band point $side found no operating point"
+      set failed = 1
+    end
+
     * a start from a fallback operating point leaves the 65 kHz filters off their dc value
     let drift = abs(v(xdut.xbias.vref)[0] - v(xdut.xbias.vtopr)[0])
     if abs(v(xdut.vbn)[0] - v(ib_ring)[0]) > drift
@@ -340,9 +346,9 @@ let vctrl_centre_v = $vmid
 let vctrl_high_v = $vhi
 let settle_max_pct = $settlemax
 
-* a point on an unsettled bias voids every figure
+* a point without a settled operating point voids every figure
 if $failed > 0
-  echo "vco bench: figures withheld, see the unsettled points above"
+  echo "vco bench: figures withheld, see the points above"
   quit 1
 end
 echo "fmin_mhz = $&fmin_mhz"
