@@ -754,11 +754,15 @@ missed there. No channel locks in those bands.
 
 The ring has not settled when its frequency is read. The bench compares the last whole cycle
 before 9 ns with its four-cycle reading, and the worst point differs by the settle figure in the
-table, with the top bands reading low and band 0 high. A 40 ns run of band 15 at the window
-centre at typ (the bench's netlist and kick, outside the bench) read 2462.5 MHz from 5 ns,
-2699.6 MHz from 20 ns and 2681.6 MHz from 35 ns, while the swing fell from 0.81 to 0.71 V and
-vbp from 0.68 to 0.65 V, so the top bands read up to about 9% below their settled frequency.
-The table keeps the bench's readings, and the settling is listed as open.
+table, with the top bands reading low and band 0 high. A 40 ns run of band 15 at the window centre
+at typ (the bench's netlist and kick, outside the bench) read 2462.5 MHz from 5 ns, 2699.6 MHz
+from 20 ns and 2681.6 MHz from 35 ns, while the swing fell from 0.81 to 0.71 V and vbp from 0.68
+to 0.65 V, so the top bands read up to about 9% below their settled frequency. The readings
+therefore depend on how each point starts. Band 15 at the pump ceiling at typ reads 2572.11 MHz in
+this bench with the former kick, as in the former 12 ns bench (2572.12 MHz), and 2561.87 MHz with
+the 20 uA kick, and every point moved by at most 10.3 MHz or 0.46% at typ and 12.8 MHz or 0.67% at
+slow between the two benches, apart from the one slow point that the former bench read on an
+unsettled bias. The table keeps the bench's readings, and the settling is listed as open.
 
 The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
 
