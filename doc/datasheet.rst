@@ -738,10 +738,11 @@ with a margin of 2, so div2 and the divider's first CML cell get their full swin
      - 24.6 min
 
 The slow and cold crossing (ss, -40 C, 2.375 V and 1.14 V) was run as ``signoff sim
-signoff/lindrel.toml vco --corner slow --at temp=-40``. The transient operating point failed to
-converge at 6 of the first 19 band and vctrl points, with Newton reaching NaN in the replica and
-string HBTs, and the run was stopped, so it gives no figures. Band 0 ran at every point, from
-1336 MHz at the window floor (1.49 V) to 1421 MHz at the pump ceiling (2.125 V).
+signoff/lindrel.toml vco --corner slow --at temp=-40 -j 1``. Of its first 36 band and vctrl
+points, two stopped at the initial time point (the replica and string HBTs named) and seven
+started from the fallback operating point with the reference filters 48 to 61 mV off, so the bench
+withholds its figures and the run was stopped. The settled points read 1329 MHz in band 0 at the
+window floor and up to 2045 MHz in band 6.
 
 At slow the top of band 15 is 1983.6 MHz, which meets osc_high on the schematic but keeps only
 4% of the 20% above 1900 MHz that extraction is expected to take.

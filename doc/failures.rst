@@ -90,7 +90,7 @@ Swing of the top bands at fast (open)
    15 raised it from 0.56 V, but not to the 0.6 V that the bench asks, and band 15 then lacks
    reach above its centre. The gain spread where channels lock is 2.26 there.
 
-Operating points of the vco bench at fast
+Operating points of the vco bench at fast (open at the cold crossing)
    Each point of the vco bench starts its transient from its own operating point. At fast, 14 of
    the 80 band and vctrl points found none by Newton, gmin or source stepping (an op-only sweep of
    the bench's points, fast). ngspice then falls back to a 10 us transient operating point, which
@@ -103,7 +103,9 @@ Operating points of the vco bench at fast
    start-up kick now holds 20 uA into one ring node at the operating point, which unbalances the
    first cell by 17 to 49 mV, every point starts from the netlist's own state after a reset, and
    the search goes straight to gmin stepping. Every point then converges at typ, slow and fast,
-   and the bench withholds its figures when either filter starts more than 0.1 mV off.
+   and the bench withholds its figures when either filter starts more than 0.1 mV off. At the slow
+   and cold crossing this is not enough: 9 of the first 36 points still stop or start from the
+   fallback (vco bench, slow at -40 C), where the nodesets lie 0.13 V from the cold V_be.
 
 Reset deck stopping at the release of vctrl_dis (open)
    The standalone reset deck stops with a time step too small at the instant vctrl_dis is
