@@ -2,7 +2,7 @@ CONFIG := signoff/lindrel.toml
 PYTHON ?= python3
 CORNER ?= typ
 
-.PHONY: all loop test unit rtl-test signoff plots clean
+.PHONY: all loop ten-cycle test unit rtl-test signoff plots clean
 
 all: loop
 
@@ -29,3 +29,10 @@ plots:
 
 clean:
 	rm -rf build
+
+# ten-cycle run alone from the settled state of an earlier loop folder, for design work only
+ten-cycle:
+	test -n "$(FROM)" || (echo "usage: make ten-cycle CORNER=typ FROM=build/signoff/.../loop/typ" && false)
+	mkdir -p build/ten_cycle/$(CORNER)
+	$(PYTHON) benches/loop.py --ten-cycle $(FROM) build/ten_cycle/$(CORNER) > build/ten_cycle/$(CORNER)/run.log 2>&1; \
+		status=$$?; cat build/ten_cycle/$(CORNER)/run.log; exit $$status

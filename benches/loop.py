@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import re
 import subprocess
@@ -325,17 +326,13 @@ def transistor_figures(data, vdd, vcore, settled, first_ref):
             "power_mw": power}, error
 
 
-def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vcore = float(os.environ["SIGNOFF_VCORE"])
-    began = time.time()
-
-    # oscillator at this corner
+def choose(workdir, vdd):
+    """Band, tuning curve, pump scale and dtc gain at this corner, written to choice.json."""
     centre = vdd - 0.25 - 0.42
     band, f_centre = choose_band(workdir / "tune", centre)
-    *curve, segment = tuning_curve(workdir / "tune", band, centre, f_centre)
-    (v0, v1), (f0, f1) = curve[0][segment:segment + 2], curve[1][segment:segment + 2]
+    vctrl_points, frequencies, segment = tuning_curve(workdir / "tune", band, centre, f_centre)
+    (v0, v1) = vctrl_points[segment:segment + 2]
+    (f0, f1) = frequencies[segment:segment + 2]
     kvco = (f1 - f0) / (v1 - v0)
     vctrl = float(v0 + (F_TARGET - f0) / kvco)
     loop_gain = [scale * 100e-6 * kvco for scale in PUMP_SCALES]
@@ -351,96 +348,192 @@ def main():
     gain = int(round(T_VCO / lsb * 16))
     if not 1024 <= gain <= 4095:
         raise RuntimeError(f"dtc gain {gain / 16:.1f} codes a period lies outside the logic's range")
-    bias_hints = block_hints(workdir / "hint", "", band, vctrl, ("xbias",), ".ic")
+    choice = {"band": band, "vctrl": vctrl, "kvco": float(kvco), "scale": scale, "tau": float(tau),
+              "gain": gain, "lsb": float(lsb), "curve_vctrl": [float(v) for v in vctrl_points],
+              "curve_hz": [float(f) for f in frequencies]}
+    (workdir / "choice.json").write_text(json.dumps(choice, indent=1) + "\n")
+    return choice
 
-    # settling run: its own first dtc edge and the loaded reference buffer's delay, from a probe
-    # with the pfd held in reset
+
+def settle(workdir, vcore, choice):
+    """Settling run from the 1 ns step, with its figures and the settled state."""
+    curve = (choice["curve_vctrl"], choice["curve_hz"])
+    band, gain, scale = choice["band"], choice["gain"], choice["scale"]
+    bias_hints = block_hints(workdir / "hint", "", band, choice["vctrl"], ("xbias",), ".ic")
+
+    # its own first dtc edge and the loaded reference buffer's delay, from a probe with the pfd
+    # held in reset
     compile_logic(workdir / "probe", band, gain, scale, 128, pfd_release=1.0)
+    probe_values = settling_values(choice["vctrl"], PROBE_REF, 40e-9, curve)
     try:
-        probe = run_deck("loop_settling.sp", settling_values(vctrl, PROBE_REF, 40e-9, curve),
-                         "settling", workdir / "probe", hints=bias_hints)
+        probe = run_deck("loop_settling.sp", probe_values, "settling", workdir / "probe",
+                         hints=bias_hints)
     except spice.SimulationError as failure:
         # at slow the bias core's hints, taken on ideal loads, mislead the operating point
         log(f"settling probe without the bias hints, because with them: {failure}")
         bias_hints = ""
-        probe = run_deck("loop_settling.sp", settling_values(vctrl, PROBE_REF, 40e-9, curve),
-                         "settling", workdir / "probe", hints=bias_hints)
+        probe = run_deck("loop_settling.sp", probe_values, "settling", workdir / "probe",
+                         hints=bias_hints)
     buffer_delay, first_dtc = probe_edges(spice.read_raw(probe.outputs[0]), "", vcore)
     step_at = first_dtc[0] - SETTLING_STEP
+
     # the judged window starts six time constants past the step, because a window that ends
     # there still holds the filter zero's tail (7.9 ppm at typ)
-    settling_stop = step_at + SETTLING_TIME_CONSTANTS * tau + (WINDOW_CYCLES + 1) * T_REF
+    settling_stop = step_at + SETTLING_TIME_CONSTANTS * choice["tau"] + (WINDOW_CYCLES + 1) * T_REF
     compile_logic(workdir, band, gain, scale, 128, pfd_release=step_at - PFD_LEAD)
     result = run_deck("loop_settling.sp",
-                      settling_values(vctrl, step_at - buffer_delay, settling_stop, curve),
+                      settling_values(choice["vctrl"], step_at - buffer_delay, settling_stop, curve),
                       "settling", workdir, hints=bias_hints)
-    settling_seconds, settling_points = step_cost(result.text)
-    data = spice.read_raw(result.outputs[0])
-    figures, settled = settling_figures(workdir, data, vcore, kvco, step_at)
-    log(f"settling run: {settling_points} steps in {settling_seconds:.0f} s, "
+    seconds, points = step_cost(result.text)
+    log(f"settling run: {points} steps in {seconds:.0f} s, "
         f"{settling_stop * 1e6:.2f} us, step at {step_at * 1e9:.2f} ns")
+    return {"step_at": step_at, "stop": settling_stop, "seconds": seconds, "points": points}
 
-    # settled state at the last dtc edge: logic registers, vctrl and the filter zero
-    states = read_states(workdir / "ctrl_state.txt")
+
+def settled_figures(workdir, source, vcore, choice, run):
+    """Settling figures and the state at the last dtc edge, from a settling run's folder."""
+    data = spice.read_raw(source / "settling.raw")
+    figures, settled = settling_figures(workdir, data, vcore, choice["kvco"], run["step_at"])
+    states = read_states(source / "ctrl_state.txt")
     last = states[-1]
-    residue, final_gain, final_trim = int(last[1]), int(last[2]), int(last[3])
-    vctrl_settled = float(np.interp(last[0], data["time"], data["v(vctrl)"]))
-    zero_settled = float(np.interp(last[0], data["time"], data["v(xlpf.zero)"]))
-    log(f"settled state: residue {residue}, gain {final_gain}, trim {final_trim}, "
-        f"vctrl {vctrl_settled:.4f} V, zero {zero_settled:.4f} V")
+    settled.update({
+        "residue": int(last[1]), "gain": int(last[2]), "trim": int(last[3]),
+        "vctrl": float(np.interp(last[0], data["time"], data["v(vctrl)"])),
+        "zero": float(np.interp(last[0], data["time"], data["v(xlpf.zero)"]))})
+    log(f"settled state: residue {settled['residue']}, gain {settled['gain']}, "
+        f"trim {settled['trim']}, vctrl {settled['vctrl']:.4f} V, zero {settled['zero']:.4f} V")
+    figures.update({
+        "settled_gain_codes": settled["gain"] / 16,
+        "settled_trim": settled["trim"],
+        "settled_charge_fc": settled["charge"] * 1e15,
+        "settled_charge_spread_fc": settled["charge_spread"] * 1e15,
+        "settling_stop_us": run["stop"] * 1e6,
+        "settling_steps": run["points"],
+        "settling_ms_per_step": run["seconds"] / run["points"] * 1e3,
+        "settling_minutes": run["seconds"] / 60,
+    })
+    return figures, settled
 
-    # ten cycles on transistors: the divider's own settled edge from a probe with the pfd held
+
+def ten_cycle(workdir, vdd, vcore, choice, settled):
+    """Ten reference cycles on transistors alone, from the settled state 200 ps off."""
+    band, scale = choice["band"], choice["scale"]
+    began = time.time()
+
     # every logic line reads low at the operating point, so band and p enter it at 15 through
     # their inverters and the hints are taken there; hints at the preset band do not agree with
     # that operating point, and the run then stops within 5 ns. The revised ring takes no hint,
     # because with its own it stopped 4.7 ns in at typ, and a block whose operating point fails
     # alone (the divider at slow) is left to the whole loop's
-    hints = block_hints(workdir / "hint", "xtop.", 15, vctrl_settled, ("xbias", "xdivider"),
+    hints = block_hints(workdir / "hint", "xtop.", 15, settled["vctrl"], ("xbias", "xdivider"),
                         ".ic", p=15, optional=True)
-    compile_logic(workdir / "tprobe", band, final_gain, scale, final_trim, residue, pfd_release=1.0)
-    probe = run_transistors(transistor_deck(vctrl_settled, PROBE_REF, PROBE_CYCLES * T_REF, hints,
-                                            zero_settled), "transistors", workdir / "tprobe")
+
+    # the divider's own settled edge, from a probe with the pfd held
+    compile_logic(workdir / "tprobe", band, settled["gain"], scale, settled["trim"],
+                  settled["residue"], pfd_release=1.0)
+    probe = run_transistors(transistor_deck(settled["vctrl"], PROBE_REF, PROBE_CYCLES * T_REF,
+                                            hints, settled["zero"]), "transistors",
+                            workdir / "tprobe")
+    probe_seconds, probe_points = step_cost(probe.text)
     buffer_delay, probe_dtc = probe_edges(spice.read_raw(probe.outputs[0]), "xtop.", vcore)
     if len(probe_dtc) < 3:
         raise RuntimeError(f"{len(probe_dtc)} clk_dtc edges in the transistor probe")
     spacing = np.diff(probe_dtc[-3:])
-    log(f"transistor probe: clk_dtc edges {np.round(probe_dtc * 1e9, 3)} ns")
+    log(f"transistor probe: clk_dtc edges {np.round(probe_dtc * 1e9, 3)} ns, "
+        f"{probe_points} steps in {probe_seconds:.0f} s")
+
     target = probe_dtc[-2] - settled["offset"] - TRANSISTOR_STEP
     stop = target + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    compile_logic(workdir, band, final_gain, scale, final_trim, residue,
+    compile_logic(workdir, band, settled["gain"], scale, settled["trim"], settled["residue"],
                   pfd_release=target - PFD_LEAD)
-    result = run_transistors(transistor_deck(vctrl_settled, target - buffer_delay, stop, hints,
-                                             zero_settled), "transistors", workdir)
+    result = run_transistors(transistor_deck(settled["vctrl"], target - buffer_delay, stop, hints,
+                                             settled["zero"]), "transistors", workdir)
     seconds, points = step_cost(result.text)
-    transistor, step_errors = transistor_figures(spice.read_raw(result.outputs[0]), vdd, vcore,
-                                                 settled, target)
-    figures.update(transistor)
-    np.savetxt(workdir / "ten_cycle.csv", step_errors, delimiter=",", header="dtc_minus_ref_from_settled_s")
-
+    figures, step_errors = transistor_figures(spice.read_raw(result.outputs[0]), vdd, vcore,
+                                              settled, target)
+    np.savetxt(workdir / "ten_cycle.csv", step_errors, delimiter=",",
+               header="dtc_minus_ref_from_settled_s")
     figures.update({
-        "band": band,
-        "vctrl_preset_v": vctrl,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "pump_scale": scale,
-        "time_constant_ns": tau * 1e9,
-        "dtc_lsb_ps": lsb * 1e12,
-        "dtc_gain_codes": gain / 16,
-        "settled_gain_codes": final_gain / 16,
-        "settled_trim": final_trim,
-        "settled_charge_fc": settled["charge"] * 1e15,
-        "settled_charge_spread_fc": settled["charge_spread"] * 1e15,
-        "settling_stop_us": settling_stop * 1e6,
-        "settling_steps": settling_points,
-        "settling_ms_per_step": settling_seconds / settling_points * 1e3,
-        "settling_minutes": settling_seconds / 60,
         "transistor_period_error_pct": float((spacing[-1] - T_REF) / T_REF * 100),
         "transistor_steps": points,
         "transistor_ms_per_step": seconds / points * 1e3,
+        "transistor_probe_steps": probe_points,
+        "ten_cycle_minutes": (time.time() - began) / 60,
     })
+    return figures
 
+
+def choice_figures(choice):
+    return {"band": choice["band"], "vctrl_preset_v": choice["vctrl"],
+            "kvco_mhz_per_v": choice["kvco"] / 1e6, "pump_scale": choice["scale"],
+            "time_constant_ns": choice["tau"] * 1e9, "dtc_lsb_ps": choice["lsb"] * 1e12,
+            "dtc_gain_codes": choice["gain"] / 16}
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcore = float(os.environ["SIGNOFF_VCORE"])
+    began = time.time()
+
+    choice = choose(workdir, vdd)
+    run = settle(workdir, vcore, choice)
+    (workdir / "settling.json").write_text(json.dumps(run, indent=1) + "\n")
+    figures, settled = settled_figures(workdir, workdir, vcore, choice, run)
+    figures.update(ten_cycle(workdir, vdd, vcore, choice, settled))
+    figures.update(choice_figures(choice))
     figures["loop_minutes"] = (time.time() - began) / 60
     measure.print_figures(figures)
 
 
+def ten_cycle_main(source, workdir):
+    """Ten-cycle run alone from an earlier loop folder's settled state, for design work."""
+    source, workdir = Path(source).resolve(), Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    corner = corner_environment(source)
+    os.environ.update(corner)
+    vdd, vcore = float(corner["SIGNOFF_VDD"]), float(corner["SIGNOFF_VCORE"])
+    if (source / "choice.json").is_file():
+        choice = json.loads((source / "choice.json").read_text())
+        run = json.loads((source / "settling.json").read_text())
+    else:
+        # a folder from before choice.json: the log gives the band and scale, and the dtc's
+        # preset gain, which the ten-cycle run does not use, is measured again for its figures
+        choice, run = measure.parse_loop_log((source / "command.log").read_text())
+        low, high = dtc_delay(workdir / "dtc", 16), dtc_delay(workdir / "dtc", 176)
+        choice.update({"lsb": (high - low) / 160, "gain": int(round(T_VCO / (high - low) * 160 * 16))})
+    figures, settled = settled_figures(workdir, source, vcore, choice, run)
+    figures.update(ten_cycle(workdir, vdd, vcore, choice, settled))
+    figures.update(choice_figures(choice))
+    measure.print_figures(figures)
+
+
+def corner_environment(source):
+    """SIGNOFF_* variables of a loop folder, from its header.spice and cells.spice."""
+    header = source / "header.spice"
+    netlist = source / "cells.spice"
+    for path in (header, netlist, source / "settling.raw", source / "ctrl_state.txt"):
+        if not path.is_file():
+            raise RuntimeError(f"{source} holds no {path.name}")
+    text = header.read_text()
+    found = {}
+    for key, pattern in (("SIGNOFF_VDD", r"^\.param\s+vdd\s*=\s*(\S+)"),
+                         ("SIGNOFF_VCORE", r"^\.param\s+vcore\s*=\s*(\S+)"),
+                         ("SIGNOFF_TEMP", r"^\.temp\s+(\S+)"),
+                         ("SIGNOFF_CORNER", r"^\*\s*(\w+)\s*$")):
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise RuntimeError(f"{header} sets no {key[8:].lower()}")
+        found[key] = match.group(1)
+    found.update({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                  "SIGNOFF_SEED": "1"})
+    return found
+
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) == 4 and sys.argv[1] == "--ten-cycle":
+        ten_cycle_main(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 1:
+        main()
+    else:
+        sys.exit("usage: loop.py [--ten-cycle FROM WORKDIR]")

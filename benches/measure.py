@@ -300,3 +300,27 @@ def correction_errors(errors, charges, settled_charge):
     if not math.isfinite(settled_charge):
         raise ValueError("the settled charge is not finite")
     return int(np.sum(np.sign(charges - settled_charge) != np.sign(errors)))
+
+
+CHOICE_LINE = re.compile(r"^loop: band (\d+), vctrl ([0-9.]+) V, kvco ([0-9.]+) MHz/V, pump scale (\d), "
+                         r"slowest closed-loop time constant ([0-9.]+) ns$", re.MULTILINE)
+SETTLING_LINE = re.compile(r"^loop: settling run: (\d+) steps in ([0-9.]+) s, ([0-9.]+) us, "
+                           r"step at ([0-9.]+) ns$", re.MULTILINE)
+
+
+def parse_loop_log(text):
+    """Band, pump scale and settling run of a loop bench's log, in SI units."""
+    choices = CHOICE_LINE.findall(text)
+    runs = SETTLING_LINE.findall(text)
+    if len(choices) != 1 or len(runs) != 1:
+        raise ValueError(f"the log holds {len(choices)} choice and {len(runs)} settling lines, "
+                         "one of each needed")
+    band, vctrl, kvco, scale, tau = choices[0]
+    points, seconds, stop, step_at = runs[0]
+    if int(band) > 15 or float(kvco) <= 0 or float(tau) <= 0 or int(points) < 1:
+        raise ValueError("the log's choice or settling line holds an impossible value")
+    choice = {"band": int(band), "vctrl": float(vctrl), "kvco": float(kvco) * 1e6,
+              "scale": int(scale), "tau": float(tau) * 1e-9}
+    run = {"points": int(points), "seconds": float(seconds), "stop": float(stop) * 1e-6,
+           "step_at": float(step_at) * 1e-9}
+    return choice, run

@@ -92,3 +92,44 @@ def test_count_errors_catch_a_lost_edge():
 def test_count_errors_need_enough_cycles():
     with pytest.raises(RuntimeError):
         loop.count_errors(divider_record([27, 28, 27]), 1.2, 0.0)
+
+
+HEADER = """
+* slow
+.lib /kit/cornerMOSlv.lib mos_ss
+.option seed=1 method=trap
+.temp 85
+.param vdd=2.375
+.param vcore=1.14
+"""
+
+
+def settled_folder(folder, header=HEADER):
+    folder.mkdir()
+    (folder / "header.spice").write_text(header)
+    for name in ("cells.spice", "settling.raw", "ctrl_state.txt"):
+        (folder / name).write_text("x\n")
+    return folder
+
+
+def test_corner_environment_of_a_known_folder(tmp_path):
+    folder = settled_folder(tmp_path / "slow")
+    corner = loop.corner_environment(folder)
+    assert corner["SIGNOFF_VDD"] == "2.375" and corner["SIGNOFF_VCORE"] == "1.14"
+    assert corner["SIGNOFF_TEMP"] == "85" and corner["SIGNOFF_CORNER"] == "slow"
+    assert corner["SIGNOFF_HEADER"] == str(folder / "header.spice")
+    assert corner["SIGNOFF_NETLIST"] == str(folder / "cells.spice")
+
+
+def test_corner_environment_needs_the_settled_state(tmp_path):
+    folder = settled_folder(tmp_path / "typ")
+    (folder / "ctrl_state.txt").unlink()
+    with pytest.raises(RuntimeError):
+        loop.corner_environment(folder)
+
+
+@pytest.mark.parametrize("line", [".param vdd=2.375", ".param vcore=1.14", ".temp 85"])
+def test_corner_environment_rejects_a_header_without_a_setting(tmp_path, line):
+    folder = settled_folder(tmp_path / "slow", HEADER.replace(line, ""))
+    with pytest.raises(RuntimeError):
+        loop.corner_environment(folder)

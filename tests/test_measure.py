@@ -348,3 +348,31 @@ def test_correction_errors_reject_bad_input():
         measure.correction_errors([1e-12], [1e-15], float("nan"))
     with pytest.raises(ValueError):
         measure.correction_errors([], [], 0.0)
+
+
+# loop log
+
+LOOP_LOG = """loop: band 6 at 1.830 V: 1706.3 MHz
+loop: band 12, vctrl 1.583 V, kvco 154 MHz/V, pump scale 3, slowest closed-loop time constant 422 ns
+loop: settling run: 74070 steps in 2698 s, 3.56 us, step at 18.06 ns
+loop: settled state: residue 6186508, gain 1804, trim 121, vctrl 1.5808 V, zero 1.5834 V
+"""
+
+
+def test_parse_loop_log_reads_choice_and_run_in_si_units():
+    choice, run = measure.parse_loop_log(LOOP_LOG)
+    assert choice == {"band": 12, "vctrl": 1.583, "kvco": 154e6, "scale": 3, "tau": pytest.approx(422e-9)}
+    assert run["points"] == 74070 and run["seconds"] == 2698.0
+    assert run["stop"] == pytest.approx(3.56e-6) and run["step_at"] == pytest.approx(18.06e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    LOOP_LOG.replace("pump scale 3", "pump scale x"),
+    LOOP_LOG.replace("loop: settling run", "loop: settling"),
+    LOOP_LOG + LOOP_LOG,
+    LOOP_LOG.replace("band 12,", "band 17,"),
+])
+def test_parse_loop_log_rejects_missing_garbled_or_repeated_lines(text):
+    with pytest.raises(ValueError):
+        measure.parse_loop_log(text)
