@@ -66,28 +66,90 @@ def run_deck(template, values, name, workdir, hints=None, expect=None, includes=
     return spice.run(body, name, workdir, expect=expect or f"{name}.raw", includes=includes)
 
 
+TYPICAL_SECTIONS = (("mos_", "tt"), ("res_", "typ"), ("cap_", "typ"), ("hbt_", "typ"),
+                    ("dio_", "tt"))
+
+
+def typical_header(text):
+    """A corner header with the kit's typical model sections and 27 C, supplies kept."""
+    lines = []
+    found = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if line.lower().startswith(".lib") and len(fields) == 3:
+            for prefix, typical in TYPICAL_SECTIONS:
+                if fields[2].lower().startswith(prefix):
+                    line = f"{fields[0]} {fields[1]} {prefix}{typical}"
+                    found.add(prefix)
+        elif line.lower().startswith(".temp"):
+            line = ".temp 27"
+            found.add(".temp")
+        lines.append(line)
+    missing = ({prefix for prefix, _ in TYPICAL_SECTIONS} | {".temp"}) - found
+    if missing:
+        raise RuntimeError(f"the corner header sets no {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(workdir, block, values):
+    """Inner nodes of one block's operating point on ideal stimuli, by name."""
+    result = run_deck("loop_op.sp", {"block": block, **values}, "op", workdir, expect="op.raw")
+    return spice.read_raw(result.outputs[0])
+
+
 def block_hints(workdir, prefix, band, vctrl, blocks, card=".nodeset", p=N_INT - 16,
                 optional=False):
     """Operating points of blocks, each on ideal stimuli, as .nodeset or .ic lines."""
     numbers = {"xbias": 1, "xvco": 2, "xdivider": 3}
+    workdir = Path(workdir)
     lines = []
     for block in blocks:
-        values = {"block": numbers[block], "vctrl_start": vctrl, **bits("band_bit", band, 4),
-                  **bits("p_bit", p, 4)}
+        values = {"vctrl_start": vctrl, **bits("band_bit", band, 4), **bits("p_bit", p, 4)}
         try:
-            result = run_deck("loop_op.sp", values, "op", workdir, expect="op.raw")
+            data = operating_point(workdir, numbers[block], values)
         except spice.SimulationError as failure:
             if not optional:
                 raise
-            log(f"no hints for {block}, because its operating point alone failed: {failure}")
-            continue
-        data = spice.read_raw(result.outputs[0])
+            data = typical_start(workdir, block, numbers[block], values, failure)
+            if data is None:
+                continue
         inner = [(name[2:-1], values[0]) for name, values in data.items()
                  if name.startswith(f"v({block}.") and "#" not in name]
         if not inner:
             raise RuntimeError(f"the operating point of {block} gave no inner nodes")
         lines += [f"{card} v({prefix}{name})={value:.5f}" for name, value in inner]
     return "\n".join(lines)
+
+
+def typical_start(workdir, block, number, values, failure):
+    """Operating point of a block that fails alone, solved again from its typical one.
+
+    The divider alone finds no operating point under the slow models, where gmin and source
+    stepping both fail on NaN in the self-heating HBTs, but converges at the corner from its
+    operating point under the typical models, given as .nodeset."""
+    log(f"{block} alone failed its operating point ({failure}); solving it from the typical one")
+    corner_header = os.environ["SIGNOFF_HEADER"]
+    header = workdir / "typical_header.spice"
+    header.write_text(typical_header(Path(corner_header).read_text()))
+    try:
+        os.environ["SIGNOFF_HEADER"] = str(header)
+        typical = operating_point(workdir / "typical", number, values)
+    except spice.SimulationError as second:
+        log(f"no hints for {block}, because its typical operating point failed too: {second}")
+        return None
+    finally:
+        os.environ["SIGNOFF_HEADER"] = corner_header
+    guesses = "\n".join(f".nodeset v({name[2:-1]})={vector[0]:.5f}" for name, vector in typical.items()
+                        if name.startswith(f"v({block}.") and "#" not in name)
+    (workdir / "start.spice").write_text(guesses + "\n")
+    try:
+        result = run_deck("loop_op.sp", {"block": number, **values}, "op", workdir,
+                          expect="op.raw", includes=[workdir / "start.spice"])
+    except spice.SimulationError as second:
+        log(f"no hints for {block}, because its operating point failed from the typical one too: "
+            f"{second}")
+        return None
+    return spice.read_raw(result.outputs[0])
 
 
 def vco_frequency(workdir, band, vctrl, stop=30e-9):

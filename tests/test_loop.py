@@ -133,3 +133,34 @@ def test_corner_environment_rejects_a_header_without_a_setting(tmp_path, line):
     folder = settled_folder(tmp_path / "slow", HEADER.replace(line, ""))
     with pytest.raises(RuntimeError):
         loop.corner_environment(folder)
+
+
+SLOW_HEADER = """
+* slow
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=1 method=trap
+.temp 85
+.param vdd=2.375
+.param vcore=1.14
+"""
+
+
+def test_typical_header_swaps_every_section_and_keeps_the_supplies():
+    text = loop.typical_header(SLOW_HEADER)
+    assert ".lib /kit/cornerMOSlv.lib mos_tt" in text and ".lib /kit/cornerMOShv.lib mos_tt" in text
+    assert ".lib /kit/cornerRES.lib res_typ" in text and ".lib /kit/cornerHBT.lib hbt_typ" in text
+    assert ".lib /kit/cornerCAP.lib cap_typ" in text and ".lib /kit/cornerDIO.lib dio_tt" in text
+    assert ".temp 27" in text and ".temp 85" not in text
+    assert ".param vdd=2.375" in text and ".param vcore=1.14" in text
+    assert "_ss" not in text and "wcs" not in text
+
+
+@pytest.mark.parametrize("line", [".lib /kit/cornerHBT.lib hbt_wcs", ".temp 85"])
+def test_typical_header_rejects_a_header_without_a_section(line):
+    with pytest.raises(RuntimeError):
+        loop.typical_header(SLOW_HEADER.replace(line, ""))
