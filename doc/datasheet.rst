@@ -563,16 +563,30 @@ Ten-cycle run
    have the sign of the error, and the error must be smaller after ten cycles than at the step.
    Active power is taken from the last four cycles.
 
+   d_cosim sets every output to zero when it is created and passes the logic's first values
+   only after its 2 ns delay, so band, p, the DTC code, the trim and the pump scale start at
+   their highest codes (through the kit inverters) and take their preset values 2 ns in. The
+   hints are therefore the operating points of the bias core and the divider alone at band 15
+   and p = 15, the state that the whole loop holds at time zero, given as ``.ic``. The ring
+   takes none. A block whose operating point fails alone is solved again from its operating
+   point under the kit's typical models, given as ``.nodeset``, which is what the divider needs
+   at slow. The ring settles from band 15 within about 60 ns (1677 to 1679 MHz from 64 ns on at
+   typ), before the fifth DTC edge at which the judged cycles begin.
+
+   ``make ten-cycle CORNER=typ FROM=folder`` runs the ten-cycle part alone from the settled
+   state of an earlier loop folder (its ``settling.raw``, ``ctrl_state.txt``, corner header
+   and cells, and the band, scale and settling step from ``choice.json`` or its log). It is for
+   design work only, and the loop bench always runs both parts.
+
 The sampler trim spans about 200 ps either side of zero skew, so the static offset at the PFD
 is held to 100 ps (own row lock_static_offset), leaving the other half for the sampler's own
 setup offset.
 
-The three corners were run by ``signoff sim`` on commit ae7bc40 (slow on 5cd78e2) with the
-oscillator revision merged (schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24). In that
-code d_cosim added only 1 ps, and the Icarus shim reported a time reversal at 438 to 780
-rejected steps of each settling run, so every run ended in an error and no ten-cycle run
-followed. The figures below were computed from each settling run's record by the bench's own
-measurement functions after it stopped.
+The settling runs below are those of the clean-clone run on commit 9e881c9 (loop bench,
+schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24), with their figures computed from
+the records by the bench's own functions, because that run stopped in its ten-cycle part. The
+ten-cycle runs were then made from those settled states by ``make ten-cycle`` on the present
+bench, with the blocks' netlists unchanged, under each corner's own header and cells.
 
 .. list-table::
    :header-rows: 1
@@ -583,60 +597,98 @@ measurement functions after it stopped.
      - fast
      - Run
    * - band, preset vctrl, fine-tune gain at vctrl
-     - 6, 1.946 V, 219 MHz/V
-     - 10, 1.595 V, 202 MHz/V
-     - 0, 1.903 V, 1766 MHz/V
+     - 6, 1.953 V, 222 MHz/V
+     - 12, 1.583 V, 154 MHz/V
+     - 0, 1.727 V, 1980 MHz/V
      - tuning runs on transistors
    * - pump scale, slowest closed-loop time constant
-     - x1.17, 474 ns
-     - x1.17, 452 ns
-     - x0.7, 612 ns
+     - x1.17, 478 ns
+     - x1.4, 422 ns
+     - x0.7, 615 ns
      - tuning runs, linear model
-   * - step at the first comparison
-     - 0.997 ns
-     - 0.996 ns
-     - 0.998 ns
-     - settling run
    * - frequency error, last 64 cycles (rows lock and lock_typ, at most 5 ppm)
-     - 7.90 ppm, missed
-     - 17.5 ppm, missed
-     - 0.96 ppm
+     - 0.02 ppm
+     - 7.0 ppm, missed
+     - 0.04 ppm
      - settling run
    * - rms phase error at the PFD, last 64 cycles (rows lock_phase and lock_typ_phase, at most 10 ps)
-     - 3.81 ps
-     - 6.56 ps
-     - 2.25 ps
+     - 2.53 ps
+     - 4.31 ps
+     - 1.87 ps
      - settling run
    * - static offset at the PFD (row lock_static_offset, at most 100 ps), DTC edge ahead when negative
-     - 22.3 ps (-22.3)
-     - 34.8 ps (-34.8)
-     - 6.1 ps (+6.1)
+     - 18.3 ps (-18.3)
+     - 24.1 ps (-24.1)
+     - 2.9 ps (+2.9)
      - settling run
    * - reference spur (stretch, at most -45 dBc)
-     - -47.4 dBc
-     - -46.2 dBc
-     - -32.9 dBc
+     - -47.1 dBc
+     - -48.0 dBc
+     - -31.9 dBc
      - settling run
    * - mean net charge a cycle, and its spread
-     - -0.61 fC, 0.53 fC
-     - -1.58 fC, 0.96 fC
-     - -0.02 fC, 0.19 fC
+     - -0.06 fC, 0.34 fC
+     - -0.65 fC, 0.77 fC
+     - -0.01 fC, 0.16 fC
      - settling run
    * - DTC gain and sampler trim at the end
-     - 145.4 codes a period, 127
-     - 112.8, 127
-     - 191.8, 105
+     - 145.4 codes a period, 121
+     - 112.8, 121
+     - 191.0, 105
      - settling run
-   * - steps (rejected), minutes of CPU, ms a step, length
-     - 63,278 (22,991), 30.3, 28.8, 2.97 us
-     - 56,693 (21,345), 26.7, 28.3, 2.74 us
-     - 87,224 (30,335), 39.7, 27.3, 3.70 us
+   * - steps, minutes of CPU, ms a step, length
+     - 85,572, 50.2, 35.2, 3.90 us
+     - 74,070, 45.0, 36.4, 3.56 us
+     - 112,370, 57.4, 30.6, 4.73 us
      - settling run
+   * - divider cycles with a wrong count (rows lock_count and lock_typ_count, none allowed)
+     - 0 of 10
+     - 0 of 10
+     - no figure
+     - ten-cycle run
+   * - cycles whose charge does not oppose the error (rows lock_correction and lock_typ_correction, none allowed)
+     - 0 of 10
+     - 2 of 10, missed
+     - no figure
+     - ten-cycle run
+   * - error against the settled offset at the step and after ten cycles, and their ratio (row lock_step_decay, below 1)
+     - 200 ps, 3848 ps, 19.3, missed
+     - 199 ps, 811 ps, 4.07, missed
+     - no figure
+     - ten-cycle run
+   * - active power, last four cycles (row power_active at typ, at most 28 mW)
+     - 18.4 mW
+     - 20.3 mW
+     - 14.7 mW, out of lock
+     - ten-cycle run
+   * - DTC period at the probe's last edges against the reference
+     - +3.47%
+     - -0.92%
+     - no figure
+     - ten-cycle probe
+   * - steps, ms a step, wall minutes of the ten-cycle part with its probe and hints
+     - 20,831, 55.9, 30.3
+     - 21,885, 47.9, 35.1
+     - 18,173, 53.1, 27
+     - ten-cycle run
 
-The ten-cycle run was not run on the revised oscillator at any corner, so count, correction, step decay and
-active power have no figure from this revision. The plot below comes from the typ record. After
-its undershoot to -200 ps the offset creeps back towards -22 ps for well over the 474 ns time
-constant, and this creep is what the frequency error of the last 64 cycles reads.
+At typ every divider cycle counted its ratio (27 or 28) and every cycle's charge opposed the
+error, but the error grew from 200 ps to 3.85 ns over the ten cycles. The transistor ring runs
+at 1677 MHz at the settled vctrl of 1.951 V, 3.4% below the 1736.6 MHz that the settling run's
+curve gives there, so the run starts about 0.53 ns a cycle out of lock and the pump, though
+it pushes the right way, cannot pull back 59 MHz in ten cycles. The settling run's curve comes
+from 30 ns tuning runs of the ring alone on 30 fF, while in the whole loop the ring drives
+div2, the divider and their wiring.
+
+At slow every count was right, but the first two cycles took 1507 fC and 440 fC less than the
+settled charge while the DTC edge was 199 ps and 227 ps late, so vctrl fell, the error grew to
+1.05 ns and was falling again to 811 ps at the end. The transistor ring there runs 0.92% fast
+against the settling run's curve. At fast the ring in band 0 starts near 10 GHz in a
+small-swing mode, runs at 1.42 to 1.55 GHz from 40 to 70 ns while the pump raises vctrl, and
+then stops with its outputs latched (0.54 V apart) from about 75 ns, so the divider gives one
+edge between 60 and 168 ns and the bench stops with four paired edges and no figure.
+
+The plot below comes from the typ record of the earlier run on ae7bc40.
 
 .. image:: lock_transient.png
 
@@ -1408,11 +1460,10 @@ Known limits of this revision
 - The pump's up/dn mismatch exceeds 6% near the top of the fine-tune window (above about
   2.05 V at slow), where the up cascode runs out of headroom (9.6% at slow and x1.4).
 - The model is not yet compared with the transistor loop (row model_agreement).
-- The ten-cycle transistor run has no figure on the revised oscillator. In the clean-clone
-  run on 9e881c9 its probe stopped 4.7 ns in at typ and its hints failed at slow, and the
-  settling run judged from those runs' records reads 0.02 ppm and 2.53 ps at typ, 7.0 ppm and
-  4.31 ps at slow, 0.04 ppm and 1.87 ps at fast (loop bench, schematic, behavioural oscillator
-  and divider).
+- In the ten-cycle runs from the settled states of the clean-clone run on 9e881c9, the
+  transistor ring at typ runs 3.4% below the settling run's curve, so the error grows from
+  200 ps to 3.85 ns in ten cycles (lock_step_decay missed), and at fast the ring stops about
+  75 ns in, so that corner gives no ten-cycle figure (loop bench ten-cycle part, schematic).
 - The model's characterisation stops at slow in the pump sweep, and its mismatch samples 1 and
   2 stop in the pump sweep and the vco deck.
 

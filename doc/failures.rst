@@ -320,15 +320,55 @@ Frequency error read in the filter zero's tail
    run now lasts six time constants past the step plus the 64 judged cycles, so the window
    starts at six time constants.
 
-Ten-cycle probe stopped by the ring's own hints (open)
+Ten-cycle probe stopped by the ring's own hints
    In the clean-clone run on 9e881c9 the ten-cycle probe stopped with a time step too small
    4.7 ns in at typ, in a ring HBT, where the band lines leave their operating-point code of 15
    (loop bench, typ). The hints for the revised ring come from the ring alone at band 15 and do
-   not agree with the whole loop there. The same deck run by hand passed 8 ns without the
-   ring's hints, and passed the whole probe with gear integration. The bench now drops the
-   ring's hints and keeps trap. At slow the divider's operating point alone failed, so a block
-   whose hint fails is now left to the whole loop's operating point. Neither change has been
-   run as a whole bench.
+   not agree with the whole loop there. The ring now takes no hint, and the ten-cycle part run
+   again from that run's settled state went through its probe and its whole run at typ and at
+   fast (make ten-cycle, typ and fast).
+
+Divider operating point at slow
+   The divider alone finds no operating point under the slow models: gmin stepping, source
+   stepping and the transient operating point all fail on NaN in the self-heating HBTs, with a
+   balanced input, with 0.2 V across it and at 27 C (hint deck, slow). Without its hints the
+   whole loop's operating point fails the same way (ten-cycle probe, slow). Solved from its
+   operating point under the typical models, given as .nodeset, the divider converges at the
+   slow corner, so a block whose operating point fails alone is now retried that way.
+
+Logic lines at their highest codes for 2 ns
+   d_cosim sets each output to zero when it is created and sends the logic's first values
+   only after its delay, so band, p, the DTC code, the trim and the pump scale reach every
+   block at their highest codes through the kit inverters, and the .ic and .nodeset lines
+   cannot change that without holding a node against its driver. The hints are taken at band
+   15 and p = 15, the state that the loop holds at time zero, and the judged cycles begin after
+   the ring has settled from it (1677 to 1679 MHz from 64 ns on, ten-cycle probe, typ). The
+   delay was not moved into the wrapper, because that voided the settling run (see Logic lines
+   at the operating point).
+
+Transistor ring slower than the settling run's curve (open)
+   From the settled state at typ the transistor ring ran at 1677 MHz at vctrl 1.951 V, where
+   the curve of the settling run gives 1736.6 MHz, so the DTC period was 3.47% long and the
+   error grew from 200 ps to 3.85 ns in ten cycles although every count was right and every
+   charge opposed the error (ten-cycle run, typ). The curve comes from 30 ns tuning runs of the
+   ring alone on 30 fF, while in the loop the ring drives div2, the divider and their wiring,
+   and its bias is still settling 30 ns after a band change. The tuning runs must load the ring
+   as the loop does and run until it settles, and the settling run must then be run again.
+
+First cycles at slow pumped the wrong way (open)
+   At slow the first two judged cycles took 1507 fC and 440 fC less than the settled charge
+   while the DTC edge was 199 ps and 227 ps late, so vctrl fell and the error grew to 1.05 ns
+   before the pump turned it (ten-cycle run, slow). Every later cycle opposed the error. The
+   cause is not yet examined. The PFD release 3 ns ahead of the first reference edge and the
+   pump scale lines' first 2 ns at code 3 are the first suspects.
+
+Ring stopping at fast (open)
+   In band 0 at fast the ring starts near 10 GHz in a small-swing mode, runs at 1.42 to
+   1.55 GHz from 40 to 70 ns while the pump raises vctrl from 1.73 V, and from about 75 ns its
+   outputs stay latched 0.54 V apart while vctrl reaches 2.23 V. The divider gives one edge
+   between 60 and 168 ns, and the bench stops with four paired edges (ten-cycle run, fast). The
+   tuning runs at fast read 2207 MHz in bands 0 and 1 and 2134 MHz in band 3, which is no band
+   plan, so the band choice itself lands on a ring outside its design range there.
 
 Model
 -----

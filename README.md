@@ -29,8 +29,9 @@ bench finished its settling run at every corner and then stopped in the ten-cycl
 run: at typ the ring stopped with a time step too small 4.7 ns in, under hints taken from the
 ring alone, and at slow the divider's own operating point failed. The settling figures below
 were computed from those runs' records with the bench's own functions. The bench has since
-dropped the ring's hints and skips a block whose hint fails, and this has not been run as a
-whole bench. The vco bench ran out of its 30 minutes at fast in that run. With 60 minutes it ran to the end
+dropped the ring's hints and solves a divider that fails alone from its typical operating
+point, and its ten-cycle part was run alone from those settled states at every corner (make
+ten-cycle); the whole bench has not been run again. The vco bench ran out of its 30 minutes at fast in that run. With 60 minutes it ran to the end
 at fast (signoff sim on 9bf9aa3), but two band points stopped at their initial time point, so
 that run gave no figure, and osc_low, osc_high and osc_overlap, met at fast before the
 oscillator revision, are missed there. The fast figures below come from the oscillator's design
@@ -42,7 +43,10 @@ run on the first version of the revised ring (commit 22b4968).
 | lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.53 / 4.31 / 1.87 ps | loop bench, settling run |
 | lock_static_offset (own row) | at most 100 ps | 18.3 / 24.1 / 2.9 ps | loop bench, settling run |
 | ref_spur (stretch) | at most -45 dBc | -47.1 / -48.0 / -31.9 dBc (fast in band 0 at 1980 MHz/V) | loop bench, settling run |
-| power_active, lock_typ_count, lock_typ_correction | as specified | no figure, the ten-cycle run stopped | loop bench, ten-cycle run |
+| power_active | at most 28 mW at typ | 18.4 mW | loop bench, ten-cycle run from the settled state |
+| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure (the ring stops) | loop bench, ten-cycle run from the settled state |
+| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 2 (missed) / no figure | loop bench, ten-cycle run from the settled state |
+| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 19.3 / 4.07 (both missed) / no figure | loop bench, ten-cycle run from the settled state |
 | osc_low | at most 1520 MHz | 1189 / 1073 / 1333 MHz | vco bench (fast on the oscillator's design run) |
 | osc_high | at least 1900 MHz | 2572 / 1990 / 3587 MHz | vco bench (fast as above) |
 | osc_overlap | at least 15 MHz | 59.5 / 32.2 / 72.9 MHz | vco bench, full-swing points only (fast as above) |
@@ -97,6 +101,11 @@ jitter, standby current, the flow rows, model agreement and lock at slow and fas
 The closed loop at the typical corner, with the lock-transient plot:
 
     make loop
+
+The ten-cycle transistor run alone, from the settled state of an earlier loop folder (for
+design work; the loop bench always runs both parts):
+
+    make ten-cycle CORNER=typ FROM=build/signoff/lindrel/spec/loop/typ
 
 The tests, then the whole sign-off, then the pending list:
 
