@@ -669,7 +669,7 @@ bench, with the blocks' netlists unchanged, under each corner's own header and c
    * - steps, ms a step, wall minutes of the ten-cycle part with its probe and hints
      - 20,831, 55.9, 30.3
      - 21,885, 47.9, 35.1
-     - 18,173, 53.1, 27
+     - 18,173, 53.1, 28
      - ten-cycle run
 
 At typ every divider cycle counted its ratio (27 or 28) and every cycle's charge opposed the
