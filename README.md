@@ -26,16 +26,12 @@ Every figure comes from schematic netlists with estimated wire loads or from the
 is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
 on commit 9e881c9 (started 16:53), whose benches ran at typ, slow and fast. In that run the loop
 bench finished its settling run at every corner and then stopped in the ten-cycle transistor
-run: at typ the ring stopped with a time step too small 4.7 ns in, under hints taken from the
-ring alone, and at slow the divider's own operating point failed. The settling figures below
-were computed from those runs' records with the bench's own functions. The bench has since
-dropped the ring's hints and solves a divider that fails alone from its typical operating
-point, and its ten-cycle part was run alone from those settled states at every corner (make
-ten-cycle); the whole bench has not been run again. The vco bench ran out of its 30 minutes at fast in that run. With 60 minutes it ran to the end
-at fast (signoff sim on 9bf9aa3), but two band points stopped at their initial time point, so
-that run gave no figure, and osc_low, osc_high and osc_overlap, met at fast before the
-oscillator revision, are missed there. The fast figures below come from the oscillator's design
-run on the first version of the revised ring (commit 22b4968).
+run, so the settling figures below were computed from those runs' records with the bench's own
+functions. The bench has since dropped the ring's hints and solves a divider that fails alone
+from its typical operating point, and its ten-cycle part was run alone from those settled states
+at every corner (`make ten-cycle`); the netlists are unchanged since that run. The vco bench now
+starts every point from its own operating point with a held kick, and its figures come from
+`signoff sim` at each corner on commit ff652c0.
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
@@ -47,13 +43,13 @@ run on the first version of the revised ring (commit 22b4968).
 | lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure (the ring stops) | loop bench, ten-cycle run from the settled state |
 | lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 2 (missed) / no figure | loop bench, ten-cycle run from the settled state |
 | lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 19.3 / 4.07 (both missed) / no figure | loop bench, ten-cycle run from the settled state |
-| osc_low | at most 1520 MHz | 1189 / 1073 / 1333 MHz | vco bench (fast on the oscillator's design run) |
-| osc_high | at least 1900 MHz | 2572 / 1990 / 3587 MHz | vco bench (fast as above) |
-| osc_overlap | at least 15 MHz | 59.5 / 32.2 / 72.9 MHz | vco bench, full-swing points only (fast as above) |
-| vco_swing_min (own row) | at least 0.6 V | 0.708 / 0.720 / 0.579 V, missed at fast | vco bench (fast as above) |
-| vco_gain_spread (own row) | at most 2 | 1.91 / 2.47 / 2.26, missed at slow and fast | vco bench (fast as above) |
-| vco_band_reach (own row) | at least 0 MHz | 6.1 / 11.7 / -80 MHz, missed at fast | vco bench (fast as above) |
-| vco_gate_stress (own row) | at most 1.65 V | 1.52 / 1.55 / 1.51 V | vco bench (fast as above) |
+| osc_low | at most 1520 MHz | 1190.5 / 1074.6 / 1366.5 MHz | vco bench |
+| osc_high | at least 1900 MHz | 2561.9 / 1983.6 / 3373.7 MHz | vco bench, full-swing points only |
+| osc_overlap | at least 15 MHz | 60.2 / 33.0 / 29.3 MHz | vco bench, full-swing points only |
+| vco_swing_min (own row) | at least 0.6 V | 0.700 / 0.770 / 0.564 V, missed at fast | vco bench |
+| vco_gain_spread (own row) | at most 2 | 1.47 / 2.40 / 2.60, missed at slow and fast | vco bench |
+| vco_band_reach (own row) | at least 0 MHz | 6.1 / 12.2 / -194.8 MHz, missed at fast | vco bench |
+| vco_gate_stress (own row) | at most 1.65 V | 1.521 / 1.551 / 1.522 V | vco bench |
 | reset_gate_stress (own row) | at most 1.65 V | no figure: the reset deck stops at the release of vctrl_dis | reset bench |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
@@ -111,7 +107,7 @@ The tests, then the whole sign-off, then the pending list:
 
     make test
 
-`make test` is what CI runs (`.ci/run` installs the packages first). Other targets are
+`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The last CI run on record, on commit 3de9428, took 6613 s on 8 cores; the loop bench sets it, because each corner's settling run takes 45 to 57 minutes and its ten-cycle part 28 to 35, and signoff starts the loop after the vco, dtc and model runs. On 2 cores a whole run would not end within CI's 120 minutes (settling_run_cost in the pending list). Other targets are
 `make plots` (tuning curves) and `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too).
 
