@@ -337,6 +337,18 @@ Frequency error read in the filter zero's tail
    run now lasts six time constants past the step plus the 64 judged cycles, so the window
    starts at six time constants.
 
+Slow approach from the early side at slow (open)
+   With the window judged six time constants past the step, slow still reads 7.0 ppm, because
+   its error has not yet reached the settled offset. After the step the error overshoots to
+   -205 ps (the DTC edge early) and then decays towards about -20 ps over roughly 0.9 us, so the
+   16-cycle means over the last 2.5 us read -87, -50, -34, -26 and -21 ps (settling run, slow, in
+   the clean-clone run on 9e881c9). The linear loop at the same pump scale and gain has its
+   slowest pole at 422 ns and leaves 2.0 ppm after six of its time constants. Typ approaches the
+   same way from -165 ps but had flattened by its window (0.02 ppm). The pump's net charge rises
+   far less per picosecond on the early side, which lowers the loop gain there and is the first
+   suspect. A longer window would hide it rather than mend it, so the next attempt is the early
+   side of the PFD and pump.
+
 Ten-cycle probe stopped by the ring's own hints
    In the clean-clone run on 9e881c9 the ten-cycle probe stopped with a time step too small
    4.7 ns in at typ, in a ring HBT, where the band lines leave their operating-point code of 15
