@@ -344,10 +344,11 @@ Slow approach from the early side at slow (open)
    16-cycle means over the last 2.5 us read -87, -50, -34, -26 and -21 ps (settling run, slow, in
    the clean-clone run on 9e881c9). The linear loop at the same pump scale and gain has its
    slowest pole at 422 ns and leaves 2.0 ppm after six of its time constants. Typ approaches the
-   same way from -165 ps but had flattened by its window (0.02 ppm). The pump's net charge rises
-   far less per picosecond on the early side, which lowers the loop gain there and is the first
-   suspect. A longer window would hide it rather than mend it, so the next attempt is the early
-   side of the PFD and pump.
+   same way from -165 ps but had flattened by its window (0.02 ppm). A pump whose net charge
+   rises less per picosecond on the early side would lower the loop gain there, but at typ that
+   shows at scales 0 and 1 only (early and late slopes 48 and 85 uA at scale 0, 163 and 162 uA
+   at scale 3, model bench, typ), slow runs at scale 3, and the pump has no sweep at slow yet, so
+   the cause is not known. A longer window would hide the approach rather than mend it.
 
 Ten-cycle probe stopped by the ring's own hints
    In the clean-clone run on 9e881c9 the ten-cycle probe stopped with a time step too small
