@@ -341,8 +341,8 @@ Slow approach from the early side at slow (open)
    With the window judged six time constants past the step, slow still reads 7.0 ppm, because
    its error has not yet reached the settled offset. After the step the error overshoots to
    -205 ps (the DTC edge early) and then decays towards about -20 ps over roughly 0.9 us, so the
-   16-cycle means over the last 2.5 us read -87, -50, -34, -26 and -21 ps (settling run, slow, in
-   the clean-clone run on 9e881c9). The linear loop at the same pump scale and gain has its
+   16-cycle means at 0.5 us steps up to the end read -63, -41, -29, -24 and -21 ps (settling run,
+   slow, in the clean-clone run on 9e881c9). The linear loop at the same pump scale and gain has its
    slowest pole at 422 ns and leaves 2.0 ppm after six of its time constants. Typ approaches the
    same way from -165 ps but had flattened by its window (0.02 ppm). A pump whose net charge
    rises less per picosecond on the early side would lower the loop gain there, but at typ that
