@@ -340,7 +340,7 @@ Frequency error read in the filter zero's tail
 Slow approach from the early side at slow (open)
    With the window judged six time constants past the step, slow still reads 7.0 ppm, because
    its error has not yet reached the settled offset. After the step the error overshoots to
-   -205 ps (the DTC edge early) and then decays towards about -20 ps over roughly 0.9 us, so the
+   -205 ps (the DTC edge early) and then decays towards about -20 ps with a time constant of about 0.66 us, so the
    16-cycle means at 0.5 us steps up to the end read -63, -41, -29, -24 and -21 ps (settling run,
    slow, in the clean-clone run on 9e881c9). The linear loop at the same pump scale and gain has its
    slowest pole at 422 ns and leaves 2.0 ppm after six of its time constants. Typ approaches the
