@@ -32,6 +32,7 @@ WINDOW_CYCLES = 64
 SETTLING_TIME_CONSTANTS = 6
 TRANSISTOR_CYCLES = 10
 PROBE_CYCLES = 6
+PROBE_SPREAD = 0.05
 NOMINAL_LOOP_GAIN = 100e-6 * 250e6
 PUMP_SCALES = (0.7, 0.93, 1.17, 1.4)
 CURVE_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
@@ -477,6 +478,22 @@ def settled_figures(workdir, source, vcore, choice, run):
     return figures, settled
 
 
+def probe_spacing(edges):
+    """Last two clk_dtc periods of the transistor probe, which must agree before the run.
+
+    The run places its reference from the probe's last edges, so a divider that does not yet
+    repeat its period there leaves the run with no settled edge to start from, and it stops."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise RuntimeError(f"{edges.size} clk_dtc edges in the transistor probe")
+    spacing = np.diff(edges[-3:])
+    if np.any(spacing <= 0) or abs(spacing[1] - spacing[0]) > PROBE_SPREAD * T_REF:
+        raise RuntimeError(f"the transistor probe's last clk_dtc periods, "
+                           f"{np.round(spacing * 1e9, 3)} ns, differ by more than "
+                           f"{PROBE_SPREAD:.0%} of a reference period")
+    return spacing
+
+
 def ten_cycle(workdir, vdd, vcore, choice, settled):
     """Ten reference cycles on transistors alone, from the settled state 200 ps off."""
     band, scale = choice["band"], choice["scale"]
@@ -498,11 +515,9 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
                             workdir / "tprobe")
     probe_seconds, probe_points = step_cost(probe.text)
     buffer_delay, probe_dtc = probe_edges(spice.read_raw(probe.outputs[0]), "xtop.", vcore)
-    if len(probe_dtc) < 3:
-        raise RuntimeError(f"{len(probe_dtc)} clk_dtc edges in the transistor probe")
-    spacing = np.diff(probe_dtc[-3:])
     log(f"transistor probe: clk_dtc edges {np.round(probe_dtc * 1e9, 3)} ns, "
         f"{probe_points} steps in {probe_seconds:.0f} s")
+    spacing = probe_spacing(probe_dtc)
 
     target = probe_dtc[-2] - settled["offset"] - TRANSISTOR_STEP
     stop = target + (TRANSISTOR_CYCLES + 0.5) * T_REF

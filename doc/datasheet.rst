@@ -686,7 +686,9 @@ settled charge while the DTC edge was 199 ps and 227 ps late, so vctrl fell, the
 against the settling run's curve. At fast the ring in band 0 starts near 10 GHz in a
 small-swing mode, runs at 1.42 to 1.55 GHz from 40 to 70 ns while the pump raises vctrl, and
 then stops with its outputs latched (0.54 V apart) from about 75 ns, so the divider gives one
-edge between 60 and 168 ns and the bench stops with four paired edges and no figure.
+edge between 60 and 168 ns and the bench stops with four paired edges and no figure (clean-clone
+run on a764518). The bench now stops there after the transistor probe, whose last two clk_dtc
+periods (5.6 and 18.4 ns) differ by more than 5% of a reference period.
 
 The plot below comes from the typ record of the earlier run on ae7bc40.
 

@@ -398,7 +398,12 @@ Ring stopping at fast (open)
    outputs stay latched 0.54 V apart while vctrl reaches 2.23 V. The divider gives one edge
    between 60 and 168 ns, and the bench stops with four paired edges (ten-cycle run, fast). The
    tuning runs at fast read 2207 MHz in bands 0 and 1 and 2134 MHz in band 3, which is no band
-   plan, so the band choice itself lands on a ring outside its design range there.
+   plan, so the band choice itself lands on a ring outside its design range there. The probe
+   already shows it (clk_dtc edges at 17.7, 21.4, 30.2, 36.7, 42.3 and 60.7 ns in the clean-clone
+   run on a764518), and the run after it cost another 20 minutes on the CI's longest corner, so
+   the bench now stops after the probe when its last two periods differ by more than 5% of a
+   reference period (checked by make ten-cycle at fast; typ and slow probes differ by 0.04 and
+   0.02 ns).
 
 Model
 -----

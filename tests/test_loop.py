@@ -164,3 +164,16 @@ def test_typical_header_swaps_every_section_and_keeps_the_supplies():
 def test_typical_header_rejects_a_header_without_a_section(line):
     with pytest.raises(RuntimeError):
         loop.typical_header(SLOW_HEADER.replace(line, ""))
+
+
+def test_probe_spacing_of_a_settled_divider():
+    edges = np.array([9.658, 23.099, 38.641, 54.670, 70.801, 86.968]) * 1e-9
+    assert loop.probe_spacing(edges) == pytest.approx([16.131e-9, 16.167e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[17.743, 21.433, 30.182, 36.694, 42.256, 60.677],
+                                   [0.0, 18.4, 24.0], [0.0, 5.6, 24.0], [1.0, 2.0],
+                                   [0.0, 15.6, 15.6], [0.0, 15.6, float("nan")]])
+def test_probe_spacing_rejects_an_irregular_or_short_probe(edges):
+    with pytest.raises(RuntimeError):
+        loop.probe_spacing(np.array(edges) * 1e-9)

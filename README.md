@@ -24,14 +24,10 @@ ref ──► ref_buffer ──────────────────�
 
 Every figure comes from schematic netlists with estimated wire loads or from the model; no block
 is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
-on commit 9e881c9 (started 16:53), whose benches ran at typ, slow and fast. In that run the loop
-bench finished its settling run at every corner and then stopped in the ten-cycle transistor
-run, so the settling figures below were computed from those runs' records with the bench's own
-functions. The bench has since dropped the ring's hints and solves a divider that fails alone
-from its typical operating point, and its ten-cycle part was run alone from those settled states
-at every corner (`make ten-cycle`); the netlists are unchanged since that run. The vco bench now
-starts every point from its own operating point with a held kick, and its figures come from
-`signoff sim` at each corner on commit ff652c0.
+on commit a764518 (started 21:45), which ended SIGNOFF OPEN with exit 0 after 7332 s. In that run
+the loop bench printed every figure at typ and slow. At fast its ten-cycle run stopped, because
+the ring in band 0 stops about 75 ns in, so no loop figure was printed there; the fast settling
+figures below were read from that run's record with the bench's own functions.
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
@@ -107,7 +103,9 @@ The tests, then the whole sign-off, then the pending list:
 
     make test
 
-`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The last CI run on record, on commit 3de9428, took 6613 s on 8 cores; the loop bench sets it, because each corner's settling run takes 45 to 57 minutes and its ten-cycle part 28 to 35, and signoff starts the loop after the vco, dtc and model runs. On 2 cores a whole run would not end within CI's 120 minutes (settling_run_cost in the pending list). Other targets are
+`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The clean-clone run on commit a764518 took 7332 s on 8 cores; the loop bench sets it, because each corner's settling run takes 43 to 71 minutes and its ten-cycle part 34 to 41, and signoff starts the loop after the vco, dtc and model runs. On 2 cores a whole run would not end within CI's 120 minutes (settling_run_cost in the pending list). Since that run the bench stops
+its fast corner after the transistor probe, whose divider edges are irregular there, which takes
+about 20 minutes off the longest corner; no whole CI run has been made on it. Other targets are
 `make plots` (tuning curves) and `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too).
 
