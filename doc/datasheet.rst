@@ -690,7 +690,8 @@ edge between 60 and 168 ns and the bench stops with four paired edges and no fig
 run on a764518). The bench now stops there after the transistor probe, whose last two clk_dtc
 periods (5.6 and 18.4 ns) differ by more than 5% of a reference period.
 
-The plot below comes from the typ record of the earlier run on ae7bc40.
+The plot below comes from the typ settling run of the clean-clone run on a764518 (schematic, behavioural
+oscillator and divider), drawn by doc/plots/lock_transient.py.
 
 .. image:: lock_transient.png
 
