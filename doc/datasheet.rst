@@ -838,6 +838,9 @@ The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
      - 1819.1
      - 1849.2
 
+The plot comes from the typ vco bench of the clean-clone run on a764518 (schematic), drawn by
+doc/plots/tuning_curves.py.
+
 .. image:: tuning_curves.png
 
 Power-down and reset
