@@ -107,6 +107,22 @@ Operating points of the vco bench at fast (open at the cold crossing)
    and cold crossing this is not enough: 9 of the first 36 points still stop or start from the
    fallback (vco bench, slow at -40 C), where the nodesets lie 0.13 V from the cold V_be.
 
+Operating points at the slow and cold crossing (open)
+   At the slow and cold crossing the bias sits 0.07 to 0.09 V above the typ hints on every V_be
+   node (the string diode reads 0.846 V at band 8), while vbp and pgate lie 0.33 V and 0.28 V
+   below them (operating point of the vco deck, slow at -40 C). Three sets of hints were tried on
+   the bench's 80 points, each solved through the transient's own operating point with the 10 us
+   fallback cut short. Hints that follow the corner, with every V_be and gate drop rising 1 mV for
+   each kelvin of cooling and the pmos gates following avdd, left 7 of the 34 points of bands 0 to
+   6 without an operating point. In the vco bench itself they settled band 0 (1329.4 to
+   1416.1 MHz), but band 1 at the window floor started 51 mV off. Adding hints on the ring bases,
+   the ring tails and the buffer left 8 of 34. Hints set to the crossing's own operating point at
+   band 8 still left 3 of the 16 points of bands 1 to 4. A gmin of 0.1 nS and the KLU solver did
+   not help either. Every point that stopped named the replica HBT xrq or the string HBT xqd, and
+   its node voltages were NaN. The band 8 point at the window centre converged with its hints
+   written as expressions and failed with the same values given through parameters, so at this
+   crossing the outcome follows the solver's path more than the hints. The deck is unchanged.
+
 Reset deck stopping at the release of vctrl_dis (open)
    The standalone reset deck stops with a time step too small at the instant vctrl_dis is
    released (78 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop with
