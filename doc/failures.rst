@@ -121,7 +121,11 @@ Operating points at the slow and cold crossing (open)
    not help either. Every point that stopped named the replica HBT xrq or the string HBT xqd, and
    its node voltages were NaN. The band 8 point at the window centre converged with its hints
    written as expressions and failed with the same values given through parameters, so at this
-   crossing the outcome follows the solver's path more than the hints. The deck is unchanged.
+   crossing the outcome follows the solver's path more than the hints. The slow lv MOS models
+   drive it. With the corner-following hints, 6 of the 20 points of bands 1 to 4 found no
+   operating point, 5 with the HBT models at typ, and only one fell back (none stopped) with the
+   lv models at tt and every other model at the crossing. The lv devices around xrq (the replica
+   loads and band switches) are the next place to look. The deck is unchanged.
 
 Reset deck stopping at the release of vctrl_dis (open)
    The standalone reset deck stops with a time step too small at the instant vctrl_dis is
