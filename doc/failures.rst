@@ -111,7 +111,7 @@ Operating points at the slow and cold crossing (open)
    At the slow and cold crossing the bias sits 0.07 to 0.09 V above the typ hints on every V_be
    node (the string diode reads 0.846 V at band 8), while vbp and pgate lie 0.33 V and 0.28 V
    below them (operating point of the vco deck, slow at -40 C). Three sets of hints were tried on
-   the bench's 80 points, each solved through the transient's own operating point with the 10 us
+   the bench's points, each solved through the transient's own operating point with the 10 us
    fallback cut short. Hints that follow the corner, with every V_be and gate drop rising 1 mV for
    each kelvin of cooling and the pmos gates following avdd, left 7 of the 34 points of bands 0 to
    6 without an operating point. In the vco bench itself they settled band 0 (1329.4 to
