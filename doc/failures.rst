@@ -537,8 +537,8 @@ Sampler trim step at fast
    at slow and 1.92 ps at typ (pfd bench). With the larger step alone, the sampler's decision at
    code 128 would have moved by about 43 ps at slow (by calculation, not run), because the
    copy of the trim delay on the reference side took out the flip-flop's setup time in 73 of
-   the old steps. That copy
-   now holds code 68, so 60 of the new steps take out the same time.
+   the old steps. That copy now holds code 68, so 60 of the new steps take out the same time.
+   The sampler offset now reads 3.4 ps at typ, -3.4 ps at slow and 5.4 ps at fast (pfd bench).
 
 Characterisation
 ----------------
