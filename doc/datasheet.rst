@@ -434,14 +434,13 @@ through an rppd divider, and discharged to vss.
        after the later edge and held until the next comparison
 
 Figures from the schematic, each from ``signoff sim`` of the named bench at the named corner.
-The pfd figures were run with the trim delay described above (1.88 um slope driver, data copy
-at code 68).
+The pfd and pfd_cp figures were run with the trim delay described above (1.88 um slope
+driver, data copy at code 68).
 The cp figures come from its runs with the 1 Tohm shunt option in place.
 The static offset comes from the pfd_cp bench, where the PFD drives the pump into the loop
 filter with vctrl at the window centre (0.74 avdd), the reference and DTC edges pass 100 Ohm and
 kit buffers, and the net charge of the third comparison is brought to zero by two trial skews
-and a secant step. The static offset runs were made before early was taken from Q_N, which
-the pfd_cp bench only loads.
+and a secant step.
 
 .. list-table::
    :header-rows: 1
@@ -490,15 +489,15 @@ the pfd_cp bench only loads.
      - pfd
    * - static offset at x0.7 and x1.4 (negative: DTC edge ahead)
      - static_offset, at most 100 ps
-     - -24.2, -21.4 ps
-     - -26.6, -17.7 ps
-     - -4.4, -24.3 ps
+     - -24.5, -21.6 ps
+     - -26.7, -17.9 ps
+     - -4.1, -24.1 ps
      - pfd_cp
    * - pump current on the loop's pulses, x0.7 and x1.4
      -
-     - 76.3, 150.5 uA
+     - 76.4, 150.5 uA
      - 77.5, 151.9 uA
-     - 73.6, 150.5 uA
+     - 74.1, 150.3 uA
      - pfd_cp
    * - largest up/dn mismatch, 1.3 V to avdd - 0.25 V, x0.7, x0.93, x1.17, x1.4
      - cp_mismatch, at most 6%
