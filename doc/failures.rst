@@ -545,9 +545,32 @@ Static phase offset at slow
 Pump mismatch at the top of the window (open)
    The cp bench sweeps the up/dn match from 1.3 V to avdd - 0.25 V at every scale. Near the
    top the up cascode leaves saturation and the up current falls, so the mismatch reaches 7.1%
-   at typ and 9.6% at slow at x1.4, against 6%. It stays within 6% below about 2.05 V at slow,
-   and at fast it is 4.0%. A wider up cascode, with a new balance of the cascode tails, is the
-   next attempt.
+   at typ and 9.6% at slow at x1.4, against 6%, and 4.0% at fast. At slow and x1.4 the 2 um up
+   switch drops 83 mV, and the 20 um cascode is out of saturation with 104 mV across it at the
+   pump ceiling (2.125 V). The attempts, each read from the cp bench's operating point and its
+   sweep at x0.7 and x1.4 (schematic, branch runs on 9b41025):
+
+   - The up cascode and its two copies in the reference legs widened to 40 um and 60 um read
+     7.3% and 6.5% at slow (5.1% and 4.2% at typ). The source device takes up most of the
+     voltage that the cascode frees, and the switch keeps its drop.
+   - With a 6 um switch and a 40 um cascode, the cascode gate resistor cut from 3 kOhm to
+     about 1.8 kOhm and 1.0 kOhm read 4.4% at slow in both cases, against 4.3% with 3 kOhm,
+     because the source device goes deeper into triode and its gate falls by as much.
+   - The 6 um switch on its former 4 um driver met the row, but the pfd_cp bench at typ and
+     x1.4 put the zero-charge skew near -127 ps, because the threefold gate slowed the switch
+     edges.
+   - The 6 um switch, the 40 um cascode and the last up driver doubled to 8 um and 4 um met the
+     row at every corner (3.3%, 4.3% and 2.5% worst at typ, slow and fast), but on the loop's
+     pulses the pfd_cp bench read a pump current at x0.7 of 63.1, 72.8 and 55.9 uA against
+     76.3, 77.5 and 73.6 uA before, and a zero-charge skew at slow and x1.4 of -73.7 ps against
+     -17.7 ps. An isolated 1 ns up pulse at fast delivered 8 fC against 65 fC before, because
+     the pulse mostly recharges the larger floating up cascode source (0.62 V at the operating
+     point).
+
+   The last attempt was not taken into the pump. It trades the DC match at the ceiling for a
+   loss of up to 24% of the loop gain at x0.7, where bw_low is already missed, and for a
+   slower first pulse, and no loop run was made with it. The next attempt keeps the 2 um switch
+   and lowers the up cascode's gate bias so that it stays saturated at the ceiling.
 
 Sampler trim step at fast
    The trim delay's step follows its slope driver and spreads 2.5:1 over the corners. With a
