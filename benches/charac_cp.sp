@@ -1,6 +1,6 @@
-charac cp: net pump charge a reference cycle against skew, pfd into pump and filter, every scale
+charac cp: net pump charge a reference cycle against skew, pfd into pump and filter, one scale and vctrl point
 
-.param vstart=1.85 scale_high=1 scale_low=1 vlow=1.41 vhigh=2.25 points=3 first=-120p step=40p cycles=6 period=15.625n
+.param vstart=1.85 scale_high=1 scale_low=1 first=-240p step=80p cycles=5 period=15.625n
 
 vavdd avdd 0 {vdd}
 vbias_rail bias_rail 0 {vdd}
@@ -13,8 +13,8 @@ vscale0 scale0 0 {scale_low*vcore}
 ven en 0 pwl(0 0 0.5n 0 0.6n {vcore})
 
 * the dtc period is one step longer than the reference, so the skew grows by a step every cycle
-vref_source ref_source 0 pulse(0 {vcore} 2n 80p 80p {period/2} {period})
-vdiv_source div_source 0 pulse(0 {vcore} {2n+first} 80p 80p {period/2} {period+step})
+vref_source ref_source 0 pulse(0 {vcore} 3n 80p 80p {period/2} {period})
+vdiv_source div_source 0 pulse(0 {vcore} {3n+first} 80p 80p {period/2} {period+step})
 rref_source ref_source ref_pad 100
 rdiv_source div_source div_pad 100
 xref_driver ref ref_pad logic 0 sg13g2_buf_2
@@ -34,9 +34,10 @@ xfilter vctrl 0 lpf
 xearly_load early_q early_qn 0 early logic logic 0 sg13g2_dfrbp_1
 xwindow_load window_q window_qn 0 window logic logic 0 sg13g2_dfrbp_1
 
-.csparam vlow={vlow}
-.csparam vhigh={vhigh}
-.csparam points={points}
+* gmin stepping never converges on this deck and costs half the operating point before source
+* stepping finds the same solution, so it is skipped
+.options gminsteps=0
+
 .csparam cycles={cycles}
 .csparam period={period}
 
@@ -44,35 +45,8 @@ xwindow_load window_q window_qn 0 window logic logic 0 sg13g2_dfrbp_1
 set filetype=binary
 set noaskquit
 
-let pitch = (vhigh - vlow) / (points - 1)
-let stop = 2n + cycles * period
-foreach code 0 1 2 3
-  if $code = 0
-    alterparam scale_high = 0
-    alterparam scale_low = 0
-  end
-  if $code = 1
-    alterparam scale_high = 0
-    alterparam scale_low = 1
-  end
-  if $code = 2
-    alterparam scale_high = 1
-    alterparam scale_low = 0
-  end
-  if $code = 3
-    alterparam scale_high = 1
-    alterparam scale_low = 1
-  end
-  let k = 0
-  while k < points
-    let level = vlow + k * pitch
-    alterparam vstart = $&level
-    reset
-    tran 5p $&stop 0 40p
-    set name = "charac_cp_s{$code}_p{$&k}.raw"
-    write $name i(vmeter) v(vctrl)
-    let k = k + 1
-  end
-end
+let stop = 3n + cycles * period
+tran 5p $&stop 0 40p
+write charac_cp.raw i(vmeter) v(vctrl)
 .endc
 .end

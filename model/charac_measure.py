@@ -129,48 +129,92 @@ def charge(t, current, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
 
 
-def pump_skew_fit(skews, charges, reset_width):
-    """Pump up and dn currents for the tri-state PFD from net charge a cycle against skew.
+def pump_currents(zero, slope, reset_width):
+    """Up and dn currents of the tri-state PFD model that give the measured zero and slope.
 
-    Skew is the dtc edge minus the reference edge. The model's net charge is
-    up (reset_width + skew) - dn reset_width for a late dtc edge and
+    The model's net charge is up (reset_width + skew) - dn reset_width for a late dtc edge and
     up reset_width - dn (reset_width - skew) for an early one, so its slope is up on the late
-    side and dn on the early side. The side that holds the zero-charge skew sets its own
-    current from the measured slope there, and the other current places the zero.
+    side and dn on the early side. The side that holds the zero takes the slope measured there,
+    and the other current places the zero.
     """
-    skews = np.asarray(skews, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if skews.ndim != 1 or skews.shape != charges.shape or len(skews) < 4:
-        raise MeasurementError("the charge sweep needs four or more skews, one charge each")
-    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
-        raise MeasurementError("the charge sweep holds a value that is not finite")
     if not reset_width > 0:
         raise MeasurementError("the reset width must be positive")
-    if np.any(np.diff(skews) <= 0):
-        raise MeasurementError("the skews must rise")
+    if not slope > 0:
+        raise MeasurementError("the net charge does not rise with the skew")
+    if not abs(zero) < reset_width:
+        raise MeasurementError(f"a zero-charge skew of {zero * 1e12:.0f} ps lies beyond the "
+                               f"reset width of {reset_width * 1e12:.0f} ps")
+    if zero <= 0:
+        return slope * (1 - zero / reset_width), slope
+    return slope, slope * (1 + zero / reset_width)
+
+
+def _run_charges(measure, centre, width):
+    skews = np.array([centre - width, centre, centre + width])
+    reply = measure(centre, width)
+    if reply is None:
+        raise MeasurementError("a pump run returned no charges")
+    charges = np.asarray(reply, dtype=float)
+    if charges.shape != skews.shape:
+        raise MeasurementError(f"{charges.size} charges for {skews.size} skews")
+    if not np.all(np.isfinite(charges)):
+        raise MeasurementError("the charge sweep holds a value that is not finite")
     if np.any(np.diff(charges) <= 0):
         raise MeasurementError("the net charge does not rise with the skew")
+    return skews, charges
 
-    early = skews <= 0
-    late = skews >= 0
-    if early.sum() < 2 or late.sum() < 2:
-        raise MeasurementError("the skews must reach both sides of zero")
-    slope_early = float(np.polyfit(skews[early], charges[early], 1)[0])
-    slope_late = float(np.polyfit(skews[late], charges[late], 1)[0])
 
-    if not charges[0] < 0 < charges[-1]:
-        raise MeasurementError("the zero-charge skew lies outside the sweep")
+def pump_zero_search(measure, reset_width, reach=80e-12, bracket=30e-12, limit=500e-12, tries=3):
+    """Zero-charge skew of the pump and its slopes, from as few runs as it takes.
+
+    measure(centre, width) runs one sweep and returns the net charge a cycle at centre - width,
+    centre and centre + width (skew is the dtc edge minus the reference edge). The first run
+    takes zero and the reach, which give the slope on either side of zero skew. While a run
+    does not bracket a sign change, the zero is extrapolated from its two skews nearest the zero
+    and the next run is centred there with the bracket as its width, up to tries more runs and
+    never beyond the limit. The zero and the slope there come from the run that brackets it.
+    """
+    if not 0 < bracket < reach < limit:
+        raise MeasurementError("the search needs 0 < bracket < reach < limit")
+    skews, charges = _run_charges(measure, 0.0, reach)
+    slope_early = (charges[1] - charges[0]) / reach
+    slope_late = (charges[2] - charges[1]) / reach
+
+    runs = 1
+    while not (charges[0] <= 0 < charges[-1]):
+        if runs > tries:
+            raise MeasurementError(f"no zero-charge skew found in {runs} runs, the last from "
+                                   f"{skews[0] * 1e12:.0f} to {skews[-1] * 1e12:.0f} ps")
+        near = slice(0, 2) if charges[0] > 0 else slice(1, 3)
+        slope = (charges[near][1] - charges[near][0]) / (skews[near][1] - skews[near][0])
+        estimate = skews[near][0] - charges[near][0] / slope
+        if abs(estimate) + bracket > limit:
+            if abs(skews[0] if charges[0] > 0 else skews[-1]) >= limit:
+                raise MeasurementError(f"the zero-charge skew lies beyond "
+                                       f"{limit * 1e12:.0f} ps, outside the lock window")
+            estimate = np.sign(estimate) * (limit - bracket)
+        skews, charges = _run_charges(measure, float(estimate), bracket)
+        runs += 1
+
     above = int(np.argmax(charges > 0))
-    zero = float(np.interp(0.0, charges[above - 1:above + 1], skews[above - 1:above + 1]))
+    low, high = above - 1, above
+    zero = float(skews[low] - charges[low] * (skews[high] - skews[low])
+                 / (charges[high] - charges[low]))
+    slope_zero = float((charges[high] - charges[low]) / (skews[high] - skews[low]))
 
-    if zero <= 0:
-        dn = slope_early
-        up = dn * (1 - zero / reset_width)
-    else:
-        up = slope_late
-        dn = up * (1 + zero / reset_width)
-    return {"up_a": up, "dn_a": dn, "zero_skew_s": zero,
-            "slope_early_a": slope_early, "slope_late_a": slope_late}
+    # the up current bends near the pump ceiling, so a run clear of the kink at zero skew
+    # takes its zero and slope from the parabola through its three skews
+    if skews[0] >= 0 or skews[-1] <= 0:
+        fitted = np.polyfit((skews - skews[1]) * 1e12, charges, 2)
+        roots = np.roots(fitted)
+        roots = roots[np.isreal(roots)].real / 1e12 + skews[1]
+        inside = roots[(roots >= skews[low]) & (roots <= skews[high])]
+        if inside.size == 1:
+            zero = float(inside[0])
+            slope_zero = float(np.polyval(np.polyder(fitted), (zero - skews[1]) * 1e12) * 1e12)
+    up, dn = pump_currents(zero, slope_zero, reset_width)
+    return {"up_a": float(up), "dn_a": float(dn), "zero_skew_s": zero, "slope_zero_a": slope_zero,
+            "slope_early_a": float(slope_early), "slope_late_a": float(slope_late), "runs": runs}
 
 
 def central_slope(value_low, value_high, delta):

@@ -29,10 +29,13 @@ VCO_RUN = {"points": 7, "hold": 2.3e-9, "first_hold": 6e-9, "return_hold": 2.6e-
 VCO_WINDOW = 2.1e-9
 PUSH_NAMES = ("avdd_low", "avdd_high", "vcore_low", "vcore_high")
 
-# the pump sweep: one settling comparison, then one comparison a skew step
+# the pump search: three comparisons a run, after two settling cycles on the same skew ramp
 PUMP_POINTS = 3
-PUMP_SKEWS = np.arange(-80e-12, 81e-12, 40e-12)
-PUMP_SETTLE = 1
+PUMP_SETTLE = 2
+PUMP_REACH = 80e-12
+PUMP_BRACKET = 30e-12
+PUMP_LIMIT = 500e-12
+PUMP_TRIES = 3
 PERIOD = 1 / F_REF
 
 
@@ -235,31 +238,37 @@ def characterise_pfd(workdir):
 # charge pump
 
 def pump_charges(data, cycles):
-    """Net charge into the filter for each comparison, from 2 ns before its reference edge."""
+    """Net charge into the filter for each comparison, from 3 ns before its reference edge."""
     return [cm.charge(data["time"], data["i(vmeter)"], cycle * PERIOD, (cycle + 1) * PERIOD)
             for cycle in cycles]
 
 
+def pump_run(workdir, scale, vstart, centre, width):
+    """Net charge a cycle at centre - width, centre and centre + width."""
+    if not width > 0:
+        raise cm.MeasurementError("the skew step must be positive")
+    run_deck("cp", {"vstart": vstart, "scale_high": scale >> 1, "scale_low": scale & 1,
+                    "first": centre - (PUMP_SETTLE + 1) * width, "step": width,
+                    "cycles": PUMP_SETTLE + 3}, workdir, ["charac_cp.raw"])
+    data = read(workdir, "charac_cp.raw")
+    return pump_charges(data, range(PUMP_SETTLE, PUMP_SETTLE + 3))
+
+
 def characterise_cp(workdir, window_low, window_high, reset_width):
-    step = float(PUMP_SKEWS[1] - PUMP_SKEWS[0])
-    first = float(PUMP_SKEWS[0]) - PUMP_SETTLE * step
-    cycles = PUMP_SETTLE + len(PUMP_SKEWS)
-    run_deck("cp", {"vlow": window_low, "vhigh": window_high, "points": PUMP_POINTS,
-                    "first": first, "step": step, "cycles": cycles},
-             workdir, [f"charac_cp_s{scale}_p{point}.raw" for scale in range(4)
-                       for point in range(PUMP_POINTS)])
-    vctrl = list(np.linspace(window_low, window_high, PUMP_POINTS))
+    vctrl = [float(level) for level in np.linspace(window_low, window_high, PUMP_POINTS)]
     up = [[0.0] * PUMP_POINTS for _ in range(4)]
     dn = [[0.0] * PUMP_POINTS for _ in range(4)]
     fits = [[None] * PUMP_POINTS for _ in range(4)]
+    began = cpu_seconds()
     for scale in range(4):
-        for point in range(PUMP_POINTS):
-            data = read(workdir, f"charac_cp_s{scale}_p{point}.raw")
-            charges = pump_charges(data, range(PUMP_SETTLE, cycles))
+        for point, level in enumerate(vctrl):
+            def measure(centre, width):
+                return pump_run(workdir, scale, level, centre, width)
             try:
-                fit = cm.pump_skew_fit(PUMP_SKEWS, charges, reset_width)
+                fit = cm.pump_zero_search(measure, reset_width, PUMP_REACH, PUMP_BRACKET,
+                                          PUMP_LIMIT, PUMP_TRIES)
             except cm.MeasurementError as error:
-                raise cm.MeasurementError(f"scale {scale}, vctrl {vctrl[point]:.2f} V: {error}")
+                raise cm.MeasurementError(f"scale {scale}, vctrl {level:.2f} V: {error}")
             up[scale][point] = fit["up_a"]
             dn[scale][point] = fit["dn_a"]
             fits[scale][point] = fit
@@ -267,13 +276,17 @@ def characterise_cp(workdir, window_low, window_high, reset_width):
         log(f"pump scale {scale}: zero-charge skew " + " ".join(
             f"{fit['zero_skew_s'] * 1e12:.1f}" for fit in fits[scale]) + " ps, slope early/late "
             + " ".join(f"{fit['slope_early_a'] * 1e6:.0f}/{fit['slope_late_a'] * 1e6:.0f}"
-                       for fit in fits[scale]) + " uA")
+                       for fit in fits[scale]) + " uA, at the zero "
+            + " ".join(f"{fit['slope_zero_a'] * 1e6:.0f}" for fit in fits[scale]) + " uA, runs "
+            + " ".join(str(fit["runs"]) for fit in fits[scale]))
+    pump_cpu = cpu_seconds() - began
+    log(f"pump search: {pump_cpu:.0f} s of cpu")
 
     centre = 0.5 * (window_low + window_high)
     result = run_deck("cp_standby", {"vhold": centre}, workdir, [])
     cp = {"vctrl_v": vctrl, "up_a": up, "dn_a": dn,
           "leak_standby_a": cm.echoed(result.text, "leak_standby_a")}
-    return cp, cm.echoed(result.text, "precharge_v"), fits
+    return cp, cm.echoed(result.text, "precharge_v"), fits, pump_cpu
 
 
 # loop filter
@@ -315,6 +328,12 @@ def vcore():
     return float(os.environ["SIGNOFF_VCORE"])
 
 
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: characterise.py OUT.json")
@@ -328,8 +347,8 @@ def main():
 
     vco, levels, drift = characterise_vco(workdir)
     pfd, polarity_ok = characterise_pfd(workdir)
-    cp, precharge, pump_fits = characterise_cp(workdir, vco["window_low_v"], vco["window_high_v"],
-                                    pfd["reset_width_s"])
+    cp, precharge, pump_fits, pump_cpu = characterise_cp(
+        workdir, vco["window_low_v"], vco["window_high_v"], pfd["reset_width_s"])
     vco["precharge_v"] = precharge
     parameters = {
         "corner": os.environ["SIGNOFF_CORNER"],
@@ -347,8 +366,6 @@ def main():
     }
     output.write_text(json.dumps(parameters, indent=1) + "\n")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
     centre_band = vco["bands"][CENTRE_BAND]
     figures = {
         "fmin_mhz": vco["bands"][0]["freq_hz"][0] / 1e6,
@@ -370,8 +387,11 @@ def main():
         "idn_scale1_centre_ua": cp["dn_a"][1][PUMP_POINTS // 2] * 1e6,
         "pump_zero_skew_scale1_centre_ps": pump_fits[1][PUMP_POINTS // 2]["zero_skew_s"] * 1e12,
         "pump_slope_late_scale1_centre_ua": pump_fits[1][PUMP_POINTS // 2]["slope_late_a"] * 1e6,
+        "pump_slope_early_scale0_low_ua": pump_fits[0][0]["slope_early_a"] * 1e6,
+        "pump_slope_late_scale0_low_ua": pump_fits[0][0]["slope_late_a"] * 1e6,
+        "pump_cpu_s": pump_cpu,
         "lpf_r_kohm": parameters["lpf"]["r_ohm"] / 1e3,
-        "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime,
+        "cpu_s": cpu_seconds(),
     }
     # the model and loop benches run this script too, so every figure carries its own prefix
     measure.print_figures({f"charac_{name}": value for name, value in figures.items()})

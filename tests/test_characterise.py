@@ -267,54 +267,150 @@ def tri_state_charge(skews, up, dn, reset_width):
                     up * reset_width - dn * (reset_width - skews))
 
 
+class Sweep:
+    """Synthetic net charge against skew, three skews a run, counting the runs asked of it."""
+
+    def __init__(self, curve):
+        self.curve = curve
+        self.runs = []
+
+    def __call__(self, centre, width):
+        skews = [centre - width, centre, centre + width]
+        self.runs.append(skews)
+        return [self.curve(skew) for skew in skews]
+
+
 @pytest.mark.parametrize("up, dn, zero", [(120e-6, 100e-6, -40e-12), (100e-6, 120e-6, 40e-12)])
-def test_pump_skew_fit_of_the_model_pfd(up, dn, zero):
-    skews = np.arange(-80e-12, 81e-12, 20e-12)
-    fit = cm.pump_skew_fit(skews, tri_state_charge(skews, up, dn, 200e-12), 200e-12)
+def test_pump_search_of_the_model_pfd(up, dn, zero):
+    sweep = Sweep(lambda skew: tri_state_charge(skew, up, dn, 200e-12))
+    fit = cm.pump_zero_search(sweep, 200e-12)
     assert fit["up_a"] == pytest.approx(up, rel=1e-6)
     assert fit["dn_a"] == pytest.approx(dn, rel=1e-6)
-    assert fit["zero_skew_s"] == pytest.approx(zero, abs=0.5e-12)
+    assert fit["zero_skew_s"] == pytest.approx(zero, abs=0.1e-12)
     assert fit["slope_early_a"] == pytest.approx(dn, rel=1e-6)
     assert fit["slope_late_a"] == pytest.approx(up, rel=1e-6)
+    assert sweep.runs == [[-80e-12, 0.0, 80e-12]] and fit["runs"] == 1
 
 
-def test_pump_skew_fit_places_the_zero_of_a_straight_line():
-    skews = np.arange(-80e-12, 81e-12, 20e-12)
-    charges = 76e-6 * (skews + 25e-12)
-    fit = cm.pump_skew_fit(skews, charges, 300e-12)
-    assert fit["zero_skew_s"] == pytest.approx(-25e-12, abs=0.1e-12)
-    assert fit["dn_a"] == pytest.approx(76e-6, rel=1e-6)
-    assert fit["up_a"] == pytest.approx(76e-6 * (1 + 25 / 300), rel=1e-6)
-    model = tri_state_charge(fit["zero_skew_s"], fit["up_a"], fit["dn_a"], 300e-12)
-    assert abs(model) < 1e-21
+def test_pump_search_keeps_unequal_slopes_on_their_sides():
+    # late slope twice the early one, zero on the early side
+    sweep = Sweep(lambda skew: 2e-15 + (50e-6 if skew < 0 else 100e-6) * skew)
+    fit = cm.pump_zero_search(sweep, 400e-12)
+    assert fit["zero_skew_s"] == pytest.approx(-40e-12, abs=0.1e-12)
+    assert fit["slope_early_a"] == pytest.approx(50e-6, rel=1e-6)
+    assert fit["slope_late_a"] == pytest.approx(100e-6, rel=1e-6)
+    assert fit["dn_a"] == pytest.approx(50e-6, rel=1e-6)
+    assert fit["up_a"] == pytest.approx(50e-6 * 1.1, rel=1e-6)
 
 
-def test_pump_skew_fit_needs_the_right_reset_width():
-    skews = np.arange(-80e-12, 81e-12, 20e-12)
-    charges = tri_state_charge(skews, 120e-6, 100e-6, 200e-12)
-    fit = cm.pump_skew_fit(skews, charges, 400e-12)
-    assert fit["up_a"] != pytest.approx(120e-6, rel=0.02)
+@pytest.mark.parametrize("zero", [230e-12, -170e-12])
+def test_pump_search_follows_a_zero_beyond_the_first_run(zero):
+    width = 850e-12
+    if zero > 0:
+        up, dn = 150e-6, 150e-6 * (1 + zero / width)
+    else:
+        up, dn = 150e-6 * (1 - zero / width), 150e-6
+    sweep = Sweep(lambda skew: tri_state_charge(skew, up, dn, width))
+    fit = cm.pump_zero_search(sweep, width)
+    assert fit["zero_skew_s"] == pytest.approx(zero, abs=0.1e-12)
+    assert fit["up_a"] == pytest.approx(up, rel=1e-6)
+    assert fit["dn_a"] == pytest.approx(dn, rel=1e-6)
+    assert fit["runs"] == 2 and len(sweep.runs) == 2
+    assert sweep.runs[1][1] == pytest.approx(zero, abs=1e-12)
 
 
-@pytest.mark.parametrize("change", ["negated", "reversed", "short", "nan", "one_side", "no_zero",
-                                    "no_width"])
-def test_pump_skew_fit_rejects_a_bad_sweep(change):
-    skews = np.arange(-80e-12, 81e-12, 20e-12)
-    charges = tri_state_charge(skews, 120e-6, 100e-6, 200e-12)
-    width = 200e-12
-    if change == "negated":
-        charges = -charges
-    if change == "reversed":
-        skews = skews[::-1]
-    if change == "short":
-        charges = charges[:-1]
-    if change == "nan":
-        charges[3] = np.nan
-    if change == "one_side":
-        skews, charges = skews[5:], charges[5:]
-    if change == "no_zero":
-        charges = charges + 1e-13
-    if change == "no_width":
-        width = 0.0
+def test_pump_search_takes_the_slope_at_a_distant_zero():
+    # the up current falls with the pulse width, as near the pump ceiling
+    def curve(skew):
+        late = max(skew, 0.0)
+        return -20e-15 + 100e-6 * min(skew, 0.0) + 170e-6 * late - 2.5e5 * late ** 2
+
+    sweep = Sweep(curve)
+    fit = cm.pump_zero_search(sweep, 850e-12)
+    zero = (170e-6 - np.sqrt(170e-6 ** 2 - 4 * 2.5e5 * 20e-15)) / (2 * 2.5e5)
+    assert fit["zero_skew_s"] == pytest.approx(zero, abs=0.05e-12)
+    assert fit["slope_zero_a"] == pytest.approx(170e-6 - 5e5 * zero, rel=1e-4)
+    assert fit["up_a"] == pytest.approx(fit["slope_zero_a"], rel=1e-9)
+    assert fit["slope_late_a"] == pytest.approx(170e-6 - 2.5e5 * 80e-12, rel=1e-6)
+    assert fit["slope_early_a"] == pytest.approx(100e-6, rel=1e-6)
+    assert fit["runs"] == 2
+
+
+def test_pump_search_gives_up_after_its_tries():
+    # a slope that keeps falling leaves every estimate short of the zero at 353 ps
+    def curve(skew):
+        if skew < 0:
+            return -16.5e-15 + 100e-6 * skew
+        return -16.5e-15 + 170e-6 * 100e-12 * (1 - np.exp(-skew / 100e-12))
+
+    sweep = Sweep(curve)
+    with pytest.raises(cm.MeasurementError, match="no zero-charge skew found in 4 runs"):
+        cm.pump_zero_search(sweep, 850e-12)
+    assert len(sweep.runs) == 4
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pump_search_without_a_zero_in_the_lock_window_fails(sign):
+    sweep = Sweep(lambda skew: 100e-6 * (skew - sign * 700e-12))
+    with pytest.raises(cm.MeasurementError, match="beyond 500 ps"):
+        cm.pump_zero_search(sweep, 850e-12)
+    assert max(abs(skew) for run in sweep.runs for skew in run) == pytest.approx(500e-12)
+
+
+@pytest.mark.parametrize("curve", [lambda skew: 3e-15, lambda skew: -100e-6 * skew,
+                                   lambda skew: 1e-15 + (-5e-6 if skew < 0 else 80e-6) * skew])
+def test_pump_search_of_a_flat_or_falling_curve_fails(curve):
+    with pytest.raises(cm.MeasurementError, match="does not rise"):
+        cm.pump_zero_search(Sweep(curve), 850e-12)
+
+
+@pytest.mark.parametrize("reply", [[1e-15, float("nan"), 2e-15], [1e-15, 2e-15], None, ["x"] * 3])
+def test_pump_search_with_a_garbled_run_fails(reply):
+    with pytest.raises((cm.MeasurementError, ValueError)):
+        cm.pump_zero_search(lambda centre, width: reply, 850e-12)
+
+
+def test_pump_search_needs_ordered_ranges():
+    sweep = Sweep(lambda skew: 100e-6 * skew)
     with pytest.raises(cm.MeasurementError):
-        cm.pump_skew_fit(skews, charges, width)
+        cm.pump_zero_search(sweep, 850e-12, reach=20e-12, bracket=40e-12)
+    assert not sweep.runs
+
+
+@pytest.mark.parametrize("zero, slope, up, dn", [(-85e-12, 100e-6, 110e-6, 100e-6),
+                                                 (85e-12, 100e-6, 100e-6, 110e-6)])
+def test_pump_currents_place_the_zero(zero, slope, up, dn):
+    got_up, got_dn = cm.pump_currents(zero, slope, 850e-12)
+    assert got_up == pytest.approx(up, rel=1e-9)
+    assert got_dn == pytest.approx(dn, rel=1e-9)
+    assert tri_state_charge(zero, got_up, got_dn, 850e-12) == pytest.approx(0.0, abs=1e-24)
+
+
+@pytest.mark.parametrize("zero, slope, width", [(10e-12, 0.0, 850e-12), (10e-12, 1e-4, 0.0),
+                                                (900e-12, 1e-4, 850e-12)])
+def test_pump_currents_reject_bad_input(zero, slope, width):
+    with pytest.raises(cm.MeasurementError):
+        cm.pump_currents(zero, slope, width)
+
+
+def test_pump_run_lays_out_settling_and_skews(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_deck(block, values, workdir, expect):
+        seen.update(values)
+
+    period = characterise.PERIOD
+    time = np.linspace(0, 3e-9 + 5 * period, 20001)
+    current = np.zeros_like(time)
+    for cycle, level in enumerate([9.0, 9.0, 1.0, 2.0, 3.0]):
+        current[(time > cycle * period + 3.2e-9) & (time < cycle * period + 4.2e-9)] = level * 1e-6
+    monkeypatch.setattr(characterise, "run_deck", fake_deck)
+    monkeypatch.setattr(characterise, "read", lambda workdir, name: {"time": time,
+                                                                     "i(vmeter)": current})
+    charges = characterise.pump_run(tmp_path, 2, 1.8, 100e-12, 30e-12)
+    assert charges == pytest.approx([1e-15, 2e-15, 3e-15], rel=2e-3)
+    assert seen["scale_high"] == 1 and seen["scale_low"] == 0 and seen["cycles"] == 5
+    assert seen["first"] == pytest.approx(10e-12) and seen["step"] == pytest.approx(30e-12)
+    assert seen["vstart"] == 1.8
+    with pytest.raises(cm.MeasurementError):
+        characterise.pump_run(tmp_path, 0, 1.8, 0.0, -30e-12)
