@@ -243,6 +243,12 @@ def pump_charges(data, cycles):
             for cycle in cycles]
 
 
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
 def pump_run(workdir, scale, vstart, centre, width):
     """Net charge a cycle at centre - width, centre and centre + width."""
     if not width > 0:
@@ -328,12 +334,6 @@ def vcore():
     return float(os.environ["SIGNOFF_VCORE"])
 
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: characterise.py OUT.json")
@@ -366,6 +366,8 @@ def main():
     }
     output.write_text(json.dumps(parameters, indent=1) + "\n")
 
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
     centre_band = vco["bands"][CENTRE_BAND]
     figures = {
         "fmin_mhz": vco["bands"][0]["freq_hz"][0] / 1e6,
@@ -391,7 +393,7 @@ def main():
         "pump_slope_late_scale0_low_ua": pump_fits[0][0]["slope_late_a"] * 1e6,
         "pump_cpu_s": pump_cpu,
         "lpf_r_kohm": parameters["lpf"]["r_ohm"] / 1e3,
-        "cpu_s": cpu_seconds(),
+        "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime,
     }
     # the model and loop benches run this script too, so every figure carries its own prefix
     measure.print_figures({f"charac_{name}": value for name, value in figures.items()})
