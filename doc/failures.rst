@@ -608,20 +608,27 @@ Weak early pump slope from the first comparison
    a step after that, so the early slope read 48 uA against a late slope of 85 uA (model
    bench, typ, characterisation a0f75b6). A copy of the deck held at -80 ps for eight cycles
    read 73.7 fC, then -0.28 fC, then -3.53 to -3.59 fC in every later cycle (scale 0, window
-   floor, typ), so the first measured comparison was still settling and the pump itself is
-   symmetric. The dn cascode source node leaves the operating point at 0.82 V, sits at 0.43 V
-   between pulses in steady pulsing, and was still 11 mV high at that comparison, which is
-   the missing 3.3 fC on its 250 fF balance capacitor. Each run now settles for two cycles on
-   its own skew ramp before it measures, and the early and late slopes at scale 0 read 81 and
-   85 uA at the window floor (model bench, typ).
+   floor, typ), so the first measured comparison was still settling, and the settled charges
+   at -80 and 0 ps give an early slope of 82 uA. The dn cascode source node leaves the
+   operating point at 0.82 V, sits at 0.43 V between pulses in steady pulsing, and was still
+   11 mV high at that comparison, which is most of the missing 3.3 fC on its 250 fF balance
+   capacitor. Each run now settles for two cycles on its own skew ramp before it measures,
+   and the early and late slopes at scale 0 read 81 and 85 uA at the window floor (model
+   bench, typ).
 
 Zero-charge skew beyond the sweep
    Near the top of the window at slow the up cascode approaches the pump ceiling, the up
    current falls, and the zero-charge skew of scales 1 to 3 lay beyond the sweep's +80 ps, so
    the characterisation stopped (model bench, slow, clean-clone run on a764518). Mismatch
-   samples 1 and 5 stopped the same way at scale 3, and samples 3 and 4 stopped at scale 0 on
-   the weak first comparison above. A run now measures three skews. The first is centred on
-   zero skew with a reach of 80 ps, and where it holds no sign change, the zero is
-   extrapolated and a run of +-30 ps is centred there, up to three times and never beyond the
-   0.5 ns lock window. At slow the zeros at the window top read +58 to +180 ps, found with
-   one or two runs (model bench, slow).
+   samples 1 and 5 stopped the same way at scale 3, and samples 3 and 4 stopped at scale 0,
+   where the net charge did not rise from -80 to -40 ps. A run now measures three skews. The
+   first is centred on zero skew with a reach of 80 ps, and where it holds no sign change,
+   the zero is extrapolated and a run of +-30 ps is centred there, up to three times and
+   never beyond the 0.5 ns lock window. At slow the zeros at the window top read +58 to
+   +180 ps, found with one or two runs (model bench, slow).
+
+   In mismatch sample 3 at scale 0 and the window floor the zero lies at -80 ps, where the
+   pump's own early slope has fallen. Copies of the deck held at -111 and -51 ps settle at
+   -1.43 and 2.01 fC, 57 uA between them against about 89 uA nearer zero skew, and the search
+   takes 58 uA at the zero (characterisation of sample 3 at typ), so this flattening is a
+   property of the pump and stays in the model.
