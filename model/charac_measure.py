@@ -244,13 +244,51 @@ def drift_corrected(times, values):
     """Values less a drift in time, taken as linear from the first value and its repeat at the end.
 
     Returns the corrected values without the repeat, and the drift as a share of the first value.
+    A value of None (a stopped ring) stays None, and without both the first value and its repeat
+    nothing is corrected and the drift is None.
     """
     times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.size < 3 or times.size != values.size:
+    if times.size < 3 or times.size != len(values):
         raise MeasurementError("a drift needs the first value, at least one more, and its repeat")
     if not times[-1] > times[0]:
         raise MeasurementError("the repeat must come after the first value")
+    known = [value for value in values if value is not None]
+    if not all(math.isfinite(value) for value in known):
+        raise MeasurementError("a value is not finite")
+    if values[0] is None or values[-1] is None:
+        return [None if value is None else float(value) for value in values[:-1]], None
     rate = (values[-1] - values[0]) / (times[-1] - times[0])
-    corrected = values[:-1] - rate * (times[:-1] - times[0])
-    return [float(value) for value in corrected], float(abs(values[-1] - values[0]) / abs(values[0]))
+    corrected = [None if value is None else float(value - rate * (time - times[0]))
+                 for value, time in zip(values[:-1], times[:-1])]
+    return corrected, float(abs(values[-1] - values[0]) / abs(values[0]))
+
+
+def ring_reading(t, edges, wave, start, stop, full_swing):
+    """Frequency, swing and mode of a ring over [start, stop].
+
+    The mode is 'stopped' with fewer than two rising edges of the differential output, 'small'
+    below full_swing peak to peak on the ring node, and 'full' otherwise.
+    """
+    swing = peak_to_peak(t, wave, start, stop)
+    if not math.isfinite(swing):
+        raise MeasurementError(f"the ring node is not finite between {start:.4g} and {stop:.4g} s")
+    count = np.count_nonzero((edges > start) & (edges <= stop))
+    if count < 2:
+        return {"freq_hz": None, "swing_v": swing, "mode": "stopped"}
+    frequency = window_frequency(edges, start, stop, least=2)
+    return {"freq_hz": frequency, "swing_v": swing, "mode": "full" if swing >= full_swing else "small"}
+
+
+def full_swing_stretch(modes):
+    """Indices of the longest run of neighbouring 'full' points, the lowest such run on a tie."""
+    best, current = [], []
+    for index, mode in enumerate(modes):
+        if mode not in ("full", "small", "stopped"):
+            raise MeasurementError(f"unknown ring mode {mode!r}")
+        if mode == "full":
+            current.append(index)
+            if len(current) > len(best):
+                best = list(current)
+        else:
+            current = []
+    return best

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import re
 import resource
@@ -27,6 +28,8 @@ VCO_RUN = {"points": 7, "hold": 2.3e-9, "first_hold": 6e-9, "return_hold": 2.6e-
            "step": 15e-12, "first_band": 0, "last_band": BANDS - 1, "push_band": CENTRE_BAND,
            "push_settle": 16e-9, "delta": DELTA}
 VCO_WINDOW = 2.1e-9
+VCO_VECTORS = ("time", "v(outp)", "v(outn)", "v(xvco.p1)", "v(vctrl)")
+FULL_SWING = 0.6
 PUSH_NAMES = ("avdd_low", "avdd_high", "vcore_low", "vcore_high")
 
 # the pump sweep: one settling comparison, then one comparison a skew step
@@ -65,31 +68,66 @@ def vco_level_ends(run):
             for band in range(bands)]
 
 
+def characterise_band(data, ends, band):
+    """One band's tuning curve, kept to its longest stretch of full-swing points."""
+    missing = [name for name in VCO_VECTORS if name not in data]
+    if missing:
+        raise cm.MeasurementError(f"the tuning record holds no {', '.join(missing)}")
+    t = data["time"]
+    edges = cm.rising_edges(t, data["v(outp)"] - data["v(outn)"])
+    readings = [cm.ring_reading(t, edges, data["v(xvco.p1)"], end - VCO_WINDOW, end, FULL_SWING)
+                for end in ends]
+    vctrl = [float(np.mean(data["v(vctrl)"][(t >= end - VCO_WINDOW) & (t <= end)])) for end in ends]
+    frequencies = [reading["freq_hz"] for reading in readings]
+
+    # a ring that changed its mode between the foot and the return shows no drift of one curve
+    if readings[0]["mode"] != "full" or readings[-1]["mode"] != "full":
+        frequencies[-1] = None
+    corrected, drift = cm.drift_corrected(ends, frequencies)
+    points = [dict(reading, vctrl_v=level, freq_hz=frequency)
+              for reading, level, frequency in zip(readings, vctrl, corrected)]
+    used = cm.full_swing_stretch([point["mode"] for point in points])
+    if len(used) < 2:
+        used = []
+    entry = {"band": band,
+             "vctrl_v": [points[index]["vctrl_v"] for index in used],
+             "freq_hz": [points[index]["freq_hz"] for index in used],
+             "swing_min_v": min(point["swing_v"] for point in points),
+             "usable": bool(used),
+             "points": points}
+    return entry, drift
+
+
 def characterise_vco(workdir):
     result = run_deck("vco", VCO_RUN, workdir, ["charac_vco.raw"] + [
         f"charac_vco_push{run}.raw" for run in range(len(PUSH_NAMES))])
     window_low = cm.echoed(result.text, "window_low_v")
     window_high = cm.echoed(result.text, "window_high_v")
     data = read(workdir, "charac_vco.raw")
-    t = data["time"]
-    edges = cm.rising_edges(t, data["v(outp)"] - data["v(outn)"])
 
     bands, drifts = [], []
-    for band, ends in enumerate(vco_level_ends(VCO_RUN)):
-        vctrl, freq, swing = [], [], []
-        for end in ends:
-            start = end - VCO_WINDOW
-            vctrl.append(float(np.mean(data["v(vctrl)"][(t >= start) & (t <= end)])))
-            freq.append(cm.window_frequency(edges, start, end, least=2))
-            swing.append(cm.peak_to_peak(t, data["v(xvco.p1)"], start, end))
-        corrected, drift = cm.drift_corrected(ends, freq)
-        drifts.append(drift)
-        bands.append({"band": VCO_RUN["first_band"] + band, "vctrl_v": vctrl[:-1],
-                      "freq_hz": corrected, "swing_min_v": min(swing)})
-    log(f"bands {bands[0]['freq_hz'][0] / 1e6:.0f} to {bands[-1]['freq_hz'][-1] / 1e6:.0f} MHz, "
-        f"largest drift inside a band {max(drifts) * 100:.2f}%")
+    for number, ends in enumerate(vco_level_ends(VCO_RUN)):
+        band = VCO_RUN["first_band"] + number
+        entry, drift = characterise_band(data, ends, band)
+        bands.append(entry)
+        if drift is not None:
+            drifts.append(drift)
+        modes = [point["mode"] for point in entry["points"]]
+        if modes.count("full") < len(modes):
+            log(f"band {band}: " + " ".join(
+                f"{point['vctrl_v']:.2f} V {point['mode']}" for point in entry["points"])
+                + ("" if entry["usable"] else ", unusable"))
+        if drift is None:
+            log(f"band {band}: no drift correction, because the foot or its return is not at full swing")
+    usable = [entry for entry in bands if entry["usable"]]
+    if not usable:
+        raise cm.MeasurementError("no band runs at full swing at two or more vctrl points")
+    log(f"bands {usable[0]['freq_hz'][0] / 1e6:.0f} to {usable[-1]['freq_hz'][-1] / 1e6:.0f} MHz "
+        f"at full swing, largest drift inside a band "
+        + (f"{max(drifts) * 100:.2f}%" if drifts else "not measured"))
 
     # output levels for the divider's drive
+    t = data["time"]
     last = vco_level_ends(VCO_RUN)[CENTRE_BAND][VCO_RUN["points"] // 2]
     inside = (t >= last - VCO_WINDOW) & (t <= last)
     levels = (float(np.max(data["v(outp)"][inside])), float(np.min(data["v(outp)"][inside])))
@@ -108,7 +146,7 @@ def characterise_vco(workdir):
         "push_avdd_hz_per_v": cm.central_slope(pushed["avdd_low"], pushed["avdd_high"], DELTA),
         "push_vcore_hz_per_v": cm.central_slope(pushed["vcore_low"], pushed["vcore_high"], DELTA),
     }
-    return vco, levels, max(drifts)
+    return vco, levels, max(drifts) if drifts else float("nan")
 
 
 # divider
@@ -350,10 +388,14 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     centre_band = vco["bands"][CENTRE_BAND]
+    usable = [band for band in vco["bands"] if band["usable"]]
+    modes = [point["mode"] for band in vco["bands"] for point in band["points"]]
     figures = {
-        "fmin_mhz": vco["bands"][0]["freq_hz"][0] / 1e6,
-        "fmax_mhz": vco["bands"][-1]["freq_hz"][-1] / 1e6,
-        "f_centre_b8_mhz": centre_band["freq_hz"][len(centre_band["freq_hz"]) // 2] / 1e6,
+        "fmin_mhz": min(band["freq_hz"][0] for band in usable) / 1e6,
+        "fmax_mhz": max(band["freq_hz"][-1] for band in usable) / 1e6,
+        "vco_small_swing_points": modes.count("small"),
+        "vco_stopped_points": modes.count("stopped"),
+        "vco_unusable_bands": len(vco["bands"]) - len(usable),
         "swing_min_v": min(band["swing_min_v"] for band in vco["bands"]),
         "window_low_v": vco["window_low_v"],
         "push_avdd_mhz_per_v": vco["push_avdd_hz_per_v"] / 1e6,
@@ -365,7 +407,6 @@ def main():
         "sampler_offset_ps": pfd["sampler_offset_s"] * 1e12,
         "trim_step_ps": pfd["trim_step_s"] * 1e12,
         "sampler_sense_ok": int(polarity_ok),
-        "vco_drift_pct": drift * 100,
         "iup_scale1_centre_ua": cp["up_a"][1][PUMP_POINTS // 2] * 1e6,
         "idn_scale1_centre_ua": cp["dn_a"][1][PUMP_POINTS // 2] * 1e6,
         "pump_zero_skew_scale1_centre_ps": pump_fits[1][PUMP_POINTS // 2]["zero_skew_s"] * 1e12,
@@ -373,6 +414,16 @@ def main():
         "lpf_r_kohm": parameters["lpf"]["r_ohm"] / 1e3,
         "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime,
     }
+    centre = centre_band["points"][VCO_RUN["points"] // 2]["freq_hz"]
+    if centre is None:
+        log("no figure f_centre_b8_mhz, because the ring is stopped there")
+    else:
+        figures["f_centre_b8_mhz"] = centre / 1e6
+    if math.isnan(drift):
+        log("no figure vco_drift_pct, because no band has its foot and return at full swing")
+    else:
+        figures["vco_drift_pct"] = drift * 100
+
     # the model and loop benches run this script too, so every figure carries its own prefix
     measure.print_figures({f"charac_{name}": value for name, value in figures.items()})
 

@@ -248,6 +248,19 @@ def test_drift_is_taken_out_in_either_direction():
         assert drift == pytest.approx(abs(rate) * 6e-9 / 1.70e9, rel=1e-9)
 
 
+def test_drift_keeps_a_stopped_point_and_needs_both_ends():
+    times = [6e-9, 8e-9, 10e-9, 12e-9]
+    corrected, drift = cm.drift_corrected(times, [1.0e9, None, 1.2e9, 1.06e9])
+    assert corrected[1] is None
+    assert corrected[2] == pytest.approx(1.2e9 - 1e16 * 4e-9)
+    assert drift == pytest.approx(0.06)
+    for values in ([None, 1.1e9, 1.2e9, 1.06e9], [1.0e9, 1.1e9, 1.2e9, None]):
+        corrected, drift = cm.drift_corrected(times, values)
+        assert drift is None and corrected == values[:-1]
+    with pytest.raises(cm.MeasurementError):
+        cm.drift_corrected(times, [1.0e9, float("nan"), 1.2e9, 1.0e9])
+
+
 def test_level_ends_follow_the_deck():
     run = dict(characterise.VCO_RUN, points=7, hold=2.5e-9, first_hold=8e-9, return_hold=4e-9,
                settle=20e-9, first_band=0, last_band=15)
@@ -259,6 +272,104 @@ def test_level_ends_follow_the_deck():
     assert ends[0][-1] == pytest.approx(12e-9 + span)
     assert ends[15][-1] == pytest.approx(12e-9 + 16 * span)
     assert ends[1][0] - ends[0][-1] == pytest.approx(8e-9)
+
+
+# ring modes and the usable part of a band
+
+def test_ring_reading_tells_full_small_and_stopped_apart():
+    t, v = sine(1.7e9, 6e-9)
+    edges = cm.rising_edges(t, v)
+    full = cm.ring_reading(t, edges, 0.35 * v, 3e-9, 6e-9, 0.6)
+    assert full["mode"] == "full"
+    assert full["freq_hz"] == pytest.approx(1.7e9, rel=1e-4)
+    assert full["swing_v"] == pytest.approx(0.7, abs=1e-3)
+    small = cm.ring_reading(t, edges, 0.25 * v, 3e-9, 6e-9, 0.6)
+    assert small["mode"] == "small" and small["freq_hz"] == pytest.approx(1.7e9, rel=1e-4)
+
+    # a ring that latches after 3 ns keeps one edge in the window
+    latched = np.where(t < 3.3e-9, v, 0.27)
+    edges = cm.rising_edges(t, latched)
+    stopped = cm.ring_reading(t, edges, latched, 3e-9, 6e-9, 0.6)
+    assert stopped["mode"] == "stopped" and stopped["freq_hz"] is None
+
+
+def test_ring_reading_of_a_garbled_node_fails():
+    t, v = sine(1.7e9, 6e-9)
+    edges = cm.rising_edges(t, v)
+    with pytest.raises(cm.MeasurementError):
+        cm.ring_reading(t, edges, np.where(t > 4e-9, np.nan, v), 3e-9, 6e-9, 0.6)
+    with pytest.raises(cm.MeasurementError):
+        cm.ring_reading(t, edges, v, 7e-9, 8e-9, 0.6)
+
+
+@pytest.mark.parametrize("modes, used", [
+    (["full", "full", "small", "full"], [0, 1]),
+    (["small", "full", "small", "full", "full", "full", "stopped"], [3, 4, 5]),
+    (["full", "stopped", "full"], [0]),
+    (["stopped", "small", "small"], []),
+])
+def test_full_swing_stretch(modes, used):
+    assert cm.full_swing_stretch(modes) == used
+
+
+def test_full_swing_stretch_rejects_an_unknown_mode():
+    with pytest.raises(cm.MeasurementError):
+        cm.full_swing_stretch(["full", "fast"])
+
+
+def band_record(frequencies, swings, step=2e-12):
+    """Band 0 of a tuning run with each level at its own frequency and ring swing, 0 Hz for a
+    stopped ring, and its level ends."""
+    ends = characterise.vco_level_ends(characterise.VCO_RUN)[0]
+    t = np.arange(0, ends[-1] + step, step)
+    level = np.searchsorted(ends, t).clip(0, len(ends) - 1)
+    frequency = np.asarray(frequencies)[level]
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    differential = np.where(frequency > 0, np.sin(phase), 0.3)
+    swing = np.asarray(swings)[level]
+    record = {"time": t, "v(outp)": 1.8 + 0.2 * differential, "v(outn)": 1.8 - 0.2 * differential,
+              "v(xvco.p1)": 1.2 + swing / 2 * differential, "v(vctrl)": 1.4 + 0.15 * (level % 7)}
+    return record, ends
+
+
+def test_band_keeps_only_its_full_swing_points():
+    frequencies = [1.50e9, 1.60e9, 1.70e9, 1.80e9, 3.5e9, 0.0, 0.0, 1.50e9]
+    swings = [0.75, 0.72, 0.68, 0.64, 0.30, 0.0, 0.0, 0.75]
+    entry, drift = characterise.characterise_band(*band_record(frequencies, swings), 15)
+    assert entry["band"] == 15 and entry["usable"]
+    assert entry["freq_hz"] == pytest.approx(frequencies[:4], rel=2e-3)
+    assert entry["vctrl_v"] == pytest.approx([1.4, 1.55, 1.7, 1.85], abs=1e-3)
+    assert [point["mode"] for point in entry["points"]] == ["full"] * 4 + ["small"] + ["stopped"] * 2
+    assert entry["points"][4]["freq_hz"] == pytest.approx(3.5e9, rel=2e-3)
+    assert entry["points"][5]["freq_hz"] is None
+    assert entry["swing_min_v"] < 0.05
+    assert drift == pytest.approx(0.0, abs=2e-3)
+
+
+def test_band_that_returns_in_another_mode_keeps_its_readings():
+    frequencies = [1.50e9, 1.60e9, 1.70e9, 1.80e9, 1.90e9, 2.0e9, 2.1e9, 4.5e9]
+    swings = [0.75, 0.72, 0.68, 0.64, 0.63, 0.62, 0.62, 0.1]
+    entry, drift = characterise.characterise_band(*band_record(frequencies, swings), 4)
+    assert drift is None
+    assert entry["freq_hz"] == pytest.approx(frequencies[:7], rel=2e-3)
+
+
+def test_band_that_runs_at_one_point_is_unusable():
+    frequencies = [0.0, 0.0, 0.0, 0.0, 0.0, 2.2e9, 0.0, 0.0]
+    swings = [0.0, 0.0, 0.0, 0.0, 0.0, 0.7, 0.0, 0.0]
+    entry, drift = characterise.characterise_band(*band_record(frequencies, swings), 0)
+    assert not entry["usable"] and entry["vctrl_v"] == [] and entry["freq_hz"] == []
+    assert drift is None
+
+
+def test_band_record_without_its_ring_node_fails():
+    record, ends = band_record([1.5e9] * 8, [0.7] * 8)
+    del record["v(xvco.p1)"]
+    with pytest.raises(cm.MeasurementError):
+        characterise.characterise_band(record, ends, 3)
+    record, ends = band_record([1.5e9] * 8, [0.7] * 8)
+    with pytest.raises(cm.MeasurementError):
+        characterise.characterise_band(record, [end + 40e-9 for end in ends], 3)
 
 
 def tri_state_charge(skews, up, dn, reset_width):
