@@ -80,9 +80,16 @@ def loop_figures(model, blocks):
         peakings.append(peaking)
     harness.log(f"worst spur {worst_spur:.1f} dBc at {worst[0] / 2e6:.1f} MHz LO, "
                 f"{worst[1] / 1e3:.0f} kHz offset")
-    return {"spur_dbc": worst_spur, "bw_min_mhz": min(bandwidths) / 1e6,
-            "bw_max_mhz": max(bandwidths) / 1e6, "peaking_db": max(peakings),
-            "unlocked_channels": unlocked, "spur_channel_mhz": worst[0] / 2e6}
+    figures = {"spur_dbc": worst_spur, "bw_min_mhz": min(bandwidths) / 1e6,
+               "bw_max_mhz": max(bandwidths) / 1e6, "unlocked_channels": unlocked,
+               "spur_channel_mhz": worst[0] / 2e6}
+
+    # a missing figure fails its row, where a crash would withhold every other figure
+    if peakings:
+        figures["peaking_db"] = max(peakings)
+    else:
+        harness.log("no channel has loop gain at its lock point, so no peaking figure")
+    return figures
 
 
 def relock_us(model, f_vco):

@@ -115,6 +115,11 @@ package lindrel_model_pkg;
         return vcore_v + ripple_vcore_v * ripple_wave(t);
     endfunction
 
+    // a band loaded without points is one whose ring does not run at full swing
+    function automatic bit band_runs(int band);
+        return band_points[band] >= 2;
+    endfunction
+
     // tuning curve of a band, flat outside the measured points
     function automatic int tuning_segment(int band, real v);
         int last;
@@ -128,6 +133,8 @@ package lindrel_model_pkg;
     function automatic real tuning_frequency(int band, real v);
         int i;
         int last;
+        if (!band_runs(band))
+            return 0.0;
         last = band_points[band] - 1;
         if (v <= band_vctrl_v[band][0])
             return band_freq_hz[band][0];
@@ -142,6 +149,8 @@ package lindrel_model_pkg;
     function automatic real tuning_slope(int band, real v);
         int i;
         int last;
+        if (!band_runs(band))
+            return 0.0;
         last = band_points[band] - 1;
         if (v <= band_vctrl_v[band][0] || v >= band_vctrl_v[band][last])
             return 0.0;
@@ -292,7 +301,8 @@ package lindrel_model_pkg;
             $fatal(1, "model parameters: %s must open with band_points %0d", path, BANDS);
         for (int band = 0; band < BANDS; band++) begin
             items = $fscanf(file, "%d", band_points[band]);
-            if (items != 1 || band_points[band] < 2 || band_points[band] > MAX_POINTS)
+            if (items != 1 || band_points[band] == 1 || band_points[band] < 0
+                || band_points[band] > MAX_POINTS)
                 $fatal(1, "model parameters: bad point count for band %0d", band);
         end
         items = $fscanf(file, "%s %d", name, count);

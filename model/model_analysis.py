@@ -46,6 +46,8 @@ def tuning(params_records, band, vctrl):
     """Frequency and slope of a band's tuning curve at vctrl, as the model interpolates it."""
     v = np.asarray(params_records[f"band{band}_vctrl_v"])
     f = np.asarray(params_records[f"band{band}_freq_hz"])
+    if v.size == 0:
+        return 0.0, 0.0
     if vctrl <= v[0]:
         return float(f[0]), 0.0
     if vctrl >= v[-1]:

@@ -93,11 +93,17 @@ def check_params(params):
         where = f"vco.bands[{index}]"
         if not isinstance(entry, dict) or entry.get("band") != index:
             raise ParameterError(f"{where} is not band {index}")
-        vctrl = _list(_field(entry, "vctrl_v", where), f"{where}.vctrl_v", least=7)
+        # a curve is kept to its full-swing points, and a band without two of them is loaded
+        # with none, which the model runs as a stopped ring
+        usable = entry.get("usable", True)
+        if not isinstance(usable, bool):
+            raise ParameterError(f"{where}.usable is not true or false")
+        least, most = (2, None) if usable else (0, 0)
+        vctrl = _list(_field(entry, "vctrl_v", where), f"{where}.vctrl_v", least=least, length=most)
         freq = _list(_field(entry, "freq_hz", where), f"{where}.freq_hz", length=len(vctrl))
         _number(_field(entry, "swing_min_v", where), f"{where}.swing_min_v")
         _ascending(vctrl, f"{where}.vctrl_v")
-        if min(freq) <= 0:
+        if freq and min(freq) <= 0:
             raise ParameterError(f"{where}.freq_hz holds a frequency at or below zero")
         records[f"band{index}_vctrl_v"] = vctrl
         records[f"band{index}_freq_hz"] = freq

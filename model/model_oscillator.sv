@@ -170,7 +170,7 @@ module model_oscillator
 
     always @(en or band or segment_changed) begin
         advance_to(now_s());
-        used_en = en;
+        used_en = en && band_runs(int'(band));
         used_band = int'(band);
         used_segment = segment;
         predict();

@@ -108,6 +108,40 @@ def test_loader_rejects_garbled(arith, tmp_path, damage):
     assert "loaded" not in result.stdout
 
 
+def stopped_band_params():
+    """Stand-in parameters with band 12 stopped and band 3 kept to its lowest three points."""
+    params = json.loads(STANDIN.read_text())
+    bands = params["vco"]["bands"]
+    bands[12].update(vctrl_v=[], freq_hz=[], usable=False)
+    bands[3].update(vctrl_v=bands[3]["vctrl_v"][:3], freq_hz=bands[3]["freq_hz"][:3], usable=True)
+    return params
+
+
+def test_loader_reads_a_stopped_and_a_short_band(arith, tmp_path):
+    records = harness.check_params(stopped_band_params())
+    assert records["band_points"][12] == 0 and records["band_points"][3] == 3
+    assert analysis.tuning(records, 12, 1.8) == (0.0, 0.0)
+    path = tmp_path / "params.txt"
+    harness.write_records(records, path)
+    result = subprocess.run([str(arith), "+mode=load", f"+params={path}"], capture_output=True,
+                            text=True)
+    assert result.returncode == 0 and "loaded" in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["points_of_a_stopped_band", "one_point", "usable_word"])
+def test_stopped_band_markers_garbled(damage):
+    params = stopped_band_params()
+    bands = params["vco"]["bands"]
+    if damage == "points_of_a_stopped_band":
+        bands[12].update(vctrl_v=[1.5, 1.6], freq_hz=[2.0e9, 2.1e9])
+    elif damage == "one_point":
+        bands[3].update(vctrl_v=bands[3]["vctrl_v"][:1], freq_hz=bands[3]["freq_hz"][:1])
+    else:
+        bands[12]["usable"] = "no"
+    with pytest.raises(harness.ParameterError):
+        harness.check_params(params)
+
+
 def test_loader_rejects_missing_file(arith, tmp_path):
     result = subprocess.run([str(arith), "+mode=load", f"+params={tmp_path / 'none.txt'}"],
                             capture_output=True, text=True)
