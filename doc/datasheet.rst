@@ -1293,7 +1293,11 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
        comes from the rising edges of the last 2.1 ns of each level. The return shows how far
        the ring's own bias drifted inside the band, and that drift, taken as linear in time, is
        removed from every level. ``swing_min_v`` is the least peak-to-peak swing of ring node
-       ``p1``.
+       ``p1``. Every level is kept under ``points`` with its mode: full swing (at least 0.6 V on
+       ``p1``), small swing, or stopped (fewer than two rising edges, frequency null). The curve
+       in ``vctrl_v`` and ``freq_hz`` holds the band's longest stretch of full-swing levels, and
+       a band with fewer than two has ``usable`` false and empty lists, which the model runs as a
+       stopped ring. The drift is not removed where the foot or its return is not at full swing.
    * - ``window_low_v``, ``window_high_v``
      - The replica's low level plus the threshold of an lv NMOS at 10 uA, and avdd - 0.25 V.
    * - ``precharge_v``

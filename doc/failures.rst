@@ -601,3 +601,29 @@ Four pumps in one deck
    The first deck of that run held four PFDs, pumps and filters, one a scale, and its operating
    point failed in gmin and source stepping (the filled deck run by hand at fast). Each scale
    now runs alone in its own transient, as the pfd_cp bench drives its pump.
+
+Ring stopped at fast in the tuning run
+   At fast the single tuning run read band 2 at 1731 MHz at the window foot and at 2468 MHz on
+   its return to the foot 16 ns later. Band 3 then started in a small-swing mode near 5.6 GHz
+   and stopped, and the ring stayed stopped through bands 4 to 15, because the kick at the start
+   of each band does not restart it. The script stopped on a level with no edges (model bench,
+   fast, clean-clone run on a764518). Each level is now read as full swing, small swing (below
+   0.6 V peak to peak on ring node ``p1``, the vco bench's figure) or stopped (fewer than two
+   rising edges), and every level is recorded with its mode. A band's tuning curve keeps its
+   longest stretch of full-swing levels, and a band with fewer than two is loaded into the model
+   as a stopped ring. The drift correction is left out where the foot or its return is not at
+   full swing, because the two readings then belong to different modes. Starting each band from
+   its own operating point was tried and not kept. At fast bands 6 and 8 to 15 then started in
+   small-swing modes of 2.1 to 6.2 GHz, and at typ band 15 read at most 2529 MHz against 2838 MHz
+   in the single run, because the ring's bias was still settling, and the run cost 408 s of CPU
+   (tuning deck run by hand at typ and fast).
+
+Tuning run without an operating point in a mismatch sample
+   In mismatch sample 2 the first operating point of the tuning deck failed in the bias core
+   (self-heating HBT ``xbias.xq1`` named, transient operating point too), and the window floor
+   was read from an empty vector (model bench, typ sample 2, clean-clone run on a764518). The
+   deck now gives ``.nodeset`` hints for the bias core, the ring's bias block and its reference
+   filters, from the typical operating point. The ring's own nodes and the nodes that follow the
+   band take none. The floor's operating points of sample 2 then converge in 8 s, where the
+   earlier deck spent 184 s before it failed, and at typ the window reads as before (1.36075 to
+   2.25 V) (the deck's operating points run by hand at typ and typ sample 2).
