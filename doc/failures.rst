@@ -627,3 +627,11 @@ Tuning run without an operating point in a mismatch sample
    band take none. The floor's operating points of sample 2 then converge in 8 s, where the
    earlier deck spent 184 s before it failed, and at typ the window reads as before (1.36075 to
    2.25 V) (the deck's operating points run by hand at typ and typ sample 2).
+
+Short tuning curves read with band 0's point count
+   The first parameter file with a band kept to three full-swing levels was refused by the
+   model's loader, which expected seven values for that band (model loader test, stand-in
+   parameters with band 3 cut to three levels). The loader looked up a record's count through
+   two index parses joined by an "or", which Verilator evaluated on both sides, so the second
+   parse left the index at -1 and band 0's count was read for every band. Each parse is now
+   its own test. Every band had seven points before, which hid it.

@@ -278,8 +278,11 @@ package lindrel_model_pkg;
         if (name == "pump_vctrl_v" || indexed(name, "pump_up", "_a", SCALES, number)
             || indexed(name, "pump_dn", "_a", SCALES, number))
             return pump_points;
-        if (indexed(name, "band", "_vctrl_v", BANDS, number)
-            || indexed(name, "band", "_freq_hz", BANDS, number))
+        // one test a statement, because Verilator evaluated both sides of an "or" of these
+        // calls and the second left number at -1, which read band 0's count for every band
+        if (indexed(name, "band", "_vctrl_v", BANDS, number))
+            return band_points[number];
+        if (indexed(name, "band", "_freq_hz", BANDS, number))
             return band_points[number];
         return 1;
     endfunction

@@ -100,7 +100,8 @@ def check_params(params):
             raise ParameterError(f"{where}.usable is not true or false")
         least, most = (2, None) if usable else (0, 0)
         vctrl = _list(_field(entry, "vctrl_v", where), f"{where}.vctrl_v", least=least, length=most)
-        freq = _list(_field(entry, "freq_hz", where), f"{where}.freq_hz", length=len(vctrl))
+        freq = _list(_field(entry, "freq_hz", where), f"{where}.freq_hz", least=0,
+                     length=len(vctrl))
         _number(_field(entry, "swing_min_v", where), f"{where}.swing_min_v")
         _ascending(vctrl, f"{where}.vctrl_v")
         if freq and min(freq) <= 0:
