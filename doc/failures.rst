@@ -365,10 +365,11 @@ Slow approach from the early side at slow (open)
    slow, in the clean-clone run on 9e881c9). The linear loop at the same pump scale and gain has its
    slowest pole at 422 ns and leaves 2.0 ppm after six of its time constants. Typ approaches the
    same way from -165 ps but had flattened by its window (0.02 ppm). A pump whose net charge
-   rises less per picosecond on the early side would lower the loop gain there, but at typ that
-   shows at scales 0 and 1 only (early and late slopes 48 and 85 uA at scale 0, 163 and 162 uA
-   at scale 3, model bench, typ), slow runs at scale 3, and the pump has no sweep at slow yet, so
-   the cause is not known. A longer window would hide the approach rather than mend it.
+   rises less per picosecond on the early side would lower the loop gain there, but the weak
+   early slope first measured at typ was the characterisation's first comparison still settling
+   (see the note on the weak early pump slope), and the slow pump's memory at the window top,
+   about 0.55 a cycle, is far too short for 0.66 us, so the cause is not known. A longer window
+   would hide the approach rather than mend it.
 
 Ten-cycle probe stopped by the ring's own hints
    In the clean-clone run on 9e881c9 the ten-cycle probe stopped with a time step too small
