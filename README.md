@@ -66,12 +66,24 @@ figures below were read from that run's record with the bench's own functions.
 | cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA | cp bench |
 | logic_bench, failed checks | 0 | 0 of 51 | logic bench, model on stand-in parameters |
 | logic_reset, unknown output bits | 0 | 0 | logic bench, Icarus |
-| spur, bw_low, bw_high, peaking, relock, ripple rows | as specified | see the pending list; the characterisation now stops at slow | model bench |
+| spur, bw_low, bw_high, peaking, relock, ripple rows | as specified | see below and the pending list; the characterisation stops at fast | model bench |
 
-The model rows on the pump as characterised since commit a0f75b6 read, at typ only (model bench by
-`signoff sim`, characterisation a0f75b6): spur -35.3 dBc, bandwidth 0.64 to 2.17 MHz, peaking
-2.98 dB, relock 5.02 us, cold start 30.9 us, 0.11 s of CPU a channel, every channel locked. The
-clean-clone run above still had the earlier pump characterisation, under which no channel locked.
+The model rows read as follows (model bench by `signoff sim` on b2bec4c, every figure from the
+model with parameters characterised on the schematic at the corner):
+
+| Row | typ | slow |
+|---|---|---|
+| spur | -41.6 dBc | -35.6 dBc, 129 channels without lock |
+| bw_low, bw_high | 0.64, 2.33 MHz | 0, 3.80 MHz |
+| peaking | 2.96 dB | 1.48 dB |
+| ripple_avdd, ripple_vcore | 463, 18.0 ps | 1552, 26.7 ps |
+| relock | 5.03 us | 30.0 us |
+| cold start | 30.8 us | 64.1 us |
+| CPU a channel | 0.09 s | 0.25 s |
+
+At slow the characterised bands 13 and 14 leave a gap from 1786 to 1855 MHz, so the channels
+from 902 MHz up find no lock. At fast the characterisation stops at the pump deck's operating
+point.
 
 Every row that is missed or has no figure stands in `signoff/pending` with its reason, among them
 jitter, standby current, the flow rows, model agreement and lock at slow and fast.
