@@ -39,7 +39,14 @@ xop pgate pgate avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12
 xpass vring pgate avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u m=70 $ up to 4.9 mA with 0.7 V across it
 xcv vring vss cap_cmim w=100u l=100u $ 15 pF, dominant pole and bypass for the ring current
 xpoff pgate enh avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ shuts the pass device when en is low
-xdown vring enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ empties vring in about 0.1 us, about as fast as the pump pulls vctrl down
+xdown vring enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ holds vring at vss once the pass device is shut
+
+* vctrl pull-down in reset
+* vctrl must fall before the ring outputs do, because the pump's own discharge takes a few hundred ns
+* while the tails empty vring within nanoseconds, and the active-resistor gates would see vctrl against vss
+xdisp disg enh avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ inverts enh, so the pull-down gate swings to avdd
+xdisn disg enh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ holds the pull-down off while en is high
+xvdis vctrl disg vss vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ a few mA empty the 4 pF on vctrl in a few ns, then holds it within tens of mV against the zero node
 
 * cascode bias
 xcs vcasc pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA
@@ -96,6 +103,7 @@ cw_vcasc vcasc vss 10f
 cw_vbase vbase vss 20f
 cw_vhigh vhigh vss 10f
 cw_pgate pgate vss 10f
+cw_disg disg vss 5f
 cw_vrep vrep vss 5f
 .ends
 
