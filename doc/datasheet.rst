@@ -847,21 +847,110 @@ Power-down and reset
 ~~~~~~~~~~~~~~~~~~~~
 
 When ring_en is low, a level-shifted copy of en pulls the pass device's gate to avdd, vring is
-pulled to vss in about 0.1 us, and vbp is tied to vring, so that the load gates follow it down.
+pulled to vss, and vbp is tied to vring, so that the load gates follow it down. The same level
+shifter drives an hv inverter whose output turns on an sg13_hv NMOS (10/0.45 um) from vctrl to
+vss. It empties the 4 pF on vctrl within a few nanoseconds, before the tails have emptied vring,
+and then holds vctrl near vss against the integrating capacitor. Without it the ring outputs
+fell under active-resistor gates that were still at vctrl, because the pump's own discharge
+switch takes a few hundred nanoseconds. The pull-down is off whenever ring_en is high, in standby
+too. Its leakage into the filter has not been measured.
+
 The tail reference and the vring reference stay biased in reset. The vring reference is taken
 from its own copy of the V_be + 0.8 V string, because the ring bases pull the first string down
 while vring is low. With both references charged, vring returns to 1.55 V within about 20 ns of
 ring_en at typ (a part run of the reset deck), so vctrl can be precharged after the logic's
 short hold.
 
-The reset bench (``benches/reset.sp``) runs the bias block, oscillator in band 15, pump and
-filter as transistors, with ring_en, vctrl_dis, vctrl_pre, pump_en and up driven through kit
-inverters in the sequence the logic drives them: ring_en rises, vctrl_dis is released three
-reference cycles later together with the precharge, the pump then drives vctrl to its ceiling,
-and ring_en, vctrl_dis and pump_en change together on one reference edge for the reset. It
-prints the largest voltage from any lv gate of the ring to its source or drain in each phase.
-In this revision the deck stops with a time step too small at the release of vctrl_dis, so it
-prints no figure yet.
+The reset bench (``benches/reset.sp``) runs the bias block, the oscillator in band 15, the pump
+at x1.4 and the filter as transistors. ring_en, vctrl_dis, vctrl_pre, pump_en and up come from
+sources through 1 kOhm and kit inverters, on reference-cycle edges with 100 ps ramps, in the
+order that the logic drives them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Reference cycles
+     - Lines high
+   * - reset
+     - 2
+     - vctrl_dis
+   * - RING
+     - 8
+     - ring_en, vctrl_dis
+   * - precharge
+     - 6
+     - ring_en, vctrl_pre
+   * - pump to the ceiling
+     - 24
+     - ring_en, pump_en, up
+   * - reset
+     - 10
+     - vctrl_dis
+   * - RING after the release
+     - 6
+     - ring_en, vctrl_dis
+
+The logic holds RING for 16 cycles and precharges for at least 64, and the deck shortens both to
+stay within its 30 minutes. The integrating capacitor starts at the pump ceiling (avdd - 0.25 V),
+as when a reset from the top of the window is released at once, because from empty the pump
+would need about a microsecond more to reach the ceiling. The pump's up current only builds up
+about 150 ns after pump_en, so the pump phase is 24 cycles long. A kick of 200 uA for 100 ps into
+one ring node 30 ns after each rise of ring_en starts the ring, and the time step is limited to
+17 ps. Every lv device of the ring cells, the replica, the vctrl followers, the buffer's tail
+switch and the pins of the kit cells is compared gate to drain and gate to source, and the deck
+prints the largest value in each phase and names the device that gave the largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - typ
+     - slow
+     - fast
+   * - largest lv gate voltage (reset_gate_stress, at most 1.65 V)
+     - 1.610 V
+     - not run
+     - 1.443 V (earlier deck, see below)
+   * - device and time of the largest
+     - ring_bias xvf, vctrl to its drain, at the reset (625 ns)
+     -
+     - cell 1 xrb, vctrl to bp, in RING after the release (719 ns)
+   * - start-up, precharge
+     - 1.368 V, 1.345 V
+     -
+     - 1.322 V, 1.382 V
+   * - window, reset, RING after the release
+     - 1.610 V, 1.610 V, 1.387 V
+     -
+     - 1.262 V, 1.434 V, 1.443 V
+   * - highest vctrl
+     - 2.431 V
+     -
+     - 1.912 V
+   * - vring before the precharge, ring swing at p1
+     - 1.554 V, 0.744 V
+     -
+     - 1.498 V, 0.304 V
+   * - vring and vctrl at the end of the reset
+     - 0.3 mV, 26 mV
+     -
+     - 0.0 mV, 16 mV
+
+The figures come from the schematic with estimated wire loads, run by ``signoff sim
+signoff/lindrel.toml reset --corner CORNER -j 1``. The typ column is the deck above. The fast
+column comes from the same deck with 10 cycles of pumping instead of 24, in which vctrl peaked at
+1.91 V and never reached the ceiling, and in which the ring swung only 0.30 V with vctrl at vss.
+Slow has not been run on this deck. At typ the pump held on drives vctrl to 2.43 V, above the
+2.25 V ceiling of the window, and the largest voltage is then the vctrl follower's gate against
+its drain, which xvk holds near 0.8 V. The reset adds nothing above that, because the pull-down
+takes vctrl away before the ring outputs fall.
+
+Because the integrating capacitor starts charged, the discharge switch holds vctrl somewhat above
+vss in the first RING phase, and the RING phase after the release is too short for vring and vbp
+to settle. The first full run of the deck, with an empty filter, 16 cycles of RING and the ring
+settled for 70 cycles after the release (typ, before the pull-down on vctrl), read 1.528 V in
+RING and 1.536 V after the release, an active resistor on vctrl against a ring output at vring.
 
 Logic
 -----

@@ -107,11 +107,46 @@ Operating points of the vco bench at fast (open at the cold crossing)
    and cold crossing this is not enough: 9 of the first 36 points still stop or start from the
    fallback (vco bench, slow at -40 C), where the nodesets lie 0.13 V from the cold V_be.
 
-Reset deck stopping at the release of vctrl_dis (open)
-   The standalone reset deck stops with a time step too small at the instant vctrl_dis is
-   released (78 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop with
-   it, and slower edges, gear integration, a looser reltol and self-heating on the replica did
-   not help, so no gate figure is printed yet.
+Reset deck stopping at the release of vctrl_dis
+   The standalone reset deck stopped with a time step too small at the instant vctrl_dis was
+   released (78.125 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop
+   with it, and slower edges, gear integration, a looser reltol and self-heating on the replica
+   did not help. The deck limited the step to 10 ps, and with the ring running every step took
+   that limit, so the time points lay on a 10 ps grid that met the edge exactly. The last step
+   before the edge was then of rounding size, and Newton failed on the saturated replica HBT at
+   that step and at every shorter one. The circuit was not at fault: a breakpoint at 70 ns, off
+   the grid, passed, and so did the release moved 3 ps off the grid and the 10 ps limit changed
+   to 9.7 ps (part runs of the deck to 80 ns, typ). The deck now limits the step to 17 ps, which
+   puts its grid half a picosecond off every edge, and it runs at every corner.
+
+vctrl left high while the ring collapsed in reset
+   In the first full run of the reset deck the reset came with vctrl at 1.40 V and read 1.45 V
+   from the gate of an active resistor on vctrl to the ring outputs 3.4 ns later (reset deck,
+   typ). The tails empty vring within nanoseconds once the pass device is shut, while the pump's
+   discharge switch, an hv device on a vcore gate, takes a few hundred nanoseconds to empty the
+   filter, so the outputs fall under a gate that is still at vctrl. From the pump ceiling this
+   would exceed 2 V. ring_bias now has its own pull-down on vctrl, an sg13_hv NMOS driven to avdd
+   from the enable's level shifter, which empties the 4 pF on vctrl within a few nanoseconds of
+   ring_en falling and holds it near vss against the integrating capacitor.
+
+Pump short of the ceiling in the reset deck
+   In the same run the pump was held on for 20 reference cycles after 10 cycles of precharge, and
+   vctrl reached only 1.40 V (reset deck, typ). The precharge had lifted the integrating
+   capacitor to 0.26 V, and vctrl leads that node only by the pump current times the zero
+   resistor. The integrating capacitor now starts at the pump ceiling, as when a reset from the
+   top of the window is released at once. With 10 cycles of pumping vctrl then peaked at 1.91 V
+   just after pump_en and fell back (reset deck, fast). A run of the pump and filter alone at
+   fast showed why: the pump's up source gate (vbp) was still at 1.97 V, near avdd, 150 ns after
+   pump_en, so no up current flowed yet. The pump now stays on for 24 cycles, and vctrl reaches
+   2.43 V (reset deck, typ). Fast and slow have not been run with it.
+
+Ring resting at its balanced point at fast (open)
+   In band 15 at fast the ring did not start after ring_en, and p1 moved only 49 mV peak to peak
+   before the release of vctrl_dis (reset deck, fast), so the gate voltages came from a ring that
+   never swung. A kick of 200 uA for 100 ps into one ring node 30 ns after each rise of ring_en,
+   as in the vco bench, raised that to 0.30 V peak to peak, still well short of the 0.8 V design
+   swing. Whether the ring with vctrl at vss runs in a small-swing mode there, as band 0 did in
+   the ten-cycle run at fast, has not been examined.
 
 Reset bench without an operating point at fast
    The first reset bench borrowed the loop bench's operating-point hints, which did not converge
