@@ -117,17 +117,19 @@ Reset deck stopping at the release of vctrl_dis
    that step and at every shorter one. The circuit was not at fault: a breakpoint at 70 ns, off
    the grid, passed, and so did the release moved 3 ps off the grid and the 10 ps limit changed
    to 9.7 ps (part runs of the deck to 80 ns, typ). The deck now limits the step to 17 ps, which
-   puts its grid half a picosecond off every edge, and it runs at every corner.
+   puts its grid half a picosecond off every edge, and it runs through at typ and fast.
 
 vctrl left high while the ring collapsed in reset
    In the first full run of the reset deck the reset came with vctrl at 1.40 V and read 1.45 V
    from the gate of an active resistor on vctrl to the ring outputs 3.4 ns later (reset deck,
    typ). The tails empty vring within nanoseconds once the pass device is shut, while the pump's
    discharge switch, an hv device on a vcore gate, takes a few hundred nanoseconds to empty the
-   filter, so the outputs fall under a gate that is still at vctrl. From the pump ceiling this
-   would exceed 2 V. ring_bias now has its own pull-down on vctrl, an sg13_hv NMOS driven to avdd
-   from the enable's level shifter, which empties the 4 pF on vctrl within a few nanoseconds of
-   ring_en falling and holds it near vss against the integrating capacitor.
+   filter, so the outputs fall under a gate that is still at vctrl. From the pump ceiling the
+   same path would put over 2 V on that gate. ring_bias now has its own pull-down on vctrl, an
+   sg13_hv NMOS driven to avdd from the enable's level shifter, which empties the 4 pF on vctrl
+   within a few nanoseconds of ring_en falling and holds it near vss against the integrating
+   capacitor. The reset from 2.43 V then reads no more than the window just before it (1.610 V,
+   reset deck, typ).
 
 Pump short of the ceiling in the reset deck
    In the same run the pump was held on for 20 reference cycles after 10 cycles of precharge, and
