@@ -117,7 +117,7 @@ Reset deck stopping at the release of vctrl_dis
    that step and at every shorter one. The circuit was not at fault: a breakpoint at 70 ns, off
    the grid, passed, and so did the release moved 3 ps off the grid and the 10 ps limit changed
    to 9.7 ps (part runs of the deck to 80 ns, typ). The deck now limits the step to 17 ps, which
-   puts its grid half a picosecond off every edge, and it runs through at typ and fast.
+   puts its grid half a picosecond off every edge, and it runs through at typ, slow and fast.
 
 vctrl left high while the ring collapsed in reset
    In the first full run of the reset deck the reset came with vctrl at 1.40 V and read 1.45 V
@@ -140,7 +140,7 @@ Pump short of the ceiling in the reset deck
    just after pump_en and fell back (reset deck, fast). A run of the pump and filter alone at
    fast showed why: the pump's up source gate (vbp) was still at 1.97 V, near avdd, 150 ns after
    pump_en, so no up current flowed yet. The pump now stays on for 24 cycles, and vctrl reaches
-   2.43 V (reset deck, typ). Fast and slow have not been run with it.
+   2.43 V at typ and 2.32 V at slow (reset deck). Fast has not been run with it.
 
 Ring resting at its balanced point at fast (open)
    In band 15 at fast the ring did not start after ring_en, and p1 moved only 49 mV peak to peak
