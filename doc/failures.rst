@@ -435,13 +435,32 @@ Logic lines at their highest codes for 2 ns
    at the operating point).
 
 Transistor ring slower than the settling run's curve (open)
-   From the settled state at typ the transistor ring ran at 1677 MHz at vctrl 1.951 V, where
-   the curve of the settling run gives 1736.6 MHz, so the DTC period was 3.47% long and the
-   error grew from 200 ps to 3.85 ns in ten cycles although every count was right and every
-   charge opposed the error (ten-cycle run, typ). The curve comes from 30 ns tuning runs of the
-   ring alone on 30 fF, while in the loop the ring drives div2, the divider and their wiring,
-   and its bias is still settling 30 ns after a band change. The tuning runs must load the ring
-   as the loop does and run until it settles, and the settling run must then be run again.
+   From the settled state at typ the transistor ring ran at 1677.8 MHz at vctrl 1.9525 V
+   (ten-cycle probe, last 27 oscillator cycles before 88 ns), where the curve of the settling
+   run gives 1736.4 MHz, so the DTC period was 3.47% long and the error grew from 200 ps to
+   3.85 ns in ten cycles although every count was right and every charge opposed the error
+   (ten-cycle run, typ, clean-clone run on a764518). The curve comes from 30 ns tuning runs of
+   the ring alone on 60 fF, read from 10 ns on.
+
+   Loading is not the cause. Band 6 at 1.951 V read 1756.3 MHz with div2, both lo_buffers, the
+   divider and the DTC on its outputs and 1756.9 MHz on 60 fF, each over 16 cycles after 45 ns
+   of a 60 ns run (loop_tune.sp at typ, run by hand on the header of that clean-clone run).
+   Settling goes the other way: both runs rise from about 1730 MHz at 12 ns, so the settled ring
+   lies above the curve. The same loaded deck started as the ten-cycle run starts (band lines
+   at 15 for 2 ns, bias and divider set by .ic from their band-15 operating points, the ring
+   without hints) fell from 1906 MHz at 12 ns to 1676.6 MHz at 87 to 96 ns, as the ten-cycle
+   probe does, while held at band 6 from time zero it read 1749.4 MHz at 43 to 52 ns and
+   1747.5 MHz at 70 to 80 ns. The start at band 15, with its 2 ns on those lines and the hints
+   taken there (see Logic lines at their highest codes for 2 ns), sends the ten-cycle ring to
+   the slower state, which the tuning runs never see.
+
+   A curve from the loaded ring, read on one staircase of seven vctrl levels once the last two
+   groups of 8 oscillator cycles of a level agree within 0.2% (60 ns on the first level, 20 ns
+   on each later one; 50 and 15 ns with 0.1% left the 1.632 V level unread), was tried. It lies
+   4.0% above the ten-cycle probe's ring at 1.9525 V, the loop settled at 1.901 V, where the
+   ten-cycle ring ran 4.30% slow, and the error grew from 200 ps to 4531 ps (ratio 22.7, loop
+   bench at typ on a branch with that curve). The tuning part took 13.0 minutes against 5.4, so
+   the curve was not taken in. The ten-cycle start is the next suspect.
 
 First cycles at slow pumped the wrong way (open)
    At slow the first two judged cycles took 1507 fC and 440 fC less than the settled charge
