@@ -46,7 +46,7 @@ figures below were read from that run's record with the bench's own functions.
 | vco_gain_spread (own row) | at most 2 | 1.47 / 2.40 / 2.60, missed at slow and fast | vco bench |
 | vco_band_reach (own row) | at least 0 MHz | 6.1 / 12.2 / -194.8 MHz, missed at fast | vco bench |
 | vco_gate_stress (own row) | at most 1.65 V | 1.521 / 1.551 / 1.522 V | vco bench |
-| reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.443 V (fast on a deck whose pump stopped short of the ceiling) | reset bench, `signoff sim` |
+| reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.747 V, missed at fast, where the held pump drives vctrl to 2.54 V | reset bench by `signoff sim` (typ and slow on the branch of the pull-down, fast on 7eaf633) |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
 | bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA | bias bench |
