@@ -384,12 +384,10 @@ input is up XNOR dn, which is high once both edges have arrived, so window reads
 later edge came within that delay. The result holds until the next comparison, and en low
 clears it.
 
-The sampler is a kit flip-flop clocked by the DTC output through the 8-bit trim delay. The
-delay is a 1.88 um NMOS slope driver loaded by binary-weighted cap_cmim units, each switched to
-vss, and its step follows the driver over the corners. The sampler takes the reference through
-a copy of the trim delay held at code 68, whose 60 steps take the flip-flop's setup time out so
-that code 128 decides near zero skew. early is taken from its Q_N and is 1 when the DTC edge
-came before the reference.
+The sampler is a kit flip-flop clocked by the DTC output through the 8-bit trim delay. It
+samples the reference through a copy of the trim delay held at code 55, which takes the
+flip-flop's setup time out so that code 128 decides near zero skew. early is taken from its
+Q_N and is 1 when the DTC edge came before the reference.
 
 The pump has seven unit sources and sinks, each with its switch placed between the current
 device and its cascode. Mirror legs of 3, 1 and 2 units set the scale (x0.7, x0.93, x1.17 and
@@ -418,7 +416,7 @@ through an rppd divider, and discharged to vss.
      - DTC output
    * - trim7 to trim0
      - in
-     - sampler trim code, 1.9 ps steps at typ, code 128 near zero skew
+     - sampler trim code, 1.6 ps steps at typ, code 128 near zero skew
    * - en
      - in
      - pfd_en, low holds the PFD flip-flops in reset with up and dn low
@@ -434,13 +432,12 @@ through an rppd divider, and discharged to vss.
        after the later edge and held until the next comparison
 
 Figures from the schematic, each from ``signoff sim`` of the named bench at the named corner.
-The pfd and pfd_cp figures were run with the trim delay described above (1.88 um slope
-driver, data copy at code 68).
 The cp figures come from its runs with the 1 Tohm shunt option in place.
 The static offset comes from the pfd_cp bench, where the PFD drives the pump into the loop
 filter with vctrl at the window centre (0.74 avdd), the reference and DTC edges pass 100 Ohm and
 kit buffers, and the net charge of the third comparison is brought to zero by two trial skews
-and a secant step.
+and a secant step. The static offset runs were made before early was taken from Q_N, which
+the pfd_cp bench only loads.
 
 .. list-table::
    :header-rows: 1
@@ -454,50 +451,50 @@ and a secant step.
    * - shorter of up and dn at zero phase error
      - pfd_reset_width, at least 550 ps
      - 853 ps
-     - 1189 ps
-     - 617 ps
+     - 1190 ps
+     - 618 ps
      - pfd
    * - up and dn while en is low
      - pfd_enable_hold, at most 0.1 V
      - 1.6 uV
-     - 1.4 uV
-     - 1.9 uV
+     - 1.3 uV
+     - 2.0 uV
      - pfd
    * - lock window edge, DTC late and DTC early
      - pfd_window, 300 to 800 ps
      - 548, 530 ps
      - 745, 745 ps
-     - 389, 380 ps
+     - 380, 389 ps
      - pfd
    * - window settled after the later edge
      - pfd_window_settle, at most 2000 ps
-     - 1296 ps
-     - 1806 ps
-     - 927 ps
+     - 1297 ps
+     - 1808 ps
+     - 928 ps
      - pfd
    * - sampler offset at code 128 (negative: decides with the DTC edge ahead)
      - sampler_offset, at most 50 ps
-     - 3.4 ps
-     - -3.4 ps
-     - 5.4 ps
+     - -2.4 ps
+     - -12.2 ps
+     - 1.5 ps
      - pfd
    * - trim step (span)
      - sampler_trim_step, 1.18 to 3.3 ps
-     - 1.92 ps (489 ps)
-     - 3.11 ps (793 ps)
-     - 1.23 ps (313 ps)
+     - 1.58 ps (404 ps)
+     - 2.57 ps (654 ps)
+     - 1.02 ps (259 ps), missed
      - pfd
    * - static offset at x0.7 and x1.4 (negative: DTC edge ahead)
      - static_offset, at most 100 ps
-     - -24.5, -21.6 ps
-     - -26.7, -17.9 ps
-     - -4.1, -24.1 ps
+     - -24.2, -21.4 ps
+     - -26.6, -17.7 ps
+     - -4.4, -24.3 ps
      - pfd_cp
    * - pump current on the loop's pulses, x0.7 and x1.4
      -
-     - 76.4, 150.5 uA
+     - 76.3, 150.5 uA
      - 77.5, 151.9 uA
-     - 74.1, 150.3 uA
+     - 73.6, 150.5 uA
      - pfd_cp
    * - largest up/dn mismatch, 1.3 V to avdd - 0.25 V, x0.7, x0.93, x1.17, x1.4
      - cp_mismatch, at most 6%

@@ -629,16 +629,11 @@ Pump mismatch at the top of the window (open)
    slower first pulse, and no loop run was made with it. The next attempt keeps the 2 um switch
    and lowers the up cascode's gate bias so that it stays saturated at the ceiling.
 
-Sampler trim step at fast
-   The trim delay's step follows its slope driver and spreads 2.5:1 over the corners. With a
-   2.3 um driver it read 1.02 ps at fast (a span of 259 ps), 1.58 ps at typ and 2.57 ps at
-   slow (pfd bench), so the 255 steps at fast fell short of the +-150 ps that the sampler and
-   static offset rows allow. The driver is now 1.88 um, which reads 1.23 ps at fast, 3.11 ps
-   at slow and 1.92 ps at typ (pfd bench). With the larger step alone, the sampler's decision at
-   code 128 would have moved by about 43 ps at slow (by calculation, not run), because the
-   copy of the trim delay on the reference side took out the flip-flop's setup time in 73 of
-   the old steps. That copy now holds code 68, so 60 of the new steps take out the same time.
-   The sampler offset now reads 3.4 ps at typ, -3.4 ps at slow and 5.4 ps at fast (pfd bench).
+Sampler trim step at fast (open)
+   The trim delay's step follows its slope driver and spreads 2.5:1 over the corners: 1.02 ps
+   at fast, 1.58 ps at typ and 2.57 ps at slow (pfd bench). At fast the 255 steps span 259 ps,
+   short of the +-150 ps that the sampler and static offset rows allow. A slope driver about
+   1.2 times narrower would put every corner within 1.18 to 3.3 ps, and has not been run.
 
 Characterisation
 ----------------
