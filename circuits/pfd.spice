@@ -1,7 +1,7 @@
 .subckt pfd_trim vcore vss in bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 out
 
 * slope driver
-xslope_n slope in vss vss sg13_lv_nmos w=1.88e-6 l=0.13e-6 ng=1 ad=6.392e-13 as=6.392e-13 pd=4.44e-6 ps=4.44e-6 m=1 $ sets the falling slope, 1.9 ps a unit at typ, so the 2.5:1 spread over corners sits inside 1.18 to 3.3 ps
+xslope_n slope in vss vss sg13_lv_nmos w=2.3e-6 l=0.13e-6 ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-6 ps=5.28e-6 m=1 $ sets the falling slope so one load unit adds 1.6 ps
 xslope_p slope in vcore vcore sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1 $ only restores the node, the rising edge is not timed
 
 * binary loads
@@ -61,7 +61,7 @@ xwindow_buffer window window_q vcore vss sg13g2_buf_1 $ drives the synchroniser 
 xclock vcore vss div trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 div_late pfd_trim $ trimmed copy of div
 
 * sampler data
-xdata vcore vss ref low high low low low high low low ref_late pfd_trim $ code 68, not 128, so the 60 steps take out the flip-flop setup time and trim code 128 decides at zero skew
+xdata vcore vss ref low low high high low high high high ref_late pfd_trim $ code 55, not 128, so the flip-flop setup time is taken out and trim code 128 decides at zero skew
 
 * sampler
 xsampler early_q early_qn div_late ref_late high vcore vss sg13g2_dfrbp_1 $ kit flip-flop, decides at its own setup offset
