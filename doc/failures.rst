@@ -632,8 +632,15 @@ Pump mismatch at the top of the window (open)
 Sampler trim step at fast (open)
    The trim delay's step follows its slope driver and spreads 2.5:1 over the corners: 1.02 ps
    at fast, 1.58 ps at typ and 2.57 ps at slow (pfd bench). At fast the 255 steps span 259 ps,
-   short of the +-150 ps that the sampler and static offset rows allow. A slope driver about
-   1.2 times narrower would put every corner within 1.18 to 3.3 ps, and has not been run.
+   short of the +-150 ps that the sampler and static offset rows allow. The slope driver
+   narrowed from 2.3 to 1.88 um, with the data copy moved from code 55 to 68 so that code 128
+   still decides near zero skew, read 1.92, 3.11 and 1.23 ps a step and a sampler offset of 3.4,
+   -3.4 and 5.4 ps at typ, slow and fast, with every other pfd row and the pfd_cp skew within
+   0.4 ps (pfd and pfd_cp benches). With it the loop bench's settling deck at slow found no
+   operating point (bias core HBT xbias.xq1, with .ic hints, .nodeset hints or none,
+   clean-clone run on dab356b), while the same deck with the former pfd converged (loop bench,
+   slow), so the narrower driver was not taken in. The settling deck's start at slow must hold
+   before it is tried again.
 
 Characterisation
 ----------------

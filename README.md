@@ -59,9 +59,9 @@ figures below were read from that run's record with the bench's own functions.
 | ref_delay_push (own row) | at most 750 ps/V | 515 / 670 / 405 ps/V | ref_buffer bench |
 | pfd_reset_width (own row) | at least 550 ps | 853 / 1190 / 618 ps | pfd bench |
 | pfd_window (own row) | 300 to 800 ps | 530 / 745 / 380 ps | pfd bench, nearer edge |
-| sampler_offset (own row) | at most 50 ps | 3.4 / 3.4 / 5.4 ps | pfd bench by `signoff sim` on 7baa3f7 |
-| sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.92 / 3.11 / 1.23 ps | pfd bench by `signoff sim` on 7baa3f7 |
-| static_offset (own row), PFD and pump | at most 100 ps | 24 / 27 / 24 ps | pfd_cp bench by `signoff sim` on 7baa3f7, worst of x0.7 and x1.4 |
+| sampler_offset (own row) | at most 50 ps | 2.4 / 12.2 / 1.5 ps | pfd bench |
+| sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.58 / 2.57 / 1.02 ps, missed at fast | pfd bench |
+| static_offset (own row), PFD and pump | at most 100 ps | 24 / 27 / 24 ps | pfd_cp bench, worst of x0.7 and x1.4 |
 | cp_mismatch (own row) | at most 6% | 7.1 / 9.6 / 4.0%, missed at typ and slow | cp bench, top of the window |
 | cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA | cp bench |
 | logic_bench, failed checks | 0 | 0 of 51 | logic bench, model on stand-in parameters |
