@@ -911,11 +911,11 @@ prints the largest value in each phase and names the device that gave the larges
    * - largest lv gate voltage (reset_gate_stress, at most 1.65 V)
      - 1.610 V
      - 1.642 V
-     - 1.443 V (earlier deck, see below)
+     - 1.747 V (missed)
    * - device and time of the largest
      - ring_bias xvf, vctrl to its drain, at the reset (625 ns)
      - cell 1 xra, vraised to p1, 3.3 ns after the reset (628 ns)
-     - cell 1 xrb, vctrl to bp, in RING after the release (719 ns)
+     - ring_bias xvf, vctrl to its drain, at the reset (625 ns)
    * - start-up, precharge
      - 1.368 V, 1.345 V
      - 1.405 V, 1.463 V
@@ -923,11 +923,11 @@ prints the largest value in each phase and names the device that gave the larges
    * - window, reset, RING after the release
      - 1.610 V, 1.610 V, 1.387 V
      - 1.492 V, 1.642 V, 1.412 V
-     - 1.262 V, 1.434 V, 1.443 V
+     - 1.747 V, 1.747 V, 1.428 V
    * - highest vctrl
      - 2.431 V
      - 2.315 V
-     - 1.912 V
+     - 2.539 V
    * - vring before the precharge, ring swing at p1
      - 1.554 V, 0.744 V
      - 1.596 V, 0.935 V
@@ -935,13 +935,14 @@ prints the largest value in each phase and names the device that gave the larges
    * - vring and vctrl at the end of the reset
      - 0.3 mV, 26 mV
      - 17 mV, 34 mV
-     - 0.0 mV, 16 mV
+     - 0.0 mV, 19 mV
 
 The figures come from the schematic with estimated wire loads, run by ``signoff sim
-signoff/lindrel.toml reset --corner CORNER -j 1``. The typ and slow columns are the deck above. The fast
-column comes from the same deck with 10 cycles of pumping instead of 24, in which vctrl peaked at
-1.91 V and never reached the ceiling, and in which the ring swung only 0.30 V with vctrl at vss.
-At typ the pump held on drives vctrl to 2.43 V, above the
+signoff/lindrel.toml reset --corner CORNER -j 1``; the typ and slow columns come from the branch
+that added the pull-down, and the fast column from the clean-clone run on dab356b, with the same
+ring_bias and deck. At fast the ring swung only 0.30 V with vctrl at vss, and the pump held on
+drives vctrl to 2.54 V, so the window itself reads 1.747 V on the vctrl follower, just before the
+reset, and the row is missed there. At typ the pump held on drives vctrl to 2.43 V, above the
 2.25 V ceiling of the window, and the largest voltage is then the vctrl follower's gate against
 its drain, which xvk holds near 0.8 V. The reset adds nothing above that, because the pull-down
 takes vctrl away before the ring outputs fall. At slow the reset reads 1.642 V, 8 mV under the
