@@ -34,6 +34,7 @@ TRANSISTOR_CYCLES = 10
 PROBE_CYCLES = 6
 PROBE_SPREAD = 0.05
 NOMINAL_LOOP_GAIN = 100e-6 * 250e6
+LOOP_GAIN_SPREAD = 2.0
 PUMP_SCALES = (0.7, 0.93, 1.17, 1.4)
 CURVE_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 
@@ -389,6 +390,23 @@ def transistor_figures(data, vdd, vcore, settled, first_ref):
             "power_mw": power}, error
 
 
+def pump_scale(kvco):
+    """Pump scale code that brings the loop gain nearest the plan's.
+
+    The four scales span 2:1, so a band whose gain leaves the loop more than twice off the
+    plan's gain at the nearest scale would close at a bandwidth the filter was not sized for,
+    and the bench stops there rather than run the loop in that state."""
+    if not kvco > 0:
+        raise RuntimeError(f"the tuning curve's gain at the channel, {kvco / 1e6:.0f} MHz/V, is not positive")
+    ratios = [scale * 100e-6 * kvco / NOMINAL_LOOP_GAIN for scale in PUMP_SCALES]
+    code = min(range(4), key=lambda code: abs(np.log(ratios[code])))
+    if not 1 / LOOP_GAIN_SPREAD <= ratios[code] <= LOOP_GAIN_SPREAD:
+        raise RuntimeError(f"kvco {kvco / 1e6:.0f} MHz/V leaves the loop gain {ratios[code]:.2f} times "
+                           f"the plan's at the nearest pump scale, outside 1/{LOOP_GAIN_SPREAD:g} to "
+                           f"{LOOP_GAIN_SPREAD:g}")
+    return code
+
+
 def choose(workdir, vdd):
     """Band, tuning curve, pump scale and dtc gain at this corner, written to choice.json."""
     centre = vdd - 0.25 - 0.42
@@ -398,8 +416,10 @@ def choose(workdir, vdd):
     (f0, f1) = frequencies[segment:segment + 2]
     kvco = (f1 - f0) / (v1 - v0)
     vctrl = float(v0 + (F_TARGET - f0) / kvco)
-    loop_gain = [scale * 100e-6 * kvco for scale in PUMP_SCALES]
-    scale = min(range(4), key=lambda code: abs(np.log(loop_gain[code] / NOMINAL_LOOP_GAIN)))
+    try:
+        scale = pump_scale(kvco)
+    except RuntimeError as error:
+        raise RuntimeError(f"band {band} at {vctrl:.3f} V: {error}") from None
     tau = measure.slowest_time_constant(PUMP_SCALES[scale] * 100e-6, kvco, RATIO, FILTER_R,
                                         FILTER_C1, FILTER_C2)
     log(f"band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V, pump scale {scale}, "

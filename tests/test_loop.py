@@ -177,3 +177,19 @@ def test_probe_spacing_of_a_settled_divider():
 def test_probe_spacing_rejects_an_irregular_or_short_probe(edges):
     with pytest.raises(RuntimeError):
         loop.probe_spacing(np.array(edges) * 1e-9)
+
+
+@pytest.mark.parametrize("kvco, code", [(220e6, 2), (157e6, 3), (250e6 / 0.7, 0), (250e6 / 0.93, 1)])
+def test_pump_scale_brings_the_loop_gain_nearest_the_plan(kvco, code):
+    assert loop.pump_scale(kvco) == code
+
+
+@pytest.mark.parametrize("kvco", [1927e6, 2 * 250e6 / 0.7 * 1.01, 250e6 / 1.4 / 2 * 0.99, 0.0, -100e6])
+def test_pump_scale_refuses_a_gain_no_scale_brings_within_two(kvco):
+    with pytest.raises(RuntimeError):
+        loop.pump_scale(kvco)
+
+
+def test_pump_scale_keeps_the_edges_of_the_range():
+    assert loop.pump_scale(2 * 250e6 / 0.7 * 0.99) == 0
+    assert loop.pump_scale(250e6 / 1.4 / 2 * 1.01) == 3
