@@ -115,9 +115,9 @@ The tests, then the whole sign-off, then the pending list:
 
     make test
 
-`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The clean-clone run on commit a764518 took 7332 s on 8 cores; the loop bench sets it, because each corner's settling run takes 43 to 71 minutes and its ten-cycle part 34 to 41, and signoff starts the loop after the vco, dtc and model runs. On 2 cores a whole run would not end within CI's 120 minutes (settling_run_cost in the pending list). Since that run the bench stops
-its fast corner after the transistor probe, whose divider edges are irregular there, which takes
-about 20 minutes off the longest corner; no whole CI run has been made on it. Other targets are
+`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The clean-clone run on commit a764518 took 7332 s on 8 cores; the loop bench sets it, because each corner's settling run takes 43 to 71 minutes and its ten-cycle part 34 to 41, and signoff starts the loop after the vco, dtc and model runs. On 2 cores a whole run would not end within CI's 120 minutes (settling_run_cost in the pending list). The bench now stops its fast
+corner at the band choice, because band 0 there leaves the loop gain 5.4 times the plan's at the
+lowest pump scale (9 minutes in place of about 96). Other targets are
 `make plots` (tuning curves) and `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too).
 
