@@ -687,8 +687,11 @@ against the settling run's curve. At fast the ring in band 0 starts near 10 GHz 
 small-swing mode, runs at 1.42 to 1.55 GHz from 40 to 70 ns while the pump raises vctrl, and
 then stops with its outputs latched (0.54 V apart) from about 75 ns, so the divider gives one
 edge between 60 and 168 ns and the bench stops with four paired edges and no figure (clean-clone
-run on a764518). The bench now stops there after the transistor probe, whose last two clk_dtc
-periods (5.6 and 18.4 ns) differ by more than 5% of a reference period.
+run on a764518). The bench now stops at fast at its band choice. Band 0 there gives 1927 MHz/V
+at the channel, and at the lowest pump scale the loop gain is 5.4 times the plan's, more than the
+scales' 2:1 span can bring within 2:1 of it (loop bench, fast, signoff sim on 0b63ac6). A probe
+whose last two clk_dtc periods differ by more than 5% of a reference period still stops the
+bench at any corner.
 
 The plot below comes from the typ settling run of the clean-clone run on a764518 (schematic, behavioural
 oscillator and divider), drawn by doc/plots/lock_transient.py.
