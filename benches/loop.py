@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import characterise  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -36,10 +38,11 @@ PROBE_SPREAD = 0.05
 NOMINAL_LOOP_GAIN = 100e-6 * 250e6
 LOOP_GAIN_SPREAD = 2.0
 PUMP_SCALES = (0.7, 0.93, 1.17, 1.4)
+PUMP_SPREAD = (1.0, 1.2)
 CURVE_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 
-# filter values of circuits/lpf.spice: 8.5 kOhm rppd, 20 x 3.76 pF and 2 x 2.0 pF cap_cmim
-FILTER_R = 8.5e3
+# nominal capacitors of circuits/lpf.spice (20 x 3.76 pF and 2 x 2.0 pF cap_cmim), which scale
+# the charge figures; a corner's own filter sets the settling run's length
 FILTER_C1 = 75.2e-12
 FILTER_C2 = 4.0e-12
 
@@ -407,6 +410,18 @@ def pump_scale(kvco):
     return code
 
 
+def settling_time_constant(scale, kvco, filter_values):
+    """Slowest closed-loop time constant over the pump currents the loop may have.
+
+    The pumps characterised at typ and slow run 7 to 16% above their nominal scale, and the
+    slowest pole moves toward the filter zero as the gain rises, so the larger of the nominal
+    and 20% higher current sets the run."""
+    return max(measure.slowest_time_constant(PUMP_SCALES[scale] * 100e-6 * factor, kvco, RATIO,
+                                             filter_values["r_ohm"], filter_values["c1_f"],
+                                             filter_values["c2_f"])
+               for factor in PUMP_SPREAD)
+
+
 def choose(workdir, vdd):
     """Band, tuning curve, pump scale and dtc gain at this corner, written to choice.json."""
     centre = vdd - 0.25 - 0.42
@@ -420,8 +435,10 @@ def choose(workdir, vdd):
         scale = pump_scale(kvco)
     except RuntimeError as error:
         raise RuntimeError(f"band {band} at {vctrl:.3f} V: {error}") from None
-    tau = measure.slowest_time_constant(PUMP_SCALES[scale] * 100e-6, kvco, RATIO, FILTER_R,
-                                        FILTER_C1, FILTER_C2)
+
+    # the filter at this corner, because res and cap at slow raise R C1 by a fifth
+    filter_values = characterise.characterise_lpf(workdir / "lpf", centre)
+    tau = settling_time_constant(scale, kvco, filter_values)
     log(f"band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V, pump scale {scale}, "
         f"slowest closed-loop time constant {tau * 1e9:.0f} ns")
 
@@ -432,7 +449,7 @@ def choose(workdir, vdd):
     if not 1024 <= gain <= 4095:
         raise RuntimeError(f"dtc gain {gain / 16:.1f} codes a period lies outside the logic's range")
     choice = {"band": band, "vctrl": vctrl, "kvco": float(kvco), "scale": scale, "tau": float(tau),
-              "gain": gain, "lsb": float(lsb), "curve_vctrl": [float(v) for v in vctrl_points],
+              "gain": gain, "lsb": float(lsb), "filter": filter_values, "curve_vctrl": [float(v) for v in vctrl_points],
               "curve_hz": [float(f) for f in frequencies]}
     (workdir / "choice.json").write_text(json.dumps(choice, indent=1) + "\n")
     return choice
@@ -564,7 +581,9 @@ def choice_figures(choice):
     return {"band": choice["band"], "vctrl_preset_v": choice["vctrl"],
             "kvco_mhz_per_v": choice["kvco"] / 1e6, "pump_scale": choice["scale"],
             "time_constant_ns": choice["tau"] * 1e9, "dtc_lsb_ps": choice["lsb"] * 1e12,
-            "dtc_gain_codes": choice["gain"] / 16}
+            "dtc_gain_codes": choice["gain"] / 16,
+            **({"filter_r_kohm": choice["filter"]["r_ohm"] / 1e3,
+                "filter_c1_pf": choice["filter"]["c1_f"] * 1e12} if "filter" in choice else {})}
 
 
 def main():

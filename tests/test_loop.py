@@ -193,3 +193,20 @@ def test_pump_scale_refuses_a_gain_no_scale_brings_within_two(kvco):
 def test_pump_scale_keeps_the_edges_of_the_range():
     assert loop.pump_scale(2 * 250e6 / 0.7 * 0.99) == 0
     assert loop.pump_scale(250e6 / 1.4 / 2 * 1.01) == 3
+
+
+def test_settling_time_constant_follows_the_corner_filter():
+    nominal = {"r_ohm": 8.5e3, "c1_f": 75.2e-12, "c2_f": 4.0e-12}
+    slow = {"r_ohm": 9344.0, "c1_f": 82.7e-12, "c2_f": 4.44e-12}
+    at_nominal = loop.settling_time_constant(3, 157e6, nominal)
+    at_slow = loop.settling_time_constant(3, 157e6, slow)
+    assert 470e-9 < at_nominal < 490e-9
+    assert 630e-9 < at_slow < 655e-9
+
+
+def test_settling_time_constant_takes_the_slower_pump_case():
+    slow = {"r_ohm": 9344.0, "c1_f": 82.7e-12, "c2_f": 4.44e-12}
+    single = [loop.measure.slowest_time_constant(1.4e-4 * factor, 157e6, loop.RATIO, 9344.0,
+                                                 82.7e-12, 4.44e-12) for factor in (1.0, 1.2)]
+    assert loop.settling_time_constant(3, 157e6, slow) == max(single)
+    assert single[0] != single[1]
