@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -193,11 +194,13 @@ def choose_band(workdir, centre):
 
 def tuning_curve(workdir, band, centre, f_centre):
     """Frequency against vctrl over the window, the oscillator's model at this corner."""
-    points = []
-    for offset in CURVE_OFFSETS:
-        vctrl = centre + offset
-        points.append((vctrl, f_centre if offset == 0 else vco_frequency(workdir, band, vctrl)))
-    vctrl, frequency = (np.array(values) for values in zip(*points))
+    # the points are independent runs, so they go side by side to shorten the bench's own path
+    vctrl = np.array([centre + offset for offset in CURVE_OFFSETS])
+    with ThreadPoolExecutor(max_workers=len(CURVE_OFFSETS)) as pool:
+        runs = [None if offset == 0 else
+                pool.submit(vco_frequency, Path(workdir) / f"point{index}", band, float(vctrl[index]))
+                for index, offset in enumerate(CURVE_OFFSETS)]
+        frequency = np.array([f_centre if run is None else run.result() for run in runs])
     rising = [index for index in range(len(vctrl) - 1)
               if frequency[index] <= F_TARGET <= frequency[index + 1]]
     if not rising:
@@ -443,7 +446,9 @@ def choose(workdir, vdd):
         f"slowest closed-loop time constant {tau * 1e9:.0f} ns")
 
     # dtc gain over the code range in use
-    low, high = dtc_delay(workdir / "dtc", 16), dtc_delay(workdir / "dtc", 176)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = (pool.submit(dtc_delay, workdir / f"dtc{code}", code) for code in (16, 176))
+        low, high = low.result(), high.result()
     lsb = (high - low) / 160
     gain = int(round(T_VCO / lsb * 16))
     if not 1024 <= gain <= 4095:
