@@ -173,20 +173,38 @@ def vco_frequency(workdir, band, vctrl, stop=30e-9):
     return frequency
 
 
-def choose_band(workdir, centre):
-    """Band whose frequency at the window centre lies nearest the channel."""
+def band_frequencies(workdir, bands, centre):
+    """Frequencies of several bands at one vctrl, run side by side."""
+    with ThreadPoolExecutor(max_workers=max(1, len(bands))) as pool:
+        runs = {band: pool.submit(vco_frequency, Path(workdir) / f"band{band}", band, centre)
+                for band in bands}
+        return {band: run.result() for band, run in runs.items()}
+
+
+def next_span(low, high, picks, measured):
+    """Narrowed search span after the picks: the lowest band at or above the channel lies in it."""
+    for pick in sorted(picks):
+        if measured[pick] >= F_TARGET:
+            return low, pick
+        low = pick + 1
+    return low, high
+
+
+def choose_band(workdir, centre, measure_bands=None):
+    """Band whose frequency at the window centre lies nearest the channel.
+
+    A search over quarters of the span, three bands at a time, finds the lowest band at or
+    above the channel in two rounds, where a bisection takes four runs one after another."""
+    measure_bands = measure_bands or (lambda bands: band_frequencies(workdir, bands, centre))
     low, high = 0, 15
     measured = {}
     while low < high:
-        middle = (low + high) // 2
-        measured[middle] = vco_frequency(workdir, middle, centre)
-        if measured[middle] < F_TARGET:
-            low = middle + 1
-        else:
-            high = middle
-    for band in (low - 1, low):
-        if 0 <= band <= 15 and band not in measured:
-            measured[band] = vco_frequency(workdir, band, centre)
+        picks = sorted({low + (high - low) * quarter // 4 for quarter in (1, 2, 3)} - {high})
+        measured.update(measure_bands([band for band in picks if band not in measured]))
+        low, high = next_span(low, high, picks, measured)
+    missing = [band for band in (low - 1, low) if 0 <= band <= 15 and band not in measured]
+    if missing:
+        measured.update(measure_bands(missing))
     candidates = [band for band in (low - 1, low) if band in measured]
     band = min(candidates, key=lambda band: abs(measured[band] - F_TARGET))
     return band, measured[band]

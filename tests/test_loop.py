@@ -210,3 +210,39 @@ def test_settling_time_constant_takes_the_slower_pump_case():
                                                  82.7e-12, 4.44e-12) for factor in (1.0, 1.2)]
     assert loop.settling_time_constant(3, 157e6, slow) == max(single)
     assert single[0] != single[1]
+
+
+def band_curve(frequencies_mhz):
+    calls = []
+
+    def measure_bands(bands):
+        calls.append(list(bands))
+        return {band: frequencies_mhz[band] * 1e6 for band in bands}
+    return measure_bands, calls
+
+
+@pytest.mark.parametrize("target_band", range(16))
+def test_choose_band_finds_the_nearest_band_in_few_rounds(target_band):
+    # bands 70 MHz apart with the channel 20 MHz above target_band's frequency
+    frequencies = [loop.F_TARGET / 1e6 - 20 + 70 * (band - target_band) for band in range(16)]
+    measure_bands, calls = band_curve(frequencies)
+    band, frequency = loop.choose_band(None, 1.8, measure_bands)
+    assert band == target_band
+    assert frequency == frequencies[target_band] * 1e6
+    assert len(calls) <= 3
+    assert all(len(set(call)) == len(call) for call in calls)
+
+
+def test_choose_band_takes_the_nearer_of_two_neighbours():
+    frequencies = [loop.F_TARGET / 1e6 - 400 + 70 * band for band in range(16)]
+    measure_bands, _ = band_curve(frequencies)
+    assert loop.choose_band(None, 1.8, measure_bands)[0] == 6
+    frequencies = [loop.F_TARGET / 1e6 - 440 + 70 * band for band in range(16)]
+    measure_bands, _ = band_curve(frequencies)
+    assert loop.choose_band(None, 1.8, measure_bands)[0] == 6
+
+
+def test_choose_band_ends_at_the_top_band_when_every_band_is_low():
+    frequencies = [1000.0 + band for band in range(16)]
+    measure_bands, _ = band_curve(frequencies)
+    assert loop.choose_band(None, 1.8, measure_bands)[0] == 15
