@@ -18,8 +18,13 @@ unit:
 rtl-test:
 	bash tests/rtl/run.sh
 
+# the three loop runs come after fourteen others in the locked row order (vco, dtc, model with
+# its samples) and take longest, so every run up to them starts at once and the loop bench
+# raises its own priority
+JOBS ?= 17
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 

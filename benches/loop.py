@@ -38,6 +38,7 @@ PROBE_CYCLES = 6
 PROBE_SPREAD = 0.05
 NOMINAL_LOOP_GAIN = 100e-6 * 250e6
 LOOP_GAIN_SPREAD = 2.0
+LOOP_PRIORITY = 10
 PUMP_SCALES = (0.7, 0.93, 1.17, 1.4)
 PUMP_SPREAD = (1.0, 1.2)
 CURVE_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
@@ -609,7 +610,16 @@ def choice_figures(choice):
                 "filter_c1_pf": choice["filter"]["c1_f"] * 1e12} if "filter" in choice else {})}
 
 
+def raise_priority(step=LOOP_PRIORITY):
+    """The loop is the sign-off's longest run, so its simulations take the cores first."""
+    try:
+        os.nice(-step)
+    except PermissionError:
+        log("priority not raised, because the system refused it")
+
+
 def main():
+    raise_priority()
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcore = float(os.environ["SIGNOFF_VCORE"])

@@ -246,3 +246,18 @@ def test_choose_band_ends_at_the_top_band_when_every_band_is_low():
     frequencies = [1000.0 + band for band in range(16)]
     measure_bands, _ = band_curve(frequencies)
     assert loop.choose_band(None, 1.8, measure_bands)[0] == 15
+
+
+def test_raise_priority_asks_for_the_step(monkeypatch):
+    asked = []
+    monkeypatch.setattr(loop.os, "nice", lambda step: asked.append(step) or 0)
+    loop.raise_priority()
+    assert asked == [-loop.LOOP_PRIORITY]
+
+
+def test_raise_priority_goes_on_when_refused(monkeypatch, capsys):
+    def refuse(step):
+        raise PermissionError("not permitted")
+    monkeypatch.setattr(loop.os, "nice", refuse)
+    loop.raise_priority()
+    assert "not raised" in capsys.readouterr().err
