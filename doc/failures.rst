@@ -394,19 +394,19 @@ Frequency error read in the filter zero's tail
    run now lasts six time constants past the step plus the 64 judged cycles, so the window
    starts at six time constants.
 
-Slow approach from the early side at slow (open)
-   With the window judged six time constants past the step, slow still reads 7.0 ppm, because
-   its error has not yet reached the settled offset. After the step the error overshoots to
-   -205 ps (the DTC edge early) and then decays towards about -20 ps with a time constant of about 0.66 us, so the
-   16-cycle means at 0.5 us steps up to the end read -63, -41, -29, -24 and -21 ps (settling run,
-   slow, in the clean-clone run on 9e881c9). The linear loop at the same pump scale and gain has its
-   slowest pole at 422 ns and leaves 2.0 ppm after six of its time constants. Typ approaches the
-   same way from -165 ps but had flattened by its window (0.02 ppm). A pump whose net charge
-   rises less per picosecond on the early side would lower the loop gain there, but the weak
-   early slope first measured at typ was the characterisation's first comparison still settling
-   (see the note on the weak early pump slope), and the slow pump's memory at the window top,
-   about 0.55 a cycle, is far too short for 0.66 us, so the cause is not known. A longer window
-   would hide the approach rather than mend it.
+Slow approach from the early side at slow
+   With the window judged six time constants past the step, slow read 7.0 ppm (settling run,
+   slow, in the clean-clone run on 9e881c9) and 5.9 ppm (loop bench, slow, signoff sim on
+   0b63ac6), because its error had not yet reached the settled offset. After the step the error
+   overshoots to about -200 ps and decays towards -20 ps by a factor of about 0.66 every 0.25 us,
+   a time constant of about 0.6 us, where the bench had run for 428 ns a time constant. The
+   bench took that from the nominal filter (8.5 kOhm, 75.2 pF), but res and cap at slow make it
+   9.34 kOhm and 82.7 pF (the filter's admittance at the corner, fitted as the model's
+   characterisation fits it), which moves the zero from 639 to 773 ns and the slowest
+   closed-loop pole to 607 ns at the nominal pump current and 642 ns at 20% more. The bench now
+   fits the filter at its corner and takes the larger of the two, so slow runs 4.88 us in place
+   of 3.60, and reads 1.32 ppm, 3.58 ps rms and a static offset of 20.2 ps (loop bench, slow,
+   signoff sim on 0bc0f03). The run costs about 17 minutes more at slow.
 
 Ten-cycle probe stopped by the ring's own hints
    In the clean-clone run on 9e881c9 the ten-cycle probe stopped with a time step too small
