@@ -547,8 +547,14 @@ Settling run
    finds the run's own first DTC edge and the loaded delay of the reference buffer, and the
    reference is placed 1 ns ahead of that edge. The logic releases the PFD 3 ns before this
    step. The run lasts six time constants of the slowest closed-loop pole past the step, as the
-   measured oscillator gain, the pump scale and the filter values give it, and the last 64
-   reference cycles are judged.
+   measured oscillator gain, the pump scale and the filter give it, and the last 64 reference
+   cycles are judged. The filter's R, C1 and C2 are fitted to its admittance at the corner, and
+   the pump current is taken at its nominal scale and 20% above, the larger time constant
+   setting the run, because the pumps characterised at typ and slow run 7 to 16% above nominal.
+   At slow the filter reads 9.34 kOhm and 82.7 pF, and the run lasts 4.88 us for a time
+   constant of 642 ns. It reads 1.32 ppm, 3.58 ps rms, a static offset of 20.2 ps and a
+   reference spur of -47.7 dBc there (loop bench, slow, signoff sim on 0bc0f03), where the
+   nominal filter's 428 ns left 5.9 to 7.0 ppm in the window.
 
 Ten-cycle run
    Every block is transistors. The run starts from the settling run's state at its last DTC
