@@ -149,6 +149,22 @@ def pump_currents(zero, slope, reset_width):
     return slope, slope * (1 + zero / reset_width)
 
 
+def scale_between(lowest, highest, scale, last):
+    """Pump currents of an inner scale code, linear in the code between code 0 and code last."""
+    lowest = np.asarray(lowest, dtype=float)
+    highest = np.asarray(highest, dtype=float)
+    if lowest.ndim != 1 or lowest.size == 0 or lowest.shape != highest.shape:
+        raise MeasurementError("both end scales need the same vctrl points")
+    if not (np.all(np.isfinite(lowest)) and np.all(np.isfinite(highest))):
+        raise MeasurementError("an end scale holds a current that is not finite")
+    if not (np.all(lowest > 0) and np.all(highest > lowest)):
+        raise MeasurementError("the highest scale must drive more current than the lowest at "
+                               "every vctrl point")
+    if not 0 < scale < last:
+        raise MeasurementError(f"scale {scale} does not lie between 0 and {last}")
+    return [float(value) for value in lowest + (highest - lowest) * scale / last]
+
+
 def _run_charges(measure, centre, width):
     skews = np.array([centre - width, centre, centre + width])
     reply = measure(centre, width)

@@ -41,6 +41,10 @@ PUMP_LIMIT = 500e-12
 PUMP_TRIES = 3
 PERIOD = 1 / F_REF
 
+# the pump current is linear in the scale code, so only the end scales are searched
+PUMP_SCALES = 4
+PUMP_SEARCHED = (0, PUMP_SCALES - 1)
+
 
 def log(text):
     print(f"characterise: {text}", file=sys.stderr, flush=True)
@@ -300,29 +304,35 @@ def pump_run(workdir, scale, vstart, centre, width):
 
 def characterise_cp(workdir, window_low, window_high, reset_width):
     vctrl = [float(level) for level in np.linspace(window_low, window_high, PUMP_POINTS)]
-    up = [[0.0] * PUMP_POINTS for _ in range(4)]
-    dn = [[0.0] * PUMP_POINTS for _ in range(4)]
-    fits = [[None] * PUMP_POINTS for _ in range(4)]
+    up = [None] * PUMP_SCALES
+    dn = [None] * PUMP_SCALES
+    fits = {}
     began = cpu_seconds()
-    for scale in range(4):
-        for point, level in enumerate(vctrl):
+    for scale in PUMP_SEARCHED:
+        fits[scale] = []
+        for level in vctrl:
             def measure(centre, width):
                 return pump_run(workdir, scale, level, centre, width)
             try:
-                fit = cm.pump_zero_search(measure, reset_width, PUMP_REACH, PUMP_BRACKET,
-                                          PUMP_LIMIT, PUMP_TRIES)
+                fits[scale].append(cm.pump_zero_search(measure, reset_width, PUMP_REACH,
+                                                       PUMP_BRACKET, PUMP_LIMIT, PUMP_TRIES))
             except cm.MeasurementError as error:
                 raise cm.MeasurementError(f"scale {scale}, vctrl {level:.2f} V: {error}")
-            up[scale][point] = fit["up_a"]
-            dn[scale][point] = fit["dn_a"]
-            fits[scale][point] = fit
-    for scale in range(4):
+        up[scale] = [fit["up_a"] for fit in fits[scale]]
+        dn[scale] = [fit["dn_a"] for fit in fits[scale]]
         log(f"pump scale {scale}: zero-charge skew " + " ".join(
             f"{fit['zero_skew_s'] * 1e12:.1f}" for fit in fits[scale]) + " ps, slope early/late "
             + " ".join(f"{fit['slope_early_a'] * 1e6:.0f}/{fit['slope_late_a'] * 1e6:.0f}"
                        for fit in fits[scale]) + " uA, at the zero "
             + " ".join(f"{fit['slope_zero_a'] * 1e6:.0f}" for fit in fits[scale]) + " uA, runs "
             + " ".join(str(fit["runs"]) for fit in fits[scale]))
+
+    low, high = PUMP_SEARCHED
+    for scale in range(low + 1, high):
+        up[scale] = cm.scale_between(up[low], up[high], scale, high)
+        dn[scale] = cm.scale_between(dn[low], dn[high], scale, high)
+    log("pump scales " + " and ".join(str(scale) for scale in range(low + 1, high))
+        + f": linear in the scale code between scales {low} and {high}")
     pump_cpu = cpu_seconds() - began
     log(f"pump search: {pump_cpu:.0f} s of cpu")
 
@@ -428,8 +438,9 @@ def main():
         "sampler_sense_ok": int(polarity_ok),
         "iup_scale1_centre_ua": cp["up_a"][1][PUMP_POINTS // 2] * 1e6,
         "idn_scale1_centre_ua": cp["dn_a"][1][PUMP_POINTS // 2] * 1e6,
-        "pump_zero_skew_scale1_centre_ps": pump_fits[1][PUMP_POINTS // 2]["zero_skew_s"] * 1e12,
-        "pump_slope_late_scale1_centre_ua": pump_fits[1][PUMP_POINTS // 2]["slope_late_a"] * 1e6,
+        "pump_zero_skew_scale0_centre_ps": pump_fits[0][PUMP_POINTS // 2]["zero_skew_s"] * 1e12,
+        "pump_zero_skew_scale3_centre_ps": pump_fits[3][PUMP_POINTS // 2]["zero_skew_s"] * 1e12,
+        "pump_slope_late_scale3_centre_ua": pump_fits[3][PUMP_POINTS // 2]["slope_late_a"] * 1e6,
         "pump_slope_early_scale0_low_ua": pump_fits[0][0]["slope_early_a"] * 1e6,
         "pump_slope_late_scale0_low_ua": pump_fits[0][0]["slope_late_a"] * 1e6,
         "pump_cpu_s": pump_cpu,

@@ -504,6 +504,29 @@ def test_pump_currents_reject_bad_input(zero, slope, width):
         cm.pump_currents(zero, slope, width)
 
 
+def test_inner_scales_lie_on_the_line_between_the_end_scales():
+    lowest, highest = [82e-6, 80e-6], [163e-6, 145e-6]
+    assert cm.scale_between(lowest, highest, 1, 3) == pytest.approx([109e-6, 101.667e-6], rel=1e-4)
+    assert cm.scale_between(lowest, highest, 2, 3) == pytest.approx([136e-6, 123.333e-6], rel=1e-4)
+
+
+def test_end_scales_swapped_fail():
+    with pytest.raises(cm.MeasurementError, match="more current"):
+        cm.scale_between([163e-6, 145e-6], [82e-6, 80e-6], 1, 3)
+
+
+@pytest.mark.parametrize("lowest, highest, scale", [
+    ([82e-6, float("nan")], [163e-6, 145e-6], 1),
+    ([82e-6], [163e-6, 145e-6], 1),
+    ([], [], 1),
+    ([-82e-6, 80e-6], [163e-6, 145e-6], 1),
+    ([82e-6, 80e-6], [163e-6, 145e-6], 3),
+    ([82e-6, 80e-6], [163e-6, 145e-6], 0)])
+def test_scale_between_rejects_bad_input(lowest, highest, scale):
+    with pytest.raises(cm.MeasurementError):
+        cm.scale_between(lowest, highest, scale, 3)
+
+
 def test_pump_run_lays_out_settling_and_skews(monkeypatch, tmp_path):
     seen = {}
 
@@ -525,3 +548,41 @@ def test_pump_run_lays_out_settling_and_skews(monkeypatch, tmp_path):
     assert seen["vstart"] == 1.8
     with pytest.raises(cm.MeasurementError):
         characterise.pump_run(tmp_path, 0, 1.8, 0.0, -30e-12)
+
+
+def test_pump_searches_the_end_scales_and_fills_the_inner_ones(monkeypatch, tmp_path):
+    up = {0: 85e-6, 3: 170e-6}
+    dn = {0: 80e-6, 3: 160e-6}
+    asked = []
+
+    def fake_run(workdir, scale, level, centre, width):
+        asked.append((scale, level))
+        skews = [centre - width, centre, centre + width]
+        return list(tri_state_charge(skews, up[scale], dn[scale], 850e-12))
+
+    class Standby:
+        text = "leak_standby_a = 1e-13\nprecharge_v = 1.8\n"
+
+    monkeypatch.setattr(characterise, "pump_run", fake_run)
+    monkeypatch.setattr(characterise, "run_deck", lambda *args: Standby())
+    cp, precharge, fits, _ = characterise.characterise_cp(tmp_path, 1.4, 2.2, 850e-12)
+    assert sorted({scale for scale, _ in asked}) == [0, 3]
+    assert cp["up_a"][1] == pytest.approx([113.333e-6] * 3, rel=1e-4)
+    assert cp["dn_a"][2] == pytest.approx([133.333e-6] * 3, rel=1e-4)
+    assert cp["up_a"][3] == pytest.approx([170e-6] * 3, rel=1e-6)
+    assert cp["dn_a"][0] == pytest.approx([80e-6] * 3, rel=1e-6)
+    assert cp["vctrl_v"] == pytest.approx([1.4, 1.8, 2.2])
+    assert precharge == 1.8 and sorted(fits) == [0, 3]
+
+
+def test_pump_end_scales_in_the_wrong_order_fail(monkeypatch, tmp_path):
+    # scale lines swapped in the deck: the highest code drives the least current
+    def fake_run(workdir, scale, level, centre, width):
+        current = 170e-6 if scale == 0 else 85e-6
+        return list(tri_state_charge([centre - width, centre, centre + width], current, current,
+                                     850e-12))
+
+    monkeypatch.setattr(characterise, "pump_run", fake_run)
+    with pytest.raises(cm.MeasurementError, match="more current"):
+        characterise.characterise_cp(tmp_path, 1.4, 2.2, 850e-12)
+
