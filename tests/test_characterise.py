@@ -586,3 +586,54 @@ def test_pump_end_scales_in_the_wrong_order_fail(monkeypatch, tmp_path):
     with pytest.raises(cm.MeasurementError, match="more current"):
         characterise.characterise_cp(tmp_path, 1.4, 2.2, 850e-12)
 
+
+def test_vco_pushing_takes_each_rail_against_the_low_run(monkeypatch, tmp_path):
+    class Result:
+        text = "window_low_v = 1.36\nwindow_high_v = 2.25\n"
+
+    stop = characterise.VCO_RUN["push_settle"]
+    frequencies = {"charac_vco_push0.raw": 1.8e9, "charac_vco_push1.raw": 1.801e9,
+                   "charac_vco_push2.raw": 1.7995e9}
+    tuning_end = characterise.vco_level_ends(characterise.VCO_RUN)[-1][-1]
+
+    def fake_read(workdir, name):
+        if name == "charac_vco.raw":
+            t = np.linspace(0, tuning_end, 1001)
+            return {"time": t, "v(outp)": 1.5 + 0.2 * np.sin(t * 1e9), "v(outn)": 0 * t}
+        t, wave = sine(frequencies[name], stop)
+        return {"time": t, "v(outp)": wave, "v(outn)": -wave}
+
+    def fake_band(data, ends, band):
+        return {"band": band, "vctrl_v": [1.36, 2.25], "freq_hz": [1.7e9, 1.9e9],
+                "swing_min_v": 0.7, "usable": True, "points": [{"mode": "full"}] * 2}, 0.01
+
+    monkeypatch.setattr(characterise, "run_deck", lambda *args: Result())
+    monkeypatch.setattr(characterise, "read", fake_read)
+    monkeypatch.setattr(characterise, "characterise_band", fake_band)
+    vco, _, _ = characterise.characterise_vco(tmp_path)
+    assert vco["push_avdd_hz_per_v"] == pytest.approx(20e6, rel=1e-3)
+    assert vco["push_vcore_hz_per_v"] == pytest.approx(-10e6, rel=1e-3)
+
+
+def test_vco_pushing_without_its_third_run_fails(monkeypatch, tmp_path):
+    class Result:
+        text = "window_low_v = 1.36\nwindow_high_v = 2.25\n"
+
+    tuning_end = characterise.vco_level_ends(characterise.VCO_RUN)[-1][-1]
+
+    def fake_read(workdir, name):
+        if name == "charac_vco_push2.raw":
+            raise spice.RawFileError(f"{name} holds no points")
+        if name == "charac_vco.raw":
+            t = np.linspace(0, tuning_end, 1001)
+            return {"time": t, "v(outp)": 1.5 + 0.2 * np.sin(t * 1e9), "v(outn)": 0 * t}
+        t, wave = sine(1.8e9, characterise.VCO_RUN["push_settle"])
+        return {"time": t, "v(outp)": wave, "v(outn)": -wave}
+
+    monkeypatch.setattr(characterise, "run_deck", lambda *args: Result())
+    monkeypatch.setattr(characterise, "read", fake_read)
+    monkeypatch.setattr(characterise, "characterise_band", lambda data, ends, band: (
+        {"band": band, "vctrl_v": [1.36, 2.25], "freq_hz": [1.7e9, 1.9e9], "swing_min_v": 0.7,
+         "usable": True, "points": [{"mode": "full"}] * 2}, 0.01))
+    with pytest.raises(spice.RawFileError):
+        characterise.characterise_vco(tmp_path)
