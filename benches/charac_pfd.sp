@@ -1,6 +1,6 @@
 charac pfd: reset width at zero phase error, sampler decision point and trim step
 
-.param period=6n bracket=400p near=400p fine=9 coarse=7 step=20p
+.param period=6n bracket=400p near=400p fine=9 coarse=6 step=20p
 
 vvcore vcore 0 {vcore}
 vlogic logic 0 {vcore}
@@ -59,7 +59,7 @@ set filetype=binary
 
 * pulse widths at zero skew, second reference edge
 let stop = 2e-9 + period + 3e-9
-let fine_step = tstep / 4
+let fine_step = tstep / 2
 tran $&fine_step $&stop 0 $&fine_step
 write charac_pfd_reset.raw v(ref) v(div) v(up) v(dn)
 set run = $curplot
@@ -80,9 +80,14 @@ foreach code 128 0 255
   alter vt2 dc = rail * (floor(value / 4) % 2)
   alter vt1 dc = rail * (floor(value / 2) % 2)
   alter vt0 dc = rail * (value % 2)
+  * a larger code delays the sampler clock, so code 0 decides above code 128 and code 255 below
   let rounds = coarse
-  let low = centre - near
+  let low = centre
   let high = centre + near
+  if value = 255
+    let low = centre - near
+    let high = centre
+  end
   if value = 128
     let rounds = fine
     let low = 0 - bracket

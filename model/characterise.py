@@ -238,7 +238,7 @@ def characterise_ref_buffer(workdir):
 
 # pfd and sampler
 
-PFD_RUN = {"bracket": 400e-12, "near": 400e-12, "fine": 9, "coarse": 7}
+PFD_RUN = {"bracket": 400e-12, "near": 400e-12, "fine": 9, "coarse": 6}
 
 
 def characterise_pfd(workdir):
@@ -256,11 +256,13 @@ def characterise_pfd(workdir):
     if low != 1.0:
         log("the sampler reads 1 when the dtc edge comes after the reference")
 
-    # a decision pinned to an end of its search range lies outside it
+    # a decision pinned to an end of its search range lies outside it, or on the wrong side of
+    # code 128 for codes 0 and 255
     skews = {code: cm.echoed(result.text, f"decision_skew_c{code}") for code in (128, 0, 255)}
+    half = PFD_RUN["near"] / 2
     bisected = {128: (0.0, PFD_RUN["bracket"], PFD_RUN["fine"]),
-                0: (skews[128], PFD_RUN["near"], PFD_RUN["coarse"]),
-                255: (skews[128], PFD_RUN["near"], PFD_RUN["coarse"])}
+                0: (skews[128] + half, half, PFD_RUN["coarse"]),
+                255: (skews[128] - half, half, PFD_RUN["coarse"])}
     for code, (centre, reach, rounds) in bisected.items():
         resolution = 2 * reach / 2 ** rounds
         if abs(skews[code] - centre) > reach - resolution:

@@ -587,6 +587,52 @@ def test_pump_end_scales_in_the_wrong_order_fail(monkeypatch, tmp_path):
         characterise.characterise_cp(tmp_path, 1.4, 2.2, 850e-12)
 
 
+def pfd_log(offset, code0, code255):
+    return (f"early_at_low = 1\nearly_at_high = 0\ndecision_skew_c128 = {offset}\n"
+            f"decision_skew_c0 = {code0}\ndecision_skew_c255 = {code255}\n")
+
+
+def fake_pfd(monkeypatch, text):
+    class Result:
+        pass
+
+    result = Result()
+    result.text = text
+    time = np.linspace(0, 11e-9, 11001)
+    pulse = ramp(time, 8.1e-9, 20e-12) - ramp(time, 8.95e-9, 20e-12)
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.2")
+    monkeypatch.setattr(characterise, "run_deck", lambda *args: result)
+    monkeypatch.setattr(characterise, "read", lambda workdir, name: {
+        "time": time, "v(up)": pulse, "v(dn)": pulse})
+
+
+def test_pfd_trim_step_from_codes_either_side_of_128(monkeypatch, tmp_path):
+    fake_pfd(monkeypatch, pfd_log(2.4e-12, 2.4e-12 + 196.9e-12, 2.4e-12 - 190.6e-12))
+    pfd, sense_ok = characterise.characterise_pfd(tmp_path)
+    assert pfd["trim_step_s"] == pytest.approx(387.5e-12 / 255, rel=1e-6)
+    assert pfd["sampler_offset_s"] == pytest.approx(2.4e-12)
+    assert pfd["reset_width_s"] == pytest.approx(850e-12, abs=1e-12)
+    assert sense_ok
+
+
+@pytest.mark.parametrize("code0, code255", [
+    (2.4e-12 + 3.125e-12, 2.4e-12 - 190.6e-12),
+    (2.4e-12 + 196.9e-12, 2.4e-12 - 3.125e-12),
+    (2.4e-12 + 396.875e-12, 2.4e-12 - 190.6e-12),
+    (2.4e-12 + 190.6e-12, 2.4e-12 - 396.875e-12)])
+def test_pfd_decision_pinned_to_a_search_end_fails(monkeypatch, tmp_path, code0, code255):
+    # the first two are a trim line that runs the wrong way, the last two a span past 400 ps
+    fake_pfd(monkeypatch, pfd_log(2.4e-12, code0, code255))
+    with pytest.raises(cm.MeasurementError, match="end of its search range"):
+        characterise.characterise_pfd(tmp_path)
+
+
+def test_pfd_log_without_a_decision_fails(monkeypatch, tmp_path):
+    fake_pfd(monkeypatch, "early_at_low = 1\nearly_at_high = 0\ndecision_skew_c128 = 2e-12\n")
+    with pytest.raises(cm.MeasurementError, match="decision_skew_c0"):
+        characterise.characterise_pfd(tmp_path)
+
+
 def test_vco_pushing_takes_each_rail_against_the_low_run(monkeypatch, tmp_path):
     class Result:
         text = "window_low_v = 1.36\nwindow_high_v = 2.25\n"
