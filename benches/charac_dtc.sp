@@ -44,7 +44,7 @@ xload sink out logic 0 sg13g2_inv_2
 .control
 set filetype=binary
 
-* both ends first, to size every other run
+* both ends first, to size every other run, each kept as its own record
 let stop = edge + 4e-9
 let ends = vector(2)
 foreach code 0 255
@@ -60,14 +60,15 @@ foreach code 0 255
   tran $&tstep $&stop 0 $&tstep
   meas tran finish when v(out)=$&half rise=1
   set finish = "$&finish"
+  write charac_dtc_code{$code}.raw v(in) v(out)
   set run = $curplot
   setplot const
   destroy $run
   let ends[floor(value / 255)] = $finish
 end
 
-let code = 0
-while code < 256
+let code = 1
+while code < 255
   let stop = ends[0] + (ends[1] - ends[0]) * code / 255 + 0.15e-9
   alter vd7 dc = rail * floor(code / 128)
   alter vd6 dc = rail * (floor(code / 64) % 2)
