@@ -53,9 +53,9 @@ def log(text):
 def run_deck(block, values, workdir, expect):
     text = (ROOT / "benches" / f"charac_{block}.sp").read_text()
     body = cm.fill_deck(text, values)
-    began = time.time()
+    began, began_cpu = time.time(), cpu_seconds()
     result = spice.run(body, f"charac_{block}", workdir, expect=expect)
-    log(f"{block}: {time.time() - began:.0f} s")
+    log(f"{block}: {time.time() - began:.0f} s, {cpu_seconds() - began_cpu:.0f} s of cpu")
     return result
 
 
