@@ -59,7 +59,7 @@ set filetype=binary
 
 * pulse widths at zero skew, second reference edge
 let stop = 2e-9 + period + 3e-9
-let fine_step = tstep / 2
+let fine_step = tstep / 4
 tran $&fine_step $&stop 0 $&fine_step
 write charac_pfd_reset.raw v(ref) v(div) v(up) v(dn)
 set run = $curplot
