@@ -1395,9 +1395,10 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
    * - ``precharge_v``
      - The pump's precharge divider into the loop filter, pump tri-stated.
    * - ``push_avdd_hz_per_v``, ``push_vcore_hz_per_v``
-     - Band 8 at the window centre, four runs with one rail 25 mV low or high, each from its own
-       operating point, compared over the same window (11.8 to 16 ns). The bias block sees the
-       rail too, so the figure is the static pushing.
+     - Band 8 at the window centre, each run from its own operating point and read over the
+       same window (11.8 to 16 ns). The first run holds both rails 25 mV low, the second raises
+       avdd by 50 mV and the third raises vcore instead, and each slope is taken against the
+       first. The bias block sees the rail too, so the figure is the static pushing.
    * - ``divider.latency_s``
      - 1736.6 MHz as a sine between the vco_buffer's own high and low levels through 640 Ohm,
        ratio 24, the DTC as load. The rails ramp up from zero, and the divider's rail then steps
@@ -1415,18 +1416,25 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
      - The mean width of up and dn at zero skew, loaded by the pump's input gates.
    * - ``pfd.sampler_offset_s``, ``trim_step_s``, ``trim_zero_code``
      - The skew of the DTC edge after the reference at which the sampler's output changes,
-       found by bisection at trim codes 128 (to 1.6 ps), 0 and 255 (to 6 ps). The decision skew
-       at code c is ``sampler_offset_s - (c - trim_zero_code) * trim_step_s``, with
-       ``trim_zero_code`` = 128.
+       found by bisection at trim codes 128 (to 1.6 ps), 0 and 255 (to 6 ps, each on its side
+       of code 128). The decision skew at code c is
+       ``sampler_offset_s - (c - trim_zero_code) * trim_step_s``, with ``trim_zero_code`` = 128.
    * - ``cp.up_a``, ``cp.dn_a``
      - The PFD, released, drives one pump into the loop filter, the reference and DTC edges
-       each through 100 Ohm and a kit buffer. Each of the four scales runs at three vctrl levels
-       (window foot, centre and top), which the filter holds from its ``.ic`` within millivolts.
-       The DTC period is 40 ps longer than the reference, so after one settling comparison the
-       skew steps through -80, -40, 0, 40 and 80 ps, and the net charge of each reference cycle
-       is integrated. A straight line on each side of zero skew gives the two slopes, and
-       interpolation gives the zero-charge skew. The currents are then fitted to the model's
-       tri-state PFD (see below).
+       each through 100 Ohm and a kit buffer. Scales 0 and 3 run at three vctrl levels (window
+       foot, centre and top), which the filter holds from its ``.ic`` within millivolts. The DTC
+       period is one skew step longer than the reference, so the skew grows by a step every
+       cycle. A run settles for two cycles and then integrates the net charge of three reference
+       cycles, at -80, 0 and +80 ps in the first run. Where these hold no sign change, the zero
+       is extrapolated and a run of +-30 ps is centred there, up to three times and never beyond
+       500 ps. The pair that brackets the zero gives the zero-charge skew and the slope there,
+       or the parabola through the three charges where a run lies clear of zero skew. The
+       currents are then fitted to the model's tri-state PFD (see below). The pump
+       current is linear in the scale code, so scales 1 and 2 are taken on the line between
+       scales 0 and 3 at each level. Against searched values this reads within 0.5% at the foot
+       and centre, and up to 2.2% low at the top at typ and 5.1% low at slow, where the up
+       cascode nears the pump ceiling (model bench, typ and slow, signoff sim on 41ecfda, every
+       scale searched).
    * - ``cp.leak_standby_a``
      - Operating point of a pump with en low at the window centre, positive into the filter.
    * - ``lpf``
