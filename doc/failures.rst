@@ -773,3 +773,67 @@ Short tuning curves read with band 0's point count
    two index parses joined by an "or", which Verilator evaluated on both sides, so the second
    parse left the index at -1 and band 0's count was read for every band. Each parse is now
    its own test. Every band had seven points before, which hid it.
+
+Characterisation cost (open)
+   The characterisation took 953 s of CPU at typ and 1084 s at slow, against 480 s a corner,
+   and at fast it stopped at the pump deck's operating point after 392 s (model bench, typ,
+   slow and fast, signoff sim on 41ecfda with the three corners at once). At typ the tuning run
+   took 354 s, the pump search 421 s in twelve runs, the PFD deck 61 s, the divider 62 s and
+   the DTC 50 s. A pump run spends about 1.7 s reading the netlist, 3.5 s on its operating
+   point and 6.5 s on each of its five reference cycles of about 410 steps. The tuning run
+   spends about 12 ms on each of its 15 ps steps, and each operating point of the oscillator
+   deck takes about 3.5 s in dynamic gmin stepping.
+
+   Four changes were made, and every key of the parameter file keeps its meaning:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Saved
+        - Effect on the parameters (typ and slow)
+      * - Pump scales 1 and 2 taken on the line between scales 0 and 3 at each vctrl level
+        - 6 of 12 pump runs at typ, 8 of 15 at slow
+        - within 0.5% of the searched currents at the window foot and centre, up to 2.2% low
+          at the top at typ and 5.1% low at slow (up current of scale 1)
+      * - Oscillator pushing from three runs, the slope of each rail taken against the run
+          with both rails 25 mV low
+        - one 16 ns run and its operating point, 1084 of 29,493 steps
+        - avdd pushing unchanged (-743.27 MHz/V at typ), the ring's vcore pushing 0.013
+          against 0.0002 MHz/V, both at the noise of the reading
+      * - Trim codes 0 and 255 bisected on their own side of code 128 in six rounds, at the
+          same 6.25 ps resolution
+        - 2 of 25 bisection runs
+        - offset and trim step unchanged
+      * - Records of DTC codes 0 and 255 taken from the runs that size the others
+        - 2 of 258 runs
+        - delays unchanged
+
+   Run side by side on the typ netlist, the former and the present script took 1082 and 836 s of
+   CPU. The pump search fell from 447 to 250 s, and the other decks moved within the spread that
+   the machine's load gives between runs (wall-clock time of the tuning run 438 and 404 s, PFD
+   102 and 90 s, DTC 54 and 47 s, divider 68 s in both). At fast both still stop at the pump
+   deck's operating point, after 428 s of CPU for the former script and 390 s for the present
+   one, run side by side on the fast netlist. The model bench took 15.5 minutes at typ and 17.2
+   at slow, against 17.2 and 20.1 on 41ecfda, with the three corners at once and more load on
+   the machine.
+
+   The model bench read the same figures at slow as on 41ecfda. At typ the spur moved from -38.9
+   dBc at 783.8 MHz to -40.1 dBc at 904.0 MHz, ripple_avdd from 464.9 to 469.2 ps and the least
+   bandwidth from 0.6564 to 0.6558 MHz (model bench, typ and slow, signoff sim on dd860d5). The
+   model alone on the parameters of 41ecfda with scales 1 and 2 interpolated gave the same
+   figures, so these moves follow the pump's inner scales.
+
+   Three further changes were measured and not taken. The PFD's reset-width run at 10 ps steps
+   in place of 5 ps took half the time, but the width read 0.29 ps longer at slow, and with it
+   the slow model locked one more channel in the gap between bands 13 and 14 (129 against 130
+   without lock), which moved the slow spur figure from +2.6 to -35.3 dBc (model bench, slow,
+   with the 10 ps run). The model alone on those parameters with the former width read 130
+   channels and +2.7 dBc again. A 20 ps step in the tuning run cut its steps by 25% but its time
+   by only 6%, and moved the frequencies by up to 0.23% (bands 7 and 8 run alone at typ).
+   Writing only the vectors that are read did not change the tuning run's time.
+
+   The budget is still missed, because the tuning run is now about half of the total. Its
+   levels cannot be read earlier, and the bands that carry the channel plan (4 to 8 at typ, 6
+   to 14 at slow) are not known before its transient starts. Reading the other bands at fewer
+   levels therefore needs a deck that chooses its levels during the transient.
