@@ -184,12 +184,11 @@ alter @vb2[pwl] = [ 0 $&level2 1 $&level2 ]
 alter @vb1[pwl] = [ 0 $&level1 1 $&level1 ]
 alter @vb0[pwl] = [ 0 $&level0 1 $&level0 ]
 alter @ikick[pwl] = [ 0 0 50p 200u 150p 200u 200p 0 ]
-* Runs 0 to 2 hold both rails low, then raise avdd, then raise vcore instead. Each slope is taken
-* against run 0, so three runs give both rails.
-foreach run 0 1 2
+* runs 0 to 3: avdd low, avdd high, vcore low, vcore high
+foreach run 0 1 2 3
   let case = $run
-  let avdd_level = supply + delta * (2 * (case eq 1) - 1)
-  let vcore_level = rail + delta * (2 * (case eq 2) - 1)
+  let avdd_level = supply + delta * ((case eq 1) - (case eq 0))
+  let vcore_level = rail + delta * ((case eq 3) - (case eq 2))
   alter vavdd dc = $&avdd_level
   alter vvcore dc = $&vcore_level
   alter venable dc = $&vcore_level

@@ -30,7 +30,7 @@ VCO_RUN = {"points": 7, "hold": 2.3e-9, "first_hold": 6e-9, "return_hold": 2.6e-
 VCO_WINDOW = 2.1e-9
 VCO_VECTORS = ("time", "v(outp)", "v(outn)", "v(xvco.p1)", "v(vctrl)")
 FULL_SWING = 0.6
-PUSH_NAMES = ("low", "avdd_high", "vcore_high")
+PUSH_NAMES = ("avdd_low", "avdd_high", "vcore_low", "vcore_high")
 
 # the pump search: three comparisons a run, after two settling cycles on the same skew ramp
 PUMP_POINTS = 3
@@ -150,8 +150,8 @@ def characterise_vco(workdir):
         "window_low_v": window_low,
         "window_high_v": window_high,
         "bands": bands,
-        "push_avdd_hz_per_v": cm.central_slope(pushed["low"], pushed["avdd_high"], DELTA),
-        "push_vcore_hz_per_v": cm.central_slope(pushed["low"], pushed["vcore_high"], DELTA),
+        "push_avdd_hz_per_v": cm.central_slope(pushed["avdd_low"], pushed["avdd_high"], DELTA),
+        "push_vcore_hz_per_v": cm.central_slope(pushed["vcore_low"], pushed["vcore_high"], DELTA),
     }
     return vco, levels, max(drifts) if drifts else float("nan")
 

@@ -633,13 +633,14 @@ def test_pfd_log_without_a_decision_fails(monkeypatch, tmp_path):
         characterise.characterise_pfd(tmp_path)
 
 
-def test_vco_pushing_takes_each_rail_against_the_low_run(monkeypatch, tmp_path):
+def test_vco_pushing_keeps_the_rails_apart(monkeypatch, tmp_path):
     class Result:
         text = "window_low_v = 1.36\nwindow_high_v = 2.25\n"
 
     stop = characterise.VCO_RUN["push_settle"]
+    # runs 0 to 3: avdd low, avdd high, vcore low, vcore high
     frequencies = {"charac_vco_push0.raw": 1.8e9, "charac_vco_push1.raw": 1.801e9,
-                   "charac_vco_push2.raw": 1.7995e9}
+                   "charac_vco_push2.raw": 1.8005e9, "charac_vco_push3.raw": 1.8e9}
     tuning_end = characterise.vco_level_ends(characterise.VCO_RUN)[-1][-1]
 
     def fake_read(workdir, name):
@@ -661,14 +662,14 @@ def test_vco_pushing_takes_each_rail_against_the_low_run(monkeypatch, tmp_path):
     assert vco["push_vcore_hz_per_v"] == pytest.approx(-10e6, rel=1e-3)
 
 
-def test_vco_pushing_without_its_third_run_fails(monkeypatch, tmp_path):
+def test_vco_pushing_without_its_last_run_fails(monkeypatch, tmp_path):
     class Result:
         text = "window_low_v = 1.36\nwindow_high_v = 2.25\n"
 
     tuning_end = characterise.vco_level_ends(characterise.VCO_RUN)[-1][-1]
 
     def fake_read(workdir, name):
-        if name == "charac_vco_push2.raw":
+        if name == "charac_vco_push3.raw":
             raise spice.RawFileError(f"{name} holds no points")
         if name == "charac_vco.raw":
             t = np.linspace(0, tuning_end, 1001)
