@@ -1395,10 +1395,9 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
    * - ``precharge_v``
      - The pump's precharge divider into the loop filter, pump tri-stated.
    * - ``push_avdd_hz_per_v``, ``push_vcore_hz_per_v``
-     - Band 8 at the window centre, each run from its own operating point and read over the
-       same window (11.8 to 16 ns). The first run holds both rails 25 mV low, the second raises
-       avdd by 50 mV and the third raises vcore instead, and each slope is taken against the
-       first. The bias block sees the rail too, so the figure is the static pushing.
+     - Band 8 at the window centre, four runs with one rail 25 mV low or high, each from its own
+       operating point, compared over the same window (11.8 to 16 ns). The bias block sees the
+       rail too, so the figure is the static pushing.
    * - ``divider.latency_s``
      - 1736.6 MHz as a sine between the vco_buffer's own high and low levels through 640 Ohm,
        ratio 24, the DTC as load. The rails ramp up from zero, and the divider's rail then steps
@@ -1429,12 +1428,12 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
        is extrapolated and a run of +-30 ps is centred there, up to three times and never beyond
        500 ps. The pair that brackets the zero gives the zero-charge skew and the slope there,
        or the parabola through the three charges where a run lies clear of zero skew. The
-       currents are then fitted to the model's tri-state PFD (see below). The pump
-       current is linear in the scale code, so scales 1 and 2 are taken on the line between
-       scales 0 and 3 at each level. Against searched values this reads within 0.5% at the foot
-       and centre, and up to 2.2% low at the top at typ and 5.1% low at slow, where the up
-       cascode nears the pump ceiling (model bench, typ and slow, signoff sim on 41ecfda, every
-       scale searched).
+       currents are then fitted to the model's tri-state PFD (see below). The pump current is
+       linear in the scale code, so scales 1 and 2 are taken on the line between scales 0 and 3
+       at each level. Against searched values this reads within 0.5% at the foot and centre,
+       and up to 2.2% low at the top at typ and 5.1% low at slow, where the up cascode nears
+       the pump ceiling (model bench, typ and slow, signoff sim on 41ecfda, every scale
+       searched).
    * - ``cp.leak_standby_a``
      - Operating point of a pump with en low at the window centre, positive into the filter.
    * - ``lpf``

@@ -784,7 +784,7 @@ Characterisation cost (open)
    spends about 12 ms on each of its 15 ps steps, and each operating point of the oscillator
    deck takes about 3.5 s in dynamic gmin stepping.
 
-   Four changes were made, and every key of the parameter file keeps its meaning:
+   Three changes were kept, and every key of the parameter file keeps its meaning:
 
    .. list-table::
       :header-rows: 1
@@ -796,11 +796,6 @@ Characterisation cost (open)
         - 6 of 12 pump runs at typ, 8 of 15 at slow
         - within 0.5% of the searched currents at the window foot and centre, up to 2.2% low
           at the top at typ and 5.1% low at slow (up current of scale 1)
-      * - Oscillator pushing from three runs, the slope of each rail taken against the run
-          with both rails 25 mV low
-        - one 16 ns run and its operating point, 1084 of 29,493 steps
-        - avdd pushing unchanged (-743.27 MHz/V at typ), the ring's vcore pushing 0.013
-          against 0.0002 MHz/V, both at the noise of the reading
       * - Trim codes 0 and 255 bisected on their own side of code 128 in six rounds, at the
           same 6.25 ps resolution
         - 2 of 25 bisection runs
@@ -809,29 +804,35 @@ Characterisation cost (open)
         - 2 of 258 runs
         - delays unchanged
 
-   Run side by side on the typ netlist, the former and the present script took 1082 and 836 s of
-   CPU. The pump search fell from 447 to 250 s, and the other decks moved within the spread that
-   the machine's load gives between runs (wall-clock time of the tuning run 438 and 404 s, PFD
-   102 and 90 s, DTC 54 and 47 s, divider 68 s in both). At fast both still stop at the pump
-   deck's operating point, after 428 s of CPU for the former script and 390 s for the present
-   one, run side by side on the fast netlist. The model bench took 15.5 minutes at typ and 17.2
-   at slow, against 17.2 and 20.1 on 41ecfda, with the three corners at once and more load on
-   the machine.
+   Run side by side on the typ netlist, the former and the present script took 1075 and 791 s of
+   CPU. The pump search fell from 431 to 185 s, and the other decks moved within the spread that
+   the machine's load gives between runs (wall-clock time of the unchanged tuning run 426 and
+   414 s and of the unchanged divider 75 and 56 s, PFD 91 and 92 s, DTC 47 and 39 s). At fast
+   both still stop at the pump deck's operating point, after 399 s of CPU for the former script
+   and 393 s for the present one, run side by side on the fast netlist. The model bench took
+   16.4 minutes at typ, 17.8 at slow and 7.5 at fast, where it stops, against 17.2, 20.1 and 6.7
+   minutes on 41ecfda, each time with the three corners at once and with more load on the
+   machine in the later runs (model bench, signoff sim on 74cfaf1).
 
    The model bench read the same figures at slow as on 41ecfda. At typ the spur moved from -38.9
    dBc at 783.8 MHz to -40.1 dBc at 904.0 MHz, ripple_avdd from 464.9 to 469.2 ps and the least
-   bandwidth from 0.6564 to 0.6558 MHz (model bench, typ and slow, signoff sim on dd860d5). The
+   bandwidth from 0.6564 to 0.6558 MHz (model bench, typ and slow, signoff sim on 74cfaf1). The
    model alone on the parameters of 41ecfda with scales 1 and 2 interpolated gave the same
    figures, so these moves follow the pump's inner scales.
 
-   Three further changes were measured and not taken. The PFD's reset-width run at 10 ps steps
-   in place of 5 ps took half the time, but the width read 0.29 ps longer at slow, and with it
-   the slow model locked one more channel in the gap between bands 13 and 14 (129 against 130
-   without lock), which moved the slow spur figure from +2.6 to -35.3 dBc (model bench, slow,
-   with the 10 ps run). The model alone on those parameters with the former width read 130
-   channels and +2.7 dBc again. A 20 ps step in the tuning run cut its steps by 25% but its time
-   by only 6%, and moved the frequencies by up to 0.23% (bands 7 and 8 run alone at typ).
-   Writing only the vectors that are read did not change the tuning run's time.
+   Four further changes were measured and not taken. Oscillator pushing from three runs, each
+   rail's slope taken against a run with both rails 25 mV low, saved one 16 ns run of about 20
+   s, but in mismatch sample 1 at typ the operating point of the run with avdd raised and vcore
+   lowered failed in the bias core (xbias.xq1), so the four runs with one rail moved at a time
+   stay (model bench, signoff sim with two samples at typ on dd860d5, and the oscillator deck of
+   sample 1 run alone on 74cfaf1). The PFD's reset-width run at 10 ps steps in place of 5 ps
+   took half the time, but the width read 0.29 ps longer at slow, and with it the slow model
+   locked one more channel in the gap between bands 13 and 14 (129 against 130 without lock),
+   which moved the slow spur figure from +2.6 to -35.3 dBc (model bench, slow, with the 10 ps
+   run). The model alone on those parameters with the former width read 130 channels and +2.7
+   dBc again. A 20 ps step in the tuning run cut its steps by 25% but its time by only 6%, and
+   moved the frequencies by up to 0.23% (bands 7 and 8 run alone at typ). Writing only the
+   vectors that are read did not change the tuning run's time.
 
    The budget is still missed, because the tuning run is now about half of the total. Its
    levels cannot be read earlier, and the bands that carry the channel plan (4 to 8 at typ, 6
