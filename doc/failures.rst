@@ -773,3 +773,68 @@ Short tuning curves read with band 0's point count
    two index parses joined by an "or", which Verilator evaluated on both sides, so the second
    parse left the index at -1 and band 0's count was read for every band. Each parse is now
    its own test. Every band had seven points before, which hid it.
+
+Characterisation cost (open)
+   The characterisation took 953 s of CPU at typ and 1084 s at slow, against 480 s a corner,
+   and at fast it stopped at the pump deck's operating point after 392 s (model bench, typ,
+   slow and fast, signoff sim on 41ecfda with the three corners at once). At typ the tuning run
+   took 354 s, the pump search 421 s in twelve runs, the PFD deck 61 s, the divider 62 s and
+   the DTC 50 s. A pump run spends about 1.7 s reading the netlist, 3.5 s on its operating
+   point and 6.5 s on each of its five reference cycles of about 410 steps. The tuning run
+   spends about 12 ms on each of its 15 ps steps, and each operating point of the oscillator
+   deck takes about 3.5 s in dynamic gmin stepping.
+
+   Three changes were kept, and every key of the parameter file keeps its meaning:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Saved
+        - Effect on the parameters (typ and slow)
+      * - Pump scales 1 and 2 taken on the line between scales 0 and 3 at each vctrl level
+        - 6 of 12 pump runs at typ, 8 of 15 at slow
+        - within 0.5% of the searched currents at the window foot and centre, up to 2.2% low
+          at the top at typ and 5.1% low at slow (up current of scale 1)
+      * - Trim codes 0 and 255 bisected on their own side of code 128 in six rounds, at the
+          same 6.25 ps resolution
+        - 2 of 25 bisection runs
+        - offset and trim step unchanged
+      * - Records of DTC codes 0 and 255 taken from the runs that size the others
+        - 2 of 258 runs
+        - delays unchanged
+
+   Run side by side on the typ netlist, the former and the present script took 1075 and 791 s of
+   CPU. The pump search fell from 431 to 185 s, and the other decks moved within the spread that
+   the machine's load gives between runs (wall-clock time of the unchanged tuning run 426 and
+   414 s and of the unchanged divider 75 and 56 s, PFD 91 and 92 s, DTC 47 and 39 s). At fast
+   both still stop at the pump deck's operating point, after 399 s of CPU for the former script
+   and 393 s for the present one, run side by side on the fast netlist. The model bench took
+   16.4 minutes at typ, 17.8 at slow and 7.5 at fast, where it stops, against 17.2, 20.1 and 6.7
+   minutes on 41ecfda, each time with the three corners at once and with more load on the
+   machine in the later runs (model bench, signoff sim on 74cfaf1).
+
+   The model bench read the same figures at slow as on 41ecfda. At typ the spur moved from -38.9
+   dBc at 783.8 MHz to -40.1 dBc at 904.0 MHz, ripple_avdd from 464.9 to 469.2 ps and the least
+   bandwidth from 0.6564 to 0.6558 MHz (model bench, typ and slow, signoff sim on 74cfaf1). The
+   model alone on the parameters of 41ecfda with scales 1 and 2 interpolated gave the same
+   figures, so these moves follow the pump's inner scales.
+
+   Four further changes were measured and not taken. Oscillator pushing from three runs, each
+   rail's slope taken against a run with both rails 25 mV low, saved one 16 ns run of about 20
+   s, but in mismatch sample 1 at typ the operating point of the run with avdd raised and vcore
+   lowered failed in the bias core (xbias.xq1), so the four runs with one rail moved at a time
+   stay (model bench, signoff sim with two samples at typ on dd860d5, and the oscillator deck of
+   sample 1 run alone on 74cfaf1). The PFD's reset-width run at 10 ps steps in place of 5 ps
+   took half the time, but the width read 0.29 ps longer at slow, and with it the slow model
+   locked one more channel in the gap between bands 13 and 14 (129 against 130 without lock),
+   which moved the slow spur figure from +2.6 to -35.3 dBc (model bench, slow, with the 10 ps
+   run). The model alone on those parameters with the former width read 130 channels and +2.7
+   dBc again. A 20 ps step in the tuning run cut its steps by 25% but its time by only 6%, and
+   moved the frequencies by up to 0.23% (bands 7 and 8 run alone at typ). Writing only the
+   vectors that are read did not change the tuning run's time.
+
+   The budget is still missed, because the tuning run is now about half of the total. Its
+   levels cannot be read earlier, and the bands that carry the channel plan (4 to 8 at typ, 6
+   to 14 at slow) are not known before its transient starts. Reading the other bands at fewer
+   levels therefore needs a deck that chooses its levels during the transient.

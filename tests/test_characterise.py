@@ -504,6 +504,29 @@ def test_pump_currents_reject_bad_input(zero, slope, width):
         cm.pump_currents(zero, slope, width)
 
 
+def test_inner_scales_lie_on_the_line_between_the_end_scales():
+    lowest, highest = [82e-6, 80e-6], [163e-6, 145e-6]
+    assert cm.scale_between(lowest, highest, 1, 3) == pytest.approx([109e-6, 101.667e-6], rel=1e-4)
+    assert cm.scale_between(lowest, highest, 2, 3) == pytest.approx([136e-6, 123.333e-6], rel=1e-4)
+
+
+def test_end_scales_swapped_fail():
+    with pytest.raises(cm.MeasurementError, match="more current"):
+        cm.scale_between([163e-6, 145e-6], [82e-6, 80e-6], 1, 3)
+
+
+@pytest.mark.parametrize("lowest, highest, scale", [
+    ([82e-6, float("nan")], [163e-6, 145e-6], 1),
+    ([82e-6], [163e-6, 145e-6], 1),
+    ([], [], 1),
+    ([-82e-6, 80e-6], [163e-6, 145e-6], 1),
+    ([82e-6, 80e-6], [163e-6, 145e-6], 3),
+    ([82e-6, 80e-6], [163e-6, 145e-6], 0)])
+def test_scale_between_rejects_bad_input(lowest, highest, scale):
+    with pytest.raises(cm.MeasurementError):
+        cm.scale_between(lowest, highest, scale, 3)
+
+
 def test_pump_run_lays_out_settling_and_skews(monkeypatch, tmp_path):
     seen = {}
 
@@ -525,3 +548,139 @@ def test_pump_run_lays_out_settling_and_skews(monkeypatch, tmp_path):
     assert seen["vstart"] == 1.8
     with pytest.raises(cm.MeasurementError):
         characterise.pump_run(tmp_path, 0, 1.8, 0.0, -30e-12)
+
+
+def test_pump_searches_the_end_scales_and_fills_the_inner_ones(monkeypatch, tmp_path):
+    up = {0: 85e-6, 3: 170e-6}
+    dn = {0: 80e-6, 3: 160e-6}
+    asked = []
+
+    def fake_run(workdir, scale, level, centre, width):
+        asked.append((scale, level))
+        skews = [centre - width, centre, centre + width]
+        return list(tri_state_charge(skews, up[scale], dn[scale], 850e-12))
+
+    class Standby:
+        text = "leak_standby_a = 1e-13\nprecharge_v = 1.8\n"
+
+    monkeypatch.setattr(characterise, "pump_run", fake_run)
+    monkeypatch.setattr(characterise, "run_deck", lambda *args: Standby())
+    cp, precharge, fits, _ = characterise.characterise_cp(tmp_path, 1.4, 2.2, 850e-12)
+    assert sorted({scale for scale, _ in asked}) == [0, 3]
+    assert cp["up_a"][1] == pytest.approx([113.333e-6] * 3, rel=1e-4)
+    assert cp["dn_a"][2] == pytest.approx([133.333e-6] * 3, rel=1e-4)
+    assert cp["up_a"][3] == pytest.approx([170e-6] * 3, rel=1e-6)
+    assert cp["dn_a"][0] == pytest.approx([80e-6] * 3, rel=1e-6)
+    assert cp["vctrl_v"] == pytest.approx([1.4, 1.8, 2.2])
+    assert precharge == 1.8 and sorted(fits) == [0, 3]
+
+
+def test_pump_end_scales_in_the_wrong_order_fail(monkeypatch, tmp_path):
+    # scale lines swapped in the deck: the highest code drives the least current
+    def fake_run(workdir, scale, level, centre, width):
+        current = 170e-6 if scale == 0 else 85e-6
+        return list(tri_state_charge([centre - width, centre, centre + width], current, current,
+                                     850e-12))
+
+    monkeypatch.setattr(characterise, "pump_run", fake_run)
+    with pytest.raises(cm.MeasurementError, match="more current"):
+        characterise.characterise_cp(tmp_path, 1.4, 2.2, 850e-12)
+
+
+def pfd_log(offset, code0, code255):
+    return (f"early_at_low = 1\nearly_at_high = 0\ndecision_skew_c128 = {offset}\n"
+            f"decision_skew_c0 = {code0}\ndecision_skew_c255 = {code255}\n")
+
+
+def fake_pfd(monkeypatch, text):
+    class Result:
+        pass
+
+    result = Result()
+    result.text = text
+    time = np.linspace(0, 11e-9, 11001)
+    pulse = ramp(time, 8.1e-9, 20e-12) - ramp(time, 8.95e-9, 20e-12)
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.2")
+    monkeypatch.setattr(characterise, "run_deck", lambda *args: result)
+    monkeypatch.setattr(characterise, "read", lambda workdir, name: {
+        "time": time, "v(up)": pulse, "v(dn)": pulse})
+
+
+def test_pfd_trim_step_from_codes_either_side_of_128(monkeypatch, tmp_path):
+    fake_pfd(monkeypatch, pfd_log(2.4e-12, 2.4e-12 + 196.9e-12, 2.4e-12 - 190.6e-12))
+    pfd, sense_ok = characterise.characterise_pfd(tmp_path)
+    assert pfd["trim_step_s"] == pytest.approx(387.5e-12 / 255, rel=1e-6)
+    assert pfd["sampler_offset_s"] == pytest.approx(2.4e-12)
+    assert pfd["reset_width_s"] == pytest.approx(850e-12, abs=1e-12)
+    assert sense_ok
+
+
+@pytest.mark.parametrize("code0, code255", [
+    (2.4e-12 + 3.125e-12, 2.4e-12 - 190.6e-12),
+    (2.4e-12 + 196.9e-12, 2.4e-12 - 3.125e-12),
+    (2.4e-12 + 396.875e-12, 2.4e-12 - 190.6e-12),
+    (2.4e-12 + 190.6e-12, 2.4e-12 - 396.875e-12)])
+def test_pfd_decision_pinned_to_a_search_end_fails(monkeypatch, tmp_path, code0, code255):
+    # the first two are a trim line that runs the wrong way, the last two a span past 400 ps
+    fake_pfd(monkeypatch, pfd_log(2.4e-12, code0, code255))
+    with pytest.raises(cm.MeasurementError, match="end of its search range"):
+        characterise.characterise_pfd(tmp_path)
+
+
+def test_pfd_log_without_a_decision_fails(monkeypatch, tmp_path):
+    fake_pfd(monkeypatch, "early_at_low = 1\nearly_at_high = 0\ndecision_skew_c128 = 2e-12\n")
+    with pytest.raises(cm.MeasurementError, match="decision_skew_c0"):
+        characterise.characterise_pfd(tmp_path)
+
+
+def test_vco_pushing_keeps_the_rails_apart(monkeypatch, tmp_path):
+    class Result:
+        text = "window_low_v = 1.36\nwindow_high_v = 2.25\n"
+
+    stop = characterise.VCO_RUN["push_settle"]
+    # runs 0 to 3: avdd low, avdd high, vcore low, vcore high
+    frequencies = {"charac_vco_push0.raw": 1.8e9, "charac_vco_push1.raw": 1.801e9,
+                   "charac_vco_push2.raw": 1.8005e9, "charac_vco_push3.raw": 1.8e9}
+    tuning_end = characterise.vco_level_ends(characterise.VCO_RUN)[-1][-1]
+
+    def fake_read(workdir, name):
+        if name == "charac_vco.raw":
+            t = np.linspace(0, tuning_end, 1001)
+            return {"time": t, "v(outp)": 1.5 + 0.2 * np.sin(t * 1e9), "v(outn)": 0 * t}
+        t, wave = sine(frequencies[name], stop)
+        return {"time": t, "v(outp)": wave, "v(outn)": -wave}
+
+    def fake_band(data, ends, band):
+        return {"band": band, "vctrl_v": [1.36, 2.25], "freq_hz": [1.7e9, 1.9e9],
+                "swing_min_v": 0.7, "usable": True, "points": [{"mode": "full"}] * 2}, 0.01
+
+    monkeypatch.setattr(characterise, "run_deck", lambda *args: Result())
+    monkeypatch.setattr(characterise, "read", fake_read)
+    monkeypatch.setattr(characterise, "characterise_band", fake_band)
+    vco, _, _ = characterise.characterise_vco(tmp_path)
+    assert vco["push_avdd_hz_per_v"] == pytest.approx(20e6, rel=1e-3)
+    assert vco["push_vcore_hz_per_v"] == pytest.approx(-10e6, rel=1e-3)
+
+
+def test_vco_pushing_without_its_last_run_fails(monkeypatch, tmp_path):
+    class Result:
+        text = "window_low_v = 1.36\nwindow_high_v = 2.25\n"
+
+    tuning_end = characterise.vco_level_ends(characterise.VCO_RUN)[-1][-1]
+
+    def fake_read(workdir, name):
+        if name == "charac_vco_push3.raw":
+            raise spice.RawFileError(f"{name} holds no points")
+        if name == "charac_vco.raw":
+            t = np.linspace(0, tuning_end, 1001)
+            return {"time": t, "v(outp)": 1.5 + 0.2 * np.sin(t * 1e9), "v(outn)": 0 * t}
+        t, wave = sine(1.8e9, characterise.VCO_RUN["push_settle"])
+        return {"time": t, "v(outp)": wave, "v(outn)": -wave}
+
+    monkeypatch.setattr(characterise, "run_deck", lambda *args: Result())
+    monkeypatch.setattr(characterise, "read", fake_read)
+    monkeypatch.setattr(characterise, "characterise_band", lambda data, ends, band: (
+        {"band": band, "vctrl_v": [1.36, 2.25], "freq_hz": [1.7e9, 1.9e9], "swing_min_v": 0.7,
+         "usable": True, "points": [{"mode": "full"}] * 2}, 0.01))
+    with pytest.raises(spice.RawFileError):
+        characterise.characterise_vco(tmp_path)
