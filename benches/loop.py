@@ -246,6 +246,55 @@ def compile_logic(workdir, band, gain, scale, trim, residue=0, tracking=1, pfd_r
         subprocess.run(command, check=True)
 
 
+LINE_WIDTHS = {"p": 4, "dtc_code": 8, "trim": 8, "band": 4, "scale": 2}
+LINE_NAMES = {"p": "p", "dtc_code": "d", "trim": "trim", "band": "band", "scale": "scale"}
+
+
+def parse_levels(text):
+    """Codes of the preset logic's lines from the levels bench's output."""
+    matches = [line for line in text.splitlines() if line.startswith("levels ")]
+    if len(matches) != 1:
+        raise RuntimeError(f"the levels bench printed {len(matches)} level lines")
+    levels = {}
+    for field in matches[0].split()[1:]:
+        name, _, value = field.partition("=")
+        if name not in LINE_WIDTHS or not value.isdigit() or name in levels:
+            raise RuntimeError(f"the levels line is garbled: {matches[0]!r}")
+        if int(value) >= 1 << LINE_WIDTHS[name]:
+            raise RuntimeError(f"{name} = {value} does not fit its {LINE_WIDTHS[name]} lines")
+        levels[name] = int(value)
+    if set(levels) != set(LINE_WIDTHS):
+        raise RuntimeError(f"the levels line names no {', '.join(sorted(set(LINE_WIDTHS) - set(levels)))}")
+    return levels
+
+
+def preset_levels(workdir, band, gain, scale, trim, residue):
+    """Codes that the preset logic drives once d_cosim's delay has passed."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    parameters = {"N_INT": N_INT, "FRAC": FRAC, "GAIN": gain, "TRIM": trim, "BAND": band,
+                  "SCALE": scale, "RESIDUE": residue, "TRACKING": 1}
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-I", str(BENCHES), "-o", str(workdir / "levels.vvp")]
+    for name, value in parameters.items():
+        command += ["-P", f"preset_levels.{name}={value}"]
+    command += [str(BENCHES / "preset_levels.sv"), str(BENCHES / "ctrl_cosim.sv")] + rtl
+    subprocess.run(command, check=True)
+    result = subprocess.run(["vvp", "-n", "levels.vvp"], cwd=workdir, check=True,
+                            capture_output=True, text=True)
+    return parse_levels(result.stdout)
+
+
+def level_lines(levels, vcore, prefix="xtop."):
+    """.ic lines that start every code line at its preset level."""
+    lines = []
+    for name, width in LINE_WIDTHS.items():
+        for bit in reversed(range(width)):
+            level = vcore if (levels[name] >> bit) & 1 else 0.0
+            lines.append(f".ic v({prefix}{LINE_NAMES[name]}{bit})={level:g}")
+    return "\n".join(lines)
+
+
 def read_states(path):
     """Lines of ctrl_state.txt: time (s), residue, gain, trim, code, p, lock."""
     path = Path(path)
@@ -499,13 +548,25 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
     band, scale = choice["band"], choice["scale"]
     began = time.time()
 
-    # every logic line reads low at the operating point, so band and p enter it at 15 through
-    # their inverters and the hints are taken there; hints at the preset band do not agree with
-    # that operating point, and the run then stops within 5 ns. The revised ring takes no hint,
-    # because with its own it stopped 4.7 ns in at typ, and a block whose operating point fails
-    # alone (the divider at slow) is left to the whole loop's
-    hints = block_hints(workdir / "hint", "xtop.", 15, settled["vctrl"], ("xbias", "xdivider"),
-                        ".ic", p=15, optional=True)
+    # every code line is held at its preset level in the operating point, because d_cosim
+    # sends nothing for its first 2 ns and the kit inverters would otherwise start the ring,
+    # divider and pump at their highest codes; their bias then settled over far longer than the
+    # run. The .ic lines fight the inverters in the operating point alone, so the lines still
+    # pulse to their highest codes for those 2 ns. The revised ring takes no hint, because
+    # with its own it stopped 4.7 ns in at typ, and a block whose operating point fails alone
+    # (the divider at slow) is left to the whole loop's
+    levels = preset_levels(workdir / "levels", band, settled["gain"], scale, settled["trim"],
+                           settled["residue"])
+    log("preset levels: " + ", ".join(f"{name} {value}" for name, value in levels.items()))
+
+    # the bias core's hints only guide the operating point, because held there by .ic it left
+    # that point with a time step too small 8.6 ns into the probe at typ
+    hints = "\n".join([
+        block_hints(workdir / "hint", "xtop.", levels["band"], settled["vctrl"], ("xbias",),
+                    ".nodeset", p=levels["p"], optional=True),
+        block_hints(workdir / "hint", "xtop.", levels["band"], settled["vctrl"], ("xdivider",),
+                    ".ic", p=levels["p"], optional=True),
+        level_lines(levels, vcore)])
 
     # the divider's own settled edge, from a probe with the pfd held
     compile_logic(workdir / "tprobe", band, settled["gain"], scale, settled["trim"],
@@ -521,10 +582,11 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
 
     target = probe_dtc[-2] - settled["offset"] - TRANSISTOR_STEP
     stop = target + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    compile_logic(workdir, band, settled["gain"], scale, settled["trim"], settled["residue"],
-                  pfd_release=target - PFD_LEAD)
+    # the run keeps to its own folder, so that its state file leaves the settled one in place
+    compile_logic(workdir / "ten_cycle", band, settled["gain"], scale, settled["trim"],
+                  settled["residue"], pfd_release=target - PFD_LEAD)
     result = run_transistors(transistor_deck(settled["vctrl"], target - buffer_delay, stop, hints,
-                                             settled["zero"]), "transistors", workdir)
+                                             settled["zero"]), "transistors", workdir / "ten_cycle")
     seconds, points = step_cost(result.text)
     figures, step_errors = transistor_figures(spice.read_raw(result.outputs[0]), vdd, vcore,
                                               settled, target)

@@ -177,3 +177,42 @@ def test_probe_spacing_of_a_settled_divider():
 def test_probe_spacing_rejects_an_irregular_or_short_probe(edges):
     with pytest.raises(RuntimeError):
         loop.probe_spacing(np.array(edges) * 1e-9)
+
+
+def test_parse_levels_of_a_known_line():
+    text = "VCD info\nlevels p=12 dtc_code=8 trim=121 band=6 scale=2\n"
+    assert loop.parse_levels(text) == {"p": 12, "dtc_code": 8, "trim": 121, "band": 6, "scale": 2}
+
+
+@pytest.mark.parametrize("text", ["", "levels p=12 dtc_code=8 trim=121 band=6\n",
+                                  "levels p=12 dtc_code=8 trim=121 band=6 scale=x\n",
+                                  "levels p=16 dtc_code=8 trim=121 band=6 scale=2\n",
+                                  "levels p=12 dtc_code=8 trim=121 band=6 scale=2 band=7\n",
+                                  "levels p=12 dtc_code=8 trim=121 band=6 scale=2\n" * 2])
+def test_parse_levels_rejects_a_garbled_or_missing_line(text):
+    with pytest.raises(RuntimeError):
+        loop.parse_levels(text)
+
+
+def test_level_lines_set_each_bit_of_its_own_line():
+    levels = {"p": 12, "dtc_code": 1, "trim": 128, "band": 6, "scale": 2}
+    lines = dict(line[4:].split("=") for line in loop.level_lines(levels, 1.2).splitlines())
+    assert len(lines) == 26
+    assert [float(lines[f"v(xtop.band{i})"]) for i in range(4)] == [0.0, 1.2, 1.2, 0.0]
+    assert [float(lines[f"v(xtop.p{i})"]) for i in range(4)] == [0.0, 0.0, 1.2, 1.2]
+    assert float(lines["v(xtop.d0)"]) == 1.2 and float(lines["v(xtop.d7)"]) == 0.0
+    assert float(lines["v(xtop.trim7)"]) == 1.2 and float(lines["v(xtop.trim0)"]) == 0.0
+    assert [float(lines[f"v(xtop.scale{i})"]) for i in range(2)] == [0.0, 1.2]
+
+
+def test_preset_levels_of_the_settled_typ_state(tmp_path):
+    # residue 3198058 follows 943620, which lies below the fraction, so the carry sets p to 12,
+    # and 943620 >> 12 = 230 times 2332 over 2^16 rounds to code 8
+    levels = loop.preset_levels(tmp_path, 6, 2332, 2, 121, 3198058)
+    assert levels == {"p": 12, "dtc_code": 8, "trim": 121, "band": 6, "scale": 2}
+
+
+def test_preset_levels_follow_the_residue(tmp_path):
+    # 15728536 follows 13474098, above the fraction, so no carry, and 3289 * 2336 / 2^16 = 117.2
+    levels = loop.preset_levels(tmp_path, 9, 2336, 1, 77, 15728536)
+    assert levels == {"p": 11, "dtc_code": 117, "trim": 77, "band": 9, "scale": 1}
