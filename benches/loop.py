@@ -31,7 +31,7 @@ TRANSISTOR_STEP = 200e-12
 WINDOW_CYCLES = 64
 SETTLING_TIME_CONSTANTS = 6
 TRANSISTOR_CYCLES = 10
-PROBE_CYCLES = 6
+PROBE_CYCLES = 4
 PROBE_SPREAD = 0.05
 NOMINAL_LOOP_GAIN = 100e-6 * 250e6
 PUMP_SCALES = (0.7, 0.93, 1.17, 1.4)
@@ -322,10 +322,11 @@ def settling_values(vctrl, ref_delay, stop, curve):
     return values
 
 
-def transistor_deck(vctrl, ref_delay, stop, hints, zero=None):
+def transistor_deck(vctrl, ref_delay, stop, hints, zero=None, state_only=False):
     """Ten-cycle deck body with the hints in place of the file it includes."""
     values = {"vctrl_start": vctrl, "zero_start": vctrl if zero is None else zero,
-              "ref_delay": ref_delay, "period": T_REF, "stop": stop, "step": STEP}
+              "ref_delay": ref_delay, "period": T_REF, "stop": stop, "step": STEP,
+              "state_only": int(state_only)}
     body = spice.fill(BENCHES / "loop_transistors.sp", values)
     return body.replace(".include hints.spice", hints)
 
@@ -333,6 +334,23 @@ def transistor_deck(vctrl, ref_delay, stop, hints, zero=None):
 def run_transistors(body, name, workdir):
     return spice.run(body, name, workdir, expect=f"{name}.raw",
                      includes=[ROOT / "circuits" / "lindrel.spice"])
+
+
+def state_hints(data):
+    """.nodeset lines for every node of an operating point, device-internal nodes left out."""
+    lines = [f".nodeset {name}={values[0]:.7g}" for name, values in data.items()
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise RuntimeError("the operating point holds no node voltages")
+    return "\n".join(lines)
+
+
+def operating_state(workdir, vctrl, zero, hints):
+    """Hints for every node of the whole loop, from a run of two steps with the given hints."""
+    body = transistor_deck(vctrl, PROBE_REF, 2 * STEP, hints, zero, state_only=True)
+    result = spice.run(body, "transistors", workdir, expect="state.raw",
+                       includes=[ROOT / "circuits" / "lindrel.spice"])
+    return state_hints(spice.read_raw(result.outputs[0], voltages_only=True))
 
 
 def step_cost(log_text):
@@ -559,14 +577,19 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
                            settled["residue"])
     log("preset levels: " + ", ".join(f"{name} {value}" for name, value in levels.items()))
 
-    # the bias core's hints only guide the operating point, because held there by .ic it left
-    # that point with a time step too small 8.6 ns into the probe at typ
-    hints = "\n".join([
-        block_hints(workdir / "hint", "xtop.", levels["band"], settled["vctrl"], ("xbias",),
-                    ".nodeset", p=levels["p"], optional=True),
-        block_hints(workdir / "hint", "xtop.", levels["band"], settled["vctrl"], ("xdivider",),
-                    ".ic", p=levels["p"], optional=True),
-        level_lines(levels, vcore)])
+    # the whole loop's operating point is solved once from the blocks' hints, and every node of
+    # it then guides the probe and the run, whose own operating points take seconds. The blocks'
+    # .ic lines stay out of those two, because they hold the loop off its own operating point:
+    # the typ probe then stopped 8.6 ns in with a time step too small in the bias core, and the
+    # oscillator outputs started at 2.2 V, where the divider alone was solved, to fall to
+    # 1.38 V within 5 ns. Given as .nodeset, the bias core's hints found no operating point at
+    # slow
+    lines = level_lines(levels, vcore)
+    blocks = block_hints(workdir / "hint", "xtop.", levels["band"], settled["vctrl"],
+                         ("xbias", "xdivider"), ".ic", p=levels["p"], optional=True)
+    hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"],
+                            blocks + "\n" + lines)
+    hints += "\n" + lines
 
     # the divider's own settled edge, from a probe with the pfd held
     compile_logic(workdir / "tprobe", band, settled["gain"], scale, settled["trim"],

@@ -5,6 +5,8 @@ loop ten-cycle run, every block on transistors
 .param period=15.625n
 .param stop=190n
 .param step=11.5p
+.param state_only=0
+.csparam state_only={state_only}
 
 * supplies, reset, standby and the reference through their source resistances
 vavdd avdd 0 {vdd}
@@ -33,12 +35,19 @@ xlock_load lock_load lock vcore 0 sg13g2_inv_1
 .options method=trap rshunt=1e12
 .tran {step} {stop} 0 {step}
 .control
-save v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.div_out) v(xtop.vctrl) v(xtop.xlpf.zero) v(xtop.vco_p) v(xtop.vco_n)
-+ v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vavdd) i(vvcore)
-run
 set filetype=binary
-write transistors.raw v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.div_out) v(xtop.vctrl) v(xtop.xlpf.zero)
-+ v(xtop.vco_p) v(xtop.vco_n) v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vavdd) i(vvcore)
+* a run of a few steps that keeps every vector gives each node's operating point, which the
+* loop script turns into hints for the probe and the run
+if state_only > 0.5
+  run
+  write state.raw all
+else
+  save v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.div_out) v(xtop.vctrl) v(xtop.xlpf.zero) v(xtop.vco_p) v(xtop.vco_n)
+  + v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vavdd) i(vvcore)
+  run
+  write transistors.raw v(xtop.ref_out) v(xtop.clk_dtc) v(xtop.div_out) v(xtop.vctrl) v(xtop.xlpf.zero)
+  + v(xtop.vco_p) v(xtop.vco_n) v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vavdd) i(vvcore)
+end
 rusage everything
 .endc
 .end

@@ -153,8 +153,11 @@ def run(deck_body, name, workdir, timeout=None, expect=None, includes=()):
     return Result(deck, log, outputs, text)
 
 
-def read_raw(path, complex_data=False):
-    """Vectors of a binary ngspice raw file, by lower-case name (complex for an ac run)."""
+def read_raw(path, complex_data=False, voltages_only=False):
+    """Vectors of a binary ngspice raw file, by lower-case name (complex for an ac run).
+
+    An operating point written with all its vectors repeats the branch current name of every
+    XSPICE output, so voltages_only keeps the node voltages and leaves the currents out."""
     path = Path(path)
     content = path.read_bytes()
     marker = b"Binary:\n"
@@ -199,7 +202,9 @@ def read_raw(path, complex_data=False):
         raise RawFileError(f"{path}: bad variable or point count") from None
     if count != len(names) or count < 1:
         raise RawFileError(f"{path}: {count} variables declared, {len(names)} listed")
-    if len(set(names)) != len(names):
+    kept = [index for index, name in enumerate(names)
+            if not voltages_only or name.startswith("v(")]
+    if len(set(names[index] for index in kept)) != len(kept):
         raise RawFileError(f"{path}: repeated vector names")
     if points < 1:
         raise RawFileError(f"{path} holds no points")
@@ -211,4 +216,4 @@ def read_raw(path, complex_data=False):
     if len(data) > size:
         raise RawFileError(f"{path} has {len(data) - size} bytes past its plot")
     values = np.frombuffer(data, dtype="<c16" if complex_data else "<f8").reshape(points, count)
-    return {name: values[:, index].copy() for index, name in enumerate(names)}
+    return {names[index]: values[:, index].copy() for index in kept}

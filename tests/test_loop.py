@@ -216,3 +216,15 @@ def test_preset_levels_follow_the_residue(tmp_path):
     # 15728536 follows 13474098, above the fraction, so no carry, and 3289 * 2336 / 2^16 = 117.2
     levels = loop.preset_levels(tmp_path, 9, 2336, 1, 77, 15728536)
     assert levels == {"p": 11, "dtc_code": 117, "trim": 77, "band": 9, "scale": 1}
+
+
+def test_state_hints_cover_every_node_but_device_internals():
+    data = {"v(avdd)": np.array([2.5, 2.4]), "v(xtop.vctrl)": np.array([1.9516288, 1.9]),
+            "v(n.xtop.xq1.npn13g2#t)": np.array([0.2]), "i(vavdd)": np.array([-7e-3])}
+    lines = loop.state_hints(data).splitlines()
+    assert lines == [".nodeset v(avdd)=2.5", ".nodeset v(xtop.vctrl)=1.951629"]
+
+
+def test_state_hints_need_node_voltages():
+    with pytest.raises(RuntimeError):
+        loop.state_hints({"i(vavdd)": np.array([-7e-3])})

@@ -153,6 +153,23 @@ def test_read_raw_synthetic(tmp_path):
     assert np.array_equal(vectors["i(vdd)"], [-1e-3, -2e-3, -3e-3])
 
 
+def test_read_raw_keeps_the_voltages_of_an_operating_point(tmp_path):
+    path = tmp_path / "op.raw"
+    write_raw(path, ["v(a)", "i(a.xtop.adac)", "i(a.xtop.adac)", "v(xtop.b)"], [[1.2, 1e-12, 2e-12, 0.3]])
+    with pytest.raises(spice.RawFileError, match="repeated"):
+        spice.read_raw(path)
+    vectors = spice.read_raw(path, voltages_only=True)
+    assert list(vectors) == ["v(a)", "v(xtop.b)"]
+    assert vectors["v(a)"][0] == 1.2 and vectors["v(xtop.b)"][0] == 0.3
+
+
+def test_read_raw_refuses_a_repeated_voltage(tmp_path):
+    path = tmp_path / "op.raw"
+    write_raw(path, ["v(a)", "i(v1)", "v(a)"], [[1.2, 1e-3, 0.3]])
+    with pytest.raises(spice.RawFileError, match="repeated"):
+        spice.read_raw(path, voltages_only=True)
+
+
 def test_read_raw_rejects_complex(tmp_path):
     path = tmp_path / "ac.raw"
     write_raw(path, ["frequency", "v(out)"], [[1.0, 0.0, 0.5, 0.1]], flags="complex", points=1)
