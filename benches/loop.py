@@ -288,8 +288,8 @@ def preset_levels(workdir, band, gain, scale, trim, residue):
 def level_lines(levels, vcore, prefix="xtop."):
     """.ic lines that start every code line at its preset level."""
     lines = []
-    for name, width in LINE_WIDTHS.items():
-        for bit in reversed(range(width)):
+    for name in levels:
+        for bit in reversed(range(LINE_WIDTHS[name])):
             level = vcore if (levels[name] >> bit) & 1 else 0.0
             lines.append(f".ic v({prefix}{LINE_NAMES[name]}{bit})={level:g}")
     return "\n".join(lines)
@@ -345,12 +345,36 @@ def state_hints(data):
     return "\n".join(lines)
 
 
-def operating_state(workdir, vctrl, zero, hints):
+def loop_state(workdir, vctrl, zero, hints):
     """Hints for every node of the whole loop, from a run of two steps with the given hints."""
     body = transistor_deck(vctrl, PROBE_REF, 2 * STEP, hints, zero, state_only=True)
     result = spice.run(body, "transistors", workdir, expect="state.raw",
                        includes=[ROOT / "circuits" / "lindrel.spice"])
     return state_hints(spice.read_raw(result.outputs[0], voltages_only=True))
+
+
+def operating_state(workdir, vctrl, zero, levels, lines):
+    """Hints for every node of the whole loop at the preset levels, from the blocks' own."""
+    workdir = Path(workdir)
+
+    def solved(folder):
+        blocks = block_hints(folder / "hint", "xtop.", levels["band"], vctrl, ("xbias", "xdivider"),
+                             ".ic", p=levels["p"], optional=True)
+        return loop_state(folder, vctrl, zero, blocks + "\n" + lines)
+
+    try:
+        return solved(workdir)
+    except spice.SimulationError as failure:
+        log(f"the whole loop failed its operating point ({failure}); solving it from the typical one")
+    corner_header = os.environ["SIGNOFF_HEADER"]
+    header = workdir / "typical_header.spice"
+    header.write_text(typical_header(Path(corner_header).read_text()))
+    try:
+        os.environ["SIGNOFF_HEADER"] = str(header)
+        typical = solved(workdir / "typical")
+    finally:
+        os.environ["SIGNOFF_HEADER"] = corner_header
+    return loop_state(workdir / "corner", vctrl, zero, typical + "\n" + lines)
 
 
 def step_cost(log_text):
@@ -583,12 +607,10 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
     # the typ probe then stopped 8.6 ns in with a time step too small in the bias core, and the
     # oscillator outputs started at 2.2 V, where the divider alone was solved, to fall to
     # 1.38 V within 5 ns. Given as .nodeset, the bias core's hints found no operating point at
-    # slow
+    # slow, nor as .ic with the lines held there, so a corner whose operating point fails is
+    # solved again from the one under the kit's typical models
     lines = level_lines(levels, vcore)
-    blocks = block_hints(workdir / "hint", "xtop.", levels["band"], settled["vctrl"],
-                         ("xbias", "xdivider"), ".ic", p=levels["p"], optional=True)
-    hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"],
-                            blocks + "\n" + lines)
+    hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"], levels, lines)
     hints += "\n" + lines
 
     # the divider's own settled edge, from a probe with the pfd held
