@@ -354,24 +354,18 @@ def loop_state(workdir, vctrl, zero, hints):
 
 
 def operating_state(workdir, vctrl, zero, levels, lines):
-    """Hints for every node of the whole loop at the preset levels, from the blocks' own."""
+    """Hints for every node of the whole loop at the preset levels, solved under the kit's
+    typical models from the blocks' own and then at the corner from those."""
     workdir = Path(workdir)
-
-    def solved(folder):
-        blocks = block_hints(folder / "hint", "xtop.", levels["band"], vctrl, ("xbias", "xdivider"),
-                             ".ic", p=levels["p"], optional=True)
-        return loop_state(folder, vctrl, zero, blocks + "\n" + lines)
-
-    try:
-        return solved(workdir)
-    except spice.SimulationError as failure:
-        log(f"the whole loop failed its operating point ({failure}); solving it from the typical one")
     corner_header = os.environ["SIGNOFF_HEADER"]
     header = workdir / "typical_header.spice"
+    workdir.mkdir(parents=True, exist_ok=True)
     header.write_text(typical_header(Path(corner_header).read_text()))
     try:
         os.environ["SIGNOFF_HEADER"] = str(header)
-        typical = solved(workdir / "typical")
+        blocks = block_hints(workdir / "hint", "xtop.", levels["band"], vctrl, ("xbias", "xdivider"),
+                             ".ic", p=levels["p"], optional=True)
+        typical = loop_state(workdir / "typical", vctrl, zero, blocks + "\n" + lines)
     finally:
         os.environ["SIGNOFF_HEADER"] = corner_header
     return loop_state(workdir / "corner", vctrl, zero, typical + "\n" + lines)
@@ -595,8 +589,7 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
     # divider and pump at their highest codes; their bias then settled over far longer than the
     # run. The .ic lines fight the inverters in the operating point alone, so the lines still
     # pulse to their highest codes for those 2 ns. The revised ring takes no hint, because
-    # with its own it stopped 4.7 ns in at typ, and a block whose operating point fails alone
-    # (the divider at slow) is left to the whole loop's
+    # with its own it stopped 4.7 ns in at typ
     levels = preset_levels(workdir / "levels", band, settled["gain"], scale, settled["trim"],
                            settled["residue"])
     log("preset levels: " + ", ".join(f"{name} {value}" for name, value in levels.items()))
@@ -607,8 +600,8 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
     # the typ probe then stopped 8.6 ns in with a time step too small in the bias core, and the
     # oscillator outputs started at 2.2 V, where the divider alone was solved, to fall to
     # 1.38 V within 5 ns. Given as .nodeset, the bias core's hints found no operating point at
-    # slow, nor as .ic with the lines held there, so a corner whose operating point fails is
-    # solved again from the one under the kit's typical models
+    # slow, nor as .ic with the lines held there, so the loop is solved under the kit's typical
+    # models first, where it converges, and then at the corner from that
     lines = level_lines(levels, vcore)
     hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"], levels, lines)
     hints += "\n" + lines
