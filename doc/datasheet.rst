@@ -553,30 +553,37 @@ Settling run
 Ten-cycle run
    Every block is transistors. The run starts from the settling run's state at its last DTC
    edge: the accumulator residue, DTC gain and sampler trim of the logic, and the voltages of
-   vctrl and of the filter's zero node. A probe of six reference cycles with the PFD held finds
+   vctrl and of the filter's zero node. A probe of four reference cycles with the PFD held finds
    the transistor divider's own edges after start-up, and the reference is placed so that the
-   fifth DTC edge comes 200 ps late against the settled offset. Over the next ten reference
-   cycles the bench counts the oscillator edges of every divider cycle against the ratio set
-   for it, pairs the edges as the PFD does, and takes each cycle's net pump charge from the
-   change of charge on the filter's two capacitors between points 1 ns ahead of each pair.
-   Against the mean charge per cycle of the settling run's judged window, this charge must
-   have the sign of the error, and the error must be smaller after ten cycles than at the step.
-   Active power is taken from the last four cycles.
+   third DTC edge comes 200 ps late against the settled offset. The probe checks that the
+   divider periods before and after that edge differ by less than 5% of a reference period. Over
+   the next ten reference cycles the bench counts the oscillator edges of every divider cycle
+   against the ratio set for it, pairs the edges as the PFD does, and takes each cycle's net
+   pump charge from the change of charge on the filter's two capacitors between points 1 ns
+   ahead of each pair. Against the mean charge per cycle of the settling run's judged window,
+   this charge must have the sign of the error, and the error must be smaller after ten cycles
+   than at the step. Active power is taken from the last four cycles.
 
    d_cosim sets every output to zero when it is created and passes the logic's first values
-   only after its 2 ns delay, so band, p, the DTC code, the trim and the pump scale start at
-   their highest codes (through the kit inverters) and take their preset values 2 ns in. The
-   hints are therefore the operating points of the bias core and the divider alone at band 15
-   and p = 15, the state that the whole loop holds at time zero, given as ``.ic``. The ring
-   takes none. A block whose operating point fails alone is solved again from its operating
-   point under the kit's typical models, given as ``.nodeset``, which is what the divider needs
-   at slow. The ring settles from band 15 within about 60 ns (1677 to 1679 MHz from 64 ns on at
-   typ), before the fifth DTC edge at which the judged cycles begin.
+   only after its 2 ns delay, so through the kit inverters band, p, the DTC code, the trim and
+   the pump scale would start at their highest codes. Each of these lines is therefore given an
+   ``.ic`` at the level that the preset logic drives, which ``benches/preset_levels.sv`` reads
+   from the compiled wrapper. An ``.ic`` holds a node only in the operating point, so the lines
+   still pulse to their highest codes for the first 2 ns, but the ring, its bias and the pump
+   leave the operating point in their preset states.
+
+   The whole loop's operating point is solved once under the kit's typical models, in a run of
+   two steps from the line levels and the operating points of the bias core and the divider
+   alone (given as ``.ic``), and then at the corner from every node of that one, because at slow
+   the corner's own search failed. Every node of the corner's operating point is given as
+   ``.nodeset`` to the probe and the run, so both start from the loop's own operating point and
+   find it within seconds. The ring takes no hint of its own.
 
    ``make ten-cycle CORNER=typ FROM=folder`` runs the ten-cycle part alone from the settled
    state of an earlier loop folder (its ``settling.raw``, ``ctrl_state.txt``, corner header
    and cells, and the band, scale and settling step from ``choice.json`` or its log). It is for
-   design work only, and the loop bench always runs both parts.
+   design work only, and the loop bench always runs both parts. The ten-cycle run writes into
+   its own ``ten_cycle`` folder, so that a loop folder keeps the settling run's state.
 
 The sampler trim spans about 200 ps either side of zero skew, so the static offset at the PFD
 is held to 100 ps (own row lock_static_offset), leaving the other half for the sampler's own
@@ -584,9 +591,7 @@ setup offset.
 
 The settling runs below are those of the clean-clone run on commit 9e881c9 (loop bench,
 schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24), with their figures computed from
-the records by the bench's own functions, because that run stopped in its ten-cycle part. The
-ten-cycle runs were then made from those settled states by ``make ten-cycle`` on the present
-bench, with the blocks' netlists unchanged, under each corner's own header and cells.
+the records by the bench's own functions, because that run stopped in its ten-cycle part.
 
 .. list-table::
    :header-rows: 1
@@ -641,54 +646,74 @@ bench, with the blocks' netlists unchanged, under each corner's own header and c
      - 74,070, 45.0, 36.4, 3.56 us
      - 112,370, 57.4, 30.6, 4.73 us
      - settling run
+
+The ten-cycle runs below were made by ``make ten-cycle`` (schematic netlists) from two settled
+states: at typ that of the clean-clone run on dab356b, and at slow that of a loop bench run by
+``signoff sim`` on 41ecfda. The typ run is on c37e2a0 and the slow run on 0c6e042, which differ
+only in how the whole loop's operating point is solved. The last column is the ten-cycle part of
+the clean-clone run on dab356b, from the same typ settled state but started at band 15. Fast
+has not been run with the present start. There the ring in band 0 stopped about 75 ns in with
+its outputs latched (clean-clone run on a764518), and the bench stops after the transistor probe
+when the divider periods around its target edge differ by more than 5% of a reference period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - typ, band-15 start
    * - divider cycles with a wrong count (rows lock_count and lock_typ_count, none allowed)
      - 0 of 10
      - 0 of 10
-     - no figure
-     - ten-cycle run
+     - 0 of 10
    * - cycles whose charge does not oppose the error (rows lock_correction and lock_typ_correction, none allowed)
      - 0 of 10
-     - 2 of 10, missed
-     - no figure
-     - ten-cycle run
+     - 3 of 10, missed
+     - 0 of 10
    * - error against the settled offset at the step and after ten cycles, and their ratio (row lock_step_decay, below 1)
-     - 200 ps, 3848 ps, 19.3, missed
-     - 199 ps, 811 ps, 4.07, missed
-     - no figure
-     - ten-cycle run
+     - 200 ps, -673 ps, 3.37, missed
+     - 200 ps, -809 ps, 4.05, missed
+     - 200 ps, 3840 ps, 19.2, missed
    * - active power, last four cycles (row power_active at typ, at most 28 mW)
+     - 18.7 mW
+     - 20.4 mW
      - 18.4 mW
-     - 20.3 mW
-     - 14.7 mW, out of lock
-     - ten-cycle run
    * - DTC period at the probe's last edges against the reference
-     - +3.47%
-     - -0.92%
-     - no figure
-     - ten-cycle probe
-   * - steps, ms a step, wall minutes of the ten-cycle part with its probe and hints
-     - 20,831, 55.9, 30.3
-     - 21,885, 47.9, 35.1
-     - 18,173, 53.1, 28
-     - ten-cycle run
+     - -1.22%
+     - -2.07%
+     - +3.48%
+   * - probe: reference cycles, steps, seconds of transient
+     - 4, 5,582, 389 s
+     - 4, 5,802, 372 s
+     - 6, 8,337, 562 s
+   * - run: steps, ms a step
+     - 17,900, 57.6 ms
+     - 18,634, 67.8 ms
+     - 20,877, 77.2 ms
+   * - wall minutes of the ten-cycle part with its probe and operating points
+     - 27.9
+     - 38.8
+     - 43.2
 
 At typ every divider cycle counted its ratio (27 or 28) and every cycle's charge opposed the
-error, but the error grew from 200 ps to 3.85 ns over the ten cycles. The transistor ring runs
-at 1677 MHz at the settled vctrl of 1.951 V, 3.4% below the 1736.6 MHz that the settling run's
-curve gives there, so the run starts about 0.53 ns a cycle out of lock and the pump, though
-it pushes the right way, cannot pull back 59 MHz in ten cycles. The settling run's curve comes
-from 30 ns tuning runs of the ring alone on 30 fF, while in the whole loop the ring drives
-div2, the divider and their wiring.
+error. The error fell from 200 ps through zero within two cycles and then grew to -695 ps
+before the pump turned it, because the transistor ring runs 1.2% fast against the settling
+run's curve at the settled vctrl (1758 MHz from 18 to 42 ns, where the curve gives
+1736.6 MHz). The ring is still settling from the loop's operating point, which is that of a
+ring at rest, and falls by about 0.1 MHz a nanosecond. With a probe of six cycles the period
+read 0.99% short and the ratio 2.56 (0c6e042 with the probe set to six cycles, 35.0 minutes).
+From an operating point held by the blocks' ``.ic`` hints, with a probe of six cycles, the same
+settled state read 0.58% fast and a ratio of 0.71 (f56dd97), so the figure follows how the run
+starts more than how the loop corrects. Started at band 15, as before the present start, the ring settled 3.4% slow.
 
-At slow every count was right, but the first two cycles took 1507 fC and 440 fC less than the
-settled charge while the DTC edge was 199 ps and 227 ps late, so vctrl fell, the error grew to
-1.05 ns and was falling again to 811 ps at the end. The transistor ring there runs 0.92% fast
-against the settling run's curve. At fast the ring in band 0 starts near 10 GHz in a
-small-swing mode, runs at 1.42 to 1.55 GHz from 40 to 70 ns while the pump raises vctrl, and
-then stops with its outputs latched (0.54 V apart) from about 75 ns, so the divider gives one
-edge between 60 and 168 ns and the bench stops with four paired edges and no figure (clean-clone
-run on a764518). The bench now stops there after the transistor probe, whose last two clk_dtc
-periods (5.6 and 18.4 ns) differ by more than 5% of a reference period.
+At slow every count was right, but the first two cycles took 1506 fC and 441 fC less than the
+settled charge while the DTC edge was late, as with the band-15 start, and the ring runs 2.1%
+fast, so the error passed zero after the sixth cycle and reached -809 ps. The slow run includes
+4.6 minutes of a whole-loop operating point that failed at the corner before the typical-model
+route was taken. That route is now taken first, and it gives the same operating point at slow,
+node for node, in 195 s for both steps (operating-point step of the ten-cycle bench alone, slow,
+on b9f5957).
 
 The plot below comes from the typ settling run of the clean-clone run on a764518 (schematic, behavioural
 oscillator and divider), drawn by doc/plots/lock_transient.py.
@@ -1588,10 +1613,12 @@ Known limits of this revision
 - The pump's up/dn mismatch exceeds 6% near the top of the fine-tune window (above about
   2.05 V at slow), where the up cascode runs out of headroom (9.6% at slow and x1.4).
 - The model is not yet compared with the transistor loop (row model_agreement).
-- In the ten-cycle runs from the settled states of the clean-clone run on 9e881c9, the
-  transistor ring at typ runs 3.4% below the settling run's curve, so the error grows from
-  200 ps to 3.85 ns in ten cycles (lock_step_decay missed), and at fast the ring stops about
-  75 ns in, so that corner gives no ten-cycle figure (loop bench ten-cycle part, schematic).
+- In the ten-cycle runs the transistor ring runs 1.2% (typ) and 2.1% (slow) above the
+  settling run's curve and is still settling, so the error passes zero and ends at -673 ps and
+  -809 ps (lock_step_decay missed), and at slow the first two cycles pump far below the settled
+  charge (lock_correction missed). At fast the ring stopped about 75 ns in, so that corner gives
+  no ten-cycle figure (make ten-cycle at typ and slow, clean-clone run on a764518 at fast,
+  schematic).
 - The model's characterisation stops at slow in the pump sweep, and its mismatch samples 1 and
   2 stop in the pump sweep and the vco deck.
 

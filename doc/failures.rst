@@ -427,14 +427,18 @@ Divider operating point at slow
 Logic lines at their highest codes for 2 ns
    d_cosim sets each output to zero when it is created and sends the logic's first values
    only after its delay, so band, p, the DTC code, the trim and the pump scale reach every
-   block at their highest codes through the kit inverters, and the .ic and .nodeset lines
-   cannot change that without holding a node against its driver. The hints are taken at band
-   15 and p = 15, the state that the loop holds at time zero, and the judged cycles begin after
-   the ring has settled from it (1677 to 1679 MHz from 64 ns on, ten-cycle probe, typ). The
+   block at their highest codes through the kit inverters. The hints were first taken at band
+   15 and p = 15, the state that the loop holds at time zero, and the judged cycles began after
+   the ring had settled from it (1677 to 1679 MHz from 64 ns on, ten-cycle probe, typ). The
    delay was not moved into the wrapper, because that voided the settling run (see Logic lines
-   at the operating point).
+   at the operating point). An .ic line holds a node against its driver only in the operating
+   point, so every code line is now given one at the level that the preset logic drives once
+   the delay has passed. A small Icarus bench reads those levels from the compiled wrapper, and
+   the block hints are taken at the preset band and p. The lines still pulse to their highest
+   codes for the first 2 ns of the run, but the ring's bias, which settles over tens of
+   nanoseconds, starts in its own band.
 
-Transistor ring slower than the settling run's curve (open)
+Transistor ring slower than the settling run's curve
    From the settled state at typ the transistor ring ran at 1677.8 MHz at vctrl 1.9525 V
    (ten-cycle probe, last 27 oscillator cycles before 88 ns), where the curve of the settling
    run gives 1736.4 MHz, so the DTC period was 3.47% long and the error grew from 200 ps to
@@ -460,14 +464,63 @@ Transistor ring slower than the settling run's curve (open)
    4.0% above the ten-cycle probe's ring at 1.9525 V, the loop settled at 1.901 V, where the
    ten-cycle ring ran 4.30% slow, and the error grew from 200 ps to 4531 ps (ratio 22.7, loop
    bench at typ on a branch with that curve). The tuning part took 13.0 minutes against 5.4, so
-   the curve was not taken in. The ten-cycle start is the next suspect.
+   the curve was not taken in. The start was the cause: with the code lines held at their
+   preset levels in the operating point (see Logic lines at their highest codes for 2 ns) the
+   ring no longer settles from band 15, and it runs above the curve (see Transistor ring faster
+   than the settling run's curve).
+
+Bias core held off its operating point at the preset band
+   With the hints taken at the preset band and the bias core's given as .ic, the probe stopped
+   8.6 ns in with a time step too small in the bias core's HBT xbias.xq1 (ten-cycle probe, typ).
+   Given as .nodeset, the same hints ran at typ, but at slow the whole loop then found no
+   operating point by gmin stepping, source stepping or the transient operating point, and
+   neither did it with the .ic hints (ten-cycle probe, slow). With the divider's .ic lines,
+   solved with its inputs at 2.2 V, the oscillator outputs also started at 2.2 V and fell to 1.38
+   V within 5 ns of the start (typ). The whole loop's operating point is now solved once, in a
+   run of two steps with the blocks' .ic hints, and every node of it is given as .nodeset to the
+   probe and the run, which then start from the loop's own operating point. That run is made
+   under the kit's typical models first and then at the corner from every node of its result, as
+   the divider alone already was, because at slow the corner's own search failed. The probe's and
+   the run's operating points then take about 4 s each where they took about 170 s (ten-cycle
+   probe and run, typ).
+
+Settled state overwritten by the ten-cycle run
+   The loop bench ran its ten-cycle deck in the loop folder itself, where the logic wrapper
+   writes its state after every DTC edge, so the settling run's last state was replaced by the
+   ten-cycle run's. Started from that folder, make ten-cycle would have read residue 1205758 at
+   231 ns in place of the settled 3198058 (loop folder of the clean-clone run on dab356b, typ).
+   The ten-cycle run now has a folder of its own. The ten-cycle runs at typ recorded here take
+   the settled state from that run's log, with vctrl and the zero node read from its settling
+   record at the last DTC edge (1.9516 V and 1.9536 V).
+
+Transistor ring faster than the settling run's curve (open)
+   With the start in the preset band the ring runs above the settling run's curve, and its
+   frequency over the first hundred nanoseconds depends on how the run starts. From an operating
+   point held by the blocks' .ic hints it ran at 1750 to 1757 MHz from 16 to 46 ns and fell to
+   1746.0 MHz at 88 to 94 ns. The DTC period at the probe's last edges was 0.58% short, and over
+   the ten cycles the error went from 199 ps through zero to -199 ps and back to -141 ps (ratio
+   0.71, ten-cycle run, typ, probe of six cycles, on f56dd97). From the loop's own operating
+   point the ring ran at 1758 to 1760 MHz from 18 to 42 ns and 1756.1 MHz at 54 to 60 ns. The
+   period at the probe's last edges was 1.22% short and the error ended at -673 ps (ratio 3.37,
+   ten-cycle run, typ, probe of four cycles, on c37e2a0), and with a probe of six cycles 0.99%
+   short and -512 ps (ratio 2.56, on 0c6e042 with the probe set to six cycles). Every count was
+   right and every charge opposed the error in both runs. The curve, read 10 to 30 ns after each
+   tuning point starts, gives 1736.6 MHz at the settled vctrl, below either. The ring is still
+   settling when the judged cycles begin, because the loop's operating point is that of a ring at
+   rest. The cause of its slow drift, about 0.1 MHz a nanosecond from 50 to 90 ns, has not been
+   traced.
 
 First cycles at slow pumped the wrong way (open)
    At slow the first two judged cycles took 1507 fC and 440 fC less than the settled charge
    while the DTC edge was 199 ps and 227 ps late, so vctrl fell and the error grew to 1.05 ns
-   before the pump turned it (ten-cycle run, slow). Every later cycle opposed the error. The
-   cause is not yet examined. The PFD release 3 ns ahead of the first reference edge and the
-   pump scale lines' first 2 ns at code 3 are the first suspects.
+   before the pump turned it (ten-cycle run, slow). Every later cycle opposed the error. With
+   the code lines at their preset levels in the operating point and the loop started from its
+   own operating point, the first two cycles took 1506 fC and 441 fC less than the settled
+   charge again, while the DTC edge was 200 ps and 42 ps late, and a third cycle at 12 ps late
+   took 2.4 fC less (ten-cycle run, slow, on 0c6e042, from the settled state of a loop bench
+   run on 41ecfda). The pump scale is now at its preset code in the operating point and only
+   pulses to code 3 for the first 2 ns, and the charge did not move, so the PFD release 3 ns
+   ahead of the first reference edge is the first suspect. The cause is not yet examined.
 
 Ring stopping at fast (open)
    In band 0 at fast the ring starts near 10 GHz in a small-swing mode, runs at 1.42 to

@@ -35,10 +35,10 @@ figures below were read from that run's record with the bench's own functions.
 | lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.53 / 4.31 / 1.87 ps | loop bench, settling run |
 | lock_static_offset (own row) | at most 100 ps | 18.3 / 24.1 / 2.9 ps | loop bench, settling run |
 | ref_spur (stretch) | at most -45 dBc | -47.1 / -48.0 / -31.9 dBc (fast in band 0 at 1980 MHz/V) | loop bench, settling run |
-| power_active | at most 28 mW at typ | 18.4 mW | loop bench, ten-cycle run from the settled state |
-| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure (the ring stops) | loop bench, ten-cycle run from the settled state |
-| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 2 (missed) / no figure | loop bench, ten-cycle run from the settled state |
-| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 19.3 / 4.07 (both missed) / no figure | loop bench, ten-cycle run from the settled state |
+| power_active | at most 28 mW at typ | 18.7 mW | ten-cycle run by make ten-cycle on c37e2a0 |
+| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure (the ring stops) | ten-cycle runs by make ten-cycle on c37e2a0 (typ) and 0c6e042 (slow) |
+| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 3 (missed) / no figure | ten-cycle runs by make ten-cycle on c37e2a0 (typ) and 0c6e042 (slow) |
+| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 3.37 / 4.05 (both missed) / no figure | ten-cycle runs by make ten-cycle on c37e2a0 (typ) and 0c6e042 (slow) |
 | osc_low | at most 1520 MHz | 1190.5 / 1074.6 / 1366.5 MHz | vco bench |
 | osc_high | at least 1900 MHz | 2561.9 / 1983.6 / 3373.7 MHz | vco bench, full-swing points only |
 | osc_overlap | at least 15 MHz | 60.2 / 33.0 / 29.3 MHz | vco bench, full-swing points only |
@@ -115,7 +115,7 @@ The tests, then the whole sign-off, then the pending list:
 
     make test
 
-`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The clean-clone run on commit a764518 took 7332 s on 8 cores; the loop bench sets it, because each corner's settling run takes 43 to 71 minutes and its ten-cycle part 34 to 41, and signoff starts the loop after the vco, dtc and model runs. On 2 cores a whole run would not end within CI's 120 minutes (settling_run_cost in the pending list). Since that run the bench stops
+`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The clean-clone run on commit a764518 took 7332 s on 8 cores; the loop bench sets it, because each corner's settling run takes 43 to 71 minutes and its ten-cycle part 34 to 41, and signoff starts the loop after the vco, dtc and model runs. On 2 cores a whole run would not end within CI's 120 minutes (settling_run_cost in the pending list). The ten-cycle part alone now takes 28 minutes at typ, where it took 43 in the clean-clone run on dab356b (make ten-cycle on c37e2a0). Since that run the bench stops
 its fast corner after the transistor probe, whose divider edges are irregular there, which takes
 about 20 minutes off the longest corner; no whole CI run has been made on it. Other targets are
 `make plots` (tuning curves) and `make rtl-test` (the logic's alignment, reset and preset
