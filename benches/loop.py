@@ -594,14 +594,11 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
                            settled["residue"])
     log("preset levels: " + ", ".join(f"{name} {value}" for name, value in levels.items()))
 
-    # the whole loop's operating point is solved once from the blocks' hints, and every node of
-    # it then guides the probe and the run, whose own operating points take seconds. The blocks'
-    # .ic lines stay out of those two, because they hold the loop off its own operating point:
-    # the typ probe then stopped 8.6 ns in with a time step too small in the bias core, and the
-    # oscillator outputs started at 2.2 V, where the divider alone was solved, to fall to
-    # 1.38 V within 5 ns. Given as .nodeset, the bias core's hints found no operating point at
-    # slow, nor as .ic with the lines held there, so the loop is solved under the kit's typical
-    # models first, where it converges, and then at the corner from that
+    # the whole loop's operating point is solved once, under the typical models and then at
+    # the corner, because at slow the corner's own search failed with every set of hints tried.
+    # Every node of it guides the probe and the run, whose operating points then take seconds.
+    # The blocks' .ic lines stay out of those two, because with them the typ probe stopped
+    # 8.6 ns in with a time step too small in the bias core
     lines = level_lines(levels, vcore)
     hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"], levels, lines)
     hints += "\n" + lines
