@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
 
-// the code lines as the preset logic drives them once d_cosim's delay has passed, printed so
-// that the transistor run can start its operating point there
 module preset_levels #(
     parameter logic [4:0]  N_INT = 5'd27,
     parameter logic [23:0] FRAC = 24'd2254438,
