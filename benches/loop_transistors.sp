@@ -28,7 +28,7 @@ clo3 lo_qp 0 100f
 clo4 lo_qn 0 100f
 xlock_load lock_load lock vcore 0 sg13g2_inv_1
 
-* operating points of the bias core, oscillator and divider, written by the loop script
+* operating-point hints and code-line levels, written by the loop script
 .include hints.spice
 .ic v(xtop.vctrl)={vctrl_start} v(xtop.xlpf.zero)={zero_start}
 
