@@ -34,7 +34,7 @@ TRANSISTOR_STEP = 200e-12
 WINDOW_CYCLES = 64
 SETTLING_TIME_CONSTANTS = 6
 TRANSISTOR_CYCLES = 10
-PROBE_CYCLES = 6
+PROBE_CYCLES = 4
 PROBE_SPREAD = 0.05
 NOMINAL_LOOP_GAIN = 100e-6 * 250e6
 LOOP_GAIN_SPREAD = 2.0
@@ -272,6 +272,55 @@ def compile_logic(workdir, band, gain, scale, trim, residue=0, tracking=1, pfd_r
         subprocess.run(command, check=True)
 
 
+LINE_WIDTHS = {"p": 4, "dtc_code": 8, "trim": 8, "band": 4, "scale": 2}
+LINE_NAMES = {"p": "p", "dtc_code": "d", "trim": "trim", "band": "band", "scale": "scale"}
+
+
+def parse_levels(text):
+    """Codes of the preset logic's lines from the levels bench's output."""
+    matches = [line for line in text.splitlines() if line.startswith("levels ")]
+    if len(matches) != 1:
+        raise RuntimeError(f"the levels bench printed {len(matches)} level lines")
+    levels = {}
+    for field in matches[0].split()[1:]:
+        name, _, value = field.partition("=")
+        if name not in LINE_WIDTHS or not value.isdigit() or name in levels:
+            raise RuntimeError(f"the levels line is garbled: {matches[0]!r}")
+        if int(value) >= 1 << LINE_WIDTHS[name]:
+            raise RuntimeError(f"{name} = {value} does not fit its {LINE_WIDTHS[name]} lines")
+        levels[name] = int(value)
+    if set(levels) != set(LINE_WIDTHS):
+        raise RuntimeError(f"the levels line names no {', '.join(sorted(set(LINE_WIDTHS) - set(levels)))}")
+    return levels
+
+
+def preset_levels(workdir, band, gain, scale, trim, residue):
+    """Codes that the preset logic drives once d_cosim's delay has passed."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    parameters = {"N_INT": N_INT, "FRAC": FRAC, "GAIN": gain, "TRIM": trim, "BAND": band,
+                  "SCALE": scale, "RESIDUE": residue, "TRACKING": 1}
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-I", str(BENCHES), "-o", str(workdir / "levels.vvp")]
+    for name, value in parameters.items():
+        command += ["-P", f"preset_levels.{name}={value}"]
+    command += [str(BENCHES / "preset_levels.sv"), str(BENCHES / "ctrl_cosim.sv")] + rtl
+    subprocess.run(command, check=True)
+    result = subprocess.run(["vvp", "-n", "levels.vvp"], cwd=workdir, check=True,
+                            capture_output=True, text=True)
+    return parse_levels(result.stdout)
+
+
+def level_lines(levels, vcore, prefix="xtop."):
+    """.ic lines that start every code line at its preset level."""
+    lines = []
+    for name in levels:
+        for bit in reversed(range(LINE_WIDTHS[name])):
+            level = vcore if (levels[name] >> bit) & 1 else 0.0
+            lines.append(f".ic v({prefix}{LINE_NAMES[name]}{bit})={level:g}")
+    return "\n".join(lines)
+
+
 def read_states(path):
     """Lines of ctrl_state.txt: time (s), residue, gain, trim, code, p, lock."""
     path = Path(path)
@@ -299,10 +348,11 @@ def settling_values(vctrl, ref_delay, stop, curve):
     return values
 
 
-def transistor_deck(vctrl, ref_delay, stop, hints, zero=None):
+def transistor_deck(vctrl, ref_delay, stop, hints, zero=None, state_only=False):
     """Ten-cycle deck body with the hints in place of the file it includes."""
     values = {"vctrl_start": vctrl, "zero_start": vctrl if zero is None else zero,
-              "ref_delay": ref_delay, "period": T_REF, "stop": stop, "step": STEP}
+              "ref_delay": ref_delay, "period": T_REF, "stop": stop, "step": STEP,
+              "state_only": int(state_only)}
     body = spice.fill(BENCHES / "loop_transistors.sp", values)
     return body.replace(".include hints.spice", hints)
 
@@ -310,6 +360,41 @@ def transistor_deck(vctrl, ref_delay, stop, hints, zero=None):
 def run_transistors(body, name, workdir):
     return spice.run(body, name, workdir, expect=f"{name}.raw",
                      includes=[ROOT / "circuits" / "lindrel.spice"])
+
+
+def state_hints(data):
+    """.nodeset lines for every node of an operating point, device-internal nodes left out."""
+    lines = [f".nodeset {name}={values[0]:.7g}" for name, values in data.items()
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise RuntimeError("the operating point holds no node voltages")
+    return "\n".join(lines)
+
+
+def loop_state(workdir, vctrl, zero, hints):
+    """Hints for every node of the whole loop, from a run of two steps with the given hints."""
+    body = transistor_deck(vctrl, PROBE_REF, 2 * STEP, hints, zero, state_only=True)
+    result = spice.run(body, "transistors", workdir, expect="state.raw",
+                       includes=[ROOT / "circuits" / "lindrel.spice"])
+    return state_hints(spice.read_raw(result.outputs[0], voltages_only=True))
+
+
+def operating_state(workdir, vctrl, zero, levels, lines):
+    """Hints for every node of the whole loop at the preset levels, solved under the kit's
+    typical models from the blocks' own and then at the corner from those."""
+    workdir = Path(workdir)
+    corner_header = os.environ["SIGNOFF_HEADER"]
+    header = workdir / "typical_header.spice"
+    workdir.mkdir(parents=True, exist_ok=True)
+    header.write_text(typical_header(Path(corner_header).read_text()))
+    try:
+        os.environ["SIGNOFF_HEADER"] = str(header)
+        blocks = block_hints(workdir / "hint", "xtop.", levels["band"], vctrl, ("xbias", "xdivider"),
+                             ".ic", p=levels["p"], optional=True)
+        typical = loop_state(workdir / "typical", vctrl, zero, blocks + "\n" + lines)
+    finally:
+        os.environ["SIGNOFF_HEADER"] = corner_header
+    return loop_state(workdir / "corner", vctrl, zero, typical + "\n" + lines)
 
 
 def step_cost(log_text):
@@ -560,13 +645,24 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
     band, scale = choice["band"], choice["scale"]
     began = time.time()
 
-    # every logic line reads low at the operating point, so band and p enter it at 15 through
-    # their inverters and the hints are taken there; hints at the preset band do not agree with
-    # that operating point, and the run then stops within 5 ns. The revised ring takes no hint,
-    # because with its own it stopped 4.7 ns in at typ, and a block whose operating point fails
-    # alone (the divider at slow) is left to the whole loop's
-    hints = block_hints(workdir / "hint", "xtop.", 15, settled["vctrl"], ("xbias", "xdivider"),
-                        ".ic", p=15, optional=True)
+    # every code line is held at its preset level in the operating point, because d_cosim
+    # sends nothing for its first 2 ns and the kit inverters would otherwise start the ring,
+    # divider and pump at their highest codes; their bias then settled over far longer than the
+    # run. The .ic lines fight the inverters in the operating point alone, so the lines still
+    # pulse to their highest codes for those 2 ns. The revised ring takes no hint, because
+    # with its own it stopped 4.7 ns in at typ
+    levels = preset_levels(workdir / "levels", band, settled["gain"], scale, settled["trim"],
+                           settled["residue"])
+    log("preset levels: " + ", ".join(f"{name} {value}" for name, value in levels.items()))
+
+    # the whole loop's operating point is solved once, under the typical models and then at
+    # the corner, because at slow the corner's own search failed with every set of hints tried.
+    # Every node of it guides the probe and the run, whose operating points then take seconds.
+    # The blocks' .ic lines stay out of those two, because with them the typ probe stopped
+    # 8.6 ns in with a time step too small in the bias core
+    lines = level_lines(levels, vcore)
+    hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"], levels, lines)
+    hints += "\n" + lines
 
     # the divider's own settled edge, from a probe with the pfd held
     compile_logic(workdir / "tprobe", band, settled["gain"], scale, settled["trim"],
@@ -582,10 +678,11 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
 
     target = probe_dtc[-2] - settled["offset"] - TRANSISTOR_STEP
     stop = target + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    compile_logic(workdir, band, settled["gain"], scale, settled["trim"], settled["residue"],
-                  pfd_release=target - PFD_LEAD)
+    # the run keeps to its own folder, so that its state file leaves the settled one in place
+    compile_logic(workdir / "ten_cycle", band, settled["gain"], scale, settled["trim"],
+                  settled["residue"], pfd_release=target - PFD_LEAD)
     result = run_transistors(transistor_deck(settled["vctrl"], target - buffer_delay, stop, hints,
-                                             settled["zero"]), "transistors", workdir)
+                                             settled["zero"]), "transistors", workdir / "ten_cycle")
     seconds, points = step_cost(result.text)
     figures, step_errors = transistor_figures(spice.read_raw(result.outputs[0]), vdd, vcore,
                                               settled, target)
