@@ -651,8 +651,9 @@ The ten-cycle runs below were made by ``make ten-cycle`` (schematic netlists) fr
 states: at typ that of the clean-clone run on dab356b, and at slow that of a loop bench run by
 ``signoff sim`` on 41ecfda. The typ run is on c37e2a0 and the slow run on 0c6e042, which differ
 only in how the whole loop's operating point is solved. The present bench (b9f5957) reaches the
-same operating point at both corners, read on every saved node at typ and every node at slow,
-and its ten-cycle runs themselves have not been made. The last column is the ten-cycle part of
+same operating point at both corners, read on every saved node at typ and every node at slow.
+Its typ run read every figure below within 0.1 ps and 0.01 mW in 24.7 minutes on a less loaded
+machine (make ten-cycle, typ, b9f5957), and its slow run has not been made. The last column is the ten-cycle part of
 the clean-clone run on dab356b, from the same typ settled state but started at band 15. Fast
 has not been run with the present start. There the ring in band 0 stopped about 75 ns in with
 its outputs latched (clean-clone run on a764518), and the bench stops after the transistor probe
