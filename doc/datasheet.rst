@@ -553,7 +553,8 @@ Settling run
    setting the run, because the pumps characterised at typ and slow run 7 to 16% above nominal.
    At slow the filter reads 9.34 kOhm and 82.7 pF, and the run lasts 4.88 us for a time
    constant of 642 ns. It reads 1.32 ppm, 3.58 ps rms, a static offset of 20.2 ps and a
-   reference spur of -47.7 dBc there (loop bench, slow, signoff sim on 0bc0f03), where the
+   reference spur of -47.7 dBc there (the record of the settling run of the loop bench at slow, signoff sim on 0bc0f03, read by the bench's own functions, because the run then reached its 120-minute
+   limit in the ten-cycle part), where the
    nominal filter's 428 ns left 5.9 to 7.0 ppm in the window.
 
 Ten-cycle run

@@ -406,7 +406,9 @@ Slow approach from the early side at slow
    closed-loop pole to 607 ns at the nominal pump current and 642 ns at 20% more. The bench now
    fits the filter at its corner and takes the larger of the two, so slow runs 4.88 us in place
    of 3.60, and reads 1.32 ppm, 3.58 ps rms and a static offset of 20.2 ps (loop bench, slow,
-   signoff sim on 0bc0f03). The run costs about 17 minutes more at slow.
+   signoff sim on 0bc0f03, read from its record by the bench's own functions, because the
+   bench then reached its 120-minute limit in the ten-cycle part). The run costs about 17
+   minutes more at slow.
 
 Ten-cycle probe stopped by the ring's own hints
    In the clean-clone run on 9e881c9 the ten-cycle probe stopped with a time step too small

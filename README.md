@@ -31,9 +31,9 @@ figures below were read from that run's record with the bench's own functions.
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
-| lock_typ, lock: frequency error | at most 5 ppm | 0.02 / 1.32 / no figure (stops at the band choice) | loop bench, settling run (slow: signoff sim on 0bc0f03, 4.88 us) |
-| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.53 / 3.58 / no figure | loop bench, settling run (slow: signoff sim on 0bc0f03) |
-| lock_static_offset (own row) | at most 100 ps | 18.3 / 20.2 / no figure | loop bench, settling run (slow: signoff sim on 0bc0f03) |
+| lock_typ, lock: frequency error | at most 5 ppm | 0.02 / 1.32 / no figure (stops at the band choice) | loop bench, settling run (slow: the record of its 4.88 us settling run by signoff sim on 0bc0f03, read by the bench's own functions, because that run then reached its time limit in the ten-cycle part) |
+| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.53 / 3.58 / no figure | loop bench, settling run (slow: the same record) |
+| lock_static_offset (own row) | at most 100 ps | 18.3 / 20.2 / no figure | loop bench, settling run (slow: the same record) |
 | ref_spur (stretch) | at most -45 dBc | -47.1 / -48.0 / -31.9 dBc (fast in band 0 at 1980 MHz/V) | loop bench, settling run |
 | power_active | at most 28 mW at typ | 18.7 mW | ten-cycle run by make ten-cycle on c37e2a0 |
 | lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure (the ring stops) | ten-cycle runs by make ten-cycle on c37e2a0 (typ) and 0c6e042 (slow) |
