@@ -115,7 +115,7 @@ The tests, then the whole sign-off, then the pending list:
 
     make test
 
-`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The loop bench sets its length. Its rows come after the vco, dtc and model rows in the locked row order, and those fourteen runs held the loop runs back 24 to 26 minutes in the clean-clone run on dab356b, which went past CI's 120 minutes. `make signoff` therefore lets 17 runs go at once (`JOBS`), so the loop runs start with the first ones, and the loop bench asks for nice -10, so its simulations keep their cores while the shorter runs share the rest; the time limits of the runs that now share the cores for longer are raised. In the clean-clone run on 153862d the loop runs kept about 0.92 of a core each, and the typ settling run of 4.05 us took 56.6 minutes. The bench stops its fast corner at the band choice, because band 0 there leaves the loop gain 5.4 times the plan's at the lowest pump scale. On 2 cores a whole run would not end within 120 minutes (settling_run_cost in the pending list). Other targets are
+`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The loop bench sets its length. Its rows come after the vco, dtc and model rows in the locked row order, and those fourteen runs held the loop runs back 24 to 26 minutes in the clean-clone run on dab356b, which went past CI's 120 minutes. `make signoff` therefore lets 17 runs go at once (`JOBS`), so the loop runs start with the first ones, and the loop bench asks for nice -10, so its simulations keep their cores while the shorter runs share the rest; the time limits of the runs that now share the cores for longer are raised. The clean-clone run on 153862d ended SIGNOFF OPEN after 6533 s on 8 cores. Its loop runs kept about 0.92 of a core each and took 93.1 minutes at typ and 105.1 at slow, where the settling run lasts 4.88 us. The bench stops its fast corner at the band choice, because band 0 there leaves the loop gain 5.4 times the plan's at the lowest pump scale. On 2 cores a whole run would not end within 120 minutes (settling_run_cost in the pending list). Other targets are
 `make plots` (tuning curves) and `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too).
 
