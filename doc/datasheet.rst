@@ -733,7 +733,7 @@ scales' 2:1 span can bring within 2:1 of it (loop bench, fast, signoff sim on 0b
 whose last two clk_dtc periods differ by more than 5% of a reference period still stops the
 bench at any corner.
 
-The plot below comes from the typ settling run of the clean-clone run on a764518 (schematic, behavioural
+The plot below comes from the typ settling run of the clean-clone run on 153862d (schematic, behavioural
 oscillator and divider), drawn by doc/plots/lock_transient.py.
 
 .. image:: lock_transient.png

@@ -31,14 +31,14 @@ figures below were read from that run's record with the bench's own functions.
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
-| lock_typ, lock: frequency error | at most 5 ppm | 0.02 / 1.32 / no figure (stops at the band choice) | loop bench, settling run (slow: the record of its 4.88 us settling run by signoff sim on 0bc0f03, read by the bench's own functions, because that run then reached its time limit in the ten-cycle part) |
-| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.53 / 3.58 / no figure | loop bench, settling run (slow: the same record) |
-| lock_static_offset (own row) | at most 100 ps | 18.3 / 20.2 / no figure | loop bench, settling run (slow: the same record) |
+| lock_typ, lock: frequency error | at most 5 ppm | 1.22 / 1.32 / no figure (stops at the band choice) | loop bench, settling run of the clean-clone run on 153862d, read from its records by the bench's own functions |
+| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.37 / 3.58 / no figure | loop bench, settling run of the clean-clone run on 153862d, as above |
+| lock_static_offset (own row) | at most 100 ps | 18.2 / 20.2 / no figure | loop bench, settling run of the clean-clone run on 153862d, as above |
 | ref_spur (stretch) | at most -45 dBc | -47.1 / -48.0 / -31.9 dBc (fast in band 0 at 1980 MHz/V) | loop bench, settling run |
-| power_active | at most 28 mW at typ | 18.7 mW | ten-cycle run by make ten-cycle on c37e2a0 |
-| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure (the ring stops) | ten-cycle runs by make ten-cycle on c37e2a0 (typ) and 0c6e042 (slow) |
-| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 3 (missed) / no figure | ten-cycle runs by make ten-cycle on c37e2a0 (typ) and 0c6e042 (slow) |
-| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 3.37 / 4.05 (both missed) / no figure | ten-cycle runs by make ten-cycle on c37e2a0 (typ) and 0c6e042 (slow) |
+| power_active | at most 28 mW at typ | 18.7 mW | loop bench, ten-cycle run of the clean-clone run on 153862d |
+| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs of the clean-clone run on 153862d |
+| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 3 (missed) / no figure | loop bench, ten-cycle runs of the clean-clone run on 153862d |
+| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 3.41 / 4.06 (both missed) / no figure | loop bench, ten-cycle runs of the clean-clone run on 153862d |
 | osc_low | at most 1520 MHz | 1190.5 / 1074.6 / 1366.5 MHz | vco bench |
 | osc_high | at least 1900 MHz | 2561.9 / 1983.6 / 3373.7 MHz | vco bench, full-swing points only |
 | osc_overlap | at least 15 MHz | 60.2 / 33.0 / 29.3 MHz | vco bench, full-swing points only |
