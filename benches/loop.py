@@ -33,6 +33,9 @@ SETTLING_STEP = 1e-9
 TRANSISTOR_STEP = 200e-12
 WINDOW_CYCLES = 64
 SETTLING_TIME_CONSTANTS = 6
+PAUSE_TIME_CONSTANTS = 4
+OFFSET_CYCLES = 16
+PAUSE_POLL = 5
 TRANSISTOR_CYCLES = 10
 PROBE_CYCLES = 4
 PROBE_SPREAD = 0.05
@@ -63,14 +66,15 @@ def bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def run_deck(template, values, name, workdir, hints=None, expect=None, includes=()):
+def run_deck(template, values, name, workdir, hints=None, expect=None, includes=(), pauses=0):
     """Fill a plain deck from benches/ and run it, with the hint file it includes."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     if hints is not None:
         (workdir / "hints.spice").write_text(hints + "\n")
     body = spice.fill(BENCHES / template, values)
-    return spice.run(body, name, workdir, expect=expect or f"{name}.raw", includes=includes)
+    return spice.run(body, name, workdir, expect=expect or f"{name}.raw", includes=includes,
+                     pauses=pauses)
 
 
 TYPICAL_SECTIONS = (("mos_", "tt"), ("res_", "typ"), ("cap_", "typ"), ("hbt_", "typ"),
@@ -321,28 +325,36 @@ def level_lines(levels, vcore, prefix="xtop."):
     return "\n".join(lines)
 
 
-def read_states(path):
-    """Lines of ctrl_state.txt: time (s), residue, gain, trim, code, p, lock."""
+def read_states(path, until=None):
+    """Lines of ctrl_state.txt: time (s), residue, gain, trim, code, p, lock.
+
+    With until, the file may still be growing, so its last line is read only once it is whole,
+    and rows after until (s) are left out."""
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"the wrapper wrote no {path.name}")
+    text = path.read_text()
+    if until is not None:
+        text = text[:text.rfind("\n") + 1]
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if len(fields) != 7 or not all(field.isdigit() for field in fields):
             raise RuntimeError(f"{path.name} line {number} is garbled: {line!r}")
         rows.append([int(field) for field in fields])
+    if until is not None:
+        rows = [row for row in rows if row[0] * 1e-12 <= until]
     if not rows:
-        raise RuntimeError(f"{path.name} is empty")
+        raise RuntimeError(f"{path.name} holds no state" + ("" if until is None else f" before {until * 1e9:.1f} ns"))
     states = np.array(rows, dtype=float)
     states[:, 0] *= 1e-12
     return states
 
 
-def settling_values(vctrl, ref_delay, stop, curve):
+def settling_values(vctrl, ref_delay, stop, curve, pause=1.0):
     vctrl_points, frequencies = curve
     values = {"vctrl_start": vctrl, "zero_start": vctrl, "ref_delay": ref_delay, "period": T_REF,
-              "stop": stop, "max_step": 200e-12}
+              "stop": stop, "max_step": 200e-12, "pause": pause}
     values.update({f"cntl{i}": float(v) for i, v in enumerate(vctrl_points)})
     values.update({f"half{i}": float(f) / 2 for i, f in enumerate(frequencies)})
     return values
@@ -589,14 +601,53 @@ def settle(workdir, vcore, choice):
     # the judged window starts six time constants past the step, because a window that ends
     # there still holds the filter zero's tail (7.9 ppm at typ)
     settling_stop = step_at + SETTLING_TIME_CONSTANTS * choice["tau"] + (WINDOW_CYCLES + 1) * T_REF
+    pause = step_at + PAUSE_TIME_CONSTANTS * choice["tau"]
     compile_logic(workdir, band, gain, scale, 128, pfd_release=step_at - PFD_LEAD)
+    (workdir / "paused.raw").unlink(missing_ok=True)
     result = run_deck("loop_settling.sp",
-                      settling_values(choice["vctrl"], step_at - buffer_delay, settling_stop, curve),
-                      "settling", workdir, hints=bias_hints)
+                      settling_values(choice["vctrl"], step_at - buffer_delay, settling_stop, curve,
+                                      pause),
+                      "settling", workdir, hints=bias_hints, pauses=1)
     seconds, points = step_cost(result.text)
     log(f"settling run: {points} steps in {seconds:.0f} s, "
         f"{settling_stop * 1e6:.2f} us, step at {step_at * 1e9:.2f} ns")
-    return {"step_at": step_at, "stop": settling_stop, "seconds": seconds, "points": points}
+    return {"step_at": step_at, "stop": settling_stop, "pause": pause, "seconds": seconds,
+            "points": points}
+
+
+def wait_for_pause(workdir, settling):
+    """Vectors the settling run wrote at its pause, once it has written them."""
+    path = Path(workdir) / "paused.raw"
+    while not path.is_file():
+        if settling.done():
+            settling.result()
+            raise RuntimeError("the settling run ended without writing its state at the pause")
+        time.sleep(PAUSE_POLL)
+    return spice.read_raw(path)
+
+
+def paused_state(workdir, data, vcore):
+    """Start of the ten-cycle run from the settling run's pause, four time constants past the
+    step: the codes at the last dtc edge before it, the filter nodes there, and the mean phase
+    offset of the cycles before it, which places the reference."""
+    states = read_states(Path(workdir) / "ctrl_state.txt", until=data["time"][-1])
+    last = states[-1]
+    ref_edges = edges_of(data, "v(ref_out)", vcore)
+    dtc_edges = edges_of(data, "v(clk_dtc)", vcore)
+    pair_ref, pair_dtc = measure.pfd_pairs(ref_edges, dtc_edges)
+    if len(pair_ref) < OFFSET_CYCLES:
+        raise RuntimeError(f"{len(pair_ref)} paired edges before the settling run's pause")
+    error = (pair_dtc - pair_ref)[-OFFSET_CYCLES:]
+    start = {"residue": int(last[1]), "gain": int(last[2]), "trim": int(last[3]),
+             "vctrl": float(np.interp(last[0], data["time"], data["v(vctrl)"])),
+             "zero": float(np.interp(last[0], data["time"], data["v(xlpf.zero)"])),
+             "offset": float(np.mean(error)), "offset_spread": float(np.std(error)),
+             "time": float(last[0])}
+    log(f"state at the pause ({start['time'] * 1e9:.1f} ns): residue {start['residue']}, "
+        f"gain {start['gain']}, trim {start['trim']}, vctrl {start['vctrl']:.4f} V, "
+        f"zero {start['zero']:.4f} V, offset {start['offset'] * 1e12:.1f} ps "
+        f"(sd {start['offset_spread'] * 1e12:.1f} ps over {OFFSET_CYCLES} cycles)")
+    return start
 
 
 def settled_figures(workdir, source, vcore, choice, run):
@@ -640,8 +691,8 @@ def probe_spacing(edges):
     return spacing
 
 
-def ten_cycle(workdir, vdd, vcore, choice, settled):
-    """Ten reference cycles on transistors alone, from the settled state 200 ps off."""
+def ten_cycle(workdir, vcore, choice, settled):
+    """Ten reference cycles on transistors alone, from a state in lock 200 ps off."""
     band, scale = choice["band"], choice["scale"]
     began = time.time()
 
@@ -684,16 +735,23 @@ def ten_cycle(workdir, vdd, vcore, choice, settled):
     result = run_transistors(transistor_deck(settled["vctrl"], target - buffer_delay, stop, hints,
                                              settled["zero"]), "transistors", workdir / "ten_cycle")
     seconds, points = step_cost(result.text)
-    figures, step_errors = transistor_figures(spice.read_raw(result.outputs[0]), vdd, vcore,
-                                              settled, target)
-    np.savetxt(workdir / "ten_cycle.csv", step_errors, delimiter=",",
+    return {"raw": result.outputs[0], "target": target, "spacing": spacing, "seconds": seconds,
+            "points": points, "probe_points": probe_points, "minutes": (time.time() - began) / 60}
+
+
+def ten_cycle_figures(workdir, run, vdd, vcore, settled):
+    """Figures of the ten-cycle run, each cycle's error and charge taken against the settled
+    offset and charge of the settling run's judged window."""
+    figures, step_errors = transistor_figures(spice.read_raw(run["raw"]), vdd, vcore, settled,
+                                              run["target"])
+    np.savetxt(Path(workdir) / "ten_cycle.csv", step_errors, delimiter=",",
                header="dtc_minus_ref_from_settled_s")
     figures.update({
-        "transistor_period_error_pct": float((spacing[-1] - T_REF) / T_REF * 100),
-        "transistor_steps": points,
-        "transistor_ms_per_step": seconds / points * 1e3,
-        "transistor_probe_steps": probe_points,
-        "ten_cycle_minutes": (time.time() - began) / 60,
+        "transistor_period_error_pct": float((run["spacing"][-1] - T_REF) / T_REF * 100),
+        "transistor_steps": run["points"],
+        "transistor_ms_per_step": run["seconds"] / run["points"] * 1e3,
+        "transistor_probe_steps": run["probe_points"],
+        "ten_cycle_minutes": run["minutes"],
     })
     return figures
 
@@ -723,10 +781,20 @@ def main():
     began = time.time()
 
     choice = choose(workdir, vdd)
-    run = settle(workdir, vcore, choice)
+
+    # the ten-cycle run starts from the settling run's state at its pause and shares the time
+    # the settling run spends on its judged window. Its operating point swaps SIGNOFF_HEADER for
+    # a while, which is safe only because the settling deck has been written by then
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settle, workdir, vcore, choice)
+        start = paused_state(workdir, wait_for_pause(workdir, settling), vcore)
+        transistors = ten_cycle(workdir, vcore, choice, start)
+        run = settling.result()
     (workdir / "settling.json").write_text(json.dumps(run, indent=1) + "\n")
     figures, settled = settled_figures(workdir, workdir, vcore, choice, run)
-    figures.update(ten_cycle(workdir, vdd, vcore, choice, settled))
+    figures.update(ten_cycle_figures(workdir, transistors, vdd, vcore, settled))
+    figures.update({"ten_cycle_start_ns": start["time"] * 1e9,
+                    "ten_cycle_start_offset_ps": start["offset"] * 1e12})
     figures.update(choice_figures(choice))
     figures["loop_minutes"] = (time.time() - began) / 60
     measure.print_figures(figures)
@@ -749,7 +817,8 @@ def ten_cycle_main(source, workdir):
         low, high = dtc_delay(workdir / "dtc", 16), dtc_delay(workdir / "dtc", 176)
         choice.update({"lsb": (high - low) / 160, "gain": int(round(T_VCO / (high - low) * 160 * 16))})
     figures, settled = settled_figures(workdir, source, vcore, choice, run)
-    figures.update(ten_cycle(workdir, vdd, vcore, choice, settled))
+    figures.update(ten_cycle_figures(workdir, ten_cycle(workdir, vcore, choice, settled), vdd,
+                                     vcore, settled))
     figures.update(choice_figures(choice))
     measure.print_figures(figures)
 

@@ -58,10 +58,28 @@ def _osdi_paths():
     return paths
 
 
-def failures(log_text):
-    """Lines of an ngspice log that mark a failed run."""
-    return [line for line in log_text.splitlines()
-            if any(pattern.search(line) for pattern in FAILURE_PATTERNS)]
+PAUSE_LINE = re.compile(r"condition met: stop\s+when time >")
+PAUSE_REPORTS = (re.compile(r"^doAnalyses:"), re.compile(r"^run simulation interrupted$"))
+
+
+def failures(log_text, pauses=0):
+    """Lines of an ngspice log that mark a failed run.
+
+    ngspice reports a pause set by 'stop when time' as an interrupted run with a doAnalyses line
+    that names a convergence failure, so the one line of each kind within four lines of each of
+    the first pauses expected is not counted."""
+    lines = log_text.splitlines()
+    excused = set()
+    met = 0
+    for index, line in enumerate(lines):
+        if met < pauses and PAUSE_LINE.search(line):
+            met += 1
+            for pattern in PAUSE_REPORTS:
+                following = [later for later in range(index + 1, min(index + 5, len(lines)))
+                             if pattern.search(lines[later].strip()) and later not in excused]
+                excused.update(following[:1])
+    return [line for index, line in enumerate(lines)
+            if index not in excused and any(pattern.search(line) for pattern in FAILURE_PATTERNS)]
 
 
 PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -117,8 +135,8 @@ def write_deck(deck_body, name, workdir, includes=()):
     return deck
 
 
-def run(deck_body, name, workdir, timeout=None, expect=None, includes=()):
-    """Run one ngspice deck in workdir and check that it finished."""
+def run(deck_body, name, workdir, timeout=None, expect=None, includes=(), pauses=0):
+    """Run one ngspice deck in workdir and check that it finished, after pauses pauses."""
     workdir = Path(workdir)
     deck = write_deck(deck_body, name, workdir, includes)
     log = workdir / f"{name}.log"
@@ -143,7 +161,7 @@ def run(deck_body, name, workdir, timeout=None, expect=None, includes=()):
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"ngspice returned {process.returncode} for {deck} (log {log})")
-    bad = failures(text)
+    bad = failures(text, pauses)
     if bad:
         shown = "\n  ".join(bad[:8])
         raise SimulationError(f"ngspice failed on {deck} (log {log}):\n  {shown}")

@@ -32,6 +32,66 @@ def test_read_states_needs_the_file(tmp_path):
         loop.read_states(tmp_path / "ctrl_state.txt")
 
 
+def test_read_states_until_a_time_leave_out_later_rows_and_a_partial_line(tmp_path):
+    path = tmp_path / "ctrl_state.txt"
+    path.write_text("18662 0 2336 128 126 11 1\n34145 2254438 2340 127 0 12 1\n49770 45")
+    states = loop.read_states(path, until=30e-9)
+    assert states.shape == (1, 7)
+    assert states[0, 1] == 0
+    assert loop.read_states(path, until=1e-6).shape == (2, 7)
+    with pytest.raises(RuntimeError):
+        loop.read_states(path, until=10e-9)
+
+
+def pause_record(offset, cycles=40, vctrl=1.95):
+    """Edges of a settling run that sits offset past its reference, up to its pause."""
+    t = np.arange(0, cycles * loop.T_REF, 10e-12)
+    phase = (t % loop.T_REF) / loop.T_REF
+    ref = np.where(phase < 0.5, 1.2, 0.0)
+    late = ((t - offset) % loop.T_REF) / loop.T_REF
+    dtc = np.where((late < 0.5) | (t < loop.T_REF / 2), 1.2, 0.0)
+    return {"time": t, "v(ref_out)": ref, "v(clk_dtc)": dtc,
+            "v(vctrl)": np.full(t.size, vctrl), "v(xlpf.zero)": np.full(t.size, vctrl - 0.01)}
+
+
+def test_paused_state_takes_the_codes_before_the_pause_and_the_mean_offset(tmp_path):
+    data = pause_record(20e-12)
+    (tmp_path / "ctrl_state.txt").write_text(
+        "500000 10 2336 128 126 11 1\n600000 20 2340 127 0 12 1\n700000 30 2350 126 0 12 1\n")
+    start = loop.paused_state(tmp_path, data, 1.2)
+    assert (start["residue"], start["gain"], start["trim"]) == (20, 2340, 127)
+    assert start["time"] == pytest.approx(600e-9)
+    assert start["offset"] == pytest.approx(20e-12, abs=2e-12)
+    assert start["vctrl"] == pytest.approx(1.95)
+    assert start["zero"] == pytest.approx(1.94)
+
+
+def test_paused_state_needs_enough_cycles(tmp_path):
+    (tmp_path / "ctrl_state.txt").write_text("50000 10 2336 128 126 11 1\n")
+    with pytest.raises(RuntimeError):
+        loop.paused_state(tmp_path, pause_record(20e-12, cycles=8), 1.2)
+
+
+class FinishedRun:
+    def __init__(self, error=None):
+        self.error = error
+
+    def done(self):
+        return True
+
+    def result(self):
+        if self.error:
+            raise self.error
+        return {}
+
+
+def test_wait_for_pause_fails_when_the_run_ends_without_it(tmp_path):
+    with pytest.raises(RuntimeError, match="without writing"):
+        loop.wait_for_pause(tmp_path, FinishedRun())
+    with pytest.raises(loop.spice.SimulationError):
+        loop.wait_for_pause(tmp_path, FinishedRun(loop.spice.SimulationError("stopped")))
+
+
 def test_probe_edges_take_the_first_reference_edge():
     t = np.linspace(0, 40e-9, 4001)
     ref_out = np.where((t > 12.4e-9) & (t < 20e-9), 1.2, 0.0)

@@ -141,6 +141,31 @@ def test_failures_in_logs():
     ]
 
 
+
+PAUSED_LOG = [
+    "7 : condition met: stop  when time > 2e-07",
+    "doAnalyses: Too many iterations without convergence",
+    "",
+    "run simulation interrupted",
+    "binary raw file \"paused_state.raw\"",
+]
+
+
+def test_failures_excuse_an_expected_pause_only():
+    log = "\n".join(PAUSED_LOG)
+    assert spice.failures(log, pauses=1) == []
+    assert spice.failures(log) == ["doAnalyses: Too many iterations without convergence",
+                                   "run simulation interrupted"]
+
+    # a second interruption, or one with no pause before it, still fails the run
+    twice = "\n".join(PAUSED_LOG + ["doAnalyses: Too many iterations without convergence",
+                                     "run simulation interrupted"])
+    assert spice.failures(twice, pauses=1) == ["doAnalyses: Too many iterations without convergence",
+                                               "run simulation interrupted"]
+    late = "\n".join(PAUSED_LOG[:1] + ["", "", "", "", "run simulation interrupted"])
+    assert spice.failures(late, pauses=1) == ["run simulation interrupted"]
+
+
 # raw reader
 
 def test_read_raw_synthetic(tmp_path):
