@@ -34,7 +34,7 @@ TRANSISTOR_STEP = 200e-12
 WINDOW_CYCLES = 64
 SETTLING_TIME_CONSTANTS = 6
 PAUSE_TIME_CONSTANTS = 4
-OFFSET_CYCLES = 16
+OFFSET_CYCLES = 32
 PAUSE_POLL = 5
 TRANSISTOR_CYCLES = 10
 PROBE_CYCLES = 4
@@ -642,11 +642,13 @@ def paused_state(workdir, data, vcore):
              "vctrl": float(np.interp(last[0], data["time"], data["v(vctrl)"])),
              "zero": float(np.interp(last[0], data["time"], data["v(xlpf.zero)"])),
              "offset": float(np.mean(error)), "offset_spread": float(np.std(error)),
+             "freq_error_ppm": measure.freq_error_ppm(pair_dtc[-OFFSET_CYCLES:], F_REF),
              "time": float(last[0])}
     log(f"state at the pause ({start['time'] * 1e9:.1f} ns): residue {start['residue']}, "
         f"gain {start['gain']}, trim {start['trim']}, vctrl {start['vctrl']:.4f} V, "
         f"zero {start['zero']:.4f} V, offset {start['offset'] * 1e12:.1f} ps "
-        f"(sd {start['offset_spread'] * 1e12:.1f} ps over {OFFSET_CYCLES} cycles)")
+        f"(sd {start['offset_spread'] * 1e12:.1f} ps) and frequency error "
+        f"{start['freq_error_ppm']:.2f} ppm over the last {OFFSET_CYCLES} cycles")
     return start
 
 
@@ -794,7 +796,9 @@ def main():
     figures, settled = settled_figures(workdir, workdir, vcore, choice, run)
     figures.update(ten_cycle_figures(workdir, transistors, vdd, vcore, settled))
     figures.update({"ten_cycle_start_ns": start["time"] * 1e9,
-                    "ten_cycle_start_offset_ps": start["offset"] * 1e12})
+                    "ten_cycle_start_offset_ps": start["offset"] * 1e12,
+                    "ten_cycle_start_offset_shift_ps": (start["offset"] - settled["offset"]) * 1e12,
+                    "ten_cycle_start_freq_error_ppm": start["freq_error_ppm"]})
     figures.update(choice_figures(choice))
     figures["loop_minutes"] = (time.time() - began) / 60
     measure.print_figures(figures)

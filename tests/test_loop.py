@@ -43,7 +43,7 @@ def test_read_states_until_a_time_leave_out_later_rows_and_a_partial_line(tmp_pa
         loop.read_states(path, until=10e-9)
 
 
-def pause_record(offset, cycles=40, vctrl=1.95):
+def pause_record(offset, cycles=50, vctrl=1.95):
     """Edges of a settling run that sits offset past its reference, up to its pause."""
     t = np.arange(0, cycles * loop.T_REF, 10e-12)
     phase = (t % loop.T_REF) / loop.T_REF
@@ -57,7 +57,7 @@ def pause_record(offset, cycles=40, vctrl=1.95):
 def test_paused_state_takes_the_codes_before_the_pause_and_the_mean_offset(tmp_path):
     data = pause_record(20e-12)
     (tmp_path / "ctrl_state.txt").write_text(
-        "500000 10 2336 128 126 11 1\n600000 20 2340 127 0 12 1\n700000 30 2350 126 0 12 1\n")
+        "500000 10 2336 128 126 11 1\n600000 20 2340 127 0 12 1\n900000 30 2350 126 0 12 1\n")
     start = loop.paused_state(tmp_path, data, 1.2)
     assert (start["residue"], start["gain"], start["trim"]) == (20, 2340, 127)
     assert start["time"] == pytest.approx(600e-9)
@@ -69,7 +69,7 @@ def test_paused_state_takes_the_codes_before_the_pause_and_the_mean_offset(tmp_p
 def test_paused_state_needs_enough_cycles(tmp_path):
     (tmp_path / "ctrl_state.txt").write_text("50000 10 2336 128 126 11 1\n")
     with pytest.raises(RuntimeError):
-        loop.paused_state(tmp_path, pause_record(20e-12, cycles=8), 1.2)
+        loop.paused_state(tmp_path, pause_record(20e-12, cycles=20), 1.2)
 
 
 class FinishedRun:
