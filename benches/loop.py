@@ -33,7 +33,7 @@ SETTLING_STEP = 1e-9
 TRANSISTOR_STEP = 200e-12
 WINDOW_CYCLES = 64
 SETTLING_TIME_CONSTANTS = 6
-PAUSE_TIME_CONSTANTS = 4
+PREPARE_TIME_CONSTANTS = 4
 OFFSET_CYCLES = 32
 PAUSE_POLL = 5
 TRANSISTOR_CYCLES = 10
@@ -351,10 +351,10 @@ def read_states(path, until=None):
     return states
 
 
-def settling_values(vctrl, ref_delay, stop, curve, pause=1.0):
+def settling_values(vctrl, ref_delay, stop, curve, prepare=1.0, pause=1.0):
     vctrl_points, frequencies = curve
     values = {"vctrl_start": vctrl, "zero_start": vctrl, "ref_delay": ref_delay, "period": T_REF,
-              "stop": stop, "max_step": 200e-12, "pause": pause}
+              "stop": stop, "max_step": 200e-12, "prepare": prepare, "pause": pause}
     values.update({f"cntl{i}": float(v) for i, v in enumerate(vctrl_points)})
     values.update({f"half{i}": float(f) / 2 for i, f in enumerate(frequencies)})
     return values
@@ -383,15 +383,19 @@ def state_hints(data):
     return "\n".join(lines)
 
 
-def loop_state(workdir, vctrl, zero, hints):
-    """Hints for every node of the whole loop, from a run of two steps with the given hints."""
+def loop_state(workdir, vctrl, zero, hints, logic):
+    """Hints for every node of the whole loop, from a run of two steps with the given hints.
+
+    The logic is compiled into the folder as for the run, because d_cosim without its vvp file
+    left ngspice waiting on the simulator thread for good (one run of three at typ)."""
+    compile_logic(workdir, **logic, pfd_release=1.0)
     body = transistor_deck(vctrl, PROBE_REF, 2 * STEP, hints, zero, state_only=True)
     result = spice.run(body, "transistors", workdir, expect="state.raw",
                        includes=[ROOT / "circuits" / "lindrel.spice"])
     return state_hints(spice.read_raw(result.outputs[0], voltages_only=True))
 
 
-def operating_state(workdir, vctrl, zero, levels, lines):
+def operating_state(workdir, vctrl, zero, levels, lines, logic):
     """Hints for every node of the whole loop at the preset levels, solved under the kit's
     typical models from the blocks' own and then at the corner from those."""
     workdir = Path(workdir)
@@ -403,10 +407,10 @@ def operating_state(workdir, vctrl, zero, levels, lines):
         os.environ["SIGNOFF_HEADER"] = str(header)
         blocks = block_hints(workdir / "hint", "xtop.", levels["band"], vctrl, ("xbias", "xdivider"),
                              ".ic", p=levels["p"], optional=True)
-        typical = loop_state(workdir / "typical", vctrl, zero, blocks + "\n" + lines)
+        typical = loop_state(workdir / "typical", vctrl, zero, blocks + "\n" + lines, logic)
     finally:
         os.environ["SIGNOFF_HEADER"] = corner_header
-    return loop_state(workdir / "corner", vctrl, zero, typical + "\n" + lines)
+    return loop_state(workdir / "corner", vctrl, zero, typical + "\n" + lines, logic)
 
 
 def step_cost(log_text):
@@ -600,24 +604,28 @@ def settle(workdir, vcore, choice):
 
     # the judged window starts six time constants past the step, because a window that ends
     # there still holds the filter zero's tail (7.9 ppm at typ)
-    settling_stop = step_at + SETTLING_TIME_CONSTANTS * choice["tau"] + (WINDOW_CYCLES + 1) * T_REF
-    pause = step_at + PAUSE_TIME_CONSTANTS * choice["tau"]
+    # the ten-cycle run prepares its operating point from the state at the first pause and starts
+    # from the state at the second, where the judged window begins
+    pause = step_at + SETTLING_TIME_CONSTANTS * choice["tau"]
+    prepare = step_at + PREPARE_TIME_CONSTANTS * choice["tau"]
+    settling_stop = pause + (WINDOW_CYCLES + 1) * T_REF
     compile_logic(workdir, band, gain, scale, 128, pfd_release=step_at - PFD_LEAD)
-    (workdir / "paused.raw").unlink(missing_ok=True)
+    for name in ("prepare.raw", "paused.raw"):
+        (workdir / name).unlink(missing_ok=True)
     result = run_deck("loop_settling.sp",
                       settling_values(choice["vctrl"], step_at - buffer_delay, settling_stop, curve,
-                                      pause),
-                      "settling", workdir, hints=bias_hints, pauses=1)
+                                      prepare, pause),
+                      "settling", workdir, hints=bias_hints, pauses=2)
     seconds, points = step_cost(result.text)
     log(f"settling run: {points} steps in {seconds:.0f} s, "
         f"{settling_stop * 1e6:.2f} us, step at {step_at * 1e9:.2f} ns")
-    return {"step_at": step_at, "stop": settling_stop, "pause": pause, "seconds": seconds,
-            "points": points}
+    return {"step_at": step_at, "stop": settling_stop, "prepare": prepare, "pause": pause,
+            "seconds": seconds, "points": points}
 
 
-def wait_for_pause(workdir, settling):
-    """Vectors the settling run wrote at its pause, once it has written them."""
-    path = Path(workdir) / "paused.raw"
+def wait_for_pause(workdir, settling, name="paused.raw"):
+    """Vectors the settling run wrote at a pause, once it has written them."""
+    path = Path(workdir) / name
     while not path.is_file():
         if settling.done():
             settling.result()
@@ -627,9 +635,9 @@ def wait_for_pause(workdir, settling):
 
 
 def paused_state(workdir, data, vcore):
-    """Start of the ten-cycle run from the settling run's pause, four time constants past the
-    step: the codes at the last dtc edge before it, the filter nodes there, and the mean phase
-    offset of the cycles before it, which places the reference."""
+    """State of the settling run at a pause: the codes at the last dtc edge before it, the
+    filter nodes there, and the mean phase offset of the cycles before it, which places the
+    ten-cycle run's reference."""
     states = read_states(Path(workdir) / "ctrl_state.txt", until=data["time"][-1])
     last = states[-1]
     ref_edges = edges_of(data, "v(ref_out)", vcore)
@@ -693,7 +701,34 @@ def probe_spacing(edges):
     return spacing
 
 
-def ten_cycle(workdir, vcore, choice, settled):
+def line_nodes(lines):
+    """Nodes that .ic lines set, as v(...) names."""
+    return {match.group(1).lower() for match in re.finditer(r"\.ic\s+(v\([^)]+\))", lines)}
+
+
+def guide_hints(guide, lines):
+    """.nodeset lines of an earlier operating point, less the nodes that .ic lines now set."""
+    held = line_nodes(lines) | {"v(xtop.vctrl)", "v(xtop.xlpf.zero)"}
+    return "\n".join(line for line in guide.splitlines()
+                     if line.split()[1].partition("=")[0].lower() not in held)
+
+
+def state_logic(choice, state):
+    """Settings of the compiled logic for a run from a state of the settling run."""
+    return {"band": choice["band"], "gain": state["gain"], "scale": choice["scale"],
+            "trim": state["trim"], "residue": state["residue"]}
+
+
+def prepared_state(workdir, vcore, choice, early):
+    """Every node of the whole loop's operating point at an earlier state, which guides the
+    operating point at the ten-cycle run's own start."""
+    logic = state_logic(choice, early)
+    levels = preset_levels(Path(workdir) / "prepare_levels", **logic)
+    return operating_state(Path(workdir) / "prepare_state", early["vctrl"], early["zero"], levels,
+                           level_lines(levels, vcore), logic)
+
+
+def ten_cycle(workdir, vcore, choice, settled, guide=None):
     """Ten reference cycles on transistors alone, from a state in lock 200 ps off."""
     band, scale = choice["band"], choice["scale"]
     began = time.time()
@@ -714,7 +749,16 @@ def ten_cycle(workdir, vcore, choice, settled):
     # The blocks' .ic lines stay out of those two, because with them the typ probe stopped
     # 8.6 ns in with a time step too small in the bias core
     lines = level_lines(levels, vcore)
-    hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"], levels, lines)
+    hints = None
+    if guide is not None:
+        try:
+            hints = loop_state(workdir / "state" / "guided", settled["vctrl"], settled["zero"],
+                               guide_hints(guide, lines) + "\n" + lines, state_logic(choice, settled))
+        except spice.SimulationError as failure:
+            log(f"operating point solved again, because the prepared one did not guide it: {failure}")
+    if hints is None:
+        hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"], levels, lines,
+                                state_logic(choice, settled))
     hints += "\n" + lines
 
     # the divider's own settled edge, from a probe with the pfd held
@@ -784,13 +828,18 @@ def main():
 
     choice = choose(workdir, vdd)
 
-    # the ten-cycle run starts from the settling run's state at its pause and shares the time
-    # the settling run spends on its judged window. Its operating point swaps SIGNOFF_HEADER for
-    # a while, which is safe only because the settling deck has been written by then
+    # the ten-cycle run starts from the settling run's state where the judged window begins and
+    # shares the time the settling run spends on the window. Its operating point swaps
+    # SIGNOFF_HEADER for a while, which is safe only because the settling deck has been written
+    # by then
     with ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settle, workdir, vcore, choice)
+        early = paused_state(workdir, wait_for_pause(workdir, settling, "prepare.raw"), vcore)
+        began = time.time()
+        guide = prepared_state(workdir, vcore, choice, early)
+        log(f"operating point prepared from the first pause in {time.time() - began:.0f} s")
         start = paused_state(workdir, wait_for_pause(workdir, settling), vcore)
-        transistors = ten_cycle(workdir, vcore, choice, start)
+        transistors = ten_cycle(workdir, vcore, choice, start, guide)
         run = settling.result()
     (workdir / "settling.json").write_text(json.dumps(run, indent=1) + "\n")
     figures, settled = settled_figures(workdir, workdir, vcore, choice, run)

@@ -17,6 +17,7 @@ FAILURE_PATTERNS = (
     re.compile(r"doAnalyses", re.IGNORECASE),
     re.compile(r"no simulations run", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"Unable to open input file"),
 )
 
 
@@ -59,7 +60,7 @@ def _osdi_paths():
 
 
 PAUSE_LINE = re.compile(r"condition met: stop\s+when time >")
-PAUSE_REPORTS = (re.compile(r"^doAnalyses:"), re.compile(r"^run simulation interrupted$"))
+PAUSE_REPORTS = (re.compile(r"^doAnalyses:"), re.compile(r"^(run )?simulation interrupted$"))
 
 
 def failures(log_text, pauses=0):

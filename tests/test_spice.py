@@ -131,6 +131,7 @@ def test_failures_in_logs():
         "Warning: v1: no DC value, transient time 0 value used",
         "Error: measure  upw  trig(TRIG) : out of interval",
         "Note: No \".plot\", \".print\", or \".fourier\" lines; no simulations run",
+        "lindrel_ctrl_cosim.vvp: Unable to open input file.",
     ])
     assert spice.failures(log) == [
         "Error: unknown subckt: x1 in out missing_stage",
@@ -138,6 +139,7 @@ def test_failures_in_logs():
         "tran simulation(s) aborted",
         "Error: measure  upw  trig(TRIG) : out of interval",
         "Note: No \".plot\", \".print\", or \".fourier\" lines; no simulations run",
+        "lindrel_ctrl_cosim.vvp: Unable to open input file.",
     ]
 
 
@@ -164,6 +166,14 @@ def test_failures_excuse_an_expected_pause_only():
                                                "run simulation interrupted"]
     late = "\n".join(PAUSED_LOG[:1] + ["", "", "", "", "run simulation interrupted"])
     assert spice.failures(late, pauses=1) == ["run simulation interrupted"]
+
+
+def test_failures_excuse_a_second_pause_after_a_resume():
+    resumed = PAUSED_LOG + ["4 : condition met: stop  when time > 6e-08",
+                            "doAnalyses: pause requested", "", "simulation interrupted"]
+    assert spice.failures("\n".join(resumed), pauses=2) == []
+    assert spice.failures("\n".join(resumed), pauses=1) == ["doAnalyses: pause requested",
+                                                             "simulation interrupted"]
 
 
 # raw reader
