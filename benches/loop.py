@@ -51,8 +51,12 @@ CURVE_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 FILTER_C1 = 75.2e-12
 FILTER_C2 = 4.0e-12
 
-# the pfd is released this long before the first reference edge, after the dtc edge before it
-PFD_LEAD = 3e-9
+# the pfd is released this long before the first reference edge, after the dtc edge before it.
+# d_cosim's 2 ns and the pfd's reset release through its delay gate (0.73 ns at slow) must both
+# have passed, because at 3 ns the reference edge met the flip-flops' reset recovery at slow and
+# was lost. Each cycle's charge is taken from 1 ns ahead of its pair
+PFD_LEAD = 6e-9
+CHARGE_LEAD = 1e-9
 
 # a probe's reference starts here, at least half a period in because the source starts high
 PROBE_REF = 10e-9
@@ -437,7 +441,7 @@ def settling_figures(workdir, data, vcore, kvco, step_at):
     judged = pair_ref > start - 1e-12
     window_dtc = dtc_edges[(dtc_edges > start - T_REF / 2) & (dtc_edges < end + T_REF / 2)]
 
-    boundaries = np.minimum(pair_ref, pair_dtc) - PFD_LEAD / 3
+    boundaries = np.minimum(pair_ref, pair_dtc) - CHARGE_LEAD
     charges = measure.cycle_charges(t, data["v(vctrl)"], data["v(xlpf.zero)"], boundaries,
                                     FILTER_C2, FILTER_C1)
     settled_charges = charges[judged[:-1]]
@@ -493,7 +497,7 @@ def transistor_figures(data, vdd, vcore, settled, first_ref):
 
     # each cycle's charge against the settled one must follow the error from the settled offset
     error = pair_dtc - pair_ref - settled["offset"]
-    boundaries = np.minimum(pair_ref, pair_dtc) - PFD_LEAD / 3
+    boundaries = np.minimum(pair_ref, pair_dtc) - CHARGE_LEAD
     charges = measure.cycle_charges(t, data["v(xtop.vctrl)"], data["v(xtop.xlpf.zero)"],
                                     boundaries, FILTER_C2, FILTER_C1)
     excess = charges - settled["charge"]
