@@ -198,8 +198,9 @@ and the measured figures. Five findings held, numbered after the cases on the lo
        where the net charge of a cycle follows pump mismatch and the DTC residue, so a correct
        loop fails lock_correction in about half its cycles.
      - major
-     - The run starts from the settling run's settled state (residue, gain, trim, vctrl and the
-       filter zero) with the reference 200 ps off the transistor divider's own settled edge.
+     - The run starts from the settling run's state where its judged window begins, six time
+       constants past the step (residue, gain, trim, vctrl and the filter zero), with the
+       reference 200 ps off the transistor divider's own settled edge.
        Each reference cycle's net filter charge, paired as the PFD pairs the edges, is judged
        against the settled zero-error charge, and the error must shrink over the ten cycles.
      - rows lock_typ_count, lock_typ_correction, lock_count and lock_correction, and the own row

@@ -495,6 +495,15 @@ Settled state overwritten by the ten-cycle run
    the settled state from that run's log, with vctrl and the zero node read from its settling
    record at the last DTC edge (1.9516 V and 1.9536 V).
 
+State runs without their logic
+   The two-step runs that solve the whole loop's operating point for the ten-cycle run had no
+   compiled logic in their folders. ngspice printed that d_cosim could not open its vvp file and
+   went on, and in one run of three it then waited for good on the simulator thread (operating
+   point at the corner, typ, a shortened loop bench run). Every state run now compiles the logic
+   into its own folder, and a log line saying that an input file could not be opened fails the
+   run. The corner's state run took 7 s with its logic and 25 s without it, and the typical
+   models' run 145 s either way (typ, the state decks of a loop bench run on d3af0ed).
+
 Transistor ring faster than the settling run's curve (open)
    With the start in the preset band the ring runs above the settling run's curve, and its
    frequency over the first hundred nanoseconds depends on how the run starts. From an operating
