@@ -61,8 +61,10 @@ echo "precharge_v = $&precharge_v"
 * matching and currents over the window at every scale
 let top = v(avdd) - 0.25
 let step = (top - 1.3) / 6
+let near = v(avdd) - 0.05
 set top = "$&top"
 set step = "$&step"
+set near = "$&near"
 let core = v(high)
 set core = "$&core"
 foreach code 0 1 2 3
@@ -96,6 +98,16 @@ foreach code 0 1 2 3
     echo "vctrl_v_{$&point} = $&vctrl_v"
     echo "iup_ua_scale{$code}_{$&point} = $&up_ua"
     echo "idn_ua_scale{$code}_{$&point} = $&dn_ua"
+    let point = point + 1
+  end
+
+  * up current above the window, as a share of its value at the top, for the model's ceiling
+  dc vsweep $top $near 0.05
+  let up_ceiling = -i(vup_meter)
+  let point = 1
+  while point < length(up_ceiling)
+    let share = up_ceiling[point] / up_ceiling[0]
+    echo "up_share_scale{$code}_{$&point} = $&share"
     let point = point + 1
   end
 end

@@ -160,7 +160,7 @@ package lindrel_model_pkg;
     endfunction
 
     // pump current against vctrl, held at the end values outside the table
-    function automatic real pump_current(int scale, real v, bit up);
+    function automatic real pump_table(int scale, real v, bit up);
         int last;
         real span;
         last = pump_points - 1;
@@ -176,6 +176,30 @@ package lindrel_model_pkg;
                 return pump_dn_a[scale][i] + span * (pump_dn_a[scale][i + 1] - pump_dn_a[scale][i]);
             end
         return up ? pump_up_a[scale][last] : pump_dn_a[scale][last];
+    endfunction
+
+    // share of the current left at a depth x into the rail's headroom, 1 - x^2, which follows a
+    // dc sweep of the up current from the table's top to avdd within 4% of its top value
+    function automatic real rail_share(real x);
+        if (x <= 0.0)
+            return 1.0;
+        if (x >= 1.0)
+            return 0.0;
+        return 1.0 - x * x;
+    endfunction
+
+    // The table ends at the window top, and the up current is cut off at avdd, so it falls to zero
+    // over the headroom above the table. The dn current falls to zero at vss over the same
+    // headroom. Without this the pump drove vctrl far past the rails.
+    function automatic real pump_current(int scale, real v, bit up);
+        real headroom;
+        headroom = avdd_v - pump_vctrl_v[pump_points - 1];
+        if (headroom < 1.0e-3)
+            headroom = 1.0e-3;
+        if (up)
+            return pump_table(scale, v, 1'b1)
+                   * rail_share((v - pump_vctrl_v[pump_points - 1]) / headroom);
+        return pump_table(scale, v, 1'b0) * rail_share((headroom - v) / headroom);
     endfunction
 
     // filter trajectory

@@ -87,6 +87,32 @@ def test_loader_reads_standin(arith, tmp_path):
     assert "loaded bands 16 points 7" in text
 
 
+def test_pump_falls_to_zero_at_the_rails(arith, tmp_path):
+    params = json.loads(STANDIN.read_text())
+    params["cp"]["vctrl_v"] = [1.3, 1.75, 2.2]
+    params["cp"]["up_a"] = [[70e-6, 69e-6, 65e-6]] * 3 + [[140e-6, 138e-6, 130e-6]]
+    params["cp"]["dn_a"] = [[71e-6, 71.5e-6, 72e-6]] * 3 + [[142e-6, 143e-6, 144e-6]]
+    path = tmp_path / "params.txt"
+    harness.write_records(harness.check_params(params), path)
+    text = subprocess.run([str(arith), "+mode=pump", f"+params={path}"], check=True,
+                          capture_output=True, text=True).stdout
+    rows = {round(float(row[1]), 3): (float(row[3]), float(row[5]))
+            for row in (line.split() for line in text.splitlines()) if row[:1] == ["v"]}
+
+    # inside the table, and held flat between the table and the other rail's headroom
+    assert rows[1.5][0] == pytest.approx(140e-6 - 2e-6 * 0.2 / 0.45)
+    assert rows[2.0][1] == pytest.approx(143e-6 + 1e-6 * 0.25 / 0.45)
+    assert rows[0.5] == pytest.approx((140e-6, 142e-6))
+    assert rows[2.2][1] == rows[3.0][1] == pytest.approx(144e-6)
+
+    # 0.3 V of headroom to avdd above the table, and the same above vss
+    assert rows[2.3][0] == pytest.approx(130e-6 * (1 - (1 / 3) ** 2))
+    assert rows[2.4][0] == pytest.approx(130e-6 * (1 - (2 / 3) ** 2))
+    assert rows[2.5][0] == rows[3.0][0] == 0.0
+    assert rows[0.2][1] == pytest.approx(142e-6 * (1 - (1 / 3) ** 2))
+    assert rows[0.0][1] == 0.0
+
+
 @pytest.mark.parametrize("damage", ["drop", "short", "word", "twice"])
 def test_loader_rejects_garbled(arith, tmp_path, damage):
     path = tmp_path / "params.txt"

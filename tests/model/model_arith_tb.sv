@@ -35,6 +35,16 @@ module model_arith_tb;
             $display("loaded bands %0d points %0d code255 %.6e", BANDS, band_points[15],
                      dtc_delay_s[255]);
 
+        end else if (mode == "pump") begin
+            if (!$value$plusargs("params=%s", path))
+                $fatal(1, "no +params");
+            load(path);
+            for (int k = 0; k <= 30; k++) begin
+                volts = 0.1 * k;
+                $display("v %.3f up %.9e dn %.9e", volts, pump_current(3, volts, 1'b1),
+                         pump_current(3, volts, 1'b0));
+            end
+
         end else if (mode == "filter") begin
             // one step of the inputs at 1 ns from rest at 0 V, printed every 5 ns to 100 ns
             void'($value$plusargs("r=%f", filter_r_ohm));
