@@ -178,8 +178,8 @@ package lindrel_model_pkg;
         return up ? pump_up_a[scale][last] : pump_dn_a[scale][last];
     endfunction
 
-    // share of the current left at a depth x into the rail's headroom, 1 - x^2, which follows a
-    // dc sweep of the up current from the table's top to avdd within 4% of its top value
+    // share of the current left at depth x into the rail's headroom, as 1 - x^2, which follows the
+    // cp bench's up current above the window within 4% at scales 2 and 3 and 12% at scale 0
     function automatic real rail_share(real x);
         if (x <= 0.0)
             return 1.0;
@@ -188,9 +188,9 @@ package lindrel_model_pkg;
         return 1.0 - x * x;
     endfunction
 
-    // The table ends at the window top, and the up current is cut off at avdd, so it falls to zero
-    // over the headroom above the table. The dn current falls to zero at vss over the same
-    // headroom. Without this the pump drove vctrl far past the rails.
+    // The table ends at the window top and the up source runs out of headroom at avdd, so the up
+    // current falls to zero over the span between them. The dn current is taken to fall to zero
+    // at vss over a span of the same size. Held flat, the currents drove vctrl far past the rails.
     function automatic real pump_current(int scale, real v, bit up);
         real headroom;
         headroom = avdd_v - pump_vctrl_v[pump_points - 1];
