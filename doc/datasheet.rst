@@ -510,8 +510,9 @@ the pfd_cp bench only loads.
      - cp
 
 The cp bench also prints the up and dn currents at seven points of vctrl for each scale
-(iup_ua_scaleK_J, idn_ua_scaleK_J at vctrl_v_J), which the model reads as its pump curves, and
-its standby leakage (leak_na). The pfd bench prints the reset width (min_pulse_ps), the signed
+(iup_ua_scaleK_J, idn_ua_scaleK_J at vctrl_v_J), which the model reads as its pump curves, the
+up current at 0.05 V steps above the window as a share of its value at the window top
+(up_share_scaleK_J), which shapes the model's pump ceiling, and its standby leakage (leak_na). The pfd bench prints the reset width (min_pulse_ps), the signed
 sampler offset (offset_ps) and the trim step (trim_step_ps). Its charge figures
 (zero_charge_fc, pump_gain_ua) come from the first comparison after en rises, before the pump's
 cascode nodes reach their periodic state, and are not the static offset. The pump current on
@@ -1686,8 +1687,10 @@ reference buffer through their pushing figures.
        detector (0.5 ns, decided 1 ns after the later edge)
    * - model_pump
      - cp
-     - up and dn currents against vctrl for each scale, leakage when tri-stated, precharge
-       divider (3.6 kOhm to precharge_v) and discharge switch (3 kOhm), read off the cp netlist
+     - up and dn currents against vctrl for each scale, the up current falling as 1 - x^2 to
+       zero at avdd over the span x above the table and the dn current alike towards vss,
+       leakage when tri-stated, precharge divider (3.6 kOhm to precharge_v) and discharge
+       switch (3 kOhm), read off the cp netlist
    * - model_filter
      - lpf
      - R, C1 and C2, exact solution for each interval

@@ -588,13 +588,18 @@ LMS near an integer ratio
 
 Pump without a ceiling
    The model held the pump currents at their window-top values for any vctrl above the table,
-   so a channel without lock drove vctrl far past avdd (model bench, slow, 129 channels without
-   lock). The up current of the pump falls from the window top (avdd - 0.25 V) to zero at avdd.
-   At 0.2, 0.4, 0.6 and 0.8 of that span it keeps 0.98, 0.92, 0.75 and 0.45 of its window-top
-   value at scale 0 and 0.94, 0.81, 0.60 and 0.33 at scale 3 (cp bench, typ). The model now
-   scales the up current above the table by 1 - x^2, with x the depth into that span, and the
-   dn current alike over the same span above vss. At typ and in the mismatch samples every
-   lock point lies inside the window, so their figures did not move.
+   so a channel without lock drove vctrl far past the rails. At slow 44 of the 130 channels
+   without lock ended at 77 to 186 V in band 13 and 85 at -94 to -230 V in band 14 (model alone
+   with the earlier pump on the parameters of the slow run below). The up current of the pump falls from
+   the window top (avdd - 0.25 V) to zero at avdd. At 0.2, 0.4, 0.6 and 0.8 of that span it
+   keeps 0.98, 0.92, 0.75 and 0.45 of its window-top value at scale 0 and 0.94, 0.81, 0.60 and
+   0.33 at scale 3 (cp bench, typ, signoff sim on 6692d74). The model now scales the up current
+   above the table by 1 - x^2, with x the depth into that span, and the dn current alike over
+   the same span above vss. These channels now end at 2.34 to 2.35 V and at 0.002 to 0.1 V, and
+   the slow figures stay at 130 channels without lock and +2.7 dBc, because those channels lie
+   in the gap between bands 13 and 14 (model bench, slow, signoff sim on c4f8906). At typ and
+   in the mismatch samples every lock point lies inside the window, and their figures did not
+   move (model bench, typ with five samples, signoff sim on d3af0ed and 1d45999).
 
 LMS misled in mismatch samples with a fast loop (open)
    Mismatch samples 1 and 2 read -19.3 dBc at 926.8 MHz and -6.6 dBc at 865.0 MHz with every
