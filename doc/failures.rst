@@ -216,15 +216,15 @@ Bias current, LO swing and squarer push at the crossings (open)
    trip point. No mend has been tried yet, and the three cases stand in the pending list.
 
 DTC steps from one mismatch draw a capacitor (open)
-   Mismatch samples 2 and 4 read DTC steps of -2.8 and -6.9 ps from code 127 to 128, against
-   5.4 ps at typ and a mean step of 3.9 ps, and sample 4 read -29.4 dBc at 927.8 MHz (model
-   bench, typ samples, signoff sim on d3af0ed). With only that step set to the typ value, the
-   model on sample 4's parameters reads -41.2 dBc there. The kit's cap_cmim draws one area
-   mismatch an instance, scaled by the unit's own area, and ignores m, whereas its MOS models
-   divide by the square root of m. Each binary capacitor of the DTC is one instance with m = 1
-   to 128, so the step at code 128 moves by about 4.8 ps rms in the schematic, where 255
-   separate units would move it by about 0.5 ps. The mismatch figures of the DTC and of the
-   spur therefore overstate a drawn array until the capacitors are netlisted as separate units.
+   Mismatch samples 2 and 4 read DTC steps of -2.8 and -6.9 ps from code 127 to 128, against 5.4
+   ps at typ and a mean step of 3.9 ps, and sample 4 read -29.4 dBc at 927.8 MHz (model bench, typ
+   samples, signoff sim on d3af0ed). With only that step set to the typ value, the model on sample
+   4's parameters reads -41.2 dBc there. The kit's cap_cmim draws one area mismatch for each
+   instance, scaled by the unit's own area, and ignores m, whereas its MOS models divide by the
+   square root of m. Each binary capacitor of the DTC is one instance with m = 1 to 128, so the
+   step at code 128 moves by about 4.8 ps rms in the schematic, where 255 separate units would
+   move it by about 0.5 ps. The mismatch figures of the DTC and of the spur therefore overstate a
+   drawn array until the capacitors are netlisted as separate units.
 
 Loop integration
 ----------------
@@ -587,35 +587,35 @@ LMS near an integer ratio
    at fractions within 1/32 of an integer, and the sweep's worst channel reads -38.4 dBc.
 
 Pump without a ceiling
-   The model held the pump currents at their window-top values for any vctrl above the table,
-   so a channel without lock drove vctrl far past the rails. At slow 44 of the 130 channels
-   without lock ended at 77 to 186 V in band 13 and 85 at -94 to -230 V in band 14 (model alone
-   with the earlier pump on the parameters of the slow run below). The up current of the pump falls from
-   the window top (avdd - 0.25 V) to zero at avdd. At 0.2, 0.4, 0.6 and 0.8 of that span it
-   keeps 0.98, 0.92, 0.75 and 0.45 of its window-top value at scale 0 and 0.94, 0.81, 0.60 and
-   0.33 at scale 3 (cp bench, typ, signoff sim on 6692d74). The model now scales the up current
-   above the table by 1 - x^2, with x the depth into that span, and the dn current alike over
-   the same span above vss. These channels now end at 2.34 to 2.35 V and at 0.002 to 0.1 V, and
-   the slow figures stay at 130 channels without lock and +2.7 dBc, because those channels lie
-   in the gap between bands 13 and 14 (model bench, slow, signoff sim on c4f8906). At typ and
-   in the mismatch samples every lock point lies inside the window, and their figures did not
-   move (model bench, typ with five samples, signoff sim on d3af0ed and 1d45999).
+   The model held the pump currents at their window-top values for any vctrl above the table, so a
+   channel without lock drove vctrl far past the rails. At slow 44 of the 130 channels without
+   lock ended at 77 to 186 V in band 13 and 85 at -94 to -230 V in band 14 (model alone with the
+   earlier pump on the parameters of the slow run below). The up current of the pump falls from
+   the window top (avdd - 0.25 V) to zero at avdd. At 0.2, 0.4, 0.6 and 0.8 of that span it keeps
+   0.98, 0.92, 0.75 and 0.45 of its window-top value at scale 0 and 0.94, 0.81, 0.60 and 0.33 at
+   scale 3 (cp bench, typ, signoff sim on 6692d74). The model now scales the up current above the
+   table by 1 - x^2, with x the depth into that span, and the dn current alike over the same span
+   above vss. These channels now end at 2.34 to 2.35 V and at 0.002 to 0.1 V, and the slow figures
+   stay at 130 channels without lock and +2.7 dBc, because those channels lie in the gap between
+   bands 13 and 14 (model bench, slow, signoff sim on c4f8906). At typ and in the mismatch samples
+   every lock point lies inside the window, and their figures did not move (model bench, typ with
+   five samples, signoff sim on d3af0ed and 1d45999).
 
 LMS misled in mismatch samples with a fast loop (open)
    Mismatch samples 1 and 2 read -19.3 dBc at 926.8 MHz and -6.6 dBc at 865.0 MHz with every
-   channel locked (model bench, typ samples, signoff sim on d3af0ed). Band search chose scale 3
-   on 176 and 105 of the 208 channels and scale 2 on the rest, where typ uses scale 3 once, and
-   the loop bandwidth read 3.0 to 5.3 MHz and 3.1 to 4.7 MHz, against 0.66 to 2.46 MHz at typ. The worst channels lie 2.0 to 2.8 MHz from an integer ratio,
-   just outside the 1/32 of the reference (2 MHz) within which LMS learns once a wrap. There the
-   loop follows the residue ramp, as described for the nominal loop above, and LMS settled at a
-   gain of 1946 in sample 1 and 3305 in sample 2, against 2148 and 2300 on their neighbours.
-   With the scale held at 0 through the control register, sample 1 reads -40.4 dBc at 926.8 MHz
-   with a gain of 2144 and 2.9 MHz of bandwidth (model alone on the sample's parameters). The
-   scale follows the band step, which mismatch shrinks in these samples while the fine-tune
-   gain at the lock point grows (460 MHz/V in band 7 of sample 1 at 926.8 MHz, against 164 MHz/V
-   in band 8 at typ on the same channel). The model follows the logic and its parameters here,
-   so the figures stand. Holding the scale in the model was not taken, because it would replace
-   the logic's own choice.
+   channel locked (model bench, typ samples, signoff sim on d3af0ed). Band search chose scale 3 on
+   176 and 105 of the 208 channels and scale 2 on the rest, where typ uses scale 3 once, and the
+   loop bandwidth read 3.0 to 5.3 MHz and 3.1 to 4.7 MHz, against 0.66 to 2.46 MHz at typ. The
+   worst channels lie 2.0 to 2.8 MHz from an integer ratio, just outside the 1/32 of the reference
+   (2 MHz) within which LMS learns once a wrap. There the loop follows the residue ramp, as
+   described for the nominal loop above, and LMS settled at a gain of 1946 in sample 1 and 3305 in
+   sample 2, against 2148 and 2300 on their neighbours. With the scale held at 0 through the
+   control register, sample 1 reads -40.4 dBc at 926.8 MHz with a gain of 2144 and 2.9 MHz of
+   bandwidth (model alone on the sample's parameters). The scale follows the band step, which
+   mismatch shrinks in these samples while the fine-tune gain at the lock point grows (460 MHz/V
+   in band 7 of sample 1 at 926.8 MHz, against 164 MHz/V in band 8 at typ on the same channel).
+   The model follows the logic and its parameters here, so the figures stand. Holding the scale in
+   the model was not taken, because it would replace the logic's own choice.
 
 Logic
 -----
@@ -872,15 +872,14 @@ Short tuning curves read with band 0's point count
    its own test. Every band had seven points before, which hid it.
 
 Tuning curves that follow the run's history (open)
-   In mismatch sample 1 the tuning run read band 7 from 1763 to 2002 MHz with 6.9% drift inside
-   a band. The same deck started at band 6 read 1694 to 1903 MHz, and with every hold five
-   times longer 1677 to 1957 MHz with 0.01% drift (bands 6 to 8 of the tuning deck alone, typ
-   sample 1, on the sample's netlist and seed). The drift removed inside a band is linear, so
-   each curve keeps the level that the slow bias has reached by that band. In the settled run
-   bands 7 and 8 both read 1827 MHz at 1.85 V, so the small band step of sample 1 does not come
-   from the drift alone. Sample 5 stopped at the tuning deck's
-   transient operating point in the bias core (xbias.xq1) (model bench, typ sample 5, signoff
-   sim on d3af0ed).
+   In mismatch sample 1 the tuning run read band 7 from 1763 to 2002 MHz, and its largest drift
+   inside a band was 6.9%. The same deck started at band 6 read 1694 to 1903 MHz, and with every
+   hold five times longer 1677 to 1957 MHz with 0.01% drift (bands 6 to 8 of the tuning deck
+   alone, typ sample 1, on the sample's netlist and seed). The drift removed inside a band is
+   linear, so each curve keeps the level that the slow bias has reached by that band. In the
+   settled run bands 7 and 8 both read 1827 MHz at 1.85 V, so the small band step of sample 1 does
+   not come from the drift alone. Sample 5 stopped at the tuning deck's transient operating point
+   in the bias core (xbias.xq1) (model bench, typ sample 5, signoff sim on d3af0ed).
 
 Characterisation cost (open)
    The characterisation took 953 s of CPU at typ and 1084 s at slow, against 480 s a corner,
