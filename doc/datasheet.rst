@@ -546,8 +546,9 @@ Settling run
    from the logic, read late in each cycle, with a 2 ns latency. Bias, DTC, reference buffer,
    PFD with its sampler, pump and filter are transistors. A probe with the PFD held in reset
    finds the run's own first DTC edge and the loaded delay of the reference buffer, and the
-   reference is placed 1 ns ahead of that edge. The logic releases the PFD 3 ns before this
-   step. The run lasts six time constants of the slowest closed-loop pole past the step, as the
+   reference is placed 1 ns ahead of that edge. The logic releases the PFD 6 ns before this
+   step, which leaves 4 ns after d_cosim's 2 ns delay for the PFD's reset to release (0.73 ns
+   at slow, through its delay gate) ahead of the reference edge. The run lasts six time constants of the slowest closed-loop pole past the step, as the
    measured oscillator gain, the pump scale and the filter give it, and the last 64 reference
    cycles are judged. The filter's R, C1 and C2 are fitted to its admittance at the corner, and
    the pump current is taken at its nominal scale and 20% above, the larger time constant
@@ -559,9 +560,17 @@ Settling run
    nominal filter's 428 ns left 5.9 to 7.0 ppm in the window.
 
 Ten-cycle run
-   Every block is transistors. The run starts from the settling run's state at its last DTC
-   edge: the accumulator residue, DTC gain and sampler trim of the logic, and the voltages of
-   vctrl and of the filter's zero node. A probe of four reference cycles with the PFD held finds
+   Every block is transistors. The run starts from the settling run's state where its judged
+   window begins, six time constants past the step, at the last DTC edge before that point: the
+   accumulator residue, DTC gain and sampler trim of the logic, and the voltages of vctrl and of
+   the filter's zero node. The settling run pauses there, writes its vectors and goes on through
+   its window, so the ten-cycle run is simulated at the same time. A first pause at four time
+   constants gives a state from which the whole loop's operating point is solved ahead, and at
+   the start that operating point guides the corner's own, which then takes seconds. Where it
+   does not converge, the operating point is solved again from the blocks' own, as described
+   below. The reference is placed from the mean phase offset of the 32 cycles before the start,
+   and each cycle's error and charge are judged against the offset and charge of the whole
+   judged window. A probe of four reference cycles with the PFD held finds
    the transistor divider's own edges after start-up, and the reference is placed so that the
    third DTC edge comes 200 ps late against the settled offset. The probe checks that the
    divider periods before and after that edge differ by less than 5% of a reference period. Over

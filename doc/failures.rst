@@ -950,7 +950,61 @@ Characterisation cost (open)
    moved the frequencies by up to 0.23% (bands 7 and 8 run alone at typ). Writing only the
    vectors that are read did not change the tuning run's time.
 
-   The budget is still missed, because the tuning run is now about half of the total. Its
-   levels cannot be read earlier, and the bands that carry the channel plan (4 to 8 at typ, 6
-   to 14 at slow) are not known before its transient starts. Reading the other bands at fewer
-   levels therefore needs a deck that chooses its levels during the transient.
+   The script of d3af0ed took 377 s of CPU at typ and 406 s at slow on a lightly loaded machine
+   (model bench, typ and slow, signoff sim with no mismatch samples and both corners at once),
+   so its CPU time follows the machine's load by up to a factor of two. At typ the tuning run
+   took 165 s, the pump search 108 s in six runs, the PFD deck 50 s, the divider 27 s and the
+   DTC 22 s. Two changes that move no parameter were measured on a branch and are not yet in the
+   script: the KLU solver on the tuning deck, which read every level and the pushing within 1e-7
+   and took 167 s against 182 s at typ and 203 s against 232 s at slow, and pump runs that end
+   0.2 ns after their last charge window in place of 3 ns, which left every charge unchanged.
+   Together they saved 2% of the total at typ and 7% at slow (model bench, typ and slow, run
+   side by side with the script of d3af0ed on a loaded machine). The pump, PFD, divider and DTC
+   decks gained nothing on KLU.
+
+   The budget is still missed under load. The tuning run is about 40% of the total, and a deck
+   that chooses its levels during the transient moved the bands it shortened, or the bands after
+   them, by more than 0.3% (see the next two notes).
+
+Sparse levels above the channel plan (not taken)
+   A tuning deck was built that pauses at the end of every band's foot (ngspice ``stop`` and
+   ``resume``), reads the foot frequency from the record so far, and lays out the rest of the
+   run again. A band whose foot lies more than 5% above 1856 MHz keeps only its foot, centre and
+   top. At typ bands 10 to 15 were read that way, which cut the run from 25155 to 21412 steps.
+   Bands 0 to 9 read within 0.003% of the unchanged run, but the sparse bands moved by up to
+   1.33% (band 11 at the window centre), because their levels come earlier after the band
+   change and the drift is not linear in time. At slow only band 15 lies that far above the
+   plan, which would save about 2% of the run (tuning deck run by hand on the typ and slow
+   netlists of d3af0ed).
+
+Sparse levels below the channel plan (not taken)
+   The same deck also read a band at three levels where its top, scaled from the previous
+   band's range, lay more than 5% below 1558 MHz. A shorter band changes the bias history of the
+   bands after it. At typ band 3 moved by up to 0.43% after band 2 was read sparsely, and at
+   slow, with bands 1, 4 and 5 read sparsely, band 6 moved by up to 0.83%, band 12 by 1.19% and
+   band 14 by 2.11% (tuning deck run by hand on the typ and slow netlists of d3af0ed).
+
+Shorter tuning holds (not taken)
+   In the records of the tuning run, the frequency over the first 1.6 ns of each 2.1 ns
+   reading window differs from the whole window's by up to 0.38% at typ and 0.40% at slow, and
+   over the first 1.3 ns by up to 0.52 and 0.61%. The readings are still moving inside a hold,
+   so a shorter hold would move them by about as much (model bench, typ and slow, records of the
+   tuning run on d3af0ed).
+
+Shorter pushing runs (not taken)
+   Read from windows ending at 10, 12, 14 and 16 ns of the same pushing records, the avdd
+   pushing is -146, -119, -106 and -89 MHz/V at slow and -736, -744, -696 and -743 MHz/V at
+   typ, so the runs cannot end earlier (model bench, typ and slow, pushing records on d3af0ed).
+   The vcore pushing stays below 0.001 MHz/V in every window, because vcore reaches the ring
+   only through the static band and enable logic of its bias block.
+
+Gap between bands 13 and 14 at slow (open)
+   The tuning run at slow reads band 13 at 1695 to 1786 MHz and band 14 at 1855 to 1979 MHz,
+   and the channels from 902.0 MHz up fall between them. Run from the operating point with
+   20 ns at the foot and 6 ns a level, band 13 reads 1820 to 1925 MHz and band 14, after it,
+   1895 to 2026 MHz. Band 14 from its own operating point reads 1910 to 2041 MHz. Both feet
+   were still rising by 3 to 6 MHz in the last 4 ns of the foot. The two bands therefore
+   overlap by 15 to 30 MHz, and the gap lies in the tuning run's reading, where each band
+   starts from the bias state that the band before it left (tuning deck run by hand on the
+   slow netlist of d3af0ed). The tuning run is unchanged, so the model at slow still sees the
+   gap.
