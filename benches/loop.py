@@ -839,9 +839,9 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settle, workdir, vcore, choice)
         early = paused_state(workdir, wait_for_pause(workdir, settling, "prepare.raw"), vcore)
-        began = time.time()
+        preparing = time.time()
         guide = prepared_state(workdir, vcore, choice, early)
-        log(f"operating point prepared from the first pause in {time.time() - began:.0f} s")
+        log(f"operating point prepared from the first pause in {time.time() - preparing:.0f} s")
         start = paused_state(workdir, wait_for_pause(workdir, settling), vcore)
         transistors = ten_cycle(workdir, vcore, choice, start, guide)
         run = settling.result()
