@@ -554,10 +554,7 @@ Settling run
    the pump current is taken at its nominal scale and 20% above, the larger time constant
    setting the run, because the pumps characterised at typ and slow run 7 to 16% above nominal.
    At slow the filter reads 9.34 kOhm and 82.7 pF, and the run lasts 4.88 us for a time
-   constant of 642 ns. It reads 1.32 ppm, 3.58 ps rms, a static offset of 20.2 ps and a
-   reference spur of -47.7 dBc there (the record of the settling run of the loop bench at slow, signoff sim on 0bc0f03, read by the bench's own functions, because the run then reached its 120-minute
-   limit in the ten-cycle part), where the
-   nominal filter's 428 ns left 5.9 to 7.0 ppm in the window.
+   constant of 642 ns, where the nominal filter's 428 ns left 5.9 to 7.0 ppm in the window.
 
 Ten-cycle run
    Every block is transistors. The run starts from the settling run's state where its judged
@@ -596,8 +593,9 @@ Ten-cycle run
    ``.nodeset`` to the probe and the run, so both start from the loop's own operating point and
    find it within seconds. The ring takes no hint of its own.
 
-   ``make ten-cycle CORNER=typ FROM=folder`` runs the ten-cycle part alone from the settled
-   state of an earlier loop folder (its ``settling.raw``, ``ctrl_state.txt``, corner header
+   ``make ten-cycle CORNER=typ FROM=folder`` runs the ten-cycle part alone from the state at
+   the last DTC edge of an earlier loop folder's settling run, its end rather than the start of
+   its window (its ``settling.raw``, ``ctrl_state.txt``, corner header
    and cells, and the band, scale and settling step from ``choice.json`` or its log). It is for
    design work only, and the loop bench always runs both parts. The ten-cycle run writes into
    its own ``ten_cycle`` folder, so that a loop folder keeps the settling run's state.
@@ -606,9 +604,11 @@ The sampler trim spans about 200 ps either side of zero skew, so the static offs
 is held to 100 ps (own row lock_static_offset), leaving the other half for the sampler's own
 setup offset.
 
-The settling runs below are those of the clean-clone run on commit 9e881c9 (loop bench,
-schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24), with their figures computed from
-the records by the bench's own functions, because that run stopped in its ten-cycle part.
+The figures below come from the loop bench in the clean-clone run on commit 34626f5
+(schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24). At fast the bench stops at its band
+choice: band 0 there gives 1927 MHz/V at the channel at 1.729 V, and at the lowest pump scale
+the loop gain is 5.4 times the plan's, more than the scales' 2:1 span can bring within 2:1 of
+it, so fast has no loop figure.
 
 .. list-table::
    :header-rows: 1
@@ -616,134 +616,89 @@ the records by the bench's own functions, because that run stopped in its ten-cy
    * - Figure
      - typ
      - slow
-     - fast
      - Run
    * - band, preset vctrl, fine-tune gain at vctrl
-     - 6, 1.953 V, 222 MHz/V
-     - 12, 1.583 V, 154 MHz/V
-     - 0, 1.727 V, 1980 MHz/V
+     - 6, 1.954 V, 220 MHz/V
+     - 12, 1.583 V, 157 MHz/V
      - tuning runs on transistors
    * - pump scale, slowest closed-loop time constant
-     - x1.17, 478 ns
-     - x1.4, 422 ns
-     - x0.7, 615 ns
-     - tuning runs, linear model
+     - x1.17, 502 ns
+     - x1.4, 642 ns
+     - tuning runs, filter fitted at the corner
    * - frequency error, last 64 cycles (rows lock and lock_typ, at most 5 ppm)
-     - 0.02 ppm
-     - 7.0 ppm, missed
-     - 0.04 ppm
+     - 0.84 ppm
+     - 2.03 ppm
      - settling run
    * - rms phase error at the PFD, last 64 cycles (rows lock_phase and lock_typ_phase, at most 10 ps)
-     - 2.53 ps
-     - 4.31 ps
-     - 1.87 ps
+     - 2.35 ps
+     - 4.67 ps
      - settling run
    * - static offset at the PFD (row lock_static_offset, at most 100 ps), DTC edge ahead when negative
-     - 18.3 ps (-18.3)
-     - 24.1 ps (-24.1)
-     - 2.9 ps (+2.9)
+     - 18.1 ps (-18.1)
+     - 20.3 ps (-20.3)
      - settling run
    * - reference spur (stretch, at most -45 dBc)
-     - -47.1 dBc
-     - -48.0 dBc
-     - -31.9 dBc
+     - -47.2 dBc
+     - -47.7 dBc
      - settling run
    * - mean net charge a cycle, and its spread
-     - -0.06 fC, 0.34 fC
-     - -0.65 fC, 0.77 fC
-     - -0.01 fC, 0.16 fC
+     - -0.06 fC, 0.33 fC
+     - -0.09 fC, 0.83 fC
      - settling run
    * - DTC gain and sampler trim at the end
-     - 145.4 codes a period, 121
-     - 112.8, 121
-     - 191.0, 105
+     - 145.0 codes a period, 117
+     - 113.1, 109
      - settling run
-   * - steps, minutes of CPU, ms a step, length
-     - 85,572, 50.2, 35.2, 3.90 us
-     - 74,070, 45.0, 36.4, 3.56 us
-     - 112,370, 57.4, 30.6, 4.73 us
+   * - length, steps, ms a step
+     - 4.05 us, 88,761, 21.8 ms
+     - 4.88 us, 100,831, 22.3 ms
      - settling run
-
-The ten-cycle runs below were made by ``make ten-cycle`` (schematic netlists) from two settled
-states: at typ that of the clean-clone run on dab356b, and at slow that of a loop bench run by
-``signoff sim`` on 41ecfda. The typ run is on c37e2a0 and the slow run on 0c6e042, which differ
-only in how the whole loop's operating point is solved. The present bench (b9f5957) reaches the
-same operating point at both corners, read on every saved node at typ and every node at slow.
-Its typ run read every figure below within 0.1 ps and 0.01 mW in 24.7 minutes on a less loaded
-machine (make ten-cycle, typ, b9f5957), and its slow run has not been made. The last column is the ten-cycle part of
-the clean-clone run on dab356b, from the same typ settled state but started at band 15. Fast
-has not been run with the present start. There the ring in band 0 stopped about 75 ns in with
-its outputs latched (clean-clone run on a764518), and the bench stops after the transistor probe
-when the divider periods around its target edge differ by more than 5% of a reference period.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - typ, band-15 start
+   * - frequency error and offset shift of the 32 cycles before the ten-cycle start
+     - 2.33 ppm, -1.4 ps
+     - 6.62 ppm, -0.5 ps
+     - settling run
    * - divider cycles with a wrong count (rows lock_count and lock_typ_count, none allowed)
      - 0 of 10
      - 0 of 10
-     - 0 of 10
+     - ten-cycle run
    * - cycles whose charge does not oppose the error (rows lock_correction and lock_typ_correction, none allowed)
      - 0 of 10
-     - 3 of 10, missed
      - 0 of 10
+     - ten-cycle run
    * - error against the settled offset at the step and after ten cycles, and their ratio (row lock_step_decay, below 1)
-     - 200 ps, -673 ps, 3.37, missed
-     - 200 ps, -809 ps, 4.05, missed
-     - 200 ps, 3840 ps, 19.2, missed
+     - 198 ps, -681 ps, 3.43, missed
+     - 199 ps, -1974 ps, 9.90, missed
+     - ten-cycle run
    * - active power, last four cycles (row power_active at typ, at most 28 mW)
      - 18.7 mW
      - 20.4 mW
-     - 18.4 mW
+     - ten-cycle run
    * - DTC period at the probe's last edges against the reference
-     - -1.22%
-     - -2.07%
-     - +3.48%
-   * - probe: reference cycles, steps, seconds of transient
-     - 4, 5,582, 389 s
-     - 4, 5,802, 372 s
-     - 6, 8,337, 562 s
-   * - run: steps, ms a step
-     - 17,900, 57.6 ms
-     - 18,634, 67.8 ms
-     - 20,877, 77.2 ms
-   * - wall minutes of the ten-cycle part with its probe and operating points
-     - 27.9
-     - 38.8
-     - 43.2
+     - -1.23%
+     - -2.03%
+     - ten-cycle run
+   * - probe steps, run steps, ms a step of the run
+     - 5,582, 17,834, 33.3 ms
+     - 5,795, 18,678, 36.7 ms
+     - ten-cycle run
+   * - wall minutes of the loop bench, and of its ten-cycle part from the start state
+     - 43.8, 17.0
+     - 48.3, 15.6
+     - both runs
 
-At typ every divider cycle counted its ratio (27 or 28) and every cycle's charge opposed the
-error. The error fell from 200 ps through zero within two cycles and then grew to -695 ps
-before the pump turned it, because the transistor ring runs 1.2% fast against the settling
-run's curve at the settled vctrl (1758 MHz from 18 to 42 ns, where the curve gives
-1736.6 MHz). The ring is still settling from the loop's operating point, which is that of a
-ring at rest, and falls by about 0.1 MHz a nanosecond. With a probe of six cycles the period
-read 0.99% short and the ratio 2.56 (0c6e042 with the probe set to six cycles, 35.0 minutes).
-From an operating point held by the blocks' ``.ic`` hints, with a probe of six cycles, the same
-settled state read 0.58% fast and a ratio of 0.71 (f56dd97), so the figure follows how the run
-starts more than how the loop corrects. Started at band 15, as before the present start, the ring settled 3.4% slow.
+Every divider cycle counted its ratio (27 or 28) and every cycle's charge opposed the error at
+both corners. The error fell from 200 ps through zero within two cycles and then kept falling,
+because the transistor ring runs 1.23% (typ) and 2.03% (slow) fast against the settling run's
+curve at the settled vctrl. The ring is still settling from the loop's operating point, which
+is that of a ring at rest. With a probe of six cycles the typ period read 0.99% short and the
+ratio 2.56 (0c6e042 with the probe set to six cycles), and from an operating point held by the
+blocks' ``.ic`` hints the same settled state read 0.58% fast and a ratio of 0.71 (f56dd97), so
+the figure follows how the run starts more than how the loop corrects. The first cycle at
+slow took 111 fC more than the settled charge at 199 ps late. Before the PFD was released
+6 ns ahead, it lost the first reference edge at slow, and the first two cycles took 1506 fC and
+441 fC less than the settled charge.
 
-At slow every count was right, but the first two cycles took 1506 fC and 441 fC less than the
-settled charge while the DTC edge was late, as with the band-15 start, and the ring runs 2.1%
-fast, so the error passed zero after the sixth cycle and reached -809 ps. The slow run includes
-4.6 minutes of a whole-loop operating point that failed at the corner before the typical-model
-route was taken. That route is now taken first, and it gives the same operating point at slow,
-node for node, in 195 s for both steps (operating-point step of the ten-cycle bench alone, slow,
-on b9f5957). At fast the ring in band 0 starts near 10 GHz in a
-small-swing mode, runs at 1.42 to 1.55 GHz from 40 to 70 ns while the pump raises vctrl, and
-then stops with its outputs latched (0.54 V apart) from about 75 ns, so the divider gives one
-edge between 60 and 168 ns and the bench stops with four paired edges and no figure (clean-clone
-run on a764518). The bench now stops at fast at its band choice. Band 0 there gives 1927 MHz/V
-at the channel, and at the lowest pump scale the loop gain is 5.4 times the plan's, more than the
-scales' 2:1 span can bring within 2:1 of it (loop bench, fast, signoff sim on 0b63ac6). A probe
-whose last two clk_dtc periods differ by more than 5% of a reference period still stops the
-bench at any corner.
-
-The plot below comes from the typ settling run of the clean-clone run on 153862d (schematic, behavioural
+The plot below comes from the typ settling run of the clean-clone run on 34626f5 (schematic, behavioural
 oscillator and divider), drawn by doc/plots/lock_transient.py.
 
 .. image:: lock_transient.png
@@ -1648,14 +1603,14 @@ Known limits of this revision
 - The pump's up/dn mismatch exceeds 6% near the top of the fine-tune window (above about
   2.05 V at slow), where the up cascode runs out of headroom (9.6% at slow and x1.4).
 - The model is not yet compared with the transistor loop (row model_agreement).
-- In the ten-cycle runs the transistor ring runs 1.2% (typ) and 2.1% (slow) above the
-  settling run's curve and is still settling, so the error passes zero and ends at -673 ps and
-  -809 ps (lock_step_decay missed), and at slow the first two cycles pump far below the settled
-  charge (lock_correction missed). At fast the ring stopped about 75 ns in, so that corner gives
-  no ten-cycle figure (make ten-cycle at typ and slow, clean-clone run on a764518 at fast,
-  schematic).
-- The model's characterisation stops at slow in the pump sweep, and its mismatch samples 1 and
-  2 stop in the pump sweep and the vco deck.
+- In the ten-cycle runs the transistor ring runs 1.23% (typ) and 2.03% (slow) above the
+  settling run's curve and is still settling, so the error passes zero and ends at -681 ps and
+  -1974 ps (lock_step_decay missed). The loop bench stops the fast corner at its band choice, so
+  that corner gives no loop figure (loop bench, clean-clone run on 34626f5, schematic).
+- The model's characterisation stops at fast at the pump deck's operating point, and in
+  mismatch sample 5 at the tuning deck's operating point. At slow it finishes, but its tuning
+  run reads a gap between bands 13 and 14 that the two bands do not show when read alone, so
+  130 channels find no lock in the model (model bench, clean-clone run on 34626f5).
 
 Model
 -----

@@ -387,6 +387,14 @@ Settling run cost
    at slow and 39.7 at fast (27 to 29 ms a step, with three corner runs and other benches
    sharing the machine), and fast needs 3.70 us for its 612 ns time constant.
 
+   The ten-cycle run took another 32 to 34 minutes after the settling run (clean-clone run on
+   153862d). The settling run now pauses where its judged window begins (ngspice ``stop when``
+   and ``resume``), writes its vectors, and goes on, and the ten-cycle run starts from that
+   state while the window is simulated. A pause moved the settling run's steps by 0.25% and its
+   edges by at most 1.1 ps (400 ns of the typ settling deck, with and without a pause at 200 ns).
+   The loop bench then took 43.8 minutes at typ and 48.3 at slow, and the whole run 3057 s
+   (clean-clone run on 34626f5).
+
 Ten-cycle run on the first probe
    A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
    from the settled offset as planned, counted 27 in both divider cycles, but its first
@@ -530,19 +538,26 @@ Transistor ring faster than the settling run's curve (open)
    tuning point starts, gives 1736.6 MHz at the settled vctrl, below either. The ring is still
    settling when the judged cycles begin, because the loop's operating point is that of a ring at
    rest. The cause of its slow drift, about 0.1 MHz a nanosecond from 50 to 90 ns, has not been
-   traced.
+   traced. At slow the ring runs 2.03% fast, and once the PFD caught the first reference edge
+   the error went from 199 ps to -1974 ps (ratio 9.90, loop bench, slow, clean-clone run on
+   34626f5). The ratio of 4.05 before came from the lost first edge, whose 1.5 pC pulled vctrl
+   down and partly met the ring's offset.
 
-First cycles at slow pumped the wrong way (open)
+First cycles at slow pumped the wrong way
    At slow the first two judged cycles took 1507 fC and 440 fC less than the settled charge
    while the DTC edge was 199 ps and 227 ps late, so vctrl fell and the error grew to 1.05 ns
-   before the pump turned it (ten-cycle run, slow). Every later cycle opposed the error. With
-   the code lines at their preset levels in the operating point and the loop started from its
-   own operating point, the first two cycles took 1506 fC and 441 fC less than the settled
-   charge again, while the DTC edge was 200 ps and 42 ps late, and a third cycle at 12 ps late
-   took 2.4 fC less (ten-cycle run, slow, on 0c6e042, from the settled state of a loop bench
-   run on 41ecfda). The pump scale is now at its preset code in the operating point and only
-   pulses to code 3 for the first 2 ns, and the charge did not move, so the PFD release 3 ns
-   ahead of the first reference edge is the first suspect. The cause is not yet examined.
+   before the pump turned it (ten-cycle run, slow). With the code lines at their preset levels
+   and the loop started from its own operating point, the first two cycles took 1506 fC and
+   441 fC less again (ten-cycle run, slow, on 0c6e042). In the record vctrl fell from 1.582 V to
+   1.218 V between 40 and 60 ns, a sink of about 1.9 pC over one reference period, so the PFD
+   had missed the first reference edge and held dn from the DTC edge to the next reference edge
+   (loop bench, slow, on 5ee12d9). The logic released the PFD 3 ns ahead of that edge, but
+   d_cosim passes the release 2 ns late, and at slow the PFD's reset takes 0.73 ns from en to
+   reset_n through its delay gate (the PFD alone with en stepped, slow), so the reference edge
+   came 0.17 ns after the reset released, inside the flip-flops' recovery time. The logic now
+   releases the PFD 6 ns ahead of the first reference edge, in the settling run too. The first
+   cycle at slow then took 111 fC more than the settled charge at 199 ps late, and every cycle
+   opposed the error (loop bench, slow, clean-clone run on 34626f5).
 
 Ring stopping at fast (open)
    In band 0 at fast the ring starts near 10 GHz in a small-swing mode, runs at 1.42 to
