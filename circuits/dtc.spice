@@ -1,3 +1,44 @@
+* unit arrays of the binary loads, one cap_cmim a unit, because the kit draws one mismatch
+* value for an instance and its m copies together
+.subckt dtc_units1 plus minus
+xunit plus minus cap_cmim w=1.2e-6 l=1.2e-6 $ unit near the smallest mim square
+.ends dtc_units1
+
+.subckt dtc_units2 plus minus
+xa plus minus dtc_units1
+xb plus minus dtc_units1
+.ends dtc_units2
+
+.subckt dtc_units4 plus minus
+xa plus minus dtc_units2
+xb plus minus dtc_units2
+.ends dtc_units4
+
+.subckt dtc_units8 plus minus
+xa plus minus dtc_units4
+xb plus minus dtc_units4
+.ends dtc_units8
+
+.subckt dtc_units16 plus minus
+xa plus minus dtc_units8
+xb plus minus dtc_units8
+.ends dtc_units16
+
+.subckt dtc_units32 plus minus
+xa plus minus dtc_units16
+xb plus minus dtc_units16
+.ends dtc_units32
+
+.subckt dtc_units64 plus minus
+xa plus minus dtc_units32
+xb plus minus dtc_units32
+.ends dtc_units64
+
+.subckt dtc_units128 plus minus
+xa plus minus dtc_units64
+xb plus minus dtc_units64
+.ends dtc_units128
+
 .subckt dtc vcore vss in d7 d6 d5 d4 d3 d2 d1 d0 out
 
 * ramp start
@@ -15,14 +56,14 @@ xrate slope top vss rppd w=1e-6 l=12e-6 $ rc ramp, lsb near 3 ps at fast and 5 p
 xreset slope ebar vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 $ empties the full load within 1 ns after the trip
 
 * switched loads
-xc0 slope b0 cap_cmim w=1.2e-6 l=1.2e-6 m=1 $ unit near the smallest mim square
-xc1 slope b1 cap_cmim w=1.2e-6 l=1.2e-6 m=2 $ copies of the unit keep the perimeter share equal
-xc2 slope b2 cap_cmim w=1.2e-6 l=1.2e-6 m=4 $ binary weight
-xc3 slope b3 cap_cmim w=1.2e-6 l=1.2e-6 m=8 $ binary weight
-xc4 slope b4 cap_cmim w=1.2e-6 l=1.2e-6 m=16 $ binary weight
-xc5 slope b5 cap_cmim w=1.2e-6 l=1.2e-6 m=32 $ binary weight
-xc6 slope b6 cap_cmim w=1.2e-6 l=1.2e-6 m=64 $ binary weight
-xc7 slope b7 cap_cmim w=1.2e-6 l=1.2e-6 m=128 $ binary weight
+xc0 slope b0 dtc_units1 $ one unit
+xc1 slope b1 dtc_units2 $ copies of the unit keep the perimeter share equal
+xc2 slope b2 dtc_units4 $ binary weight
+xc3 slope b3 dtc_units8 $ binary weight
+xc4 slope b4 dtc_units16 $ binary weight
+xc5 slope b5 dtc_units32 $ binary weight
+xc6 slope b6 dtc_units64 $ binary weight
+xc7 slope b7 dtc_units128 $ binary weight
 xs0 b0 d0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 $ about 3 ps with the unit load, a slower plate bends the transfer
 xs1 b1 d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=2 $ scaled with its load so every bit keeps the same off share
 xs2 b2 d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=4 $ scaled with its load

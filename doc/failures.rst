@@ -215,7 +215,7 @@ Bias current, LO swing and squarer push at the crossings (open)
    750 ps/V (ref_buffer bench), because the higher thresholds leave it less current near its
    trip point. No mend has been tried yet, and the three cases stand in the pending list.
 
-DTC steps from one mismatch draw a capacitor (open)
+DTC steps from one mismatch draw a capacitor
    Mismatch samples 2 and 4 read DTC steps of -2.8 and -6.9 ps from code 127 to 128, against 5.4
    ps at typ and a mean step of 3.9 ps, and sample 4 read -29.4 dBc at 927.8 MHz (model bench, typ
    samples, signoff sim on d3af0ed). With only that step set to the typ value, the model on sample
@@ -223,8 +223,11 @@ DTC steps from one mismatch draw a capacitor (open)
    instance, scaled by the unit's own area, and ignores m, whereas its MOS models divide by the
    square root of m. Each binary capacitor of the DTC is one instance with m = 1 to 128, so the
    step at code 128 moves by about 4.8 ps rms in the schematic, where 255 separate units would
-   move it by about 0.5 ps. The mismatch figures of the DTC and of the spur therefore overstate a
-   drawn array until the capacitors are netlisted as separate units.
+   move it by about 0.5 ps. Each binary load is now an array of separate unit instances, built
+   up by doubling in small subcircuits of circuits/dtc.spice, so that every unit takes its own
+   draw. Without mismatch the DTC reads the same (range 1001.75 ps, lsb 3.928 ps and INL 7.61 ps,
+   dtc bench, typ), and 300 ns of the typ settling deck took 6656 steps against 6662 with edges
+   within 2 ps, at the same cost.
 
 Loop integration
 ----------------
