@@ -20,7 +20,9 @@ def main(run_folder, output):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Lock from preset codes, reference 1 ns ahead, 1736.6 MHz, typ (settling run)")
+    # a loop folder is named after its corner
+    corner = Path(run_folder).resolve().name
+    figure.suptitle(f"Lock from preset codes, reference 1 ns ahead, 1736.6 MHz, {corner} (settling run)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
