@@ -604,7 +604,7 @@ The sampler trim spans about 200 ps either side of zero skew, so the static offs
 is held to 100 ps (own row lock_static_offset), leaving the other half for the sampler's own
 setup offset.
 
-The figures below come from the loop bench in the clean-clone run on commit 34626f5
+The figures below come from the loop bench in the clean-clone run on commit bf76bd2
 (schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24). At fast the bench stops at its band
 choice: band 0 there gives 1927 MHz/V at the channel at 1.729 V, and at the lowest pump scale
 the loop gain is 5.4 times the plan's, more than the scales' 2:1 span can bring within 2:1 of
@@ -626,12 +626,12 @@ it, so fast has no loop figure.
      - x1.4, 642 ns
      - tuning runs, filter fitted at the corner
    * - frequency error, last 64 cycles (rows lock and lock_typ, at most 5 ppm)
-     - 0.84 ppm
-     - 2.03 ppm
+     - 0.80 ppm
+     - 2.71 ppm
      - settling run
    * - rms phase error at the PFD, last 64 cycles (rows lock_phase and lock_typ_phase, at most 10 ps)
-     - 2.35 ps
-     - 4.67 ps
+     - 2.30 ps
+     - 4.64 ps
      - settling run
    * - static offset at the PFD (row lock_static_offset, at most 100 ps), DTC edge ahead when negative
      - 18.1 ps (-18.1)
@@ -643,19 +643,19 @@ it, so fast has no loop figure.
      - settling run
    * - mean net charge a cycle, and its spread
      - -0.06 fC, 0.33 fC
-     - -0.09 fC, 0.83 fC
+     - -0.10 fC, 0.87 fC
      - settling run
    * - DTC gain and sampler trim at the end
      - 145.0 codes a period, 117
      - 113.1, 109
      - settling run
    * - length, steps, ms a step
-     - 4.05 us, 88,761, 21.8 ms
-     - 4.88 us, 100,831, 22.3 ms
+     - 4.05 us, 88,743, 23.5 ms
+     - 4.88 us, 100,813, 24.2 ms
      - settling run
    * - frequency error and offset shift of the 32 cycles before the ten-cycle start
-     - 2.33 ppm, -1.4 ps
-     - 6.62 ppm, -0.5 ps
+     - 2.66 ppm, -1.2 ps
+     - 5.88 ppm, -0.4 ps
      - settling run
    * - divider cycles with a wrong count (rows lock_count and lock_typ_count, none allowed)
      - 0 of 10
@@ -667,7 +667,7 @@ it, so fast has no loop figure.
      - ten-cycle run
    * - error against the settled offset at the step and after ten cycles, and their ratio (row lock_step_decay, below 1)
      - 198 ps, -681 ps, 3.43, missed
-     - 199 ps, -1974 ps, 9.90, missed
+     - 200 ps, -1974 ps, 9.88, missed
      - ten-cycle run
    * - active power, last four cycles (row power_active at typ, at most 28 mW)
      - 18.7 mW
@@ -678,12 +678,12 @@ it, so fast has no loop figure.
      - -2.03%
      - ten-cycle run
    * - probe steps, run steps, ms a step of the run
-     - 5,582, 17,834, 33.3 ms
-     - 5,795, 18,678, 36.7 ms
+     - 5,583, 17,833, 38.0 ms
+     - 5,802, 18,675, 38.6 ms
      - ten-cycle run
    * - wall minutes of the loop bench, and of its ten-cycle part from the start state
-     - 43.8, 17.0
-     - 48.3, 15.6
+     - 46.9, 19.7
+     - 52.1, 17.0
      - both runs
 
 Every divider cycle counted its ratio (27 or 28) and every cycle's charge opposed the error at
@@ -698,7 +698,7 @@ slow took 111 fC more than the settled charge at 199 ps late. Before the PFD was
 6 ns ahead, it lost the first reference edge at slow, and the first two cycles took 1506 fC and
 441 fC less than the settled charge.
 
-The plot below comes from the typ settling run of the clean-clone run on 34626f5 (schematic, behavioural
+The plot below comes from the typ settling run of the clean-clone run on bf76bd2 (schematic, behavioural
 oscillator and divider), drawn by doc/plots/lock_transient.py.
 
 .. image:: lock_transient.png
@@ -1606,11 +1606,11 @@ Known limits of this revision
 - In the ten-cycle runs the transistor ring runs 1.23% (typ) and 2.03% (slow) above the
   settling run's curve and is still settling, so the error passes zero and ends at -681 ps and
   -1974 ps (lock_step_decay missed). The loop bench stops the fast corner at its band choice, so
-  that corner gives no loop figure (loop bench, clean-clone run on 34626f5, schematic).
+  that corner gives no loop figure (loop bench, clean-clone run on bf76bd2, schematic).
 - The model's characterisation stops at fast at the pump deck's operating point, and in
   mismatch sample 5 at the tuning deck's operating point. At slow it finishes, but its tuning
   run reads a gap between bands 13 and 14 that the two bands do not show when read alone, so
-  130 channels find no lock in the model (model bench, clean-clone run on 34626f5).
+  130 channels find no lock in the model (model bench, clean-clone run on bf76bd2).
 
 Model
 -----

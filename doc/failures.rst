@@ -227,7 +227,9 @@ DTC steps from one mismatch draw a capacitor
    up by doubling in small subcircuits of circuits/dtc.spice, so that every unit takes its own
    draw. Without mismatch the DTC reads the same (range 1001.75 ps, lsb 3.928 ps and INL 7.61 ps,
    dtc bench, typ), and 300 ns of the typ settling deck took 6656 steps against 6662 with edges
-   within 2 ps, at the same cost.
+   within 2 ps, at the same cost. The samples then read -23.3, -19.0, -41.0 and -37.9 dBc against
+   -19.3, -6.6, -40.3 and -29.4 dBc before (model bench, typ samples 1 to 4, clean-clone run on
+   bf76bd2).
 
 Loop integration
 ----------------
@@ -396,7 +398,8 @@ Settling run cost
    state while the window is simulated. A pause moved the settling run's steps by 0.25% and its
    edges by at most 1.1 ps (400 ns of the typ settling deck, with and without a pause at 200 ns).
    The loop bench then took 43.8 minutes at typ and 48.3 at slow, and the whole run 3057 s
-   (clean-clone run on 34626f5).
+   (clean-clone run on 34626f5), and 46.9, 52.1 and 3265 s with nothing else on the machine
+   (clean-clone run on bf76bd2).
 
 Ten-cycle run on the first probe
    A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
