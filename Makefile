@@ -35,7 +35,7 @@ plots:
 clean:
 	rm -rf build
 
-# ten-cycle run alone from the settled state of an earlier loop folder, for design work only
+# ten-cycle run alone from the end of an earlier loop folder's settling run, for design work only
 ten-cycle:
 	test -n "$(FROM)" || (echo "usage: make ten-cycle CORNER=typ FROM=build/signoff/.../loop/typ" && false)
 	mkdir -p build/ten_cycle/$(CORNER)
