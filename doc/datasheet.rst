@@ -99,7 +99,7 @@ on the schematic (bench named in the last column), with the bias currents fed fr
      - 1.16 mA avdd, 0.23 mA vcore
      - divider
    * - dtc
-     - RC slope reset by a latch, 8 binary cap_cmim loads, threshold inverter
+     - RC slope reset by a latch, 8 binary loads of 1 to 128 separate cap_cmim units, threshold inverter
      - 36 MOS
      - 49 uA vcore (64 MHz)
      - dtc
