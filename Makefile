@@ -24,9 +24,9 @@ rtl-test:
 JOBS ?= 17
 
 signoff:
-	signoff run -j $(JOBS) $(CONFIG)
-	@echo "pending items (signoff/pending):"
-	@cat signoff/pending
+	signoff run -j $(JOBS) $(CONFIG); status=$$?; \
+		echo "cpu time of each bench run:"; $(PYTHON) benches/cpu_report.py build/signoff/lindrel; \
+		echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 plots:
 	signoff sim $(CONFIG) vco --corner typ

@@ -112,6 +112,7 @@ end
 let tworstus = 1e6 * tworst
 echo "startup_failures = $&failures"
 echo "startup_us = $&tworstus"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -150,5 +150,6 @@ echo "charge_dn_fc = $&q_dn"
 echo "charge_mismatch_fc = $&charge_mismatch_fc"
 echo "lock_charge_fc = $&q_lock"
 echo "cp_ua = $&cp_ua"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

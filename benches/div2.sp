@@ -99,6 +99,7 @@ echo "fout_error_mhz = $&fworst"
 echo "quad_error_deg = $&qworst"
 echo "swing_v = $&sworst"
 echo "avdd_ma = $&imax"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -229,6 +229,7 @@ echo "duty_pct = $&duty"
 echo "out_delay_ps = $&delay"
 echo "iavdd_ua = $&iavdd"
 echo "ivcore_ua = $&ivcore"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -212,5 +212,6 @@ echo monotonic = $&monotonic
 echo code_step_err_ps = $&worstps
 echo code_step_ok = $&stepok
 echo dtc_ua = $ival
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

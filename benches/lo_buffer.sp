@@ -93,6 +93,7 @@ end
 echo "quad_error_deg = $&qworst"
 echo "swing_v = $&sworst"
 echo "avdd_ma = $&imax"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

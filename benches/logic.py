@@ -99,6 +99,8 @@ def main():
               + (f", missed: {'; '.join(misses)}" if misses else ""))
     print(f"reset_unknowns = {unknowns}")
     print(f"failures = {failed}")
+    usage = os.times()
+    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
 
 
 if __name__ == "__main__":

@@ -152,6 +152,7 @@ def main():
 
     figures["model_cpu_s"] = model.cpu_s
     figures["bench_minutes"] = (time.time() - began) / 60
+    figures["cpu_s"] = harness.child_seconds() + sum(os.times()[:2])
 
     print("model figures: every figure below comes from the real-number model in Verilator, with "
           "parameters characterised through this corner's netlist, not from a "

@@ -128,5 +128,6 @@ foreach sign 1 -1
   let window_ps = 1e12 * ($low + $high) / 2
   echo "window_ps = $&window_ps"
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

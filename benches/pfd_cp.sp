@@ -76,5 +76,6 @@ foreach code 0 3
   echo "static_offset_ps = $&static_offset_ps"
   echo "pump_gain_ua = $&pump_gain_ua"
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

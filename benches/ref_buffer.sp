@@ -95,5 +95,6 @@ echo "duty_square_pct = $&dutysq"
 echo "squarer_push_ps_per_v = $&squarerpush"
 echo "path_push_ps_per_v = $&pathpush"
 echo "vcore_ua = $&refua"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -183,5 +183,6 @@ echo "vring_reset_v = $&vring_reset_v"
 echo "vctrl_reset_v = $&vctrl_reset_v"
 echo "swing_v = $&swing_v"
 echo "avdd_reset_ma = $&avdd_reset_ma"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
