@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -823,7 +824,25 @@ def raise_priority(step=LOOP_PRIORITY):
         log("priority not raised, because the system refused it")
 
 
-def main():
+def cpu_seconds():
+    """CPU time of the bench and of every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_with_cpu(collect):
+    """Figures of collect() with the corner's CPU time, which is printed also when it stops."""
+    try:
+        figures = collect()
+    except BaseException:
+        measure.print_figures({"cpu_s": cpu_seconds()})
+        raise
+    figures["cpu_s"] = cpu_seconds()
+    measure.print_figures(figures)
+
+
+def loop_figures():
     raise_priority()
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -854,10 +873,10 @@ def main():
                     "ten_cycle_start_freq_error_ppm": start["freq_error_ppm"]})
     figures.update(choice_figures(choice))
     figures["loop_minutes"] = (time.time() - began) / 60
-    measure.print_figures(figures)
+    return figures
 
 
-def ten_cycle_main(source, workdir):
+def ten_cycle_figures_from(source, workdir):
     """Ten-cycle run alone from an earlier loop folder's settled state, for design work."""
     source, workdir = Path(source).resolve(), Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -877,7 +896,7 @@ def ten_cycle_main(source, workdir):
     figures.update(ten_cycle_figures(workdir, ten_cycle(workdir, vcore, choice, settled), vdd,
                                      vcore, settled))
     figures.update(choice_figures(choice))
-    measure.print_figures(figures)
+    return figures
 
 
 def corner_environment(source):
@@ -904,8 +923,8 @@ def corner_environment(source):
 
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "--ten-cycle":
-        ten_cycle_main(sys.argv[2], sys.argv[3])
+        print_with_cpu(lambda: ten_cycle_figures_from(sys.argv[2], sys.argv[3]))
     elif len(sys.argv) == 1:
-        main()
+        print_with_cpu(loop_figures)
     else:
         sys.exit("usage: loop.py [--ten-cycle FROM WORKDIR]")

@@ -381,3 +381,25 @@ def test_state_hints_cover_every_node_but_device_internals():
 def test_state_hints_need_node_voltages():
     with pytest.raises(RuntimeError):
         loop.state_hints({"i(vavdd)": np.array([-7e-3])})
+
+
+def test_cpu_seconds_count_simulations_waited_for():
+    before = loop.cpu_seconds()
+    loop.subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert loop.cpu_seconds() - before > 0.01
+
+
+def test_cpu_printed_when_the_bench_stops(capsys):
+    def stopped():
+        raise RuntimeError("band 0 leaves the loop gain 5.4 times the plan's")
+
+    with pytest.raises(RuntimeError):
+        loop.print_with_cpu(stopped)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("cpu_s = ")
+
+
+def test_cpu_printed_after_the_figures(capsys):
+    loop.print_with_cpu(lambda: {"lock_ppm": 0.8})
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["lock_ppm", "cpu_s"]
