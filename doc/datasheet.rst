@@ -605,10 +605,13 @@ is held to 100 ps (own row lock_static_offset), leaving the other half for the s
 setup offset.
 
 The figures below come from the loop bench in the clean-clone run on commit bf76bd2
-(schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24). At fast the bench stops at its band
+(schematic netlists, 1736.6 MHz, N = 27 + 2254438/2^24). The loop bench on c535516 (signoff sim
+at typ and slow, side by side on two cores) read the same figures, and it gives the CPU time.
+ngspice reports its analysis times as wall-clock, so the minutes and ms a step below grow with
+the machine's load, while the CPU time counts only the bench and its simulations. At fast the bench stops at its band
 choice: band 0 there gives 1927 MHz/V at the channel at 1.729 V, and at the lowest pump scale
 the loop gain is 5.4 times the plan's, more than the scales' 2:1 span can bring within 2:1 of
-it, so fast has no loop figure.
+it, so fast has no loop figure and the bench stops there after 171 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -649,7 +652,7 @@ it, so fast has no loop figure.
      - 145.0 codes a period, 117
      - 113.1, 109
      - settling run
-   * - length, steps, ms a step
+   * - length, steps, wall ms a step
      - 4.05 us, 88,743, 23.5 ms
      - 4.88 us, 100,813, 24.2 ms
      - settling run
@@ -677,13 +680,17 @@ it, so fast has no loop figure.
      - -1.23%
      - -2.03%
      - ten-cycle run
-   * - probe steps, run steps, ms a step of the run
+   * - probe steps, run steps, wall ms a step of the run
      - 5,583, 17,833, 38.0 ms
      - 5,802, 18,675, 38.6 ms
      - ten-cycle run
    * - wall minutes of the loop bench, and of its ten-cycle part from the start state
      - 46.9, 19.7
      - 52.1, 17.0
+     - both runs
+   * - CPU time of the loop bench, its simulations included (signoff sim on c535516)
+     - 2348 s
+     - 2475 s
      - both runs
 
 Every divider cycle counted its ratio (27 or 28) and every cycle's charge opposed the error at

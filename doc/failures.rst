@@ -401,6 +401,21 @@ Settling run cost
    (clean-clone run on 34626f5), and 46.9, 52.1 and 3265 s with nothing else on the machine
    (clean-clone run on bf76bd2).
 
+Oscillator transitions taken for the settling run's cost
+   The plan put the settling run's 340 points a reference cycle down to analog breakpoints at the
+   behavioural oscillator's 28 transitions. ngspice's d_osc schedules each as an event, which
+   does not cut the analog step, and between busy spans every step is the 200 ps limit. A cycle
+   took 90 steps at the reference edge and DTC ramp, 66 at the pump pulses, 38 at the logic lines,
+   73 at the falling edges and 39 at the limit (300 ns of the typ settling deck on 5bd895f), so
+   the oscillator and divider were left as they are (see settling_run_cost in the pending list).
+
+Wall time taken for CPU time
+   The loop bench's cost was read from ngspice's analysis times, 34.8 and 40.7 minutes for the
+   settling runs at typ and slow (clean-clone run on bf76bd2), but ngspice reports them as
+   wall-clock: 300 ns of the typ settling deck took 96.8 s of CPU in 291 s beside other runs. The
+   bench now prints cpu_s, its own CPU time and that of its simulations: 2348 s at typ, 2475 s at
+   slow and 171 s at fast, 83.2 minutes in all (signoff sim on c535516).
+
 Ten-cycle run on the first probe
    A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
    from the settled offset as planned, counted 27 in both divider cycles, but its first

@@ -25,19 +25,20 @@ ref ──► ref_buffer ──────────────────�
 Every figure comes from schematic netlists with estimated wire loads or from the model; no block
 is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
 on commit a764518 (started 21:45), which ended SIGNOFF OPEN with exit 0 after 7332 s. The loop
-rows come from the clean-clone run on bf76bd2, whose loop bench stops the fast corner at its band
-choice, so they have no fast figure.
+rows come from the loop bench at typ and slow (signoff sim on c535516), which read the same
+figures as the clean-clone run on bf76bd2. The bench stops the fast corner at its band choice, so
+they have no fast figure.
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
-| lock_typ, lock: frequency error | at most 5 ppm | 0.80 / 2.71 / no figure (stops at the band choice) | loop bench, settling runs of the clean-clone run on bf76bd2 |
-| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.30 / 4.64 / no figure | loop bench, settling runs of the clean-clone run on bf76bd2 |
-| lock_static_offset (own row) | at most 100 ps | 18.1 / 20.3 / no figure | loop bench, settling runs of the clean-clone run on bf76bd2 |
-| ref_spur (stretch) | at most -45 dBc | -47.2 / -47.7 dBc / no figure | loop bench, settling runs of the clean-clone run on bf76bd2 |
-| power_active | at most 28 mW at typ | 18.7 mW | loop bench, ten-cycle run of the clean-clone run on bf76bd2 |
-| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
-| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
-| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 3.43 / 9.88 (both missed) / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
+| lock_typ, lock: frequency error | at most 5 ppm | 0.80 / 2.71 / no figure (stops at the band choice) | loop bench, settling runs, signoff sim on c535516 |
+| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.30 / 4.64 / no figure | loop bench, settling runs, signoff sim on c535516 |
+| lock_static_offset (own row) | at most 100 ps | 18.1 / 20.3 / no figure | loop bench, settling runs, signoff sim on c535516 |
+| ref_spur (stretch) | at most -45 dBc | -47.2 / -47.7 dBc / no figure | loop bench, settling runs, signoff sim on c535516 |
+| power_active | at most 28 mW at typ | 18.7 mW | loop bench, ten-cycle run, signoff sim on c535516 |
+| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs, signoff sim on c535516 |
+| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs, signoff sim on c535516 |
+| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 3.43 / 9.88 (both missed) / no figure | loop bench, ten-cycle runs, signoff sim on c535516 |
 | osc_low | at most 1520 MHz | 1190.5 / 1074.6 / 1366.5 MHz | vco bench |
 | osc_high | at least 1900 MHz | 2561.9 / 1983.6 / 3373.7 MHz | vco bench, full-swing points only |
 | osc_overlap | at least 15 MHz | 60.2 / 33.0 / 29.3 MHz | vco bench, full-swing points only |
@@ -114,7 +115,7 @@ The tests, then the whole sign-off, then the pending list:
 
     make test
 
-`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The loop bench sets its length. `make signoff` lets 17 runs go at once (`JOBS`), so the loop runs start with the first ones although their rows come late in the locked row order, and the loop bench asks for nice -10, so its simulations keep their cores while the shorter runs share the rest. The settling run pauses where its judged window begins and goes on, and the ten-cycle run starts from the state it writes there, so the two share the window's time. The clean-clone run on bf76bd2 ended SIGNOFF OPEN after 3265 s on 8 cores, where the run on 153862d, with the ten-cycle run after the settling run, took 6533 s. Its loop bench took 46.9 minutes at typ and 52.1 at slow, where the settling run lasts 4.88 us, and it stops the fast corner at the band choice after 2 minutes, because band 0 there leaves the loop gain 5.4 times the plan's at the lowest pump scale. A whole run on 2 cores has not been made (settling_run_cost in the pending list). Other targets are
+`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The loop bench sets its length. `make signoff` lets 17 runs go at once (`JOBS`), so the loop runs start with the first ones although their rows come late in the locked row order, and the loop bench asks for nice -10, so its simulations keep their cores while the shorter runs share the rest. The settling run pauses where its judged window begins and goes on, and the ten-cycle run starts from the state it writes there, so the two share the window's time. The clean-clone run on bf76bd2 ended SIGNOFF OPEN after 3265 s on 8 cores, where the run on 153862d, with the ten-cycle run after the settling run, took 6533 s. Its loop bench took 46.9 minutes at typ and 52.1 at slow, where the settling run lasts 4.88 us, and it stops the fast corner at the band choice after 2 minutes, because band 0 there leaves the loop gain 5.4 times the plan's at the lowest pump scale. The loop bench prints its CPU time as cpu_s: 2348 s at typ, 2475 s at slow and 171 s at fast (signoff sim on c535516, typ and slow side by side on two cores), 83.2 CPU-minutes in all. The times that ngspice reports for an analysis, and the minutes and ms a step above, are wall-clock and overstate the CPU time on a loaded machine. A whole run on 2 cores has not been made (settling_run_cost in the pending list). Other targets are
 `make plots` (tuning curves) and `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too).
 
