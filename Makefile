@@ -2,7 +2,7 @@ CONFIG := signoff/lindrel.toml
 PYTHON ?= python3
 CORNER ?= typ
 
-.PHONY: all loop ten-cycle test unit rtl-test signoff plots clean
+.PHONY: all loop ten-cycle ring-sweep test unit rtl-test signoff plots clean
 
 all: loop
 
@@ -41,3 +41,15 @@ ten-cycle:
 	mkdir -p build/ten_cycle/$(CORNER)
 	$(PYTHON) benches/loop.py --ten-cycle $(FROM) build/ten_cycle/$(CORNER) > build/ten_cycle/$(CORNER)/run.log 2>&1; \
 		status=$$?; cat build/ten_cycle/$(CORNER)/run.log; exit $$status
+
+# ring settle and histories at every band and both window ends, for design work only; the ring
+# bench's own run at the corner leaves the header and netlist that the sweep reads, and its
+# verdict is not needed here
+RING_JOBS ?= 2
+
+ring-sweep:
+	-signoff sim $(CONFIG) ring --corner $(CORNER)
+	mkdir -p build/ring_sweep/$(CORNER)
+	RING_JOBS=$(RING_JOBS) $(PYTHON) benches/ring.py --sweep build/signoff/lindrel.sim.ring/spec/ring/$(CORNER) \
+		build/ring_sweep/$(CORNER) > build/ring_sweep/$(CORNER)/run.log 2>&1; \
+		status=$$?; cat build/ring_sweep/$(CORNER)/run.log; exit $$status
