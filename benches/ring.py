@@ -192,6 +192,9 @@ def main():
     for band in BANDS:
         cell = latches[band]
         ratio = cell["latch_ratio"]
+        if abs(cell["cell_offset_v"]) > 1e-3:
+            failures.append(f"band {band}: the latch cell settled {cell['cell_offset_v']:.3f} V "
+                            "off balance, so its figures are not at the balanced point")
         latch.append((ratio, band))
         slopes.append((cell["sweep_slope"], band))
         log(f"band {band}: latch ratio {ratio:.3f}, least dI/dV_d {cell['sweep_slope'] * 1e6:.0f} uS")
