@@ -116,7 +116,7 @@ def history(workdir, band, vctrl, f_guess, includes, times=HISTORY):
     """Frequencies and swings after each history, and the settle after the jump into the band."""
     name = f"history_b{band}_{vctrl:.3f}".replace(".", "p")
     folder = Path(workdir) / name
-    step = 1.0 / (50.0 * 1.3 * f_guess)
+    step = 1.0 / (50.0 * f_guess)
     values = {"band": band, "other": band ^ 1, "vctrl": vctrl, "tstep": step, **times}
     run_deck("ring_history.sp", values, "history", folder, includes,
              retries=(step * 1.25, step * 0.8))
