@@ -100,6 +100,11 @@ def growth(workdir, band, vctrl, f_mode, includes):
         stop = (index + 1) * GROWTH_SEGMENT
         found = ring_measure.fundamentals(t, data["v(drive)"], returned, stop - GROWTH_READ, stop)
         if found is None:
+            # below about 1.7 GHz the read holds fewer than three half periods, so it takes
+            # the segment from its first 0.2 ns on
+            found = ring_measure.fundamentals(t, data["v(drive)"], returned,
+                                              stop - GROWTH_SEGMENT + 0.2e-9, stop)
+        if found is None:
             raise RuntimeError(f"growth run of band {band} at {vctrl:.3f} V holds no oscillation at level {index + 1}")
         frequency, driven, back = found
         rows.append({"target": amplitude, "driven": abs(driven), "returned": abs(back),
