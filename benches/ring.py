@@ -105,7 +105,8 @@ def growth(workdir, band, vctrl, f_mode, includes):
             found = ring_measure.fundamentals(t, data["v(drive)"], returned,
                                               stop - GROWTH_SEGMENT + 0.2e-9, stop)
         if found is None:
-            raise RuntimeError(f"growth run of band {band} at {vctrl:.3f} V holds no oscillation at level {index + 1}")
+            raise RuntimeError(f"growth run of band {band} at {vctrl:.3f} V holds no oscillation "
+                               f"at level {index + 1}")
         frequency, driven, back = found
         rows.append({"target": amplitude, "driven": abs(driven), "returned": abs(back),
                      "ratio": abs(back) / abs(driven), "f_ghz": frequency / 1e9,
@@ -117,14 +118,13 @@ def growth(workdir, band, vctrl, f_mode, includes):
     return {"rows": rows, "full_swing": full, "least_ratio": least}
 
 
-def history(workdir, band, vctrl, f_guess, includes, times=HISTORY):
+def history(workdir, band, vctrl, f_guess, times=HISTORY):
     """Frequencies and swings after each history, and the settle after the jump into the band."""
     name = f"history_b{band}_{vctrl:.3f}".replace(".", "p")
     folder = Path(workdir) / name
     step = 1.0 / (50.0 * f_guess)
     values = {"band": band, "other": band ^ 1, "vctrl": vctrl, "tstep": step, **times}
-    run_deck("ring_history.sp", values, "history", folder, includes,
-             retries=(step * 1.25, step * 0.8))
+    run_deck("ring_history.sp", values, "history", folder, retries=(step * 1.25, step * 0.8))
     data = spice.read_raw(folder / "history.raw")
     t = data["time"]
     p1 = data["v(xdut.p1)"]
@@ -238,7 +238,7 @@ def main():
             log(f"{point}: growth {rows}; full swing "
                 + (f"{full:.3f} V" if full else "beyond the levels") + f", least {result['least_ratio']:.3f}")
 
-    histories = sweep_histories(workdir, ends, growths, modes, HISTORY_POINTS, jobs, failures, report)
+    histories = sweep_histories(workdir, ends, growths, HISTORY_POINTS, jobs, failures, report)
 
     figures = {}
     if latch:
@@ -250,7 +250,7 @@ def main():
         figures["ring_mode_min_ghz"] = min(mode[0] for mode in modes.values()) / 1e9
     if growths and len(growths) == len(modes):
         figures["small_signal_growth"] = min(result["least_ratio"] for result in growths.values())
-    summarise(figures, histories, failures)
+    summarise(figures, histories)
     figures["cpu_s"] = cpu_seconds()
 
     where = {"latch_ratio": f"band {max(latch)[1]}" if latch else None,
@@ -274,7 +274,7 @@ def main():
         sys.exit(1)
 
 
-def sweep_histories(workdir, ends, growths, modes, points, jobs, failures, report):
+def sweep_histories(workdir, ends, growths, points, jobs, failures, report):
     """History runs at points, each checked for full swing after every history."""
     tasks = [(band, end) for band, end in points]
 
@@ -284,7 +284,7 @@ def sweep_histories(workdir, ends, growths, modes, points, jobs, failures, repor
             guess = min(row["f_ghz"] for row in growths[task]["rows"]) * 1e9
         else:
             guess = 2.5e9
-        return history(workdir, band, ends[end], guess, ())
+        return history(workdir, band, ends[end], guess)
 
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -306,7 +306,7 @@ def sweep_histories(workdir, ends, growths, modes, points, jobs, failures, repor
     return results
 
 
-def summarise(figures, histories, failures):
+def summarise(figures, histories):
     settles = [(result["settle_ns"], task) for task, result in histories.items()
                if result["settle_ns"] is not None]
     if settles:
@@ -348,7 +348,7 @@ def sweep_main(source, workdir, jobs):
         mode = ring_measure.ring_mode(loops["dm_crossings"])
         # the full-swing mode runs near half the small-signal one, so the step follows it
         guess = mode[0] / 2.0 if mode else 2.5e9
-        return history(workdir, band, ends[end], guess, ())
+        return history(workdir, band, ends[end], guess)
 
     failures = []
     report = {"corner": os.environ["SIGNOFF_CORNER"], "window": ends, "points": {}}
@@ -385,7 +385,7 @@ def sweep_main(source, workdir, jobs):
     (workdir / "ring_sweep.json").write_text(json.dumps(report, indent=1, default=str) + "\n")
     print(table, end="")
     figures = {}
-    summarise(figures, results, failures)
+    summarise(figures, results)
     figures["points_out_of_full_swing"] = len({failure.split()[0] for failure in failures})
     figures["cpu_s"] = cpu_seconds()
     measure.print_figures(figures)

@@ -12,7 +12,7 @@ def joined_lines(text):
     """Netlist lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip() if "$" in raw else raw.rstrip()
+        line = raw.split("$")[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
@@ -133,8 +133,7 @@ def open_ring(text, top="vco", name="vco_open", latch=True):
     cells = ring_cells(circuits, top)
     first = cells[0]
     ports = circuits[first["cell"]]["ports"]
-    base = next((port for port in ("vbase",) if port in ports), None)
-    if base is None:
+    if "vbase" not in ports:
         raise NetlistError(f"{first['cell']} has no vbase port to rest the copies' inputs on")
 
     body = []
@@ -148,7 +147,7 @@ def open_ring(text, top="vco", name="vco_open", latch=True):
         body.append(line)
 
     copied = set()
-    vbase_copy = f"copy_{first['nets'][base]}"
+    vbase_copy = f"copy_{first['nets']['vbase']}"
     body.append(_copy_line(first, ports, "xring_load",
                            {"inp": first["nets"]["inp"], "inn": first["nets"]["inn"],
                             "outp": "load_p", "outn": "load_n"}, copied))

@@ -851,6 +851,216 @@ doc/plots/tuning_curves.py.
 
 .. image:: tuning_curves.png
 
+Ring modes
+~~~~~~~~~~
+
+The ring must come up in its full-swing mode and stay there whatever state the logic leaves it
+in. Six properties give that, and each is a row of the ring bench (``benches/ring.py``, a command
+bench on the vco cell's netlists). The bench breaks the ring in a copy of the vco subcircuit at
+the first cell's inputs. The first cell is driven from ideal sources, and the nets that drove it
+keep a copy of that cell as their load. Copies of a cell take every bias net through an ideal
+buffer, so they load neither the bias nor the ring's shared nodes. The full ring, unchanged,
+runs the histories. Every deck is written into the run folder with its includes, so a designer
+can rerun it there with ``ngspice -b``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Measurement
+     - Points
+   * - ring_latch_ratio (at most 0.7)
+     - A copy of one cell with both inputs on vbase, and vctrl on vss so that every active
+       resistor is off. A 1 MHz current into one output gives the cell's self and cross
+       impedances, and the figure is the cross conductance (the latch gm) over the self
+       conductance (loads and device outputs) at balance.
+     - bands 0, 3, 8 and 15
+   * - ring_low_loop_gain (at most 0.5)
+     - AC of the broken ring driven differentially, 1 MHz to 40 GHz at 50 points a decade. A
+       crossing is where the unwrapped phase of returned over driven passes a multiple of 360
+       degrees, with the ring's inversion inside the loop. The ring mode is the highest crossing
+       with gain above one, and the figure is the largest gain at a crossing below it.
+     - bands 0, 3, 8 and 15 at the window floor and at the pump ceiling
+   * - ring_cm_loop_gain (at most 0.5)
+     - The same AC driven in common mode, largest gain at any crossing.
+     - as above
+   * - ring_small_signal_growth (above 1.1)
+     - The broken ring closed through an ideal limiter of gain 10, whose level steps through
+       nine values for 1.6 ns each, so the loop runs at the zero-phase frequency of each level.
+       The fundamentals of the drive and the return over the last 0.9 ns of a level give the
+       ratio. The full-swing amplitude is where the ratio falls through one, and the figure is
+       the least ratio from 50 mV to 80% of it.
+     - as above
+   * - ring_settle_ns (at most 20 ns)
+     - In the history run the band steps to the band that band search counts before it (band
+       XOR 1) for 8 ns and back. The frequency in 1 ns windows is compared with the last 3 ns of
+       the 25 ns that follow, and a run still drifting there reads 25 ns.
+     - band 0 at the floor, band 15 at the ceiling
+   * - ring_history_spread_pct (at most 0.5%)
+     - One transient a point: a start from rest (20 ns), the band-search step above, then en
+       low for 15 ns with vctrl on vss, en high and vctrl ramped from vss after 5 ns over 5 ns,
+       then en low for 15 ns and high again with vctrl held. Each history is read over the last
+       3 ns of its segment (20, 25, 30 and 30 ns after it), and each needs 0.6 V of swing.
+     - as above
+
+An amplitude is the fundamental of the differential voltage, which for a sine equals the
+single-ended peak-to-peak swing. Current kicks of 200 uA for 100 ps into one ring node at the
+start and 1 ns after each en rise stand in for noise, because a ring at its balanced point stays
+there in simulation. A point that leaves the full-swing mode (less than 0.6 V, or no crossing in
+a read window), an operating point not found, or a latch cell off balance fails the run, so
+signoff reads none of the rows at that corner. The bench still prints every figure it has, and
+its log names the point where each worst value sits.
+
+The netlist has no way to hold vring while the tails restart: en low shuts the pass device and
+pulls vring to vss. The wake is therefore en low and high again, with the tail and vring
+references held on their filters, vring and the tails restarting together, and vctrl held by
+the bench's source through 1 kOhm against the reset pull-down. The precharge history is the
+start the logic gives after reset, with vctrl on vss until vring is up.
+
+The limiter loop is a describing-function measurement. Its full-swing amplitude (0.3 to 0.67 V at
+typ) lies below the running ring's differential fundamental of about 0.9 V, and at its largest
+levels it runs above the ring's own frequency in the low bands (1.8 GHz against 1.18 GHz in band
+0 at the floor at typ). A sine drive at a fixed frequency found the same zero-phase frequency in
+that case within about 0.1 GHz, with ratios up to 0.16 higher (a hand run of the bench's deck at
+typ, outside the bench), so the difference lies in the describing function and not in the
+limiter. Levels are read from the drive's fundamental, so rows at 80% of full swing stay inside
+the range that the loop itself sustains.
+
+The figures below are the worst over each row's points, from the schematic with estimated wire
+loads, run by ``signoff sim signoff/lindrel.toml ring --corner CORNER -j 1`` (at slow and -40 C
+with ``--at temp=-40``) on 6fb89a9, and at fast on bf378fb, whose bench differs only in reading a
+slow growth level over its whole segment, which no fast level needed. Every run failed on its
+history points, so signoff took none of its rows. The point of each worst value is given beside
+it, as band and window end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - typ
+     - slow
+     - fast
+     - slow, -40 C
+   * - latch gm over load conductance (ring_latch_ratio, at most 0.7)
+     - 0.529, band 0
+     - 0.531, band 0
+     - 0.526, band 0
+     - 0.518, band 0
+   * - least dI/dV_d of a cell over +-0.6 V, vctrl on vss
+     - 113 uS, band 0
+     - 102 uS, band 0
+     - -104 uS, band 3
+     - 76 uS, band 0
+   * - differential loop gain below the ring mode (ring_low_loop_gain, at most 0.5)
+     - 9.61 at 41 MHz, 15 floor
+     - 6.58 at 46 MHz, 15 floor
+     - 16.9 at 32 MHz, 15 floor
+     - 17.0 at 26 MHz, 8 floor
+   * - common-mode loop gain (ring_cm_loop_gain, at most 0.5)
+     - 1.79 at 566 MHz, 15 floor
+     - 0.505 at 386 MHz, 15 floor
+     - 39.6 at 418 MHz, 15 floor
+     - 14.7 at 307 MHz, 8 floor
+   * - lowest ring-mode crossing
+     - 4.52 GHz, 0 floor
+     - 3.80 GHz, 0 floor
+     - 5.45 GHz, 0 floor
+     - 4.17 GHz, 3 floor
+   * - least growth, 50 mV to 80% of full swing (ring_small_signal_growth, above 1.1)
+     - 1.187, 0 ceiling
+     - 1.156, 0 ceiling
+     - 1.207, 0 ceiling
+     - 1.194, 15 ceiling
+   * - settle after the band-search step (ring_settle_ns, at most 20 ns)
+     - over 25 ns, 0 floor
+     - over 25 ns, 0 floor
+     - over 25 ns, 0 floor
+     - over 25 ns, 0 floor
+   * - history spread (ring_history_spread_pct, at most 0.5%)
+     - 100.4%, 15 ceiling
+     - 93.3%, 15 ceiling
+     - 112%, 0 floor
+     - none, no point with a crossing after every history
+   * - bench CPU time, one core, machine shared
+     - 263 s
+     - 247 s
+     - 358 s
+     - 298 s
+
+The histories at the two points read as follows (frequency, then the single-ended swing of p1,
+over the last 3 ns of each segment):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and point
+     - rest
+     - band-search step
+     - precharge from vss
+     - wake
+     - settle
+   * - typ, band 0 floor
+     - 1179.2 MHz, 0.79 V
+     - 1181.6 MHz, 0.78 V
+     - 1315.2 MHz, 0.81 V
+     - 1514.0 MHz, 0.74 V
+     - over 25 ns
+   * - typ, band 15 ceiling
+     - 2779.6 MHz, 0.70 V
+     - 2756.9 MHz, 0.69 V
+     - 6119.1 MHz, 0.28 V
+     - 7589.7 MHz, 0.17 V
+     - 19.0 ns
+   * - slow, band 0 floor
+     - 1055.2 MHz, 0.85 V
+     - 1050.8 MHz, 0.84 V
+     - 1065.4 MHz, 0.88 V
+     - 1164.7 MHz, 0.83 V
+     - over 25 ns
+   * - slow, band 15 ceiling
+     - 2114.8 MHz, 0.82 V
+     - 2156.8 MHz, 0.80 V
+     - 3801.6 MHz, 0.52 V
+     - 5214.5 MHz, 0.28 V
+     - 20.0 ns
+   * - fast, band 0 floor
+     - 1368.4 MHz, 0.73 V
+     - 1386.2 MHz, 0.72 V
+     - 1957.7 MHz, 0.66 V
+     - 3733.9 MHz, 0.32 V
+     - over 25 ns
+   * - fast, band 15 ceiling
+     - 4535.8 MHz, 0.53 V
+     - no crossing, 0.45 V
+     - 9453.7 MHz, 0.13 V
+     - 11242 MHz, 0.08 V
+     - none
+   * - slow and -40 C, band 0 floor
+     - 1330.2 MHz, 0.77 V
+     - 1308.0 MHz, 0.77 V
+     - 4417.8 MHz, 0.22 V
+     - stopped, 0.03 V
+     - over 25 ns
+   * - slow and -40 C, band 15 ceiling
+     - no crossing, 0.69 V
+     - no crossing, 0.68 V
+     - 10032 MHz, 0.06 V
+     - stopped, 0.03 V
+     - none
+
+So the ring of this revision holds a small-swing mode at 3.7 to 11 GHz after a precharge or a
+wake at every corner, and at slow and -40 C band 15 at the ceiling keeps its outputs 0.17 to
+0.88 V apart from rest on, with a ripple of 0.7 V on each. The low differential crossing through
+the base coupling network lies at 26 to 67 MHz at every point, with a gain of 2.5 to 17, and the
+common-mode loop reaches 14.7 and 39.6 at 307 and 418 MHz at the crossing and at fast. Band 0 at
+the floor is still drifting 25 ns after the step at every corner, and after the precharge and
+wake it has not come back to its rest frequency within 30 ns of en. The latch itself is
+monostable at balance everywhere (at most 0.53). In band 15 at fast it is nearly off there
+(0.002), because the outputs sit 0.29 V below vring, and bands 8 and 15 at slow and -40 C read
+-0.022 and -0.011. The cell of band 3 at fast is still bistable at large signal, with dI/dV_d
+negative inside +-0.6 V, and at slow and -40 C the least dI/dV_d is 76 uS, below the 100 uS that
+the plan asks beside the ratio.
+
 Power-down and reset
 ~~~~~~~~~~~~~~~~~~~~
 
