@@ -923,8 +923,8 @@ levels it runs above the ring's own frequency in the low bands (1.8 GHz against 
 0 at the floor at typ). A sine drive at a fixed frequency found the same zero-phase frequency in
 that case within about 0.1 GHz, with ratios up to 0.16 higher (a hand run of the bench's deck at
 typ, outside the bench), so the difference lies in the describing function and not in the
-limiter. Levels are read from the drive's fundamental, so rows at 80% of full swing stay inside
-the range that the loop itself sustains.
+limiter. The window ends follow the vco bench, with the floor read from band 8's operating point
+with vctrl on vss (1.356 V at typ, against 1.36 V in the vco bench).
 
 The figures below are the worst over each row's points, from the schematic with estimated wire
 loads, run by ``signoff sim signoff/lindrel.toml ring --corner CORNER -j 1`` (at slow and -40 C
@@ -1060,6 +1060,186 @@ monostable at balance everywhere (at most 0.53). In band 15 at fast it is nearly
 -0.022 and -0.011. The cell of band 3 at fast is still bistable at large signal, with dI/dV_d
 negative inside +-0.6 V, and at slow and -40 C the least dI/dV_d is 76 uS, below the 100 uS that
 the plan asks beside the ratio.
+
+The sign-off run reads the histories at the band edges only. ``make ring-sweep CORNER=typ`` runs
+the settle and history checks at every band and both window ends: it runs the ring bench at the
+corner for its netlist, then ``benches/ring.py --sweep`` on two cores, with the time step of each
+point taken from half its small-signal ring mode. At typ on 6fb89a9 (schematic) the sweep took
+2003 s of CPU, and 21.8 minutes in all on two cores of the shared machine with the bench run
+before it. The table gives the rest frequency, the spread over the four histories, the least
+swing with the histories below 0.6 V, and the settle after the band-search step, from
+``build/ring_sweep/typ/ring_sweep.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - rest, floor
+     - spread, floor
+     - least swing, floor
+     - settle, floor
+     - rest, ceiling
+     - spread, ceiling
+     - least swing, ceiling
+     - settle, ceiling
+   * - 0
+     - 1179.1
+     - 25.6%
+     - 0.74 V
+     - over 25 ns
+     - 1381.7
+     - 14.9%
+     - 0.69 V
+     - 20 ns
+   * - 1
+     - 1223.4
+     - 32.3%
+     - 0.71 V
+     - over 25 ns
+     - 1384.3
+     - 23.4%
+     - 0.68 V
+     - 19 ns
+   * - 2
+     - 1292.7
+     - 39.3%
+     - 0.66 V
+     - 21 ns
+     - 1488.1
+     - 31.2%
+     - 0.63 V
+     - 19 ns
+   * - 3
+     - 1353.7
+     - 46.8%
+     - 0.62 V
+     - 20 ns
+     - 1515.2
+     - 41.8%
+     - 0.58 V (wake)
+     - 21 ns
+   * - 4
+     - 1425.7
+     - 57.9%
+     - 0.56 V (wake)
+     - 18 ns
+     - 1606.6
+     - 54.3%
+     - 0.50 V (wake)
+     - over 25 ns
+   * - 5
+     - 1501.0
+     - 69.5%
+     - 0.49 V (wake)
+     - 18 ns
+     - 1661.1
+     - 68.8%
+     - 0.44 V (wake)
+     - 21 ns
+   * - 6
+     - 1595.7
+     - 86.7%
+     - 0.39 V (wake)
+     - 19 ns
+     - 1793.2
+     - 82.5%
+     - 0.35 V (wake)
+     - over 25 ns
+   * - 7
+     - 1682.1
+     - 98.2%
+     - 0.33 V (wake)
+     - 18 ns
+     - 1873.2
+     - 92.3%
+     - 0.30 V (wake)
+     - over 25 ns
+   * - 8
+     - 1760.9
+     - 106.5%
+     - 0.28 V (wake)
+     - 20 ns
+     - 1931.2
+     - 102.2%
+     - 0.26 V (precharge, wake)
+     - over 25 ns
+   * - 9
+     - 1858.1
+     - 110.3%
+     - 0.25 V (wake)
+     - 18 ns
+     - 2028.1
+     - 105.1%
+     - 0.23 V (precharge, wake)
+     - over 25 ns
+   * - 10
+     - 1973.1
+     - 112.0%
+     - 0.23 V (precharge, wake)
+     - over 25 ns
+     - 2187.3
+     - 104.0%
+     - 0.21 V (precharge, wake)
+     - over 25 ns
+   * - 11
+     - 2079.3
+     - 110.9%
+     - 0.21 V (precharge, wake)
+     - 18 ns
+     - 2294.3
+     - 104.0%
+     - 0.20 V (precharge, wake)
+     - 21 ns
+   * - 12
+     - 2176.6
+     - 109.6%
+     - 0.20 V (precharge, wake)
+     - over 25 ns
+     - 2363.2
+     - 104.3%
+     - 0.18 V (precharge, wake)
+     - over 25 ns
+   * - 13
+     - 2291.5
+     - 108.5%
+     - 0.19 V (precharge, wake)
+     - 18 ns
+     - 2483.9
+     - 103.3%
+     - 0.17 V (precharge, wake)
+     - 19 ns
+   * - 14
+     - 2422.1
+     - 106.8%
+     - 0.18 V (precharge, wake)
+     - over 25 ns
+     - 2651.6
+     - 100.8%
+     - 0.17 V (precharge, wake)
+     - over 25 ns
+   * - 15
+     - 2543.9
+     - 106.1%
+     - 0.17 V (precharge, wake)
+     - 18 ns
+     - 2779.5
+     - 100.6%
+     - 0.16 V (precharge, wake)
+     - 19 ns
+
+After the wake every band from 4 up, and band 3 at the ceiling, ends in a small-swing mode of 0.16
+to 0.58 V at 2.2 to 7.6 GHz, and after the precharge from vss every band from 10 up, and bands 8
+and 9 at the ceiling, ends in one of 0.28 to 0.58 V at 2.7 to 6.1 GHz. Bands 0 to 2, and band 3 at
+the floor, keep 0.6 V after every history, but 30 ns after en the precharge and the wake still
+read up to 22% and 56% above the rest frequency. The band-search step itself moves the frequency
+by at most 1.5%, and where the ring settled it took 18 to 21 ns, while 13 of the 32 points were
+still drifting 25 ns after the step. The same deck of band 8 at the floor with the kicks moved from
+1 ns to 20 ns after each en rise, when vring is back, read the same small-swing mode after the
+wake (4583 against 4594 MHz, 0.28 V, a hand run of the sweep's deck), so the kick's timing does
+not set it. The growth row passes at every point although the closed ring holds these modes,
+because the limiter loop follows one zero-phase branch from 50 mV up to full swing through the
+break, and the small-swing state lies off that branch. A pass of ring_small_signal_growth is
+therefore no proof against a small-swing state, and the histories are the check that found it.
 
 Power-down and reset
 ~~~~~~~~~~~~~~~~~~~~
