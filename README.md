@@ -117,7 +117,7 @@ The tests, then the whole sign-off, then the pending list:
 `make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The loop bench sets its length. `make signoff` lets 17 runs go at once (`JOBS`), so the loop runs start with the first ones although their rows come late in the locked row order, and the loop bench asks for nice -10, so its simulations keep their cores while the shorter runs share the rest. The settling run pauses where its judged window begins and goes on, and the ten-cycle run starts from the state it writes there, so the two share the window's time. The clean-clone run on bf76bd2 ended SIGNOFF OPEN after 3265 s on 8 cores, where the run on 153862d, with the ten-cycle run after the settling run, took 6533 s. Its loop bench took 46.9 minutes at typ and 52.1 at slow, where the settling run lasts 4.88 us, and it stops the fast corner at the band choice after 2 minutes, because band 0 there leaves the loop gain 5.4 times the plan's at the lowest pump scale. A whole run on 2 cores has not been made (settling_run_cost in the pending list). Other targets are
 `make plots` (tuning curves), `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too) and `make ring-sweep CORNER=typ` (the ring
-bench's settle and history checks at every band and both window ends, about half an hour on two
+bench's settle and history checks at every band and both window ends, 22 minutes at typ on two
 cores, outside CI).
 
 ## Tools
