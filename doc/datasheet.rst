@@ -929,8 +929,9 @@ with vctrl on vss (1.356 V at typ, against 1.36 V in the vco bench).
 The figures below are the worst over each row's points, from the schematic with estimated wire
 loads, run by ``signoff sim signoff/lindrel.toml ring --corner CORNER -j 1`` (at slow and -40 C
 with ``--at temp=-40``) on 6fb89a9, and at fast on bf378fb, whose bench differs only in reading a
-slow growth level over its whole segment, which no fast level needed. Every run failed on its
-history points, so signoff took none of its rows. The point of each worst value is given beside
+slow growth level over its whole segment, which no fast level needed. The bench of 5c8f63f read
+the same figures at typ, in 245 s of CPU. Every run failed on its history points, so signoff took
+none of its rows. The point of each worst value is given beside
 it, as band and window end.
 
 .. list-table::
