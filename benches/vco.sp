@@ -1,4 +1,4 @@
-vco bench: band and fine-tune coverage of the ring oscillator
+vco bench: band and fine-tune coverage of the ring oscillator, read once each band has settled
 
 * supplies and bias currents
 vdd avdd 0 {vdd}
@@ -7,13 +7,13 @@ vam avdd avdd_dut 0
 iring avdd ib_ring 50u
 ibuf avdd ib_buf 50u
 
-* controls
+* controls; vctrl is a staircase down the window, filled in for each band below
 ven en 0 {vcore}
 vb3 band3 0 {vcore}
 vb2 band2 0 0
 vb1 band1 0 0
 vb0 band0 0 0
-vct vsrc 0 1.8
+vct vsrc 0 pwl(0 1.8 1 1.8)
 rct vsrc vctrl 1k
 
 xdut avdd_dut vcore 0 en vctrl band3 band2 band1 band0 ib_ring ib_buf outp outn vco
@@ -52,6 +52,25 @@ let npts = 5
 let fband = vector(80)
 let sband = vector(80)
 let vpoint = vector(5)
+let hold = vector(5)
+let centre8 = vector(2)
+let stair = vector(20)
+let readend = vector(5)
+let fread = vector(6)
+
+* staircase timing: the band settles at the window top, then vctrl steps down a point at a time
+* The raised copy of vctrl follows a falling vctrl through its follower but rises only on its
+* 2.5 uA source, so the window is walked downwards, and the two lowest points, where that copy
+* moves, hold longer. Each step takes 1 ns, because a sharper one kicks the ring nodes.
+let settle = 25e-9
+let edge = 1e-9
+let readspan = 2.5e-9
+let hold[3] = 6e-9
+let hold[2] = 6e-9
+let hold[1] = 7e-9
+let hold[0] = 8e-9
+let stop = settle + hold[3] + hold[2] + hold[1] + hold[0]
+
 op
 let tmp = v(tg)
 set vlo = "$&tmp"
@@ -68,7 +87,8 @@ while k < npts
   let vpoint[k] = $vlo + k*($vhi - $vlo)/(npts - 1)
   let k = k + 1
 end
-set fguess = 1e9
+
+set fguess = 1.7e9
 set tailmin = 10
 set vcemax = 0
 set stressmax = 0
@@ -90,82 +110,150 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set x1 = "$&x1"
   set x0 = "$&x0"
 
-  * each point starts from the netlist's own state, because an operating point searched from the
-  * last transient's end failed at fast and slow; the reset restores the sources too
-  foreach side 0 1 2 3 4
-    reset
-    alter vb3 dc = $x3
-    alter vb2 dc = $x2
-    alter vb1 dc = $x1
-    alter vb0 dc = $x0
-    let tmp = vpoint[$side]
-    set vnow = "$&tmp"
-    alter vct dc = $vnow
-    let tmp = 1/(50*1.3*$fguess)
-    set tstep = "$&tmp"
+  * staircase and reading windows of this band
+  let stair[0] = 0
+  let stair[1] = vpoint[4]
+  let stair[2] = settle
+  let stair[3] = vpoint[4]
+  let readend[4] = settle
+  let now = settle
+  let k = 3
+  while k >= 0
+    let j = 4*(4 - k)
+    let stair[j] = now + edge
+    let stair[j + 1] = vpoint[k]
+    let now = now + hold[k]
+    let stair[j + 2] = now
+    let stair[j + 3] = vpoint[k]
+    let readend[k] = now
+    let k = k - 1
+  end
 
-    * the step stays under a fiftieth of the period, rerun when the guess was low
-    set again = 1
-    while $again > 0
-      tran $tstep 10n 0 $tstep
-      let d = v(outp)-v(outn)
-      meas tran t1 when d=0 rise=1 td=5n
-      meas tran t2 when d=0 rise=5 td=5n
-      meas tran tailavg avg v(xdut.x1.tail) from=5n to=10n
-      meas tran swing pp v(xdut.p1) from=7n to=10n
-      meas tran lowest min v(xdut.p1) from=7n to=10n
-      let vce = v(xdut.p2) - v(xdut.x1.tail)
-      meas tran vcepk max vce from=7n to=10n
-      let raised = v(xdut.vraised) - v(xdut.p1)
-      meas tran raisedpk max raised from=7n to=10n
-      meas tran vbplow min v(xdut.vbp) from=7n to=10n
-      meas tran vringpk max v(xdut.vring) from=7n to=10n
-      meas tran t3 when d=0 rise=1 td=8n
-      meas tran t4 when d=0 rise=2 td=8n
-      let f = 4/(t2-t1)
+  * each band starts from the netlist's own state, because an operating point searched from the
+  * last transient's end failed at fast and slow; the reset restores the sources too
+  reset
+  alter vb3 dc = $x3
+  alter vb2 dc = $x2
+  alter vb1 dc = $x1
+  alter vb0 dc = $x0
+  alter @vct[pwl] = stair
+  let tmp = 1/(50*$fguess)
+  set tstep = "$&tmp"
+
+  * the step stays under a fiftieth of the shortest period, rerun when the guess was low
+  set again = 1
+  while $again > 0
+    tran $tstep $&stop 0 $tstep
+
+    * a transient that stopped at its operating point leaves no time points
+    if length(time) < 10
+      echo "band $band found no operating point"
+      set failed = 1
       set again = 0
-      if $tstep > 1/(50*f)
-        let tmp = 1/(55*f)
+      break
+    end
+
+    * rising zero crossings of the differential output, interpolated between time points
+    let d = v(outp) - v(outn)
+    let n = length(d)
+    let m = n - 2
+    let m1 = n - 1
+    let da = d[0,$&m]
+    let db = d[1,$&m1]
+    let ta = time[0,$&m]
+    let tb = time[1,$&m1]
+    let rising = (da lt 0) and (db ge 0)
+    let tcross = ta - da*(tb - ta)/(db - da + 1e-30)
+
+    * frequency over each point's window, from its first to its last whole cycle
+    let k = 0
+    while k < 6
+      if k < 5
+        let wend = readend[k]
+      else
+        let wend = readend[4] - readspan
+      end
+      let wbegin = wend - readspan
+      let inside = rising * (ta ge wbegin) * (tb le wend)
+      let count = mean(inside)*length(inside)
+      let fread[k] = 0
+      if count >= 3
+        let first = vecmin(tcross*inside + (1 - inside))
+        let last = vecmax(tcross*inside)
+        let fread[k] = (count - 1)/(last - first)
+      end
+      let k = k + 1
+    end
+    let ftop = vecmax(fread)
+    set again = 0
+    if ftop > 0
+      if $tstep > 1/(50*ftop)
+        let tmp = 1/(52*ftop)
         set tstep = "$&tmp"
         set again = 1
       end
     end
+  end
+  if $failed > 0
+    break
+  end
 
-    * a transient that stopped at its operating point leaves no time points
-    if length(time) < 10
-      echo "band $band point $side found no operating point"
-      set failed = 1
+  * a start from a fallback operating point leaves the 65 kHz filters off their dc value
+  let drift = abs(v(xdut.xbias.vref)[0] - v(xdut.xbias.vtopr)[0])
+  if abs(v(xdut.vbn)[0] - v(ib_ring)[0]) > drift
+    let drift = abs(v(xdut.vbn)[0] - v(ib_ring)[0])
+  end
+  if drift > 1e-4
+    echo "band $band starts from an unsettled bias, $&drift V off"
+    set failed = 1
+  end
+
+  * settledness: the window top over the last two reading spans of its settle
+  if fread[5] > 0
+    let settle_pct = abs(fread[4] - fread[5])/fread[4]*100
+  else
+    let settle_pct = 100
+  end
+  if settle_pct > $settlemax
+    set settlemax = "$&settle_pct"
+  end
+
+  foreach side 4 3 2 1 0
+    let wend = readend[$side]
+    let wbegin = wend - readspan
+    set wend = "$&wend"
+    set wbegin = "$&wbegin"
+    meas tran tailavg avg v(xdut.x1.tail) from=$wbegin to=$wend
+    meas tran swing pp v(xdut.p1) from=$wbegin to=$wend
+    meas tran lowest min v(xdut.p1) from=$wbegin to=$wend
+    let vce = v(xdut.p2) - v(xdut.x1.tail)
+    meas tran vcepk max vce from=$wbegin to=$wend
+    let raised = v(xdut.vraised) - v(xdut.p1)
+    meas tran raisedpk max raised from=$wbegin to=$wend
+    meas tran vbplow min v(xdut.vbp) from=$wbegin to=$wend
+    meas tran vringpk max v(xdut.vring) from=$wbegin to=$wend
+    meas tran vnow avg v(vctrl) from=$wbegin to=$wend
+    if $band = 8
+      if $side = 2
+        meas tran vringavg avg v(xdut.vring) from=$wbegin to=$wend
+        meas tran iavdd avg i(vam) from=$wbegin to=$wend
+        let centre8[0] = vringavg
+        let centre8[1] = iavdd
+      end
     end
 
-    * a start from a fallback operating point leaves the 65 kHz filters off their dc value
-    let drift = abs(v(xdut.xbias.vref)[0] - v(xdut.xbias.vtopr)[0])
-    if abs(v(xdut.vbn)[0] - v(ib_ring)[0]) > drift
-      let drift = abs(v(xdut.vbn)[0] - v(ib_ring)[0])
+    * a ring without three edges in the window counts as 0 MHz and its swing as read
+    let fm = fread[$side]/1e6
+    if fm = 0
+      echo "band $band point $side: the ring is not running"
     end
-    if drift > 1e-4
-      echo "band $band point $side starts from an unsettled bias, $&drift V off"
-      set failed = 1
-    end
-
-    * last whole cycle against the measured four
-    let settle = abs(1/(t4-t3) - f)/f*100
-    if settle > $settlemax
-      set settlemax = "$&settle"
-    end
-
-    let fm = f/1e6
     let idx = 5*$band + $side
     let fband[idx] = fm
     let sband[idx] = swing
-    set fguess = "$&f"
     echo "f_v{$side}_b{$band}_mhz = $&fm"
-    if $side = 4
-      let tmp = fband[5*$band]*1e6
-      set fguess = "$&tmp"
-    end
 
     * lv gates of a cell: active resistors, loads and latch
-    let stress = $vnow - lowest
+    let stress = vnow - lowest
     if raisedpk > stress
       let stress = raisedpk
     end
@@ -185,33 +273,12 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set vcemax = "$&vcepk"
     end
   end
-end
 
-* fine-tune gain, vring and supply current at band 8, window centre
-reset
-alter vb3 dc = $vcv
-alter vb2 dc = 0
-alter vb1 dc = 0
-alter vb0 dc = 0
-let tmp = $vmid - 0.025
-alter vct dc = $&tmp
-tran 6p 12n 0 6p
-let d = v(outp)-v(outn)
-meas tran t1 when d=0 rise=1 td=5n
-meas tran t2 when d=0 rise=5 td=5n
-let tmp = 4/(t2-t1)
-set fdown = "$&tmp"
-let tmp = $vmid + 0.025
-reset
-alter vb3 dc = $vcv
-alter vct dc = $&tmp
-tran 6p 12n 0 6p
-let d = v(outp)-v(outn)
-meas tran t1 when d=0 rise=1 td=5n
-meas tran t2 when d=0 rise=5 td=5n
-meas tran vringavg avg v(xdut.vring) from=5n to=12n
-meas tran iavdd avg i(vam) from=5n to=12n
-let fup = 4/(t2-t1)
+  * the next band runs faster, so its step starts from this band's top with a margin
+  let tmp = ftop*1.08
+  set fguess = "$&tmp"
+  destroy all
+end
 
 * least swing, and the full-swing span of every band
 let swingfull = 0.6
@@ -334,13 +401,13 @@ let kvco_max_mhz_per_v = gainmax
 * the ends of the range from full-swing points, as the overlap
 let fmin_mhz = flow[0]
 let fmax_mhz = fhigh[15]
-let vring_v = vringavg
+let vring_v = centre8[0]
 let tail_headroom_v = $tailmin
 let vce_max_v = $vcemax
 let lv_gate_max_v = $stressmax
 let window_v = $vhi - $vlo
-let kvco_mhz_per_v = (fup - $fdown)/1e6/0.05
-let avdd_ma = iavdd*1e3
+let kvco_mhz_per_v = (fband[43] - fband[41])/(vpoint[3] - vpoint[1])
+let avdd_ma = centre8[1]*1e3
 let vctrl_low_v = $vlo
 let vctrl_centre_v = $vmid
 let vctrl_high_v = $vhi
@@ -348,7 +415,8 @@ let settle_max_pct = $settlemax
 
 * a point without a settled operating point voids every figure
 if $failed > 0
-  echo "vco bench: figures withheld, see the points above"
+  echo "vco bench: figures withheld, see the bands above"
+  shell sh $ROOT/benches/cpu_time.sh
   quit 1
 end
 echo "fmin_mhz = $&fmin_mhz"
@@ -370,5 +438,6 @@ echo "vctrl_low_v = $&vctrl_low_v"
 echo "vctrl_centre_v = $&vctrl_centre_v"
 echo "vctrl_high_v = $&vctrl_high_v"
 echo "settle_max_pct = $&settle_max_pct"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
