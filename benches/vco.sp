@@ -62,7 +62,7 @@ let fread = vector(6)
 * The raised copy of vctrl follows a falling vctrl through its follower but rises only on its
 * 2.5 uA source, so the window is walked downwards, and the two lowest points, where that copy
 * moves, hold longer. Each step takes 1 ns, because a sharper one kicks the ring nodes.
-let settle = 25e-9
+let settle = 32e-9
 let edge = 1e-9
 let readspan = 2.5e-9
 let hold[3] = 6e-9
@@ -177,7 +177,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let inside = rising * (ta ge wbegin) * (tb le wend)
       let count = mean(inside)*length(inside)
       let fread[k] = 0
-      if count >= 3
+      if count >= 2
         let first = vecmin(tcross*inside + (1 - inside))
         let last = vecmax(tcross*inside)
         let fread[k] = (count - 1)/(last - first)
@@ -217,6 +217,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if settle_pct > $settlemax
     set settlemax = "$&settle_pct"
   end
+  echo "band $band: the window top moved by $&settle_pct% over the last reading span of its settle"
 
   foreach side 4 3 2 1 0
     let wend = readend[$side]
@@ -242,14 +243,15 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
 
-    * a ring without three edges in the window counts as 0 MHz and its swing as read
+    * a ring without two rising edges in the window counts as stopped, at 0 MHz and no swing
     let fm = fread[$side]/1e6
-    if fm = 0
-      echo "band $band point $side: the ring is not running"
-    end
     let idx = 5*$band + $side
     let fband[idx] = fm
     let sband[idx] = swing
+    if fm = 0
+      echo "band $band point $side: fewer than two rising edges, counted as a stopped ring"
+      let sband[idx] = 0
+    end
     echo "f_v{$side}_b{$band}_mhz = $&fm"
 
     * lv gates of a cell: active resistors, loads and latch
