@@ -1,6 +1,6 @@
 charac vco: tuning curves of every band in one run, and supply pushing at the centre of band 8
 
-.param points=7 hold=2.3n first_hold=6n return_hold=2.6n settle=12n step=15p
+.param points=5 first_settle=32n settle=21n hold=3.5n low_hold=6.5n low_levels=1 edge=0.5n step=15p
 .param first_band=0 last_band=15 push_band=8 push_settle=16n delta=25m
 
 * supplies
@@ -43,10 +43,12 @@ ifloor vcore gate 10u
 xfloor gate gate floor 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
 
 .csparam points={points}
-.csparam hold={hold}
-.csparam first_hold={first_hold}
-.csparam return_hold={return_hold}
+.csparam first_settle={first_settle}
 .csparam settle={settle}
+.csparam hold={hold}
+.csparam low_hold={low_hold}
+.csparam low_levels={low_levels}
+.csparam edge={edge}
 .csparam tstep={step}
 .csparam first_band={first_band}
 .csparam last_band={last_band}
@@ -85,16 +87,18 @@ echo "window_low_v = $&vlow"
 echo "window_high_v = $&vhigh"
 
 * staircases
-* Each band climbs the window and returns to its foot, so the bias drift inside a band can be
-* measured and vctrl never jumps at a band change. A kick starts each band, because a ring that
-* stopped at the top of the previous band does not restart by itself.
+* Each band starts at the window top, where it settles, and then steps down the window, because
+* the raised copy of vctrl falls through its follower but rises only on its 2.5 uA source. The
+* jump back to the top at the next band lies inside that band's settle, and the lowest level, where
+* the raised copy moves most, holds longer. A kick starts each band, because a ring that stopped
+* in the previous band does not restart by itself. The first band settles longer, because it
+* starts from a ring at rest.
 let bands = last_band - first_band + 1
-let levels = points + 1
 let ramp = 50e-12
-let span = first_hold + (points - 1) * hold + return_hold
-let lead = settle - first_hold
+let span = settle + (points - 1 - low_levels) * hold + low_levels * low_hold
+let lead = first_settle - settle
 let pitch = (vhigh - vlow) / (points - 1)
-let tune = vector(4 * bands * levels)
+let tune = vector(4 * bands * points)
 let kick = vector(8 * bands)
 let bit3 = vector(4 * bands)
 let bit2 = vector(4 * bands)
@@ -108,22 +112,24 @@ while b < bands
   if b = 0
     let begin = 0
   end
-  let k = 0
-  while k < levels
-    let n = b * levels + k
-    let start = base + first_hold + (k - 1) * hold
-    if k = 0
-      let start = begin
+  let now = base
+  let k = points - 1
+  while k >= 0
+    let n = b * points + points - 1 - k
+    let tune[4 * n] = now + edge
+    let tune[4 * n + 1] = vlow + k * pitch
+    if k = points - 1
+      let now = now + settle
+    else
+      if k < low_levels
+        let now = now + low_hold
+      else
+        let now = now + hold
+      end
     end
-    let level = vlow + (k % points) * pitch
-    let tune[4 * n] = start + ramp
-    let tune[4 * n + 1] = level
-    let tune[4 * n + 2] = base + first_hold + k * hold
-    if k = points
-      let tune[4 * n + 2] = base + span
-    end
-    let tune[4 * n + 3] = level
-    let k = k + 1
+    let tune[4 * n + 2] = now
+    let tune[4 * n + 3] = vlow + k * pitch
+    let k = k - 1
   end
   let kick[8 * b] = begin + ramp
   let kick[8 * b + 1] = 0
@@ -134,19 +140,19 @@ while b < bands
   let kick[8 * b + 6] = begin + 5 * ramp
   let kick[8 * b + 7] = 0
   let finish = base + span
-  let bit3[4 * b] = begin + ramp
+  let bit3[4 * b] = base + ramp
   let bit3[4 * b + 1] = rail * floor(band / 8)
   let bit3[4 * b + 2] = finish
   let bit3[4 * b + 3] = rail * floor(band / 8)
-  let bit2[4 * b] = begin + ramp
+  let bit2[4 * b] = base + ramp
   let bit2[4 * b + 1] = rail * (floor(band / 4) % 2)
   let bit2[4 * b + 2] = finish
   let bit2[4 * b + 3] = rail * (floor(band / 4) % 2)
-  let bit1[4 * b] = begin + ramp
+  let bit1[4 * b] = base + ramp
   let bit1[4 * b + 1] = rail * (floor(band / 2) % 2)
   let bit1[4 * b + 2] = finish
   let bit1[4 * b + 3] = rail * (floor(band / 2) % 2)
-  let bit0[4 * b] = begin + ramp
+  let bit0[4 * b] = base + ramp
   let bit0[4 * b + 1] = rail * (band % 2)
   let bit0[4 * b + 2] = finish
   let bit0[4 * b + 3] = rail * (band % 2)

@@ -300,29 +300,6 @@ def read_complex_raw(path):
         raise MeasurementError(str(error)) from None
 
 
-def drift_corrected(times, values):
-    """Values less a drift in time, taken as linear from the first value and its repeat at the end.
-
-    Returns the corrected values without the repeat, and the drift as a share of the first value.
-    A value of None (a stopped ring) stays None, and without both the first value and its repeat
-    nothing is corrected and the drift is None.
-    """
-    times = np.asarray(times, dtype=float)
-    if times.size < 3 or times.size != len(values):
-        raise MeasurementError("a drift needs the first value, at least one more, and its repeat")
-    if not times[-1] > times[0]:
-        raise MeasurementError("the repeat must come after the first value")
-    known = [value for value in values if value is not None]
-    if not all(math.isfinite(value) for value in known):
-        raise MeasurementError("a value is not finite")
-    if values[0] is None or values[-1] is None:
-        return [None if value is None else float(value) for value in values[:-1]], None
-    rate = (values[-1] - values[0]) / (times[-1] - times[0])
-    corrected = [None if value is None else float(value - rate * (time - times[0]))
-                 for value, time in zip(values[:-1], times[:-1])]
-    return corrected, float(abs(values[-1] - values[0]) / abs(values[0]))
-
-
 def ring_reading(t, edges, wave, start, stop, full_swing):
     """Frequency, swing and mode of a ring over [start, stop].
 

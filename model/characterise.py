@@ -23,11 +23,11 @@ BANDS = 16
 CENTRE_BAND = 8
 DELTA = 0.025
 
-# the tuning-curve run
-VCO_RUN = {"points": 7, "hold": 2.3e-9, "first_hold": 6e-9, "return_hold": 2.6e-9, "settle": 12e-9,
-           "step": 15e-12, "first_band": 0, "last_band": BANDS - 1, "push_band": CENTRE_BAND,
-           "push_settle": 16e-9, "delta": DELTA}
-VCO_WINDOW = 2.1e-9
+# the tuning-curve run: each band settles at the window top and steps down the window
+VCO_RUN = {"points": 5, "first_settle": 32e-9, "settle": 21e-9, "hold": 3.5e-9, "low_hold": 6.5e-9,
+           "low_levels": 1, "edge": 0.5e-9, "step": 15e-12, "first_band": 0, "last_band": BANDS - 1,
+           "push_band": CENTRE_BAND, "push_settle": 16e-9, "delta": DELTA}
+VCO_WINDOW = 2.0e-9
 VCO_VECTORS = ("time", "v(outp)", "v(outn)", "v(xvco.p1)", "v(vctrl)")
 FULL_SWING = 0.6
 PUSH_NAMES = ("avdd_low", "avdd_high", "vcore_low", "vcore_high")
@@ -65,18 +65,36 @@ def read(workdir, name):
 
 # oscillator
 
-def vco_level_ends(run):
-    """End time of every vctrl level of every band as the deck lays them out, the return included."""
-    span = run["first_hold"] + (run["points"] - 1) * run["hold"] + run["return_hold"]
-    lead = run["settle"] - run["first_hold"]
+def vco_band_span(run):
+    points, low_levels = run["points"], run["low_levels"]
+    return run["settle"] + (points - 1 - low_levels) * run["hold"] + low_levels * run["low_hold"]
+
+
+def vco_stop(run):
     bands = run["last_band"] - run["first_band"] + 1
-    return [[lead + band * span + run["first_hold"] + level * run["hold"]
-             for level in range(run["points"])] + [lead + (band + 1) * span]
-            for band in range(bands)]
+    return run["first_settle"] - run["settle"] + bands * vco_band_span(run)
+
+
+def vco_level_ends(run):
+    """End time of every vctrl level of every band as the deck lays them out, lowest level first."""
+    points, low_levels = run["points"], run["low_levels"]
+    span = vco_band_span(run)
+    lead = run["first_settle"] - run["settle"]
+    bands = run["last_band"] - run["first_band"] + 1
+    ends = []
+    for band in range(bands):
+        now = lead + band * span + run["settle"]
+        band_ends = [now]
+        for level in range(points - 2, -1, -1):
+            now += run["low_hold"] if level < low_levels else run["hold"]
+            band_ends.append(now)
+        ends.append(band_ends[::-1])
+    return ends
 
 
 def characterise_band(data, ends, band):
-    """One band's tuning curve, kept to its longest stretch of full-swing points."""
+    """One band's tuning curve, kept to its longest stretch of full-swing points, and how far the
+    top level still moved over the end of its settle, as a share of its reading."""
     missing = [name for name in VCO_VECTORS if name not in data]
     if missing:
         raise cm.MeasurementError(f"the tuning record holds no {', '.join(missing)}")
@@ -85,24 +103,25 @@ def characterise_band(data, ends, band):
     readings = [cm.ring_reading(t, edges, data["v(xvco.p1)"], end - VCO_WINDOW, end, FULL_SWING)
                 for end in ends]
     vctrl = [float(np.mean(data["v(vctrl)"][(t >= end - VCO_WINDOW) & (t <= end)])) for end in ends]
-    frequencies = [reading["freq_hz"] for reading in readings]
-
-    # a ring that changed its mode between the foot and the return shows no drift of one curve
-    if readings[0]["mode"] != "full" or readings[-1]["mode"] != "full":
-        frequencies[-1] = None
-    corrected, drift = cm.drift_corrected(ends, frequencies)
-    points = [dict(reading, vctrl_v=level, freq_hz=frequency)
-              for reading, level, frequency in zip(readings, vctrl, corrected)]
+    points = [dict(reading, vctrl_v=level) for reading, level in zip(readings, vctrl)]
     used = cm.full_swing_stretch([point["mode"] for point in points])
     if len(used) < 2:
         used = []
+
+    # the window before the top level's reading, against that reading
+    top = ends[-1]
+    before = cm.ring_reading(t, edges, data["v(xvco.p1)"], top - 2 * VCO_WINDOW, top - VCO_WINDOW,
+                             FULL_SWING)
+    settle = None
+    if readings[-1]["mode"] == "full" and before["mode"] == "full":
+        settle = abs(readings[-1]["freq_hz"] - before["freq_hz"]) / readings[-1]["freq_hz"]
     entry = {"band": band,
              "vctrl_v": [points[index]["vctrl_v"] for index in used],
              "freq_hz": [points[index]["freq_hz"] for index in used],
              "swing_min_v": min(point["swing_v"] for point in points),
              "usable": bool(used),
              "points": points}
-    return entry, drift
+    return entry, settle
 
 
 def characterise_vco(workdir):
@@ -112,26 +131,27 @@ def characterise_vco(workdir):
     window_high = cm.echoed(result.text, "window_high_v")
     data = read(workdir, "charac_vco.raw")
 
-    bands, drifts = [], []
+    bands, settles = [], []
     for number, ends in enumerate(vco_level_ends(VCO_RUN)):
         band = VCO_RUN["first_band"] + number
-        entry, drift = characterise_band(data, ends, band)
+        entry, settle = characterise_band(data, ends, band)
         bands.append(entry)
-        if drift is not None:
-            drifts.append(drift)
+        if settle is not None:
+            settles.append(settle)
         modes = [point["mode"] for point in entry["points"]]
         if modes.count("full") < len(modes):
             log(f"band {band}: " + " ".join(
                 f"{point['vctrl_v']:.2f} V {point['mode']}" for point in entry["points"])
                 + ("" if entry["usable"] else ", unusable"))
-        if drift is None:
-            log(f"band {band}: no drift correction, because the foot or its return is not at full swing")
+        if settle is None:
+            log(f"band {band}: no settling figure, because its top level is not at full swing")
     usable = [entry for entry in bands if entry["usable"]]
     if not usable:
         raise cm.MeasurementError("no band runs at full swing at two or more vctrl points")
     log(f"bands {usable[0]['freq_hz'][0] / 1e6:.0f} to {usable[-1]['freq_hz'][-1] / 1e6:.0f} MHz "
-        f"at full swing, largest drift inside a band "
-        + (f"{max(drifts) * 100:.2f}%" if drifts else "not measured"))
+        f"at full swing, top levels within "
+        + (f"{max(settles) * 100:.3f}%" if settles else "an unmeasured share")
+        + " of the window before their reading")
 
     # output levels for the divider's drive
     t = data["time"]
@@ -153,7 +173,7 @@ def characterise_vco(workdir):
         "push_avdd_hz_per_v": cm.central_slope(pushed["avdd_low"], pushed["avdd_high"], DELTA),
         "push_vcore_hz_per_v": cm.central_slope(pushed["vcore_low"], pushed["vcore_high"], DELTA),
     }
-    return vco, levels, max(drifts) if drifts else float("nan")
+    return vco, levels, max(settles) if settles else float("nan")
 
 
 # divider
@@ -395,7 +415,7 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"]) / "charac"
     workdir.mkdir(parents=True, exist_ok=True)
 
-    vco, levels, drift = characterise_vco(workdir)
+    vco, levels, settle = characterise_vco(workdir)
     pfd, polarity_ok = characterise_pfd(workdir)
     cp, precharge, pump_fits, pump_cpu = characterise_cp(
         workdir, vco["window_low_v"], vco["window_high_v"], pfd["reset_width_s"])
@@ -454,10 +474,10 @@ def main():
         log("no figure f_centre_b8_mhz, because the ring is stopped there")
     else:
         figures["f_centre_b8_mhz"] = centre / 1e6
-    if math.isnan(drift):
-        log("no figure vco_drift_pct, because no band has its foot and return at full swing")
+    if math.isnan(settle):
+        log("no figure vco_settle_pct, because no band has its top level at full swing")
     else:
-        figures["vco_drift_pct"] = drift * 100
+        figures["vco_settle_pct"] = settle * 100
 
     # the model and loop benches run this script too, so every figure carries its own prefix
     measure.print_figures({f"charac_{name}": value for name, value in figures.items()})

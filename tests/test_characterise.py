@@ -236,42 +236,20 @@ def test_filter_devices_read_from_the_netlist():
         characterise.filter_netlist_devices(text.replace(".ends lpf", ""))
 
 
-# tuning-curve timing and drift
-
-def test_drift_is_taken_out_in_either_direction():
-    times = [10e-9, 12e-9, 14e-9, 16e-9]
-    true = [1.70e9, 1.75e9, 1.80e9]
-    for rate in (2e15, -2e15):
-        measured = [f + rate * (time - times[0]) for f, time in zip(true + [true[0]], times)]
-        corrected, drift = cm.drift_corrected(times, measured)
-        assert corrected == pytest.approx(true, rel=1e-12)
-        assert drift == pytest.approx(abs(rate) * 6e-9 / 1.70e9, rel=1e-9)
-
-
-def test_drift_keeps_a_stopped_point_and_needs_both_ends():
-    times = [6e-9, 8e-9, 10e-9, 12e-9]
-    corrected, drift = cm.drift_corrected(times, [1.0e9, None, 1.2e9, 1.06e9])
-    assert corrected[1] is None
-    assert corrected[2] == pytest.approx(1.2e9 - 1e16 * 4e-9)
-    assert drift == pytest.approx(0.06)
-    for values in ([None, 1.1e9, 1.2e9, 1.06e9], [1.0e9, 1.1e9, 1.2e9, None]):
-        corrected, drift = cm.drift_corrected(times, values)
-        assert drift is None and corrected == values[:-1]
-    with pytest.raises(cm.MeasurementError):
-        cm.drift_corrected(times, [1.0e9, float("nan"), 1.2e9, 1.0e9])
-
+# tuning-curve timing
 
 def test_level_ends_follow_the_deck():
-    run = dict(characterise.VCO_RUN, points=7, hold=2.5e-9, first_hold=8e-9, return_hold=4e-9,
-               settle=20e-9, first_band=0, last_band=15)
+    run = dict(characterise.VCO_RUN, points=5, first_settle=30e-9, settle=20e-9, hold=3e-9,
+               low_hold=6e-9, low_levels=1, first_band=0, last_band=15)
     ends = characterise.vco_level_ends(run)
-    span = 8e-9 + 6 * 2.5e-9 + 4e-9
-    assert len(ends) == 16 and all(len(band) == 8 for band in ends)
-    assert ends[0][0] == pytest.approx(20e-9)
-    assert ends[0][6] == pytest.approx(20e-9 + 6 * 2.5e-9)
-    assert ends[0][-1] == pytest.approx(12e-9 + span)
-    assert ends[15][-1] == pytest.approx(12e-9 + 16 * span)
-    assert ends[1][0] - ends[0][-1] == pytest.approx(8e-9)
+    span = 20e-9 + 3 * 3e-9 + 6e-9
+    assert len(ends) == 16 and all(len(band) == 5 for band in ends)
+    assert ends[0][-1] == pytest.approx(30e-9)
+    assert ends[0][1] == pytest.approx(30e-9 + 3 * 3e-9)
+    assert ends[0][0] == pytest.approx(30e-9 + 3 * 3e-9 + 6e-9)
+    assert ends[1][-1] - ends[0][0] == pytest.approx(20e-9)
+    assert ends[15][0] == pytest.approx(characterise.vco_stop(run))
+    assert characterise.vco_stop(run) == pytest.approx(10e-9 + 16 * span)
 
 
 # ring modes and the usable part of a band
@@ -317,57 +295,64 @@ def test_full_swing_stretch_rejects_an_unknown_mode():
         cm.full_swing_stretch(["full", "fast"])
 
 
-def band_record(frequencies, swings, step=2e-12):
-    """Band 0 of a tuning run with each level at its own frequency and ring swing, 0 Hz for a
-    stopped ring, and its level ends."""
+def band_record(frequencies, swings, step=2e-12, settling=0.0):
+    """Band 0 of a tuning run with each level, lowest first, at its own frequency and ring swing,
+    0 Hz for a stopped ring, and its level ends. The top level rises by settling, as a share,
+    over the window before its reading."""
     ends = characterise.vco_level_ends(characterise.VCO_RUN)[0]
-    t = np.arange(0, ends[-1] + step, step)
-    level = np.searchsorted(ends, t).clip(0, len(ends) - 1)
-    frequency = np.asarray(frequencies)[level]
+    order = ends[::-1]
+    t = np.arange(0, max(ends) + step, step)
+    level = (len(ends) - 1 - np.searchsorted(order, t)).clip(0, len(ends) - 1)
+    frequency = np.asarray(frequencies, dtype=float)[level]
+    early = t <= ends[-1] - characterise.VCO_WINDOW
+    frequency = np.where(early, frequency * (1 - settling), frequency)
     phase = 2 * np.pi * np.cumsum(frequency) * step
     differential = np.where(frequency > 0, np.sin(phase), 0.3)
     swing = np.asarray(swings)[level]
     record = {"time": t, "v(outp)": 1.8 + 0.2 * differential, "v(outn)": 1.8 - 0.2 * differential,
-              "v(xvco.p1)": 1.2 + swing / 2 * differential, "v(vctrl)": 1.4 + 0.15 * (level % 7)}
+              "v(xvco.p1)": 1.2 + swing / 2 * differential, "v(vctrl)": 1.4 + 0.2 * level}
     return record, ends
 
 
 def test_band_keeps_only_its_full_swing_points():
-    frequencies = [1.50e9, 1.60e9, 1.70e9, 1.80e9, 3.5e9, 0.0, 0.0, 1.50e9]
-    swings = [0.75, 0.72, 0.68, 0.64, 0.30, 0.0, 0.0, 0.75]
-    entry, drift = characterise.characterise_band(*band_record(frequencies, swings), 15)
+    frequencies = [1.50e9, 1.60e9, 1.70e9, 3.5e9, 0.0]
+    swings = [0.75, 0.72, 0.68, 0.30, 0.0]
+    entry, settle = characterise.characterise_band(*band_record(frequencies, swings), 15)
     assert entry["band"] == 15 and entry["usable"]
-    assert entry["freq_hz"] == pytest.approx(frequencies[:4], rel=2e-3)
-    assert entry["vctrl_v"] == pytest.approx([1.4, 1.55, 1.7, 1.85], abs=1e-3)
-    assert [point["mode"] for point in entry["points"]] == ["full"] * 4 + ["small"] + ["stopped"] * 2
-    assert entry["points"][4]["freq_hz"] == pytest.approx(3.5e9, rel=2e-3)
-    assert entry["points"][5]["freq_hz"] is None
+    assert entry["freq_hz"] == pytest.approx(frequencies[:3], rel=2e-3)
+    assert entry["vctrl_v"] == pytest.approx([1.4, 1.6, 1.8], abs=1e-3)
+    assert [point["mode"] for point in entry["points"]] == ["full"] * 3 + ["small", "stopped"]
+    assert entry["points"][3]["freq_hz"] == pytest.approx(3.5e9, rel=2e-3)
+    assert entry["points"][4]["freq_hz"] is None
     assert entry["swing_min_v"] < 0.05
-    assert drift == pytest.approx(0.0, abs=2e-3)
+    assert settle is None
 
 
-def test_band_that_returns_in_another_mode_keeps_its_readings():
-    frequencies = [1.50e9, 1.60e9, 1.70e9, 1.80e9, 1.90e9, 2.0e9, 2.1e9, 4.5e9]
-    swings = [0.75, 0.72, 0.68, 0.64, 0.63, 0.62, 0.62, 0.1]
-    entry, drift = characterise.characterise_band(*band_record(frequencies, swings), 4)
-    assert drift is None
-    assert entry["freq_hz"] == pytest.approx(frequencies[:7], rel=2e-3)
+def test_band_reports_how_far_its_top_level_still_moved():
+    frequencies = [1.50e9, 1.55e9, 1.60e9, 1.65e9, 1.70e9]
+    entry, settle = characterise.characterise_band(*band_record(frequencies, [0.7] * 5), 2)
+    assert entry["usable"] and entry["freq_hz"] == pytest.approx(frequencies, rel=2e-3)
+    assert settle == pytest.approx(0.0, abs=2e-3)
+    entry, settle = characterise.characterise_band(
+        *band_record(frequencies, [0.7] * 5, settling=0.02), 2)
+    assert entry["freq_hz"][-1] == pytest.approx(1.70e9, rel=2e-3)
+    assert settle == pytest.approx(0.02, abs=3e-3)
 
 
 def test_band_that_runs_at_one_point_is_unusable():
-    frequencies = [0.0, 0.0, 0.0, 0.0, 0.0, 2.2e9, 0.0, 0.0]
-    swings = [0.0, 0.0, 0.0, 0.0, 0.0, 0.7, 0.0, 0.0]
-    entry, drift = characterise.characterise_band(*band_record(frequencies, swings), 0)
+    frequencies = [0.0, 0.0, 2.2e9, 0.0, 0.0]
+    swings = [0.0, 0.0, 0.7, 0.0, 0.0]
+    entry, settle = characterise.characterise_band(*band_record(frequencies, swings), 0)
     assert not entry["usable"] and entry["vctrl_v"] == [] and entry["freq_hz"] == []
-    assert drift is None
+    assert settle is None
 
 
 def test_band_record_without_its_ring_node_fails():
-    record, ends = band_record([1.5e9] * 8, [0.7] * 8)
+    record, ends = band_record([1.5e9] * 5, [0.7] * 5)
     del record["v(xvco.p1)"]
     with pytest.raises(cm.MeasurementError):
         characterise.characterise_band(record, ends, 3)
-    record, ends = band_record([1.5e9] * 8, [0.7] * 8)
+    record, ends = band_record([1.5e9] * 5, [0.7] * 5)
     with pytest.raises(cm.MeasurementError):
         characterise.characterise_band(record, [end + 40e-9 for end in ends], 3)
 
@@ -641,7 +626,7 @@ def test_vco_pushing_keeps_the_rails_apart(monkeypatch, tmp_path):
     # runs 0 to 3: avdd low, avdd high, vcore low, vcore high
     frequencies = {"charac_vco_push0.raw": 1.8e9, "charac_vco_push1.raw": 1.801e9,
                    "charac_vco_push2.raw": 1.8005e9, "charac_vco_push3.raw": 1.8e9}
-    tuning_end = characterise.vco_level_ends(characterise.VCO_RUN)[-1][-1]
+    tuning_end = characterise.vco_stop(characterise.VCO_RUN)
 
     def fake_read(workdir, name):
         if name == "charac_vco.raw":
@@ -666,7 +651,7 @@ def test_vco_pushing_without_its_last_run_fails(monkeypatch, tmp_path):
     class Result:
         text = "window_low_v = 1.36\nwindow_high_v = 2.25\n"
 
-    tuning_end = characterise.vco_level_ends(characterise.VCO_RUN)[-1][-1]
+    tuning_end = characterise.vco_stop(characterise.VCO_RUN)
 
     def fake_read(workdir, name):
         if name == "charac_vco_push3.raw":
