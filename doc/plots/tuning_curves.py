@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,7 +34,9 @@ def main(run_folder, output):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("oscillator frequency (MHz)")
-    axes.set_title("Tuning curves of the 16 bands, typ, schematic (vco bench)")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+    axes.set_title(f"Tuning curves of the 16 bands, typ, schematic (vco bench on {commit})")
     axes.legend(title="band", fontsize=7)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
