@@ -209,10 +209,11 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 
   * settledness: the window top over the last two reading spans of its settle
-  if fread[5] > 0
-    let settle_pct = abs(fread[4] - fread[5])/fread[4]*100
-  else
-    let settle_pct = 100
+  let settle_pct = 100
+  if fread[4] > 0
+    if fread[5] > 0
+      let settle_pct = abs(fread[4] - fread[5])/fread[4]*100
+    end
   end
   if settle_pct > $settlemax
     set settlemax = "$&settle_pct"
@@ -277,8 +278,10 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 
   * the next band runs faster, so its step starts from this band's top with a margin
-  let tmp = ftop*1.08
-  set fguess = "$&tmp"
+  if ftop > 0
+    let tmp = ftop*1.08
+    set fguess = "$&tmp"
+  end
   destroy all
 end
 
