@@ -731,13 +731,21 @@ PMOS switches driven through level shifters, and an off leg rests near vbase, be
 Only gates reach vctrl, so the oscillator draws no DC current from the filter in any band.
 
 The vco bench measures every band at five vctrl points from the window floor (the replica's low
-level plus an lv NMOS threshold) to the pump ceiling (avdd - 0.25 V). Each point runs 10 ns from
-its own operating point, its frequency is read over four cycles from 5 ns and its swing from 7 to
-10 ns. The start-up kick holds 20 uA into one ring node at the operating point, because the
-balanced point of some bands was not found without it, and the bench withholds every figure when
-the tail or vring reference filter starts more than 0.1 mV off its dc value. Its figures below
-come from the schematic with estimated wire loads, run by ``signoff sim signoff/lindrel.toml vco
---corner CORNER -j 1`` on the netlist of this revision. The gain spread counts the segments that a
+level plus an lv NMOS threshold) to the pump ceiling (avdd - 0.25 V). Each band is one transient
+from its own operating point at the pump ceiling. It settles there for 32 ns and then steps down
+the window, 1 ns a step, holding 6, 6, 7 and 8 ns at the lower points. The window is walked
+downwards because the raised copy of vctrl falls through its follower but rises only on its
+2.5 uA source, about 10 mV/ns, and the lowest points hold longest because that copy moves there.
+Each point's frequency comes from the rising zero crossings of the differential output in the
+last 2.5 ns of its hold, interpolated between time points, and its swing, gate voltages and tail
+level from the same span. A point with fewer than two rising edges there counts as a stopped ring,
+with no swing, and fails. The time step is a fiftieth of the shortest period met in the band, and
+the band is run again when the step was too long. The start-up kick holds 20 uA into one ring node
+at the operating point, because the balanced point of some bands was not found without it, and
+the bench withholds every figure when a band finds no operating point or its tail or vring
+reference filter starts more than 0.1 mV off its dc value. Its figures below come from the
+schematic with estimated wire loads, run by ``signoff sim signoff/lindrel.toml vco --corner
+CORNER`` on commit add1035. The gain spread counts the segments that a
 channel can lock in, inside 1558 to 1856 MHz and within half a step of the band's centre. The band
 reach is the least reach above or below a band's centre, less half the step to its neighbours.
 Only points of at least 0.6 V swing count for the range ends, the overlap and the reach, because

@@ -127,6 +127,20 @@ Operating points at the slow and cold crossing (open)
    lv models at tt and every other model at the crossing. The lv devices around xrq (the replica
    loads and band switches) are the next place to look. The deck is unchanged.
 
+Tuning points read before the ring settled
+   The vco bench read each point 5 to 8 ns after its own operating point, while vcasc, vring and
+   vbp still settled (18, 33 and 54 ns after a band step, typ), and read up to 9% off. Each band
+   now runs one transient from its operating point at the window top, settles 32 ns there and
+   steps down the window, because the raised copy of vctrl falls through its follower but rises
+   only on its 2.5 uA source, about 10 mV/ns. The characterisation steps down the same way.
+
+Reference filters displaced by the ring's start (open)
+   A ring started from rest lifts vbn by 8 mV and the vring string by up to 70 mV, and their
+   65 kHz filters take microseconds to return. Band 8 at the window centre fell from 1877 MHz at
+   30 ns to 1760 MHz at 1.15 us, 1706 MHz with both filters held at dc for 25 ns, and band 7 at the
+   window top left full swing near 100 ns and ran at 62 MHz to 1.5 us (ring and bias alone, typ).
+   The benches read within 60 ns of the start, so their curves lie above the settled ring.
+
 Reset deck stopping at the release of vctrl_dis
    The standalone reset deck stopped with a time step too small at the instant vctrl_dis was
    released (78.125 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop
