@@ -28,8 +28,10 @@ signoff:
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
+# signoff sim exits 1 on a missed row, and the plot still draws that run; a run without its figures
+# stops the plot script
 plots:
-	signoff sim $(CONFIG) vco --corner typ
+	-signoff sim $(CONFIG) vco --corner typ
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/lindrel.sim.vco/spec/vco/typ doc/tuning_curves.png
 
 clean:
