@@ -745,8 +745,8 @@ at the operating point, because the balanced point of some bands was not found w
 the bench withholds every figure when a band finds no operating point or its tail or vring
 reference filter starts more than 0.1 mV off its dc value. Its figures below come from the
 schematic with estimated wire loads, run by ``signoff sim signoff/lindrel.toml vco --corner
-CORNER`` on commit add1035. The gain spread counts the segments that a
-channel can lock in, inside 1558 to 1856 MHz and within half a step of the band's centre. The band
+CORNER``. The gain spread counts the segments that a channel can lock in, inside 1558 to
+1856 MHz and within half a step of the band's centre. The band
 reach is the least reach above or below a band's centre, less half the step to its neighbours.
 Only points of at least 0.6 V swing count for the range ends, the overlap and the reach, because
 the ring tap reaches vco_buffer halved, and 0.6 V keeps its pair fully switched (4.6 V_T at 85 C)
@@ -760,81 +760,79 @@ with a margin of 2, so div2 and the divider's first CML cell get their full swin
      - slow
      - fast
    * - lowest full-swing point of band 0 (osc_low, at most 1520 MHz)
-     - 1190.5 MHz
-     - 1074.6 MHz
-     - 1366.5 MHz
+     - 1190.2 MHz
+     - 1063.6 MHz
+     - 1383.0 MHz
    * - highest full-swing point of band 15 (osc_high, at least 1900 MHz)
-     - 2561.9 MHz
-     - 1983.6 MHz
-     - 3373.7 MHz
+     - 2781.6 MHz
+     - 2162.0 MHz
+     - none, missed
    * - least overlap of neighbours (osc_overlap, at least 15 MHz)
-     - 60.2 MHz
-     - 33.0 MHz
-     - 29.3 MHz
+     - 58.6 MHz
+     - 16.8 MHz
+     - missed
    * - least swing (vco_swing_min, at least 0.6 V)
-     - 0.700 V
-     - 0.770 V
-     - 0.564 V, missed
+     - 0.684 V
+     - 0 V, missed
+     - 0 V, missed
    * - fine-tune gain where channels lock
-     - 173 to 254 MHz/V
-     - 102 to 246 MHz/V
-     - 104 to 271 MHz/V
+     - 118 to 252 MHz/V
+     - 113 to 185 MHz/V
+     - 102 to 15843 MHz/V
    * - gain spread (vco_gain_spread, at most 2)
-     - 1.47
-     - 2.40, missed
-     - 2.60, missed
+     - 2.13, missed
+     - 1.64
+     - 155.8, missed
    * - band reach margin (vco_band_reach, at least 0)
-     - 6.1 MHz
-     - 12.2 MHz
-     - -194.8 MHz, missed
+     - 22.0 MHz
+     - 6.3 MHz
+     - missed
    * - largest lv gate voltage, every band and point (vco_gate_stress, at most 1.65 V)
-     - 1.52 V
-     - 1.55 V
-     - 1.52 V
+     - 1.51 V
+     - 1.49 V
+     - 1.56 V
    * - window, floor to ceiling
      - 1.36 to 2.25 V
      - 1.35 to 2.13 V
      - 1.38 to 2.38 V
    * - avdd current, band 8 at the window centre
-     - 4.06 mA
-     - 4.04 mA
-     - 4.08 mA
-   * - last cycle before 9 ns against the reading, worst point (settle_max_pct)
-     - 4.3%
-     - 4.2%
-     - 6.8%
-   * - bench time on one core, machine shared
-     - 18.3 min
-     - 14.1 min
-     - 24.6 min
+     - 3.95 mA
+     - 3.85 mA
+     - 4.00 mA
+   * - largest move of a band's top reading over the 2.5 ns before it (settle_max_pct)
+     - 0.23%
+     - 0.17%
+     - 100%, a top that stopped
+   * - bench CPU time (cpu_s)
+     - 355 s
+     - 309 s
+     - 862 s
 
-The slow and cold crossing (ss, -40 C, 2.375 V and 1.14 V) was run as ``signoff sim
-signoff/lindrel.toml vco --corner slow --at temp=-40 -j 1``. Of its first 36 band and vctrl
-points, two stopped at the initial time point (the replica and string HBTs named) and seven
-started from the fallback operating point with the reference filters 48 to 61 mV off, so the bench
-withholds its figures and the run was stopped. The settled points read 1329 MHz in band 0 at the
-window floor and up to 2045 MHz in band 6.
+The typ column comes from ``make plots`` on 19864c1, the slow and fast columns from add1035, with
+the same deck. At slow band 1 at the window floor has fewer than two rising edges in its span,
+while ring node p1 swings 0.85 V, so it counts as stopped, and every other point runs at full
+swing. At fast only bands 0 to 2 keep full swing at every point. Band 3 starts at 2677 MHz at the
+window top and runs at 5148 MHz with 0.29 V one point down, band 4 never runs, bands 5 and 6 stop
+further down, and bands 9 to 15 run at 2.6 to 4.5 GHz with 0.49 to 0.66 V, below 0.6 V at their
+upper points. Started from each point's own operating point, the former bench read every fast band
+at full swing but 10 to 15, so the state that the ring holds at fast follows its history. The
+fast bench's time grows with the 4 to 5 GHz small-swing modes, whose time step is a fiftieth of
+their period.
 
-At slow the top of band 15 is 1983.6 MHz, which meets osc_high on the schematic but keeps only
-4% of the 20% above 1900 MHz that extraction is expected to take.
+The bench reads the ring once the bias that a band step moves has settled, but not the 65 kHz
+reference filters, which the ring's start from rest displaces and which return over microseconds.
+Run by hand on the bench's netlist at typ, band 8 at the window centre read 1877 MHz at 30 ns,
+1760 MHz at 1.15 us and still falling, and 1706 MHz once both filters had been held at their dc
+values for 25 ns. Band 7 at the window top left full swing about 100 ns after its start and ran
+at 62 MHz to 1.5 us. The table therefore gives the ring some tens of nanoseconds after its start,
+up to about 9% above its settled frequency, and the settling stays listed as open.
 
-At fast the bands spread to 3.6 GHz, and in bands 10 to 15 the swing falls below 0.6 V near the
-top of the window, to 0.56 V in band 15. Band 15 keeps full swing at its two lowest points only,
-so osc_high at fast reads its second point (3373.7 MHz at 0.604 V), while its top point runs at
-3646.6 MHz with 0.567 V. Those points drop out of the reach of band 15, which is why the reach is
-missed there. No channel locks in those bands.
-
-The ring has not settled when its frequency is read. The bench compares the last whole cycle
-before 9 ns with its four-cycle reading, and the worst point differs by the settle figure in the
-table, with the top bands reading low and band 0 high. A 40 ns run of band 15 at the window centre
-at typ (the bench's netlist and kick, outside the bench) read 2462.5 MHz from 5 ns, 2699.6 MHz
-from 20 ns and 2681.6 MHz from 35 ns, while the swing fell from 0.81 to 0.71 V and vbp from 0.68
-to 0.65 V, so the top bands read up to about 9% below their settled frequency. The readings
-therefore depend on how each point starts. Band 15 at the pump ceiling at typ reads 2572.11 MHz in
-this bench with the former kick, as in the former 12 ns bench (2572.12 MHz), and 2561.87 MHz with
-the 20 uA kick, and every point moved by at most 10.3 MHz or 0.46% at typ and 12.8 MHz or 0.67% at
-slow between the two benches, apart from the one slow point that the former bench read on an
-unsettled bias. The table keeps the bench's readings, and the settling is listed as open.
+The holds were checked at typ by doubling the settle and every hold (48 ns, then 12, 12, 14 and
+16 ns) on bands 0, 5, 8, 12 and 15, with the deck of 208cf59, which reads as this one. The top
+points moved by -0.68 to +0.48% and the lower points by +0.06 to -0.66%, the floor always lowest,
+-0.47 to -0.66%. The longer run reads each floor about 43 ns later, over which the reference
+filters' return alone lowers band 8 by about 0.3% (0.135 MHz a nanosecond at its window centre),
+so the readings do not depend on the holds to better than about 0.4%.
 
 The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
 
@@ -848,13 +846,13 @@ The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
      - 2.027
      - 2.250
    * - band 7 at typ (MHz)
-     - 1666.3
-     - 1715.5
-     - 1767.2
-     - 1819.1
-     - 1849.2
+     - 1699.4
+     - 1750.2
+     - 1804.3
+     - 1856.5
+     - 1889.0
 
-The plot comes from the typ vco bench of the clean-clone run on a764518 (schematic), drawn by
+The plot comes from the typ vco bench of ``make plots`` on 19864c1 (schematic), drawn by
 doc/plots/tuning_curves.py.
 
 .. image:: tuning_curves.png
@@ -1396,16 +1394,17 @@ fails, or a figure that cannot be measured, stops the script with a non-zero exi
      - Measurement
    * - ``vco.bands``
      - All 16 bands in one transient, the bias block feeding the ring and 60 fF loading each
-       output. Each band climbs seven vctrl levels from ``window_low_v`` to ``window_high_v``,
-       2.3 ns a level after 6 ns at the foot, and returns to the foot for 2.6 ns. The frequency
-       comes from the rising edges of the last 2.1 ns of each level. The return shows how far
-       the ring's own bias drifted inside the band, and that drift, taken as linear in time, is
-       removed from every level. ``swing_min_v`` is the least peak-to-peak swing of ring node
+       output. Each band starts at ``window_high_v`` and settles there for 21 ns (32 ns for
+       band 0, which starts from a ring at rest), then steps down five levels to
+       ``window_low_v``, 3.5 ns a level and 6.5 ns at the floor, where the raised copy of vctrl
+       moves most. The frequency comes from the rising edges of the last 2 ns of each level,
+       with no drift removed. ``swing_min_v`` is the least peak-to-peak swing of ring node
        ``p1``. Every level is kept under ``points`` with its mode: full swing (at least 0.6 V on
        ``p1``), small swing, or stopped (fewer than two rising edges, frequency null). The curve
        in ``vctrl_v`` and ``freq_hz`` holds the band's longest stretch of full-swing levels, and
        a band with fewer than two has ``usable`` false and empty lists, which the model runs as a
-       stopped ring. The drift is not removed where the foot or its return is not at full swing.
+       stopped ring. The top level's move over the 2 ns before its reading is printed as
+       ``charac_vco_settle_pct``, the largest over the bands.
    * - ``window_low_v``, ``window_high_v``
      - The replica's low level plus the threshold of an lv NMOS at 10 uA, and avdd - 0.25 V.
    * - ``precharge_v``
@@ -1542,15 +1541,20 @@ From the charac bench (``signoff sim signoff/lindrel.toml charac --corner CORNER
      - 507 s
      - 550 s
 
-The ring's cascode bias
-settles over tens of nanoseconds after a band change, so the absolute frequencies carry a few
-percent of error: band 8 at the window centre reads 1860 MHz in the tuning run and 1818 MHz
-16 ns after its own operating point, still rising (typ). At slow the divider's pushed edges
-disagree with its nominal edge, which comes first after the power-up ramp and had not settled
+The tuning figures in the table came from a run that removed a drift from each band. With each
+band read after its settle at the window top and no drift removed (model bench, typ, ``signoff
+sim`` on add1035 with no mismatch samples), the bands span 1205 to 2853 MHz, band 8 reads
+1902 MHz at the window centre, the least swing is 0.68 V, every point runs at full swing, and the
+top levels still move by up to 0.34% over the 2 ns before their reading, as the raised copy of
+vctrl climbs back after each band's jump to the top and the reference filters return from the
+run's start (see the vco bench above). The tuning run took 225 s of CPU there, and the whole
+characterisation 385 s.
+
+At slow the divider's pushed edges disagree with its nominal edge, which comes first after the power-up ramp and had not settled
 (1438 ps nominal against 1355 ps at +25 mV and 1417 ps at -25 mV), so the slow divider figures
 are not trusted yet. At fast bands 12 to 15 run at 6.4 to 6.8 GHz with 0.40 to 0.46 V of swing across the whole
 window, a small-swing mode of the ring rather than its full-swing oscillation, which is also
-why the drift inside a band reads 73% there.
+why the drift inside a band read 73% there.
 
 The pump figures come from the PFD driving the pump into the filter, after merging the final
 PFD (early from Q_N) and the repaired pump, at commit a0f75b6 on schematic netlists with

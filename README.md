@@ -38,13 +38,13 @@ choice, so they have no fast figure.
 | lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
 | lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
 | lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 3.43 / 9.88 (both missed) / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
-| osc_low | at most 1520 MHz | 1190.5 / 1074.6 / 1366.5 MHz | vco bench |
-| osc_high | at least 1900 MHz | 2561.9 / 1983.6 / 3373.7 MHz | vco bench, full-swing points only |
-| osc_overlap | at least 15 MHz | 60.2 / 33.0 / 29.3 MHz | vco bench, full-swing points only |
-| vco_swing_min (own row) | at least 0.6 V | 0.700 / 0.770 / 0.564 V, missed at fast | vco bench |
-| vco_gain_spread (own row) | at most 2 | 1.47 / 2.40 / 2.60, missed at slow and fast | vco bench |
-| vco_band_reach (own row) | at least 0 MHz | 6.1 / 12.2 / -194.8 MHz, missed at fast | vco bench |
-| vco_gate_stress (own row) | at most 1.65 V | 1.521 / 1.551 / 1.522 V | vco bench |
+| osc_low | at most 1520 MHz | 1190.2 / 1063.6 / 1383.0 MHz | vco bench, settled readings (typ on 19864c1, slow and fast on add1035) |
+| osc_high | at least 1900 MHz | 2781.6 / 2162.0 MHz / missed at fast, where band 15 stays below 0.6 V | vco bench, full-swing points only, as osc_low |
+| osc_overlap | at least 15 MHz | 58.6 / 16.8 MHz / missed at fast, where bands 4 and 5 have no full-swing point | vco bench, full-swing points only, as osc_low |
+| vco_swing_min (own row) | at least 0.6 V | 0.684 V / missed at slow and fast, where points stop or leave full swing | vco bench, as osc_low |
+| vco_gain_spread (own row) | at most 2 | 2.13 / 1.64 / 155.8, missed at typ and fast | vco bench, as osc_low |
+| vco_band_reach (own row) | at least 0 MHz | 22.0 / 6.3 MHz / missed at fast | vco bench, as osc_low |
+| vco_gate_stress (own row) | at most 1.65 V | 1.508 / 1.486 / 1.564 V | vco bench, as osc_low |
 | reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.747 V, missed at fast, where the held pump drives vctrl to 2.54 V | reset bench by `signoff sim` (typ and slow on the branch of the pull-down, fast on 7eaf633) |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
@@ -67,18 +67,20 @@ choice, so they have no fast figure.
 | logic_reset, unknown output bits | 0 | 0 | logic bench, Icarus |
 | spur, bw_low, bw_high, peaking, relock, ripple rows | as specified | see below and the pending list; the characterisation stops at fast | model bench |
 
-The model rows read as follows (model bench by `signoff sim` on b2bec4c, every figure from the
-model with parameters characterised on the schematic at the corner):
+The model rows read as follows, every figure from the model with parameters characterised on the
+schematic at the corner. The typ column comes from the model bench by `signoff sim` on add1035,
+whose tuning run reads each band after it settles at the window top (no mismatch samples); the
+slow column from the model bench on b2bec4c, whose tuning run still removed a drift.
 
 | Row | typ | slow |
 |---|---|---|
-| spur | -41.6 dBc | -35.6 dBc, 129 channels without lock |
-| bw_low, bw_high | 0.64, 2.33 MHz | 0, 3.80 MHz |
-| peaking | 2.96 dB | 1.48 dB |
-| ripple_avdd, ripple_vcore | 463, 18.0 ps | 1552, 26.7 ps |
-| relock | 5.03 us | 30.0 us |
-| cold start | 30.8 us | 64.1 us |
-| CPU a channel | 0.09 s | 0.25 s |
+| spur | -39.3 dBc | -35.6 dBc, 129 channels without lock |
+| bw_low, bw_high | 1.69, 2.61 MHz | 0, 3.80 MHz |
+| peaking | 1.52 dB | 1.48 dB |
+| ripple_avdd, ripple_vcore | 493, 18.0 ps | 1552, 26.7 ps |
+| relock | 4.84 us | 30.0 us |
+| cold start | 30.7 us | 64.1 us |
+| CPU a channel | 0.04 s | 0.25 s |
 
 At slow the characterised bands 13 and 14 leave a gap from 1786 to 1855 MHz, so the channels
 from 902 MHz up find no lock. At fast the characterisation stops at the pump deck's operating
