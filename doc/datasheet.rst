@@ -740,7 +740,9 @@ Each point's frequency comes from the rising zero crossings of the differential 
 last 2.5 ns of its hold, interpolated between time points, and its swing, gate voltages and tail
 level from the same span. A point with fewer than two rising edges there counts as a stopped ring,
 with no swing, and fails. The time step is a fiftieth of the shortest period met in the band, and
-the band is run again when the step was too long. The start-up kick holds 20 uA into one ring node
+the band is run again when the step was too long. A time step of the ring and its bias costs about
+3.4 ms of CPU at typ (band 8 at the window centre, 3.7 Newton iterations a step), so a band of
+59 ns costs 15 to 30 s. The start-up kick holds 20 uA into one ring node
 at the operating point, because the balanced point of some bands was not found without it, and
 the bench withholds every figure when a band finds no operating point or its tail or vring
 reference filter starts more than 0.1 mV off its dc value. Its figures below come from the
