@@ -175,7 +175,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
       let wbegin = wend - readspan
       let inside = rising * (ta ge wbegin) * (tb le wend)
-      let count = mean(inside)*length(inside)
+      let count = floor(mean(inside)*length(inside) + 0.5)
       let fread[k] = 0
       if count >= 2
         let first = vecmin(tcross*inside + (1 - inside))
