@@ -825,9 +825,10 @@ The bench reads the ring once the bias that a band step moves has settled, but n
 reference filters, which the ring's start from rest displaces and which return over microseconds.
 Run by hand on the bench's netlist at typ, band 8 at the window centre read 1877 MHz at 30 ns,
 1760 MHz at 1.15 us and still falling, and 1706 MHz once both filters had been held at their dc
-values for 25 ns. Band 7 at the window top left full swing about 100 ns after its start and ran
-at 62 MHz to 1.5 us. The table therefore gives the ring some tens of nanoseconds after its start,
-up to about 9% above its settled frequency, and the settling stays listed as open.
+values for 25 ns. From 50 ns to 1.45 us band 7 at the window centre fell from 1806 to 1696 MHz and
+band 15 at the window top from 2748 to 2515 MHz (20 ps steps), both still falling. Band 7 at the
+window top left full swing about 100 ns after its start and ran at 62 MHz to 1.5 us. The table therefore gives the ring some tens of nanoseconds after its start,
+about 9% or more above its settled frequency, and the settling stays listed as open.
 
 The holds were checked at typ by doubling the settle and every hold (48 ns, then 12, 12, 14 and
 16 ns) on bands 0, 5, 8, 12 and 15, with the deck of 208cf59, which reads as this one. The top

@@ -136,10 +136,10 @@ Tuning points read before the ring settled
 
 Reference filters displaced by the ring's start (open)
    A ring started from rest lifts vbn by 8 mV and the vring string by up to 70 mV, and their
-   65 kHz filters take microseconds to return. Band 8 at the window centre fell from 1877 MHz at
-   30 ns to 1760 MHz at 1.15 us, or to 1706 MHz once switches had held both filters at dc for 25 ns,
-   and band 7 at the window top left full swing near 100 ns and ran at 62 MHz (vco bench netlist
-   by hand, typ). The benches read within 60 ns of a start, up to about 9% above the settled ring.
+   65 kHz filters take microseconds to return. From 50 ns to 1.45 us band 7 at the window centre
+   fell by 6.1% and band 15 at the top by 8.5%, still falling, band 7 at the top left full swing
+   near 100 ns and ran at 62 MHz, and band 8 settled 9% low once switches had held both filters at
+   dc (bench netlist by hand, typ). The benches read within 60 ns of a start, above that state.
 
 Reset deck stopping at the release of vctrl_dis
    The standalone reset deck stopped with a time step too small at the instant vctrl_dis was
