@@ -775,16 +775,16 @@ with a margin of 2, so div2 and the divider's first CML cell get their full swin
      - missed
    * - least swing (vco_swing_min, at least 0.6 V)
      - 0.684 V
-     - 0 V, missed
+     - 0.745 V
      - 0 V, missed
    * - fine-tune gain where channels lock
      - 118 to 252 MHz/V
      - 113 to 185 MHz/V
-     - 102 to 15843 MHz/V
+     - 102 to 25164 MHz/V
    * - gain spread (vco_gain_spread, at most 2)
      - 2.13, missed
      - 1.64
-     - 155.8, missed
+     - 247.5, missed
    * - band reach margin (vco_band_reach, at least 0)
      - 22.0 MHz
      - 6.3 MHz
@@ -792,7 +792,7 @@ with a margin of 2, so div2 and the divider's first CML cell get their full swin
    * - largest lv gate voltage, every band and point (vco_gate_stress, at most 1.65 V)
      - 1.51 V
      - 1.49 V
-     - 1.56 V
+     - 1.57 V
    * - window, floor to ceiling
      - 1.36 to 2.25 V
      - 1.35 to 2.13 V
@@ -804,21 +804,20 @@ with a margin of 2, so div2 and the divider's first CML cell get their full swin
    * - largest move of a band's top reading over the 2.5 ns before it (settle_max_pct)
      - 0.23%
      - 0.17%
-     - 100%, a top that stopped
+     - 27.7%
    * - bench CPU time (cpu_s)
-     - 355 s
-     - 309 s
-     - 862 s
+     - 377 s
+     - 270 s
+     - 864 s
 
-The typ column comes from ``make plots`` on 19864c1, the slow and fast columns from add1035, with
-the same deck. At slow band 1 at the window floor has fewer than two rising edges in its span,
-while ring node p1 swings 0.85 V, so it counts as stopped, and every other point runs at full
-swing. At fast only bands 0 to 2 keep full swing at every point. Band 3 starts at 2677 MHz at the
-window top and runs at 5148 MHz with 0.29 V one point down, band 4 never runs, bands 5 and 6 stop
-further down, and bands 9 to 15 run at 2.6 to 4.5 GHz with 0.49 to 0.66 V, below 0.6 V at their
-upper points. Started from each point's own operating point, the former bench read every fast band
-at full swing but 10 to 15, so the state that the ring holds at fast follows its history. The
-fast bench's time grows with the 4 to 5 GHz small-swing modes, whose time step is a fiftieth of
+The typ column comes from ``make plots`` on 68a9919, the slow and fast columns from 95c580e, with
+the same deck. At typ and slow every point runs at full swing. At fast bands 0 to 2, 7 and 8 keep
+full swing at every point. Band 3 starts at 2677 MHz at the window top and runs at 5148 MHz with
+0.29 V one point down, band 4 runs at 6268 MHz with 0.12 V at the top, bands 3 to 6 stop further
+down, and bands 9 to 15 run at 2.6 to 4.5 GHz with 0.49 to 0.66 V, below 0.6 V at their upper
+points. Started from each point's own operating point, the former bench read every fast band at
+full swing but 10 to 15, so the state that the ring holds at fast follows its history. The fast
+bench's time grows with the 4 to 6 GHz small-swing modes, whose time step is a fiftieth of
 their period.
 
 The bench reads the ring once the bias that a band step moves has settled, but not the 65 kHz
@@ -855,7 +854,7 @@ The loop's channel at 1736.6 MHz lies nearest the centre of band 7 at typ:
      - 1856.5
      - 1889.0
 
-The plot comes from the typ vco bench of ``make plots`` on 19864c1 (schematic), drawn by
+The plot comes from the typ vco bench of ``make plots`` on 68a9919 (schematic), drawn by
 doc/plots/tuning_curves.py.
 
 .. image:: tuning_curves.png

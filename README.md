@@ -38,13 +38,13 @@ choice, so they have no fast figure.
 | lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
 | lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
 | lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 3.43 / 9.88 (both missed) / no figure | loop bench, ten-cycle runs of the clean-clone run on bf76bd2 |
-| osc_low | at most 1520 MHz | 1190.2 / 1063.6 / 1383.0 MHz | vco bench, settled readings (typ on 19864c1, slow and fast on add1035) |
+| osc_low | at most 1520 MHz | 1190.2 / 1063.6 / 1383.0 MHz | vco bench, settled readings (typ by make plots on 68a9919, slow and fast on 95c580e) |
 | osc_high | at least 1900 MHz | 2781.6 / 2162.0 MHz / missed at fast, where band 15 stays below 0.6 V | vco bench, full-swing points only, as osc_low |
 | osc_overlap | at least 15 MHz | 58.6 / 16.8 MHz / missed at fast, where bands 4 and 5 have no full-swing point | vco bench, full-swing points only, as osc_low |
-| vco_swing_min (own row) | at least 0.6 V | 0.684 V / missed at slow and fast, where points stop or leave full swing | vco bench, as osc_low |
-| vco_gain_spread (own row) | at most 2 | 2.13 / 1.64 / 155.8, missed at typ and fast | vco bench, as osc_low |
+| vco_swing_min (own row) | at least 0.6 V | 0.684 / 0.745 V / missed at fast, where points stop or leave full swing | vco bench, as osc_low |
+| vco_gain_spread (own row) | at most 2 | 2.13 / 1.64 / 247.5, missed at typ and fast | vco bench, as osc_low |
 | vco_band_reach (own row) | at least 0 MHz | 22.0 / 6.3 MHz / missed at fast | vco bench, as osc_low |
-| vco_gate_stress (own row) | at most 1.65 V | 1.508 / 1.486 / 1.564 V | vco bench, as osc_low |
+| vco_gate_stress (own row) | at most 1.65 V | 1.508 / 1.486 / 1.566 V | vco bench, as osc_low |
 | reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.747 V, missed at fast, where the held pump drives vctrl to 2.54 V | reset bench by `signoff sim` (typ and slow on the branch of the pull-down, fast on 7eaf633) |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
