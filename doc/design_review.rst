@@ -213,3 +213,73 @@ and the measured figures. Five findings held, numbered after the cases on the lo
        model_agreement is the larger of the two errors.
      - row model_agreement. The model's step response exists (model harness), but the loop bench
        does not run the comparison yet, so the row stands in the pending list.
+
+Findings on the design after the loop closed at typ and slow
+------------------------------------------------------------
+
+The design was read again after the loop had closed at typ and slow, with short decks of the
+ring's own (DC sweeps of one cell, the ring broken at one base for AC, a band step at fixed
+vctrl) and one run of the logic around the model. The plan was revised from those findings and
+read once more by hand. The findings below are those on the ring and on the cost of the
+sign-off run. The others, on standby, wake, the pump's start and the supplies, come with the
+standby bench and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The ring's differential loop gain passes 0 degrees at about 45 MHz with a gain of 10
+       (fast, band 8, broken at one base), through the base coupling network. An AC-coupled
+       inverting ring can run there as a multivibrator, a candidate cause of the ring whose
+       outputs stay 0.5 V apart at fast.
+     - blocker
+     - The loop gain at any 0 degree crossing below the ring mode must stay under 0.5, or the
+       crossing must go, for instance by a DC path from each output to the next base that keeps
+       the low-frequency loop inverting.
+     - own row ring_low_loop_gain (ring bench, every corner, bands 0, 3, 8 and 15 at both
+       window ends).
+   * - 20
+     - The common-mode loop passes 0 degrees at 0.5 GHz with a gain of 3.5 to 4.3 (fast, bands
+       8 and 15), through the shared tail, cascode and vring nodes.
+     - major
+     - The common-mode loop gain at any 0 degree crossing must stay under 0.5, for instance
+       through separate tails or a common-mode load that does not follow the tail node.
+     - own row ring_cm_loop_gain (ring bench, as above).
+   * - 21
+     - After a band step at typ, vbp, vring and vcasc settle with time constants of 54, 33 and
+       18 ns. The vco bench read each point 5 to 8 ns after its operating point, so its figures
+       and the tuning curves that the model and the loop bench use were 4 to 9% off.
+     - major
+     - The frequency must come within 0.1% of its final value 20 ns after a band step, and the
+       tuning curves are read only after the band has settled, with no drift correction.
+     - own row ring_settle_ns, and the vco bench and the characterisation's tuning run, which
+       now settle each band at the window top in one continuing transient a band.
+   * - 31
+     - The small-signal checks hold at the balanced point or after a step, so a ring can meet
+       them and still keep a small-swing limit cycle (loop gain 4.9 to 6.9 at 5.9 to 7.3 GHz),
+       and the histories tried were not the ones the product gives the ring.
+     - major
+     - The broken ring driven at its zero-phase frequency must return at least 1.1 times its
+       input from 50 mV to 80% of full swing, and the ring must reach one mode within 0.5% from
+       a start from rest, a bisection jump of band search, a precharge of vctrl from vss and a
+       wake.
+     - own rows ring_small_signal_growth and ring_history_spread_pct (ring bench), and
+       ``make ring-sweep``, which runs the settle and history checks over every band and both
+       window ends.
+   * - 34
+     - The sign-off run's CPU budget of 200 CPU-minutes did not add up. The loop bench alone
+       was estimated at about 250 CPU-minutes for three corners, and reading the vco bench after
+       a 60 ns settle would multiply its cost.
+     - major
+     - A CPU budget a bench, one continuing transient a band in the vco bench, and the full
+       history sweep as a make target outside CI. The loop estimate came from ngspice's
+       analysis times, which are wall-clock; the loop bench measures 83 CPU-minutes for three
+       corners with the fast corner stopped at its band choice.
+     - every bench prints its CPU seconds a run (cpu_s), ``make signoff`` tabulates them, and
+       ``.ci/run`` prints CI's wall and CPU time.
