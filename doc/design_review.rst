@@ -259,7 +259,9 @@ standby bench and stand in ``signoff/pending``.
      - The frequency must come within 0.1% of its final value 20 ns after a band step, and the
        tuning curves are read only after the band has settled, with no drift correction.
      - own row ring_settle_ns, and the vco bench and the characterisation's tuning run, which
-       now settle each band at the window top in one continuing transient a band.
+       now settle each band at the window top in one continuing transient a band. The slow
+       drift of the reference filters after a start from rest is not settled in either, and
+       stands in the pending list (vco_settling).
    * - 31
      - The small-signal checks hold at the balanced point or after a step, so a ring can meet
        them and still keep a small-swing limit cycle (loop gain 4.9 to 6.9 at 5.9 to 7.3 GHz),
