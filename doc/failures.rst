@@ -141,6 +141,47 @@ Reference filters displaced by the ring's start (open)
    near 100 ns and ran at 62 MHz, and band 8 settled 9% low once switches had held both filters at
    dc (bench netlist by hand, typ). The benches read within 60 ns of a start, above that state.
 
+Ring redesign for one mode (open, not taken)
+   A redesign on a branch (ring-design, 3ae363f) hung each base on an rppd divider from the
+   previous output (10.5 kohm over 110 kohm, 0.91 of the output), beside the 54 fF coupling, so
+   the loop stays inverting to dc. The low crossing (9.5 at typ, 16.8 at fast, 17.0 at slow and
+   -40 C) was gone at every corner (broken-ring AC deck, bands 0, 8 and 15). With the other
+   changes below the bands moved, so it was not taken (see the open note after them).
+
+Common-mode loop through the cascode bias (open, not taken)
+   In the same redesign the common-mode loop read 22 at 0.71 GHz (fast, band 15), with vcasc
+   moving 3.5 times the drive through the cascode gates and its 3 um diode at 50 uA. 2 pF on
+   vcasc raised it to 64, and 5 pF with a 12 um diode at 200 uA removed the crossing. Crossings
+   at 7 to 10 GHz stayed, up to 0.99 at fast, against 0.5 (broken-ring AC deck).
+
+Replica loop slow after a band change (open, not taken)
+   With 2.4 pF on vbp a step from band 7 to 8 read 6.4% low 5 ns after the step and vbp settled
+   over about 50 ns (band-step deck, typ). With 0.6 pF it read 0.5% low at 5 ns and vbp settled
+   in about 8 ns, with no ringing at typ and fast. Band 7 to 8 then settled in 19.5, 17.9 and
+   18.7 ns at typ, slow and fast, and in 27.7 ns at slow and -40 C.
+
+Tail bias moved by the ring's own start (open)
+   At start the tails' average level rises, and their gates' channel charge lifts vbn by about
+   10 mV within 1 ns (typ), which the 9.6 pF, 260 kohm filter returns only over microseconds.
+   Band 8 read 1813 MHz with vbn free and 1445 MHz with vbn held at its dc value (band-step deck,
+   typ), so every tuning reading taken within microseconds of an operating point runs fast. 101 pF
+   on vbn cut the lift to about 1 mV, but behind 26 kohm 33 of 80 points at typ had no operating
+   point, and behind 260 kohm the remaining 3% decays over about 26 us.
+
+Bands after the ring redesign (open, not taken)
+   On the redesign, with the tail legs grown by 13% and 9% to restore the range, the vco bench
+   read bands of 985 to 2591 MHz at typ with band 0 tuning only 37 MHz, an overlap of -38.3 MHz,
+   a gain spread of 2.80 and a reach of -29.5 MHz. At fast band 15 ran at 4.0 to 4.6 GHz below
+   0.6 V (least swing 0.418 V), and at slow the bench stopped at its fine-tune gain run (vco
+   bench on 3ae363f). The base fine-tune devices and band legs need sizing with the new tail.
+
+Small-swing limit cycle after the ring redesign (open)
+   The broken ring driven at its zero-phase frequency returned 2.97, 1.63, 0.86 and 0.57 times
+   drives of 50, 100, 200 and 320 mV a side (slow and -40 C, band 8, window floor) and 2.60,
+   1.52, 0.84 and 0.55 (fast, band 15, pump ceiling) on the redesign, where the present ring reads
+   4.77, 2.82, 1.55 and 1.01 at the crossing, so both hold a small-swing cycle at 4 to 5 GHz
+   (broken-ring transient deck).
+
 Reset deck stopping at the release of vctrl_dis
    The standalone reset deck stopped with a time step too small at the instant vctrl_dis was
    released (78.125 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop
