@@ -45,7 +45,8 @@ xwindow_load window_q window_qn 0 window logic logic 0 sg13g2_dfrbp_1
 set filetype=binary
 set noaskquit
 
-let stop = 3n + cycles * period
+* the last charge window closes 3 ns before the next reference edge, so the run ends 0.2 ns after it
+let stop = cycles * period + 0.2n
 tran 5p $&stop 0 40p
 write charac_cp.raw i(vmeter) v(vctrl)
 .endc

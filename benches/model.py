@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -120,12 +121,17 @@ def coldstart_us(model, f_vco):
     return block["record_us"] - block["start_us"] + end / model.f_ref * 1e6, True
 
 
+def own_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"]) / "model"
     workdir.mkdir(parents=True, exist_ok=True)
     began = time.time()
 
-    began_cpu = harness.child_seconds()
+    began_cpu, began_own = harness.child_seconds(), own_seconds()
     source, _ = parameters(workdir)
     figures = {"charac_cpu_s": harness.child_seconds() - began_cpu}
     model = harness.Model(source, workdir)
@@ -151,6 +157,10 @@ def main():
     figures["coldstart_unfinished"] = sum(not item[1] for item in colds)
 
     figures["model_cpu_s"] = model.cpu_s
+    figures["model_build_cpu_s"] = model.build_cpu_s
+    for mode in ("sweep", "ripple", "relock", "coldstart"):
+        figures[f"model_{mode}_cpu_s"] = model.cpu_by_mode.get(mode, 0.0)
+    figures["cpu_s"] = harness.child_seconds() + own_seconds() - began_cpu - began_own
     figures["bench_minutes"] = (time.time() - began) / 60
 
     print("model figures: every figure below comes from the real-number model in Verilator, with "

@@ -311,12 +311,16 @@ class Model:
         self.f_ref = self.records["f_ref_hz"][0]
         self.params_file = self.workdir / "params.txt"
         write_records(self.records, self.params_file)
+        before = child_seconds()
         self.binary = Path(binary).resolve() if binary else build(self.workdir)
+        self.build_cpu_s = child_seconds() - before
         self.cpu_s = 0.0
+        self.cpu_by_mode = {}
 
     def _run(self, name, mode, **arguments):
         lines, used = run(self.binary, self.workdir, name, self.params_file, mode, **arguments)
         self.cpu_s += used
+        self.cpu_by_mode[mode] = self.cpu_by_mode.get(mode, 0.0) + used
         return parse(lines), used
 
     def code(self, f_vco_hz):

@@ -401,3 +401,13 @@ def test_step_response_faster_with_twice_the_gain(event_model, tmp_path):
     double = harness.step_response(steeper(base, 2.0), 1736.6e6, 4, 1, 1e-9, 60,
                                    tmp_path / "double", binary=event_model)
     assert event_zero_crossing(double) < 0.8 * event_zero_crossing(single)
+
+
+def test_model_cpu_by_mode(event_model, tmp_path):
+    model = harness.Model(json.loads(STANDIN.read_text()), tmp_path, binary=event_model)
+    assert model.build_cpu_s == pytest.approx(0.0, abs=0.05)
+    model.step(1736.6e6, 1e-9, 4, band=4, scale=1)
+    model.step(1736.6e6, 1e-9, 4, band=4, scale=1, name="second")
+    assert set(model.cpu_by_mode) == {"step"}
+    assert model.cpu_by_mode["step"] > 0
+    assert model.cpu_by_mode["step"] == pytest.approx(model.cpu_s)
