@@ -1033,6 +1033,26 @@ Shorter pushing runs (not taken)
    The vcore pushing stays below 0.001 MHz/V in every window, because vcore reaches the ring
    only through the static band and enable logic of its bias block.
 
+Longer time step in the pump runs (not taken)
+   Between its pulses the pump run is held to its 40 ps step limit. At 100 ps a run took about
+   10% less CPU, but its net charges moved by up to 1.4 fC (-2.59 against -3.51 fC at -80 ps,
+   scale 0 at 1.3 V) and 0.85 fC at scale 3, so the currents would move by several percent
+   (pump deck run by hand on the typ netlist of 2bf8bdf). The limit stays at 40 ps.
+
+Pump runs in one ngspice process (not taken)
+   A pump deck that runs its next search point after alterparam and reset, in place of a new
+   process, read the same three charges to 0.0001 fC as a run of its own (scale 3, 2.0 V), but
+   the reset cost as much as reading the netlist afresh: 34.2 s for the two runs against 15.1
+   and 17.7 s apart (pump deck run by hand on the typ netlist of 2bf8bdf, on a loaded machine).
+   Each search point keeps its own process.
+
+PFD operating point without gmin stepping (not taken)
+   Each of the PFD deck's 24 runs finds its operating point by dynamic gmin stepping after
+   Newton fails, about a third of a bisection run's iterations. With gmin stepping skipped
+   the deck took 46 s in place of 32 s, and with 400 Newton iterations allowed first it still
+   fell back to gmin stepping and took 39 s, each reading the same parameters (PFD deck run
+   by hand on the typ netlist of 2bf8bdf). The deck keeps the default operating point.
+
 Gap between bands 13 and 14 at slow (open)
    The tuning run at slow reads band 13 at 1695 to 1786 MHz and band 14 at 1855 to 1979 MHz,
    and the channels from 902.0 MHz up fall between them. Run from the operating point with
