@@ -1035,9 +1035,9 @@ Shorter pushing runs (not taken)
 
 Longer time step in the pump runs (not taken)
    Between its pulses the pump run is held to its 40 ps step limit. At 100 ps a run took about
-   10% less CPU, but its net charges moved by up to 1.4 fC (-2.59 against -3.51 fC at -80 ps,
-   scale 0 at 1.3 V) and 0.85 fC at scale 3, so the currents would move by several percent
-   (pump deck run by hand on the typ netlist of 2bf8bdf). The limit stays at 40 ps.
+   10% less CPU, but its net charges moved by up to 1.4 fC (1.56 against 2.99 fC at zero skew,
+   scale 0 at 1.3 V), so the early slope read 52 uA against 81 uA (pump deck run by hand on the
+   typ netlist of 2bf8bdf). The limit stays at 40 ps.
 
 Pump runs in one ngspice process (not taken)
    A pump deck that runs its next search point after alterparam and reset, in place of a new
@@ -1048,10 +1048,17 @@ Pump runs in one ngspice process (not taken)
 
 PFD operating point without gmin stepping (not taken)
    Each of the PFD deck's 24 runs finds its operating point by dynamic gmin stepping after
-   Newton fails, about a third of a bisection run's iterations. With gmin stepping skipped
-   the deck took 46 s in place of 32 s, and with 400 Newton iterations allowed first it still
-   fell back to gmin stepping and took 39 s, each reading the same parameters (PFD deck run
-   by hand on the typ netlist of 2bf8bdf). The deck keeps the default operating point.
+   Newton fails. Skipping gmin stepping took 46 s in place of 32 s, 400 Newton iterations still
+   fell back to it at 39 s, and skipping Newton (noopiter) cut the iterations by 8.7% but not
+   the CPU (34.2 against 33.4 s run after each other), all reading the same parameters (PFD deck
+   run by hand on the typ netlist of 2bf8bdf). The deck keeps the default operating point.
+
+Shorter sampler decision runs (not taken)
+   Each bisection run of the PFD deck lasts 2.5 ns after its dtc edge. Near the decision the
+   sampler output settled 0.99 ns after the later of the two edges at typ, against 0.74 ns away
+   from it, and with 0.6 ns the deck read 1 at both ends of its bracket. A 1.2 ns run read the
+   same parameters at typ, but leaves the slow corner's metastable decisions too little margin,
+   so the runs keep 2.5 ns (PFD deck run by hand on the typ netlist of 2bf8bdf).
 
 Gap between bands 13 and 14 at slow (open)
    The tuning run at slow reads band 13 at 1695 to 1786 MHz and band 14 at 1855 to 1979 MHz,
