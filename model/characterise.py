@@ -50,12 +50,18 @@ def log(text):
     print(f"characterise: {text}", file=sys.stderr, flush=True)
 
 
+# cpu seconds of each deck, summed over its runs
+DECK_CPU = {}
+
+
 def run_deck(block, values, workdir, expect):
     text = (ROOT / "benches" / f"charac_{block}.sp").read_text()
     body = cm.fill_deck(text, values)
     began, began_cpu = time.time(), cpu_seconds()
     result = spice.run(body, f"charac_{block}", workdir, expect=expect)
-    log(f"{block}: {time.time() - began:.0f} s, {cpu_seconds() - began_cpu:.0f} s of cpu")
+    used = cpu_seconds() - began_cpu
+    DECK_CPU[block] = DECK_CPU.get(block, 0.0) + used
+    log(f"{block}: {time.time() - began:.0f} s, {used:.0f} s of cpu")
     return result
 
 
@@ -469,6 +475,7 @@ def main():
         "lpf_r_kohm": parameters["lpf"]["r_ohm"] / 1e3,
         "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime,
     }
+    figures.update({f"{block}_cpu_s": used for block, used in DECK_CPU.items()})
     centre = centre_band["points"][VCO_RUN["points"] // 2]["freq_hz"]
     if centre is None:
         log("no figure f_centre_b8_mhz, because the ring is stopped there")

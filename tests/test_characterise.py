@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -669,3 +670,18 @@ def test_vco_pushing_without_its_last_run_fails(monkeypatch, tmp_path):
          "usable": True, "points": [{"mode": "full"}] * 2}, 0.01))
     with pytest.raises(spice.RawFileError):
         characterise.characterise_vco(tmp_path)
+
+
+def test_run_deck_adds_up_cpu_by_deck(monkeypatch, tmp_path):
+    def burn(body, name, workdir, expect=None):
+        subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.2\n"
+                        "while time.process_time() < end: pass"], check=True)
+        return None
+    monkeypatch.setattr(characterise.spice, "run", burn)
+    monkeypatch.setattr(characterise, "DECK_CPU", {})
+    characterise.run_deck("cp", {"vstart": 1.5}, tmp_path, [])
+    once = characterise.DECK_CPU["cp"]
+    characterise.run_deck("cp", {"vstart": 1.6}, tmp_path, [])
+    assert set(characterise.DECK_CPU) == {"cp"}
+    assert once >= 0.15
+    assert characterise.DECK_CPU["cp"] >= once + 0.15
