@@ -1089,6 +1089,33 @@ Shorter pushing runs (not taken)
    The vcore pushing stays below 0.001 MHz/V in every window, because vcore reaches the ring
    only through the static band and enable logic of its bias block.
 
+Longer time step in the pump runs (not taken)
+   Between its pulses the pump run is held to its 40 ps step limit. At 100 ps a run took about
+   10% less CPU, but its net charges moved by up to 1.4 fC (1.56 against 2.99 fC at zero skew,
+   scale 0 at 1.3 V), so the early slope read 52 uA against 81 uA (pump deck run by hand on the
+   typ netlist of 2bf8bdf). The limit stays at 40 ps.
+
+Pump runs in one ngspice process (not taken)
+   A pump deck that runs its next search point after alterparam and reset, in place of a new
+   process, read the same three charges to 0.0001 fC as a run of its own (scale 3, 2.0 V), but
+   the reset cost as much as reading the netlist afresh: 34.2 s for the two runs against 15.1
+   and 17.7 s apart (pump deck run by hand on the typ netlist of 2bf8bdf, on a loaded machine).
+   Each search point keeps its own process.
+
+PFD operating point without gmin stepping (not taken)
+   Each of the PFD deck's 24 runs finds its operating point by dynamic gmin stepping after
+   Newton fails. Skipping gmin stepping took 46 s in place of 32 s, 400 Newton iterations still
+   fell back to it at 39 s, and skipping Newton (noopiter) cut the iterations by 8.7% but not
+   the CPU (34.2 against 33.4 s run after each other), all reading the same parameters (PFD deck
+   run by hand on the typ netlist of 2bf8bdf). The deck keeps the default operating point.
+
+Shorter sampler decision runs (not taken)
+   Each bisection run of the PFD deck lasts 2.5 ns after its dtc edge. Near the decision the
+   sampler output settled 0.99 ns after the later of the two edges at typ, against 0.74 ns away
+   from it, and with 0.6 ns the deck read 1 at both ends of its bracket. A 1.2 ns run read the
+   same parameters at typ, but leaves the slow corner's metastable decisions too little margin,
+   so the runs keep 2.5 ns (PFD deck run by hand on the typ netlist of 2bf8bdf).
+
 Gap between bands 13 and 14 at slow (open)
    The tuning run at slow reads band 13 at 1695 to 1786 MHz and band 14 at 1855 to 1979 MHz,
    and the channels from 902.0 MHz up fall between them. Run from the operating point with

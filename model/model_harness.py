@@ -179,9 +179,11 @@ def build(workdir):
     """Compile the model and its bench with Verilator into workdir, returning the binary."""
     workdir = Path(workdir)
     binary = workdir / "obj" / "model_bench"
+    # one unsplit source compiles in about a quarter less CPU than the per-class files, and runs
+    # the same
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--timescale", "1fs/1fs", "--top-module", "model_bench", "-o", "model_bench",
-               "-Mdir", str(workdir / "obj"), "-j", "1"] + sources()
+               "-Mdir", str(workdir / "obj"), "-j", "1", "--output-split", "0"] + sources()
     workdir.mkdir(parents=True, exist_ok=True)
     log = workdir / "verilator.log"
     with open(log, "w") as stream:
@@ -311,12 +313,16 @@ class Model:
         self.f_ref = self.records["f_ref_hz"][0]
         self.params_file = self.workdir / "params.txt"
         write_records(self.records, self.params_file)
+        before = child_seconds()
         self.binary = Path(binary).resolve() if binary else build(self.workdir)
+        self.build_cpu_s = child_seconds() - before
         self.cpu_s = 0.0
+        self.cpu_by_mode = {}
 
     def _run(self, name, mode, **arguments):
         lines, used = run(self.binary, self.workdir, name, self.params_file, mode, **arguments)
         self.cpu_s += used
+        self.cpu_by_mode[mode] = self.cpu_by_mode.get(mode, 0.0) + used
         return parse(lines), used
 
     def code(self, f_vco_hz):
