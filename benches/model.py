@@ -162,7 +162,6 @@ def main():
         figures[f"model_{mode}_cpu_s"] = model.cpu_by_mode.get(mode, 0.0)
     figures["cpu_s"] = harness.child_seconds() + own_seconds() - began_cpu - began_own
     figures["bench_minutes"] = (time.time() - began) / 60
-    figures["cpu_s"] = harness.child_seconds() + sum(os.times()[:2])
 
     print("model figures: every figure below comes from the real-number model in Verilator, with "
           "parameters characterised through this corner's netlist, not from a "
