@@ -47,6 +47,11 @@ let tin = 0
 * Each run starts at rest and measures the first edge. The slope node and every
 * switched plate are back at rest before each edge, and the code-step runs below
 * check the periodic case against these values.
+* Each run ends 0.3 ns after the previous code's edge, about 75 steps of the code, and a run
+* without an edge is repeated to the full 3.8 ns, so the static delays are those of full runs.
+let tlong = 3.8e-9
+let tstop = tlong
+let missing = 0
 let code = 0
 while code < 256
   let l7 = $vsup * (floor(code / 128) % 2)
@@ -65,7 +70,8 @@ while code < 256
   alter @vc2[pulse] = [ $&l2 $&l2 0 50p 50p 1u 2u ]
   alter @vc1[pulse] = [ $&l1 $&l1 0 50p 50p 1u 2u ]
   alter @vc0[pulse] = [ $&l0 $&l0 0 50p 50p 1u 2u ]
-  tran 1p 3.8n 0 10p
+  tran 1p $&tstop 0 10p
+  let dly = -1
   meas tran dly trig v(in) val=$vhalf rise=1 targ v(out) val=$vhalf rise=1
   meas tran tedge when v(in)=$vhalf rise=1
   set dval = "$&dly"
@@ -73,9 +79,17 @@ while code < 256
   set tranplot = $curplot
   setplot const
   destroy $tranplot
-  let delays[code] = $dval
-  let tin = $tval
-  let code = code + 1
+  if ($dval < 0) and (tstop < tlong)
+    let tstop = tlong
+  else
+    if $dval < 0
+      let missing = missing + 1
+    end
+    let delays[code] = $dval
+    let tin = $tval
+    let tstop = tin + $dval + 0.3e-9
+    let code = code + 1
+  end
 end
 
 * range and end-point nonlinearity
@@ -197,6 +211,10 @@ setplot const
 destroy $tranplot
 
 let rangeps = rng * 1e12
+if missing > 0
+  echo "Error: $&missing codes gave no edge within 3.8 ns"
+  let rangeps = 0
+end
 let lsbps = lsb * 1e12
 let delay0ps = d0 * 1e12
 let inlps = inl * 1e12
