@@ -1,7 +1,9 @@
 divider: ratio sequence 24 to 29 changed every output cycle, d2s duty, output delay
 
 .param fin=1.9e9
-.param tstop={60n + 26*27/fin}
+* four start-up cycles, then each of the 20 entries of the ratio ring once (25 output edges, the
+* last near 340 ns at typ), ending short of the 31 input periods that would ask for a 26th edge
+.param tstop={60n + 546/fin}
 
 * supplies, the divider on its own sources so its currents read directly
 vdd avdd 0 {vdd}
@@ -118,8 +120,12 @@ xb0 p0 pa0 vcore_logic 0 sg13g2_buf_1
 .tran 5p {tstop} 0 {0.02/fin}
 
 .control
-run
 set noaskquit
+set num_threads=1
+
+* the operating point fails Newton and both gmin searches and is found by source stepping
+option noopiter gminsteps=0
+run
 
 * input period and thresholds
 let vdiff = v(inp) - v(inn)
@@ -172,7 +178,7 @@ while j lt nedge - 1
   let checked = checked + 1
   let j = j + 1
 end
-if checked lt 12
+if checked lt 20
   let errs = 999
 end
 if devcount lt 1
