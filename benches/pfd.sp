@@ -39,6 +39,11 @@ xpump avdd logic 0 up dn 0 logic logic 0 0 ib vctrl cp
 
 .control
 set noaskquit
+set num_threads=1
+
+* Every operating point of this deck fails Newton and both gmin searches and is found by source
+* stepping, so the search starts there, which saves about 2 s of CPU an operating point.
+option noopiter gminsteps=0
 
 * pulses, current and trim delay
 tran 5p 52n
@@ -70,14 +75,15 @@ echo "window_settle_ps = $&window_settle_ps"
 * pump charge near zero phase error, to show there is no dead zone
 meas tran charge_zero integ i(vpump_meter) from=17n to=32n
 set charge_zero = "$&charge_zero"
+* the two skewed runs time no edge, so they take the pfd_cp bench's 20 ps step
 alterparam skew = 50p
 reset
-tran 5p 32n
+tran 5p 32n 0 20p
 meas tran charge_late integ i(vpump_meter) from=17n to=32n
 set charge_late = "$&charge_late"
 alterparam skew = -50p
 reset
-tran 5p 32n
+tran 5p 32n 0 20p
 meas tran charge_early integ i(vpump_meter) from=17n to=32n
 let zero_charge_fc = -1e15 * $charge_zero
 let pump_gain_ua = 1e6 * (charge_early - $charge_late) / 100p
@@ -85,14 +91,16 @@ echo "zero_charge_fc = $&zero_charge_fc"
 echo "pump_gain_ua = $&pump_gain_ua"
 
 * sampler decision point at code 128, by bisection on the skew
-set low = -500e-12
-set high = 500e-12
-repeat 10
+* The bracket of +-125 ps keeps the former +-500 ps search's 0.98 ps grid in two fewer runs. An
+* offset outside it reads about 125 ps, well past the row's limit.
+set low = -125e-12
+set high = 125e-12
+repeat 8
   let trial = ($low + $high) / 2
   set trial = "$&trial"
   alterparam skew = $trial
   reset
-  tran 5p 5.5n
+  tran 5p 4n
   let decision = v(early)[length(v(early)) - 1]
   if decision > 0.6
     set low = "$trial"
@@ -106,11 +114,13 @@ echo "offset_ps = $&offset_ps"
 echo "offset_abs_ps = $&offset_abs_ps"
 
 * lock window edge on either side, by bisection on the skew with en up before the first edge
+* The bracket of 225 to 825 ps keeps the 9.4 ps grid of a search from 0 to 1.2 ns in one run fewer
+* a side, and an edge outside it reads beyond the row's 300 to 800 ps.
 alterparam en_rise = 0.5n
 foreach sign 1 -1
-  set low = 0
-  set high = 1.2e-9
-  repeat 7
+  set low = 225e-12
+  set high = 825e-12
+  repeat 6
     let magnitude = ($low + $high) / 2
     let trial = $sign * magnitude
     set magnitude = "$&magnitude"
