@@ -75,8 +75,9 @@ set noaskquit
 set num_threads=1
 
 * a 10 ps limit put the time points on a grid that met an edge within rounding, and the tiny step
-* there stopped the run at the replica HBT, so the limit is 17 ps, which keeps the grid off every edge
-tran 17p $&tstop 0 17p
+* there stopped the run at the replica HBT; after an edge the steps grow from a tenth of the limit,
+* so the points lie on (k + 0.5) limits past it, and 25 ps keeps every edge 2.5 ps or more off them
+tran 25p $&tstop 0 25p
 
 * every lv device of the ring, gate against drain and against source
 let worst = 0*time

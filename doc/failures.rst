@@ -769,6 +769,19 @@ Sampler trim step at fast (open)
    slow), so the narrower driver was not taken in. The settling deck's start at slow must hold
    before it is tried again.
 
+Coarser step in the pfd bench's timing run (not taken)
+   With the step limited to 10 ps in place of 5 ps, the first run stopped with a time step too
+   small at the fourth edge (48.875 ns), where the points met the edge on their grid, as in the
+   reset deck. With 20 ps the reset width moved by 2.3 ps and the window settling by 9.8 ps, and
+   with 40 ps by 5.7 and 38 ps (pfd bench, typ, trial decks). The run keeps 5 ps, and only the
+   two charge runs, which time no edge, take 20 ps.
+
+Trim delay read on the first edge (not taken)
+   To end the pfd bench's first run at 36 ns in place of 52 ns, the trim delays were read on
+   the first three edges. The first edge after the operating point came late: 345 ps at code 0
+   against 226 ps on the third edge, and 489 ps at code 128 against 439 ps on the second (pfd
+   bench, typ, trial decks). The run keeps its four edges with code 128 on the first two.
+
 Characterisation
 ----------------
 
