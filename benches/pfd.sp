@@ -1,6 +1,6 @@
 pfd bench: reset width, sampler offset, trim delay, enable and lock window
 
-.param skew=0 en_rise=8n
+.param skew=0 en_rise=8n first=2n
 
 vcore vcore 0 {vcore}
 vlogic logic 0 {vcore}
@@ -10,8 +10,8 @@ ven en 0 pwl(0 0 {en_rise} 0 {en_rise+0.1n} {vcore})
 
 * stimulus
 * pulse widths stay off the half period, because ngspice stalled on that breakpoint
-vref_source ref_source 0 pulse(0 {vcore} 2n 80p 80p 7.5n 15.625n)
-vdiv_source div_source 0 pulse(0 {vcore} {2n+skew} 80p 80p 7.5n 15.625n)
+vref_source ref_source 0 pulse(0 {vcore} {first} 80p 80p 7.5n 15.625n)
+vdiv_source div_source 0 pulse(0 {vcore} {first+skew} 80p 80p 7.5n 15.625n)
 rref_source ref_source ref_pad 100
 rdiv_source div_source div_pad 100
 xref_driver ref ref_pad logic 0 sg13g2_buf_1
@@ -37,13 +37,14 @@ vcentre centre 0 {0.74*vdd}
 vpump_meter centre vctrl 0
 xpump avdd logic 0 up dn 0 logic logic 0 0 ib vctrl cp
 
+* Every operating point goes straight to source stepping, which found them at typ only after
+* Newton and both gmin searches had failed, at a cost of about 2 s of CPU each. The option sits
+* in the netlist because reset restores the netlist's options.
+.options noopiter gminsteps=0
+
 .control
 set noaskquit
 set num_threads=1
-
-* Every operating point of this deck fails Newton and both gmin searches and is found by source
-* stepping, so the search starts there, which saves about 2 s of CPU an operating point.
-option noopiter gminsteps=0
 
 * pulses, current and trim delay
 tran 5p 52n
@@ -93,6 +94,8 @@ echo "pump_gain_ua = $&pump_gain_ua"
 * sampler decision point at code 128, by bisection on the skew
 * The bracket of +-125 ps keeps the former +-500 ps search's 0.98 ps grid in two fewer runs. An
 * offset outside it reads about 125 ps, well past the row's limit.
+* The deck rests at its operating point until the first edge, so these runs take it at 0.5 ns.
+alterparam first = 0.5n
 set low = -125e-12
 set high = 125e-12
 repeat 8
@@ -100,7 +103,7 @@ repeat 8
   set trial = "$&trial"
   alterparam skew = $trial
   reset
-  tran 5p 4n
+  tran 5p 2.5n
   let decision = v(early)[length(v(early)) - 1]
   if decision > 0.6
     set low = "$trial"
@@ -116,6 +119,7 @@ echo "offset_abs_ps = $&offset_abs_ps"
 * lock window edge on either side, by bisection on the skew with en up before the first edge
 * The bracket of 225 to 825 ps keeps the 9.4 ps grid of a search from 0 to 1.2 ns in one run fewer
 * a side, and an edge outside it reads beyond the row's 300 to 800 ps.
+alterparam first = 2n
 alterparam en_rise = 0.5n
 foreach sign 1 -1
   set low = 225e-12
