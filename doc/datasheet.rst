@@ -922,39 +922,40 @@ prints the largest value in each phase and names the device that gave the larges
      - 1.747 V (missed)
    * - device and time of the largest
      - ring_bias xvf, vctrl to its drain, at the reset (625 ns)
-     - cell 1 xra, vraised to p1, 3.3 ns after the reset (628 ns)
+     - cell 3 xra, vraised to n3, 3.3 ns after the reset (628 ns)
      - ring_bias xvf, vctrl to its drain, at the reset (625 ns)
    * - start-up, precharge
-     - 1.368 V, 1.345 V
-     - 1.405 V, 1.463 V
-     - 1.322 V, 1.382 V
+     - 1.369 V, 1.345 V
+     - 1.405 V, 1.462 V
+     - 1.323 V, 1.382 V
    * - window, reset, RING after the release
-     - 1.610 V, 1.610 V, 1.387 V
+     - 1.610 V, 1.610 V, 1.388 V
      - 1.492 V, 1.642 V, 1.412 V
-     - 1.747 V, 1.747 V, 1.428 V
+     - 1.747 V, 1.747 V, 1.430 V
    * - highest vctrl
      - 2.431 V
      - 2.315 V
      - 2.539 V
    * - vring before the precharge, ring swing at p1
-     - 1.554 V, 0.744 V
+     - 1.555 V, 0.739 V
      - 1.596 V, 0.935 V
-     - 1.498 V, 0.304 V
+     - 1.498 V, 0.302 V
    * - vring and vctrl at the end of the reset
      - 0.3 mV, 26 mV
      - 17 mV, 34 mV
      - 0.0 mV, 19 mV
 
 The figures come from the schematic with estimated wire loads, run by ``signoff sim
-signoff/lindrel.toml reset --corner CORNER -j 1``; the typ and slow columns come from the branch
-that added the pull-down, and the fast column from the clean-clone run on dab356b, with the same
-ring_bias and deck. At fast the ring swung only 0.30 V with vctrl at vss, and the pump held on
+signoff/lindrel.toml reset --corner CORNER -j 1`` on a78a46a, with the 25 ps step. The runs with
+the former 17 ps step read the largest voltage 0.03 mV lower at typ, 0.12 mV lower at slow (cell
+1 xra, vraised to p1) and the same at fast to 1 mV, and every phase within 0.5 mV at typ and
+slow. At fast the ring swung only 0.30 V with vctrl at vss, and the pump held on
 drives vctrl to 2.54 V, so the window itself reads 1.747 V on the vctrl follower, just before the
 reset, and the row is missed there. At typ the pump held on drives vctrl to 2.43 V, above the
 2.25 V ceiling of the window, and the largest voltage is then the vctrl follower's gate against
 its drain, which xvk holds near 0.8 V. The reset adds nothing above that, because the pull-down
 takes vctrl away before the ring outputs fall. At slow the reset reads 1.642 V, 8 mV under the
-limit, from the vraised active resistor of the first cell, because vraised lags the ring outputs
+limit, from the vraised active resistor of a ring cell, because vraised lags the ring outputs
 for a few nanoseconds as vring falls.
 
 Because the integrating capacitor starts charged, the discharge switch holds vctrl somewhat above

@@ -21,7 +21,7 @@ def control_block(bench):
     text = (ROOT / "benches" / bench).read_text()
     start = text.index(".control")
     end = text.index(".endc") + len(".endc")
-    return text[start:end]
+    return text[start:end].replace("$ROOT", str(ROOT))
 
 
 def run_deck(tmp_path, circuit, bench):
