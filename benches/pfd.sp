@@ -92,9 +92,9 @@ echo "zero_charge_fc = $&zero_charge_fc"
 echo "pump_gain_ua = $&pump_gain_ua"
 
 * sampler decision point at code 128, by bisection on the skew
-* The bracket of +-125 ps keeps the former +-500 ps search's 0.98 ps grid in two fewer runs. An
-* offset outside it reads about 125 ps, well past the row's limit.
-* The deck rests at its operating point until the first edge, so these runs take it at 0.5 ns.
+* The bracket of +-125 ps gives the 0.98 ps grid of a +-500 ps search in two runs fewer, and an
+* offset outside it reads about 125 ps, past the row's limit. The deck rests at its operating
+* point until the first edge, so these runs place that edge at 0.5 ns.
 alterparam first = 0.5n
 set low = -125e-12
 set high = 125e-12
@@ -117,7 +117,7 @@ echo "offset_ps = $&offset_ps"
 echo "offset_abs_ps = $&offset_abs_ps"
 
 * lock window edge on either side, by bisection on the skew with en up before the first edge
-* The bracket of 225 to 825 ps keeps the 9.4 ps grid of a search from 0 to 1.2 ns in one run fewer
+* The bracket of 225 to 825 ps gives the 9.4 ps grid of a search from 0 to 1.2 ns in one run fewer
 * a side, and an edge outside it reads beyond the row's 300 to 800 ps.
 alterparam first = 2n
 alterparam en_rise = 0.5n
