@@ -119,9 +119,6 @@ xb0 p0 pa0 vcore_logic 0 sg13g2_buf_1
 
 .tran 5p {tstop} 0 {0.02/fin}
 
-* the operating point fails Newton and both gmin searches at typ and is found by source stepping
-.options noopiter gminsteps=0
-
 .control
 set noaskquit
 set num_threads=1

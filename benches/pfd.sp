@@ -37,11 +37,6 @@ vcentre centre 0 {0.74*vdd}
 vpump_meter centre vctrl 0
 xpump avdd logic 0 up dn 0 logic logic 0 0 ib vctrl cp
 
-* Every operating point goes straight to source stepping, which found them at typ only after
-* Newton and both gmin searches had failed, at a cost of about 2 s of CPU each. The option sits
-* in the netlist because reset restores the netlist's options.
-.options noopiter gminsteps=0
-
 .control
 set noaskquit
 set num_threads=1

@@ -34,14 +34,8 @@ xfilter vctrl 0 lpf
 xearly_load early_q early_qn 0 early logic logic 0 sg13g2_dfrbp_1
 xwindow_load window_q window_qn 0 window logic logic 0 sg13g2_dfrbp_1
 
-* Every operating point goes straight to source stepping, which found them at typ only after
-* Newton and both gmin searches had failed, at a cost of about 4 s of CPU each. The option sits
-* in the netlist because reset restores the netlist's options.
-.options noopiter gminsteps=0
-
 .control
 set noaskquit
-set num_threads=1
 
 * net pump charge of the third comparison at two skews, then one secant step, at the lowest and highest scale
 foreach code 0 3
