@@ -948,8 +948,8 @@ prints the largest value in each phase and names the device that gave the larges
 The figures come from the schematic with estimated wire loads, run by ``signoff sim
 signoff/lindrel.toml reset --corner CORNER -j 1`` on a78a46a, with the 25 ps step. The runs with
 the former 17 ps step read the largest voltage 0.03 mV lower at typ, 0.12 mV lower at slow (cell
-1 xra, vraised to p1) and the same at fast to 1 mV, and every phase within 0.5 mV at typ and
-slow. At fast the ring swung only 0.30 V with vctrl at vss, and the pump held on
+1 xra, vraised to p1) and 0.24 mV higher at fast, and every phase within 0.5 mV at typ and slow
+and within 1.7 mV at fast. At fast the ring swung only 0.30 V with vctrl at vss, and the pump held on
 drives vctrl to 2.54 V, so the window itself reads 1.747 V on the vctrl follower, just before the
 reset, and the row is missed there. At typ the pump held on drives vctrl to 2.43 V, above the
 2.25 V ceiling of the window, and the largest voltage is then the vctrl follower's gate against

@@ -776,6 +776,13 @@ Coarser step in the pfd bench's timing run (not taken)
    with 40 ps by 5.7 and 38 ps (pfd bench, typ, trial decks). The run keeps 5 ps, and only the
    two charge runs, which time no edge, take 20 ps.
 
+Operating points by source stepping alone (not taken)
+   At typ each operating point of the pfd and pfd_cp benches fails Newton and both gmin searches
+   before source stepping finds it, about 2.6 s of CPU against 1.2 s with source stepping alone
+   (pfd bench, typ, operating-point decks). With noopiter and gminsteps=0 every pfd row read as
+   before at typ and slow, but at fast source stepping failed at the first operating point, which
+   dynamic gmin stepping finds (pfd bench, fast). The decks keep the default search.
+
 Trim delay read on the first edge (not taken)
    To end the pfd bench's first run at 36 ns in place of 52 ns, the trim delays were read on
    the first three edges. The first edge after the operating point came late: 345 ps at code 0
