@@ -47,7 +47,7 @@ let tin = 0
 * Each run starts at rest and measures the first edge. The slope node and every
 * switched plate are back at rest before each edge, and the code-step runs below
 * check the periodic case against these values.
-* Each run ends 0.3 ns after the previous code's edge, about 75 steps of the code, and a run
+* Each run ends 0.3 ns after the previous code's edge, about 75 code steps later, and a run
 * without an edge is repeated to the full 3.8 ns, so the static delays are those of full runs.
 let tlong = 3.8e-9
 let tstop = tlong
