@@ -905,9 +905,12 @@ as when a reset from the top of the window is released at once, because from emp
 would need about a microsecond more to reach the ceiling. The pump's up current only builds up
 about 150 ns after pump_en, so the pump phase is 24 cycles long. A kick of 200 uA for 100 ps into
 one ring node 30 ns after each rise of ring_en starts the ring, and the time step is limited to
-25 ps. Every lv device of the ring cells, the replica, the vctrl followers, the buffer's tail
-switch and the pins of the kit cells is compared gate to drain and gate to source, and the deck
-prints the largest value in each phase and names the device that gave the largest.
+25 ps. A 17 ps limit takes half as many points again at typ and slow, but at fast ngspice
+rejects about 17,700 of the 25 ps steps, so there the run costs 11% more CPU than with 17 ps
+(side-by-side runs of both limits at fast on a78a46a). Every lv device of the ring cells, the
+replica, the vctrl followers, the buffer's tail switch and the pins of the kit cells is compared
+gate to drain and gate to source, and the deck prints the largest value in each phase and names
+the device that gave the largest.
 
 .. list-table::
    :header-rows: 1
