@@ -1,6 +1,6 @@
 pfd bench: reset width, sampler offset, trim delay, enable and lock window
 
-.param skew=0 en_rise=8n
+.param skew=0 en_rise=8n first=2n
 
 vcore vcore 0 {vcore}
 vlogic logic 0 {vcore}
@@ -10,8 +10,8 @@ ven en 0 pwl(0 0 {en_rise} 0 {en_rise+0.1n} {vcore})
 
 * stimulus
 * pulse widths stay off the half period, because ngspice stalled on that breakpoint
-vref_source ref_source 0 pulse(0 {vcore} 2n 80p 80p 7.5n 15.625n)
-vdiv_source div_source 0 pulse(0 {vcore} {2n+skew} 80p 80p 7.5n 15.625n)
+vref_source ref_source 0 pulse(0 {vcore} {first} 80p 80p 7.5n 15.625n)
+vdiv_source div_source 0 pulse(0 {vcore} {first+skew} 80p 80p 7.5n 15.625n)
 rref_source ref_source ref_pad 100
 rdiv_source div_source div_pad 100
 xref_driver ref ref_pad logic 0 sg13g2_buf_1
@@ -39,6 +39,7 @@ xpump avdd logic 0 up dn 0 logic logic 0 0 ib vctrl cp
 
 .control
 set noaskquit
+set num_threads=1
 
 * pulses, current and trim delay
 tran 5p 52n
@@ -70,14 +71,15 @@ echo "window_settle_ps = $&window_settle_ps"
 * pump charge near zero phase error, to show there is no dead zone
 meas tran charge_zero integ i(vpump_meter) from=17n to=32n
 set charge_zero = "$&charge_zero"
+* the two skewed runs time no edge, so they take the pfd_cp bench's 20 ps step
 alterparam skew = 50p
 reset
-tran 5p 32n
+tran 5p 32n 0 20p
 meas tran charge_late integ i(vpump_meter) from=17n to=32n
 set charge_late = "$&charge_late"
 alterparam skew = -50p
 reset
-tran 5p 32n
+tran 5p 32n 0 20p
 meas tran charge_early integ i(vpump_meter) from=17n to=32n
 let zero_charge_fc = -1e15 * $charge_zero
 let pump_gain_ua = 1e6 * (charge_early - $charge_late) / 100p
@@ -85,14 +87,18 @@ echo "zero_charge_fc = $&zero_charge_fc"
 echo "pump_gain_ua = $&pump_gain_ua"
 
 * sampler decision point at code 128, by bisection on the skew
-set low = -500e-12
-set high = 500e-12
-repeat 10
+* The bracket of +-125 ps gives the 0.98 ps grid of a +-500 ps search in two runs fewer, and an
+* offset outside it reads about 125 ps, past the row's limit. The deck rests at its operating
+* point until the first edge, so these runs place that edge at 0.5 ns.
+alterparam first = 0.5n
+set low = -125e-12
+set high = 125e-12
+repeat 8
   let trial = ($low + $high) / 2
   set trial = "$&trial"
   alterparam skew = $trial
   reset
-  tran 5p 5.5n
+  tran 5p 2.5n
   let decision = v(early)[length(v(early)) - 1]
   if decision > 0.6
     set low = "$trial"
@@ -106,11 +112,14 @@ echo "offset_ps = $&offset_ps"
 echo "offset_abs_ps = $&offset_abs_ps"
 
 * lock window edge on either side, by bisection on the skew with en up before the first edge
+* The bracket of 225 to 825 ps gives the 9.4 ps grid of a search from 0 to 1.2 ns in one run fewer
+* a side, and an edge outside it reads beyond the row's 300 to 800 ps.
+alterparam first = 2n
 alterparam en_rise = 0.5n
 foreach sign 1 -1
-  set low = 0
-  set high = 1.2e-9
-  repeat 7
+  set low = 225e-12
+  set high = 825e-12
+  repeat 6
     let magnitude = ($low + $high) / 2
     let trial = $sign * magnitude
     set magnitude = "$&magnitude"
