@@ -35,6 +35,7 @@ xearly_load early_q early_qn 0 early logic logic 0 sg13g2_dfrbp_1
 xwindow_load window_q window_qn 0 window logic logic 0 sg13g2_dfrbp_1
 
 .control
+set num_threads=1
 set noaskquit
 
 * net pump charge of the third comparison at two skews, then one secant step, at the lowest and highest scale
