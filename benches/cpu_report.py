@@ -1,4 +1,5 @@
-"""CPU seconds of every bench run in a sign-off folder, as each run printed them (cpu_s = N)."""
+"""CPU seconds of every bench run in a sign-off folder, as each run printed them (cpu_s = N).
+Decks print into run.log, command benches into command.log."""
 import re
 import sys
 from pathlib import Path
@@ -12,7 +13,8 @@ def cpu_seconds(log):
 
 
 def main(folder):
-    runs = sorted(Path(folder).glob("spec/*/*/run.log"))
+    runs = sorted(path for name in ("run.log", "command.log")
+                  for path in Path(folder).glob(f"spec/*/*/{name}"))
     if not runs:
         print(f"cpu report: no run logs under {folder}/spec")
         return 1

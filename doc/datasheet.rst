@@ -526,10 +526,85 @@ skew at every corner (pfd_cp bench), but an isolated dn pulse acts more slowly t
 pulse, so the model should take its pump gain from the pfd_cp slope and not from these
 isolated-pulse charges.
 
+Sign-off cost
+-------------
+
+Every bench prints its CPU seconds a run as cpu_s, ``make signoff`` lists them after the verdict,
+and ``.ci/run`` prints CI's wall and CPU time. The plan allows the sign-off run 200 CPU-minutes,
+so that CI fits its 120 minutes on a machine of two cores. The figures below come from the
+clean-clone run on 9c0d242 (8 cores, 2155 s of wall time, 240.0 CPU-minutes in all, of which
+230.6 in bench runs), in CPU seconds a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typ
+     - slow
+     - fast
+     - Budget, three corners
+   * - loop
+     - 2278
+     - 2307
+     - 170, stops at its band choice
+     - 90 minutes
+   * - vco
+     - 417
+     - 324
+     - 921
+     - 30 minutes with ring
+   * - ring
+     - 252
+     - 223
+     - 343
+     -
+   * - model (typ samples 1 to 4: 489, 450, 474, 468)
+     - 451
+     - 472
+     - stops in its characterisation
+     - 40 minutes
+   * - reset
+     - 286
+     - 275
+     - 584
+     - 40 minutes with the rest
+   * - pfd, pfd_cp
+     - 197, 114
+     - 156, 117
+     - 150, 98
+     -
+   * - divider, dtc
+     - 169, 93
+     - 165, 107
+     - 222, 92
+     -
+   * - ref_buffer, cp
+     - 118, 62
+     - 118, 66
+     - 119, 61
+     -
+   * - bias, div2, lo_buffer (and five lo_buffer samples at typ, 26 to 29 s each)
+     - 21, 25, 28
+     - 21, 32, 33
+     - 19, 29, 31
+     -
+   * - logic (no corners)
+     - 47
+     -
+     -
+     -
+
+Against the budgets the loop bench takes 79.3 CPU-minutes, the vco and ring benches 41.3, the
+model bench 46.7 with fast and sample 5 stopping early, and the other benches 63.3. The run is
+therefore over its 200 minutes, and no whole run on two cores has been made. ngspice reports its
+analysis times as wall-clock, so the minutes a step given with the loop runs below grow with the
+machine's load, while cpu_s counts only a bench and its simulations.
+
 Loop verification
 -----------------
 
-One step of the whole loop on transistors costs about 33 ms of CPU, so settling it would take
+One time step of the whole loop on transistors takes about 25 ms at typ (ten-cycle run, wall time
+on the shared machine of the clean-clone run on 9c0d242), so settling it would take
 hours a corner against the 30 minutes that the specification allows. The loop bench therefore
 judges the loop in the specification's two-run form at each corner. Both runs start the product
 logic (lindrel_ctrl through d_cosim and Icarus) from ``ctrl_preset.svh`` in its tracking state
@@ -2156,67 +2231,69 @@ Cold start
 Results
 ~~~~~~~
 
-Figures from the model bench by ``signoff sim`` with no mismatch samples, each corner on its
-own characterisation of the schematic netlists. No block is drawn, so none comes from an
-extracted layout. The typ column comes from model/characterise.py at commit bfd24fe, which
-carries the revised fine tuning of the ring, and the fast column from commit 688936e, before
-that revision. Counts are over the 208 channels or the three probe channels.
+Figures from the model bench in the clean-clone run of ``.ci/run`` on 9c0d242, each corner on
+its own characterisation of the schematic netlists, whose tuning run reads each band after it
+settles at the window top. No block is drawn, so none comes from an extracted layout. Counts are
+over the 208 channels or the three probe channels. At fast the characterisation stops, because
+no band of its tuning run keeps full swing at two vctrl points, so the model does not run there.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (row, limit)
      - typ
+     - slow
      - fast
    * - worst fractional spur (spur, at most -35 dBc)
-     - -4.4 dBc
-     - -6.3 dBc
+     - -39.3 dBc at 865.0 MHz
+     - -37.1 dBc at 865.0 MHz
+     - no figure
    * - least closed-loop bandwidth (bw_low, at least 1.0 MHz)
-     - 4.91 MHz
-     - 13.4 MHz
+     - 1.69 MHz
+     - 1.33 MHz
+     - no figure
    * - greatest closed-loop bandwidth (bw_high, at most 4.0 MHz)
-     - 6.46 MHz
-     - 30.9 MHz
+     - 2.61 MHz
+     - 3.93 MHz
+     - no figure
    * - greatest peaking (peaking, at most 2.5 dB)
-     - 3.49 dB
-     - 14.7 dB
+     - 1.52 dB
+     - 1.59 dB
+     - no figure
    * - ripple on avdd (ripple_avdd, at most 30 ps)
-     - 274 ps
-     - 45,800 ps
+     - 493 ps
+     - 72 ps
+     - no figure
    * - ripple on vcore (ripple_vcore, at most 30 ps)
-     - 17.7 ps
-     - 11.7 ps
+     - 18.0 ps
+     - 27.0 ps
+     - no figure
    * - relock after 1 ms of standby (relock, at most 5 us)
-     - 6.09 us
-     - 30.0 us, 2 of 3 never relocked
+     - 4.84 us
+     - 7.45 us
+     - no figure
    * - cold start (cold_start, stretch, at most 40 us)
-     - 64.1 us, none of 3 locked
-     - 64.1 us, 2 of 3 never locked
+     - 30.7 us
+     - 32.2 us
+     - no figure
    * - channels without lock (model_channels_locked, at most 0)
-     - 208
-     - 142
+     - 0
+     - 0
+     - no figure
    * - CPU for one channel (model_cpu, at most 2 s)
-     - 0.24 s
-     - 0.22 s
+     - 0.045 s
+     - 0.051 s
+     - no figure
    * - characterisation CPU
-     - 562 s
-     - 523 s
+     - 423 s
+     - 441 s
+     - stops in the tuning run
 
-The model follows the blocks as characterised, and three of their figures keep the loop out
-of lock. The pump delivers 212 uA up and 464 uA down at scale 1 and typ, on pulses of the
-loop's width, against 93 uA nominal. With a 0.85 ns reset width the loop therefore settles
-with the DTC edge 1.03 ns late (step run of the model at 1736.6 MHz, typ), outside the 0.5 ns
-lock window, so lock never comes, the offset loop runs the trim to 0 and LMS fails. The same
-currents, two to five times nominal, put the bandwidth at 4.9 to 6.5 MHz at typ, and at 13 to
-31 MHz at fast with the steep curves of the ring before its revision. The ring's frequency
-moves by -789 MHz/V of avdd at typ and -2,250 MHz/V at fast, which sets the avdd ripple
-figure. At fast, band search lands in band 0 for 142 channels, in the small-swing mode of the
-ring before its revision. The vcore figure follows the divider's pushing (-0.86 ns/V at typ),
-which the reference buffer (+0.06 ns/V) does not balance.
-
-At slow the characterisation stopped, so the model did not run there: at commit 688936e the
-sampler's decision lay at the end of its trim search, and at e760396 the divider's deck ended
-with an ngspice error. Fast was not run again on bfd24fe.
+With mismatch at typ (spur_mismatch, five samples, at most -35 dBc) samples 1 to 4 read
+-28.9 dBc at 926.8 MHz, -29.8 dBc at 865.0 MHz, -36.7 dBc at 865.0 MHz and -39.3 dBc at
+917.4 MHz, and sample 5 stops at its tuning deck's operating point. In samples 1 and 2 band
+search picks the largest pump scale on most channels, and LMS settles at a wrong gain on
+channels 2.0 to 2.8 MHz from an integer ratio.
 
 With the stand-in parameters, which follow the plan, the same logic and model give the
 figures below (model bench at typ, stand-in parameters, not characterised). They show the

@@ -24,10 +24,10 @@ ref ──► ref_buffer ──────────────────�
 
 Every figure comes from schematic netlists with estimated wire loads or from the model; no block
 is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
-on commit a764518 (started 21:45), which ended SIGNOFF OPEN with exit 0 after 7332 s. The loop
-rows come from the loop bench at typ and slow (signoff sim on c535516), which read the same
-figures as the clean-clone run on bf76bd2. The bench stops the fast corner at its band choice, so
-they have no fast figure.
+on commit 9c0d242 (started 01:06), which ended SIGNOFF OPEN with exit 0 after 2155 s on 8 cores
+and 240.0 CPU-minutes. Its loop, vco and ring benches read the same figures as the runs named in
+the table. The loop bench stops the fast corner at its band choice, so the loop rows have no fast
+figure.
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
@@ -75,23 +75,23 @@ they have no fast figure.
 | spur, bw_low, bw_high, peaking, relock, ripple rows | as specified | see below and the pending list; the characterisation stops at fast | model bench |
 
 The model rows read as follows, every figure from the model with parameters characterised on the
-schematic at the corner. The typ column comes from the model bench by `signoff sim` on add1035,
-whose tuning run reads each band after it settles at the window top (no mismatch samples); the
-slow column from the model bench on b2bec4c, whose tuning run still removed a drift.
+schematic at the corner, whose tuning run reads each band after it settles at the window top
+(model bench, clean-clone run on 9c0d242). At fast the characterisation stops, because no band
+of its tuning run keeps full swing at two vctrl points.
 
 | Row | typ | slow |
 |---|---|---|
-| spur | -39.3 dBc | -35.6 dBc, 129 channels without lock |
-| bw_low, bw_high | 1.69, 2.61 MHz | 0, 3.80 MHz |
-| peaking | 1.52 dB | 1.48 dB |
-| ripple_avdd, ripple_vcore | 493, 18.0 ps | 1552, 26.7 ps |
-| relock | 4.84 us | 30.0 us |
-| cold start | 30.7 us | 64.1 us |
-| CPU a channel | 0.04 s | 0.25 s |
+| spur | -39.3 dBc | -37.1 dBc |
+| channels without lock | 0 | 0 |
+| bw_low, bw_high | 1.69, 2.61 MHz | 1.33, 3.93 MHz |
+| peaking | 1.52 dB | 1.59 dB |
+| ripple_avdd, ripple_vcore | 493, 18.0 ps | 72, 27.0 ps |
+| relock | 4.84 us | 7.45 us |
+| cold start | 30.7 us | 32.2 us |
+| CPU a channel | 0.045 s | 0.051 s |
 
-At slow the characterised bands 13 and 14 leave a gap from 1786 to 1855 MHz, so the channels
-from 902 MHz up find no lock. At fast the characterisation stops at the pump deck's operating
-point.
+With mismatch at typ, samples 1 to 4 read a spur of -28.9, -29.8, -36.7 and -39.3 dBc, and
+sample 5 stops in its characterisation.
 
 Every row that is missed or has no figure stands in `signoff/pending` with its reason, among them
 jitter, standby current, the flow rows, model agreement and lock at slow and fast.
@@ -123,7 +123,26 @@ The tests, then the whole sign-off, then the pending list:
 
     make test
 
-`make test` is what CI runs (`.ci/run` installs the packages first, and prints its wall time). The loop bench sets its length. `make signoff` lets 17 runs go at once (`JOBS`), so the loop runs start with the first ones although their rows come late in the locked row order, and the loop bench asks for nice -10, so its simulations keep their cores while the shorter runs share the rest. The settling run pauses where its judged window begins and goes on, and the ten-cycle run starts from the state it writes there, so the two share the window's time. The clean-clone run on bf76bd2 ended SIGNOFF OPEN after 3265 s on 8 cores, where the run on 153862d, with the ten-cycle run after the settling run, took 6533 s. Its loop bench took 46.9 minutes at typ and 52.1 at slow, where the settling run lasts 4.88 us, and it stops the fast corner at the band choice after 2 minutes, because band 0 there leaves the loop gain 5.4 times the plan's at the lowest pump scale. The loop bench prints its CPU time as cpu_s: 2348 s at typ, 2475 s at slow and 171 s at fast (signoff sim on c535516, typ and slow side by side on two cores), 83.2 CPU-minutes in all. The times that ngspice reports for an analysis, and the minutes and ms a step above, are wall-clock and overstate the CPU time on a loaded machine. A whole run on 2 cores has not been made (settling_run_cost in the pending list). Other targets are
+`make test` is what CI runs. `.ci/run` installs the packages first, and prints CI's wall time and
+the CPU time of everything it ran, and `make signoff` prints the CPU seconds of every bench run
+(cpu_s) after the verdict. `make signoff` lets 17 runs go at once (`JOBS`), so the loop runs start
+with the first ones, and the loop bench asks for nice -10, so its simulations keep their cores
+while the shorter runs share the rest. The settling run pauses where its judged window begins and
+goes on, and the ten-cycle run starts from the state it writes there.
+
+The plan allows the sign-off run 200 CPU-minutes, so that CI fits 120 minutes on 2 cores. The
+clean-clone run on 9c0d242 took 240.0, so a whole run on 2 cores has not been made. Its bench
+runs took, in CPU-minutes against each budget:
+
+| Benches | Three corners | Budget |
+|---|---|---|
+| loop (fast stops at its band choice) | 79.3 | 90 |
+| vco and ring | 41.3 | 30 |
+| model, with five mismatch samples (fast and sample 5 stop early) | 46.7 | 40 |
+| other block benches, reset and logic | 63.3 | 40 |
+
+ngspice reports its analysis times as wall-clock, so the loop's minutes recorded before this run
+overstated its CPU. Other targets are
 `make plots` (tuning curves), `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too) and `make ring-sweep CORNER=typ` (the ring
 bench's settle and history checks at every band and both window ends, 22 minutes at typ on two
