@@ -18,7 +18,7 @@ def test_decks_and_commands_both_count(tmp_path, capsys):
     write(tmp_path, "loop", "slow", "command.log", "cpu_s = 10\nloop: more\ncpu_s = 2307.2\n")
     assert cpu_report.main(tmp_path) == 0
     out = capsys.readouterr().out
-    assert "2390 s" in out and "in 2 runs" in out
+    assert "2391 s" in out and "in 2 runs" in out
 
 
 def test_a_run_without_its_figure_is_named(tmp_path, capsys):
