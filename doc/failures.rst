@@ -141,6 +141,13 @@ Reference filters displaced by the ring's start (open)
    near 100 ns and ran at 62 MHz, and band 8 settled 9% low once switches had held both filters at
    dc (bench netlist by hand, typ). The benches read within 60 ns of a start, above that state.
 
+Small-swing modes after the product's histories (open)
+   The ring bench's histories found the ring out of full swing at every corner: at typ band 15 at
+   the pump ceiling ran at 0.28 V and 6.1 GHz after the precharge from vss and 0.17 V and 7.6 GHz
+   after the wake, and ``make ring-sweep`` at typ found such modes (0.16 to 0.58 V, 2.2 to 7.6 GHz)
+   after the wake in every band from 4 up and after the precharge from band 10 up (ring bench on
+   6fb89a9). The broken-ring growth row passes there, so the crossings above are the suspects.
+
 Ring redesign for one mode (open, not taken)
    A redesign on a branch (ring-design, 3ae363f) hung each base on an rppd divider from the
    previous output (10.5 kohm over 110 kohm, 0.91 of the output), beside the 54 fF coupling, so
