@@ -142,11 +142,12 @@ Reference filters displaced by the ring's start (open)
    dc (bench netlist by hand, typ). The benches read within 60 ns of a start, above that state.
 
 Small-swing modes after the product's histories (open)
-   The ring bench's histories found the ring out of full swing at every corner: at typ band 15 at
-   the pump ceiling ran at 0.28 V and 6.1 GHz after the precharge from vss and 0.17 V and 7.6 GHz
-   after the wake, and ``make ring-sweep`` at typ found such modes (0.16 to 0.58 V, 2.2 to 7.6 GHz)
-   after the wake in every band from 4 up and after the precharge from band 10 up (ring bench on
-   6fb89a9). The broken-ring growth row passes there, so the crossings above are the suspects.
+   After the precharge and the wake the ring bench read band 15 at the pump ceiling at 0.28 V and
+   6.1 GHz and 0.17 V and 7.6 GHz (typ), and ``make ring-sweep`` found such states after the wake
+   from band 4 up (ring bench, 6fb89a9). Rerun with the bias nodes saved, vbp sat at 0.29 to
+   0.45 V against 0.65 V running, so the loads overpower the tails and both outputs ride near
+   vring, while vbn moved 20 mV. en low ties vbp to vring, and the replica loop's 2.4 pF pole
+   brings it back over tens of ns, past the 25 to 30 ns reading (history deck, typ, 9c0d242).
 
 Ring redesign for one mode (open, not taken)
    A redesign on a branch (ring-design, 3ae363f) hung each base on an rppd divider from the
