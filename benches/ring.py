@@ -238,8 +238,6 @@ def main():
             log(f"{point}: growth {rows}; full swing "
                 + (f"{full:.3f} V" if full else "beyond the levels") + f", least {result['least_ratio']:.3f}")
 
-    histories = sweep_histories(workdir, ends, growths, HISTORY_POINTS, jobs, failures, report)
-
     figures = {}
     if latch:
         figures["latch_ratio"] = max(latch)[0]
@@ -250,7 +248,6 @@ def main():
         figures["ring_mode_min_ghz"] = min(mode[0] for mode in modes.values()) / 1e9
     if growths and len(growths) == len(modes):
         figures["small_signal_growth"] = min(result["least_ratio"] for result in growths.values())
-    summarise(figures, histories)
     figures["cpu_s"] = cpu_seconds()
 
     where = {"latch_ratio": f"band {max(latch)[1]}" if latch else None,
@@ -274,16 +271,40 @@ def main():
         sys.exit(1)
 
 
-def sweep_histories(workdir, ends, growths, points, jobs, failures, report):
+def history_main():
+    """Settle and histories at the band edges of the tuning range."""
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    jobs = int(os.environ.get("RING_JOBS", "1"))
+    with_latch, _ = prepare(workdir)
+    first = small_signal(workdir, 8, 0.0, [with_latch], latch=True)
+    ends = {"floor": first["floor_v"], "top": first["top_v"]}
+    failures = []
+    report = {"corner": os.environ.get("SIGNOFF_CORNER"), "window": ends, "points": {}}
+    histories = sweep_histories(workdir, ends, [with_latch], HISTORY_POINTS, jobs, failures, report)
+
+    figures = {}
+    summarise(figures, histories)
+    figures["cpu_s"] = cpu_seconds()
+    report["figures"] = figures
+    report["failures"] = failures
+    (workdir / "ring_history.json").write_text(json.dumps(report, indent=1, default=str) + "\n")
+    measure.print_figures(figures)
+    if failures:
+        for failure in failures:
+            log(f"FAILED: {failure}")
+        sys.exit(1)
+
+
+def sweep_histories(workdir, ends, includes, points, jobs, failures, report):
     """History runs at points, each checked for full swing after every history."""
     tasks = [(band, end) for band, end in points]
 
     def one(task):
         band, end = task
-        if task in growths and growths[task]["rows"]:
-            guess = min(row["f_ghz"] for row in growths[task]["rows"]) * 1e9
-        else:
-            guess = 2.5e9
+        loops = small_signal(workdir, band, ends[end], includes)
+        mode = ring_measure.ring_mode(loops["dm_crossings"])
+        # the full-swing mode runs near half the small-signal one, so the step follows it
+        guess = mode[0] / 2.0 if mode else 2.5e9
         return history(workdir, band, ends[end], guess)
 
     results = {}
@@ -397,7 +418,9 @@ def sweep_main(source, workdir, jobs):
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "--sweep":
         sys.exit(sweep_main(sys.argv[2], sys.argv[3], int(os.environ.get("RING_JOBS", "2"))))
+    elif len(sys.argv) == 2 and sys.argv[1] == "--history":
+        history_main()
     elif len(sys.argv) == 1:
         main()
     else:
-        sys.exit("usage: ring.py [--sweep FROM WORKDIR]")
+        sys.exit("usage: ring.py [--history | --sweep FROM WORKDIR]")
