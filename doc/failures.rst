@@ -148,6 +148,12 @@ Small-swing modes after the product's histories (open)
    after the wake in every band from 4 up and after the precharge from band 10 up (ring bench on
    6fb89a9). The broken-ring growth row passes there, so the crossings above are the suspects.
 
+Kick timing after the wake (not the cause)
+   The ring bench kicks one ring node 1 ns after each en rise, before vring is back. With the kicks
+   moved to 20 ns, the sweep's deck of band 8 at the window floor still ended the wake in the same
+   small-swing mode (4583 against 4594 MHz, 0.28 V, typ, run by hand), so the kick's timing does
+   not set the mode.
+
 Ring redesign for one mode (open, not taken)
    A redesign on a branch (ring-design, 3ae363f) hung each base on an rppd divider from the
    previous output (10.5 kohm over 110 kohm, 0.91 of the output), beside the 54 fF coupling, so
@@ -200,6 +206,13 @@ Reset deck stopping at the release of vctrl_dis
    the grid, passed, and so did the release moved 3 ps off the grid and the 10 ps limit changed
    to 9.7 ps (part runs of the deck to 80 ns, typ). The deck now limits the step to 17 ps, which
    puts its grid half a picosecond off every edge, and it runs through at typ, slow and fast.
+
+Reset deck cost at the 17 ps step
+   The 17 ps limit takes half as many points again as a 25 ps limit at typ and slow, so the deck
+   now limits the step to 25 ps and still runs through at every corner. At fast ngspice rejects
+   about 17,700 of the 25 ps steps, and there the run costs 11% more CPU than with 17 ps
+   (side-by-side runs of both limits at fast on a78a46a). The largest gate voltage moved by at
+   most 0.24 mV, and every phase by at most 1.7 mV.
 
 vctrl left high while the ring collapsed in reset
    In the first full run of the reset deck the reset came with vctrl at 1.40 V and read 1.45 V
