@@ -359,15 +359,18 @@ and 15. ring_latch_ratio is the latch gm over the cell's own conductance at bala
 vss. At both window ends, ring_low_loop_gain is the largest differential gain at a crossing below
 the ring mode, ring_cm_loop_gain the largest common-mode gain at any crossing, and
 ring_small_signal_growth the least growth of the ring closed through a limiter from 50 mV to 80%
-of full swing. The full ring runs the histories at band 0 at the floor and band 15 at the ceiling,
-where ring_settle_ns is the settle after the band-search step to band XOR 1 and back, and
-ring_history_spread_pct the spread over a start from rest, that step, a precharge from vss and a
-wake. Current kicks into one ring node stand in for noise. A point that leaves full swing or finds
-no operating point fails the run, so signoff reads none of the rows at that corner. The figures
-below are the worst over each row's points, with the point as band and window end, from ``signoff
-sim signoff/lindrel.toml ring --corner CORNER -j 1`` on the schematic on 6fb89a9 (at slow and -40
-C with ``--at temp=-40``, 298 s of CPU), and at fast on bf378fb. Every run failed on its history
-points.
+of full swing. The ring_history bench (``benches/ring.py --history``) runs the full ring at band 0
+at the floor and band 15 at the ceiling, where ring_settle_ns is the settle after the band-search
+step to band XOR 1 and back, and ring_history_spread_pct the spread over a start from rest, that
+step, a precharge from vss and a wake. Current kicks into one ring node stand in for noise. A
+point that leaves full swing or finds no operating point fails its bench's run, so signoff reads
+none of that bench's rows at that corner. The figures below are the worst over each row's points,
+with the point as band and window end, from ``signoff sim signoff/lindrel.toml ring --corner
+CORNER -j 1`` on the schematic on 6fb89a9 (at slow and -40 C with ``--at temp=-40``, 298 s of
+CPU), and at fast on bf378fb, when the two benches were one. The split benches read the same
+small-signal figures at typ, slow and fast (signoff sim on 3d6a7c7), where signoff now
+reads ring_latch_ratio and ring_small_signal_growth as met at every corner, and their history
+runs fail on the same points, with spreads of 100.6%, 93.6% and 107.4% at typ, slow and fast.
 
 ========================  =============  =========================  ==========================  =========================  ========================
 Row or figure             Limit          typ                        slow                        fast                       slow, -40 C
@@ -633,8 +636,8 @@ Bench            Rows
 ===============  ====================================================================================================================
 bias             bias_current_low, bias_current_high, bias_startup, bias_startup_time
 vco              osc_low, osc_high, osc_overlap, vco_swing_min, vco_gain_spread, vco_band_reach, vco_gate_stress
-ring             ring_latch_ratio, ring_low_loop_gain, ring_cm_loop_gain, ring_small_signal_growth, ring_settle_ns,
-                 ring_history_spread_pct
+ring             ring_latch_ratio, ring_low_loop_gain, ring_cm_loop_gain, ring_small_signal_growth
+ring_history     ring_settle_ns, ring_history_spread_pct
 reset            reset_gate_stress
 div2, lo_buffer  div2_swing, div2_quadrature, div2_ratio, lo_swing, lo_quadrature, lo_quadrature_mismatch (five samples at typ)
 divider, dtc     divider_ratios, dtc_range

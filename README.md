@@ -26,8 +26,8 @@ Every figure comes from schematic netlists with estimated wire loads or from the
 is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
 on commit 9c0d242 (started 01:06), which ended SIGNOFF OPEN with exit 0 after 2155 s on 8 cores
 and 240.0 CPU-minutes. Its loop, vco and ring benches read the same figures as the runs named in
-the table. The loop bench stops the fast corner at its band choice, so the loop rows have no fast
-figure.
+the table, and the ring rows come from the ring benches as split after it. The loop bench stops
+the fast corner at its band choice, so the loop rows have no fast figure.
 
 | Row | Limit | typ / slow / fast | Run |
 |---|---|---|---|
@@ -46,12 +46,12 @@ figure.
 | vco_gain_spread (own row) | at most 2 | 2.13 / 1.64 / 247.5, missed at typ and fast | vco bench, as osc_low |
 | vco_band_reach (own row) | at least 0 MHz | 22.0 / 6.3 MHz / missed at fast | vco bench, as osc_low |
 | vco_gate_stress (own row) | at most 1.65 V | 1.508 / 1.486 / 1.566 V | vco bench, as osc_low |
-| ring_latch_ratio (own row) | at most 0.7 | 0.529 / 0.531 / 0.526, not read by signoff because each run fails on its histories | ring bench, signoff sim on 6fb89a9 (fast on bf378fb) |
+| ring_latch_ratio (own row) | at most 0.7 | 0.529 / 0.531 / 0.526 | ring bench, signoff sim on 3d6a7c7 |
 | ring_low_loop_gain (own row) | at most 0.5 | 9.61 / 6.58 / 16.9 (missed) | ring bench, as above |
 | ring_cm_loop_gain (own row) | at most 0.5 | 1.79 / 0.505 / 39.6 (missed) | ring bench, as above |
-| ring_small_signal_growth (own row) | above 1.1 | 1.187 / 1.156 / 1.207, not read, as ring_latch_ratio | ring bench, as above |
-| ring_settle_ns (own row) | at most 20 ns | over 25 ns at every corner (missed) | ring bench, as above |
-| ring_history_spread_pct (own row) | at most 0.5% | 100.4 / 93.3 / 112% (missed, the ring leaves full swing after some histories) | ring bench, as above |
+| ring_small_signal_growth (own row) | above 1.1 | 1.187 / 1.156 / 1.207 | ring bench, as above |
+| ring_settle_ns (own row) | at most 20 ns | over 25 ns at every corner (missed, not read by signoff because each run fails on its histories) | ring_history bench, signoff sim on 3d6a7c7 |
+| ring_history_spread_pct (own row) | at most 0.5% | 100.6 / 93.6 / 107.4% (missed, the ring leaves full swing after some histories) | ring_history bench, as above |
 | reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.747 V, missed at fast, where the held pump drives vctrl to 2.54 V | reset bench by `signoff sim` (typ and slow on the branch of the pull-down, fast on 7eaf633) |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
