@@ -447,7 +447,8 @@ while the ring outputs fall. Its leakage into the filter has not been measured. 
 (``benches/reset.sp``) runs the bias block, the oscillator in band 15, the pump at x1.4 and the
 filter as transistors through reset (2 reference cycles), RING (8), precharge (6), pump to the
 ceiling (24), reset (10) and RING after the release (6). The figures come from ``signoff sim
-signoff/lindrel.toml reset --corner CORNER -j 1`` on the schematic on a78a46a.
+signoff/lindrel.toml reset --corner CORNER -j 1`` on the schematic on a78a46a, and the clean-clone run on
+9c0d242 read the same.
 
 =====================================  =======================================  ============================  ===========================  ============================
 Row or figure                          Meaning and limit                        typ                           slow                         fast

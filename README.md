@@ -52,7 +52,7 @@ the fast corner at its band choice, so the loop rows have no fast figure.
 | ring_small_signal_growth (own row) | above 1.1 | 1.187 / 1.156 / 1.207 | ring bench, as above |
 | ring_settle_ns (own row) | at most 20 ns | over 25 ns at every corner (missed, not read by signoff because each run fails on its histories) | ring_history bench, signoff sim on 3d6a7c7 |
 | ring_history_spread_pct (own row) | at most 0.5% | 100.6 / 93.6 / 107.4% (missed, the ring leaves full swing after some histories) | ring_history bench, as above |
-| reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.747 V, missed at fast, where the held pump drives vctrl to 2.54 V | reset bench by `signoff sim` (typ and slow on the branch of the pull-down, fast on 7eaf633) |
+| reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.747 V, missed at fast, where the held pump drives vctrl to 2.54 V | reset bench, 25 ps step limit (clean-clone run on 9c0d242) |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
 | bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA | bias bench |
