@@ -196,6 +196,62 @@ Small-swing limit cycle after the ring redesign (open)
    4.77, 2.82, 1.55 and 1.01 at the crossing, so both hold a small-swing cycle at 4 to 5 GHz
    (broken-ring transient deck).
 
+Fine tune re-sized on the redesign (open, not taken)
+   xra grew to 0.75 um, xrb to 0.595 um on 2.9 kohm, and the band legs to 0.25 to 0.8 of their
+   former conductance, more on the vctrl side. At typ the bands then read 948.8 to 2579.0 MHz,
+   overlap 36.9 MHz, reach 8.3 MHz (band 1), gain spread 1.62 and least swing 0.667 V, against
+   -41.3 MHz, -24.6 MHz, 1.65 and 0.699 V before (vco bench, typ, branch ring-attempt2, a70d71c and 85a1116). At fast
+   the least swing fell from 0.419 to 0.386 V, and bands from 5 up leave 0.6 V, from 8 up before.
+
+Base fine-tune devices grown alone (not taken)
+   With xra and xrb 2.5 times wider, band 0 ran at 1.00 GHz at the window floor and jumped to
+   2.89 GHz at 0.31 V at the top, and xra at 1.5 um with xrb at 0.42 um did the same (0.32 V).
+   The fine tune shortens the period by shrinking the swing, and past two to three times its
+   former conductance the outputs fall into the small-signal mode (vco bench netlist with sized
+   devices, typ, bands 0 to 3). The base devices grew by 1.5 and 1.7 instead.
+
+Raised-copy device grown more than the vctrl device (not taken)
+   xra at 1.7 and xrb at 1.3 times their width, with legs at 0.4 to 0.7 of theirs, met the
+   overlap (22.0 MHz) and the reach (7.3 MHz) at typ, but the gain spread read 2.27, with 282
+   MHz/V at band 10's floor against 124 MHz/V at band 8's top (vco bench netlist, typ). The
+   raised copy makes the steep low end, so xrb and the vctrl legs now grow more than xra.
+
+Band legs trimmed further for fast (not taken)
+   The band legs at 0.6 of their re-sized conductance, through longer resistors, lowered every
+   band by about 35 MHz at typ, because the longer rppd loads the ring nodes even with its leg
+   off, and raised fast's least swing in band 5 only from 0.592 to 0.595 V (vco bench netlist,
+   typ bands 0 to 8, fast bands 4 and 5). The swing at fast follows the band's tail current.
+
+Full swing at fast beyond the fine tune (open)
+   On the first attempt the vco bench at fast kept 0.6 V only up to band 7 (0.419 V at band 15,
+   4.60 GHz, 85a1116). With every fine-tune device taken out, band 15 still ran at 4564 MHz with
+   0.488 V and band 7 at 2640 MHz with 0.679 V (fast models at -40 C on a 2.5 V supply), where
+   typ holds 0.805 V at 2600 MHz. The band 15 tail alone runs 1.75 times its typ frequency there,
+   so no fine-tune size keeps 0.6 V. Next: a lower top band, traded against osc_high at slow.
+
+Ring bench break at 0 V on the redesign
+   The ring bench drove x1's inputs at 0 V dc, which suited the former capacitive inputs, but
+   the redesign hangs each base on a divider from its input, so x1 was off and no crossing came
+   near one (0.39 at 119 MHz at most, typ, 85a1116), and the history run then stopped (time step
+   too small in x1 xqp, band 0 floor). The break and the growth limiter now sit at the returned
+   outputs' common level through a 1 F filter and a buffer on that branch (757bb8b), not yet in
+   the product's bench.
+
+Frequency after a precharge or a wake (open)
+   Band 0 at the floor read 1005.4 MHz from rest, 1009.4 after the jump, 1233.6 after the
+   precharge and 1251.0 after the wake, and band 15 at the top 2652.6, 2636.3, 2414.1 and
+   2417.3 MHz, all at full swing (ring bench, typ, first attempt with the mended break); the
+   re-sized fine tune reads the same pattern, 23.4% against 21.8%. The bias after en and vctrl
+   return is the suspect, not the fine tune; not traced yet.
+
+Buffer between the vbn filter and the tail gates (not taken)
+   A pmos-input follower at 100 uA a side (vco bench netlist, typ, bands 8 and 15), holding the
+   tail gates at the 101 pF filter node, found no operating point: gmin and source stepping
+   ended in NaN at the string HBT xqd, and the transient from the later point stopped at 0.12 ns
+   in the replica HBT xrq. Without it vbn rose 0.9 to 1.4 mV within 30 ns of either start. The
+   vco bench compares vbn with ib_ring to 0.1 mV, and the buffer's offset read 1.3 mV, so that
+   check must move to the filter node with any buffer.
+
 Reset deck stopping at the release of vctrl_dis
    The standalone reset deck stopped with a time step too small at the instant vctrl_dis was
    released (78.125 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop
