@@ -26,7 +26,9 @@ Every figure comes from schematic netlists with estimated wire loads or from the
 is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
 on commit 9c0d242 (started 01:06), which ended SIGNOFF OPEN with exit 0 after 2155 s on 8 cores
 and 240.0 CPU-minutes. Its loop, vco and ring benches read the same figures as the runs named in
-the table, and the ring rows come from the ring benches as split after it. The loop bench stops
+the table, and the ring rows come from the ring benches as split after it. The clean-clone run on
+5cbfb92, with the split ring benches, also ended SIGNOFF OPEN with exit 0 (32 of 68 items passed)
+after 3018 s and 277.1 CPU-minutes, while other simulations shared the machine. The loop bench stops
 the fast corner at its band choice, so the loop rows have no fast figure.
 
 | Row | Limit | typ / slow / fast | Run |
