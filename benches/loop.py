@@ -34,7 +34,6 @@ SETTLING_STEP = 1e-9
 TRANSISTOR_STEP = 200e-12
 WINDOW_CYCLES = 64
 SETTLING_TIME_CONSTANTS = 6
-PREPARE_TIME_CONSTANTS = 4
 OFFSET_CYCLES = 32
 PAUSE_POLL = 5
 TRANSISTOR_CYCLES = 10
@@ -356,10 +355,10 @@ def read_states(path, until=None):
     return states
 
 
-def settling_values(vctrl, ref_delay, stop, curve, prepare=1.0, pause=1.0):
+def settling_values(vctrl, ref_delay, stop, curve, pause=1.0):
     vctrl_points, frequencies = curve
     values = {"vctrl_start": vctrl, "zero_start": vctrl, "ref_delay": ref_delay, "period": T_REF,
-              "stop": stop, "max_step": 200e-12, "prepare": prepare, "pause": pause}
+              "stop": stop, "max_step": 200e-12, "pause": pause}
     values.update({f"cntl{i}": float(v) for i, v in enumerate(vctrl_points)})
     values.update({f"half{i}": float(f) / 2 for i, f in enumerate(frequencies)})
     return values
@@ -407,7 +406,8 @@ def operating_state(workdir, vctrl, zero, levels, lines, logic):
     corner_header = os.environ["SIGNOFF_HEADER"]
     header = workdir / "typical_header.spice"
     workdir.mkdir(parents=True, exist_ok=True)
-    header.write_text(typical_header(Path(corner_header).read_text()))
+    corner_text = Path(corner_header).read_text()
+    header.write_text(typical_header(corner_text))
     try:
         os.environ["SIGNOFF_HEADER"] = str(header)
         blocks = block_hints(workdir / "hint", "xtop.", levels["band"], vctrl, ("xbias", "xdivider"),
@@ -415,6 +415,8 @@ def operating_state(workdir, vctrl, zero, levels, lines, logic):
         typical = loop_state(workdir / "typical", vctrl, zero, blocks + "\n" + lines, logic)
     finally:
         os.environ["SIGNOFF_HEADER"] = corner_header
+    if typical_header(corner_text).split() == corner_text.split():
+        return typical
     return loop_state(workdir / "corner", vctrl, zero, typical + "\n" + lines, logic)
 
 
@@ -609,23 +611,20 @@ def settle(workdir, vcore, choice):
 
     # the judged window starts six time constants past the step, because a window that ends
     # there still holds the filter zero's tail (7.9 ppm at typ)
-    # the ten-cycle run prepares its operating point from the state at the first pause and starts
-    # from the state at the second, where the judged window begins
+    # the ten-cycle run starts from the state at the pause, where the judged window begins
     pause = step_at + SETTLING_TIME_CONSTANTS * choice["tau"]
-    prepare = step_at + PREPARE_TIME_CONSTANTS * choice["tau"]
     settling_stop = pause + (WINDOW_CYCLES + 1) * T_REF
     compile_logic(workdir, band, gain, scale, 128, pfd_release=step_at - PFD_LEAD)
-    for name in ("prepare.raw", "paused.raw"):
-        (workdir / name).unlink(missing_ok=True)
+    (workdir / "paused.raw").unlink(missing_ok=True)
     result = run_deck("loop_settling.sp",
                       settling_values(choice["vctrl"], step_at - buffer_delay, settling_stop, curve,
-                                      prepare, pause),
-                      "settling", workdir, hints=bias_hints, pauses=2)
+                                      pause),
+                      "settling", workdir, hints=bias_hints, pauses=1)
     seconds, points = step_cost(result.text)
     log(f"settling run: {points} steps in {seconds:.0f} s, "
         f"{settling_stop * 1e6:.2f} us, step at {step_at * 1e9:.2f} ns")
-    return {"step_at": step_at, "stop": settling_stop, "prepare": prepare, "pause": pause,
-            "seconds": seconds, "points": points}
+    return {"step_at": step_at, "stop": settling_stop, "pause": pause, "seconds": seconds,
+            "points": points}
 
 
 def wait_for_pause(workdir, settling, name="paused.raw"):
@@ -706,34 +705,13 @@ def probe_spacing(edges):
     return spacing
 
 
-def line_nodes(lines):
-    """Nodes that .ic lines set, as v(...) names."""
-    return {match.group(1).lower() for match in re.finditer(r"\.ic\s+(v\([^)]+\))", lines)}
-
-
-def guide_hints(guide, lines):
-    """.nodeset lines of an earlier operating point, less the nodes that .ic lines now set."""
-    held = line_nodes(lines) | {"v(xtop.vctrl)", "v(xtop.xlpf.zero)"}
-    return "\n".join(line for line in guide.splitlines()
-                     if line.split()[1].partition("=")[0].lower() not in held)
-
-
 def state_logic(choice, state):
     """Settings of the compiled logic for a run from a state of the settling run."""
     return {"band": choice["band"], "gain": state["gain"], "scale": choice["scale"],
             "trim": state["trim"], "residue": state["residue"]}
 
 
-def prepared_state(workdir, vcore, choice, early):
-    """Every node of the whole loop's operating point at an earlier state, which guides the
-    operating point at the ten-cycle run's own start."""
-    logic = state_logic(choice, early)
-    levels = preset_levels(Path(workdir) / "prepare_levels", **logic)
-    return operating_state(Path(workdir) / "prepare_state", early["vctrl"], early["zero"], levels,
-                           level_lines(levels, vcore), logic)
-
-
-def ten_cycle(workdir, vcore, choice, settled, guide=None):
+def ten_cycle(workdir, vcore, choice, settled):
     """Ten reference cycles on transistors alone, from a state in lock 200 ps off."""
     band, scale = choice["band"], choice["scale"]
     began = time.time()
@@ -754,16 +732,8 @@ def ten_cycle(workdir, vcore, choice, settled, guide=None):
     # The blocks' .ic lines stay out of those two, because with them the typ probe stopped
     # 8.6 ns in with a time step too small in the bias core
     lines = level_lines(levels, vcore)
-    hints = None
-    if guide is not None:
-        try:
-            hints = loop_state(workdir / "state" / "guided", settled["vctrl"], settled["zero"],
-                               guide_hints(guide, lines) + "\n" + lines, state_logic(choice, settled))
-        except spice.SimulationError as failure:
-            log(f"operating point solved again, because the prepared one did not guide it: {failure}")
-    if hints is None:
-        hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"], levels, lines,
-                                state_logic(choice, settled))
+    hints = operating_state(workdir / "state", settled["vctrl"], settled["zero"], levels, lines,
+                            state_logic(choice, settled))
     hints += "\n" + lines
 
     # the divider's own settled edge, from a probe with the pfd held
@@ -857,12 +827,8 @@ def loop_figures():
     # by then
     with ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settle, workdir, vcore, choice)
-        early = paused_state(workdir, wait_for_pause(workdir, settling, "prepare.raw"), vcore)
-        preparing = time.time()
-        guide = prepared_state(workdir, vcore, choice, early)
-        log(f"operating point prepared from the first pause in {time.time() - preparing:.0f} s")
         start = paused_state(workdir, wait_for_pause(workdir, settling), vcore)
-        transistors = ten_cycle(workdir, vcore, choice, start, guide)
+        transistors = ten_cycle(workdir, vcore, choice, start)
         run = settling.result()
     (workdir / "settling.json").write_text(json.dumps(run, indent=1) + "\n")
     figures, settled = settled_figures(workdir, workdir, vcore, choice, run)

@@ -5,7 +5,6 @@ loop settling run, behavioural oscillator and divider, every other block on tran
 .param period=15.625n
 .param stop=3u
 .param max_step=200p
-.param prepare=1
 .param pause=1
 .param cntl0=1.53
 .param cntl1=1.63
@@ -111,25 +110,19 @@ xdivout div_out div_drive vcore 0 sg13g2_buf_2
 
 .options method=trap rshunt=1e12
 .tran 5p {stop} 0 {max_step}
-.csparam prepare_time={prepare}
 .csparam pause_time={pause}
 .csparam stop_time={stop}
 .control
 set filetype=binary
 save v(ref_out) v(clk_dtc) v(vctrl) v(xlpf.zero) i(vavdd) i(vvcore)
 
-* the run writes its state at two pauses and goes on: the ten-cycle run prepares its operating
-* point from the first and starts from the second, while this run simulates its window
+* the run writes its state at the pause and goes on, and the ten-cycle run starts from it while
+* this run simulates its window
 if pause_time < stop_time
-  stop when time > $&prepare_time
+  stop when time > $&pause_time
 end
 run
 if pause_time < stop_time
-  write paused_state.raw v(ref_out) v(clk_dtc) v(vctrl) v(xlpf.zero)
-  shell mv paused_state.raw prepare.raw
-  delete all
-  stop when time > $&pause_time
-  resume
   write paused_state.raw v(ref_out) v(clk_dtc) v(vctrl) v(xlpf.zero)
   shell mv paused_state.raw paused.raw
   delete all

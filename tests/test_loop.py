@@ -92,15 +92,6 @@ def test_wait_for_pause_fails_when_the_run_ends_without_it(tmp_path):
         loop.wait_for_pause(tmp_path, FinishedRun(loop.spice.SimulationError("stopped")))
 
 
-def test_guide_hints_leave_out_the_nodes_the_run_sets():
-    guide = "\n".join([".nodeset v(xtop.p3)=1.2", ".nodeset v(xtop.vctrl)=1.95",
-                        ".nodeset v(xtop.xlpf.zero)=1.94", ".nodeset v(xtop.xbias.core)=0.81",
-                        ".nodeset v(xtop.d7)=0"])
-    lines = ".ic v(xtop.p3)=0\n.ic v(xtop.d7)=1.2"
-    assert loop.line_nodes(lines) == {"v(xtop.p3)", "v(xtop.d7)"}
-    assert loop.guide_hints(guide, lines) == ".nodeset v(xtop.xbias.core)=0.81"
-
-
 def test_probe_edges_take_the_first_reference_edge():
     t = np.linspace(0, 40e-9, 4001)
     ref_out = np.where((t > 12.4e-9) & (t < 20e-9), 1.2, 0.0)
