@@ -548,6 +548,41 @@ Wall time taken for CPU time
    bench now prints cpu_s, its own CPU time and that of its simulations: 2348 s at typ, 2475 s at
    slow and 171 s at fast, 83.2 minutes in all (signoff sim on c535516).
 
+Where the settling run's steps go
+   Over the first 300 ns of the typ settling deck (clean-clone run on 5cbfb92, 6680 steps, 2452
+   rejected, 34471 iterations, 93.8 and 97.9 s of CPU in two runs) a cycle took 78 steps from the
+   reference source's edge through the DTC ramp, 136 over the pump pulses and the code lines that
+   follow clk_dtc by 2 ns, 81 over the falling edges and 52 elsewhere, most at the 200 ps limit. The
+   falling edges are those of the ref_buffer, the DTC and the PFD's flip-flops and trim loads, all
+   loop blocks. ref_out, whose path no change below touches, moved by up to 2.2 ps with the grid.
+
+Settling deck without its kit drivers (not taken)
+   The 22 kit drivers of the code and enable lines were replaced by bridges onto the lines, 19 of
+   them inverting. gmin and source stepping and the transient operating point then failed, and
+   the point converged with the pump's nodes as .nodeset. The same 300 ns took 6914 steps (2502
+   rejected) and 35318 iterations, 96.3 s of CPU, because the bridges' ramps add steps, and moved
+   clk_dtc edges by up to 4.9 ps.
+
+Bias core as its output current (not taken)
+   The bias core and its six diode loads were replaced by 50.78 uA into ib_cp, the core's output at
+   the operating point. The same 300 ns took 6669 steps but 37648 iterations, 9% more, and 99.8 s
+   of CPU beside an unchanged run's 97.9 s. clk_dtc edges moved by up to 4.2 ps and vctrl at the
+   edges by 0.7 mV, so the core stays on transistors.
+
+Step limit, tolerances and gear in the settling run (not taken)
+   On the same 300 ns, a 1 ns step limit gave 6109 steps but only 4.4% fewer iterations, and moved
+   clk_dtc edges by up to 2.5 ps. abstol 1e-10 and vntol 1e-5 cut the iterations by 0.4% and 2.5%,
+   with edges within 1.0 and 1.3 ps, and second-order gear took 8963 steps and 44585 iterations.
+   None repays a change to the deck.
+
+Ten-cycle operating point prepared at a first pause
+   A first pause four time constants in gave an operating point to guide the solve at the window.
+   At typ the guided solve failed and the point was solved again, so the state runs took 130, 5,
+   75, 73 and 4 s (wall times, clean-clone run on 5cbfb92). The point is now solved once, at the
+   pause, and at typ the corner solve, on the same models as the typical one, is skipped. Hints for
+   the DTC, ref_buffer, PFD and pump from the settling deck's operating point raised the typical
+   solve from 1505 to 4351 iterations (typ), so those blocks still take none.
+
 Ten-cycle run on the first probe
    A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
    from the settled offset as planned, counted 27 in both divider cycles, but its first
