@@ -576,12 +576,16 @@ Step limit, tolerances and gear in the settling run (not taken)
    None repays a change to the deck.
 
 Ten-cycle operating point prepared at a first pause
-   A first pause four time constants in gave an operating point to guide the solve at the window.
-   At typ the guided solve failed and the point was solved again, so the state runs took 130, 5,
-   75, 73 and 4 s (wall times, clean-clone run on 5cbfb92). The point is now solved once, at the
-   pause, and at typ the corner solve, on the same models as the typical one, is skipped. Hints for
-   the DTC, ref_buffer, PFD and pump from the settling deck's operating point raised the typical
-   solve from 1505 to 4351 iterations (typ), so those blocks still take none.
+   A first pause four time constants in gave an operating point to guide the solve at the window,
+   but at typ the guided solve failed and the point was solved again: 130, 5, 75, 73 and 4 s of
+   state runs (wall, clean-clone run on 5cbfb92, 2518 s of CPU in all). The point is now solved
+   once, at the pause, and at typ not again on the same models. The bench took 2224 s of CPU with a
+   115 s state run, on a lighter machine (13.4 against 16.7 ms a settling step), loop bench at typ.
+
+Whole-loop operating point hinted from the settling deck (not taken)
+   Hints for the DTC, ref_buffer, PFD and pump from the settling deck's operating point raised the
+   typical solve of the ten-cycle state from 1505 to 4351 iterations and 214 s (state deck of the
+   clean-clone run on 5cbfb92, typ), so those blocks still take none.
 
 Ten-cycle run on the first probe
    A shortened ten-cycle run before the oscillator revision (typ, two cycles) started 200 ps
