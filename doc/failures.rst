@@ -581,6 +581,7 @@ Ten-cycle operating point prepared at a first pause
    state runs (wall, clean-clone run on 5cbfb92, 2518 s of CPU in all). The point is now solved
    once, at the pause, and at typ not again on the same models. The bench took 2224 s of CPU with a
    115 s state run, on a lighter machine (13.4 against 16.7 ms a settling step), loop bench at typ.
+   At slow the unguided solve took 104 and 4 s (ten-cycle run alone from that run's slow folder).
 
 Whole-loop operating point hinted from the settling deck (not taken)
    Hints for the DTC, ref_buffer, PFD and pump from the settling deck's operating point raised the
