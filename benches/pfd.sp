@@ -37,6 +37,11 @@ vcentre centre 0 {0.74*vdd}
 vpump_meter centre vctrl 0
 xpump avdd logic 0 up dn 0 logic logic 0 0 ib vctrl cp
 
+* every node of the typ operating point as a hint, because without one each of the 23 runs took
+* about 1660 iterations at typ (Newton and both gmin searches fail before source stepping); the
+* hinted runs read the same point at every corner within 3 mV on the idle pump's cascode sources
+.include benches/pfd_hints.spice
+
 .control
 set noaskquit
 set num_threads=1
