@@ -117,7 +117,9 @@ xb2 p2 pa2 vcore_logic 0 sg13g2_buf_1
 xb1 p1 pa1 vcore_logic 0 sg13g2_buf_1
 xb0 p0 pa0 vcore_logic 0 sg13g2_buf_1
 
-.tran 5p {tstop} 0 {0.02/fin}
+* step held to 0.04 of an input cycle: 0.02 took 22% more points for the same counts, and 0.06
+* checked four cycles fewer
+.tran 5p {tstop} 0 {0.04/fin}
 
 .control
 set noaskquit
