@@ -58,7 +58,8 @@ xfloor gate gate floor 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=
 .csparam rail={vcore}
 .csparam supply={vdd}
 
-* KLU read every level and the pushing within 3e-7 of the default solver, with 9% less CPU at typ
+* KLU read every level within 3e-7 and the avdd pushing within 1e-7 of the default solver, with 9%
+* less CPU at typ
 .options rshunt=1e12 klu
 
 * bias points at typ, because the bias core's operating point failed in a mismatch sample without
