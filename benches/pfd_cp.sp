@@ -34,6 +34,11 @@ xfilter vctrl 0 lpf
 xearly_load early_q early_qn 0 early logic logic 0 sg13g2_dfrbp_1
 xwindow_load window_q window_qn 0 window logic logic 0 sg13g2_dfrbp_1
 
+* every node of the typ operating point as a hint except the filter and vctrl_pump, whose hint
+* against the .ic on vctrl left every search without a point; unhinted, each of the six runs took
+* about 1930 iterations at typ
+.include benches/pfd_cp_hints.spice
+
 .control
 set num_threads=1
 set noaskquit
