@@ -363,6 +363,26 @@ DTC steps from one mismatch draw a capacitor
    -19.3, -6.6, -40.3 and -29.4 dBc before (model bench, typ samples 1 to 4, clean-clone run on
    bf76bd2).
 
+Divider bench at a coarser step
+   Held to 0.06 of an input cycle in place of 0.02, the divider bench found 21 output edges in
+   place of 25, checked 16 cycles and printed ratio_errors = 999 (divider bench, typ, trial deck).
+   At 0.04 it found every edge and read no ratio error at typ and slow with 18% fewer points at
+   typ, in 140.7 s against 169.7 s at typ and 137.8 s against 153.5 s at slow, side by side, and
+   the output delay within 1 ps. The bench now holds its step to 0.04 of an input cycle.
+
+Reset deck at a longer step (not taken)
+   With its step limit at 50 and 100 ps in place of 25 ps, the reset deck accepted 25,010 and
+   22,501 points, and rejected 7,046 and 7,491, against at least 35,000 accepted at 25 ps, as the
+   ring's own truncation error then sets the step. vgs_max_v read 1.60981 and 1.60995 V against
+   1.60987 V and the swing at p1 moved by up to 13 mV (reset bench, typ, trial decks). The saving
+   is too small to pay for a coarser reading of the reset's fast transient, which sets slow's figure.
+
+Shorter reference-buffer run (not taken)
+   The square reference's delay through the ref_buffer still rose by 2.7 ps in the last cycle of
+   the 200 ns run, and its duty fell by 0.02% a cycle, with a time constant of about 4.5 cycles
+   from the coupling capacitor (ref_buffer bench, typ, cycle by cycle). A shorter run would read
+   a duty further from the settled one, so the run keeps its 200 ns.
+
 Loop integration
 ----------------
 
@@ -942,6 +962,13 @@ Operating points costing a quarter of the pfd bench
    node with .nodeset from the typ solution, and the points take 9, 26 and 33 iterations at typ,
    fast and slow and lie within 3 mV of the unhinted ones. Every row's figure reads as before,
    and the bench took 133.1 s against 181.0 s at typ and 126.5 s against 139.4 s at slow (pfd bench).
+
+Operating points costing a fifth of the pfd_cp bench
+   The pfd_cp bench's six runs spent about 1930 iterations each on the operating point at typ,
+   as in the pfd bench. Hinting every node from the typ solution, vctrl_pump included, left
+   every run without an operating point, because that hint pulls against the .ic on vctrl. With the
+   filter and vctrl_pump unhinted the points take 39, 89 and 61 iterations at typ, fast and slow,
+   and the bench took 86.3 s against 112.8 s at typ with both offsets within 0.03 ps (pfd_cp bench).
 
 Characterisation
 ----------------
