@@ -968,7 +968,8 @@ Operating points costing a fifth of the pfd_cp bench
    as in the pfd bench. Hinting every node from the typ solution, vctrl_pump included, left
    every run without an operating point, because that hint pulls against the .ic on vctrl. With the
    filter and vctrl_pump unhinted the points take 39, 89 and 61 iterations at typ, fast and slow,
-   and the bench took 86.3 s against 112.8 s at typ with both offsets within 0.03 ps (pfd_cp bench).
+   and the bench took 86.3 s against 112.8 s at typ and 90.8 s against 112.7 s at slow, side by
+   side, with both offsets within 0.07 ps (pfd_cp bench).
 
 Characterisation
 ----------------
