@@ -134,7 +134,8 @@ alterparam enable = 1
 alterparam precharge = 1
 alterparam discharge = 0
 reset
-tran 5p 46n
+* a 20 ps limit in place of 5 ps moved each charge by at most 0.3 fC
+tran 5p 46n 0 20p
 meas tran baseline avg i(vpulse_meter) from=20n to=29n
 meas tran charge_up integ i(vpulse_meter) from=1.5n to=11.5n
 meas tran charge_dn integ i(vpulse_meter) from=11.5n to=21.5n
