@@ -54,7 +54,7 @@ set vhalfl = "$&vhl"
 
 * The square input centres itself on the coupling capacitor, and its delay is
 * within 5 ps of the settled value after 180 ns.
-tran 1p 200n 0 10p
+tran 1p 200n 0 20p
 let period = 15.625e-9
 meas tran tref when v(ref)=0 rise=1 td=180n
 meas tran trefsq when v(refsq)=$vhalf rise=1 td=180n
@@ -67,16 +67,25 @@ meas tran tfallsq when v(outsq)=$vhalf fall=1 td=$tsq
 meas tran iavg avg i(vsine) from=180n to=195.625n
 
 * delay push, squarer alone and whole path
-meas tran trefh when v(refh)=0 rise=1 td=180n
-meas tran trefl when v(refl)=0 rise=1 td=180n
-set trefh = "$&trefh"
-set trefl = "$&trefl"
-meas tran tckh when v(xsineh.ck)=$vhalfh rise=1 td=$trefh
-meas tran tckl when v(xsinel.ck)=$vhalfl rise=1 td=$trefl
-meas tran touth when v(outh)=$vhalfh rise=1 td=$trefh
-meas tran toutl when v(outl)=$vhalfl rise=1 td=$trefl
-let squarerpush = abs((tckh - trefh) - (tckl - trefl)) / 0.02 * 1e12
-let pathpush = abs((touth - trefh) - (toutl - trefl)) / 0.02 * 1e12
+* Each is the mean over the last four cycles, because with 20 ps steps a single cycle reads
+* within 25 ps/V of it, against 10 ps/V with 10 ps steps.
+let squarershift = 0
+let pathshift = 0
+foreach back 0 1 2 3
+  let tcycle = 180e-9 - $back * period
+  meas tran trefh when v(refh)=0 rise=1 td=$&tcycle
+  meas tran trefl when v(refl)=0 rise=1 td=$&tcycle
+  set trefh = "$&trefh"
+  set trefl = "$&trefl"
+  meas tran tckh when v(xsineh.ck)=$vhalfh rise=1 td=$trefh
+  meas tran tckl when v(xsinel.ck)=$vhalfl rise=1 td=$trefl
+  meas tran touth when v(outh)=$vhalfh rise=1 td=$trefh
+  meas tran toutl when v(outl)=$vhalfl rise=1 td=$trefl
+  let squarershift = squarershift + (tckh - trefh) - (tckl - trefl)
+  let pathshift = pathshift + (touth - trefh) - (toutl - trefl)
+end
+let squarerpush = abs(squarershift) / 4 / 0.02 * 1e12
+let pathpush = abs(pathshift) / 4 / 0.02 * 1e12
 
 let delayps = (tout - tref) * 1e12
 let delaysqps = (toutsq - trefsq) * 1e12
