@@ -1258,3 +1258,10 @@ Gap between bands 13 and 14 at slow (open)
    starts from the bias state that the band before it left (tuning deck run by hand on the
    slow netlist of d3af0ed). The tuning run is unchanged, so the model at slow still sees the
    gap.
+
+Operating-point hints in the characterisation (not taken)
+   The hints that cut the pfd and pfd_cp benches were tried on the characterisation's PFD and
+   pump decks, whose operating points take 315 and 325 iterations at typ by dynamic gmin and
+   source stepping. Hints of every node brought them to 4 and 10 iterations at the same point
+   within 1 mV, but saved about 0.2 and 0.5 s of CPU a run, under 10 s a characterisation
+   (charac decks run by hand on the typ netlist), so the decks keep the default search.
