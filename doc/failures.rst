@@ -1265,3 +1265,10 @@ Operating-point hints in the characterisation (not taken)
    source stepping. Hints of every node brought them to 4 and 10 iterations at the same point
    within 1 mV, but saved about 0.2 and 0.5 s of CPU a run, under 10 s a characterisation
    (charac decks run by hand on the typ netlist), so the decks keep the default search.
+
+Tuning run on the default solver
+   The tuning run is the largest share of the characterisation's cost (see Characterisation
+   cost), and on KLU it took 202.6 s of CPU against 222.4 s at typ and 246.7 s against 276.7 s
+   at slow, run side by side, with every level within 3e-7 and the avdd pushing within 1e-7
+   (tuning deck run by hand on the typ and slow netlists). The deck now runs on KLU, and the
+   characterisation's parameters at typ read as before within 1e-6 (charac bench, typ).
