@@ -1271,5 +1271,5 @@ Tuning run on the default solver
    cost), and on KLU it took 202.6 s of CPU against 222.4 s at typ and 246.7 s against 276.7 s
    at slow, run side by side, with every level within 3e-7 and the avdd pushing within 1e-7
    (tuning deck run by hand on the typ and slow netlists). The deck now runs on KLU, and every
-   parameter at typ reads within 1e-6 of before, but the vcore pushing, which stays below 0.001
+   parameter at typ reads within 1e-6 of before except the vcore pushing, which stays below 0.001
    MHz/V (charac bench, typ).
