@@ -372,10 +372,10 @@ Divider bench at a coarser step
 
 Reset deck at a longer step (not taken)
    With its step limit at 50 and 100 ps in place of 25 ps, the reset deck accepted 25,010 and
-   22,501 points, and rejected 7,046 and 7,491, against at least 35,000 accepted at 25 ps, as the
-   ring's own truncation error then sets the step. vgs_max_v read 1.60981 and 1.60995 V against
-   1.60987 V and the swing at p1 moved by up to 13 mV (reset bench, typ, trial decks). The saving
-   is too small to pay for a coarser reading of the reset's fast transient, which sets slow's figure.
+   22,501 points against 35,106, but rejected 7,046 and 7,491 against 94, as the ring's own
+   truncation error then sets the step, and took 158,308 and 151,967 iterations against 154,288.
+   vgs_max_v read 1.60981 and 1.60995 V against 1.60987 V and the swing at p1 moved by up to 13
+   mV (reset bench, typ, trial decks), so the deck keeps 25 ps.
 
 Shorter reference-buffer run (not taken)
    The square reference's delay through the ref_buffer still rose by 2.7 ps in the last cycle of
