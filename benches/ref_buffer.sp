@@ -52,8 +52,8 @@ set vhalf = "$&vh"
 set vhalfh = "$&vhh"
 set vhalfl = "$&vhl"
 
-* The square input centres itself on the coupling capacitor, and its delay is
-* within 5 ps of the settled value after 180 ns.
+* The square input centres itself on the coupling capacitor with a time constant of about four
+* cycles, and its delay still rises by about 3 ps a cycle after 180 ns.
 tran 1p 200n 0 20p
 let period = 15.625e-9
 meas tran tref when v(ref)=0 rise=1 td=180n
