@@ -52,7 +52,7 @@ set vhalf = "$&vh"
 set vhalfh = "$&vhh"
 set vhalfl = "$&vhl"
 
-* The square input centres itself on the coupling capacitor with a time constant of about four
+* The square input centres itself on the coupling capacitor with a time constant of about 4.5
 * cycles, and its delay still rises by about 3 ps a cycle after 180 ns.
 tran 1p 200n 0 20p
 let period = 15.625e-9
