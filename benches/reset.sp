@@ -69,8 +69,7 @@ ikick 0 xvco.p1 pwl(0 0 {tring+30n} 0 {tring+30.02n} 200u {tring+30.12n} 200u {t
 cl1 vco_p 0 30f
 cl2 vco_n 0 30f
 
-* KLU takes the same 35,200 points with 8% less CPU at typ
-.options rshunt=1e12 klu
+.options rshunt=1e12
 .control
 set noaskquit
 set num_threads=1

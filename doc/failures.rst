@@ -377,6 +377,13 @@ Reset deck at a longer step (not taken)
    vgs_max_v read 1.60981 and 1.60995 V against 1.60987 V and the swing at p1 moved by up to 13
    mV (reset bench, typ, trial decks), so the deck keeps 25 ps.
 
+Reset deck on KLU (not taken)
+   On KLU the reset deck took the same 35,200 points with 8% less CPU at typ and slow, side by
+   side (278.9 s against 301.8 s and 249.9 s against 271.0 s), and read the same vgs_max_v at typ
+   within 0.01 mV. At slow it read 1.63961 V against 1.64176 V, where the largest stress is the
+   fast transient 3.3 ns after the reset, 8 mV under the limit (reset bench, slow). A solver that
+   moves that reading 2 mV towards a pass was not taken, and the deck keeps the default solver.
+
 Shorter reference-buffer run (not taken)
    The square reference's delay through the ref_buffer still rose by 2.7 ps in the last cycle of
    the 200 ns run, and its duty fell by 0.02% a cycle, with a time constant of about 4.5 cycles
