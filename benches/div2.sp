@@ -44,8 +44,7 @@ let fworst = 0
 foreach fin 1.52e9 1.7366e9 1.9e9
   alterparam fin = $fin
   reset
-  * 8 ps steps read the quadrature within 0.004 degree of 4 ps steps and each peak within 0.2 mV
-  tran 1p 48n 0 8p
+  tran 1p 48n 0 4p
   let di = v(ip) - v(in)
   let dq = v(qp) - v(qn)
 

@@ -45,7 +45,7 @@ let imax = 0
 foreach fin 1.52e9 1.7366e9 1.9e9
   alterparam fin = $fin
   reset
-  * 8 ps steps read the quadrature within 0.011 degree of 4 ps steps and each peak up to 0.8 mV low
+  * 8 ps steps read the quadrature within 0.011 degree of 4 ps steps and each peak up to 1.4 mV low
   tran 1p 48n 0 8p
   let di = v(outp) - v(outn)
   let dq = v(outqp) - v(outqn)

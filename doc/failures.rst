@@ -390,6 +390,13 @@ Shorter reference-buffer run (not taken)
    from the coupling capacitor (ref_buffer bench, typ, cycle by cycle). A shorter run would read
    a duty further from the settled one, so the run keeps its 200 ns.
 
+Quadrature of the divide-by-2 at coarser steps (not taken)
+   With 8 ps steps in place of 4 ps the div2 bench read its quadrature error within 0.004 degree
+   at typ and slow, but 0.841 degree at fast against 0.0097, and 0.410 degree with 6 ps (div2
+   bench, fast, trial decks), because at fast the latch edges are too short for the coarser
+   steps. The div2 bench keeps 4 ps. The lo_buffer bench, whose outputs drive 100 fF, read within
+   0.011 degree and 1.4 mV at 8 ps at every corner and crossing run, and takes 8 ps.
+
 Loop integration
 ----------------
 
