@@ -386,9 +386,11 @@ Reset deck on KLU (not taken)
 
 Shorter reference-buffer run (not taken)
    The square reference's delay through the ref_buffer still rose by 2.7 ps in the last cycle of
-   the 200 ns run, and its duty fell by 0.02% a cycle, with a time constant of about 4.5 cycles
-   from the coupling capacitor (ref_buffer bench, typ, cycle by cycle). A shorter run would read
-   a duty further from the settled one, so the run keeps its 200 ns.
+   the 200 ns run, with a time constant of about 4.5 cycles from the coupling capacitor (ref_buffer
+   bench, typ, cycle by cycle), so a shorter run would read a duty further from the settled one.
+   The run keeps 200 ns at 20 ps steps and reads the push as the mean of its last four cycles:
+   duty within 0.003%, push 511 against 515 ps/V at typ and 670 at slow, in 60.7 s against
+   107.1 s at slow, side by side (ref_buffer bench).
 
 Quadrature of the divide-by-2 at coarser steps (not taken)
    With 8 ps steps in place of 4 ps the div2 bench read its quadrature error within 0.004 degree
