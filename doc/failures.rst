@@ -389,8 +389,8 @@ Shorter reference-buffer run (not taken)
    the 200 ns run, with a time constant of about 4.5 cycles from the coupling capacitor (ref_buffer
    bench, typ, cycle by cycle), so a shorter run would read a duty further from the settled one.
    The run keeps 200 ns at 20 ps steps and reads the push as the mean of its last four cycles:
-   duty within 0.003%, push 511 against 515 ps/V at typ and 670 at slow, in 60.7 s against
-   107.1 s at slow, side by side (ref_buffer bench).
+   duty within 0.003%, push 511 against 515 ps/V at typ and 670 at slow, in 57.3 s against 95.6 s
+   at typ and 60.7 s against 107.1 s at slow, side by side (ref_buffer bench).
 
 Quadrature of the divide-by-2 at coarser steps (not taken)
    With 8 ps steps in place of 4 ps the div2 bench read its quadrature error within 0.004 degree
@@ -977,7 +977,8 @@ Operating points costing a quarter of the pfd bench
    because Newton and both gmin searches failed before source stepping. The deck now hints every
    node with .nodeset from the typ solution, and the points take 9, 26 and 33 iterations at typ,
    fast and slow and lie within 3 mV of the unhinted ones. Every row's figure reads as before,
-   and the bench took 133.1 s against 181.0 s at typ and 126.5 s against 139.4 s at slow (pfd bench).
+   and the bench took 123.2 s against 189.2 s at typ and 126.5 s against 139.4 s at slow, side by
+   side (pfd bench).
 
 Operating points costing a fifth of the pfd_cp bench
    The pfd_cp bench's six runs spent about 1930 iterations each on the operating point at typ,
