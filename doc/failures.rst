@@ -972,7 +972,7 @@ Trim delay read on the first edge (not taken)
    against 226 ps on the third edge, and 489 ps at code 128 against 439 ps on the second (pfd
    bench, typ, trial decks). The run keeps its four edges with code 128 on the first two.
 
-Operating points costing a quarter of the pfd bench
+Operating points costing a third of the pfd bench
    At typ each of the pfd bench's 23 runs spent about 1660 iterations on its operating point,
    because Newton and both gmin searches failed before source stepping. The deck now hints every
    node with .nodeset from the typ solution, and the points take 9, 26 and 33 iterations at typ,
