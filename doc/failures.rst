@@ -363,6 +363,42 @@ DTC steps from one mismatch draw a capacitor
    -19.3, -6.6, -40.3 and -29.4 dBc before (model bench, typ samples 1 to 4, clean-clone run on
    bf76bd2).
 
+Divider bench at a coarser step
+   Held to 0.06 of an input cycle in place of 0.02, the divider bench found 21 output edges in
+   place of 25, checked 16 cycles and printed ratio_errors = 999 (divider bench, typ, trial deck).
+   At 0.04 it found every edge and read no ratio error at typ and slow with 18% fewer points at
+   typ, in 140.7 s against 169.7 s at typ and 137.8 s against 153.5 s at slow, side by side, and
+   the output delay within 1 ps. The bench now holds its step to 0.04 of an input cycle.
+
+Reset deck at a longer step (not taken)
+   With its step limit at 50 and 100 ps in place of 25 ps, the reset deck accepted 25,010 and
+   22,501 points against 35,106, but rejected 7,046 and 7,491 against 94, as the ring's own
+   truncation error then sets the step, and took 158,308 and 151,967 iterations against 154,288.
+   vgs_max_v read 1.60981 and 1.60995 V against 1.60987 V and the swing at p1 moved by up to 13
+   mV (reset bench, typ, trial decks), so the deck keeps 25 ps.
+
+Reset deck on KLU (not taken)
+   On KLU the reset deck took the same 35,200 points with 8% less CPU at typ and slow, side by
+   side (278.9 s against 301.8 s and 249.9 s against 271.0 s), and read the same vgs_max_v at typ
+   within 0.01 mV. At slow it read 1.63961 V against 1.64176 V, where the largest stress is the
+   fast transient 3.3 ns after the reset, 8 mV under the limit (reset bench, slow). A solver that
+   moves that reading 2 mV towards a pass was not taken, and the deck keeps the default solver.
+
+Shorter reference-buffer run (not taken)
+   The square reference's delay through the ref_buffer still rose by 2.7 ps in the last cycle of
+   the 200 ns run, with a time constant of about 4.5 cycles from the coupling capacitor (ref_buffer
+   bench, typ, cycle by cycle), so a shorter run would read a duty further from the settled one.
+   The run keeps 200 ns at 20 ps steps and reads the push as the mean of its last four cycles:
+   duty within 0.003%, push 511 against 515 ps/V at typ and 670 at slow, in 57.3 s against 95.6 s
+   at typ and 60.7 s against 107.1 s at slow, side by side (ref_buffer bench).
+
+Quadrature of the divide-by-2 at coarser steps (not taken)
+   With 8 ps steps in place of 4 ps the div2 bench read its quadrature error within 0.004 degree
+   at typ and slow, but 0.841 degree at fast against 0.0097, and 0.410 degree with 6 ps (div2
+   bench, fast, trial decks), because at fast the latch edges are too short for the coarser
+   steps. The div2 bench keeps 4 ps. The lo_buffer bench, whose outputs drive 100 fF, read within
+   0.011 degree and 1.4 mV at 8 ps at every corner and crossing run, and takes 8 ps.
+
 Loop integration
 ----------------
 
@@ -976,6 +1012,22 @@ Trim delay read on the first edge (not taken)
    against 226 ps on the third edge, and 489 ps at code 128 against 439 ps on the second (pfd
    bench, typ, trial decks). The run keeps its four edges with code 128 on the first two.
 
+Operating points costing a third of the pfd bench
+   At typ each of the pfd bench's 23 runs spent about 1660 iterations on its operating point,
+   because Newton and both gmin searches failed before source stepping. The deck now hints every
+   node with .nodeset from the typ solution, and the points take 9, 26 and 33 iterations at typ,
+   fast and slow and lie within 3 mV of the unhinted ones. Every row's figure reads as before,
+   and the bench took 123.2 s against 189.2 s at typ and 126.5 s against 139.4 s at slow, side by
+   side (pfd bench).
+
+Operating points costing a fifth of the pfd_cp bench
+   The pfd_cp bench's six runs spent about 1930 iterations each on the operating point at typ,
+   as in the pfd bench. Hinting every node from the typ solution, vctrl_pump included, left
+   every run without an operating point, because that hint pulls against the .ic on vctrl. With the
+   filter and vctrl_pump unhinted the points take 39, 89 and 61 iterations at typ, fast and slow,
+   and the bench took 86.3 s against 112.8 s at typ and 90.8 s against 112.7 s at slow, side by
+   side, with both offsets within 0.07 ps (pfd_cp bench).
+
 Characterisation
 ----------------
 
@@ -1263,3 +1315,18 @@ Gap between bands 13 and 14 at slow (open)
    starts from the bias state that the band before it left (tuning deck run by hand on the
    slow netlist of d3af0ed). The tuning run is unchanged, so the model at slow still sees the
    gap.
+
+Operating-point hints in the characterisation (not taken)
+   The hints that cut the pfd and pfd_cp benches were tried on the characterisation's PFD and
+   pump decks, whose operating points take 315 and 325 iterations at typ by dynamic gmin and
+   source stepping. Hints of every node brought them to 4 and 10 iterations at the same point
+   within 1 mV, but saved about 0.2 and 0.5 s of CPU a run, under 10 s a characterisation
+   (charac decks run by hand on the typ netlist), so the decks keep the default search.
+
+Tuning run on the default solver
+   The tuning run is the largest share of the characterisation's cost (see Characterisation
+   cost), and on KLU it took 202.6 s of CPU against 222.4 s at typ and 246.7 s against 276.7 s
+   at slow, run side by side, with every level within 3e-7 and the avdd pushing within 1e-7
+   (tuning deck run by hand on the typ and slow netlists). The deck now runs on KLU, and every
+   parameter at typ reads within 1e-6 of before except the vcore pushing, which stays below 0.001
+   MHz/V (charac bench, typ).
