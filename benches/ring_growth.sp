@@ -47,8 +47,14 @@ vlevel level 0 pwl(0 {level1} {segment} {level1} {segment+10p} {level2} {2*segme
 + {8*segment+10p} {level9})
 vkick kick 0 pwl(0 0 10p 20m 60p 20m 70p 0)
 bdrive drive 0 v = v(level)*tanh(10*(v(ring_return_p) - v(ring_return_n) + v(kick))/v(level))
-edp ring_drive_p 0 drive 0 0.5
-edn ring_drive_n 0 drive 0 -0.5
+edp ring_drive_p drive_cm drive 0 0.5
+edn ring_drive_n drive_cm drive 0 -0.5
+
+* drive level, as in the small-signal deck
+bcm return_cm 0 v = 0.5*(v(ring_return_p) + v(ring_return_n))
+rcm return_cm cm_filtered 1e9
+ccm cm_filtered 0 1
+ecm drive_cm 0 cm_filtered 0 1
 
 * shunts and hints of the vco bench
 .options rshunt=1e12 noopiter

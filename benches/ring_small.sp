@@ -29,8 +29,16 @@ cl2 outn 0 30f
 
 * differential drive at the break, a test current into one side of the latch cell, and the
 * source across the sweep cell
-vdp ring_drive_p 0 dc 0 ac 0.5
-vdn ring_drive_n 0 dc 0 ac 0.5 180
+vdp ring_drive_p drive_cm dc 0 ac 0.5
+vdn ring_drive_n drive_cm dc 0 ac 0.5 180
+
+* drive level
+* the first cell's bases hang on a dc divider from its inputs, so the drive sits at the returned
+* outputs' common level, which the 1 F filter passes at dc alone and a buffer holds against the divider
+bcm return_cm 0 v = 0.5*(v(ring_return_p) + v(ring_return_n))
+rcm return_cm cm_filtered 1e9
+ccm cm_filtered 0 1
+ecm drive_cm 0 cm_filtered 0 1
 icp 0 cell_p dc 0 ac 1
 vsweep sweep_p sweep_n dc 0
 

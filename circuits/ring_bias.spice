@@ -9,8 +9,11 @@ xsl enh enh_n avdd avdd sg13_hv_pmos w=0.4u l=0.45u ng=1 ad=0.14e-12 as=0.14e-12
 
 * tail reference and its filter
 xd ib_ring ib_ring vss vss sg13_hv_nmos w=28u l=0.5u ng=1 ad=9.52e-12 as=9.52e-12 pd=56.68u ps=56.68u $ 50 uA into 28 um, so a 26 um leg copies 46 uA
-xrf ib_ring vbn vss rppd w=0.5u l=500u $ about 260 kohm, with xcf a 65 kHz corner
-xcf vbn vss cap_cmim w=80u l=80u $ 9.6 pF
+* the tail gates' channel charge moves with the average tail level when the ring starts or changes band,
+* and with 9.6 pF on vbn that shifted it by 10 mV at start and the frequency by 20% for microseconds,
+* so vbn carries ten times the capacitance; at 26 kohm the vco bench's operating points failed
+xrf ib_ring vbn vss rppd w=0.5u l=500u $ about 260 kohm, with xcf a 6 kHz corner
+xcf vbn vss cap_cmim w=130u l=130u m=4 $ 101 pF, the ring's start moves vbn by about 1 mV
 
 * pmos bias
 xnm pbias vbn vss vss sg13_hv_nmos w=28u l=0.5u ng=1 ad=9.52e-12 as=9.52e-12 pd=56.68u ps=56.68u $ 50 uA copy of ib_ring
@@ -49,8 +52,11 @@ xdisn disg enh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd
 xvdis vctrl disg vss vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ a few mA empty the 4 pF on vctrl in a few ns, then holds it within tens of mV against the zero node
 
 * cascode bias
-xcs vcasc pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA
-xcd vcasc vcasc vss vss sg13_hv_nmos w=3u l=1u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ narrow diode puts the cascode sources near 0.2 V
+* vcasc is held by a stiff diode and its own capacitor, because the cells' tails couple into it through
+* the cascode gates, and with 50 uA and no capacitor it closed a common-mode ring loop near 0.7 GHz
+xcs vcasc pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u m=4 $ 200 uA, four times the diode's former current for a 4 ns settle
+xcd vcasc vcasc vss vss sg13_hv_nmos w=12u l=1u ng=1 ad=4.08e-12 as=4.08e-12 pd=24.68u ps=24.68u $ four times the former 3 um diode at four times the current, same gate voltage
+xcvc vcasc vss cap_cmim w=58u l=58u $ 5 pF, at 2 pF the loop near 0.7 GHz grew
 
 * folded-cascode load bias amplifier
 xft ftail pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA tail
@@ -62,7 +68,7 @@ xf5 fo1 vcasc f1 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20
 xf6 vbp vcasc f2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ matches xf5
 xf7 fo1 fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ mirror load
 xf8 vbp fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf7
-xcb vbp vss cap_cmim w=40u l=40u $ 2.4 pF, dominant pole of the replica loop
+xcb vbp vss cap_cmim w=20u l=20u $ 0.6 pF, dominant pole of the replica loop; at 2.4 pF vbp settled over 54 ns after a band step
 xbpr vbp enh vring avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ ties the load gates to vring when en is low, so their gates follow it down
 
 * replica half-cell at one tenth of a cell
@@ -70,15 +76,15 @@ xrq vrep vhigh rtail vss npn13G2 Nx=1 selft=0 $ on-side transistor, base at the 
 xrd vrep vrep vring vring sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476e-12 as=0.476e-12 pd=3.48u ps=3.48u $ one tenth of xdp
 xrs vrep vbp vring vring sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ one tenth of xsp
 xrc rtail vcasc rmid vss sg13_hv_nmos w=40u l=0.5u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ one tenth of the cell cascode
-xrt rmid vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=15 $ one tenth of the base leg
+xrt rmid vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=17 $ one tenth of the base leg
 xrs3 rmid band3 rleg3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=8 $ small switch, 4.6 uA a unit
-xrt3 rleg3 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=8 $ band3 leg
+xrt3 rleg3 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=8 $ band3 leg
 xrs2 rmid band2 rleg2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=4 $ scaled with its leg
-xrt2 rleg2 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=4 $ band2 leg
+xrt2 rleg2 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=4 $ band2 leg
 xrs1 rmid band1 rleg1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=2 $ scaled with its leg
-xrt1 rleg1 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=2 $ band1 leg
+xrt1 rleg1 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=2 $ band1 leg
 xrs0 rmid band0 rleg0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=1 $ one unit
-xrt0 rleg0 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=1 $ band0 leg
+xrt0 rleg0 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=1 $ band0 leg
 
 * raised copy of vctrl, clamped near vring + 0.45 V
 xvs vraised pbias avdd avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ about 2.5 uA, one twentieth of pbias
