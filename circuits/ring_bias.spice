@@ -87,11 +87,13 @@ xrs0 rmid band0 rleg0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102
 xrt0 rleg0 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=1 $ band0 leg
 
 * raised copy of vctrl, clamped near vring + 0.45 V
-xvs vraised pbias avdd avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ about 2.5 uA, one twentieth of pbias
-xvf vdrain vctrl vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ own well, weak inversion keeps the lift near 0.45 V
-xvc vdrain vring vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ takes the current once vctrl passes vring, so the raised node never runs more than 0.5 V above vring
-xvk vss vss vdrain vdrain sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ holds the follower drains near 0.8 V, so their gate-drain stays under 1.65 V at the pump ceiling
-xcv2 vraised vss cap_cmim w=12u l=12u $ 0.2 pF, a pole near 30 MHz, far above the loop
+* vraised rises only on the source current, because the follower turns off as vctrl climbs back
+* from vss after a precharge or a wake; at 2.5 uA it took over 100 ns and the ring read 9% off in band 15
+xvs vraised pbias avdd avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=16 $ about 40 uA, slews the raised node at 0.2 V/ns
+xvf vdrain vctrl vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=16 $ own well, scaled with xvs so weak inversion keeps the lift near 0.45 V
+xvc vdrain vring vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=16 $ takes the current once vctrl passes vring, so the raised node never runs more than 0.5 V above vring; scaled with xvf
+xvk vss vss vdrain vdrain sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=16 $ scaled with xvs, holds the follower drains near 0.8 V, so their gate-drain stays under 1.65 V at the pump ceiling
+xcv2 vraised vss cap_cmim w=12u l=12u $ 0.2 pF, with the follower's gm a pole near 0.5 GHz, far above the loop
 
 * fine-tune legs follow the three upper band bits
 * the band2 leg is dropped in bands 12 to 15, because with both upper legs the ring there lost its swing at fast
