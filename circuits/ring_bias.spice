@@ -60,16 +60,37 @@ xcvc vcasc vss cap_cmim w=58u l=58u $ 5 pF, at 2 pF the loop near 0.7 GHz grew
 
 * folded-cascode load bias amplifier
 xft ftail pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA tail
-xf1 f1 vrep ftail avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ pmos pair because the inputs sit at V_be
+xf1 f1 vrepa ftail avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ pmos pair because the inputs sit at V_be
 xf2 f2 vbe ftail avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ matches xf1
 xf3 f1 vbn vss vss sg13_hv_nmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ 35 uA fold, above half the tail
 xf4 f2 vbn vss vss sg13_hv_nmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf3
 xf5 fo1 vcasc f1 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ cascode shares the tail cascode bias
-xf6 vbp vcasc f2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ matches xf5
+xf6 vbpo vcasc f2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ matches xf5
 xf7 fo1 fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ mirror load
-xf8 vbp fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf7
+xf8 vbpo fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf7
 xcb vbp vss cap_cmim w=20u l=20u $ 0.6 pF, dominant pole of the replica loop; at 2.4 pF vbp settled over 54 ns after a band step
-xbpr vbp enh vring avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ ties the load gates to vring when en is low, so their gates follow it down
+xbps vbpo run vbp vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ about 1 kohm at 1.6 V of gate drive, a zero far above the loop's crossing
+
+* replica loop held through standby and the restart of vring
+* while vring is down or climbing back the replica reads far below V_be and the amplifier would drive
+* vbp to vss, which then took about 50 ns to settle after a wake, so en low sets a hold that opens the
+* amplifier's output, leaves vbp on its capacitor and shorts the amplifier's inputs to keep it balanced;
+* the hold clears only once the replica output comes back within about 45 mV of V_be
+xrsw vrep run vrepa vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ passes the replica output to a gate only
+xrsh vbe hold vrepa vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ matches xrsw
+xhp hold enh avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ sets the hold within a nanosecond while en is low
+xhr hold enh hr vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ clears the hold only while en is high, so the two never fight
+xhc hr cmp vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ matches xhr
+* the hold is kept on its node's charge after en rises, because a latch gave a second dc solution,
+* with the amplifier open and vbp floating, in which the operating points settled
+xhk hold vbn vss vss sg13_hv_nmos w=0.3u l=5u ng=1 ad=0.1e-12 as=0.1e-12 pd=1.28u ps=1.28u $ about 50 nA, lets go of a hold that nothing clears within a few hundred ns and gives one dc state
+xhip run hold avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ smallest inverter driving switch gates only
+xhin run hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ matches xhip
+xct ctail pbias avdd avdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ 5 uA, one tenth of pbias
+xc1 c1 vrep ctail avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ small gate on the replica output
+xc2 cmp vbe ctail avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=4 $ four times xc1 in weak inversion, so cmp rises about 45 mV below V_be
+xc3 c1 c1 vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ mirror input at a few uA
+xc4 cmp c1 vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ matches xc3
 
 * replica half-cell at one tenth of a cell
 xrq vrep vhigh rtail vss npn13G2 Nx=1 selft=0 $ on-side transistor, base at the peak base level
@@ -107,6 +128,7 @@ xleg1 avdd vcore vss band1 vctrl vraised vbase ga1 gb1 vco_tune_switch
 cw_vraised vraised vss 10f
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 20f
+cw_vbpo vbpo vss 5f
 cw_vcasc vcasc vss 10f
 cw_vbase vbase vss 20f
 cw_vhigh vhigh vss 10f
