@@ -200,7 +200,7 @@ the schematic.
 Block           Contents                                                                                   Devices                       Current at typ                        Bench
 ==============  =========================================================================================  ============================  ====================================  ==========
 bias            delta-V_be npn13G2 core with start-up, seven cascoded 50 uA outputs                        23 MOS, 5 HBT                 0.48 mA avdd                          bias
-vco             three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads, latch,  142 MOS, 10 HBT, 6 kit cells  4.05 mA avdd (band 8, window centre)  vco
+vco             three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads, latch,  155 MOS, 10 HBT, 6 kit cells  4.10 mA avdd (band 8, window centre)  vco
                 NMOS active resistors on vctrl and on a raised copy, with band legs), replica bias with
                 vring regulator, CML buffer
 div2            two CML latches, I and Q at half the oscillator frequency                                  4 MOS, 13 HBT                 0.86 mA avdd                          div2
@@ -371,6 +371,10 @@ CPU), and at fast on bf378fb, when the two benches were one. The split benches r
 small-signal figures at typ, slow and fast (signoff sim on 3d6a7c7), where signoff now
 reads ring_latch_ratio and ring_small_signal_growth as met at every corner, and their history
 runs fail on the same points, with spreads of 100.6%, 93.6% and 107.4% at typ, slow and fast.
+With the raised copy of vctrl at 40 uA and the replica loop held through standby, the history
+bench reads spreads of 1.82% at typ and 3.41% at slow, band 0 at the floor still drifts 25 ns
+after the step at every corner, and at fast and at slow at -40 C band 15 at the top stays below
+0.6 V in every history (``signoff sim`` on 47e550d).
 
 ========================  =============  =========================  ==========================  =========================  ========================
 Row or figure             Limit          typ                        slow                        fast                       slow, -40 C
@@ -443,7 +447,10 @@ Power-down and reset
 When ring_en is low, vring is pulled to vss, and an sg13_hv NMOS empties the 4 pF on vctrl within
 a few nanoseconds, before the tails have emptied vring, so no active-resistor gate stays at vctrl
 while the ring outputs fall. Its leakage into the filter has not been measured. vring returns to
-1.55 V within about 20 ns of ring_en (typ, a part run of the reset deck). The reset bench
+1.55 V within about 20 ns of ring_en (typ, a part run of the reset deck). While ring_en is low
+the replica loop is held, with its amplifier's output open and its inputs shorted, so vbp stays
+on its capacitor, and the hold clears once the replica output has come back within about 45 mV
+of V_be. The reset bench
 (``benches/reset.sp``) runs the bias block, the oscillator in band 15, the pump at x1.4 and the
 filter as transistors through reset (2 reference cycles), RING (8), precharge (6), pump to the
 ceiling (24), reset (10) and RING after the release (6). The figures come from ``signoff sim

@@ -252,6 +252,48 @@ Buffer between the vbn filter and the tail gates (not taken)
    vco bench compares vbn with ib_ring to 0.1 mV, and the buffer's offset read 1.3 mV, so that
    check must move to the filter node with any buffer.
 
+Raised copy of vctrl slow after a precharge or a wake
+   The follower that makes vraised turns off while vctrl climbs back from vss, so vraised rose
+   only on its 2.5 uA source, about 12 mV/ns. At the readings it stood at 1.20 and 1.28 V
+   against 1.84 V from rest, and band 15 at the top read 2337 and 2341 MHz against 2592 MHz
+   (ring_history deck with the bias nodes recorded, typ, b23a0d0). The source, follower, clamp
+   and drain diode now run at sixteen times their size and current, and vraised returns within
+   1 mV of its rest value by each reading (0f41e5b).
+
+Replica loop driven to vss through standby
+   With en low, vbp was tied to vring and the amplifier, reading the collapsed replica, pulled it
+   to vss. After en rose, vbp climbed back at 35 uA into about 1.1 pF, and only once vring was up
+   (10 ns in band 0, 18 ns in band 15), so band 0 read vbp 0.837 V against 0.919 V and 24% fast
+   (same deck, typ). en low now opens the amplifier's output and shorts its inputs, and the hold
+   clears when the replica output returns within about 45 mV of V_be. The spread fell from 22.7%
+   to 1.82% at typ and from 15.8% to 3.41% at slow (ring_history bench, 47e550d).
+
+Replica hold kept by a latch (not taken)
+   A cross-coupled latch for the hold had a second dc state with the amplifier open and vbp
+   floating, and the latch deck's operating point settled in it, with the window floor at 1.077 V
+   against 1.357 V and its dc sweep stopped at xqd (ring_history bench, typ). The hold now rests
+   on its node's charge, and a 50 nA leak from vbn leaves one dc state.
+
+Faster replica amplifier and vring restart (not taken)
+   The amplifier at twice its currents read band 0 within 1% but overshot vbp by 70 mV in band 15,
+   which read 2260 MHz after the precharge (13.7%), and a 2 or 4 kohm zero on xcb did not damp it.
+   The regulator's tail at twice its current restarted vring faster but moved it by 60 to 80 mV and
+   band 15 from 2592 to 2158 MHz. Opening only the output left vbp falling 0.3 V with vring through
+   the load gates, and shorting only the inputs read 5.5% (trace decks, typ).
+
+Histories read before the bias settles (open)
+   Read 100 ns after the precharge and the wake, both histories come within 0.13% of the jump and
+   within 0.25% from 44 ns after en rises (trace deck, typ, 47e550d). The rest reading comes 20 ns
+   after the operating point, with vcasc still 8 mV above its final level (about 10 ns through 5 pF
+   and the cascode gates), and stands 0.5 to 0.7% apart. Band 0's replica loop settles with about
+   10 ns, and band 15 waits 18 ns for vring, whose pass device gives 4.9 mA against 3.9 mA drawn.
+
+Replica hold over a long standby (open)
+   The history bench holds en low for 15 ns. Over a standby of microseconds the opened amplifier
+   output drifts to a rail on its offset, and its 30 fF of drains would put up to about 50 mV on
+   vbp at the release (estimate from the drain capacitance), while vbp itself loses charge only to
+   leakage. No run with a long standby has been made.
+
 Reset deck stopping at the release of vctrl_dis
    The standalone reset deck stopped with a time step too small at the instant vctrl_dis was
    released (78.125 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop
