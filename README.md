@@ -52,8 +52,8 @@ the fast corner at its band choice, so the loop rows have no fast figure.
 | ring_low_loop_gain (own row) | at most 0.5 | 9.61 / 6.58 / 16.9 (missed) | ring bench, as above |
 | ring_cm_loop_gain (own row) | at most 0.5 | 1.79 / 0.505 / 39.6 (missed) | ring bench, as above |
 | ring_small_signal_growth (own row) | above 1.1 | 1.187 / 1.156 / 1.207 | ring bench, as above |
-| ring_settle_ns (own row) | at most 20 ns | over 25 ns at every corner (missed, not read by signoff because each run fails on its histories) | ring_history bench, signoff sim on 3d6a7c7 |
-| ring_history_spread_pct (own row) | at most 0.5% | 100.6 / 93.6 / 107.4% (missed, the ring leaves full swing after some histories) | ring_history bench, as above |
+| ring_settle_ns (own row) | at most 20 ns | over 25 ns at every corner, band 0 at the floor (missed; band 15 at the top 18 and 17 ns at typ and slow) | ring_history bench, signoff sim on 47e550d |
+| ring_history_spread_pct (own row) | at most 0.5% | 1.82 / 3.41% at typ and slow, missed; no row at fast, where band 15 at the top stays below 0.6 V in every history | ring_history bench, as above |
 | reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.747 V, missed at fast, where the held pump drives vctrl to 2.54 V | reset bench, 25 ps step limit (clean-clone run on 9c0d242) |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
