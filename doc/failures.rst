@@ -281,6 +281,12 @@ Faster replica amplifier and vring restart (not taken)
    band 15 from 2592 to 2158 MHz. Opening only the output left vbp falling 0.3 V with vring through
    the load gates, and shorting only the inputs read 5.5% (trace decks, typ).
 
+Faster vring restart during the replica hold (not taken)
+   A 70 uA pull-down on pgate while the hold is set brought vring back sooner and band 15 at slow
+   within 1.1% after the precharge, but vring's faster rise lifted vbp through the load gates to
+   1.05 to 1.12 V in band 0, which then read 879 and 867 MHz against 948 MHz (trace decks, typ and
+   slow, on 47e550d).
+
 Histories read before the bias settles (open)
    Read 100 ns after the precharge and the wake, both histories come within 0.13% of the jump and
    within 0.25% from 44 ns after en rises (trace deck, typ, 47e550d). The rest reading comes 20 ns
