@@ -9,8 +9,11 @@ xsl enh enh_n avdd avdd sg13_hv_pmos w=0.4u l=0.45u ng=1 ad=0.14e-12 as=0.14e-12
 
 * tail reference and its filter
 xd ib_ring ib_ring vss vss sg13_hv_nmos w=28u l=0.5u ng=1 ad=9.52e-12 as=9.52e-12 pd=56.68u ps=56.68u $ 50 uA into 28 um, so a 26 um leg copies 46 uA
-xrf ib_ring vbn vss rppd w=0.5u l=500u $ about 260 kohm, with xcf a 65 kHz corner
-xcf vbn vss cap_cmim w=80u l=80u $ 9.6 pF
+* the tail gates' channel charge moves with the average tail level when the ring starts or changes band,
+* and with 9.6 pF on vbn that shifted it by 10 mV at start and the frequency by 20% for microseconds,
+* so vbn carries ten times the capacitance; at 26 kohm the vco bench's operating points failed
+xrf ib_ring vbn vss rppd w=0.5u l=500u $ about 260 kohm, with xcf a 6 kHz corner
+xcf vbn vss cap_cmim w=130u l=130u m=4 $ 101 pF, the ring's start moves vbn by about 1 mV
 
 * pmos bias
 xnm pbias vbn vss vss sg13_hv_nmos w=28u l=0.5u ng=1 ad=9.52e-12 as=9.52e-12 pd=56.68u ps=56.68u $ 50 uA copy of ib_ring
@@ -49,43 +52,69 @@ xdisn disg enh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd
 xvdis vctrl disg vss vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ a few mA empty the 4 pF on vctrl in a few ns, then holds it within tens of mV against the zero node
 
 * cascode bias
-xcs vcasc pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA
-xcd vcasc vcasc vss vss sg13_hv_nmos w=3u l=1u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ narrow diode puts the cascode sources near 0.2 V
+* vcasc is held by a stiff diode and its own capacitor, because the cells' tails couple into it through
+* the cascode gates, and with 50 uA and no capacitor it closed a common-mode ring loop near 0.7 GHz
+xcs vcasc pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u m=4 $ 200 uA, four times the diode's former current for a 4 ns settle
+xcd vcasc vcasc vss vss sg13_hv_nmos w=12u l=1u ng=1 ad=4.08e-12 as=4.08e-12 pd=24.68u ps=24.68u $ four times the former 3 um diode at four times the current, same gate voltage
+xcvc vcasc vss cap_cmim w=58u l=58u $ 5 pF, at 2 pF the loop near 0.7 GHz grew
 
 * folded-cascode load bias amplifier
 xft ftail pbias avdd avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ 50 uA tail
-xf1 f1 vrep ftail avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ pmos pair because the inputs sit at V_be
+xf1 f1 vrepa ftail avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ pmos pair because the inputs sit at V_be
 xf2 f2 vbe ftail avdd sg13_hv_pmos w=40u l=1u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ matches xf1
 xf3 f1 vbn vss vss sg13_hv_nmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ 35 uA fold, above half the tail
 xf4 f2 vbn vss vss sg13_hv_nmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf3
 xf5 fo1 vcasc f1 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ cascode shares the tail cascode bias
-xf6 vbp vcasc f2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ matches xf5
+xf6 vbpo vcasc f2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68u ps=20.68u $ matches xf5
 xf7 fo1 fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ mirror load
-xf8 vbp fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf7
-xcb vbp vss cap_cmim w=40u l=40u $ 2.4 pF, dominant pole of the replica loop
-xbpr vbp enh vring avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ ties the load gates to vring when en is low, so their gates follow it down
+xf8 vbpo fo1 avdd avdd sg13_hv_pmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=40.68u ps=40.68u $ matches xf7
+xcb vbp vss cap_cmim w=20u l=20u $ 0.6 pF, dominant pole of the replica loop; at 2.4 pF vbp settled over 54 ns after a band step
+xbps vbpo run vbp vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ about 1 kohm at 1.6 V of gate drive, a zero far above the loop's crossing
+
+* replica loop held through standby and the restart of vring
+* while vring is down or climbing back the replica reads far below V_be and the amplifier would drive
+* vbp to vss, which then took about 50 ns to settle after a wake, so en low sets a hold that opens the
+* amplifier's output, leaves vbp on its capacitor and shorts the amplifier's inputs to keep it balanced;
+* the hold clears only once the replica output comes back within about 45 mV of V_be
+xrsw vrep run vrepa vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ passes the replica output to a gate only
+xrsh vbe hold vrepa vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ matches xrsw
+xhp hold enh avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ sets the hold within a nanosecond while en is low
+xhr hold enh hr vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ clears the hold only while en is high, so the two never fight
+xhc hr cmp vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ matches xhr
+* the hold is kept on its node's charge after en rises, because a latch gave a second dc solution,
+* with the amplifier open and vbp floating, in which the operating points settled
+xhk hold vbn vss vss sg13_hv_nmos w=0.3u l=5u ng=1 ad=0.1e-12 as=0.1e-12 pd=1.28u ps=1.28u $ about 50 nA, lets go of a hold that nothing clears within a few hundred ns and gives one dc state
+xhip run hold avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ smallest inverter driving switch gates only
+xhin run hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ matches xhip
+xct ctail pbias avdd avdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u $ 5 uA, one tenth of pbias
+xc1 c1 vrep ctail avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ small gate on the replica output
+xc2 cmp vbe ctail avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=4 $ four times xc1 in weak inversion, so cmp rises about 45 mV below V_be
+xc3 c1 c1 vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ mirror input at a few uA
+xc4 cmp c1 vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ matches xc3
 
 * replica half-cell at one tenth of a cell
 xrq vrep vhigh rtail vss npn13G2 Nx=1 selft=0 $ on-side transistor, base at the peak base level
 xrd vrep vrep vring vring sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476e-12 as=0.476e-12 pd=3.48u ps=3.48u $ one tenth of xdp
 xrs vrep vbp vring vring sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ one tenth of xsp
 xrc rtail vcasc rmid vss sg13_hv_nmos w=40u l=0.5u ng=1 ad=13.6e-12 as=13.6e-12 pd=80.68u ps=80.68u $ one tenth of the cell cascode
-xrt rmid vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=15 $ one tenth of the base leg
+xrt rmid vbn vss vss sg13_hv_nmos w=2.6u l=0.5u ng=1 ad=0.884e-12 as=0.884e-12 pd=5.88u ps=5.88u m=17 $ one tenth of the base leg
 xrs3 rmid band3 rleg3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=8 $ small switch, 4.6 uA a unit
-xrt3 rleg3 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=8 $ band3 leg
+xrt3 rleg3 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=8 $ band3 leg
 xrs2 rmid band2 rleg2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=4 $ scaled with its leg
-xrt2 rleg2 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=4 $ band2 leg
+xrt2 rleg2 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=4 $ band2 leg
 xrs1 rmid band1 rleg1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=2 $ scaled with its leg
-xrt1 rleg1 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=2 $ band1 leg
+xrt1 rleg1 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=2 $ band1 leg
 xrs0 rmid band0 rleg0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u m=1 $ one unit
-xrt0 rleg0 vbn vss vss sg13_hv_nmos w=1.75u l=0.5u ng=1 ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u m=1 $ band0 leg
+xrt0 rleg0 vbn vss vss sg13_hv_nmos w=1.9u l=0.5u ng=1 ad=0.646e-12 as=0.646e-12 pd=4.4u ps=4.4u m=1 $ band0 leg
 
 * raised copy of vctrl, clamped near vring + 0.45 V
-xvs vraised pbias avdd avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ about 2.5 uA, one twentieth of pbias
-xvf vdrain vctrl vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ own well, weak inversion keeps the lift near 0.45 V
-xvc vdrain vring vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ takes the current once vctrl passes vring, so the raised node never runs more than 0.5 V above vring
-xvk vss vss vdrain vdrain sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ holds the follower drains near 0.8 V, so their gate-drain stays under 1.65 V at the pump ceiling
-xcv2 vraised vss cap_cmim w=12u l=12u $ 0.2 pF, a pole near 30 MHz, far above the loop
+* vraised rises only on the source current, because the follower turns off as vctrl climbs back
+* from vss after a precharge or a wake; at 2.5 uA it took over 100 ns and the ring read 9% off in band 15
+xvs vraised pbias avdd avdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=16 $ about 40 uA, slews the raised node at 0.2 V/ns
+xvf vdrain vctrl vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=16 $ own well, scaled with xvs so weak inversion keeps the lift near 0.45 V
+xvc vdrain vring vraised vraised sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=16 $ takes the current once vctrl passes vring, so the raised node never runs more than 0.5 V above vring; scaled with xvf
+xvk vss vss vdrain vdrain sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u m=16 $ scaled with xvs, holds the follower drains near 0.8 V, so their gate-drain stays under 1.65 V at the pump ceiling
+xcv2 vraised vss cap_cmim w=12u l=12u $ 0.2 pF, with the follower's gm a pole near 0.5 GHz, far above the loop
 
 * fine-tune legs follow the three upper band bits
 * the band2 leg is dropped in bands 12 to 15, because with both upper legs the ring there lost its swing at fast
@@ -99,6 +128,7 @@ xleg1 avdd vcore vss band1 vctrl vraised vbase ga1 gb1 vco_tune_switch
 cw_vraised vraised vss 10f
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 20f
+cw_vbpo vbpo vss 5f
 cw_vcasc vcasc vss 10f
 cw_vbase vbase vss 20f
 cw_vhigh vhigh vss 10f
