@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -65,7 +66,8 @@ def small_signal(workdir, band, vctrl, includes, latch=False):
     values = {}
     if latch:
         for key in ("floor_v", "top_v", "cell_offset_v"):
-            values[key] = float(result.text.split(f"{key} = ")[1].split()[0])
+            # ngspice's notes on stderr can land inside a printed line, so read the number alone
+            values[key] = float(re.match(r"[-+0-9.eE]+", result.text.split(f"{key} = ")[1]).group())
         cell = spice.read_raw(folder / "small_cell.raw", complex_data=True)
         sweep = spice.read_raw(folder / "small_sweep.raw")
         z_pp, z_pn = complex(cell["v(cell_p)"][0]), complex(cell["v(cell_n)"][0])
