@@ -300,6 +300,76 @@ Replica hold over a long standby (open)
    vbp at the release (estimate from the drain capacitance), while vbp itself loses charge only to
    leakage. No run with a long standby has been made.
 
+Third ring attempt, tail headroom (not taken)
+   A third redesign on branch ring-headroom (commits named below live only there) raised the
+   ring's levels by 0.1 V, biased the cascode as a wide-swing pair and put 3 pF on each tail. It
+   removed the low crossing at every corner and kept 0.6 V in every band at fast, but lost the
+   overlap and reach at typ and slow, and the common-mode loop and the histories grew, so the
+   second attempt with the bias repairs above stays the ring. Its notes follow.
+
+Bases attenuated for tail headroom (not taken)
+   Each base on a divider from the previous output, vring and vss that passed 0.3 of the swing
+   (19 fF, 40 kohm) at V_be + 0.45 V left the ring at its balance in bands 0 and 15, and at 0.40
+   and 0.45 the ring ran small-swing modes at 2.6 to 4.7 GHz with 0.0 to 0.49 V (transients from
+   the operating point, typ). At 0.55 the swing stayed under 0.54 V. Latches of 10 and 12 um and
+   60 to 120 fF on the outputs lowered the frequency but not the swing.
+
+Full swing lent by the tail's capacitance
+   With the cascode saturated and the ring's levels 0.1 V up, band 0 ran at 1889 to 2682 MHz and
+   the least swing fell to 0.350 V (vco bench, typ, 56af0a5). The former cascode, in triode with
+   30 mV across it, joined the mid node's capacitance to the tail. The former cell with an ideal
+   0.69 mA tail ran at 2.24 GHz and 0.49 V with 0.3 pF on its tail, and at full swing below 1.5
+   GHz with 1 or 2 pF (band 0, vctrl 1.3 V, typ). Each tail now carries its own cap_cmim.
+
+One picofarad on the tail at fast (not taken)
+   With 1 pF on each tail every vco row was met at typ and slow (osc_high 2365.2 and 1921.7 MHz,
+   overlap 46.1 and 15.5 MHz), but at fast bands 13 to 15 jumped to small-swing modes at 3.0 to
+   4.5 GHz and the least swing read 0.519 V (vco bench, de7c985). Band 15's top at fast read
+   0.39, 0.54, 0.59 and 0.62 V with 1, 1.5, 2 and 3 pF, while slow fell from 1937 to 1755 MHz
+   (transients, 20 ns), so the tail took 3 pF and more current.
+
+Band 0 below the vco bench's reading span
+   With 3 pF on each tail and every leg 9% up, band 0 ran at 704 to 776 MHz at typ and the
+   bench counted two of its points as stopped, because its 2.5 ns reading span holds fewer than
+   two periods there, and bands 1 and 2 missed their overlap by 0.9 MHz (vco bench, typ,
+   083ad78). The base leg now has 20 units and each band step 31 uA, which puts band 0 at 970 MHz
+   at typ and 900 MHz at slow (f3084a5).
+
+Fine tune after the tail capacitors (open)
+   The fine tune was not re-sized for the new ring. Bands 0 to 2 tune about as far as their step,
+   so the overlap reads 12.6 MHz at typ and -7.8 MHz at slow (band 1 tops at 1006.7 MHz, band 2
+   starts at 1014.5 MHz) and the reach -1.6 and -8.3 MHz. At fast bands 7 to 13 rise by about
+   300 MHz between the second and third points and flatten above at full swing, so the gain spread
+   reads 2.35 and the reach -125.1 MHz (vco bench, f3084a5). Next: flatter legs at fast.
+
+Base fine tune widened on the tail capacitors (not taken)
+   xra at 1 um and xrb at 0.8 um met every vco row at typ and slow (overlap 61.1 and 24.5 MHz,
+   reach 24.7 and 7.2 MHz, gain spread 1.17 and 1.20, osc_high 2485.8 and 2037.2 MHz), but at fast
+   band 4 jumped from 1806 to 2830 MHz within its window, the least swing fell to 0.501 V and the
+   gain spread rose to 10.5 (vco bench, a0a0d18), against 0.614 V and 2.35 before. The next fine
+   tune must widen bands 0 to 3 alone, through a leg that only their codes switch on.
+
+Common-mode loop through the tail capacitors (open)
+   With the tails held by 3 pF the pair's common mode sees the same gain as its difference above
+   1 GHz, and the common-mode loop read 2.26 at 8.2 GHz (ring bench, typ, band 15 floor, 0e1252b),
+   against 0.75 at 10.9 GHz with 1 pF and less current (de7c985). At fast it read 9.25 at 230 MHz,
+   1.34 with 1.5 pF and 0.09 with 0.3 pF (0e1252b), but 1.5 pF leaves band 15's top at 0.56 V, and
+   50 ohm in series with the capacitor 0.47 V. Next: a common-mode load that does not follow it.
+
+On-side base-collector of the ring HBTs (open)
+   The tails' lowest level now reads 0.41 to 0.52 V, with mid at 0.21 to 0.25 V and at least
+   0.20 V across xc (transients at typ, slow and fast, bands 0, 8 and 15), but the on-side
+   base-collector reaches 0.39 to 0.61 V forward, against 0.53 V on the former ring (band 0,
+   vctrl 1.3 V, typ). At the dc balance the tail sits at 0.22 V over a 0.16 V mid (typ, band
+   8). At slow and -40 C band 15's top ran at 3333 MHz with 0.579 V (crossing not on the bench).
+
+Histories on the third ring attempt (open)
+   From rest, after the jump, after the precharge and after the wake band 0 at the floor read
+   980.9, 959.9, 1454.7 and 1508.0 MHz and band 15 at the top 2336.9, 2334.1, 3534.5 and 3533.1
+   MHz, the last at 0.593 V (ring_history bench, typ, 2ab9507), and slow spread 38.1% with band 0
+   unsettled after 25 ns (139834c). The former ring read 23%. At fast band 0's history stopped at
+   68.1 ns with a time step too small in the replica HBT xrq (139834c). Not traced yet.
+
 Reset deck stopping at the release of vctrl_dis
    The standalone reset deck stopped with a time step too small at the instant vctrl_dis was
    released (78.125 ns, typ), naming the replica HBT. Moving the edge by 0.5 ns moved the stop
