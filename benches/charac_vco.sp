@@ -90,7 +90,7 @@ echo "window_high_v = $&vhigh"
 
 * staircases
 * Each band starts at the window top, where it settles, and then steps down the window, because
-* the raised copy of vctrl falls through its follower but rises only on its 2.5 uA source. The
+* the raised copy of vctrl falls through its follower but rises only on its 40 uA source. The
 * jump back to the top at the next band lies inside that band's settle, and the lowest level, where
 * the raised copy moves most, holds longer. A kick starts each band, because a ring that stopped
 * in the previous band does not restart by itself. The first band settles longer, because it

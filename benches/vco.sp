@@ -60,7 +60,7 @@ let fread = vector(6)
 
 * staircase timing: the band settles at the window top, then vctrl steps down a point at a time
 * The raised copy of vctrl follows a falling vctrl through its follower but rises only on its
-* 2.5 uA source, so the window is walked downwards, and the two lowest points, where that copy
+* 40 uA source, about 0.2 V/ns, so the window is walked downwards, and the two lowest points, where that copy
 * moves, hold longer. Each step takes 1 ns, because a sharper one kicks the ring nodes.
 let settle = 32e-9
 let edge = 1e-9
