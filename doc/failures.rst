@@ -1288,6 +1288,13 @@ Tuning curves that follow the run's history (open)
    not come from the drift alone. Sample 5 stopped at the tuning deck's transient operating point
    in the bias core (xbias.xq1) (model bench, typ sample 5, signoff sim on d3af0ed).
 
+Pump deck operating point at fast (open)
+   With the ring's second attempt the characterisation at fast passes its tuning run and stops at
+   the pump deck's first operating point (vctrl 1.376 V, scale 0; trial sign-off run on cf0b069).
+   The pfd_cp bench's node hints got that point through, but at vctrl 2.3 and 2.375 V the point
+   still failed with or without the pump's own hints, rshunt, gmin steps or noopiter (decks by
+   hand, fast), so the hints were not taken; the typ net charge moved 0.16 fC with them.
+
 Characterisation cost (open)
    The characterisation took 953 s of CPU at typ and 1084 s at slow, against 480 s a corner,
    and at fast it stopped at the pump deck's operating point after 392 s (model bench, typ,
