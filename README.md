@@ -23,80 +23,77 @@ ref ──► ref_buffer ──────────────────�
 ## Results
 
 Every figure comes from schematic netlists with estimated wire loads or from the model; no block
-is drawn yet. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run`
-on commit 9c0d242 (started 01:06), which ended SIGNOFF OPEN with exit 0 after 2155 s on 8 cores
-and 240.0 CPU-minutes. Its loop, vco and ring benches read the same figures as the runs named in
-the table, and the ring rows come from the ring benches as split after it. The clean-clone run on
-5cbfb92, with the split ring benches, also ended SIGNOFF OPEN with exit 0 (32 of 68 items passed)
-after 3018 s and 277.1 CPU-minutes, while other simulations shared the machine. The loop bench stops
-the fast corner at its band choice, so the loop rows have no fast figure.
+is drawn yet. Unless a row says otherwise, the figures come from the sign-off run on cf0b069
+(`make signoff` on a clean clone, 8 cores), which ended SIGNOFF OPEN with 39 of 68 items passed.
+The ring there is the second redesign attempt with the bias repairs (divided base coupling,
+101 pF on vbn, the replica loop held through standby, a stronger raised copy of vctrl); the
+failure notes keep the three attempts. With it the loop bench runs to its end at every corner.
 
-| Row | Limit | typ / slow / fast | Run |
-|---|---|---|---|
-| lock_typ, lock: frequency error | at most 5 ppm | 0.80 / 2.71 / no figure (stops at the band choice) | loop bench, settling runs, signoff sim on c535516 |
-| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.30 / 4.64 / no figure | loop bench, settling runs, signoff sim on c535516 |
-| lock_static_offset (own row) | at most 100 ps | 18.1 / 20.3 / no figure | loop bench, settling runs, signoff sim on c535516 |
-| ref_spur (stretch) | at most -45 dBc | -47.2 / -47.7 dBc / no figure | loop bench, settling runs, signoff sim on c535516 |
-| power_active | at most 28 mW at typ | 18.7 mW | loop bench, ten-cycle run, signoff sim on c535516 |
-| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs, signoff sim on c535516 |
-| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 0 / no figure | loop bench, ten-cycle runs, signoff sim on c535516 |
-| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 3.43 / 9.88 (both missed) / no figure | loop bench, ten-cycle runs, signoff sim on c535516 |
-| osc_low | at most 1520 MHz | 1190.2 / 1063.6 / 1383.0 MHz | vco bench, settled readings (typ by make plots on 68a9919, slow and fast on 95c580e) |
-| osc_high | at least 1900 MHz | 2781.6 / 2162.0 MHz / missed at fast, where band 15 stays below 0.6 V | vco bench, full-swing points only, as osc_low |
-| osc_overlap | at least 15 MHz | 58.6 / 16.8 MHz / missed at fast, where bands 4 and 5 have no full-swing point | vco bench, full-swing points only, as osc_low |
-| vco_swing_min (own row) | at least 0.6 V | 0.684 / 0.745 V / missed at fast, where points stop or leave full swing | vco bench, as osc_low |
-| vco_gain_spread (own row) | at most 2 | 2.13 / 1.64 / 247.5, missed at typ and fast | vco bench, as osc_low |
-| vco_band_reach (own row) | at least 0 MHz | 22.0 / 6.3 MHz / missed at fast | vco bench, as osc_low |
-| vco_gate_stress (own row) | at most 1.65 V | 1.508 / 1.486 / 1.566 V | vco bench, as osc_low |
-| ring_latch_ratio (own row) | at most 0.7 | 0.529 / 0.531 / 0.526 | ring bench, signoff sim on 3d6a7c7 |
-| ring_low_loop_gain (own row) | at most 0.5 | 9.61 / 6.58 / 16.9 (missed) | ring bench, as above |
-| ring_cm_loop_gain (own row) | at most 0.5 | 1.79 / 0.505 / 39.6 (missed) | ring bench, as above |
-| ring_small_signal_growth (own row) | above 1.1 | 1.187 / 1.156 / 1.207 | ring bench, as above |
-| ring_settle_ns (own row) | at most 20 ns | over 25 ns at every corner, band 0 at the floor (missed; band 15 at the top 18 and 17 ns at typ and slow) | ring_history bench, signoff sim on 47e550d |
-| ring_history_spread_pct (own row) | at most 0.5% | 1.82 / 3.41% at typ and slow, missed; no row at fast, where band 15 at the top stays below 0.6 V in every history | ring_history bench, as above |
-| reset_gate_stress (own row) | at most 1.65 V | 1.610 / 1.642 / 1.747 V, missed at fast, where the held pump drives vctrl to 2.54 V | reset bench, 25 ps step limit (clean-clone run on 9c0d242) |
-| dtc_range | at least 700 ps | 1002 / 1294 / 764 ps | dtc bench |
-| divider_ratios (own row) | 0 | 0 / 0 / 0 | divider bench |
-| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA | bias bench |
-| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.12 / 0.18 / 0.08 us | bias bench |
-| div2_swing (own row) | at least 0.2 V | 0.363 / 0.416 / 0.294 V | div2 bench |
-| div2_quadrature, div2_ratio (own rows) | at most 1.5 degrees, 1 MHz | 0.08 degrees, 0.008 MHz at worst | div2 bench |
-| lo_swing (own row) | at least 0.4 V | 0.534 / 0.613 / 0.428 V | lo_buffer bench |
-| lo_quadrature, lo_quadrature_mismatch (own rows) | at most 2 degrees | 0.08 degrees at worst; 0.66 degrees, worst of five mismatch samples at typ | lo_buffer bench |
-| ref_duty (own row) | 30 to 70% | 39.8 / 37.4 / 41.7% | ref_buffer bench |
-| ref_delay_push (own row) | at most 750 ps/V | 515 / 670 / 405 ps/V | ref_buffer bench |
-| pfd_reset_width (own row) | at least 550 ps | 853 / 1190 / 618 ps | pfd bench |
-| pfd_window (own row) | 300 to 800 ps | 530 / 745 / 380 ps | pfd bench, nearer edge |
-| sampler_offset (own row) | at most 50 ps | 2.4 / 12.2 / 1.5 ps | pfd bench |
-| sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.58 / 2.57 / 1.02 ps, missed at fast | pfd bench |
-| static_offset (own row), PFD and pump | at most 100 ps | 24 / 27 / 24 ps | pfd_cp bench, worst of x0.7 and x1.4 |
-| cp_mismatch (own row) | at most 6% | 7.1 / 9.6 / 4.0%, missed at typ and slow | cp bench, top of the window |
-| cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA | cp bench |
-| logic_bench, failed checks | 0 | 0 of 51 | logic bench, model on stand-in parameters |
-| logic_reset, unknown output bits | 0 | 0 | logic bench, Icarus |
-| spur, bw_low, bw_high, peaking, relock, ripple rows | as specified | see below and the pending list; the characterisation stops at fast | model bench |
+| Row | Limit | typ / slow / fast |
+|---|---|---|
+| lock_typ, lock: frequency error | at most 5 ppm | 0.69 / 0.56 / 0.94 ppm |
+| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 3.14 / 4.31 / 2.51 ps |
+| lock_static_offset (own row) | at most 100 ps | 31.0 / 4.3 / 5.2 ps |
+| ref_spur (stretch) | at most -45 dBc | -46.2 / -47.1 / -46.2 dBc |
+| power_active | at most 28 mW at typ | 20.7 mW |
+| lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / 0 |
+| lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 0 / 0 |
+| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 1.73 / 1.59 / 0.57, missed at typ and slow |
+| osc_low | at most 1520 MHz | 946.3 / 843.9 / 1204.6 MHz |
+| osc_high | at least 1900 MHz | 2578.3 / 2054.6 MHz / missed at fast, where band 15 stays below 0.6 V |
+| osc_overlap | at least 15 MHz | 40.5 / 24.4 MHz / missed at fast |
+| vco_swing_min (own row) | at least 0.6 V | 0.667 / 0.776 / 0.385 V, missed at fast from band 5 up |
+| vco_gain_spread (own row) | at most 2 | 1.72 / 1.54 / 2.71, missed at fast |
+| vco_band_reach (own row) | at least 0 MHz | 11.3 / 9.7 MHz / missed at fast |
+| vco_gate_stress (own row) | at most 1.65 V | 1.504 / 1.490 / 1.488 V |
+| ring_latch_ratio (own row) | at most 0.7 | 0.527 / 0.530 / 0.518 |
+| ring_low_loop_gain (own row) | at most 0.5 | no crossing at any corner |
+| ring_cm_loop_gain (own row) | at most 0.5 | 0.892 / 0.615 / 0.958, missed |
+| ring_small_signal_growth (own row) | above 1.1 | 1.134 / 1.130 / 1.184 |
+| ring_settle_ns (own row) | at most 20 ns | band 0 at the floor still drifts after 25 ns at every corner, missed |
+| ring_history_spread_pct (own row) | at most 0.5% | 1.82 / 3.41%, missed; no row at fast, where band 15 at the top stays below 0.6 V |
+| reset_gate_stress (own row) | at most 1.65 V | 1.630 / 1.499 / 1.765 V, missed at fast |
+| dtc_range | at least 700 ps | 1002 / 1294 / 764 ps |
+| divider_ratios (own row) | 0 | 0 / 0 / 0 |
+| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA |
+| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.12 / 0.18 / 0.08 us |
+| div2_swing (own row) | at least 0.2 V | 0.363 / 0.416 / 0.294 V |
+| div2_quadrature, div2_ratio (own rows) | at most 1.5 degrees, 1 MHz | 0.075 degrees, 0.008 MHz at worst |
+| lo_swing (own row) | at least 0.4 V | 0.534 / 0.612 / 0.428 V |
+| lo_quadrature, lo_quadrature_mismatch (own rows) | at most 2 degrees | 0.078 degrees at worst; 0.65 degrees, worst of five mismatch samples at typ |
+| ref_duty (own row) | 30 to 70% | 39.8 / 37.4 / 41.7% |
+| ref_delay_push (own row) | at most 750 ps/V | 511 / 670 / 409 ps/V |
+| pfd_reset_width (own row) | at least 550 ps | 853 / 1190 / 618 ps |
+| pfd_window (own row) | 300 to 800 ps | 530 / 745 / 380 ps, nearer edge |
+| sampler_offset (own row) | at most 50 ps | 2.4 / 12.2 / 1.5 ps |
+| sampler_trim_step (own row) | 1.18 to 3.3 ps | 1.58 / 2.57 / 1.02 ps, missed at fast |
+| static_offset (own row), PFD and pump | at most 100 ps | 24 / 27 / 24 ps, worst of x0.7 and x1.4 |
+| cp_mismatch (own row) | at most 6% | 7.1 / 9.6 / 4.0%, missed at typ and slow |
+| cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA |
+| logic_bench, logic_reset | 0 failed checks, 0 unknown bits | 0, 0 (model on stand-in parameters, Icarus) |
 
-The model rows read as follows, every figure from the model with parameters characterised on the
-schematic at the corner, whose tuning run reads each band after it settles at the window top
-(model bench, clean-clone run on 9c0d242). At fast the characterisation stops, because no band
-of its tuning run keeps full swing at two vctrl points.
+The transistor ring of the ten-cycle run now runs 0.15% off the settling run's curve at typ,
+against 1.23% before vbn took 101 pF. The model rows come from the model with parameters
+characterised on the schematic at the corner. At fast the characterisation now passes its
+tuning run and stops at the pump deck's first operating point, so the model rows have no fast
+figure.
 
 | Row | typ | slow |
 |---|---|---|
-| spur | -39.3 dBc | -37.1 dBc |
+| spur (at most -35 dBc) | -37.2 dBc | -37.3 dBc |
 | channels without lock | 0 | 0 |
-| bw_low, bw_high | 1.69, 2.61 MHz | 1.33, 3.93 MHz |
-| peaking | 1.52 dB | 1.59 dB |
-| ripple_avdd, ripple_vcore | 493, 18.0 ps | 72, 27.0 ps |
-| relock | 4.84 us | 7.45 us |
-| cold start | 30.7 us | 32.2 us |
-| CPU a channel | 0.045 s | 0.051 s |
+| bw_low, bw_high (1 to 4 MHz) | 1.03, 3.01 MHz | 1.21, 2.55 MHz |
+| peaking (at most 2.5 dB) | 2.08 dB | 1.62 dB |
+| ripple_avdd, ripple_vcore (at most 30 ps) | 876, 18.4 ps | 436, 27.0 ps |
+| relock (at most 5 us) | 5.14 us | 5.44 us |
+| cold start | 31.0 us | 31.0 us |
+| CPU a channel | 0.044 s | 0.053 s |
 
-With mismatch at typ, samples 1 to 4 read a spur of -28.9, -29.8, -36.7 and -39.3 dBc, and
-sample 5 stops in its characterisation.
+With mismatch at typ, samples 1 to 5 read a spur of -40.0, -35.3, -40.3, -37.1 and -39.1 dBc,
+so spur_mismatch is met.
 
 Every row that is missed or has no figure stands in `signoff/pending` with its reason, among them
-jitter, standby current, the flow rows, model agreement and lock at slow and fast.
+jitter, standby current, the flow rows, model agreement and the fast corner's ring and model rows.
 
 ## Layout of the repository
 
@@ -133,15 +130,16 @@ while the shorter runs share the rest. The settling run pauses where its judged 
 goes on, and the ten-cycle run starts from the state it writes there.
 
 The plan allows the sign-off run 200 CPU-minutes, so that CI fits 120 minutes on 2 cores. The
-clean-clone run on 9c0d242 took 240.0, so a whole run on 2 cores has not been made. Its bench
-runs took, in CPU-minutes against each budget:
+bench runs of the sign-off run on cf0b069 took 290.4 CPU-minutes, now with the loop, ring and
+vco benches running to their ends at fast, so a whole run on 2 cores has not been made. In
+CPU-minutes against each budget:
 
 | Benches | Three corners | Budget |
 |---|---|---|
-| loop (fast stops at its band choice) | 79.3 | 90 |
-| vco and ring | 41.3 | 30 |
-| model, with five mismatch samples (fast and sample 5 stop early) | 46.7 | 40 |
-| other block benches, reset and logic | 63.3 | 40 |
+| loop | 137.0 | 90 |
+| vco and ring | 46.1 | 30 |
+| model, with five mismatch samples (fast stops early) | 53.6 | 40 |
+| other block benches, reset and logic | 53.8 | 40 |
 
 ngspice reports its analysis times as wall-clock, so the loop's minutes recorded before this run
 overstated its CPU. Other targets are
