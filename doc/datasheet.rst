@@ -200,7 +200,7 @@ the schematic.
 Block           Contents                                                                                   Devices                       Current at typ                        Bench
 ==============  =========================================================================================  ============================  ====================================  ==========
 bias            delta-V_be npn13G2 core with start-up, seven cascoded 50 uA outputs                        23 MOS, 5 HBT                 0.48 mA avdd                          bias
-vco             three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads, latch,  155 MOS, 10 HBT, 6 kit cells  4.10 mA avdd (band 8, window centre)  vco
+vco             three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads, latch,  155 MOS, 10 HBT, 6 kit cells  4.42 mA avdd (band 8, window centre)  vco
                 NMOS active resistors on vctrl and on a raised copy, with band legs), replica bias with
                 vring regulator, CML buffer
 div2            two CML latches, I and Q at half the oscillator frequency                                  4 MOS, 13 HBT                 0.86 mA avdd                          div2
@@ -220,10 +220,10 @@ lpf             8.5 kOhm rppd with 75 pF, and 4 pF, cap_cmim                    
 Block results
 -------------
 
-Every figure here comes from the block's own bench by ``signoff sim`` at the corner named, on the
-schematic with estimated wire loads, as the worst of the bench's cases, the dtc and divider
-figures from the clean-clone run on 9c0d242. The crossings (low supply 2.375 V avdd and 1.14 V
-vcore) were run once, outside the sign-off. The bias core draws 129 uA at typ besides its outputs.
+Every figure here comes from the block's own bench on the schematic with estimated wire loads, as
+the worst of the bench's cases, the typ, slow and fast columns from the sign-off run on cf0b069
+and the lo_buffer and ref_buffer crossings from ``signoff sim`` on the decks of that run. The
+crossings (low supply 2.375 V avdd and 1.14 V vcore) were run once, outside the sign-off. The bias core draws 129 uA at typ besides its outputs.
 The reference buffer copies the divider's output stage and the DTC at code 128, so that vcore
 moves both edges alike, and ref_delay_push holds the push of its squarer, which has no copy.
 
@@ -237,14 +237,14 @@ bias_startup_time       start-up time (us)                    0.124  0.184  0.07
 div2_swing              least differential peak (V)           0.363  0.416  0.294    0.282            0.430            at least 0.2
 div2_quadrature         quadrature error (degrees)            0.024  0.075  0.010    0.099            0.008            at most 1.5
 div2_ratio              error against half the input (MHz)    0.003  0.008  0.001    0.011            0.001            at most 1
-lo_swing                least differential peak (V)           0.534  0.613  0.428    0.39987, missed  0.651            at least 0.4
-lo_quadrature           quadrature error (degrees)            0.028  0.079  0.007    0.099            0.008            at most 2
-lo_quadrature_mismatch  worst of five samples (degrees)       0.66   0.82   not run                                    at most 2
+lo_swing                least differential peak (V)           0.534  0.612  0.428    0.39952, missed  0.650            at least 0.4
+lo_quadrature           quadrature error (degrees)            0.028  0.078  0.007    0.099            0.008            at most 2
+lo_quadrature_mismatch  worst of five samples (degrees)       0.65   0.82   not run                                    at most 2
 ref_duty                sine or square, further from 50% (%)  39.8   37.4   41.7     37.1             41.1             30 to 70
-ref_delay_push          squarer push (ps/V)                   515    670    405      875, missed      405              at most 750
-no row                  delay from the pin, sine (ps)         2124   2826   1578
-no row                  delay from the pin, square (ps)       2067   2690   1598
-no row                  push of the whole path (ps/V)         2295   3625   1540
+ref_delay_push          squarer push (ps/V)                   511    670    409      871, missed      405              at most 750
+no row                  delay from the pin, sine (ps)         2125   2827   1580
+no row                  delay from the pin, square (ps)       2069   2691   1600
+no row                  push of the whole path (ps/V)         2298   3621   1540
 no row                  vcore current (uA)                    76.1   62.6   97.6
 dtc_range               span, code 0 to 255 (ps)              1002   1294   764                                        at least 700
 divider_ratios          cycles with a wrong count             0      0      0                                          0
@@ -309,44 +309,43 @@ Oscillator
 ----------
 
 Each ring cell is a four-emitter npn13G2 pair over a cascoded sg13_hv tail, with lv PMOS symmetric
-loads and a cross-coupled latch. The tail has a base leg of 15 units of 46 uA and legs of 8, 4, 2
-and 1 steps of 31 uA switched by band[3:0], so a cell draws 0.69 mA in band 0 and 1.16 mA in band
-15, while a replica half-cell sets the load bias for a 0.8 V swing and vring is held at V_be + 0.8
-V. Active resistors on a copy of vctrl lifted about 0.45 V tune the low half of the window and
-those on vctrl the high half, so only gates reach vctrl. Self-heating is off in every HBT of the
-oscillator, because with it band 15 found no operating point.
+loads and a cross-coupled latch. Each base hangs on an rppd divider from the previous cell's output
+(10.5 kohm over 110 kohm) beside its 54 fF coupling capacitor, so the ring stays inverting down to
+dc. The tail has a base leg of 17 units of 46 uA and legs of 8, 4, 2 and 1 steps of 34 uA switched
+by band[3:0], while a replica half-cell sets the load bias for a 0.8 V swing and vring is held at
+V_be + 0.8 V. Active resistors on a copy of vctrl lifted about 0.45 V tune the low half of the
+window and those on vctrl the high half, so only gates reach vctrl. vbn carries 101 pF behind its
+260 kohm filter, so the ring's start moves it by about 1 mV, and vcasc is held by a 200 uA diode
+and 5 pF. Self-heating is off in every HBT of the oscillator, because with it band 15 found no
+operating point.
 
 The vco bench reads every band at five vctrl points from the window floor to the pump ceiling
-(avdd - 0.25 V). Only points of at least 0.6 V swing count for the range ends, the overlap and the
-reach, because 0.6 V keeps the vco_buffer pair fully switched (4.6 V_T at 85 C) with a margin of
-two. The figures come from ``signoff sim signoff/lindrel.toml vco --corner CORNER`` on the
-schematic, the typ column from ``make plots`` on 68a9919, the slow and fast columns from 95c580e.
+(avdd - 0.25 V), each band after it settles at the window top. Only points of at least 0.6 V swing
+count for the range ends, the overlap and the reach, because 0.6 V keeps the vco_buffer pair fully
+switched (4.6 V_T at 85 C) with a margin of two. The figures come from the vco bench of the
+sign-off run on cf0b069 (schematic).
 
 ===============  ==============================================================  ================  ================  ==================
 Row or figure    Meaning and limit                                               typ               slow              fast
 ===============  ==============================================================  ================  ================  ==================
-osc_low          lowest full-swing point of band 0, at most 1520 MHz             1190.2 MHz        1063.6 MHz        1383.0 MHz
-osc_high         highest full-swing point of band 15, at least 1900 MHz          2781.6 MHz        2162.0 MHz        none, missed
-osc_overlap      least overlap of neighbours, at least 15 MHz                    58.6 MHz          16.8 MHz          missed
-vco_swing_min    least swing, at least 0.6 V                                     0.684 V           0.745 V           0 V, missed
-fine-tune gain   where channels lock                                             118 to 252 MHz/V  113 to 185 MHz/V  102 to 25164 MHz/V
-vco_gain_spread  gain spread, at most 2                                          2.13, missed      1.64              247.5, missed
-vco_band_reach   band reach margin, at least 0                                   22.0 MHz          6.3 MHz           missed
-vco_gate_stress  largest lv gate voltage, every band and point, at most 1.65 V   1.51 V            1.49 V            1.57 V
-window           floor to ceiling                                                1.36 to 2.25 V    1.35 to 2.13 V    1.38 to 2.38 V
-avdd current     band 8 at the window centre                                     3.95 mA           3.85 mA           4.00 mA
-settle_max_pct   largest move of a band's top reading over the 2.5 ns before it  0.23%             0.17%             27.7%
-cpu_s            bench CPU time                                                  377 s             270 s             864 s
+osc_low          lowest full-swing point of band 0, at most 1520 MHz             946.3 MHz         843.9 MHz         1205.3 MHz
+osc_high         highest full-swing point of band 15, at least 1900 MHz          2578.3 MHz        2054.6 MHz        none, missed
+osc_overlap      least overlap of neighbours, at least 15 MHz                    40.5 MHz          24.4 MHz          missed
+vco_swing_min    least swing, at least 0.6 V                                     0.667 V           0.776 V           0.385 V, missed
+fine-tune gain   where channels lock                                             156 to 268 MHz/V  148 to 228 MHz/V  134 to 364 MHz/V
+vco_gain_spread  gain spread, at most 2                                          1.72              1.54              2.71, missed
+vco_band_reach   band reach margin, at least 0                                   11.3 MHz          9.7 MHz           missed
+vco_gate_stress  largest lv gate voltage, every band and point, at most 1.65 V   1.50 V            1.49 V            1.49 V
+window           floor to ceiling                                                1.36 to 2.25 V    1.36 to 2.13 V    1.38 to 2.38 V
+avdd current     band 8 at the window centre                                     4.42 mA           4.34 mA           4.52 mA
+settle_max_pct   largest move of a band's top reading over the 2.5 ns before it  0.15%             0.13%             0.04%
+cpu_s            bench CPU time                                                  403 s             314 s             1001 s
 ===============  ==============================================================  ================  ================  ==================
 
-At fast bands 0 to 2, 7 and 8 keep full swing, bands 3 to 6 stop or run in small-swing modes up to
-6268 MHz, and bands 9 to 15 run at 2.6 to 4.5 GHz with 0.49 to 0.66 V. The bench reads the ring
-some tens of nanoseconds after its start, about 9% or more above its settled frequency, because
-the start displaces the 65 kHz reference filters of the tails and vring. By hand on the bench's
-netlist at typ, band 8 at the window centre read 1877 MHz at 30 ns and 1706 MHz once both filters
-were held at their dc values. The loop's channel at 1736.6 MHz lies nearest the centre of band 7,
-which reads 1699.4, 1750.2, 1804.3, 1856.5 and 1889.0 MHz at vctrl 1.360, 1.582, 1.805, 2.027 and
-2.250 V (typ). The plot comes from the typ vco bench of ``make plots`` on 68a9919.
+At fast bands 5 to 15 fall below 0.6 V near the top of the window, and band 15 runs at 4.6 GHz
+with 0.385 V, so osc_high, osc_overlap and the reach have no figure there. Bands 0 to 4 keep full
+swing, and the loop's band choice at fast lands in band 2 with 385 MHz/V. The plot comes from the
+same typ run.
 
 .. image:: tuning_curves.png
 
@@ -364,82 +363,37 @@ at the floor and band 15 at the ceiling, where ring_settle_ns is the settle afte
 step to band XOR 1 and back, and ring_history_spread_pct the spread over a start from rest, that
 step, a precharge from vss and a wake. Current kicks into one ring node stand in for noise. A
 point that leaves full swing or finds no operating point fails its bench's run, so signoff reads
-none of that bench's rows at that corner. The figures below are the worst over each row's points,
-with the point as band and window end, from ``signoff sim signoff/lindrel.toml ring --corner
-CORNER -j 1`` on the schematic on 6fb89a9 (at slow and -40 C with ``--at temp=-40``, 298 s of
-CPU), and at fast on bf378fb, when the two benches were one. The split benches read the same
-small-signal figures at typ, slow and fast (signoff sim on 3d6a7c7), where signoff now
-reads ring_latch_ratio and ring_small_signal_growth as met at every corner, and their history
-runs fail on the same points, with spreads of 100.6%, 93.6% and 107.4% at typ, slow and fast.
-With the raised copy of vctrl at 40 uA and the replica loop held through standby, the history
-bench reads spreads of 1.82% at typ and 3.41% at slow, band 0 at the floor still drifts 25 ns
-after the step at every corner, and at fast and at slow at -40 C band 15 at the top stays below
-0.6 V in every history (``signoff sim`` on 47e550d).
+none of that bench's rows at that corner. The figures are the worst over each row's points, from
+the ring and ring_history benches of the sign-off run on cf0b069 (schematic).
 
-========================  =============  =========================  ==========================  =========================  ========================
-Row or figure             Limit          typ                        slow                        fast                       slow, -40 C
-========================  =============  =========================  ==========================  =========================  ========================
-ring_latch_ratio          at most 0.7    0.529, band 0              0.531, band 0               0.526, band 0              0.518, band 0
-least dI/dV_d                            113 uS, band 0             102 uS, band 0              -104 uS, band 3            76 uS, band 0
-ring_low_loop_gain        at most 0.5    9.61 at 41 MHz, 15 floor   6.58 at 46 MHz, 15 floor    16.9 at 32 MHz, 15 floor   17.0 at 26 MHz, 8 floor
-ring_cm_loop_gain         at most 0.5    1.79 at 566 MHz, 15 floor  0.505 at 386 MHz, 15 floor  39.6 at 418 MHz, 15 floor  14.7 at 307 MHz, 8 floor
-ring mode                                4.52 GHz, 0 floor          3.80 GHz, 0 floor           5.45 GHz, 0 floor          4.17 GHz, 3 floor
-ring_small_signal_growth  above 1.1      1.187, 0 ceiling           1.156, 0 ceiling            1.207, 0 ceiling           1.194, 15 ceiling
-ring_settle_ns            at most 20 ns  over 25 ns, 0 floor        over 25 ns, 0 floor         over 25 ns, 0 floor        over 25 ns, 0 floor
-ring_history_spread_pct   at most 0.5%   100.4%, 15 ceiling         93.3%, 15 ceiling           112%, 0 floor              none, no point with a
-                                                                                                                           crossing after every
-                                                                                                                           history
-========================  =============  =========================  ==========================  =========================  ========================
+========================  =============  ================  ================  ================
+Row or figure             Limit          typ               slow              fast
+========================  =============  ================  ================  ================
+ring_latch_ratio          at most 0.7    0.527             0.530             0.518
+least dI/dV_d                            100.2 uS          89.5 uS           101.2 uS
+ring_low_loop_gain        at most 0.5    no crossing       no crossing       no crossing
+ring_cm_loop_gain         at most 0.5    0.892             0.615             0.958
+ring mode                                3.45 GHz          2.96 GHz          3.89 GHz
+ring_small_signal_growth  above 1.1      1.134             1.130             1.184
+ring_settle_ns            at most 20 ns  over 25 ns        over 25 ns        over 25 ns
+ring_history_spread_pct   at most 0.5%   1.82%             3.41%             2.87%, no row
+========================  =============  ================  ================  ================
 
-The table below gives the histories at the two points, each as the frequency and the single-ended
-swing of p1 over the last 3 ns of its segment.
+The common-mode crossings lie above 7 GHz. Band 0 at the floor still drifts 25 ns after the
+band-search step at every corner, while band 15 at the top settles in 18 ns at typ. At fast band
+15 at the top runs below 0.6 V in every history, so the spread there is no row. The histories at
+the two points read as follows (frequency from rest, after the band-search step, after a
+precharge from vss and after a wake).
 
-===============================  ===================  ===================  ==================  ==================  ==========
-Corner and point                 rest                 band-search step     precharge from vss  wake                settle
-===============================  ===================  ===================  ==================  ==================  ==========
-typ, band 0 floor                1179.2 MHz, 0.79 V   1181.6 MHz, 0.78 V   1315.2 MHz, 0.81 V  1514.0 MHz, 0.74 V  over 25 ns
-typ, band 15 ceiling             2779.6 MHz, 0.70 V   2756.9 MHz, 0.69 V   6119.1 MHz, 0.28 V  7589.7 MHz, 0.17 V  19.0 ns
-slow, band 0 floor               1055.2 MHz, 0.85 V   1050.8 MHz, 0.84 V   1065.4 MHz, 0.88 V  1164.7 MHz, 0.83 V  over 25 ns
-slow, band 15 ceiling            2114.8 MHz, 0.82 V   2156.8 MHz, 0.80 V   3801.6 MHz, 0.52 V  5214.5 MHz, 0.28 V  20.0 ns
-fast, band 0 floor               1368.4 MHz, 0.73 V   1386.2 MHz, 0.72 V   1957.7 MHz, 0.66 V  3733.9 MHz, 0.32 V  over 25 ns
-fast, band 15 ceiling            4535.8 MHz, 0.53 V   no crossing, 0.45 V  9453.7 MHz, 0.13 V  11242 MHz, 0.08 V   none
-slow and -40 C, band 0 floor     1330.2 MHz, 0.77 V   1308.0 MHz, 0.77 V   4417.8 MHz, 0.22 V  stopped, 0.03 V     over 25 ns
-slow and -40 C, band 15 ceiling  no crossing, 0.69 V  no crossing, 0.68 V  10032 MHz, 0.06 V   stopped, 0.03 V     none
-===============================  ===================  ===================  ==================  ==================  ==========
+=====================  ===============================================  ===============================================
+Corner                 band 0, floor (MHz)                              band 15, ceiling (MHz)
+=====================  ===============================================  ===============================================
+typ                    943.7, 948.2, 931.1, 931.5                       2591.1, 2575.6, 2571.4, 2581.6
+slow                   829.7, 845.6, 836.9, 834.7                       2059.0, 2053.5, 1989.8, 2003.5
+fast                   1198.8, 1203.5, 1169.4, 1172.7                   4579.1, 4583.2, 4619.3, 4644.3 at 0.39 V
+=====================  ===============================================  ===============================================
 
-So the ring holds a small-swing mode at 3.7 to 11 GHz after a precharge or a wake at every corner.
-The low differential crossing through the base coupling network lies at 26 to 67 MHz. The cell of
-band 3 at fast is bistable at large signal, and at slow and -40 C the least dI/dV_d is 76 uS,
-below the 100 uS that the plan asks. ``make ring-sweep CORNER=typ`` runs the histories at every
-band and both window ends (2003 s of CPU at typ on 6fb89a9, schematic), giving the rest frequency,
-the spread, the least swing below 0.6 V (p after the precharge, w after the wake) and the settle.
-
-====  ======  ======  ===========  =======  =======  ======  ===========  =======
-Band  floor   spread  swing        settle   ceiling  spread  swing        settle
-      rest                         (ns)     rest                          (ns)
-      (MHz)                                 (MHz)
-====  ======  ======  ===========  =======  =======  ======  ===========  =======
-0     1179.1  25.6%   0.74 V       over 25  1381.7   14.9%   0.69 V       20
-1     1223.4  32.3%   0.71 V       over 25  1384.3   23.4%   0.68 V       19
-2     1292.7  39.3%   0.66 V       21       1488.1   31.2%   0.63 V       19
-3     1353.7  46.8%   0.62 V       20       1515.2   41.8%   0.58 V w     21
-4     1425.7  57.9%   0.56 V w     18       1606.6   54.3%   0.50 V w     over 25
-5     1501.0  69.5%   0.49 V w     18       1661.1   68.8%   0.44 V w     21
-6     1595.7  86.7%   0.39 V w     19       1793.2   82.5%   0.35 V w     over 25
-7     1682.1  98.2%   0.33 V w     18       1873.2   92.3%   0.30 V w     over 25
-8     1760.9  106.5%  0.28 V w     20       1931.2   102.2%  0.26 V p, w  over 25
-9     1858.1  110.3%  0.25 V w     18       2028.1   105.1%  0.23 V p, w  over 25
-10    1973.1  112.0%  0.23 V p, w  over 25  2187.3   104.0%  0.21 V p, w  over 25
-11    2079.3  110.9%  0.21 V p, w  18       2294.3   104.0%  0.20 V p, w  21
-12    2176.6  109.6%  0.20 V p, w  over 25  2363.2   104.3%  0.18 V p, w  over 25
-13    2291.5  108.5%  0.19 V p, w  18       2483.9   103.3%  0.17 V p, w  19
-14    2422.1  106.8%  0.18 V p, w  over 25  2651.6   100.8%  0.17 V p, w  over 25
-15    2543.9  106.1%  0.17 V p, w  18       2779.5   100.6%  0.16 V p, w  19
-====  ======  ======  ===========  =======  =======  ======  ===========  =======
-
-Bands 0 to 2 keep 0.6 V after every history. The growth row passes although the closed ring holds
-these modes, because the limiter loop follows one zero-phase branch, so only the histories find a
-small-swing state.
+SWEEP_TEXT
 
 Power-down and reset
 ~~~~~~~~~~~~~~~~~~~~
@@ -453,28 +407,26 @@ on its capacitor, and the hold clears once the replica output has come back with
 of V_be. The reset bench
 (``benches/reset.sp``) runs the bias block, the oscillator in band 15, the pump at x1.4 and the
 filter as transistors through reset (2 reference cycles), RING (8), precharge (6), pump to the
-ceiling (24), reset (10) and RING after the release (6). The figures come from ``signoff sim
-signoff/lindrel.toml reset --corner CORNER -j 1`` on the schematic on a78a46a, and the clean-clone run on
-9c0d242 read the same.
+ceiling (24), reset (10) and RING after the release (6). The figures come from the reset bench of
+the sign-off run on cf0b069 (schematic).
 
-=====================================  =======================================  ============================  ===========================  ============================
-Row or figure                          Meaning and limit                        typ                           slow                         fast
-=====================================  =======================================  ============================  ===========================  ============================
-reset_gate_stress                      largest lv gate voltage, at most 1.65 V  1.610 V                       1.642 V                      1.747 V (missed)
-device                                 device and time of the largest           ring_bias xvf, vctrl to its   cell 3 xra, vraised to n3,   ring_bias xvf, vctrl to its
-                                                                                drain, at the reset (625 ns)  3.3 ns after the reset (628  drain, at the reset (625 ns)
-                                                                                                              ns)
-start-up, precharge                    largest lv gate voltage in each phase    1.369 V, 1.345 V              1.405 V, 1.462 V             1.323 V, 1.382 V
-window, reset, RING after the release  largest lv gate voltage in each phase    1.610 V, 1.610 V, 1.388 V     1.492 V, 1.642 V, 1.412 V    1.747 V, 1.747 V, 1.430 V
-vctrl                                  highest vctrl                            2.431 V                       2.315 V                      2.539 V
-vring, swing                           vring before the precharge, ring swing   1.555 V, 0.739 V              1.596 V, 0.935 V             1.498 V, 0.302 V
+=====================================  =======================================  ==================  ==================  ==================
+Row or figure                          Meaning and limit                        typ                 slow                fast
+=====================================  =======================================  ==================  ==================  ==================
+reset_gate_stress                      largest lv gate voltage, at most 1.65 V  1.630 V             1.499 V             1.765 V, missed
+device                                 device of the largest                    ring_bias xvf       ring_bias xvf       ring_bias xvf
+start-up, precharge                    largest lv gate voltage in each phase    1.248 V, 1.246 V    1.196 V, 1.434 V    1.293 V, 1.260 V
+window, reset, RING after the release  largest lv gate voltage in each phase    1.630, 1.630,       1.499, 1.499,       1.765, 1.765,
+                                                                                1.316 V             1.255 V             1.326 V
+vctrl                                  highest vctrl                            2.431 V             2.315 V             2.539 V
+vring, swing                           vring before the precharge, ring swing   1.535 V, 0.778 V    1.572 V, 0.931 V    1.477 V, 0.280 V
                                        at p1
-end of the reset                       vring and vctrl                          0.3 mV, 26 mV                 17 mV, 34 mV                 0.0 mV, 19 mV
-=====================================  =======================================  ============================  ===========================  ============================
+end of the reset                       vring and vctrl                          1.0 mV, 26 mV       58 mV, 34 mV        0.0 mV, 19 mV
+=====================================  =======================================  ==================  ==================  ==================
 
-At slow the reset reads 1.642 V, 8 mV under the limit, because vraised lags the ring outputs as
-vring falls. At fast the pump drives vctrl to 2.54 V, so the window itself reads 1.747 V on the
-vctrl follower.
+The largest gate voltage is the vctrl follower xvf's gate to its drain. At fast the pump drives
+vctrl to 2.54 V, so the window itself reads 1.765 V there, and the ring at the pump ceiling runs
+below full swing (0.280 V at p1).
 
 Loop verification
 -----------------
@@ -489,35 +441,32 @@ ten-cycle run, all on transistors, starts from the settling run's state with the
 late. The static offset is held to 100 ps, half of the sampler trim's reach of about 200 ps either
 side of zero skew.
 
-The figures come from the loop bench in the clean-clone run on bf76bd2 (schematic, 1736.6 MHz, N =
-27 + 2254438/2^24), and the loop bench on c535516 and the clean-clone run on 9c0d242 read the same
-figures. At fast the bench stops at its band choice, because band 0 gives 1927 MHz/V at the
-channel, and at the lowest pump scale the loop gain is 5.4 times the plan's.
+The figures come from the loop bench of the sign-off run on cf0b069 (schematic, 1736.6 MHz, N =
+27 + 2254438/2^24).
 
-=============  ===============================================================================================  =============================  ==============================
-Run            Figure (row, limit)                                                                              typ                            slow
-=============  ===============================================================================================  =============================  ==============================
-tuning runs    band, preset vctrl, fine-tune gain at vctrl (on transistors)                                     6, 1.954 V, 220 MHz/V          12, 1.583 V, 157 MHz/V
-tuning runs    pump scale, slowest closed-loop time constant (filter fitted at the corner)                      x1.17, 502 ns                  x1.4, 642 ns
-settling run   length of the run                                                                                4.05 us                        4.88 us
-settling run   frequency error, last 64 cycles (lock and lock_typ, at most 5 ppm)                               0.80 ppm                       2.71 ppm
-settling run   rms phase error at the PFD, last 64 cycles (lock_phase and lock_typ_phase, at most 10 ps)        2.30 ps                        4.64 ps
-settling run   static offset at the PFD, negative with the DTC edge ahead (lock_static_offset, at most 100 ps)  18.1 ps (-18.1)                20.3 ps (-20.3)
-settling run   reference spur (ref_spur, stretch, at most -45 dBc)                                              -47.2 dBc                      -47.7 dBc
-settling run   mean net charge a cycle, and its spread                                                          -0.06 fC, 0.33 fC              -0.10 fC, 0.87 fC
-settling run   DTC gain and sampler trim at the end                                                             145.0 codes a period, 117      113.1, 109
-settling run   frequency error and offset shift of the 32 cycles before the ten-cycle start                     2.66 ppm, -1.2 ps              5.88 ppm, -0.4 ps
-ten-cycle run  divider cycles with a wrong count (lock_count and lock_typ_count, none allowed)                  0 of 10                        0 of 10
-ten-cycle run  cycles whose charge does not oppose the error (lock_correction and lock_typ_correction, none)    0 of 10                        0 of 10
-ten-cycle run  error at the step and after ten cycles, and their ratio (lock_step_decay, below 1)               198 ps, -681 ps, 3.43, missed  200 ps, -1974 ps, 9.88, missed
-ten-cycle run  active power, last four cycles (power_active at typ, at most 28 mW)                              18.7 mW                        20.4 mW
-ten-cycle run  DTC period at the probe's last edges against the reference                                       -1.23%                         -2.03%
-=============  ===============================================================================================  =============================  ==============================
+=============  ===============================================================================================  =============================  ==============================  ==============================
+Run            Figure (row, limit)                                                                              typ                            slow                            fast
+=============  ===============================================================================================  =============================  ==============================  ==============================
+tuning runs    band, preset vctrl, fine-tune gain at vctrl (on transistors)                                     9, 1.613 V, 260 MHz/V          12, 1.886 V, 169 MHz/V          2, 1.874 V, 385 MHz/V
+tuning runs    pump scale, slowest closed-loop time constant (filter fitted at the corner)                      x0.93, 491 ns                  x1.4, 653 ns                    x0.7, 348 ns
+settling run   length of the run                                                                                3.98 us                        4.95 us                         3.12 us
+settling run   frequency error, last 64 cycles (lock and lock_typ, at most 5 ppm)                               0.69 ppm                       0.56 ppm                        0.94 ppm
+settling run   rms phase error at the PFD, last 64 cycles (lock_phase and lock_typ_phase, at most 10 ps)        3.14 ps                        4.30 ps                         2.51 ps
+settling run   static offset at the PFD, negative with the DTC edge ahead (lock_static_offset, at most 100 ps)  31.0 ps (-31.0)                4.3 ps                          5.2 ps
+settling run   reference spur (ref_spur, stretch, at most -45 dBc)                                              -46.2 dBc                      -47.1 dBc                       -46.2 dBc
+settling run   mean net charge a cycle, and its spread                                                          -0.07 fC, 0.34 fC              -0.03 fC, 0.74 fC               -0.06 fC, 0.22 fC
+settling run   DTC gain and sampler trim at the end                                                             146.3 codes a period, 125      112.9, 109                      191.6, 125
+ten-cycle run  divider cycles with a wrong count (lock_count and lock_typ_count, none allowed)                  0 of 10                        0 of 10                         0 of 10
+ten-cycle run  cycles whose charge does not oppose the error (lock_correction and lock_typ_correction, none)    0 of 10                        0 of 10                         0 of 10
+ten-cycle run  error at the step and after ten cycles, and their ratio (lock_step_decay, below 1)               199 ps, 344 ps, 1.73, missed   200 ps, 318 ps, 1.59, missed    194 ps, 110 ps, 0.57
+ten-cycle run  active power, last four cycles (power_active at typ, at most 28 mW)                              20.7 mW                        21.7 mW                         17.5 mW
+ten-cycle run  transistor ring's period against the settling run's curve                                        0.15%                          0.15%                           -0.24%
+=============  ===============================================================================================  =============================  ==============================  ==============================
 
-Every count was right and every charge opposed the error at both corners, but the error passed
-through zero within two cycles and kept falling, because the transistor ring, still settling from
-the loop's operating point, runs 1.23% (typ) and 2.03% (slow) fast against the settling run's
-curve. The plot comes from the typ settling run of the clean-clone run on bf76bd2.
+Every count was right and every charge opposed the error at every corner. At typ and slow the
+error after ten cycles is larger than the 200 ps step, although the transistor ring now runs within
+0.25% of the settling run's curve. The plot comes from the typ settling run of the same sign-off
+run.
 
 .. image:: lock_transient.png
 
@@ -542,9 +491,10 @@ sampler offset at code 128, trim step  -0.8 ps, 1.15 ps             -10.2 ps, 1.
 loop filter R, C1, C2                  8.41 kOhm, 75.2 pF, 4.04 pF  9.34 kOhm, 82.7 pF, 4.44 pF  7.50 kOhm, 67.7 pF, 3.64 pF
 =====================================  ===========================  ===========================  ===========================
 
-At typ the tuning run reads the bands from 1205 to 2853 MHz and band 8 at 1902 MHz at the window
-centre, with every point at full swing (least 0.68 V) and the top levels still moving by up to
-0.34% (model bench on add1035, 385 s of CPU for the characterisation). The slow divider figures
+On the present ring the tuning run reads the bands from 952 to 2603 MHz at typ, every point at
+full swing and the top levels within 0.154% of their reading (model bench of the sign-off run on
+cf0b069, 212 s of CPU for the tuning run), 987 to 2055 MHz at slow, and at fast only 1265 to
+1325 MHz at full swing before the pump deck stops. The slow divider figures
 are not trusted yet, because its nominal edge had not settled after the power-up ramp (1438 ps
 against 1355 ps at +25 mV and 1417 ps at -25 mV). The pump runs on a0f75b6 read a zero-charge skew
 at the window foot, centre and top of -33.8, -21.6 and +19.8 ps at typ and -42.1, -25.8 and +58.4
@@ -608,30 +558,29 @@ times the cold start from rst_n to tracking with lock.
 Results
 ~~~~~~~
 
-The figures come from the model bench in the clean-clone run of ``.ci/run`` on 9c0d242, each
-corner on its own characterisation of the schematic. At fast the characterisation stops, because
-no band of its tuning run keeps full swing at two vctrl points.
+The figures come from the model bench of the sign-off run on cf0b069, each corner on its own
+characterisation of the schematic. At fast the characterisation stops at the pump deck's first
+operating point.
 
-=====================  ===============================================  ======================  ======================  =======================
+=====================  ===============================================  ======================  ======================  =========
 Row                    Figure and limit                                 typ                     slow                    fast
-=====================  ===============================================  ======================  ======================  =======================
-spur                   worst fractional spur, at most -35 dBc           -39.3 dBc at 865.0 MHz  -37.1 dBc at 865.0 MHz  no figure
-bw_low                 least closed-loop bandwidth, at least 1.0 MHz    1.69 MHz                1.33 MHz                no figure
-bw_high                greatest closed-loop bandwidth, at most 4.0 MHz  2.61 MHz                3.93 MHz                no figure
-peaking                greatest peaking, at most 2.5 dB                 1.52 dB                 1.59 dB                 no figure
-ripple_avdd            ripple on avdd, at most 30 ps                    493 ps                  72 ps                   no figure
-ripple_vcore           ripple on vcore, at most 30 ps                   18.0 ps                 27.0 ps                 no figure
-relock                 relock after 1 ms of standby, at most 5 us       4.84 us                 7.45 us                 no figure
-cold_start             cold start, stretch, at most 40 us               30.7 us                 32.2 us                 no figure
+=====================  ===============================================  ======================  ======================  =========
+spur                   worst fractional spur, at most -35 dBc           -37.2 dBc at 784.0 MHz  -37.3 dBc at 904.0 MHz  no figure
+bw_low                 least closed-loop bandwidth, at least 1.0 MHz    1.03 MHz                1.21 MHz                no figure
+bw_high                greatest closed-loop bandwidth, at most 4.0 MHz  3.01 MHz                2.55 MHz                no figure
+peaking                greatest peaking, at most 2.5 dB                 2.08 dB                 1.62 dB                 no figure
+ripple_avdd            ripple on avdd, at most 30 ps                    876 ps                  436 ps                  no figure
+ripple_vcore           ripple on vcore, at most 30 ps                   18.4 ps                 27.0 ps                 no figure
+relock                 relock after 1 ms of standby, at most 5 us       5.14 us                 5.44 us                 no figure
+cold_start             cold start, stretch, at most 40 us               31.0 us                 31.0 us                 no figure
 model_channels_locked  channels without lock, at most 0                 0                       0                       no figure
-model_cpu              CPU for one channel, at most 2 s                 0.045 s                 0.051 s                 no figure
-no row                 CPU of the characterisation                      423 s                   441 s                   stops in the tuning run
-=====================  ===============================================  ======================  ======================  =======================
+model_cpu              CPU for one channel, at most 2 s                 0.044 s                 0.053 s                 no figure
+no row                 CPU of the characterisation                      409 s                   420 s                   stops
+=====================  ===============================================  ======================  ======================  =========
 
-With mismatch at typ (row spur_mismatch, at most -35 dBc) samples 1 to 4 read -28.9 dBc at 926.8
-MHz, -29.8 dBc at 865.0 MHz, -36.7 dBc at 865.0 MHz and -39.3 dBc at 917.4 MHz, and sample 5 stops
-at its tuning deck's operating point. In samples 1 and 2 band search picks the largest pump scale
-on most channels, and LMS settles at a wrong gain 2.0 to 2.8 MHz from an integer ratio.
+With mismatch at typ (row spur_mismatch, at most -35 dBc) samples 1 to 5 read -40.0 dBc at 912.2
+MHz, -35.3 dBc at 863.8 MHz, -40.3 dBc at 927.4 MHz, -37.1 dBc at 926.8 MHz and -39.1 dBc at
+902.4 MHz.
 
 Verification
 ------------
@@ -673,33 +622,34 @@ Sign-off cost
 ~~~~~~~~~~~~~
 
 Every bench prints its CPU seconds as cpu_s. The plan allows the sign-off run 200 CPU-minutes, so
-that CI fits 120 minutes on two cores. The figures are CPU seconds a run in the clean-clone run on
-9c0d242 (8 cores, 2155 s of wall time, 240.0 CPU-minutes in all, 230.6 in bench runs).
+that CI fits 120 minutes on two cores. The figures are CPU seconds a run in the sign-off run on
+cf0b069 (8 cores, 290.4 CPU-minutes in bench runs).
 
-=====================  ==========  ==========  =============================  ========================
-Bench                  typ         slow        fast                           Budget, three corners
-=====================  ==========  ==========  =============================  ========================
-loop                   2278        2307        170, stops at its band choice  90 minutes
-vco                    417         324         921                            30 minutes with ring
-ring                   252         223         343
-model                  451         472         stops in its characterisation  40 minutes
-reset                  286         275         584                            40 minutes with the rest
-pfd, pfd_cp            197, 114    156, 117    150, 98
-divider, dtc           169, 93     165, 107    222, 92
-ref_buffer, cp         118, 62     118, 66     119, 61
-bias, div2, lo_buffer  21, 25, 28  21, 32, 33  19, 29, 31
-logic (no corners)     47
-=====================  ==========  ==========  =============================  ========================
+=====================  ==============  ==============  ==============  ========================
+Bench                  typ             slow            fast            Budget, three corners
+=====================  ==============  ==============  ==============  ========================
+loop                   2640            2878            2705            90 minutes
+vco                    403             314             1001            30 minutes with ring
+ring, ring_history     171, 141        167, 128        219, 221
+model                  434             448             stops early     40 minutes
+reset                  346             322             371             40 minutes with the rest
+pfd, pfd_cp            141, 95         141, 103        148, 97
+divider, dtc           163, 91         155, 104        241, 89
+ref_buffer, cp         63, 22          70, 25          64, 30
+bias, div2, lo_buffer  22, 27, 15      21, 31, 19      19, 29, 20
+logic (no corners)     44
+=====================  ==============  ==============  ==============  ========================
 
-The model bench's typ samples 1 to 4 took 489, 450, 474 and 468 s, and the five lo_buffer samples
-26 to 29 s each. The loop bench takes 79.3 CPU-minutes, the vco and ring benches 41.3, the model
-bench 46.7 and the other benches 63.3, so the run is over its 200 minutes, and no whole run on two
-cores has been made.
+The model bench's typ samples 1 to 5 took 453, 415, 492, 478 and 495 s, and the five lo_buffer
+samples 18 to 22 s each. The loop bench takes 137.0 CPU-minutes now that fast runs to its end, the
+vco and ring benches 46.1, the model bench 53.6 and the other benches 53.8, so the run is over its
+200 minutes, and no whole run on two cores has been made.
 
 Known limits of this revision
 -----------------------------
 
-Each missed row stands in the pending list with its best figure. The ring misses its loop-gain,
-settle and history rows, and its small-swing modes leave the fast corner without a band plan, so
-the loop and the model give no fast figure. Jitter, standby current, model agreement and the
-logic's flow rows have no figure yet, and the sign-off run takes 240.0 CPU-minutes against 200.
+Each missed row stands in the pending list with its best figure. The ring misses its common-mode
+loop gain, settle and history rows, and at fast its bands from 5 up leave full swing, so the vco
+rows there miss, while the loop locks at every corner. The model's characterisation stops at fast
+at the pump deck. Jitter, standby current, model agreement and the logic's flow rows have no
+figure yet, and the sign-off run takes 290.4 CPU-minutes in bench runs against 200.

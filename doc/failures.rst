@@ -155,20 +155,21 @@ Kick timing after the wake (not the cause)
    small-swing mode (4583 against 4594 MHz, 0.28 V, typ, run by hand), so the kick's timing does
    not set the mode.
 
-Ring redesign for one mode (open, not taken)
+Ring redesign for one mode (taken with the second attempt)
    A redesign on a branch (ring-design, 3ae363f) hung each base on an rppd divider from the
    previous output (10.5 kohm over 110 kohm, 0.91 of the output), beside the 54 fF coupling, so
    the loop stays inverting to dc. The low crossing (9.5 at typ, 16.8 at fast, 17.0 at slow and
    -40 C) was gone at every corner (broken-ring AC deck, bands 0, 8 and 15). With the other
-   changes below the bands moved, so it was not taken (see the open note after them).
+   changes below the bands moved, so it was not taken then; the second attempt, with the fine tune
+   re-sized and the bias repairs below, is now the ring (sign-off run on cf0b069).
 
-Common-mode loop through the cascode bias (open, not taken)
+Common-mode loop through the cascode bias (open, taken with the second attempt)
    In the same redesign the common-mode loop read 22 at 0.71 GHz (fast, band 15), with vcasc
    moving 3.5 times the drive through the cascode gates and its 3 um diode at 50 uA. 2 pF on
    vcasc raised it to 64, and 5 pF with a 12 um diode at 200 uA removed the crossing. Crossings
    at 7 to 10 GHz stayed, up to 0.99 at fast, against 0.5 (broken-ring AC deck).
 
-Replica loop slow after a band change (open, not taken)
+Replica loop slow after a band change (open, taken with the second attempt)
    With 2.4 pF on vbp a step from band 7 to 8 read 6.4% low 5 ns after the step and vbp settled
    over about 50 ns (band-step deck, typ). With 0.6 pF it read 0.5% low at 5 ns and vbp settled
    in about 8 ns, with no ringing at typ and fast. Band 7 to 8 then settled in 19.5, 17.9 and
@@ -182,7 +183,7 @@ Tail bias moved by the ring's own start (open)
    on vbn cut the lift to about 1 mV, but behind 26 kohm 33 of 80 points at typ had no operating
    point, and behind 260 kohm the remaining 3% decays over about 26 us.
 
-Bands after the ring redesign (open, not taken)
+Bands after the ring redesign (first attempt, not taken)
    On the redesign, with the tail legs grown by 13% and 9% to restore the range, the vco bench
    read bands of 985 to 2591 MHz at typ with band 0 tuning only 37 MHz, an overlap of -38.3 MHz,
    a gain spread of 2.80 and a reach of -29.5 MHz. At fast band 15 ran at 4.0 to 4.6 GHz below
@@ -196,12 +197,13 @@ Small-swing limit cycle after the ring redesign (open)
    4.77, 2.82, 1.55 and 1.01 at the crossing, so both hold a small-swing cycle at 4 to 5 GHz
    (broken-ring transient deck).
 
-Fine tune re-sized on the redesign (open, not taken)
+Fine tune re-sized on the redesign (second attempt, taken)
    xra grew to 0.75 um, xrb to 0.595 um on 2.9 kohm, and the band legs to 0.25 to 0.8 of their
    former conductance, more on the vctrl side. At typ the bands then read 948.8 to 2579.0 MHz,
    overlap 36.9 MHz, reach 8.3 MHz (band 1), gain spread 1.62 and least swing 0.667 V, against
-   -41.3 MHz, -24.6 MHz, 1.65 and 0.699 V before (vco bench, typ, branch ring-attempt2, a70d71c and 85a1116). At fast
-   the least swing fell from 0.419 to 0.386 V, and bands from 5 up leave 0.6 V, from 8 up before.
+   -41.3 MHz, -24.6 MHz, 1.65 and 0.699 V before (vco bench, typ, branch ring-attempt2, a70d71c
+   and 85a1116). At fast the least swing fell from 0.419 to 0.386 V, and bands from 5 up leave
+   0.6 V, from 8 up before.
 
 Base fine-tune devices grown alone (not taken)
    With xra and xrb 2.5 times wider, band 0 ran at 1.00 GHz at the window floor and jumped to
