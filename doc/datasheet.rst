@@ -393,7 +393,36 @@ slow                   829.7, 845.6, 836.9, 834.7                       2059.0, 
 fast                   1198.8, 1203.5, 1169.4, 1172.7                   4579.1, 4583.2, 4619.3, 4644.3 at 0.39 V
 =====================  ===============================================  ===============================================
 
-SWEEP_TEXT
+``make ring-sweep CORNER=typ`` runs the histories at every band and both window ends (1786 s of
+CPU with RING_JOBS=7, schematic, on the circuits of cf0b069). Every point keeps full swing after every
+history, and the table gives the rest frequency, the spread over the four histories, the settle
+after the band-search step and the least swing.
+
+====  =======  ======  =======  =======  ======  =======  ==========
+Band  floor    spread  settle   ceiling  spread  settle   least
+      rest                      rest                      swing
+      (MHz)    (%)     (ns)     (MHz)    (%)     (ns)     (V)
+====  =======  ======  =======  =======  ======  =======  ==========
+0     943.7    1.82    over 25  1058.0   1.45    over 25  0.721
+1     1008.5   1.42    over 25  1114.5   1.19    over 25  0.731
+2     1080.4   1.35    over 25  1206.1   0.98    over 25  0.734
+3     1155.3   1.20    over 25  1283.5   0.98    21       0.739
+4     1243.2   1.17    21       1400.3   0.89    18       0.731
+5     1326.3   0.98    over 25  1491.7   0.85    16       0.732
+6     1415.0   0.85    20       1604.9   0.78    16       0.729
+7     1505.7   0.93    20       1704.1   0.84    20       0.725
+8     1592.3   1.02    20       1780.5   0.99    16       0.725
+9     1689.0   1.01    20       1887.9   0.98    21       0.719
+10    1789.6   1.04    12       2010.2   1.05    12       0.711
+11    1891.7   1.09    20       2121.8   1.13    20       0.704
+12    1995.4   1.04    13       2225.3   1.11    13       0.695
+13    2102.4   0.85    20       2342.3   0.89    20       0.686
+14    2212.5   0.76    14       2470.4   0.70    14       0.675
+15    2324.0   0.99    18       2591.1   0.77    18       0.663
+====  =======  ======  =======  =======  ======  =======  ==========
+
+The spread is largest at the low bands (1.82% at band 0's floor), and the floors of bands 0 to 3
+and 5 still drift 25 ns after the step.
 
 Power-down and reset
 ~~~~~~~~~~~~~~~~~~~~

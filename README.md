@@ -145,8 +145,8 @@ ngspice reports its analysis times as wall-clock, so the loop's minutes recorded
 overstated its CPU. Other targets are
 `make plots` (tuning curves), `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too) and `make ring-sweep CORNER=typ` (the ring
-bench's settle and history checks at every band and both window ends, 22 minutes at typ on two
-cores, outside CI).
+bench's settle and history checks at every band and both window ends, 1786 s of CPU at typ,
+outside CI).
 
 ## Tools
 
