@@ -28,6 +28,8 @@ is drawn yet. Unless a row says otherwise, the figures come from the sign-off ru
 The ring there is the second redesign attempt with the bias repairs (divided base coupling,
 101 pF on vbn, the replica loop held through standby, a stronger raised copy of vctrl); the
 failure notes keep the three attempts. With it the loop bench runs to its end at every corner.
+The clean-clone run of `.ci/run` on 7c9652e (empty HOME, 8 cores) ended SIGNOFF OPEN with exit
+0 and the same 39 of 68 items, after 2368 s and 269.5 CPU-minutes.
 
 | Row | Limit | typ / slow / fast |
 |---|---|---|
