@@ -1457,3 +1457,10 @@ Tuning run on the default solver
    (tuning deck run by hand on the typ and slow netlists). The deck now runs on KLU, and every
    parameter at typ reads within 1e-6 of before except the vcore pushing, which stays below 0.001
    MHz/V (charac bench, typ).
+
+Sign-off run on two cores
+   `.ci/run` on 3c552db, confined to two cores, took 7309 s and ended SIGNOFF FAIL. The Makefile
+   starts 17 jobs, which shared the two cores, and every bench's time-out is wall-clock, so the
+   dtc, logic and model benches and the vco bench at fast ran out of time (218.5 CPU-minutes in
+   all, 180.8 in the benches that finished). The job count must follow the cores, and the bench
+   runs must come under 200 CPU-minutes, before two cores can carry CI.

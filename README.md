@@ -133,8 +133,7 @@ goes on, and the ten-cycle run starts from the state it writes there.
 
 The plan allows the sign-off run 200 CPU-minutes, so that CI fits 120 minutes on 2 cores. The
 bench runs of the sign-off run on cf0b069 took 290.4 CPU-minutes, now with the loop, ring and
-vco benches running to their ends at fast, so a whole run on 2 cores has not been made. In
-CPU-minutes against each budget:
+vco benches running to their ends at fast. In CPU-minutes against each budget:
 
 | Benches | Three corners | Budget |
 |---|---|---|
@@ -144,7 +143,13 @@ CPU-minutes against each budget:
 | other block benches, reset and logic | 53.8 | 40 |
 
 ngspice reports its analysis times as wall-clock, so the loop's minutes recorded before this run
-overstated its CPU. Other targets are
+overstated its CPU.
+
+A clean-clone run of `.ci/run` on 3c552db confined to two cores (`taskset -c 0,1`, empty HOME)
+took 7309 s of wall time and 218.5 CPU-minutes and ended SIGNOFF FAIL with exit 1. Its 17 jobs
+shared the two cores, so the dtc, logic and model benches and the vco bench at fast passed their
+time-outs (each a wall-clock limit), and the planted fault's rerun failed with them. The benches
+that finished read as on 8 cores. Two cores need fewer jobs at once and the CPU cuts above. Other targets are
 `make plots` (tuning curves), `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too) and `make ring-sweep CORNER=typ` (the ring
 bench's settle and history checks at every band and both window ends, 1786 s of CPU at typ,
