@@ -28,8 +28,8 @@ is drawn yet. Unless a row says otherwise, the figures come from the sign-off ru
 The ring there is the second redesign attempt with the bias repairs (divided base coupling,
 101 pF on vbn, the replica loop held through standby, a stronger raised copy of vctrl); the
 failure notes keep the three attempts. With it the loop bench runs to its end at every corner.
-The clean-clone run of `.ci/run` on 7c9652e (empty HOME, 8 cores) ended SIGNOFF OPEN with exit
-0 and the same 39 of 68 items, after 2368 s and 269.5 CPU-minutes.
+The clean-clone run of `.ci/run` on 4f8d164 (empty HOME, 8 cores) ended SIGNOFF OPEN with exit
+0 and the same 39 of 68 items, after 2114 s and 242.1 CPU-minutes (235.2 in the bench runs).
 
 | Row | Limit | typ / slow / fast |
 |---|---|---|
@@ -149,7 +149,9 @@ A clean-clone run of `.ci/run` on 3c552db confined to two cores (`taskset -c 0,1
 took 7309 s of wall time and 218.5 CPU-minutes and ended SIGNOFF FAIL with exit 1. Its 17 jobs
 shared the two cores, so the dtc, logic and model benches and the vco bench at fast passed their
 time-outs (each a wall-clock limit), and the planted fault's rerun failed with them. The benches
-that finished read as on 8 cores. Two cores need fewer jobs at once and the CPU cuts above. Other targets are
+that finished read as on 8 cores. Two cores need fewer jobs at once and the CPU cuts above.
+
+Other targets are
 `make plots` (tuning curves), `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too) and `make ring-sweep CORNER=typ` (the ring
 bench's settle and history checks at every band and both window ends, 1786 s of CPU at typ,
