@@ -1,11 +1,15 @@
 vco bench: band and fine-tune coverage of the ring oscillator, read once each band has settled
 
-* supplies and bias currents
+* supplies, and the bias block as in lindrel with its other outputs into diode loads
 vdd avdd 0 {vdd}
 vcc vcore 0 {vcore}
 vam avdd avdd_dut 0
-iring avdd ib_ring 50u
-ibuf avdd ib_buf 50u
+xbias avdd 0 ib_ring ib_buf ib_div2 ib_loi ib_loq ib_div ib_cp bias
+xl1 ib_div2 ib_div2 0 0 sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xl2 ib_loi ib_loi 0 0 sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xl3 ib_loq ib_loq 0 0 sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xl4 ib_div ib_div 0 0 sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xl5 ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * controls; vctrl is a staircase down the window, filled in for each band below
 ven en 0 {vcore}
@@ -37,7 +41,10 @@ xvt tg tg ts 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2
 .options rshunt=1e12 noopiter
 
 * bias points near typ, because from a cold start Newton reached NaN in some bands at slow and at the crossing
-.nodeset v(xdut.vbn)=0.74 v(xdut.xbias.pbias)=1.55 v(xdut.xbias.vtop)=1.60 v(xdut.vhigh)=1.18
+.nodeset v(ib_ring)=0.75 v(ib_buf)=0.84 v(xbias.base)=0.75 v(xbias.c2)=0.81 v(xbias.cx)=0.89
++ v(xbias.e2)=0.06 v(xbias.pc)=1.28 v(xbias.pg)=1.57 v(xbias.start)=2.47 v(xbias.x3)=2.30
++ v(xbias.x4)=2.30 v(xbias.xs)=2.48
++ v(xdut.vbn)=0.74 v(xdut.xbias.pbias)=1.55 v(xdut.xbias.vtop)=1.60 v(xdut.vhigh)=1.18
 + v(xdut.vbase)=0.98 v(xdut.xbias.vbe)=0.77 v(xdut.xbias.vref)=1.60 v(xdut.xbias.otail)=0.78
 + v(xdut.xbias.pgate)=1.47 v(xdut.vring)=1.61 v(xdut.vcasc)=1.22 v(xdut.xbias.ftail)=1.89
 + v(xdut.xbias.f1)=0.50 v(xdut.xbias.f2)=0.48 v(xdut.xbias.fo1)=1.76 v(xdut.vbp)=1.07
