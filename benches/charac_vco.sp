@@ -66,7 +66,8 @@ xfloor gate gate floor 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=
 * them; the ring and its band-dependent nodes take no hint
 .nodeset v(ib_ring)=0.75 v(ib_buf)=0.84 v(xbias.base)=0.75 v(xbias.c2)=0.81 v(xbias.cx)=0.89
 + v(xbias.e2)=0.06 v(xbias.pc)=1.28 v(xbias.pg)=1.57 v(xbias.start)=2.47 v(xbias.x3)=2.30
-+ v(xbias.x4)=2.30 v(xbias.xs)=2.48 v(xvco.vbase)=0.98 v(xvco.vbn)=0.75 v(xvco.vcasc)=1.23
++ v(xbias.x4)=2.30 v(xbias.xs)=2.48 v(xbias.vh)=1.55 v(xbias.vbe)=0.75 v(xbias.vb)=0.75
++ v(xbias.vd)=1.62 v(xvco.vbase)=0.98 v(xvco.vbn)=0.75 v(xvco.vcasc)=1.23
 + v(xvco.vhigh)=1.19 v(xvco.vring)=1.59 v(xvco.xbias.f1)=0.50 v(xvco.xbias.f2)=0.48
 + v(xvco.xbias.fo1)=1.76 v(xvco.xbias.ftail)=1.89 v(xvco.xbias.otail)=0.77
 + v(xvco.xbias.pbias)=1.54 v(xvco.xbias.pgate)=1.40 v(xvco.xbias.vbe)=0.77

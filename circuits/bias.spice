@@ -24,9 +24,24 @@ xmsense xs pg avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.
 xmsensec start pc xs avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ off while pc is high, so a core with its cascodes shut still reads as stopped
 xmstart base start avdd avdd sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ injects tens of uA into the core while start is low
 
+* v_be over r for the ring
+* the ring keeps its full-swing mode and band 0 below 1520 MHz only from about 48 to 62 uA, and the
+* rppd corners alone spread ib_ring over 1.2:1, so ib_ring is 30% ptat and 70% v_be over rppd, which
+* holds it within 2% from -40 to 85 C; the other outputs stay ptat
+xmvs xvs pg avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 $ 25 uA from the core into the stack
+xmvsc vh pc xvs avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 $ cascode
+xmvn vh vh vbe vss sg13_hv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=4 $ diode, lifts vh one v_gs above v_be
+xqvd vbe vbe vss vss npn13G2 Nx=1 $ v_be of one emitter at 25 uA
+xmvf vd vh vb vss sg13_hv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=5 $ follower near xmvn's current density, so xrv sees v_be
+xrv vb vss vss rppd w=0.5e-6 l=39e-6 $ about 20 kohm, 38 uA at typ
+xmvd xvd vd avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ mirror input at the core's current density, so pc serves its cascode
+xmvdc vd pc xvd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ cascode
+
 * outputs
-xmo1 xo1 pg avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ 1:1 with xm3
-xmo1c ib_ring pc xo1 avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ cascode for compliance to avdd - 0.6 V
+xmo1 xo1 pg avdd avdd sg13_hv_pmos w=6.25u l=1u ad=2.125p as=2.125p pd=13.18u ps=13.18u m=2 $ ptat 30% of ib_ring
+xmo1c ib_ring pc xo1 avdd sg13_hv_pmos w=6.25u l=1u ad=2.125p as=2.125p pd=13.18u ps=13.18u m=2 $ cascode for compliance to avdd - 0.6 V
+xmo1v xv1 vd avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ v_be/r 70%, 1:1 with xmvd
+xmo1vc ib_ring pc xv1 avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ cascode
 xmo2 xo2 pg avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ 1:1 with xm3
 xmo2c ib_buf pc xo2 avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ cascode
 xmo3 xo3 pg avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ 1:1 with xm3
@@ -45,4 +60,7 @@ cw_pg pg vss 20f
 cw_pc pc vss 20f
 cw_base base vss 10f
 cw_start start vss 5f
+cw_vh vh vss 5f
+cw_vd vd vss 10f
+cw_vb vb vss 5f
 .ends
