@@ -41,9 +41,9 @@ xvt tg tg ts 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2
 .options rshunt=1e12 noopiter
 
 * oscillator bias points near typ, because from a cold start Newton reached NaN in some bands at
-* slow and at the crossing; the bias block takes none, because its typ points stopped band 4 at
-* fast and 85 C
-.nodeset v(xdut.vbn)=0.74 v(xdut.xbias.pbias)=1.55 v(xdut.xbias.vtop)=1.60 v(xdut.vhigh)=1.18
+* slow and at the crossing; the bias block takes only its mirror gate, 0.9 V below avdd, and its
+* core's v_be, because with its other typ points or none several bands failed at fast and 85 C
+.nodeset v(xbias.pg)={vdd-0.9} v(xbias.base)=0.75 v(xdut.vbn)=0.74 v(xdut.xbias.pbias)=1.55 v(xdut.xbias.vtop)=1.60 v(xdut.vhigh)=1.18
 + v(xdut.vbase)=0.98 v(xdut.xbias.vbe)=0.77 v(xdut.xbias.vref)=1.60 v(xdut.xbias.otail)=0.78
 + v(xdut.xbias.pgate)=1.47 v(xdut.vring)=1.61 v(xdut.vcasc)=1.22 v(xdut.xbias.ftail)=1.89
 + v(xdut.xbias.f1)=0.50 v(xdut.xbias.f2)=0.48 v(xdut.xbias.fo1)=1.76 v(xdut.vbp)=1.07

@@ -1,11 +1,13 @@
 .subckt bias avdd vss ib_ring ib_buf ib_div2 ib_loi ib_loq ib_div ib_cp
 
 * delta-vbe core
-xq1 base base vss vss npn13G2 Nx=2 $ unit side, 25 uA an emitter
-xq2a c2 base e2 vss npn13G2 Nx=8 $ with xq2b, eight times xq1 for a 54 mV delta-vbe
-xq2b c2 base e2 vss npn13G2 Nx=8 $ second half of the 8x side
+* self-heating is off in every hbt, because with it the operating points of the bias block and the
+* oscillator together failed at xq1 in seven bands at fast and 85 C; none dissipates over 0.1 mW
+xq1 base base vss vss npn13G2 Nx=2 selft=0 $ unit side, 25 uA an emitter
+xq2a c2 base e2 vss npn13G2 Nx=8 selft=0 $ with xq2b, eight times xq1 for a 54 mV delta-vbe
+xq2b c2 base e2 vss npn13G2 Nx=8 selft=0 $ second half of the 8x side
 xr e2 vss vss rppd w=2e-6 l=8.2e-6 $ 54 mV over about 1.1 kohm sets 50 uA at typ
-xqd pg pg c2 vss npn13G2 Nx=2 $ drops one vbe, holding xq2 between 0.5 and 1.1 V collector to emitter over the corners
+xqd pg pg c2 vss npn13G2 Nx=2 selft=0 $ drops one vbe, holding xq2 between 0.5 and 1.1 V collector to emitter over the corners
 
 * core mirror
 xm3 x3 pg avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ 0.2 V overdrive at 50 uA, same as every output
@@ -16,7 +18,7 @@ xm4c base pc x4 avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * cascode gate
 xmpc pc pc avdd avdd sg13_hv_pmos w=5u l=1u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ an eighth of the width at half the current doubles the overdrive, leaving about 0.2 V across each mirror device
 xrx pc cx vss rppd w=0.5e-6 l=30e-6 $ 0.4 V drop keeps xqx below 1.4 V at fast and out of saturation at slow
-xqx cx base vss vss npn13G2 Nx=1 $ half of xq1, 25 uA
+xqx cx base vss vss npn13G2 Nx=1 selft=0 $ half of xq1, 25 uA
 
 * start-up
 xmpd start avdd vss vss sg13_hv_nmos w=0.5u l=40u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak pull-down, a few uA
@@ -31,7 +33,7 @@ xmstart base start avdd avdd sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u
 xmvs xvs pg avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 $ 25 uA from the core into the stack
 xmvsc vh pc xvs avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 $ cascode
 xmvn vh vh vbe vss sg13_hv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=4 $ diode, lifts vh one v_gs above v_be
-xqvd vbe vbe vss vss npn13G2 Nx=1 $ v_be of one emitter at 25 uA
+xqvd vbe vbe vss vss npn13G2 Nx=1 selft=0 $ v_be of one emitter at 25 uA
 xmvf vd vh vb vss sg13_hv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=5 $ follower near xmvn's current density, so xrv sees v_be
 xrv vb vss vss rppd w=0.5e-6 l=39e-6 $ about 20 kohm, 38 uA at typ
 xmvd xvd vd avdd avdd sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=4 $ mirror input at the core's current density, so pc serves its cascode
