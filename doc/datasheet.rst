@@ -199,8 +199,8 @@ the schematic.
 ==============  =========================================================================================  ============================  ====================================  ==========
 Block           Contents                                                                                   Devices                       Current at typ                        Bench
 ==============  =========================================================================================  ============================  ====================================  ==========
-bias            delta-V_be npn13G2 core with start-up, seven cascoded 50 uA outputs                        23 MOS, 5 HBT                 0.48 mA avdd                          bias
-vco             three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads, latch,  155 MOS, 10 HBT, 6 kit cells  4.42 mA avdd (band 8, window centre)  vco
+bias            delta-V_be npn13G2 core with start-up, six cascoded 50 uA outputs, flat ib_ring            31 MOS, 6 HBT                 0.55 mA avdd                          bias
+vco             three ring cells (HBT pair, cascoded hv tail with band legs, PMOS symmetric loads, latch,  155 MOS, 10 HBT, 6 kit cells  4.72 mA avdd (band 8, window centre)  vco
                 NMOS active resistors on vctrl and on a raised copy, with band legs), replica bias with
                 vring regulator, CML buffer
 div2            two CML latches, I and Q at half the oscillator frequency                                  4 MOS, 13 HBT                 0.86 mA avdd                          div2
@@ -222,18 +222,21 @@ Block results
 
 Every figure here comes from the block's own bench on the schematic with estimated wire loads, as
 the worst of the bench's cases, the typ, slow and fast columns from the sign-off run on cf0b069
-and the lo_buffer and ref_buffer crossings from ``signoff sim`` on the decks of that run. The
-crossings (low supply 2.375 V avdd and 1.14 V vcore) were run once, outside the sign-off. The bias core draws 129 uA at typ besides its outputs.
+and the lo_buffer and ref_buffer crossings from ``signoff sim`` on the decks of that run. The bias
+rows come from ``signoff sim`` of the bias bench on df29bf1, at the corners and with ``--at`` at
+the crossings. The crossings (low supply 2.375 V avdd and 1.14 V vcore) were run once, outside the
+sign-off. The bias block draws 192 uA at typ besides its outputs.
 The reference buffer copies the divider's output stage and the DTC at code 128, so that vcore
 moves both edges alike, and ref_delay_push holds the push of its squarer, which has no copy.
 
 ======================  ====================================  =====  =====  =======  ===============  ===============  ============
 Row                     Figure                                typ    slow   fast     slow, -40 C      fast, 85 C, low  Limit
 ======================  ====================================  =====  =====  =======  ===============  ===============  ============
-bias_current_low        least output (uA)                     50.79  55.12  43.49    35.87, missed    67.11            at least 40
-bias_current_high       greatest output (uA)                  50.79  55.13  43.50    35.87            67.12, missed    at most 60
+bias_current_low        least output (uA)                     50.98  49.06  43.70    36.02, missed    59.52            at least 40
+bias_current_high       greatest output (uA)                  53.52  55.31  58.89    48.23            67.38, missed    at most 60
+no row                  ib_ring (uA)                          53.52  49.06  58.89    48.23            59.52
 bias_startup            ramps that end more than 10% off      0      0      0        0                0                0
-bias_startup_time       start-up time (us)                    0.124  0.184  0.078    0.134            0.139            at most 1
+bias_startup_time       start-up time (us)                    0.145  0.213  0.090    0.156            0.160            at most 1
 div2_swing              least differential peak (V)           0.363  0.416  0.294    0.282            0.430            at least 0.2
 div2_quadrature         quadrature error (degrees)            0.024  0.075  0.010    0.099            0.008            at most 1.5
 div2_ratio              error against half the input (MHz)    0.003  0.008  0.001    0.011            0.001            at most 1
@@ -250,8 +253,10 @@ dtc_range               span, code 0 to 255 (ps)              1002   1294   764 
 divider_ratios          cycles with a wrong count             0      0      0                                          0
 ======================  ====================================  =====  =====  =======  ===============  ===============  ============
 
-The bias core current is PTAT and follows the rppd corner, so it leaves its window at both
-crossings, and the LO swing follows it at slow and -40 C. The ref_buffer figures without a row are
+The six outputs other than ib_ring are PTAT and follow the rppd corner, so they leave their window
+at both crossings, and the LO swing follows them at slow and -40 C. The ring's swing target is
+ib_ring times the rppd of its vring string, so ib_ring sums 30% PTAT with 70% V_be over rppd and
+stays within 2% from -40 to 85 C, 48.2 to 59.8 uA over every crossing. The ref_buffer figures without a row are
 printed for the model. The reference buffer still copies the divider's former TSPC output stage,
 not the kit flip-flop that now retimes the divider's output.
 
@@ -319,33 +324,55 @@ window and those on vctrl the high half, so only gates reach vctrl. vbn carries 
 and 5 pF. Self-heating is off in every HBT of the oscillator, because with it band 15 found no
 operating point.
 
-The vco bench reads every band at five vctrl points from the window floor to the pump ceiling
-(avdd - 0.25 V), each band after it settles at the window top. Only points of at least 0.6 V swing
-count for the range ends, the overlap and the reach, because 0.6 V keeps the vco_buffer pair fully
-switched (4.6 V_T at 85 C) with a margin of two. The figures come from the vco bench of the
-sign-off run on cf0b069 (schematic).
+The vco bench takes ib_ring and ib_buf from the bias block, as lindrel does, and reads every band
+at five vctrl points from the window floor to the pump ceiling (avdd - 0.25 V), each band after it
+settles at the window top. Only points of at least 0.6 V swing count for the range ends, the
+overlap and the reach, because 0.6 V keeps the vco_buffer pair fully switched (4.6 V_T at 85 C)
+with a margin of two. The figures come from ``signoff sim`` of the vco bench on df29bf1
+(schematic); the last column is the fast corner at 85 C, which row osc_low_fast_hot holds.
 
-===============  ==============================================================  ================  ================  ==================
-Row or figure    Meaning and limit                                               typ               slow              fast
-===============  ==============================================================  ================  ================  ==================
-osc_low          lowest full-swing point of band 0, at most 1520 MHz             946.3 MHz         843.9 MHz         1205.3 MHz
-osc_high         highest full-swing point of band 15, at least 1900 MHz          2578.3 MHz        2054.6 MHz        none, missed
-osc_overlap      least overlap of neighbours, at least 15 MHz                    40.5 MHz          24.4 MHz          missed
-vco_swing_min    least swing, at least 0.6 V                                     0.667 V           0.776 V           0.385 V, missed
-fine-tune gain   where channels lock                                             156 to 268 MHz/V  148 to 228 MHz/V  134 to 364 MHz/V
-vco_gain_spread  gain spread, at most 2                                          1.72              1.54              2.71, missed
-vco_band_reach   band reach margin, at least 0                                   11.3 MHz          9.7 MHz           missed
-vco_gate_stress  largest lv gate voltage, every band and point, at most 1.65 V   1.50 V            1.49 V            1.49 V
-window           floor to ceiling                                                1.36 to 2.25 V    1.36 to 2.13 V    1.38 to 2.38 V
-avdd current     band 8 at the window centre                                     4.42 mA           4.34 mA           4.52 mA
-settle_max_pct   largest move of a band's top reading over the 2.5 ns before it  0.15%             0.13%             0.04%
-cpu_s            bench CPU time                                                  403 s             314 s             1001 s
-===============  ==============================================================  ================  ================  ==================
+===============  ==============================================================  ================  ================  ==================  ==================
+Row or figure    Meaning and limit                                               typ               slow              fast                fast, 85 C
+===============  ==============================================================  ================  ================  ==================  ==================
+osc_low          lowest full-swing point of band 0, at most 1520 MHz             995.2 MHz         834.0 MHz         1316.9 MHz          1310.4 MHz
+osc_high         highest full-swing point of band 15, at least 1900 MHz          2541.5 MHz        2051.6 MHz        3678.6 MHz          2320.3 MHz
+osc_overlap      least overlap of neighbours, at least 15 MHz                    55.9 MHz          22.8 MHz          110.6 MHz           144.7 MHz
+vco_swing_min    least swing, at least 0.6 V                                     0.721 V           0.762 V           0.584 V, missed     0.689 V
+fine-tune gain   where channels lock                                             153 to 248 MHz/V  147 to 233 MHz/V  264 to 315 MHz/V    246 to 438 MHz/V
+vco_gain_spread  gain spread, at most 2                                          1.62              1.58              1.20                1.78
+vco_band_reach   band reach margin, at least 0                                   22.4 MHz          8.0 MHz           -110.7 MHz, missed  44.4 MHz
+vco_gate_stress  largest lv gate voltage, every band and point, at most 1.65 V   1.50 V            1.49 V            1.46 V              1.71 V
+window           floor to ceiling                                                1.36 to 2.25 V    1.36 to 2.13 V    1.38 to 2.38 V      1.24 to 2.38 V
+avdd current     band 8 at the window centre                                     4.72 mA           4.34 mA           5.17 mA             5.53 mA
+settle_max_pct   largest move of a band's top reading over the 2.5 ns before it  0.09%             0.08%             0.11%               0.05%
+cpu_s            bench CPU time, beside five other runs                          546 s             469 s             940 s               613 s
+===============  ==============================================================  ================  ================  ==================  ==================
 
-At fast bands 5 to 15 fall below 0.6 V near the top of the window, and band 15 runs at 4.6 GHz
-with 0.385 V, so osc_high, osc_overlap and the reach have no figure there. Bands 0 to 4 keep full
-swing, and the loop's band choice at fast lands in band 2 with 385 MHz/V. The plot comes from the
-same typ run.
+At fast band 15's two top points run below 0.6 V (0.584 V at 3855 MHz), so its reach above the
+centre has no full-swing point, while every other band keeps full swing; the loop's band choice at
+fast lands in band 4 with 302 MHz/V. At fast and 85 C the replica loop runs at its rail (vbp near
+2.07 V) in the low bands, so the band centres up to band 9 step only 36 to 82 MHz and band 8's sits
+21 MHz below band 7's, and the largest lv gate voltage, vctrl at the pump ceiling over the low
+output, reads 1.71 V. The plot comes from the same typ run.
+
+The bench was run once at the other crossings of supply and temperature (``--at``, df29bf1). Band 0
+stays below 1520 MHz at full swing at every crossing that converged, but at -40 C band 15 keeps
+full swing only at fast, so osc_high has no figure at the other cold crossings. At typ and at slow,
+85 C and 2.625 V several bands found no operating point.
+
+==========================  =============  ============================  ===========  =================
+Crossing                    osc_low (MHz)  osc_high (MHz)                least swing  largest lv gate
+==========================  =============  ============================  ===========  =================
+typ, -40 C, 2.375 V         1375.8         none, band 15 below 0.6 V     0.287 V      1.27 V
+typ, -40 C, 2.625 V         1191.3         none, band 15 below 0.6 V     0.445 V      1.47 V
+typ, 85 C, 2.375 V          976.4          2234.2                        0.740 V      1.48 V
+typ, 85 C, 2.625 V          no operating point in several bands
+slow, -40 C, 2.375 V        1470.7         none, band 15 below 0.6 V     0.206 V      1.29 V
+slow, -40 C, 2.625 V        1194.1         none, band 15 below 0.6 V     0.270 V      1.47 V
+slow, 85 C, 2.625 V         no operating point in several bands
+fast, -40 C, 2.375 V        1369.6         none, band 15 below 0.6 V     0.460 V      1.25 V
+fast, 85 C, 2.375 V         1247.2         2450.1                        0.704 V      1.47 V
+==========================  =============  ============================  ===========  =================
 
 .. image:: tuning_curves.png
 
@@ -678,7 +705,9 @@ Known limits of this revision
 -----------------------------
 
 Each missed row stands in the pending list with its best figure. The ring misses its common-mode
-loop gain, settle and history rows, and at fast its bands from 5 up leave full swing, so the vco
-rows there miss, while the loop locks at every corner. The model's characterisation stops at fast
+loop gain, settle and history rows, and at fast band 15 leaves full swing at the top of its
+window, so vco_swing_min and the reach miss there, while the loop locks at every corner. At -40 C
+band 15 has no full-swing point at the crossings other than fast, and at typ and slow at 85 C and
+2.625 V the vco bench finds no operating point in several bands. The model's characterisation stops at fast
 at the pump deck. Jitter, standby current, model agreement and the logic's flow rows have no
 figure yet, and the sign-off run takes 290.4 CPU-minutes in bench runs against 200.

@@ -285,3 +285,9 @@ standby bench and stand in ``signoff/pending``.
        corners with the fast corner stopped at its band choice.
      - every bench prints its CPU seconds a run (cpu_s), ``make signoff`` tabulates them, and
        ``.ci/run`` prints CI's wall and CPU time.
+   * - 41
+     - At ff, 85 C band 0 ran at 1594 MHz; at ss, -40 C only small-swing modes ran. A PTAT
+       ib_ring set the swing.
+     - blocker
+     - ib_ring flat, 70% V_be over rppd.
+     - row osc_low_fast_hot; vco crossing runs.

@@ -467,6 +467,51 @@ Bias current, LO swing and squarer push at the crossings (open)
    750 ps/V (ref_buffer bench), because the higher thresholds leave it less current near its
    trip point. No mend has been tried yet, and the three cases stand in the pending list.
 
+Band 0 above the lowest channel at fast and 85 C
+   With the bias block in the vco bench, band 0's floor read 1593.9 MHz at ff, 85 C and 2.625 V,
+   and at slow and -40 C every band ran a small-swing mode (band 0 at 2416 to 2781 MHz, at most
+   0.27 V). The ring's swing target, vring less V_be, is ib_ring times its string's rppd, and the
+   PTAT ib_ring (36 to 67 uA over the crossings) set it near 0.61 V there and 1.0 V here, past the
+   replica loop's range. ib_ring is now 30% PTAT and 70% V_be over rppd, 48.2 to 59.8 uA at every
+   crossing, and band 0 reads 1310.4 and 1470.7 MHz at full swing there (vco bench, df29bf1).
+
+V_be over rppd through a feedback loop (not taken)
+   The first V_be branch forced its HBT's V_be across the resistor through a follower in a loop.
+   With the cascode HBT's base on the loop's own mirror node it latched with the mirror fully on,
+   and with the base on pg the bias bench's start-up ramps still stopped (time step too small) at
+   one to four of the twelve crossings, with 0, 0.6 or 2 pF on the loop. An open stack, an nmos
+   diode on an HBT diode with a follower at the same current density, starts at every crossing.
+
+ib_ring that falls with temperature (not taken)
+   ib_ring of seven eighths V_be over rppd fell 0.09%/K, 43.8 uA at slow, where bands 1 and 2
+   overlapped by 14.6 MHz against 15 MHz, and with a quarter PTAT (46.9 uA at slow) by 15.9 MHz
+   (vco bench, slow). The rppd corners spread the current 1.2:1, so band 0 at slow and -40 C
+   (about 48 uA at least) and bias_current_high at fast (60 uA) leave no room for a slope. ib_ring
+   is now flat within 2%, and slow reads 22.8 MHz.
+
+Operating points of the vco bench with the bias block (open at two crossings)
+   With the bias block in the bench, bands at fast and 85 C found no operating point (node
+   voltages NaN, trouble at the core's xq1) with typ hints on every bias node, with none, and with
+   the kit's self-heating; the loop bench's whole-loop point failed at xq1 at fast too. Self-heating
+   is off in the bias HBTs and the bench hints only pg (avdd - 0.9 V) and the core's V_be, and every
+   band converges at typ, slow, fast and fast at 85 C. At typ and slow at 85 C and 2.625 V bands
+   still fail with other base hints (0.64 to 0.75 V), itl1, gmin and source steps, KLU or 10 Gohm.
+
+Band 15 at the cold crossings (open)
+   At -40 C band 15 has no full-swing point but at fast (least swing 0.21 to 0.46 V at the other
+   five, vco bench, df29bf1). In short decks at band 15's floor, a stronger V_be share (ib_ring 58
+   to 71 uA at -40 C) brought five of six crossings to full swing, but band 0 at fast read 2005 MHz
+   with the replica at its rail, and a cascoded pbias copy, which keeps the swing off avdd, left all
+   six at 0.22 to 0.59 V. Band 15 wants about 63 uA at slow, -40 C and 2.375 V and band 0 at fast at
+   most about 62 uA, 1.2:1 apart by the rppd corners, so this stays with the ring's swing at fast.
+
+Ten-cycle error at slow and fast with the flat ib_ring (open)
+   With the flat ib_ring the ten-cycle run's error after ten cycles over the step read 0.28 at typ,
+   5.48 at slow and 3.50 at fast (loop bench, slow on 495b7e2, typ and fast on df29bf1), against
+   1.73, 1.59 and 0.57 before, and the transistor ring ran +0.97% (slow) and -0.82% (fast) off the
+   settling run's curve, against 0.15% and -0.24%. Every lock row is met at each corner. The cause
+   is not traced.
+
 DTC steps from one mismatch draw a capacitor
    Mismatch samples 2 and 4 read DTC steps of -2.8 and -6.9 ps from code 127 to 128, against 5.4
    ps at typ and a mean step of 3.9 ps, and sample 4 read -29.4 dBc at 927.8 MHz (model bench, typ

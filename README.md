@@ -28,6 +28,9 @@ is drawn yet. Unless a row says otherwise, the figures come from the sign-off ru
 The ring there is the second redesign attempt with the bias repairs (divided base coupling,
 101 pF on vbn, the replica loop held through standby, a stronger raised copy of vctrl); the
 failure notes keep the three attempts. With it the loop bench runs to its end at every corner.
+Since df29bf1 the ring's tail reference ib_ring is 30% PTAT and 70% V_be over rppd, flat within 2%
+over temperature, and the vco bench takes it from the bias block; the rows that name df29bf1 come
+from `signoff sim` of their bench on that commit, and the rest still from cf0b069.
 The clean-clone run of `.ci/run` on 4f8d164 (empty HOME, 8 cores) ended SIGNOFF OPEN with exit
 0 and the same 39 of 68 items, after 2114 s and 242.1 CPU-minutes (235.2 in the bench runs).
 
@@ -41,13 +44,14 @@ The clean-clone run of `.ci/run` on 4f8d164 (empty HOME, 8 cores) ended SIGNOFF 
 | lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / 0 |
 | lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 0 / 0 |
 | lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 1.73 / 1.59 / 0.57, missed at typ and slow |
-| osc_low | at most 1520 MHz | 946.3 / 843.9 / 1204.6 MHz |
-| osc_high | at least 1900 MHz | 2578.3 / 2054.6 MHz / missed at fast, where band 15 stays below 0.6 V |
-| osc_overlap | at least 15 MHz | 40.5 / 24.4 MHz / missed at fast |
-| vco_swing_min (own row) | at least 0.6 V | 0.667 / 0.776 / 0.385 V, missed at fast from band 5 up |
-| vco_gain_spread (own row) | at most 2 | 1.72 / 1.54 / 2.71, missed at fast |
-| vco_band_reach (own row) | at least 0 MHz | 11.3 / 9.7 MHz / missed at fast |
-| vco_gate_stress (own row) | at most 1.65 V | 1.504 / 1.490 / 1.488 V |
+| osc_low | at most 1520 MHz | 995.2 / 834.0 / 1316.9 MHz (vco bench, df29bf1) |
+| osc_low_fast_hot (own row): fast corner at 85 C | at most 1520 MHz | 1310.4 MHz (vco bench, df29bf1) |
+| osc_high | at least 1900 MHz | 2541.5 / 2051.6 / 3678.6 MHz (vco bench, df29bf1) |
+| osc_overlap | at least 15 MHz | 55.9 / 22.8 / 110.6 MHz (vco bench, df29bf1) |
+| vco_swing_min (own row) | at least 0.6 V | 0.721 / 0.762 / 0.584 V, missed at fast at band 15's top (vco bench, df29bf1) |
+| vco_gain_spread (own row) | at most 2 | 1.62 / 1.58 / 1.20 (vco bench, df29bf1) |
+| vco_band_reach (own row) | at least 0 MHz | 22.4 / 8.0 / -110.7 MHz, missed at fast (vco bench, df29bf1) |
+| vco_gate_stress (own row) | at most 1.65 V | 1.498 / 1.492 / 1.462 V (vco bench, df29bf1) |
 | ring_latch_ratio (own row) | at most 0.7 | 0.527 / 0.530 / 0.518 |
 | ring_low_loop_gain (own row) | at most 0.5 | no crossing at any corner |
 | ring_cm_loop_gain (own row) | at most 0.5 | 0.892 / 0.615 / 0.958, missed |
@@ -57,8 +61,8 @@ The clean-clone run of `.ci/run` on 4f8d164 (empty HOME, 8 cores) ended SIGNOFF 
 | reset_gate_stress (own row) | at most 1.65 V | 1.630 / 1.499 / 1.765 V, missed at fast |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 |
-| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.8 / 55.1 / 43.5 uA |
-| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.12 / 0.18 / 0.08 us |
+| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.98 to 53.52 / 49.06 to 55.31 / 43.70 to 58.89 uA (bias bench, df29bf1) |
+| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.14 / 0.21 / 0.09 us (bias bench, df29bf1) |
 | div2_swing (own row) | at least 0.2 V | 0.363 / 0.416 / 0.294 V |
 | div2_quadrature, div2_ratio (own rows) | at most 1.5 degrees, 1 MHz | 0.075 degrees, 0.008 MHz at worst |
 | lo_swing (own row) | at least 0.4 V | 0.534 / 0.612 / 0.428 V |
