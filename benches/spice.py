@@ -152,8 +152,10 @@ def run(deck_body, name, workdir, timeout=None, expect=None, includes=(), pauses
         path.unlink(missing_ok=True)
 
     try:
+        # line-buffered, because a fully buffered stdout split an echoed figure around a note that
+        # ngspice wrote to stderr, and the figure was then not found in the log
         with open(log, "w") as stream:
-            process = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+            process = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=workdir,
                                      stdin=subprocess.DEVNULL, stdout=stream,
                                      stderr=subprocess.STDOUT, timeout=timeout)
     except subprocess.TimeoutExpired:

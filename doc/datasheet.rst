@@ -222,9 +222,9 @@ Block results
 
 Every figure here comes from the block's own bench on the schematic with estimated wire loads, as
 the worst of the bench's cases, the typ, slow and fast columns from the sign-off run on cf0b069
-and the lo_buffer and ref_buffer crossings from ``signoff sim`` on the decks of that run. The bias
-rows come from ``signoff sim`` of the bias bench on df29bf1, at the corners and with ``--at`` at
-the crossings. The crossings (low supply 2.375 V avdd and 1.14 V vcore) were run once, outside the
+and the lo_buffer and ref_buffer crossings from ``signoff sim`` on the decks of that run. The bias,
+div2 and lo_buffer rows at the corners come from the clean-clone run on 95cb544, the bias rows at
+the crossings from ``signoff sim`` of the bias bench with ``--at`` on df29bf1. The crossings (low supply 2.375 V avdd and 1.14 V vcore) were run once, outside the
 sign-off. The bias block draws 192 uA at typ besides its outputs.
 The reference buffer copies the divider's output stage and the DTC at code 128, so that vcore
 moves both edges alike, and ref_delay_push holds the push of its squarer, which has no copy.
@@ -237,12 +237,12 @@ bias_current_high       greatest output (uA)                  53.52  55.31  58.8
 no row                  ib_ring (uA)                          53.52  49.06  58.89    48.23            59.52
 bias_startup            ramps that end more than 10% off      0      0      0        0                0                0
 bias_startup_time       start-up time (us)                    0.145  0.213  0.090    0.156            0.160            at most 1
-div2_swing              least differential peak (V)           0.363  0.416  0.294    0.282            0.430            at least 0.2
-div2_quadrature         quadrature error (degrees)            0.024  0.075  0.010    0.099            0.008            at most 1.5
-div2_ratio              error against half the input (MHz)    0.003  0.008  0.001    0.011            0.001            at most 1
-lo_swing                least differential peak (V)           0.534  0.612  0.428    0.39952, missed  0.650            at least 0.4
-lo_quadrature           quadrature error (degrees)            0.028  0.078  0.007    0.099            0.008            at most 2
-lo_quadrature_mismatch  worst of five samples (degrees)       0.65   0.82   not run                                    at most 2
+div2_swing              least differential peak (V)           0.365  0.418  0.296    0.282            0.430            at least 0.2
+div2_quadrature         quadrature error (degrees)            0.028  0.075  0.013    0.099            0.008            at most 1.5
+div2_ratio              error against half the input (MHz)    0.004  0.009  0.002    0.011            0.001            at most 1
+lo_swing                least differential peak (V)           0.536  0.615  0.431    0.39952, missed  0.650            at least 0.4
+lo_quadrature           quadrature error (degrees)            0.028  0.075  0.008    0.099            0.008            at most 2
+lo_quadrature_mismatch  worst of five samples (degrees)       0.51          not run                                    at most 2
 ref_duty                sine or square, further from 50% (%)  39.8   37.4   41.7     37.1             41.1             30 to 70
 ref_delay_push          squarer push (ps/V)                   511    670    409      871, missed      405              at most 750
 no row                  delay from the pin, sine (ps)         2125   2827   1580
@@ -350,7 +350,7 @@ cpu_s            bench CPU time, beside five other runs                         
 
 At fast band 15's two top points run below 0.6 V (0.584 V at 3855 MHz), so its reach above the
 centre has no full-swing point, while every other band keeps full swing; the loop's band choice at
-fast lands in band 4 with 302 MHz/V. At fast and 85 C the replica loop runs at its rail (vbp near
+fast lands in band 4 with 307 MHz/V (loop bench, clean-clone run on 95cb544). At fast and 85 C the replica loop runs at its rail (vbp near
 2.07 V) in the low bands, so the band centres up to band 9 step only 36 to 82 MHz and band 8's sits
 21 MHz below band 7's, and the largest lv gate voltage, vctrl at the pump ceiling over the low
 output, reads 1.71 V. The plot comes from the same typ run.
@@ -366,10 +366,10 @@ Crossing                    osc_low (MHz)  osc_high (MHz)                least s
 typ, -40 C, 2.375 V         1375.8         none, band 15 below 0.6 V     0.287 V      1.27 V
 typ, -40 C, 2.625 V         1191.3         none, band 15 below 0.6 V     0.445 V      1.47 V
 typ, 85 C, 2.375 V          976.4          2234.2                        0.740 V      1.48 V
-typ, 85 C, 2.625 V          no operating point in several bands
+typ, 85 C, 2.625 V          no figure      no figure                     no figure    no figure
 slow, -40 C, 2.375 V        1470.7         none, band 15 below 0.6 V     0.206 V      1.29 V
 slow, -40 C, 2.625 V        1194.1         none, band 15 below 0.6 V     0.270 V      1.47 V
-slow, 85 C, 2.625 V         no operating point in several bands
+slow, 85 C, 2.625 V         no figure      no figure                     no figure    no figure
 fast, -40 C, 2.375 V        1369.6         none, band 15 below 0.6 V     0.460 V      1.25 V
 fast, 85 C, 2.375 V         1247.2         2450.1                        0.704 V      1.47 V
 ==========================  =============  ============================  ===========  =================
@@ -464,25 +464,25 @@ of V_be. The reset bench
 (``benches/reset.sp``) runs the bias block, the oscillator in band 15, the pump at x1.4 and the
 filter as transistors through reset (2 reference cycles), RING (8), precharge (6), pump to the
 ceiling (24), reset (10) and RING after the release (6). The figures come from the reset bench of
-the sign-off run on cf0b069 (schematic).
+the clean-clone run on 95cb544 (schematic).
 
 =====================================  =======================================  ==================  ==================  ==================
 Row or figure                          Meaning and limit                        typ                 slow                fast
 =====================================  =======================================  ==================  ==================  ==================
-reset_gate_stress                      largest lv gate voltage, at most 1.65 V  1.630 V             1.499 V             1.765 V, missed
+reset_gate_stress                      largest lv gate voltage, at most 1.65 V  1.625 V             1.510 V             1.738 V, missed
 device                                 device of the largest                    ring_bias xvf       ring_bias xvf       ring_bias xvf
-start-up, precharge                    largest lv gate voltage in each phase    1.248 V, 1.246 V    1.196 V, 1.434 V    1.293 V, 1.260 V
-window, reset, RING after the release  largest lv gate voltage in each phase    1.630, 1.630,       1.499, 1.499,       1.765, 1.765,
-                                                                                1.316 V             1.255 V             1.326 V
+start-up, precharge                    largest lv gate voltage in each phase    1.250 V, 1.290 V    1.193 V, 1.342 V    1.457 V, 1.458 V
+window, reset, RING after the release  largest lv gate voltage in each phase    1.625, 1.625,       1.510, 1.510,       1.737, 1.738,
+                                                                                1.357 V             1.199 V             1.564 V
 vctrl                                  highest vctrl                            2.431 V             2.315 V             2.539 V
-vring, swing                           vring before the precharge, ring swing   1.535 V, 0.778 V    1.572 V, 0.931 V    1.477 V, 0.280 V
+vring, swing                           vring before the precharge, ring swing   1.573 V, 0.816 V    1.483 V, 0.852 V    1.684 V, 0.662 V
                                        at p1
-end of the reset                       vring and vctrl                          1.0 mV, 26 mV       58 mV, 34 mV        0.0 mV, 19 mV
+end of the reset                       vring and vctrl                          1.0 mV, 26 mV       50 mV, 34 mV        0.0 mV, 19 mV
 =====================================  =======================================  ==================  ==================  ==================
 
 The largest gate voltage is the vctrl follower xvf's gate to its drain. At fast the pump drives
-vctrl to 2.54 V, so the window itself reads 1.765 V there, and the ring at the pump ceiling runs
-below full swing (0.280 V at p1).
+vctrl to 2.54 V, so the window itself reads 1.737 V there, and the ring at the pump ceiling swings
+0.662 V at p1.
 
 Loop verification
 -----------------
@@ -497,32 +497,32 @@ ten-cycle run, all on transistors, starts from the settling run's state with the
 late. The static offset is held to 100 ps, half of the sampler trim's reach of about 200 ps either
 side of zero skew.
 
-The figures come from the loop bench of the sign-off run on cf0b069 (schematic, 1736.6 MHz, N =
+The figures come from the loop bench of the clean-clone run on 95cb544 (schematic, 1736.6 MHz, N =
 27 + 2254438/2^24).
 
 =============  ===============================================================================================  =============================  ==============================  ==============================
 Run            Figure (row, limit)                                                                              typ                            slow                            fast
 =============  ===============================================================================================  =============================  ==============================  ==============================
-tuning runs    band, preset vctrl, fine-tune gain at vctrl (on transistors)                                     9, 1.613 V, 260 MHz/V          12, 1.886 V, 169 MHz/V          2, 1.874 V, 385 MHz/V
-tuning runs    pump scale, slowest closed-loop time constant (filter fitted at the corner)                      x0.93, 491 ns                  x1.4, 653 ns                    x0.7, 348 ns
-settling run   length of the run                                                                                3.98 us                        4.95 us                         3.12 us
-settling run   frequency error, last 64 cycles (lock and lock_typ, at most 5 ppm)                               0.69 ppm                       0.56 ppm                        0.94 ppm
-settling run   rms phase error at the PFD, last 64 cycles (lock_phase and lock_typ_phase, at most 10 ps)        3.14 ps                        4.30 ps                         2.51 ps
-settling run   static offset at the PFD, negative with the DTC edge ahead (lock_static_offset, at most 100 ps)  31.0 ps (-31.0)                4.3 ps                          5.2 ps
-settling run   reference spur (ref_spur, stretch, at most -45 dBc)                                              -46.2 dBc                      -47.1 dBc                       -46.2 dBc
-settling run   mean net charge a cycle, and its spread                                                          -0.07 fC, 0.34 fC              -0.03 fC, 0.74 fC               -0.06 fC, 0.22 fC
-settling run   DTC gain and sampler trim at the end                                                             146.3 codes a period, 125      112.9, 109                      191.6, 125
+tuning runs    band, preset vctrl, fine-tune gain at vctrl (on transistors)                                     9, 1.713 V, 227 MHz/V          12, 1.749 V, 190 MHz/V          4, 1.765 V, 307 MHz/V
+tuning runs    pump scale, slowest closed-loop time constant (filter fitted at the corner)                      x1.17, 508 ns                  x1.4, 669 ns                    x0.93, 363 ns
+settling run   length of the run                                                                                4.08 us                        5.05 us                         3.21 us
+settling run   frequency error, last 64 cycles (lock and lock_typ, at most 5 ppm)                               1.22 ppm                       1.55 ppm                        0.02 ppm
+settling run   rms phase error at the PFD, last 64 cycles (lock_phase and lock_typ_phase, at most 10 ps)        2.32 ps                        4.90 ps                         2.17 ps
+settling run   static offset at the PFD, negative with the DTC edge ahead (lock_static_offset, at most 100 ps)  25.5 ps (-25.5)                13.1 ps (-13.1)                 15.4 ps (-15.4)
+settling run   reference spur (ref_spur, stretch, at most -45 dBc)                                              -46.8 dBc                      -46.1 dBc                       -47.1 dBc
+settling run   mean net charge a cycle, and its spread                                                          -0.05 fC, 0.34 fC              -0.05 fC, 0.93 fC               -0.04 fC, 0.24 fC
+settling run   DTC gain and sampler trim at the end                                                             145.0 codes a period, 117      113.5, 105                      191.4, 127
 ten-cycle run  divider cycles with a wrong count (lock_count and lock_typ_count, none allowed)                  0 of 10                        0 of 10                         0 of 10
 ten-cycle run  cycles whose charge does not oppose the error (lock_correction and lock_typ_correction, none)    0 of 10                        0 of 10                         0 of 10
-ten-cycle run  error at the step and after ten cycles, and their ratio (lock_step_decay, below 1)               199 ps, 344 ps, 1.73, missed   200 ps, 318 ps, 1.59, missed    194 ps, 110 ps, 0.57
-ten-cycle run  active power, last four cycles (power_active at typ, at most 28 mW)                              20.7 mW                        21.7 mW                         17.5 mW
-ten-cycle run  transistor ring's period against the settling run's curve                                        0.15%                          0.15%                           -0.24%
+ten-cycle run  error at the step and after ten cycles, and their ratio (lock_step_decay, below 1)               199 ps, -55 ps, 0.28           199 ps, 1088 ps, 5.47, missed   197 ps, -692 ps, 3.50, missed
+ten-cycle run  active power, last four cycles (power_active at typ, at most 28 mW)                              21.5 mW                        20.6 mW                         21.2 mW
+ten-cycle run  transistor ring's period against the settling run's curve                                        -0.22%                         1.00%                           -0.82%
 =============  ===============================================================================================  =============================  ==============================  ==============================
 
-Every count was right and every charge opposed the error at every corner. At typ and slow the
-error after ten cycles is larger than the 200 ps step, although the transistor ring now runs within
-0.25% of the settling run's curve. The plot comes from the typ settling run of the same sign-off
-run.
+Every count was right and every charge opposed the error at every corner. At slow and fast the
+error after ten cycles is larger than the 200 ps step, and grows by about 100 ps a cycle, where the
+transistor ring runs 1.00% and -0.82% off the settling run's curve. The plot comes from the typ
+settling run of the same run.
 
 .. image:: lock_transient.png
 
@@ -614,29 +614,29 @@ times the cold start from rst_n to tracking with lock.
 Results
 ~~~~~~~
 
-The figures come from the model bench of the sign-off run on cf0b069, each corner on its own
+The figures come from the model bench of the clean-clone run on 95cb544, each corner on its own
 characterisation of the schematic. At fast the characterisation stops at the pump deck's first
 operating point.
 
 =====================  ===============================================  ======================  ======================  =========
 Row                    Figure and limit                                 typ                     slow                    fast
 =====================  ===============================================  ======================  ======================  =========
-spur                   worst fractional spur, at most -35 dBc           -37.2 dBc at 784.0 MHz  -37.3 dBc at 904.0 MHz  no figure
-bw_low                 least closed-loop bandwidth, at least 1.0 MHz    1.03 MHz                1.21 MHz                no figure
-bw_high                greatest closed-loop bandwidth, at most 4.0 MHz  3.01 MHz                2.55 MHz                no figure
-peaking                greatest peaking, at most 2.5 dB                 2.08 dB                 1.62 dB                 no figure
-ripple_avdd            ripple on avdd, at most 30 ps                    876 ps                  436 ps                  no figure
-ripple_vcore           ripple on vcore, at most 30 ps                   18.4 ps                 27.0 ps                 no figure
-relock                 relock after 1 ms of standby, at most 5 us       5.14 us                 5.44 us                 no figure
-cold_start             cold start, stretch, at most 40 us               31.0 us                 31.0 us                 no figure
+spur                   worst fractional spur, at most -35 dBc           -39.8 dBc at 783.8 MHz  -36.6 dBc at 865.0 MHz  no figure
+bw_low                 least closed-loop bandwidth, at least 1.0 MHz    1.03 MHz                1.27 MHz                no figure
+bw_high                greatest closed-loop bandwidth, at most 4.0 MHz  2.88 MHz                2.35 MHz                no figure
+peaking                greatest peaking, at most 2.5 dB                 2.08 dB                 1.57 dB                 no figure
+ripple_avdd            ripple on avdd, at most 30 ps                    821 ps                  509 ps                  no figure
+ripple_vcore           ripple on vcore, at most 30 ps                   18.5 ps                 27.0 ps                 no figure
+relock                 relock after 1 ms of standby, at most 5 us       5.09 us                 5.48 us                 no figure
+cold_start             cold start, stretch, at most 40 us               31.0 us                 31.1 us                 no figure
 model_channels_locked  channels without lock, at most 0                 0                       0                       no figure
-model_cpu              CPU for one channel, at most 2 s                 0.044 s                 0.053 s                 no figure
-no row                 CPU of the characterisation                      409 s                   420 s                   stops
+model_cpu              CPU for one channel, at most 2 s                 0.089 s                 0.087 s                 no figure
+no row                 CPU of the characterisation                      638 s                   663 s                   stops
 =====================  ===============================================  ======================  ======================  =========
 
-With mismatch at typ (row spur_mismatch, at most -35 dBc) samples 1 to 5 read -40.0 dBc at 912.2
-MHz, -35.3 dBc at 863.8 MHz, -40.3 dBc at 927.4 MHz, -37.1 dBc at 926.8 MHz and -39.1 dBc at
-902.4 MHz.
+With mismatch at typ (row spur_mismatch, at most -35 dBc) samples 1 to 5 read -39.0 dBc at 917.4
+MHz, -35.3 dBc at 927.6 MHz, -42.2 dBc at 911.8 MHz, -37.1 dBc at 920.0 MHz and -36.5 dBc at
+784.0 MHz.
 
 Verification
 ------------
@@ -678,28 +678,30 @@ Sign-off cost
 ~~~~~~~~~~~~~
 
 Every bench prints its CPU seconds as cpu_s. The plan allows the sign-off run 200 CPU-minutes, so
-that CI fits 120 minutes on two cores. The figures are CPU seconds a run in the sign-off run on
-cf0b069 (8 cores, 290.4 CPU-minutes in bench runs).
+that CI fits 120 minutes on two cores. The figures are CPU seconds a run in the clean-clone run
+on 95cb544 (8 cores, 419.2 CPU-minutes in bench runs). Benches that this run shares unchanged with
+the sign-off run on cf0b069 (divider, dtc, pfd, ref_buffer) took 1.3 to 1.6 times their CPU there,
+so the machine's CPU-second was slower in this run.
 
-=====================  ==============  ==============  ==============  ========================
-Bench                  typ             slow            fast            Budget, three corners
-=====================  ==============  ==============  ==============  ========================
-loop                   2640            2878            2705            90 minutes
-vco                    403             314             1001            30 minutes with ring
-ring, ring_history     171, 141        167, 128        219, 221
-model                  434             448             stops early     40 minutes
-reset                  346             322             371             40 minutes with the rest
-pfd, pfd_cp            141, 95         141, 103        148, 97
-divider, dtc           163, 91         155, 104        241, 89
-ref_buffer, cp         63, 22          70, 25          64, 30
-bias, div2, lo_buffer  22, 27, 15      21, 31, 19      19, 29, 20
-logic (no corners)     44
-=====================  ==============  ==============  ==============  ========================
+=====================  ==============  ==============  ====================  ========================
+Bench                  typ             slow            fast                  Budget, three corners
+=====================  ==============  ==============  ====================  ========================
+loop                   3424            3691            3534                  90 minutes
+vco                    757             644             1223, 837 at 85 C     30 minutes with ring
+ring, ring_history     224, 192        217, 174        276, 271
+model                  684             709             stops early           40 minutes
+reset                  500             425             678                   40 minutes with the rest
+pfd, pfd_cp            199, 134        205, 135        192, 133
+divider, dtc           263, 128        241, 144        322, 127
+ref_buffer, cp         92, 33          95, 37          90, 35
+bias, div2, lo_buffer  36, 50, 29      37, 56, 33      38, 54, 33
+logic (no corners)     56
+=====================  ==============  ==============  ====================  ========================
 
-The model bench's typ samples 1 to 5 took 453, 415, 492, 478 and 495 s, and the five lo_buffer
-samples 18 to 22 s each. The loop bench takes 137.0 CPU-minutes now that fast runs to its end, the
-vco and ring benches 46.1, the model bench 53.6 and the other benches 53.8, so the run is over its
-200 minutes, and no whole run on two cores has been made.
+The model bench's typ samples 1 to 5 took 717, 681, 707, 709 and 700 s, and the five lo_buffer
+samples 31 to 33 s each. The loop bench takes 177.5 CPU-minutes, the vco and ring benches 80.2,
+the model bench 81.8 and the other benches 79.7, so the run is over its 200 minutes, and no whole
+run on two cores has been made on this revision.
 
 Known limits of this revision
 -----------------------------
@@ -710,4 +712,5 @@ window, so vco_swing_min and the reach miss there, while the loop locks at every
 band 15 has no full-swing point at the crossings other than fast, and at typ and slow at 85 C and
 2.625 V the vco bench finds no operating point in several bands. The model's characterisation stops at fast
 at the pump deck. Jitter, standby current, model agreement and the logic's flow rows have no
-figure yet, and the sign-off run takes 290.4 CPU-minutes in bench runs against 200.
+figure yet, and the sign-off run takes 419.2 CPU-minutes in bench runs against 200 (clean-clone
+run on 95cb544).

@@ -1509,3 +1509,10 @@ Sign-off run on two cores
    dtc, logic and model benches and the vco bench at fast ran out of time (218.5 CPU-minutes in
    all, 180.8 in the benches that finished). The job count must follow the cores, and the bench
    runs must come under 200 CPU-minutes, before two cores can carry CI.
+
+Figure split in the characterisation log
+   In the clean-clone run on 95cb544 the model bench at fast stopped at its tuning run, because
+   the log read "window_high_v" and " = 2.375" on two lines with a gmin-stepping note between them:
+   ngspice's stdout was fully buffered into the log file and its notes on stderr were not. The
+   scripts' ngspice runs now go through ``stdbuf -oL``, and the fast run reaches the pump deck
+   again (signoff sim of the model bench at fast with the change).

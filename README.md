@@ -23,49 +23,46 @@ ref ──► ref_buffer ──────────────────�
 ## Results
 
 Every figure comes from schematic netlists with estimated wire loads or from the model; no block
-is drawn yet. Unless a row says otherwise, the figures come from the sign-off run on cf0b069
-(`make signoff` on a clean clone, 8 cores), which ended SIGNOFF OPEN with 39 of 68 items passed.
-The ring there is the second redesign attempt with the bias repairs (divided base coupling,
-101 pF on vbn, the replica loop held through standby, a stronger raised copy of vctrl); the
-failure notes keep the three attempts. With it the loop bench runs to its end at every corner.
-Since df29bf1 the ring's tail reference ib_ring is 30% PTAT and 70% V_be over rppd, flat within 2%
-over temperature, and the vco bench takes it from the bias block; the rows that name df29bf1 come
-from `signoff sim` of their bench on that commit, and the rest still from cf0b069.
-The clean-clone run of `.ci/run` on 4f8d164 (empty HOME, 8 cores) ended SIGNOFF OPEN with exit
-0 and the same 39 of 68 items, after 2114 s and 242.1 CPU-minutes (235.2 in the bench runs).
+is drawn yet. The figures come from the clean-clone run of `.ci/run` on 95cb544 (empty HOME,
+8 cores), which ended SIGNOFF OPEN with exit 0 and 43 of 69 items passed, after 3626 s and
+429.9 CPU-minutes (419.2 in the bench runs). The ring is the second redesign attempt with the bias
+repairs (divided base coupling, 101 pF on vbn, the replica loop held through standby, a stronger
+raised copy of vctrl); the failure notes keep the three attempts. Its tail reference ib_ring is
+30% PTAT and 70% V_be over rppd, flat within 2% over temperature, and the vco bench takes it from
+the bias block.
 
 | Row | Limit | typ / slow / fast |
 |---|---|---|
-| lock_typ, lock: frequency error | at most 5 ppm | 0.69 / 0.56 / 0.94 ppm |
-| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 3.14 / 4.31 / 2.51 ps |
-| lock_static_offset (own row) | at most 100 ps | 31.0 / 4.3 / 5.2 ps |
-| ref_spur (stretch) | at most -45 dBc | -46.2 / -47.1 / -46.2 dBc |
-| power_active | at most 28 mW at typ | 20.7 mW |
+| lock_typ, lock: frequency error | at most 5 ppm | 1.22 / 1.55 / 0.02 ppm |
+| lock_typ_phase, lock_phase: rms phase error at the PFD | at most 10 ps | 2.32 / 4.90 / 2.17 ps |
+| lock_static_offset (own row) | at most 100 ps | 25.5 / 13.1 / 15.4 ps |
+| ref_spur (stretch) | at most -45 dBc | -46.8 / -46.1 / -47.1 dBc |
+| power_active | at most 28 mW at typ | 21.5 mW |
 | lock_typ_count, lock_count: divider cycles with a wrong count | 0 | 0 / 0 / 0 |
 | lock_typ_correction, lock_correction: cycles whose charge does not oppose the error | 0 | 0 / 0 / 0 |
-| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 1.73 / 1.59 / 0.57, missed at typ and slow |
-| osc_low | at most 1520 MHz | 995.2 / 834.0 / 1316.9 MHz (vco bench, df29bf1) |
-| osc_low_fast_hot (own row): fast corner at 85 C | at most 1520 MHz | 1310.4 MHz (vco bench, df29bf1) |
-| osc_high | at least 1900 MHz | 2541.5 / 2051.6 / 3678.6 MHz (vco bench, df29bf1) |
-| osc_overlap | at least 15 MHz | 55.9 / 22.8 / 110.6 MHz (vco bench, df29bf1) |
-| vco_swing_min (own row) | at least 0.6 V | 0.721 / 0.762 / 0.584 V, missed at fast at band 15's top (vco bench, df29bf1) |
-| vco_gain_spread (own row) | at most 2 | 1.62 / 1.58 / 1.20 (vco bench, df29bf1) |
-| vco_band_reach (own row) | at least 0 MHz | 22.4 / 8.0 / -110.7 MHz, missed at fast (vco bench, df29bf1) |
-| vco_gate_stress (own row) | at most 1.65 V | 1.498 / 1.492 / 1.462 V (vco bench, df29bf1) |
+| lock_step_decay (own row): error after ten cycles over the 200 ps step | below 1 | 0.28 / 5.47 / 3.50, missed at slow and fast |
+| osc_low | at most 1520 MHz | 995.2 / 834.0 / 1316.9 MHz |
+| osc_low_fast_hot (own row): fast corner at 85 C | at most 1520 MHz | 1310.4 MHz |
+| osc_high | at least 1900 MHz | 2541.5 / 2051.6 / 3678.6 MHz |
+| osc_overlap | at least 15 MHz | 55.9 / 22.8 / 110.6 MHz |
+| vco_swing_min (own row) | at least 0.6 V | 0.721 / 0.762 / 0.584 V, missed at fast at band 15's top |
+| vco_gain_spread (own row) | at most 2 | 1.62 / 1.58 / 1.20 |
+| vco_band_reach (own row) | at least 0 MHz | 22.4 / 8.0 / -110.7 MHz, missed at fast |
+| vco_gate_stress (own row) | at most 1.65 V | 1.498 / 1.492 / 1.462 V |
 | ring_latch_ratio (own row) | at most 0.7 | 0.527 / 0.530 / 0.518 |
 | ring_low_loop_gain (own row) | at most 0.5 | no crossing at any corner |
 | ring_cm_loop_gain (own row) | at most 0.5 | 0.892 / 0.615 / 0.958, missed |
 | ring_small_signal_growth (own row) | above 1.1 | 1.134 / 1.130 / 1.184 |
 | ring_settle_ns (own row) | at most 20 ns | band 0 at the floor still drifts after 25 ns at every corner, missed |
 | ring_history_spread_pct (own row) | at most 0.5% | 1.82 / 3.41%, missed; no row at fast, where band 15 at the top stays below 0.6 V |
-| reset_gate_stress (own row) | at most 1.65 V | 1.630 / 1.499 / 1.765 V, missed at fast |
+| reset_gate_stress (own row) | at most 1.65 V | 1.625 / 1.510 / 1.738 V, missed at fast |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 |
-| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.98 to 53.52 / 49.06 to 55.31 / 43.70 to 58.89 uA (bias bench, df29bf1) |
-| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.14 / 0.21 / 0.09 us (bias bench, df29bf1) |
-| div2_swing (own row) | at least 0.2 V | 0.363 / 0.416 / 0.294 V |
+| bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.98 to 53.52 / 49.06 to 55.31 / 43.70 to 58.89 uA |
+| bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.14 / 0.21 / 0.09 us |
+| div2_swing (own row) | at least 0.2 V | 0.365 / 0.418 / 0.296 V |
 | div2_quadrature, div2_ratio (own rows) | at most 1.5 degrees, 1 MHz | 0.075 degrees, 0.008 MHz at worst |
-| lo_swing (own row) | at least 0.4 V | 0.534 / 0.612 / 0.428 V |
+| lo_swing (own row) | at least 0.4 V | 0.536 / 0.615 / 0.431 V |
 | lo_quadrature, lo_quadrature_mismatch (own rows) | at most 2 degrees | 0.078 degrees at worst; 0.65 degrees, worst of five mismatch samples at typ |
 | ref_duty (own row) | 30 to 70% | 39.8 / 37.4 / 41.7% |
 | ref_delay_push (own row) | at most 750 ps/V | 511 / 670 / 409 ps/V |
@@ -78,24 +75,24 @@ The clean-clone run of `.ci/run` on 4f8d164 (empty HOME, 8 cores) ended SIGNOFF 
 | cp_leakage (own row) | at most 2 nA | 0.016 / 0.022 / 0.015 nA |
 | logic_bench, logic_reset | 0 failed checks, 0 unknown bits | 0, 0 (model on stand-in parameters, Icarus) |
 
-The transistor ring of the ten-cycle run now runs 0.15% off the settling run's curve at typ,
-against 1.23% before vbn took 101 pF. The model rows come from the model with parameters
+The transistor ring of the ten-cycle run runs -0.22%, +1.00% and -0.82% off the settling run's
+curve at typ, slow and fast, and the error after ten cycles follows it. The model rows come from the model with parameters
 characterised on the schematic at the corner. At fast the characterisation now passes its
 tuning run and stops at the pump deck's first operating point, so the model rows have no fast
 figure.
 
 | Row | typ | slow |
 |---|---|---|
-| spur (at most -35 dBc) | -37.2 dBc | -37.3 dBc |
+| spur (at most -35 dBc) | -39.8 dBc | -36.6 dBc |
 | channels without lock | 0 | 0 |
-| bw_low, bw_high (1 to 4 MHz) | 1.03, 3.01 MHz | 1.21, 2.55 MHz |
-| peaking (at most 2.5 dB) | 2.08 dB | 1.62 dB |
-| ripple_avdd, ripple_vcore (at most 30 ps) | 876, 18.4 ps | 436, 27.0 ps |
-| relock (at most 5 us) | 5.14 us | 5.44 us |
-| cold start | 31.0 us | 31.0 us |
-| CPU a channel | 0.044 s | 0.053 s |
+| bw_low, bw_high (1 to 4 MHz) | 1.03, 2.88 MHz | 1.27, 2.35 MHz |
+| peaking (at most 2.5 dB) | 2.08 dB | 1.57 dB |
+| ripple_avdd, ripple_vcore (at most 30 ps) | 821, 18.5 ps | 509, 27.0 ps |
+| relock (at most 5 us) | 5.09 us | 5.48 us |
+| cold start | 31.0 us | 31.1 us |
+| CPU a channel | 0.089 s | 0.087 s |
 
-With mismatch at typ, samples 1 to 5 read a spur of -40.0, -35.3, -40.3, -37.1 and -39.1 dBc,
+With mismatch at typ, samples 1 to 5 read a spur of -39.0, -35.3, -42.2, -37.1 and -36.5 dBc,
 so spur_mismatch is met.
 
 Every row that is missed or has no figure stands in `signoff/pending` with its reason, among them
@@ -136,15 +133,18 @@ while the shorter runs share the rest. The settling run pauses where its judged 
 goes on, and the ten-cycle run starts from the state it writes there.
 
 The plan allows the sign-off run 200 CPU-minutes, so that CI fits 120 minutes on 2 cores. The
-bench runs of the sign-off run on cf0b069 took 290.4 CPU-minutes, now with the loop, ring and
-vco benches running to their ends at fast. In CPU-minutes against each budget:
+bench runs of the clean-clone run on 95cb544 took 419.2 CPU-minutes, 13.9 of them in the vco bench
+at the fast corner and 85 C that row osc_low_fast_hot adds. Benches that the flat ib_ring left alone
+(divider, dtc, pfd, ref_buffer) took 1.3 to 1.6 times their CPU of the sign-off run on cf0b069
+(290.4 CPU-minutes) in that run, so the two runs' figures are not comparable. In CPU-minutes
+against each budget:
 
 | Benches | Three corners | Budget |
 |---|---|---|
-| loop | 137.0 | 90 |
-| vco and ring | 46.1 | 30 |
-| model, with five mismatch samples (fast stops early) | 53.6 | 40 |
-| other block benches, reset and logic | 53.8 | 40 |
+| loop | 177.5 | 90 |
+| vco and ring, with the fast corner at 85 C | 80.2 | 30 |
+| model, with five mismatch samples (fast stops early) | 81.8 | 40 |
+| other block benches, reset and logic | 79.7 | 40 |
 
 ngspice reports its analysis times as wall-clock, so the loop's minutes recorded before this run
 overstated its CPU.
