@@ -547,10 +547,10 @@ sampler offset at code 128, trim step  -0.8 ps, 1.15 ps             -10.2 ps, 1.
 loop filter R, C1, C2                  8.41 kOhm, 75.2 pF, 4.04 pF  9.34 kOhm, 82.7 pF, 4.44 pF  7.50 kOhm, 67.7 pF, 3.64 pF
 =====================================  ===========================  ===========================  ===========================
 
-On the present ring the tuning run reads the bands from 952 to 2603 MHz at typ, every point at
-full swing and the top levels within 0.154% of their reading (model bench of the sign-off run on
-cf0b069, 212 s of CPU for the tuning run), 987 to 2055 MHz at slow, and at fast only 1265 to
-1325 MHz at full swing before the pump deck stops. The slow divider figures
+With the flat ib_ring the tuning run reads the bands at full swing from 993 to 2570 MHz at typ and
+849 to 2067 MHz at slow, the top levels within 0.131% of their reading, and the avdd pushing at
+-784 and -592 MHz/V (model bench of the clean-clone run on 95cb544). At fast it reads 1312 to
+3754 MHz before the pump deck stops (model bench, fast, with the line-buffered logs). The slow divider figures
 are not trusted yet, because its nominal edge had not settled after the power-up ramp (1438 ps
 against 1355 ps at +25 mV and 1417 ps at -25 mV). The pump runs on a0f75b6 read a zero-charge skew
 at the window foot, centre and top of -33.8, -21.6 and +19.8 ps at typ and -42.1, -25.8 and +58.4
