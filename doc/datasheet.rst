@@ -132,6 +132,15 @@ half a band step beyond the centre of band 0 or band 15, and takes seven windows
 band_override_enable set, band_override is used without a search, and the pump scale keeps its
 last value unless scale_override_enable is set too.
 
+At -40 C the bands run higher than at typ, because the ring's swing falls as the band current
+rises: band 8 at the precharge level reads 1674 MHz at typ, 2347 MHz at fast and 2437 to
+3998 MHz at the cold crossings (Oscillator). The divider counts ratio 27 at band 8's frequency at tt and ff at -40 C and
+2.375 V and at fast (divider_reach deck with ``--at`` on d7b49b0, fed 39.5 and 43.7 uA as the bias
+block gives there), but at ss, -40 C and 2.375 V it gives no edge (row divider_reach_cold, held at
+4.2 GHz). A window without edges counts 0 and reads as a band below the target, so a cold start at
+that crossing ends in band_fail. At tt and ss at -40 C and 2.625 V the divider deck finds no
+operating point, so those two crossings have no figure.
+
 Pump scale
 ~~~~~~~~~~
 
@@ -224,7 +233,8 @@ Every figure here comes from the block's own bench on the schematic with estimat
 the worst of the bench's cases, the typ, slow and fast columns from the sign-off run on cf0b069
 and the lo_buffer and ref_buffer crossings from ``signoff sim`` on the decks of that run. The bias,
 div2 and lo_buffer rows at the corners come from the clean-clone run on 95cb544, the bias rows at
-the crossings from ``signoff sim`` of the bias bench with ``--at`` on df29bf1. The crossings (low supply 2.375 V avdd and 1.14 V vcore) were run once, outside the
+the crossings from ``signoff sim`` of the bias bench with ``--at`` on df29bf1, and divider_reach_cold
+from ``signoff sim`` of its bench on d7b49b0. The crossings (low supply 2.375 V avdd and 1.14 V vcore) were run once, outside the
 sign-off. The bias block draws 192 uA at typ besides its outputs.
 The reference buffer copies the divider's output stage and the DTC at code 128, so that vcore
 moves both edges alike, and ref_delay_push holds the push of its squarer, which has no copy.
@@ -251,6 +261,7 @@ no row                  push of the whole path (ps/V)         2298   3621   1540
 no row                  vcore current (uA)                    76.1   62.6   97.6
 dtc_range               span, code 0 to 255 (ps)              1002   1294   764                                        at least 700
 divider_ratios          cycles with a wrong count             0      0      0                                          0
+divider_reach_cold      ratio 27 at 4.2 GHz, cycles missed                           20, missed                        0
 ======================  ====================================  =====  =====  =======  ===============  ===============  ============
 
 The six outputs other than ib_ring are PTAT and follow the rppd corner, so they leave their window
@@ -358,21 +369,24 @@ output, reads 1.71 V. The plot comes from the same typ run.
 The bench was run once at the other crossings of supply and temperature (``--at``, df29bf1). Band 0
 stays below 1520 MHz at full swing at every crossing that converged, but at -40 C band 15 keeps
 full swing only at fast, so osc_high has no figure at the other cold crossings. At typ and at slow,
-85 C and 2.625 V several bands found no operating point.
+85 C and 2.625 V several bands found no operating point. The band 8 column is the frequency at the
+precharge level (0.74 avdd), where band search reads it first, from a 40 ns run of the bias block
+and the vco as in lindrel into 150 fF a side (``signoff sim`` of a short deck on e6cf174). At slow,
+-40 C and 2.375 V it lies beyond the divider's reach, so a cold start there ends in band_fail.
 
-==========================  =============  ============================  ===========  =================
-Crossing                    osc_low (MHz)  osc_high (MHz)                least swing  largest lv gate
-==========================  =============  ============================  ===========  =================
-typ, -40 C, 2.375 V         1375.8         none, band 15 below 0.6 V     0.287 V      1.27 V
-typ, -40 C, 2.625 V         1191.3         none, band 15 below 0.6 V     0.445 V      1.47 V
-typ, 85 C, 2.375 V          976.4          2234.2                        0.740 V      1.48 V
-typ, 85 C, 2.625 V          no figure      no figure                     no figure    no figure
-slow, -40 C, 2.375 V        1470.7         none, band 15 below 0.6 V     0.206 V      1.29 V
-slow, -40 C, 2.625 V        1194.1         none, band 15 below 0.6 V     0.270 V      1.47 V
-slow, 85 C, 2.625 V         no figure      no figure                     no figure    no figure
-fast, -40 C, 2.375 V        1369.6         none, band 15 below 0.6 V     0.460 V      1.25 V
-fast, 85 C, 2.375 V         1247.2         2450.1                        0.704 V      1.47 V
-==========================  =============  ============================  ===========  =================
+==========================  =============  ============================  ===========  =================  ==============
+Crossing                    osc_low (MHz)  osc_high (MHz)                least swing  largest lv gate    band 8 (MHz)
+==========================  =============  ============================  ===========  =================  ==============
+typ, -40 C, 2.375 V         1375.8         none, band 15 below 0.6 V     0.287 V      1.27 V             2924.8
+typ, -40 C, 2.625 V         1191.3         none, band 15 below 0.6 V     0.445 V      1.47 V             2436.8
+typ, 85 C, 2.375 V          976.4          2234.2                        0.740 V      1.48 V             1534.2
+typ, 85 C, 2.625 V          no figure      no figure                     no figure    no figure          1486.0
+slow, -40 C, 2.375 V        1470.7         none, band 15 below 0.6 V     0.206 V      1.29 V             3998.2
+slow, -40 C, 2.625 V        1194.1         none, band 15 below 0.6 V     0.270 V      1.47 V             2642.3
+slow, 85 C, 2.625 V         no figure      no figure                     no figure    no figure          1317.0
+fast, -40 C, 2.375 V        1369.6         none, band 15 below 0.6 V     0.460 V      1.25 V             2725.9
+fast, 85 C, 2.375 V         1247.2         2450.1                        0.704 V      1.47 V             1751.8
+==========================  =============  ============================  ===========  =================  ==============
 
 .. image:: tuning_curves.png
 
@@ -654,6 +668,7 @@ ring_history     ring_settle_ns, ring_history_spread_pct
 reset            reset_gate_stress
 div2, lo_buffer  div2_swing, div2_quadrature, div2_ratio, lo_swing, lo_quadrature, lo_quadrature_mismatch (five samples at typ)
 divider, dtc     divider_ratios, dtc_range
+divider_reach    divider_reach_cold (slow at -40 C alone)
 ref_buffer       ref_duty, ref_delay_push
 pfd, pfd_cp      pfd_reset_width, pfd_enable_hold, pfd_window, pfd_window_settle, sampler_offset, sampler_trim_step, static_offset
 cp               cp_mismatch, cp_leakage
@@ -710,7 +725,8 @@ Each missed row stands in the pending list with its best figure. The ring misses
 loop gain, settle and history rows, and at fast band 15 leaves full swing at the top of its
 window, so vco_swing_min and the reach miss there, while the loop locks at every corner. At -40 C
 band 15 has no full-swing point at the crossings other than fast, and at typ and slow at 85 C and
-2.625 V the vco bench finds no operating point in several bands. The model's characterisation stops at fast
+2.625 V the vco bench finds no operating point in several bands. At slow, -40 C and 2.375 V band 8
+runs at 3998 MHz, where the divider gives no edge, so a cold start there ends in band_fail. The model's characterisation stops at fast
 at the pump deck. Jitter, standby current, model agreement and the logic's flow rows have no
 figure yet, and the sign-off run takes 419.2 CPU-minutes in bench runs against 200 (clean-clone
 run on 95cb544).

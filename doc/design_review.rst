@@ -291,3 +291,9 @@ standby bench and stand in ``signoff/pending``.
      - blocker
      - ib_ring flat, 70% V_be over rppd.
      - row osc_low_fast_hot; vco crossing runs.
+   * - 42
+     - At ss, -40 C band 8 ran at 4.0 GHz; the divider gave no edge, so band search ended in
+       band_fail.
+     - blocker
+     - Open after three attempts; the divider's operating point is fragile.
+     - row divider_reach_cold.

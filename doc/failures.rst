@@ -505,6 +505,32 @@ Band 15 at the cold crossings (open)
    six at 0.22 to 0.59 V. Band 15 wants about 63 uA at slow, -40 C and 2.375 V and band 0 at fast at
    most about 62 uA, 1.2:1 apart by the rppd corners, so this stays with the ring's swing at fast.
 
+Divider reach at the slow and cold crossing (open)
+   At ss, -40 C and 2.375 V band 8 runs at 3998 MHz at the precharge level, because the ring's
+   swing falls as the band current rises. On its PTAT 36.0 uA the divider counts 27 up to 1.9 GHz,
+   miscounts from 2.2 GHz and gives no edge at 4.2 GHz, so band search counts 0, keeps bands 8, 12,
+   14 and 15 and ends in band_fail (divider_reach_cold, d7b49b0). On 48 uA the CML cells toggle to
+   4.6 GHz, and the retiming clock's level shifter and the d2s stop first, their lv gates near 0.55 V.
+
+Divider reach, first attempt: flat ib_div
+   ib_div made like ib_ring, 30% PTAT and 70% V_be over rppd, reads 48.2 uA at the crossing. The
+   divider then counts 27 at 2.5 GHz but still gives no edge at 3.0 GHz (reach deck with an ideal
+   48 uA), because the retiming clock ckr never rises above 0.56 V. Taken back, since it moves no row.
+
+Divider reach, second attempt: forced d2s replica and resistive level shift
+   The d2s replica took 25 uA from ib in place of its self-biased lv stack, and the retiming level
+   shifter's second V_be became an rppd divider with a speed-up capacitor. ck3 and ckr then ran
+   clean to 4.6 GHz at 48 uA, but at 4.0 GHz cell 1 never divided by 3 and the count read 26,
+   because the modulus from cell 2 came about half an input period late.
+
+Divider reach, third attempt: faster modulus latches
+   Modulus latches at 187.5 uA (15 fingers, 6.07 um loads) counted 27 at 4.0 and 4.3 GHz, and with
+   a 25 mV standing offset on cell 1's clock bias at 4.2 GHz on 48.2 uA (reach deck). That divider
+   passed the divider bench at slow and fast (delay 1238 and 1009 ps against 1074 and 636), but at
+   typ its transient stopped at 0.89 ns on a time step too small. With 13 fingers, on 36 uA at the
+   crossing, or with a second offset at the d2s it found no operating point, so it is not taken
+   until the divider's operating point is robust.
+
 Ten-cycle error at slow and fast with the flat ib_ring (open)
    With the flat ib_ring the ten-cycle run's error after ten cycles over the step read 0.28 at typ,
    5.48 at slow and 3.50 at fast (loop bench, slow on 495b7e2, typ and fast on df29bf1), against

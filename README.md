@@ -58,6 +58,7 @@ the bias block.
 | reset_gate_stress (own row) | at most 1.65 V | 1.625 / 1.510 / 1.738 V, missed at fast |
 | dtc_range | at least 700 ps | 1002 / 1294 / 764 ps |
 | divider_ratios (own row) | 0 | 0 / 0 / 0 |
+| divider_reach_cold (own row): ratio 27 at 4.2 GHz at ss, -40 C, 2.375 V | 0 | 20, missed: no output edge, so a cold start there ends in band_fail |
 | bias_current_low, bias_current_high (own rows) | 40 to 60 uA | 50.98 to 53.52 / 49.06 to 55.31 / 43.70 to 58.89 uA |
 | bias_startup, bias_startup_time (own rows) | 0, at most 1 us | 0, 0.14 / 0.21 / 0.09 us |
 | div2_swing (own row) | at least 0.2 V | 0.365 / 0.418 / 0.296 V |
