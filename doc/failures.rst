@@ -531,6 +531,14 @@ Divider reach, third attempt: faster modulus latches
    crossing, or with a second offset at the d2s it found no operating point, so it is not taken
    until the divider's operating point is robust.
 
+Divider operating point (open)
+   The divider alone finds no operating point in the reach deck at tt and ss at -40 C and 2.625 V,
+   and in an op-only copy of the deck at ss, -40 C at both supplies, on an ideal ib_div (e6cf174).
+   With cells 3 and 4 taken out the op-only deck finds one at all four crossings tried. A 25 mV
+   offset at the d2s, which rests ck3 off mid-rail, lost it at all four, and rshunt=1e12 still
+   failed at two (one with the offset). The TSPC cells have no defined dc state, so holding them at
+   rest comes next.
+
 Ten-cycle error at slow and fast with the flat ib_ring (open)
    With the flat ib_ring the ten-cycle run's error after ten cycles over the step read 0.28 at typ,
    5.48 at slow and 3.50 at fast (loop bench, slow on 495b7e2, typ and fast on df29bf1), against
