@@ -696,7 +696,9 @@ Every bench prints its CPU seconds as cpu_s. The plan allows the sign-off run 20
 that CI fits 120 minutes on two cores. The figures are CPU seconds a run in the clean-clone run
 on 95cb544 (8 cores, 419.2 CPU-minutes in bench runs). Benches that this run shares unchanged with
 the sign-off run on cf0b069 (divider, dtc, pfd, ref_buffer) took 1.3 to 1.6 times their CPU there,
-so the machine's CPU-second was slower in this run.
+so the machine's CPU-second was slower in this run. The divider_reach bench, added since, took
+192 s at slow and -40 C in the clean-clone run on 03405f6, where the benches that run took 1.1 to
+1.4 times their CPU of the run on 95cb544 (557.0 CPU-minutes in bench runs).
 
 =====================  ==============  ==============  ====================  ========================
 Bench                  typ             slow            fast                  Budget, three corners
