@@ -421,49 +421,10 @@ ring_history_spread_pct   at most 0.5%   1.82%             3.41%             2.8
 ========================  =============  ================  ================  ================
 
 The common-mode crossings lie above 7 GHz. Band 0 at the floor still drifts 25 ns after the
-band-search step at every corner, while band 15 at the top settles in 18 ns at typ. At fast band
-15 at the top runs below 0.6 V in every history, so the spread there is no row. The histories at
-the two points read as follows (frequency from rest, after the band-search step, after a
-precharge from vss and after a wake).
-
-=====================  ===============================================  ===============================================
-Corner                 band 0, floor (MHz)                              band 15, ceiling (MHz)
-=====================  ===============================================  ===============================================
-typ                    943.7, 948.2, 931.1, 931.5                       2591.1, 2575.6, 2571.4, 2581.6
-slow                   829.7, 845.6, 836.9, 834.7                       2059.0, 2053.5, 1989.8, 2003.5
-fast                   1198.8, 1203.5, 1169.4, 1172.7                   4579.1, 4583.2, 4619.3, 4644.3 at 0.39 V
-=====================  ===============================================  ===============================================
-
-``make ring-sweep CORNER=typ`` runs the histories at every band and both window ends (1786 s of
-CPU with RING_JOBS=7, schematic, on the circuits of cf0b069). Every point keeps full swing after every
-history, and the table gives the rest frequency, the spread over the four histories, the settle
-after the band-search step and the least swing.
-
-====  =======  ======  =======  =======  ======  =======  ==========
-Band  floor    spread  settle   ceiling  spread  settle   least
-      rest                      rest                      swing
-      (MHz)    (%)     (ns)     (MHz)    (%)     (ns)     (V)
-====  =======  ======  =======  =======  ======  =======  ==========
-0     943.7    1.82    over 25  1058.0   1.45    over 25  0.721
-1     1008.5   1.42    over 25  1114.5   1.19    over 25  0.731
-2     1080.4   1.35    over 25  1206.1   0.98    over 25  0.734
-3     1155.3   1.20    over 25  1283.5   0.98    21       0.739
-4     1243.2   1.17    21       1400.3   0.89    18       0.731
-5     1326.3   0.98    over 25  1491.7   0.85    16       0.732
-6     1415.0   0.85    20       1604.9   0.78    16       0.729
-7     1505.7   0.93    20       1704.1   0.84    20       0.725
-8     1592.3   1.02    20       1780.5   0.99    16       0.725
-9     1689.0   1.01    20       1887.9   0.98    21       0.719
-10    1789.6   1.04    12       2010.2   1.05    12       0.711
-11    1891.7   1.09    20       2121.8   1.13    20       0.704
-12    1995.4   1.04    13       2225.3   1.11    13       0.695
-13    2102.4   0.85    20       2342.3   0.89    20       0.686
-14    2212.5   0.76    14       2470.4   0.70    14       0.675
-15    2324.0   0.99    18       2591.1   0.77    18       0.663
-====  =======  ======  =======  =======  ======  =======  ==========
-
-The spread is largest at the low bands (1.82% at band 0's floor), and the floors of bands 0 to 3
-and 5 still drift 25 ns after the step.
+band-search step at every corner, while band 15 at the top settles in 18 ns at typ, and at fast
+band 15 at the top runs below 0.6 V in every history, so the spread there is no row. ``make
+ring-sweep CORNER=typ`` runs the histories at every band and both window ends; on the circuits of
+cf0b069 every point kept full swing, with the largest spread (1.82%) at band 0's floor.
 
 Power-down and reset
 ~~~~~~~~~~~~~~~~~~~~
@@ -566,10 +527,7 @@ With the flat ib_ring the tuning run reads the bands at full swing from 993 to 2
 -784 and -592 MHz/V (model bench of the clean-clone run on 95cb544). At fast it reads 1312 to
 3754 MHz before the pump deck stops (model bench, fast, with the line-buffered logs). The slow divider figures
 are not trusted yet, because its nominal edge had not settled after the power-up ramp (1438 ps
-against 1355 ps at +25 mV and 1417 ps at -25 mV). The pump runs on a0f75b6 read a zero-charge skew
-at the window foot, centre and top of -33.8, -21.6 and +19.8 ps at typ and -42.1, -25.8 and +58.4
-ps at slow for scale 0, and -32.2, -21.4 and +74.4 ps at typ and -29.5 and -16.7 ps and beyond +80
-ps at slow for scale 3, where the script stops. The fast corner has not been run with that sweep.
+against 1355 ps at +25 mV and 1417 ps at -25 mV).
 
 Model
 -----
@@ -692,33 +650,11 @@ from the one before (worst 1.50 ppm, longest retune 34.0 us).
 Sign-off cost
 ~~~~~~~~~~~~~
 
-Every bench prints its CPU seconds as cpu_s. The plan allows the sign-off run 200 CPU-minutes, so
-that CI fits 120 minutes on two cores. The figures are CPU seconds a run in the clean-clone run
-on 95cb544 (8 cores, 419.2 CPU-minutes in bench runs). Benches that this run shares unchanged with
-the sign-off run on cf0b069 (divider, dtc, pfd, ref_buffer) took 1.3 to 1.6 times their CPU there,
-so the machine's CPU-second was slower in this run. The divider_reach bench, added since, took
-192 s at slow and -40 C in the clean-clone run on 03405f6, where the benches that run took 1.1 to
-1.4 times their CPU of the run on 95cb544 (557.0 CPU-minutes in bench runs).
-
-=====================  ==============  ==============  ====================  ========================
-Bench                  typ             slow            fast                  Budget, three corners
-=====================  ==============  ==============  ====================  ========================
-loop                   3424            3691            3534                  90 minutes
-vco                    757             644             1223, 837 at 85 C     30 minutes with ring
-ring, ring_history     224, 192        217, 174        276, 271
-model                  684             709             stops early           40 minutes
-reset                  500             425             678                   40 minutes with the rest
-pfd, pfd_cp            199, 134        205, 135        192, 133
-divider, dtc           263, 128        241, 144        322, 127
-ref_buffer, cp         92, 33          95, 37          90, 35
-bias, div2, lo_buffer  36, 50, 29      37, 56, 33      38, 54, 33
-logic (no corners)     56
-=====================  ==============  ==============  ====================  ========================
-
-The model bench's typ samples 1 to 5 took 717, 681, 707, 709 and 700 s, and the five lo_buffer
-samples 31 to 33 s each. The loop bench takes 177.5 CPU-minutes, the vco and ring benches 80.2,
-the model bench 81.8 and the other benches 79.7, so the run is over its 200 minutes, and no whole
-run on two cores has been made on this revision.
+Every bench prints its CPU seconds as cpu_s, and ``make signoff`` tabulates them. The plan allows
+the sign-off run 200 CPU-minutes, so that CI fits 120 minutes on two cores. The clean-clone run on
+03405f6 (8 cores) took 557.0 CPU-minutes in bench runs: the loop bench 226.2, the vco and ring
+benches 112.0, the model bench 112.3 and the others 106.5, of which divider_reach took 192 s. No
+whole run on two cores has been made on this revision.
 
 Known limits of this revision
 -----------------------------
@@ -728,7 +664,7 @@ loop gain, settle and history rows, and at fast band 15 leaves full swing at the
 window, so vco_swing_min and the reach miss there, while the loop locks at every corner. At -40 C
 band 15 has no full-swing point at the crossings other than fast, and at typ and slow at 85 C and
 2.625 V the vco bench finds no operating point in several bands. At slow, -40 C and 2.375 V band 8
-runs at 3998 MHz, where the divider gives no edge, so a cold start there ends in band_fail. The model's characterisation stops at fast
-at the pump deck. Jitter, standby current, model agreement and the logic's flow rows have no
-figure yet, and the sign-off run takes 419.2 CPU-minutes in bench runs against 200 (clean-clone
-run on 95cb544).
+runs at 3998 MHz, where the divider gives no edge, so a cold start there ends in band_fail. The
+model's characterisation stops at fast at the pump deck. Jitter, standby current, model agreement
+and the logic's flow rows have no figure yet, and the sign-off run takes 557.0 CPU-minutes in
+bench runs against 200 (clean-clone run on 03405f6).
