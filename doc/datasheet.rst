@@ -36,7 +36,10 @@ avdd, vcore, vss            supply     2.5 V, 1.2 V (each +-5%), 0  analog rail,
 ref                         in         vcore CMOS                   64 MHz reference
 lo_ip, lo_in, lo_qp, lo_qn  out        CML, 100 fF each             quadrature LO
 rst_n                       in         vcore CMOS                   asynchronous reset, with the ring off, the pump off and
-                                                                    vctrl discharged
+                                                                    vctrl discharged. Hold rst_n low for at least 135 us
+                                                                    after avdd is within its range, so that vbn settles
+                                                                    behind its 260 kohm and 101 pF filter (five time
+                                                                    constants of 26 us).
 ==========================  =========  ===========================  =======================================================
 
 The register bus, standby and lock ports belong to lindrel_ctrl, described under Logic.
@@ -67,8 +70,8 @@ dtc_code                     out        8         DTC code for the next divider 
 trim                         out        8         sampler trim delay code
 band, scale                  out        4, 2      oscillator band, pump current scale (x0.7, x0.93, x1.17, x1.4)
 ring_en                      out        1         vring and ring bias up, low only in reset
-osc_en                       out        1         ring tails, CML stages and divider powered, low in reset and standby
-div_en                       out        1         divider released, changes on a clk_ref edge
+osc_en                       out        1         low in reset and standby. It drives no block yet, so ring tails, CML stages and divider stay powered
+div_en                       out        1         changes on a clk_ref edge. It drives no block yet, so the divider is never held
 pump_en, pfd_en              out        1, 1      pump enabled (tri-state when low), PFD released from reset. pfd_en rises one cycle after pump_en and falls
                                                   with or before it.
 vctrl_pre, vctrl_dis         out        1, 1      precharge vctrl to the window centre, discharge vctrl to vss
@@ -193,8 +196,10 @@ Standby and wake
 ~~~~~~~~~~~~~~~~
 
 SLEEP_ENTER holds the PFD and closes the clk_dtc gate, and four cycles later SLEEP drops osc_en,
-div_en and pump_en, with ring_en high and vctrl floating on the filter. Band, scale, gain, trim
-and the accumulator keep their values, and the register block keeps accepting writes. At wake
+div_en and pump_en, with ring_en high and vctrl floating on the filter. osc_en and div_en drive no
+block yet, so in SLEEP the oscillator, the CML stages and the divider stay powered, and the bias
+block alone draws 0.55 mA at typ, so standby current misses its row. Band, scale, gain, trim and
+the accumulator keep their values, and the register block keeps accepting writes. At wake
 osc_en rises 8 cycles before div_en, the clk_dtc gate opens two divider edges after div_en, and
 pump_en rises once the open gate is seen on clk_ref, with pfd_en one cycle later. Wake skips band
 search unless the channel was written.
@@ -665,6 +670,7 @@ window, so vco_swing_min and the reach miss there, while the loop locks at every
 band 15 has no full-swing point at the crossings other than fast, and at typ and slow at 85 C and
 2.625 V the vco bench finds no operating point in several bands. At slow, -40 C and 2.375 V band 8
 runs at 3998 MHz, where the divider gives no edge, so a cold start there ends in band_fail. The
-model's characterisation stops at fast at the pump deck. Jitter, standby current, model agreement
-and the logic's flow rows have no figure yet, and the sign-off run takes 557.0 CPU-minutes in
-bench runs against 200 (clean-clone run on 03405f6).
+model's characterisation stops at fast at the pump deck. Standby current is missed, because
+osc_en and div_en drive no block yet. Jitter, model agreement and the logic's flow rows have no
+figure yet, and the sign-off run takes 557.0 CPU-minutes in bench runs against 200 (clean-clone
+run on 03405f6).

@@ -297,3 +297,8 @@ standby bench and stand in ``signoff/pending``.
      - blocker
      - Open after three attempts; the divider's operating point is fragile.
      - row divider_reach_cold.
+   * - 43
+     - osc_en and div_en drive no block, and rst_n had no hold time for vbn's 26 us filter.
+     - major
+     - Standby current stands missed in pending, and rst_n is held 135 us.
+     - datasheet Ports, Standby and wake.
