@@ -2,7 +2,7 @@ CONFIG := signoff/lindrel.toml
 PYTHON ?= python3
 CORNER ?= typ
 
-.PHONY: all loop ten-cycle ring-sweep test unit rtl-test signoff plots clean
+.PHONY: all loop ten-cycle ring-sweep power-up test unit rtl-test signoff plots clean
 
 all: loop
 
@@ -55,3 +55,9 @@ ring-sweep:
 	RING_JOBS=$(RING_JOBS) $(PYTHON) benches/ring.py --sweep build/signoff/lindrel.sim.ring/spec/ring/$(CORNER) \
 		build/ring_sweep/$(CORNER) > build/ring_sweep/$(CORNER)/run.log 2>&1; \
 		status=$$?; cat build/ring_sweep/$(CORNER)/run.log; exit $$status
+
+# vbn's settling after power-up, which sets the least rst_n hold; outside the sign-off run
+power-up:
+	for corner in typ slow fast; do \
+		signoff sim $(CONFIG) power_up --corner $$corner --out build/power_up/$$corner || exit 1; done
+	signoff sim $(CONFIG) power_up --corner slow --at temp=-40 --out build/power_up/slow_cold
