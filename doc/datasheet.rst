@@ -36,10 +36,9 @@ avdd, vcore, vss            supply     2.5 V, 1.2 V (each +-5%), 0  analog rail,
 ref                         in         vcore CMOS                   64 MHz reference
 lo_ip, lo_in, lo_qp, lo_qn  out        CML, 100 fF each             quadrature LO
 rst_n                       in         vcore CMOS                   asynchronous reset, with the ring off, the pump off and
-                                                                    vctrl discharged. Hold rst_n low for at least 135 us
+                                                                    vctrl discharged. Hold rst_n low for at least 180 us
                                                                     after avdd is within its range, so that vbn settles
-                                                                    behind its 260 kohm and 101 pF filter (five time
-                                                                    constants of 26 us).
+                                                                    within 0.5% behind its 260 kohm and 101 pF filter.
 ==========================  =========  ===========================  =======================================================
 
 The register bus, standby and lock ports belong to lindrel_ctrl, described under Logic.
@@ -135,6 +134,11 @@ half a band step beyond the centre of band 0 or band 15, and takes seven windows
 band_override_enable set, band_override is used without a search, and the pump scale keeps its
 last value unless scale_override_enable is set too.
 
+vbn, the ring tails' gate, has no enable and settles from power-up behind its filter. After a 1 us
+avdd ramp it lies within 0.5% of its level 143 us later at typ, 116 us at fast, 174 us at slow and
+171 us at slow and -40 C (power_up bench on the schematic, ``make power-up`` on 1769cb3), hence
+the least rst_n hold of 180 us under Ports.
+
 At -40 C the bands run higher than at typ, because the ring's swing falls as the band current
 rises: band 8 at the precharge level reads 1674 MHz at typ, 2347 MHz at fast and 2437 to
 3998 MHz at the cold crossings (Oscillator). The divider counts ratio 27 at band 8's frequency at tt and ff at -40 C and
@@ -197,8 +201,8 @@ Standby and wake
 
 SLEEP_ENTER holds the PFD and closes the clk_dtc gate, and four cycles later SLEEP drops osc_en,
 div_en and pump_en, with ring_en high and vctrl floating on the filter. osc_en and div_en drive no
-block yet, so in SLEEP the oscillator, the CML stages and the divider stay powered, and the bias
-block alone draws 0.55 mA at typ, so standby current misses its row. Band, scale, gain, trim and
+block yet, so in SLEEP the oscillator, the CML stages and the divider stay powered. With the bias
+block, which has no enable, standby current misses its row. Band, scale, gain, trim and
 the accumulator keep their values, and the register block keeps accepting writes. At wake
 osc_en rises 8 cycles before div_en, the clk_dtc gate opens two divider edges after div_en, and
 pump_en rises once the open gate is seen on clk_ref, with pfd_en one cycle later. Wake skips band

@@ -300,5 +300,5 @@ standby bench and stand in ``signoff/pending``.
    * - 43
      - osc_en and div_en drive no block, and rst_n had no hold time for vbn's 26 us filter.
      - major
-     - Standby current stands missed in pending, and rst_n is held 135 us.
-     - datasheet Ports, Standby and wake.
+     - Standby current stands missed in pending, and rst_n is held 180 us.
+     - datasheet Ports, Standby and wake, and the power_up bench (make power-up).

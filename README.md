@@ -160,7 +160,8 @@ Other targets are
 `make plots` (tuning curves), `make rtl-test` (the logic's alignment, reset and preset
 tests in Icarus, the preset test in Verilator too) and `make ring-sweep CORNER=typ` (the ring
 bench's settle and history checks at every band and both window ends, 1786 s of CPU at typ,
-outside CI).
+outside CI) and `make power-up` (vbn's settling after a 1 us supply ramp at typ, slow, fast and
+slow at -40 C, which sets the least rst_n hold, 19 to 28 s of CPU a corner on 1769cb3, outside CI).
 
 ## Tools
 
